@@ -1,0 +1,409 @@
+"""Cell x grid point -> NLDM delay and slew tables, pin capacitances and leakage (architecture §7).
+
+Index refinement: the shipped index, plus midpoints where the table's own second differences predict
+a linear-interpolation error over half the specification's bound (max(2.5%, 1 ps)) and a simulation
+of the midpoint confirms it; at most two halvings per interval; the index of a table is the union
+over every fit point built, so all grid points share it (design review R12).
+"""
+from __future__ import annotations
+
+import itertools
+import json
+from dataclasses import dataclass, field
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+from . import aging, kit, netlist, run
+from .errors import TableError
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = Path(__file__).resolve().parent / "decks"
+INDEX_DIR = ROOT / "build" / "index"
+CELLS_DIR = ROOT / "build" / "cells"
+REFINE_PCT = 2.5  # half the specification's 5%
+REFINE_PS = 1.0  # half the specification's 2 ps
+MAX_HALVINGS = 2
+T_START_PS = 10.0  # quiet time before the input edge
+RUN_SLACK_PS = 5000.0  # limit of a run past its input edge; 'stop when' ends it far sooner
+
+
+def deck_template(name: str) -> Template:
+    path = DECKS / f"{name}.sp"
+    try:
+        return Template(path.read_text())
+    except OSError as exc:
+        raise TableError(f"E501 deck template {path} is missing") from exc
+
+
+@dataclass(frozen=True)
+class Point:
+    """Everything a deck needs about a grid point for one cell."""
+
+    corner: str
+    supplies: aging.Supplies
+    netlist: Path
+    models: Path
+
+
+def point_for(cell: str, corner: str) -> Point:
+    path = netlist.write_cell_netlist(cell, corner)
+    grid_point = aging.grid_point(corner)
+    return Point(corner, aging.supplies(grid_point.vwin_mv), path, kit.kit_path("models"))
+
+
+# ---------------------------------------------------------------- driver waveform and decks
+
+
+def pwl_edge(header: kit.Header, slew_ps: float, rising: bool, sup: aging.Supplies, t0: float):
+    """(time ps, volt) of one input edge by the driver waveform between Vss and Vdd."""
+    times = header.driver.times_at(slew_ps)
+    share = header.driver.voltages if rising else 1.0 - header.driver.voltages
+    return [(t0 + t, sup.vss + s * sup.window) for t, s in zip(times, share)]
+
+
+def _pwl_text(points) -> str:
+    return " ".join(f"{t:.6g}p {v:.6g}" for t, v in points)
+
+
+def _ports(cell: str, nodes: dict) -> str:
+    """Nodes in the .subckt's port order; every port must be given a node."""
+    ports = kit.cell_ports(cell)
+    missing = [p for p in ports if p not in nodes]
+    if missing:
+        raise TableError(f"E502 cell {cell}: no node for ports {missing}")
+    return " ".join(nodes[p] for p in ports)
+
+
+def _side_sources(side: dict, sup: aging.Supplies) -> tuple[str, dict]:
+    lines, nodes = [], {}
+    for pin, level in sorted(side.items()):
+        if level not in (0, 1):
+            raise TableError(f"E503 side level of {pin} is {level}, not 0 or 1")
+        node = f"side_{pin.lower()}"
+        lines.append(f"v{node} {node} 0 {sup.vdd if level else sup.vss}")
+        nodes[pin] = node
+    return "\n".join(lines), nodes
+
+
+def arc_deck(cell: str, arc: kit.Arc, point: Point, header: kit.Header,
+             in_rising: bool, slew_ps: float, load_ff: float) -> run.Job:
+    sup, pct = point.supplies, header.pct
+    out_rising = in_rising if arc.timing_sense == "positive_unate" else not in_rising
+    if arc.timing_sense not in ("positive_unate", "negative_unate"):
+        raise TableError(f"E504 arc {arc.related_pin}->{arc.pin} of {cell}: sense "
+                         f"'{arc.timing_sense}' has no single output edge")
+    side_text, nodes = _side_sources(arc.side, sup)
+    nodes.update({"VDD": "vdd", "VSS": "vss", arc.related_pin: "in", arc.pin: "out"})
+    edge = pwl_edge(header, slew_ps, in_rising, sup, T_START_PS)
+    pwl = [(0.0, edge[0][1])] + edge
+    in_key = "rise" if in_rising else "fall"
+    out_key = "rise" if out_rising else "fall"
+    lower = pct[f"slew_lower_threshold_pct_{out_key}"]
+    upper = pct[f"slew_upper_threshold_pct_{out_key}"]
+    slew_from, slew_to = (lower, upper) if out_rising else (upper, lower)
+    past = upper + (100 - upper) / 2 if out_rising else lower / 2
+    values = dict(
+        cell=cell, related_pin=arc.related_pin, pin=arc.pin, in_edge=in_key, out_edge=out_key,
+        slew_ps=f"{slew_ps:g}", load_ff=f"{load_ff:g}", corner=point.corner,
+        models=point.models, netlist=point.netlist, vdd=f"{sup.vdd:.6g}", vss=f"{sup.vss:.6g}",
+        side_sources=side_text, pwl=_pwl_text(pwl), ports=_ports(cell, nodes),
+        tstep_ps=f"{min(1.0, max(0.1, slew_ps / 50)):.3g}",
+        tmax_ps=f"{pwl[-1][0] + RUN_SLACK_PS:.6g}",
+        stop_cmp=">" if out_rising else "<", v_stop=f"{sup.level(past):.6g}",
+        v_in=f"{sup.level(pct[f'input_threshold_pct_{in_key}']):.6g}",
+        v_out=f"{sup.level(pct[f'output_threshold_pct_{out_key}']):.6g}",
+        v_slew_from=f"{sup.level(slew_from):.6g}", v_slew_to=f"{sup.level(slew_to):.6g}",
+    )
+    text = deck_template("arc").substitute(values)
+    return run.Job("arc", text, ("cell_delay", "transition"))
+
+
+# ---------------------------------------------------------------- tables
+
+
+def table_kinds(in_rising: bool, arc: kit.Arc) -> tuple[str, str]:
+    out_rising = in_rising if arc.timing_sense == "positive_unate" else not in_rising
+    return ("cell_rise", "rise_transition") if out_rising else ("cell_fall", "fall_transition")
+
+
+def simulate_arc(cell: str, arc: kit.Arc, point: Point, header: kit.Header,
+                 slews, loads) -> dict:
+    """Delay and slew tables (ps) of one arc at one grid point over the given index."""
+    jobs, keys = [], []
+    for in_rising in (True, False):
+        for i, j in itertools.product(range(len(slews)), range(len(loads))):
+            jobs.append(arc_deck(cell, arc, point, header, in_rising, slews[i], loads[j]))
+            keys.append((in_rising, i, j))
+    results = run.run_jobs(jobs)
+    derate = header.pct["slew_derate_from_library"]
+    tables = {}
+    for (in_rising, i, j), res in zip(keys, results):
+        delay_kind, slew_kind = table_kinds(in_rising, arc)
+        for kind in (delay_kind, slew_kind):
+            tables.setdefault(kind, np.zeros((len(slews), len(loads))))
+        # Liberty: a table's transition times slew_derate_from_library is the threshold-to-threshold time.
+        tables[delay_kind][i, j] = res["cell_delay"] * 1e12
+        tables[slew_kind][i, j] = res["transition"] * 1e12 / derate
+    return tables
+
+
+def refine_bound(value: np.ndarray) -> np.ndarray:
+    return np.maximum(REFINE_PCT / 100.0 * np.abs(value), REFINE_PS)
+
+
+def predicted_errors(x: np.ndarray, table: np.ndarray, axis: int) -> np.ndarray:
+    """Predicted linear-interpolation error per interval along an axis: |f''| h^2 / 8.
+
+    f'' at each interior node from its three-point difference; an interval takes the larger of its two
+    ends (an end interval, its one interior neighbour). Shape: intervals x other axis.
+    """
+    f = np.moveaxis(table, axis, 0)
+    h = np.diff(x)
+    if len(x) < 3:
+        return np.zeros((len(h),) + f.shape[1:])
+    slope = np.diff(f, axis=0) / h[:, None]
+    f2 = 2 * np.diff(slope, axis=0) / (h[:-1] + h[1:])[:, None]  # at nodes 1..n-2
+    f2 = np.abs(f2)
+    left = np.vstack([f2[:1], f2])  # node i of interval i (first interval borrows node 1)
+    right = np.vstack([f2, f2[-1:]])  # node i+1 of interval i (last interval borrows node n-2)
+    return np.maximum(left, right) * (h ** 2)[:, None] / 8.0
+
+
+def candidate_midpoints(x: np.ndarray, tables: list[np.ndarray], axis: int) -> list[int]:
+    """Intervals whose predicted error exceeds the refinement bound in any table."""
+    out = set()
+    for table in tables:
+        err = predicted_errors(x, table, axis)
+        f = np.moveaxis(table, axis, 0)
+        mid = (f[:-1] + f[1:]) / 2
+        out.update(np.nonzero((err > refine_bound(mid)).any(axis=1))[0].tolist())
+    return sorted(out)
+
+
+def midpoint_misses(lin: np.ndarray, sim: np.ndarray) -> np.ndarray:
+    """|simulated - linear| at a midpoint line, in ps, less the bound (positive: it misses)."""
+    return np.abs(sim - lin) - refine_bound(sim)
+
+
+@dataclass
+class ArcIndex:
+    index_1: list
+    index_2: list
+    corners: list
+    misses: list = field(default_factory=list)
+
+
+def refine_arc(cell: str, arc: kit.Arc, points: list[Point], header: kit.Header) -> ArcIndex:
+    """The refined index of one arc's tables, shared by every grid point (union over the fit points)."""
+    shipped = kit.shipped_cell(cell).index[(arc.related_pin, arc.pin)]
+    x1, x2 = list(shipped[0]), list(shipped[1])
+    depth1 = {(a, b): 0 for a, b in zip(x1[:-1], x1[1:])}
+    depth2 = {(a, b): 0 for a, b in zip(x2[:-1], x2[1:])}
+    misses: list = []
+    for _round in range(MAX_HALVINGS + 1):
+        per_point = [simulate_arc(cell, arc, p, header, x1, x2) for p in points]
+        added = False
+        for axis, xs, depth in ((0, x1, depth1), (1, x2, depth2)):
+            tables = [t for tabs in per_point for t in tabs.values()]
+            for k in candidate_midpoints(np.array(xs), tables, axis):
+                a, b = xs[k], xs[k + 1]
+                mid = (a + b) / 2
+                worst = _confirm_midpoint(cell, arc, points, header, per_point, x1, x2, axis, k, mid)
+                if worst <= 0:
+                    continue
+                if depth[(a, b)] >= MAX_HALVINGS:
+                    misses.append({"axis": axis + 1, "interval": [a, b], "excess_ps": round(worst, 3)})
+                    continue
+                depth[(a, mid)] = depth[(mid, b)] = depth[(a, b)] + 1
+                added = True
+                xs.append(mid)
+            xs.sort()
+        if not added:
+            break
+    return ArcIndex(x1, x2, [p.corner for p in points], misses)
+
+
+def _confirm_midpoint(cell, arc, points, header, per_point, x1, x2, axis, k, mid) -> float:
+    """Simulate the midpoint line of interval k; the worst excess over the bound (ps) over points."""
+    worst = -np.inf
+    for p, tabs in zip(points, per_point):
+        line = simulate_arc(cell, arc, p, header, [mid] if axis == 0 else x1,
+                            x2 if axis == 0 else [mid])
+        for kind, table in tabs.items():
+            f = np.moveaxis(table, axis, 0)
+            lin = _lerp(f, np.array(x1 if axis == 0 else x2), k, mid)
+            sim = np.moveaxis(line[kind], axis, 0)[0]
+            worst = max(worst, float(midpoint_misses(lin, sim).max()))
+    return worst
+
+
+def _lerp(f: np.ndarray, x: np.ndarray, k: int, xm: float) -> np.ndarray:
+    w = (xm - x[k]) / (x[k + 1] - x[k])
+    return f[k] + w * (f[k + 1] - f[k])
+
+
+# ---------------------------------------------------------------- pin capacitance and leakage
+
+
+def _pin_side(spec: kit.CellSpec, pin: str) -> dict:
+    """Side levels while a pin moves: those of its first arc, so the output switches (Miller)."""
+    for arc in spec.arcs:
+        if arc.related_pin == pin:
+            return arc.side
+    raise TableError(f"E505 input {pin} of {spec.name} has no arc in config/cells.toml")
+
+
+def pin_cap_deck(spec: kit.CellSpec, pin: str, point: Point, header: kit.Header,
+                 slew_ps: float, load_ff: float) -> run.Job:
+    sup = point.supplies
+    side_text, nodes = _side_sources(_pin_side(spec, pin), sup)
+    nodes.update({"VDD": "vdd", "VSS": "vss", pin: "in"})
+    loads = []
+    for out in spec.outputs:
+        nodes[out] = f"out_{out.lower()}"
+        loads.append(f"cload_{out.lower()} out_{out.lower()} 0 {load_ff:g}f")
+    rise = pwl_edge(header, slew_ps, True, sup, T_START_PS)
+    settle = 4 * rise[-1][0] + 200.0  # the charge has arrived long before this
+    fall = pwl_edge(header, slew_ps, False, sup, settle)
+    end = 2 * settle
+    pwl = [(0.0, sup.vss)] + rise + fall + [(end, sup.vss)]
+    values = dict(
+        cell=spec.name, pin=pin, slew_ps=f"{slew_ps:g}", corner=point.corner, models=point.models,
+        netlist=point.netlist, vdd=f"{sup.vdd:.6g}", vss=f"{sup.vss:.6g}", side_sources=side_text,
+        pwl=_pwl_text(pwl), ports=_ports(spec.name, nodes), loads="\n".join(loads),
+        tstep_ps="0.2", tmax_ps=f"{end:.6g}",
+        t_rise_from=f"{T_START_PS - 1:g}", t_rise_to=f"{settle - 1:.6g}",
+        t_fall_from=f"{settle - 1:.6g}", t_fall_to=f"{end - 1:.6g}",
+    )
+    return run.Job("pin_cap", deck_template("pin_cap").substitute(values), ("q_rise", "q_fall"))
+
+
+def pin_caps(spec: kit.CellSpec, point: Point, header: kit.Header, slew_ps: float,
+             load_ff: float) -> dict:
+    """rise/fall capacitance (fF) of every input: charge over swing."""
+    jobs = [pin_cap_deck(spec, pin, point, header, slew_ps, load_ff) for pin in spec.inputs]
+    out = {}
+    for pin, res in zip(spec.inputs, run.run_jobs(jobs)):
+        swing = point.supplies.window
+        # the source's current is negative while it charges the pin (ngspice: into its + node)
+        rise, fall = -res["q_rise"] / swing * 1e15, res["q_fall"] / swing * 1e15
+        if rise <= 0 or fall <= 0:
+            raise TableError(f"E506 pin {pin} of {spec.name} at {point.corner}: capacitance "
+                             f"{rise:.4g}/{fall:.4g} fF is not positive")
+        out[pin] = {"rise_capacitance": rise, "fall_capacitance": fall,
+                    "capacitance": max(rise, fall)}
+    return out
+
+
+def states(spec: kit.CellSpec) -> list[dict]:
+    return [dict(zip(spec.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(spec.inputs))]
+
+
+def when_text(state: dict) -> str:
+    return " * ".join(p if v else f"!{p}" for p, v in state.items())
+
+
+def leakage_deck(spec: kit.CellSpec, state: dict, point: Point) -> run.Job:
+    sup = point.supplies
+    side_text, nodes = _side_sources(state, sup)
+    nodes.update({"VDD": "vdd", "VSS": "vss"})
+    for out in spec.outputs:
+        nodes[out] = f"out_{out.lower()}"
+    sources = ["vdd", "vss"] + [f"v{nodes[p]}" for p in state]
+    power = " + ".join(f"v({s[1:] if s.startswith('vside') else s})*i({s})" for s in sources)
+    values = dict(cell=spec.name, state=when_text(state), corner=point.corner, models=point.models,
+                  netlist=point.netlist, vdd=f"{sup.vdd:.6g}", vss=f"{sup.vss:.6g}",
+                  side_sources=side_text, ports=_ports(spec.name, nodes), power_sum=f"-({power})")
+    return run.Job("leakage", deck_template("leakage").substitute(values), ("leakage_power",))
+
+
+def leakage(spec: kit.CellSpec, point: Point) -> list[dict]:
+    """Leakage power (pW) per input state, from every source."""
+    all_states = states(spec)
+    results = run.run_jobs([leakage_deck(spec, s, point) for s in all_states])
+    out = []
+    for state, res in zip(all_states, results):
+        value = res["leakage_power"] * 1e12
+        if value <= 0:
+            raise TableError(f"E507 {spec.name} at {point.corner}, state {when_text(state)}: "
+                             f"leakage {value:.4g} pW is not positive")
+        out.append({"when": when_text(state), "value": value})
+    return out
+
+
+# ---------------------------------------------------------------- a cell at a grid point
+
+
+def index_path(cell: str) -> Path:
+    return INDEX_DIR / f"{cell}.json"
+
+
+def refine_cell(cell: str, corners: list[str]) -> dict:
+    """Refine every arc's index over the given fit points and store it (build/index/CELL.json)."""
+    fit = {p.name for p in aging.fit_points()}
+    outside = [c for c in corners if c not in fit]
+    if outside:
+        raise TableError(f"E508 index refinement takes fit points only; {outside} are not")
+    spec = kit.cell_spec(cell)
+    header = kit.read_header(spec.group)
+    points = [point_for(cell, c) for c in corners]
+    result = {}
+    for arc in spec.arcs:
+        idx = refine_arc(cell, arc, points, header)
+        result[f"{arc.related_pin}->{arc.pin}"] = idx.__dict__
+    path = index_path(cell)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    _write_json(path, result)
+    return result
+
+
+def read_index(cell: str) -> dict:
+    path = index_path(cell)
+    if not path.exists():
+        raise TableError(f"E509 {path} is missing: refine the index of {cell} first")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as exc:
+        raise TableError(f"E510 {path} is garbled: {exc}") from exc
+
+
+def characterise_cell(cell: str, corner: str) -> Path:
+    """All tables, pin capacitances and leakage of a cell at a grid point: build/cells/CORNER/CELL.json."""
+    spec = kit.cell_spec(cell)
+    header = kit.read_header(spec.group)
+    index = read_index(cell)
+    point = point_for(cell, corner)
+    arcs = []
+    for arc in spec.arcs:
+        key = f"{arc.related_pin}->{arc.pin}"
+        if key not in index:
+            raise TableError(f"E511 index of {cell} has no arc {key}")
+        x1, x2 = index[key]["index_1"], index[key]["index_2"]
+        tables = simulate_arc(cell, arc, point, header, x1, x2)
+        arcs.append({"related_pin": arc.related_pin, "pin": arc.pin,
+                     "timing_sense": arc.timing_sense, "index_1": x1, "index_2": x2,
+                     "misses": index[key]["misses"],
+                     "tables": {k: v.tolist() for k, v in tables.items()}})
+    shipped = kit.shipped_cell(cell)
+    first = next(iter(index.values()))
+    cap_slew = float(np.median(first["index_1"]))
+    result = {
+        "cell": cell, "corner": corner, "vdd": point.supplies.vdd, "vss": point.supplies.vss,
+        "area": shipped.area, "cell_class": spec.cell_class, "function": spec.function,
+        "inputs": list(spec.inputs), "outputs": list(spec.outputs),
+        "pin_cap_slew_ps": cap_slew, "pins": pin_caps(spec, point, header, cap_slew,
+                                                      first["index_2"][0]),
+        "leakage": leakage(spec, point), "arcs": arcs,
+    }
+    path = CELLS_DIR / corner / f"{cell}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    _write_json(path, result)
+    return path
+
+
+def _write_json(path: Path, data) -> None:
+    tmp = path.with_suffix(".json.tmp")
+    tmp.write_text(json.dumps(data, indent=1))
+    tmp.replace(path)

@@ -1,0 +1,161 @@
+"""scant-margin <step>: each step declares its arguments once; one helper parses them and each value is
+checked by a named checker; every message carries its number (E1xx..E6xx errors, W7xx notes)."""
+from __future__ import annotations
+
+import argparse
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from . import aging, characterise, check_tables, kit, liberty, netlist
+from .errors import ScantError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+# ---------------------------------------------------------------- checkers
+
+
+def check_cell(name: str) -> str:
+    kit.cell_spec(name)
+    return name
+
+
+def check_corner(name: str) -> str:
+    aging.grid_point(name)
+    return name
+
+
+def check_fit_corner(name: str) -> str:
+    check_corner(name)
+    if name not in {p.name for p in aging.fit_points()}:
+        raise ScantError(f"E118 corner {name} is not a fit point of config/grid.toml")
+    return name
+
+
+def _list(checker):
+    def parse(text: str) -> list[str]:
+        items = [t for t in text.split(",") if t]
+        if not items:
+            raise ScantError("E119 an empty list was given")
+        return [checker(t) for t in items]
+    return parse
+
+
+# ---------------------------------------------------------------- steps
+
+STEPS = {}
+
+
+def step(name: str, help_text: str, args: list[tuple[str, object, str]]):
+    """Declare a step with its arguments: (flag, checker, help)."""
+    def wrap(fn):
+        STEPS[name] = (fn, help_text, args)
+        return fn
+    return wrap
+
+
+@step("netlists", "write the aged netlists build/netlists/CORNER/CELL.sp",
+      [("--cells", _list(check_cell), "cells, comma-separated"),
+       ("--corners", _list(check_corner), "grid points, comma-separated")])
+def do_netlists(a):
+    for corner in a.corners:
+        for cell in a.cells:
+            print(netlist.write_cell_netlist(cell, corner).relative_to(ROOT))
+
+
+@step("refine", "refine each arc's index over fit points (build/index/CELL.json)",
+      [("--cells", _list(check_cell), "cells, comma-separated"),
+       ("--corners", _list(check_fit_corner), "fit points, comma-separated")])
+def do_refine(a):
+    for cell in a.cells:
+        t0 = time.time()
+        result = characterise.refine_cell(cell, a.corners)
+        for arc, idx in result.items():
+            print(f"{cell} {arc}: index_1 {len(idx['index_1'])}, index_2 {len(idx['index_2'])}, "
+                  f"misses {len(idx['misses'])} ({time.time() - t0:.1f} s)")
+            for miss in idx["misses"]:
+                print(f"W701 {cell} {arc}: interval {miss['interval']} of index_{miss['axis']} misses "
+                      f"the refinement bound by {miss['excess_ps']} ps after {characterise.MAX_HALVINGS} halvings")
+
+
+@step("characterise", "tables, pin capacitance and leakage of cells at grid points",
+      [("--cells", _list(check_cell), "cells, comma-separated"),
+       ("--corners", _list(check_corner), "grid points, comma-separated")])
+def do_characterise(a):
+    for corner in a.corners:
+        for cell in a.cells:
+            t0 = time.time()
+            path = characterise.characterise_cell(cell, corner)
+            print(f"{cell} {corner}: {path.relative_to(ROOT)} ({time.time() - t0:.1f} s)")
+
+
+@step("check-tables", "load monotony and shift/window sense of built tables",
+      [("--cells", _list(check_cell), "cells, comma-separated"),
+       ("--corners", _list(check_corner), "grid points, comma-separated")])
+def do_check_tables(a):
+    report = check_tables.check_cells(a.cells, a.corners)
+    print(report)
+
+
+@step("liberty", "assemble build/lib/CORNER/scant_margin_CORNER.lib from per-cell results",
+      [("--cells", _list(check_cell), "cells, comma-separated"),
+       ("--corners", _list(check_corner), "grid points, comma-separated")])
+def do_liberty(a):
+    for corner in a.corners:
+        print(liberty.write_library(corner, a.cells).relative_to(ROOT))
+
+
+@step("build", "netlists, index refinement over the fit points given, tables, checks and Liberty",
+      [("--cells", _list(check_cell), "cells, comma-separated"),
+       ("--corners", _list(check_corner), "grid points, comma-separated"),
+       ("--refine-over", _list(check_fit_corner), "fit points whose union sets the index "
+        "(default: the fit points among --corners; none: reuse build/index)")])
+def do_build(a):
+    fit = {p.name for p in aging.fit_points()}
+    over = a.refine_over if a.refine_over is not None else [c for c in a.corners if c in fit]
+    if over:
+        do_refine(argparse.Namespace(cells=a.cells, corners=over))
+    do_characterise(a)
+    do_check_tables(a)
+    do_liberty(a)
+
+
+@step("device-test", "the device test of the shift's sign (tests/test_device_shift.py)", [])
+def do_device_test(a):
+    code = subprocess.call([sys.executable, "-m", "pytest", "-q", str(ROOT / "tests" / "test_device_shift.py")],
+                           cwd=ROOT)
+    if code:
+        raise ScantError(f"E120 the device test failed (pytest exit {code})")
+
+
+def parser() -> argparse.ArgumentParser:
+    p = argparse.ArgumentParser(prog="scant-margin", description=__doc__)
+    sub = p.add_subparsers(dest="step", required=True)
+    for name, (fn, help_text, args) in STEPS.items():
+        s = sub.add_parser(name, help=help_text)
+        for flag, checker, help_arg in args:
+            s.add_argument(flag, type=str, required=flag != "--refine-over", help=help_arg,
+                           dest=flag.lstrip("-").replace("-", "_"))
+        s.set_defaults(_fn=fn, _args=args)
+    return p
+
+
+def main(argv=None) -> int:
+    ns = parser().parse_args(argv)
+    try:
+        for flag, checker, _ in ns._args:
+            dest = flag.lstrip("-").replace("-", "_")
+            value = getattr(ns, dest)
+            if value is not None:
+                setattr(ns, dest, checker(value))
+        ns._fn(ns)
+    except ScantError as exc:
+        print(f"scant-margin {ns.step}: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

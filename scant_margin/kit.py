@@ -1,0 +1,353 @@
+"""The kit: cell subcircuits from the kit's .sp, cell configuration, and the shipped Liberty header.
+
+Nothing here is retyped from the kit: units, thresholds, slew derate, index grids, templates and the
+normalized driver waveform are read from the shipped library of the cell's group (architecture §7).
+"""
+from __future__ import annotations
+
+import functools
+import gzip
+import os
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .errors import ConfigError, KitError
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS_TOML = ROOT / "config" / "cells.toml"
+HEADER_KEYS_PCT = (
+    "input_threshold_pct_rise", "input_threshold_pct_fall",
+    "output_threshold_pct_rise", "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library",
+)
+HEADER_KEYS_UNIT = ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit",
+                    "pulling_resistance_unit")
+TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def expand(path: str) -> Path:
+    """A configured path with $PDK_ROOT / $FLOW_HOME; an unset variable is an error."""
+    for var in re.findall(r"\$(\w+)", path):
+        if var not in os.environ:
+            raise ConfigError(f"E111 '{path}' names ${var}, which is not set")
+    return Path(os.path.expandvars(path))
+
+
+@functools.lru_cache(maxsize=None)
+def load_cells(path: Path = CELLS_TOML) -> dict:
+    try:
+        with open(path, "rb") as fh:
+            cfg = tomllib.load(fh)
+    except FileNotFoundError as exc:
+        raise ConfigError(f"E112 cell file {path} is missing") from exc
+    except tomllib.TOMLDecodeError as exc:
+        raise ConfigError(f"E113 cell file {path} is garbled: {exc}") from exc
+    for key in ("kit", "groups", "cell"):
+        if key not in cfg:
+            raise ConfigError(f"E114 cell file {path} lacks [{key}]")
+    return cfg
+
+
+@dataclass(frozen=True)
+class Arc:
+    related_pin: str
+    pin: str
+    timing_sense: str
+    side: dict = field(default_factory=dict)
+
+
+@dataclass(frozen=True)
+class CellSpec:
+    name: str
+    group: str
+    cell_class: str
+    inputs: tuple
+    outputs: tuple
+    function: dict
+    arcs: tuple
+
+
+def cell_spec(name: str, cfg: dict | None = None) -> CellSpec:
+    cfg = cfg or load_cells()
+    if name not in cfg["cell"]:
+        raise ConfigError(f"E115 cell '{name}' is not in config/cells.toml")
+    c = cfg["cell"][name]
+    try:
+        arcs = tuple(Arc(a["related_pin"], a["pin"], a["timing_sense"], dict(a.get("side", {})))
+                     for a in c["arcs"])
+        return CellSpec(name, c["group"], c["cell_class"], tuple(c["inputs"]), tuple(c["outputs"]),
+                        dict(c["function"]), arcs)
+    except KeyError as exc:
+        raise ConfigError(f"E116 cell '{name}' in config/cells.toml lacks {exc}") from exc
+
+
+def kit_path(key: str, cfg: dict | None = None) -> Path:
+    cfg = cfg or load_cells()
+    path = expand(cfg["kit"][key])
+    if not path.exists():
+        raise KitError(f"E201 kit file {path} ({key}) is missing")
+    return path
+
+
+# ---------------------------------------------------------------- transistor netlist
+
+
+def _join_continuations(text: str) -> list[str]:
+    lines: list[str] = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.rstrip())
+    return lines
+
+
+@functools.lru_cache(maxsize=4)
+def read_subckts(netlist: Path) -> dict[str, list[str]]:
+    """Every .subckt of a SPICE file, by name (as written), with continuation lines joined."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as exc:
+        raise KitError(f"E202 cannot read netlist {netlist}: {exc}") from exc
+    subckts: dict[str, list[str]] = {}
+    current: list[str] | None = None
+    for line in _join_continuations(text):
+        head = line.split()[0].lower() if line.split() else ""
+        if head == ".subckt":
+            if current is not None:
+                raise KitError(f"E203 netlist {netlist}: .subckt inside .subckt at '{line[:60]}'")
+            parts = line.split()
+            if len(parts) < 2:
+                raise KitError(f"E204 netlist {netlist}: .subckt without a name")
+            current = [line]
+            subckts[parts[1]] = current
+        elif head == ".ends":
+            if current is None:
+                raise KitError(f"E205 netlist {netlist}: .ends without .subckt")
+            current.append(line)
+            current = None
+        elif current is not None:
+            current.append(line)
+    if current is not None:
+        raise KitError(f"E206 netlist {netlist}: last .subckt has no .ends")
+    if not subckts:
+        raise KitError(f"E207 netlist {netlist} holds no .subckt")
+    return subckts
+
+
+def cell_subckts(cell: str, netlist: Path | None = None) -> list[list[str]]:
+    """The cell's .subckt and every .subckt it instantiates, callees first."""
+    subckts = read_subckts(netlist or kit_path("netlist"))
+    lower = {k.lower(): k for k in subckts}
+    if cell.lower() not in lower:
+        raise KitError(f"E208 cell {cell} is not in netlist {netlist or kit_path('netlist')}")
+    order: list[str] = []
+
+    def visit(name: str) -> None:
+        key = lower.get(name.lower())
+        if key is None:
+            raise KitError(f"E209 subcircuit {name} used by {cell} is not in the netlist")
+        if key in order:
+            return
+        for line in subckts[key][1:-1]:
+            if line[:1].lower() == "x":
+                visit(_instance_subckt(line))
+        order.append(key)
+
+    visit(cell)
+    return [subckts[k] for k in order]
+
+
+def _instance_subckt(line: str) -> str:
+    words = line.split("$")[0].split()
+    plain = [w for w in words[1:] if "=" not in w]
+    if not plain:
+        raise KitError(f"E210 instance line without a subcircuit: '{line[:60]}'")
+    return plain[-1]
+
+
+def cell_ports(cell: str, netlist: Path | None = None) -> list[str]:
+    """Port order of the cell's .subckt line (ASAP7: VSS VDD inputs outputs)."""
+    return cell_subckts(cell, netlist)[-1][0].split()[2:]
+
+
+def cell_devices(cell: str, netlist: Path | None = None) -> list[str]:
+    """The transistor lines of the cell (name starting with M), over all its subcircuits."""
+    return [line for block in cell_subckts(cell, netlist) for line in block[1:-1]
+            if line[:1].upper() == "M"]
+
+
+# ---------------------------------------------------------------- shipped Liberty header
+
+
+@functools.lru_cache(maxsize=None)
+def _parse_library(path: Path):
+    from liberty.parser import parse_liberty
+
+    try:
+        opener = gzip.open if str(path).endswith(".gz") else open
+        with opener(path, "rt") as fh:
+            text = fh.read()
+    except OSError as exc:
+        raise KitError(f"E211 cannot read shipped Liberty {path}: {exc}") from exc
+    try:
+        return parse_liberty(text)
+    except Exception as exc:  # the parser raises its own types on a garbled file
+        raise KitError(f"E212 shipped Liberty {path} is garbled: {exc}") from exc
+
+
+def library_path(group: str, cfg: dict | None = None) -> Path:
+    cfg = cfg or load_cells()
+    if group not in cfg["groups"]:
+        raise ConfigError(f"E117 cell group '{group}' has no shipped library in config/cells.toml")
+    path = kit_path("liberty_dir", cfg) / cfg["groups"][group]
+    if not path.exists():
+        raise KitError(f"E213 shipped Liberty {path} is missing")
+    return path
+
+
+def _unquote(value) -> str:
+    return str(value).strip().strip('"')
+
+
+def _floats(values) -> np.ndarray:
+    """An index or values attribute of liberty-parser as a float array (rows for 2-D)."""
+    rows = []
+    for item in values if isinstance(values, list) else [values]:
+        text = _unquote(item)
+        try:
+            rows.append([float(x) for x in text.replace("\\", " ").split(",") if x.strip()])
+        except ValueError as exc:
+            raise KitError(f"E214 shipped Liberty value '{text[:40]}' is not a list of numbers") from exc
+    return np.array(rows)
+
+
+@dataclass(frozen=True)
+class DriverWaveform:
+    """Liberty normalized_driver_waveform: time (ps) to reach each normalized voltage, per slew."""
+
+    slews: np.ndarray  # index_1, ps
+    voltages: np.ndarray  # index_2, share of the swing
+    times: np.ndarray  # values[slew][voltage], ps
+
+    def times_at(self, slew_ps: float) -> np.ndarray:
+        """Times for a slew, linearly interpolated between index_1 rows (and beyond the last one)."""
+        s = self.slews
+        if slew_ps <= 0:
+            raise ValueError(f"E215 slew {slew_ps} ps is not positive")
+        i = int(np.clip(np.searchsorted(s, slew_ps) - 1, 0, len(s) - 2))
+        w = (slew_ps - s[i]) / (s[i + 1] - s[i])
+        return self.times[i] + w * (self.times[i + 1] - self.times[i])
+
+
+@dataclass(frozen=True)
+class Header:
+    """The shipped header values that scant-margin writes and measures by."""
+
+    path: Path
+    pct: dict
+    units: dict
+    capacitive_load_unit: tuple
+    nom_temperature: float
+    default_max_transition: float
+    driver: DriverWaveform
+    driver_name: str
+    templates: dict  # name -> {variable_1, variable_2, index_1, index_2}
+    raw_waveform_template: dict
+
+
+def _template(group) -> dict:
+    out = {}
+    for key in ("variable_1", "variable_2", "variable_3"):
+        if group[key] is not None:
+            out[key] = _unquote(group[key])
+    for key in ("index_1", "index_2"):
+        if group[key] is not None:
+            out[key] = _floats(group[key])[0]
+    return out
+
+
+@functools.lru_cache(maxsize=None)
+def read_header(group: str) -> Header:
+    path = library_path(group)
+    lib = _parse_library(path)
+    pct = {}
+    for key in HEADER_KEYS_PCT:
+        if lib[key] is None:
+            raise KitError(f"E216 shipped Liberty {path} lacks {key}")
+        pct[key] = float(lib[key])
+    units = {}
+    for key in HEADER_KEYS_UNIT:
+        if lib[key] is None:
+            raise KitError(f"E216 shipped Liberty {path} lacks {key}")
+        units[key] = _unquote(lib[key])
+    cap = lib["capacitive_load_unit"]
+    if cap is None:
+        raise KitError(f"E216 shipped Liberty {path} lacks capacitive_load_unit")
+    if units["time_unit"] != "1ps" or [float(cap[0]), _unquote(cap[1])] != [1.0, "ff"]:
+        raise KitError(f"E217 shipped Liberty {path}: units {units['time_unit']}, {cap} "
+                       "are not the ps and fF that the decks are written in")
+    templates = {}
+    for kind in ("lu_table_template", "power_lut_template"):
+        for g in lib.get_groups(kind):
+            templates[_unquote(g.args[0])] = _template(g)
+    driver_group = None
+    for g in lib.get_groups("normalized_driver_waveform"):
+        if g["driver_waveform_name"] is None:  # the library's default waveform
+            driver_group = g
+    if driver_group is None:
+        raise KitError(f"E218 shipped Liberty {path} has no default normalized_driver_waveform")
+    template_name = _unquote(driver_group.args[0])
+    slews = _floats(driver_group["index_1"])[0]
+    volts = _floats(driver_group["index_2"])[0]
+    times = _floats(driver_group["values"])
+    if times.shape != (len(slews), len(volts)):
+        raise KitError(f"E219 shipped Liberty {path}: driver waveform values are {times.shape}, "
+                       f"not {len(slews)} x {len(volts)}")
+    return Header(
+        path=path, pct=pct, units=units, capacitive_load_unit=(1.0, "ff"),
+        nom_temperature=float(lib["nom_temperature"]),
+        default_max_transition=float(lib["default_max_transition"]),
+        driver=DriverWaveform(slews, volts, times), driver_name=template_name,
+        templates=templates, raw_waveform_template=templates.get(template_name, {}),
+    )
+
+
+@dataclass(frozen=True)
+class ShippedCell:
+    """What the project takes from a shipped cell: its area and the index grids of its tables."""
+
+    area: float
+    template: dict  # (related_pin, pin) -> template name of its delay tables
+    index: dict  # (related_pin, pin) -> (index_1, index_2)
+
+
+@functools.lru_cache(maxsize=None)
+def shipped_cell(cell: str) -> ShippedCell:
+    spec = cell_spec(cell)
+    path = library_path(spec.group)
+    lib = _parse_library(path)
+    try:
+        group = lib.get_group("cell", cell)
+    except Exception as exc:
+        raise KitError(f"E220 shipped Liberty {path} has no cell {cell}") from exc
+    if group is None:
+        raise KitError(f"E220 shipped Liberty {path} has no cell {cell}")
+    index, template = {}, {}
+    for pin in group.get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            related = _unquote(timing["related_pin"])
+            for table in timing.groups:
+                if table.group_name in TABLE_KINDS:
+                    key = (related, _unquote(pin.args[0]))
+                    index[key] = (_floats(table["index_1"])[0], _floats(table["index_2"])[0])
+                    template[key] = _unquote(table.args[0])
+    if group["area"] is None:
+        raise KitError(f"E221 shipped cell {cell} in {path} has no area")
+    return ShippedCell(area=float(group["area"]), template=template, index=index)

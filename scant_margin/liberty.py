@@ -1,0 +1,180 @@
+"""Liberty writer: one library per grid point, assembled from per-cell results (design review R10).
+
+Header values (units, thresholds, slew derate, templates, driver waveform) are read from the shipped
+ASAP7 header of each cell's group; the supplies are the grid point's: voltage_map (VDD, Vdd),
+voltage_map (VSS, Vss), and the operating condition's voltage is Vdd (architecture §7).
+"""
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+import numpy as np
+
+from . import aging, kit
+from .errors import LibertyError
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS_DIR = ROOT / "build" / "cells"
+LIB_DIR = ROOT / "build" / "lib"
+
+
+def library_name(corner: str) -> str:
+    return f"scant_margin_{corner}"
+
+
+def lib_path(corner: str, out_dir: Path = LIB_DIR) -> Path:
+    return out_dir / corner / f"{library_name(corner)}.lib"
+
+
+def _num(value: float) -> str:
+    return f"{value:.6g}"
+
+
+def _row(values) -> str:
+    return ", ".join(_num(v) for v in values)
+
+
+def _table(kind: str, template: str, x1, x2, values, indent: str) -> list[str]:
+    values = np.asarray(values, dtype=float)
+    if values.shape != (len(x1), len(x2)):
+        raise LibertyError(f"E601 table {kind} is {values.shape}, index {len(x1)} x {len(x2)}")
+    if not np.isfinite(values).all():
+        raise LibertyError(f"E602 table {kind} holds a value that is not finite")
+    rows = ", \\\n".join(f'{indent}    "{_row(r)}"' for r in values)
+    return [f"{indent}{kind} ({template}) {{",
+            f'{indent}  index_1 ("{_row(x1)}");',
+            f'{indent}  index_2 ("{_row(x2)}");',
+            f"{indent}  values ( \\", rows, f"{indent}  );", f"{indent}}}"]
+
+
+def _common_header(cells: list[dict]) -> kit.Header:
+    """The shipped header of the cells' groups; the values written must agree between groups."""
+    headers = [kit.read_header(kit.cell_spec(c["cell"]).group) for c in cells]
+    first = headers[0]
+    for h in headers[1:]:
+        if h.pct != first.pct or h.units != first.units or h.driver_name != first.driver_name \
+                or not np.array_equal(h.driver.times, first.driver.times):
+            raise LibertyError(f"E603 shipped headers {first.path.name} and {h.path.name} disagree "
+                               "on thresholds, units or driver waveform")
+    return first
+
+
+def header_lines(corner: str, header: kit.Header, templates: set) -> list[str]:
+    point = aging.grid_point(corner)
+    sup = aging.supplies(point.vwin_mv)
+    op_name = f"PVT_{_num(sup.vdd).replace('.', 'P')}V_{_num(header.nom_temperature)}C"
+    lines = [
+        f"library ({library_name(corner)}) {{",
+        f'  comment : "scant-margin grid point {corner}: every device aged by {point.dvth_mv:g} mV '
+        f'(BTI), window {point.vwin_mv:g} mV (Vdd {_num(sup.vdd)} V, Vss {_num(sup.vss)} V)";',
+        "  delay_model : table_lookup;",
+        "  capacitive_load_unit (1,ff);",
+    ]
+    lines += [f'  {k} : "{v}";' for k, v in header.units.items()]
+    lines += [f"  voltage_map (VDD, {_num(sup.vdd)});", f"  voltage_map (VSS, {_num(sup.vss)});",
+              f"  default_max_transition : {_num(header.default_max_transition)};",
+              "  default_fanout_load : 1;", "  default_output_pin_cap : 0;"]
+    lines += [f"  {k} : {_num(v)};" for k, v in header.pct.items()]
+    lines += ["  nom_process : 1;", f"  nom_temperature : {_num(header.nom_temperature)};",
+              f"  nom_voltage : {_num(sup.vdd)};",
+              f"  operating_conditions ({op_name}) {{", "    process : 1;",
+              f"    temperature : {_num(header.nom_temperature)};", f"    voltage : {_num(sup.vdd)};",
+              "  }", f"  default_operating_conditions : {op_name};"]
+    for name in sorted(templates | {header.driver_name}):
+        t = header.templates.get(name)
+        if t is None:
+            raise LibertyError(f"E604 template {name} is not in the shipped header {header.path.name}")
+        lines.append(f"  lu_table_template ({name}) {{")
+        for key in ("variable_1", "variable_2"):
+            if key in t:
+                lines.append(f"    {key} : {t[key]};")
+        for key in ("index_1", "index_2"):
+            if key in t:
+                lines.append(f'    {key} ("{_row(t[key])}");')
+        lines.append("  }")
+    d = header.driver
+    lines += [f"  normalized_driver_waveform ({header.driver_name}) {{",
+              f'    index_1 ("{_row(d.slews)}");', f'    index_2 ("{_row(d.voltages)}");',
+              "    values ( \\", ", \\\n".join(f'      "{_row(r)}"' for r in d.times), "    );", "  }"]
+    return lines
+
+
+def cell_lines(c: dict, templates: dict) -> list[str]:
+    name = c["cell"]
+    lines = [f"  cell ({name}) {{", f"    area : {_num(c['area'])};",
+             "    pg_pin (VDD) {", "      pg_type : primary_power;", '      voltage_name : "VDD";', "    }",
+             "    pg_pin (VSS) {", "      pg_type : primary_ground;", '      voltage_name : "VSS";', "    }"]
+    leak = c["leakage"]
+    lines.append(f"    cell_leakage_power : {_num(np.mean([s['value'] for s in leak]))};")
+    for s in leak:
+        lines += ["    leakage_power () {", f"      value : {_num(s['value'])};",
+                  f'      when : "{s["when"]}";', "      related_pg_pin : VDD;", "    }"]
+    for pin in c["inputs"]:
+        caps = c["pins"][pin]
+        lines += [f"    pin ({pin}) {{", "      direction : input;",
+                  "      related_ground_pin : VSS;", "      related_power_pin : VDD;",
+                  f"      capacitance : {_num(caps['capacitance'])};",
+                  f"      rise_capacitance : {_num(caps['rise_capacitance'])};",
+                  f"      fall_capacitance : {_num(caps['fall_capacitance'])};", "    }"]
+    for pin in c["outputs"]:
+        arcs = [a for a in c["arcs"] if a["pin"] == pin]
+        max_cap = max(a["index_2"][-1] for a in arcs)
+        lines += [f"    pin ({pin}) {{", "      direction : output;",
+                  f'      function : "{c["function"][pin]}";',
+                  "      related_ground_pin : VSS;", "      related_power_pin : VDD;",
+                  f"      max_capacitance : {_num(max_cap)};"]
+        for a in arcs:
+            template = templates[(name, a["related_pin"], pin)]
+            lines += ["      timing () {", f'        related_pin : "{a["related_pin"]}";',
+                      f"        timing_sense : {a['timing_sense']};", "        timing_type : combinational;"]
+            for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                if kind in a["tables"]:
+                    lines += _table(kind, template, a["index_1"], a["index_2"], a["tables"][kind],
+                                    "        ")
+            lines.append("      }")
+        lines.append("    }")
+    lines.append("  }")
+    return lines
+
+
+def read_cell_result(path: Path) -> dict:
+    try:
+        data = json.loads(path.read_text())
+    except OSError as exc:
+        raise LibertyError(f"E605 cell result {path} cannot be read: {exc}") from exc
+    except json.JSONDecodeError as exc:
+        raise LibertyError(f"E606 cell result {path} is garbled: {exc}") from exc
+    for key in ("cell", "corner", "area", "pins", "leakage", "arcs", "inputs", "outputs", "function"):
+        if key not in data:
+            raise LibertyError(f"E607 cell result {path} lacks '{key}'")
+    return data
+
+
+def write_library(corner: str, cells: list[str], cells_dir: Path = CELLS_DIR,
+                  out_dir: Path = LIB_DIR) -> Path:
+    """Assemble build/lib/CORNER/scant_margin_CORNER.lib from build/cells/CORNER/CELL.json."""
+    if not cells:
+        raise LibertyError(f"E608 no cells to write at {corner}")
+    results = [read_cell_result(cells_dir / corner / f"{c}.json") for c in cells]
+    for r in results:
+        if r["corner"] != corner:
+            raise LibertyError(f"E609 result of {r['cell']} is for {r['corner']}, not {corner}")
+    header = _common_header(results)
+    templates = {}
+    for r in results:
+        shipped = kit.shipped_cell(r["cell"])
+        for a in r["arcs"]:
+            templates[(r["cell"], a["related_pin"], a["pin"])] = shipped.template[(a["related_pin"], a["pin"])]
+    lines = [f"/* scant-margin Liberty for grid point {corner}. Generated by scant_margin/liberty.py",
+             "   from the project's own ngspice runs (build/cells); do not edit. */"]
+    lines += header_lines(corner, header, set(templates.values()))
+    for r in results:
+        lines += cell_lines(r, templates)
+    lines.append("}")
+    path = lib_path(corner, out_dir)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(".lib.tmp")
+    tmp.write_text("\n".join(lines) + "\n")
+    tmp.replace(path)
+    return path

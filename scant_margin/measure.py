@@ -1,0 +1,34 @@
+"""ngspice output to numbers: every measure a deck names must be printed with a value, or it is an error."""
+from __future__ import annotations
+
+import math
+import re
+
+from .errors import MeasureError
+
+_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)",
+                   re.MULTILINE)
+_FAILED = re.compile(r"meas\w*\s+\w+\s+(\w+)\b.*failed", re.IGNORECASE)
+
+
+def read_measures(output: str, names) -> dict:
+    """Values of the named measures; a missing, failed, repeated or non-finite one is an error."""
+    failed = {m.lower() for m in _FAILED.findall(output)}
+    wanted = {n.lower() for n in names}
+    found: dict[str, float] = {}
+    for name, value in _LINE.findall(output):
+        key = name.lower()
+        if key in wanted and key in found:
+            raise MeasureError(f"E401 measure '{name}' is printed twice")
+        found[key] = float(value)
+    out = {}
+    for name in names:
+        key = name.lower()
+        if key in failed:
+            raise MeasureError(f"E402 measure '{name}' failed (did not trigger)")
+        if key not in found:
+            raise MeasureError(f"E403 measure '{name}' is missing from the ngspice output")
+        if not math.isfinite(found[key]):
+            raise MeasureError(f"E404 measure '{name}' is not finite")
+        out[name] = found[key]
+    return out

@@ -1,0 +1,177 @@
+"""Job list to worker pool: one run folder a worker, one ngspice thread a run, a content-keyed cache.
+
+The cache key holds the deck text (project root written as $ROOT), the content hash of every file the
+deck includes, the run folder's .spiceinit, the OSDI model it loads and the ngspice version, so a
+patched netlist, deck or model never reads a stale result (design review R11, architecture §11).
+"""
+from __future__ import annotations
+
+import functools
+import hashlib
+import json
+import os
+import queue
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import kit, measure
+from .errors import RunError
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+RUNS = BUILD / "runs"
+CACHE = BUILD / "cache"
+FAILED = RUNS / "failed"
+_INCLUDE = re.compile(r"^\s*\.(?:include|inc|lib)\s+\"?([^\"\s]+)\"?", re.IGNORECASE | re.MULTILINE)
+# Lines of ngspice output that mean the run is void (a stop by 'stop when' is not one of them).
+_FATAL = re.compile(r"(^error\b|simulation interrupted due to error|timestep too small|"
+                    r"singular matrix|no such (?:vector|device)|could not find|unknown subckt|"
+                    r"incomplete or empty netlist)", re.IGNORECASE | re.MULTILINE)
+
+
+@dataclass(frozen=True)
+class Job:
+    """One ngspice run: a deck made from a template, and the measures it must print."""
+
+    deck: str  # template name, for messages
+    text: str
+    measures: tuple
+
+
+def spiceinit_text() -> str:
+    osdi = kit.kit_path("osdi")
+    return ("* scant-margin run folder: one ngspice thread a run, the kit's BSIM-CMG as OSDI\n"
+            "set num_threads=1\n"
+            f"osdi {osdi}\n")
+
+
+@functools.lru_cache(maxsize=1)
+def ngspice_version() -> str:
+    try:
+        out = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60).stdout
+    except (OSError, subprocess.TimeoutExpired) as exc:
+        raise RunError(f"E301 ngspice cannot be started: {exc}") from exc
+    match = re.search(r"ngspice-\S+", out)
+    if not match:
+        raise RunError(f"E302 'ngspice -v' printed no version: {out[:200]!r}")
+    return match.group(0)
+
+
+@functools.lru_cache(maxsize=None)
+def _file_hash(path: str, mtime_ns: int, size: int) -> str:
+    h = hashlib.sha256()
+    with open(path, "rb") as fh:
+        for chunk in iter(lambda: fh.read(1 << 20), b""):
+            h.update(chunk)
+    return h.hexdigest()
+
+
+def file_hash(path: Path) -> str:
+    try:
+        st = path.stat()
+    except OSError as exc:
+        raise RunError(f"E303 included file {path} is missing") from exc
+    return _file_hash(str(path), st.st_mtime_ns, st.st_size)
+
+
+def includes(text: str) -> list[Path]:
+    return [Path(p) for p in _INCLUDE.findall(text)]
+
+
+def cache_key(job: Job) -> str:
+    init = spiceinit_text()
+    h = hashlib.sha256()
+    h.update(job.text.replace(str(ROOT), "$ROOT").encode())
+    for path in includes(job.text):
+        h.update(file_hash(path).encode())
+    h.update(init.replace(str(ROOT), "$ROOT").encode())
+    h.update(file_hash(kit.kit_path("osdi")).encode())
+    h.update(ngspice_version().encode())
+    h.update(",".join(job.measures).encode())
+    return h.hexdigest()
+
+
+def _cache_path(key: str) -> Path:
+    return CACHE / key[:2] / f"{key}.json"
+
+
+def _run_in(folder: Path, job: Job, key: str) -> dict:
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit_text())
+    deck = folder / "deck.sp"
+    deck.write_text(job.text)
+    try:
+        proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                              text=True, timeout=600)
+    except subprocess.TimeoutExpired as exc:
+        raise RunError(_fail(folder, job, key, "ngspice ran past 600 s")) from exc
+    output = proc.stdout + proc.stderr
+    (folder / "ngspice.out").write_text(output)
+    fatal = _FATAL.search(output)
+    if proc.returncode != 0 or fatal:
+        why = fatal.group(0) if fatal else f"exit code {proc.returncode}"
+        raise RunError(_fail(folder, job, key, f"ngspice failed ({why})"))
+    try:
+        return measure.read_measures(output, job.measures)
+    except measure.MeasureError as exc:
+        raise measure.MeasureError(_fail(folder, job, key, str(exc))) from exc
+
+
+def _fail(folder: Path, job: Job, key: str, why: str) -> str:
+    """Keep the failed deck and its output, and say where they are."""
+    keep = FAILED / key[:16]
+    keep.mkdir(parents=True, exist_ok=True)
+    for name in ("deck.sp", "ngspice.out", ".spiceinit"):
+        if (folder / name).exists():
+            shutil.copy(folder / name, keep / name)
+    return f"E304 {why}: deck '{job.deck}' in run folder {folder}, kept in {keep}"
+
+
+def run_one(job: Job, folder: Path) -> dict:
+    key = cache_key(job)
+    cached = _cache_path(key)
+    if cached.exists():
+        return json.loads(cached.read_text())
+    result = _run_in(folder, job, key)
+    cached.parent.mkdir(parents=True, exist_ok=True)
+    tmp = cached.with_suffix(f".{os.getpid()}.tmp")
+    tmp.write_text(json.dumps(result))
+    tmp.replace(cached)
+    return result
+
+
+def workers() -> int:
+    value = os.environ.get("SCANT_WORKERS")
+    if value is None:
+        return os.cpu_count() or 1
+    if not value.isdigit() or int(value) < 1:
+        raise RunError(f"E305 SCANT_WORKERS='{value}' is not a positive count")
+    return int(value)
+
+
+def run_jobs(jobs: list[Job], n_workers: int | None = None, runs_dir: Path = RUNS) -> list[dict]:
+    """Run every job (or read it from the cache); results in job order. The first failure stops."""
+    n = min(n_workers or workers(), max(1, len(jobs)))
+    folders: queue.Queue = queue.Queue()
+    for k in range(n):
+        folders.put(runs_dir / f"worker{k}")
+
+    def task(job: Job) -> dict:
+        folder = folders.get()
+        try:
+            return run_one(job, folder)
+        finally:
+            folders.put(folder)
+
+    with ThreadPoolExecutor(max_workers=n) as pool:
+        futures = [pool.submit(task, job) for job in jobs]
+        try:
+            return [f.result() for f in futures]
+        except Exception:
+            for f in futures:
+                f.cancel()
+            raise
