@@ -8,7 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import aging, characterise, check_tables, kit, liberty, netlist
+from . import aging, characterise, check_tables, kit, liberty, netlist, pending
 from .errors import ScantError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,6 +34,11 @@ def check_fit_corner(name: str) -> str:
     return name
 
 
+def check_fit_list_or_none(text: str) -> list[str]:
+    """Fit points, or 'none' (an empty list: reuse the stored index)."""
+    return [] if text == "none" else _list(check_fit_corner)(text)
+
+
 def _list(checker):
     def parse(text: str) -> list[str]:
         items = [t for t in text.split(",") if t]
@@ -46,6 +51,7 @@ def _list(checker):
 # ---------------------------------------------------------------- steps
 
 STEPS = {}
+OPTIONAL = ("--refine-over",)
 
 
 def step(name: str, help_text: str, args: list[tuple[str, object, str]]):
@@ -110,7 +116,7 @@ def do_liberty(a):
 @step("build", "netlists, index refinement over the fit points given, tables, checks and Liberty",
       [("--cells", _list(check_cell), "cells, comma-separated"),
        ("--corners", _list(check_corner), "grid points, comma-separated"),
-       ("--refine-over", _list(check_fit_corner), "fit points whose union sets the index "
+       ("--refine-over", check_fit_list_or_none, "fit points whose union sets the index "
         "(default: the fit points among --corners; none: reuse build/index)")])
 def do_build(a):
     fit = {p.name for p in aging.fit_points()}
@@ -130,13 +136,23 @@ def do_device_test(a):
         raise ScantError(f"E120 the device test failed (pytest exit {code})")
 
 
+@step("pending-check", "fail if a row of the pending list covers an accuracy gate",
+      [("--file", Path, "the pending list (signoff/pending)")])
+def do_pending_check(a):
+    rows = pending.read_rows(a.file)
+    gates = pending.gate_rows(rows)
+    if gates:
+        raise ScantError("E133 accuracy gates stand on the pending list: " + ", ".join(gates))
+    print(f"pending-check: {len(rows)} rows, none covers an accuracy gate")
+
+
 def parser() -> argparse.ArgumentParser:
     p = argparse.ArgumentParser(prog="scant-margin", description=__doc__)
     sub = p.add_subparsers(dest="step", required=True)
     for name, (fn, help_text, args) in STEPS.items():
         s = sub.add_parser(name, help=help_text)
         for flag, checker, help_arg in args:
-            s.add_argument(flag, type=str, required=flag != "--refine-over", help=help_arg,
+            s.add_argument(flag, type=str, required=flag not in OPTIONAL, help=help_arg,
                            dest=flag.lstrip("-").replace("-", "_"))
         s.set_defaults(_fn=fn, _args=args)
     return p

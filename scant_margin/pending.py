@@ -1,0 +1,44 @@
+"""signoff/pending: the one list of unmet figures and unbuilt parts. An accuracy gate (kit median,
+held-out points, timed paths) may never stand on it (architecture §11); this reads the list and says
+which rows, if any, cover one."""
+from __future__ import annotations
+
+import fnmatch
+import re
+from pathlib import Path
+
+from .errors import ConfigError
+
+# signoff's checks that carry accuracy gates in kind models, and the project's own gate names.
+GATE_CHECKS = ("arcs", "reference", "held-out", "check-constraints", "paths")
+_ROW = re.compile(r"^(\S+)\s+(\S.*)$")
+
+
+def read_rows(path: Path) -> list[tuple[str, str]]:
+    """(key, reason) of every row; '#' starts a comment line. A row without a reason is an error."""
+    try:
+        text = Path(path).read_text()
+    except OSError as exc:
+        raise ConfigError(f"E130 pending list {path} cannot be read: {exc}") from exc
+    rows = []
+    for n, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        match = _ROW.match(line.strip())
+        if not match:
+            raise ConfigError(f"E131 {path}:{n}: row '{line.strip()}' has no reason")
+        key, reason = match.groups()
+        if key.count(":") < 1:
+            raise ConfigError(f"E132 {path}:{n}: key '{key}' is not NAME:CHECK[:ITEM]")
+        rows.append((key, reason))
+    return rows
+
+
+def covers_gate(key: str) -> bool:
+    """Whether a row's key covers an accuracy gate (a wildcard check covers every check)."""
+    check = key.split(":")[1]
+    return any(fnmatch.fnmatchcase(gate, check) for gate in GATE_CHECKS)
+
+
+def gate_rows(rows) -> list[str]:
+    return [key for key, _ in rows if covers_gate(key)]
