@@ -8,7 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import aging, characterise, check_tables, kit, liberty, netlist, pending
+from . import aging, characterise, check_tables, kit, liberty, netlist, pending, run
 from .errors import ScantError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -50,6 +50,14 @@ def _list(checker):
 
 # ---------------------------------------------------------------- steps
 
+
+def _runs_since(before: dict) -> str:
+    jobs = run.STATS["jobs"] - before["jobs"]
+    sims = run.STATS["simulated"] - before["simulated"]
+    secs = run.STATS["seconds"] - before["seconds"]
+    per = f", {secs / sims:.3f} s a run" if sims else ""
+    return f"{jobs} runs asked, {sims} simulated, {jobs - sims} from the cache{per}"
+
 STEPS = {}
 OPTIONAL = ("--refine-over",)
 
@@ -76,8 +84,9 @@ def do_netlists(a):
        ("--corners", _list(check_fit_corner), "fit points, comma-separated")])
 def do_refine(a):
     for cell in a.cells:
-        t0 = time.time()
+        t0, before = time.time(), dict(run.STATS)
         result = characterise.refine_cell(cell, a.corners)
+        print(f"{cell} refined over {','.join(a.corners)}: {_runs_since(before)}")
         for arc, idx in result.items():
             print(f"{cell} {arc}: index_1 {len(idx['index_1'])}, index_2 {len(idx['index_2'])}, "
                   f"misses {len(idx['misses'])} ({time.time() - t0:.1f} s)")
@@ -92,9 +101,10 @@ def do_refine(a):
 def do_characterise(a):
     for corner in a.corners:
         for cell in a.cells:
-            t0 = time.time()
+            t0, before = time.time(), dict(run.STATS)
             path = characterise.characterise_cell(cell, corner)
-            print(f"{cell} {corner}: {path.relative_to(ROOT)} ({time.time() - t0:.1f} s)")
+            print(f"{cell} {corner}: {path.relative_to(ROOT)} ({time.time() - t0:.1f} s; "
+                  f"{_runs_since(before)})")
 
 
 @step("check-tables", "load monotony and shift/window sense of built tables",

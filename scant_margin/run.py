@@ -14,6 +14,8 @@ import queue
 import re
 import shutil
 import subprocess
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -31,6 +33,11 @@ _INCLUDE = re.compile(r"^\s*\.(?:include|inc|lib)\s+\"?([^\"\s]+)\"?", re.IGNORE
 _FATAL = re.compile(r"(^error\b|simulation interrupted due to error|timestep too small|"
                     r"singular matrix|no such (?:vector|device)|could not find|unknown subckt|"
                     r"incomplete or empty netlist)", re.IGNORECASE | re.MULTILINE)
+
+
+# Jobs asked for, ngspice runs made (cache misses) and their summed wall seconds, for reports/runs.md.
+STATS = {"jobs": 0, "simulated": 0, "seconds": 0.0}
+_STATS_LOCK = threading.Lock()
 
 
 @dataclass(frozen=True)
@@ -134,9 +141,15 @@ def _fail(folder: Path, job: Job, key: str, why: str) -> str:
 def run_one(job: Job, folder: Path) -> dict:
     key = cache_key(job)
     cached = _cache_path(key)
+    with _STATS_LOCK:
+        STATS["jobs"] += 1
     if cached.exists():
         return json.loads(cached.read_text())
+    t0 = time.perf_counter()
     result = _run_in(folder, job, key)
+    with _STATS_LOCK:
+        STATS["simulated"] += 1
+        STATS["seconds"] += time.perf_counter() - t0
     cached.parent.mkdir(parents=True, exist_ok=True)
     tmp = cached.with_suffix(f".{os.getpid()}.tmp")
     tmp.write_text(json.dumps(result))

@@ -1,0 +1,57 @@
+# scant-margin
+
+scant-margin writes ASAP7 (R flavour, TT, 25 °C) Liberty models that carry BTI ageing (a threshold
+shift, `dvth`) and supply droop (the window `vwin` = Vdd − Vss, with Vdd dropped and Vss raised)
+together, and proves every table against ngspice. Every number in its Liberty files comes from the
+project's own ngspice runs on the kit's transistor netlists (`asap7sc7p5t_28_R.sp`) and models
+(`7nm_TT.pm` through `bsimcmg.osdi`); header values (units, thresholds, index grids, driver waveform)
+are read from the shipped ASAP7 Liberty header of each cell's group.
+
+## The two commands
+
+    make         # the main job: sets up build/venv, builds the CI sample and writes its Liberty
+    make test    # the tests: sets up build/venv and runs pytest
+
+`make` builds, for now, INVx1 and NAND2xp5 at the grid points `dv0_vw700` (the kit's own corner) and
+`dv50_vw500` (every device aged by 50 mV, Vdd 0.60 V, Vss 0.10 V) and writes
+`build/lib/CORNER/scant_margin_CORNER.lib`. Both commands need `python3` (3.11), `ngspice`, and the
+kits at `$PDK_ROOT` (asap7) and `$FLOW_HOME` (the shipped ASAP7 Liberty); `.ci/run` checks for them.
+
+## Sign-off
+
+The project needs the machine's `signoff` command: it is the project's sign-off, and it re-simulates
+what the project built. Run it from the project's root:
+
+    signoff run signoff/ci.toml
+
+Only a last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed stands on
+`signoff/pending`, the one list of unmet figures and unbuilt parts, which CI prints; no release is cut
+while it holds a row. The locked specification (`signoff/*.limits.toml`) is copied from the shared lock
+and compared by `signoff run` itself.
+
+## Steps
+
+`python -m scant_margin <step>` (the `scant-margin` command once installed), each with `--help`:
+
+| step | what it does |
+|---|---|
+| `netlists` | aged netlists `build/netlists/CORNER/CELL.sp` (N devices, `DELVTRAND = −dvth`) |
+| `refine` | each arc's index: shipped points plus confirmed midpoints, union over the fit points given |
+| `characterise` | delay and slew tables, pin capacitance, leakage: `build/cells/CORNER/CELL.json` |
+| `check-tables` | load monotony, and sense in shift and window, of every delay and slew table |
+| `liberty` | one Liberty file per grid point, assembled from per-cell results |
+| `build` | all of the above |
+| `device-test` | the device test of the shift's sign (`tests/test_device_shift.py`) |
+| `pending-check` | fails if a row of `signoff/pending` covers an accuracy gate |
+
+Runs are cached in `build/cache`, keyed by the deck text and the content hash of every file it
+includes, the `.spiceinit`, the OSDI model and the ngspice version. `SCANT_WORKERS` sets the number of
+parallel ngspice runs (default: the number of cores); each run uses one thread.
+
+## Layout
+
+`scant_margin/` (the package, decks in `scant_margin/decks/`), `config/grid.toml` (lattice, fit set,
+droop split, ageing law), `config/cells.toml` (cells, pins, arcs), `signoff/` (configuration, locked
+limits, pending list), `liberty/samples/` (committed Liberty samples, compared with a rebuild by
+signoff), `tests/` (pytest; `tests/cases/` own inputs, `tests/faults/` deliberate-bug patches),
+`reports/`, `docs/review.md` (the design review and the test or run that shows each finding).
