@@ -10,7 +10,7 @@ SM := $(PY) -m scant_margin
 CELLS := INVx1_ASAP7_75t_R,NAND2xp5_ASAP7_75t_R
 CORNERS := dv0_vw700,dv50_vw500
 
-.PHONY: all venv libs test signoff device-test clean
+.PHONY: all venv libs test signoff device-test clean samples
 
 all: libs
 
@@ -35,3 +35,7 @@ signoff: libs
 
 clean:
 	rm -rf build/netlists build/cells build/lib build/index build/runs
+
+# Renew the committed Liberty samples from a build (signoff's [[rebuilt]] compares them).
+samples: libs
+	cp build/lib/dv0_vw700/scant_margin_dv0_vw700.lib build/lib/dv50_vw500/scant_margin_dv50_vw500.lib liberty/samples/

@@ -9,13 +9,14 @@ from __future__ import annotations
 
 import itertools
 import json
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
 
 import numpy as np
 
-from . import aging, kit, netlist, run
+from . import aging, kit, netlist, run, search
 from .errors import TableError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,6 +27,8 @@ REFINE_PCT = 2.5  # half the specification's 5%
 REFINE_PS = 1.0  # half the specification's 2 ps
 MAX_HALVINGS = 2
 T_START_PS = 10.0  # quiet time before the input edge
+# Largest time step (ps); ngspice's own step control and the waveform's breakpoints set the rest.
+TSTEP_PS = 1.0
 RUN_SLACK_PS = 5000.0  # limit of a run past its input edge; 'stop when' ends it far sooner
 
 
@@ -45,12 +48,14 @@ class Point:
     supplies: aging.Supplies
     netlist: Path
     models: Path
+    temp_c: float = 25.0
 
 
 def point_for(cell: str, corner: str) -> Point:
     path = netlist.write_cell_netlist(cell, corner)
     grid_point = aging.grid_point(corner)
-    return Point(corner, aging.supplies(grid_point.vwin_mv), path, kit.kit_path("models"))
+    return Point(corner, aging.supplies(grid_point.vwin_mv), path, kit.kit_path("models"),
+                 kit.nominal_temperature(kit.cell_spec(cell).group))
 
 
 # ---------------------------------------------------------------- driver waveform and decks
@@ -106,11 +111,10 @@ def arc_deck(cell: str, arc: kit.Arc, point: Point, header: kit.Header,
     past = upper + (100 - upper) / 2 if out_rising else lower / 2
     values = dict(
         cell=cell, related_pin=arc.related_pin, pin=arc.pin, in_edge=in_key, out_edge=out_key,
-        slew_ps=f"{slew_ps:g}", load_ff=f"{load_ff:g}", corner=point.corner,
+        slew_ps=f"{slew_ps:g}", load_ff=f"{load_ff:g}", corner=point.corner, temp_c=f"{point.temp_c:g}",
         models=point.models, netlist=point.netlist, vdd=f"{sup.vdd:.6g}", vss=f"{sup.vss:.6g}",
         side_sources=side_text, pwl=_pwl_text(pwl), ports=_ports(cell, nodes),
-        tstep_ps=f"{min(1.0, max(0.1, slew_ps / 50)):.3g}",
-        tmax_ps=f"{pwl[-1][0] + RUN_SLACK_PS:.6g}",
+        tstep_ps=f"{TSTEP_PS:g}", tmax_ps=f"{pwl[-1][0] + RUN_SLACK_PS:.6g}",
         stop_cmp=">" if out_rising else "<", v_stop=f"{sup.level(past):.6g}",
         v_in=f"{sup.level(pct[f'input_threshold_pct_{in_key}']):.6g}",
         v_out=f"{sup.level(pct[f'output_threshold_pct_{out_key}']):.6g}",
@@ -149,8 +153,232 @@ def simulate_arc(cell: str, arc: kit.Arc, point: Point, header: kit.Header,
     return tables
 
 
-def refine_bound(value: np.ndarray) -> np.ndarray:
-    return np.maximum(REFINE_PCT / 100.0 * np.abs(value), REFINE_PS)
+def arc_tables(cell: str, arc: kit.Arc, point: Point, header: kit.Header, slews, loads) -> dict:
+    """Delay and slew tables of a combinational or a clock-to-Q arc."""
+    if arc.timing_type == "combinational":
+        return simulate_arc(cell, arc, point, header, slews, loads)
+    if arc.timing_type in ("rising_edge", "falling_edge"):
+        return simulate_clock_arc(cell, arc, point, header, slews, loads)
+    raise TableError(f"E512 arc {arc.related_pin}->{arc.pin} of {cell}: timing_type "
+                     f"'{arc.timing_type}' has no deck")
+
+
+# ---------------------------------------------------------------- clock-to-Q and constraints
+
+
+def threshold_time(header: kit.Header, slew_ps: float, pct: float) -> float:
+    """Time (ps) from the start of a driver-waveform edge to its pct point."""
+    return float(np.interp(pct / 100.0, header.driver.voltages, header.driver.times_at(slew_ps)))
+
+
+def _storage_ic(clocked: kit.Clocked, q_old: int, sup: aging.Supplies) -> str:
+    """.ic of the storage nets so the output starts at its old value (one capture edge a run)."""
+    parts = []
+    for net, expr in sorted(clocked.storage.items()):
+        if expr not in ("Q", "!Q"):
+            raise TableError(f"E513 storage net {net}: level '{expr}' is not Q or !Q")
+        level = q_old if expr == "Q" else 1 - q_old
+        parts.append(f"v(xdut.{net.lower()})={sup.vdd if level else sup.vss:.6g}")
+    return " ".join(parts)
+
+
+def captured_output(clocked: kit.Clocked, data: int) -> int:
+    """Output level after capturing a data level."""
+    return 1 - data if clocked.output_inverts else data
+
+
+def clock_arc_deck(spec: kit.CellSpec, arc: kit.Arc, point: Point, header: kit.Header, data: int,
+                   slew_ps: float, load_ff: float) -> run.Job:
+    """Clock-to-Q with the data held at `data` long before the active clock edge."""
+    clocked, sup, pct = spec.clocked, point.supplies, header.pct
+    if clocked is None:
+        raise TableError(f"E514 cell {spec.name} has no [clocked] description")
+    q_new = captured_output(clocked, data)
+    clk_rising = clocked.clock_edge == "rise"
+    side_text, nodes = _side_sources({clocked.data: data}, sup)
+    nodes.update({"VDD": "vdd", "VSS": "vss", clocked.clock: "clk", arc.pin: "out"})
+    edge = pwl_edge(header, slew_ps, clk_rising, sup, T_START_PS)
+    in_key, out_key = clocked.clock_edge, ("rise" if q_new else "fall")
+    lower = pct[f"slew_lower_threshold_pct_{out_key}"]
+    upper = pct[f"slew_upper_threshold_pct_{out_key}"]
+    slew_from, slew_to = (lower, upper) if q_new else (upper, lower)
+    past = upper + (100 - upper) / 2 if q_new else lower / 2
+    values = dict(
+        cell=spec.name, clock=clocked.clock, pin=arc.pin, clock_edge=in_key, data_pin=clocked.data,
+        data_level=data, slew_ps=f"{slew_ps:g}", load_ff=f"{load_ff:g}", corner=point.corner, temp_c=f"{point.temp_c:g}",
+        models=point.models, netlist=point.netlist, vdd=f"{sup.vdd:.6g}", vss=f"{sup.vss:.6g}",
+        side_sources=side_text, pwl=_pwl_text([(0.0, edge[0][1])] + edge), ports=_ports(spec.name, nodes),
+        ic=_storage_ic(clocked, 1 - q_new, sup),
+        tstep_ps=f"{TSTEP_PS:g}", tmax_ps=f"{edge[-1][0] + RUN_SLACK_PS:.6g}",
+        stop_cmp=">" if q_new else "<", v_stop=f"{sup.level(past):.6g}",
+        in_edge=in_key, out_edge=out_key,
+        v_in=f"{sup.level(pct[f'input_threshold_pct_{in_key}']):.6g}",
+        v_out=f"{sup.level(pct[f'output_threshold_pct_{out_key}']):.6g}",
+        v_slew_from=f"{sup.level(slew_from):.6g}", v_slew_to=f"{sup.level(slew_to):.6g}",
+    )
+    return run.Job("clk_to_q", deck_template("clk_to_q").substitute(values), ("cell_delay", "transition"))
+
+
+def simulate_clock_arc(cell: str, arc: kit.Arc, point: Point, header: kit.Header, slews, loads) -> dict:
+    """cell_rise/rise_transition (output rising) and cell_fall/fall_transition of a clock-to-Q arc."""
+    spec = kit.cell_spec(cell)
+    jobs, keys = [], []
+    for data in (0, 1):
+        for i, j in itertools.product(range(len(slews)), range(len(loads))):
+            jobs.append(clock_arc_deck(spec, arc, point, header, data, slews[i], loads[j]))
+            keys.append((data, i, j))
+    derate = header.pct["slew_derate_from_library"]
+    tables: dict = {}
+    for (data, i, j), res in zip(keys, run.run_jobs(jobs)):
+        rising = captured_output(spec.clocked, data) == 1
+        d_kind, s_kind = ("cell_rise", "rise_transition") if rising else ("cell_fall", "fall_transition")
+        for kind in (d_kind, s_kind):
+            tables.setdefault(kind, np.zeros((len(slews), len(loads))))
+        tables[d_kind][i, j] = res["cell_delay"] * 1e12
+        tables[s_kind][i, j] = res["transition"] * 1e12 / derate
+    return tables
+
+
+@dataclass(frozen=True)
+class ProbeSetup:
+    """One constraint entry's fixed part: which check, which data edge, the two slews and the load."""
+
+    spec: kit.CellSpec
+    pin: str  # the output watched
+    timing_type: str  # setup_rising / hold_rising (or _falling)
+    data_rising: bool
+    data_slew_ps: float
+    clock_slew_ps: float
+    load_ff: float
+
+    @property
+    def is_setup(self) -> bool:
+        return self.timing_type.startswith("setup")
+
+    @property
+    def captured_data(self) -> int:
+        """Setup: the new data must be captured; hold: the old data must be kept."""
+        new = 1 if self.data_rising else 0
+        return new if self.is_setup else 1 - new
+
+
+def probe_deck(ps: ProbeSetup, point: Point, header: kit.Header, margin_ps: float,
+               relaxed_ps: float, relaxed_transition_ps: float) -> run.Job:
+    """Constraint probe: the data edge `margin_ps` on the relaxed side of the clock (50% points)."""
+    clocked, sup, pct = ps.spec.clocked, point.supplies, header.pct
+    q_new = captured_output(clocked, ps.captured_data)
+    clk_rising = clocked.clock_edge == "rise"
+    in_key = clocked.clock_edge
+    d_key = "rise" if ps.data_rising else "fall"
+    t50c = threshold_time(header, ps.clock_slew_ps, pct[f"input_threshold_pct_{in_key}"])
+    t50d = threshold_time(header, ps.data_slew_ps, pct[f"input_threshold_pct_{d_key}"])
+    sign = -1.0 if ps.is_setup else 1.0  # setup: data before the clock; hold: after
+    t_clk50 = T_START_PS + max(t50c, t50d - sign * margin_ps)
+    clock = pwl_edge(header, ps.clock_slew_ps, clk_rising, sup, t_clk50 - t50c)
+    data = pwl_edge(header, ps.data_slew_ps, ps.data_rising, sup, t_clk50 + sign * margin_ps - t50d)
+    # stop time from the relaxed run: twice the relaxed clock-to-Q past the last input edge's end
+    t_end = max(t_clk50 + 2 * relaxed_ps, max(clock[-1][0], data[-1][0]) + relaxed_ps) \
+        + relaxed_transition_ps
+    out_key = "rise" if q_new else "fall"
+    side_text, nodes = _side_sources({}, sup)
+    nodes.update({"VDD": "vdd", "VSS": "vss", clocked.clock: "clk", clocked.data: "data", ps.pin: "out"})
+    values = dict(
+        cell=ps.spec.name, constraint=ps.timing_type, data_pin=clocked.data, data_edge=d_key,
+        clock=clocked.clock, clock_edge=in_key, margin_ps=f"{margin_ps:.6g}",
+        data_slew_ps=f"{ps.data_slew_ps:g}", clock_slew_ps=f"{ps.clock_slew_ps:g}", corner=point.corner, temp_c=f"{point.temp_c:g}",
+        models=point.models, netlist=point.netlist, vdd=f"{sup.vdd:.6g}", vss=f"{sup.vss:.6g}",
+        side_sources=side_text, clock_pwl=_pwl_text([(0.0, clock[0][1])] + clock),
+        data_pwl=_pwl_text([(0.0, data[0][1])] + data), ports=_ports(ps.spec.name, nodes),
+        load_ff=f"{ps.load_ff:g}", ic=_storage_ic(clocked, 1 - q_new, sup),
+        tstep_ps=f"{TSTEP_PS:g}",
+        tmax_ps=f"{t_end:.6g}", out_edge=out_key,
+        v_in=f"{sup.level(pct[f'input_threshold_pct_{in_key}']):.6g}",
+        v_out=f"{sup.level(pct[f'output_threshold_pct_{out_key}']):.6g}",
+    )
+    return run.Job("constraint_probe", deck_template("constraint_probe").substitute(values), ("q_final",),
+                   ("clk_to_q",))
+
+
+def read_probe(result: dict, ps: ProbeSetup, point: Point, relaxed_ps: float,
+               job: run.Job) -> search.Probe:
+    """Captured when q_final sits past the output's 50% point toward its new value; then clock-to-Q."""
+    q_new = captured_output(ps.spec.clocked, ps.captured_data)
+    mid = point.supplies.level(50.0)
+    captured = result["q_final"] > mid if q_new else result["q_final"] < mid
+    if not captured:
+        return search.Probe(False)
+    if "clk_to_q" not in result:
+        raise TableError(f"E515 probe captured but printed no clk_to_q: deck '{job.deck}' "
+                         f"({ps.timing_type}, margin in the deck title)")
+    return search.Probe(True, (result["clk_to_q"] * 1e12 - relaxed_ps) / relaxed_ps)
+
+
+def relaxed_clock_to_q(ps: ProbeSetup, point: Point, header: kit.Header) -> tuple[float, float]:
+    """Clock-to-Q and output transition (ps) with the data settled long before the edge."""
+    arc = next(a for a in ps.spec.arcs if a.pin == ps.pin and a.related_pin == ps.spec.clocked.clock)
+    job = clock_arc_deck(ps.spec, arc, point, header, ps.captured_data, ps.clock_slew_ps, ps.load_ff)
+    res = run.run_single(job)
+    return res["cell_delay"] * 1e12, res["transition"] * 1e12
+
+
+def search_entry(ps: ProbeSetup, point: Point, header: kit.Header, seeds: list) -> search.SearchResult:
+    """One constraint entry: the margin at which clock-to-Q is pushed out by 10%."""
+    relaxed_ps, relaxed_tr = relaxed_clock_to_q(ps, point, header)
+
+    def probe(margin: float) -> search.Probe:
+        job = probe_deck(ps, point, header, margin, relaxed_ps, relaxed_tr)
+        return read_probe(run.run_single(job), ps, point, relaxed_ps, job)
+
+    try:
+        return search.find_margin(probe, seeds)
+    except search.SearchError as exc:
+        raise search.SearchError(
+            f"{exc}: {ps.spec.name} {ps.timing_type} {'rise' if ps.data_rising else 'fall'}_constraint "
+            f"at data slew {ps.data_slew_ps:g} ps, clock slew {ps.clock_slew_ps:g} ps, {point.corner}, "
+            "deck 'constraint_probe'") from exc
+
+
+def constraint_tables(spec: kit.CellSpec, con: kit.Constraint, timing_type: str, point: Point,
+                      header: kit.Header, d_slews, clk_slews, load_ff: float, seed_fn=None) -> dict:
+    """rise_constraint / fall_constraint (ps) of one check over (data slew, clock slew).
+
+    Each row (data edge, data slew) is a chain over the clock slews, each entry seeded from the one
+    before it and from seed_fn(kind, data slew, clock slew) (the same entry at the nearest built point).
+    """
+    pin = next(a.pin for a in spec.arcs if a.related_pin == con.related_pin)
+
+    def chain(data_rising: bool, i: int) -> list:
+        kind = "rise_constraint" if data_rising else "fall_constraint"
+        out, previous = [], None
+        for j, clk_slew in enumerate(clk_slews):
+            seeds = list(seed_fn(kind, d_slews[i], clk_slew)) if seed_fn else []
+            if previous is not None:
+                seeds.append(previous)
+            ps = ProbeSetup(spec, pin, timing_type, data_rising, d_slews[i], clk_slew, load_ff)
+            result = search_entry(ps, point, header, seeds[-2:])
+            previous = result.margin_ps
+            out.append((j, result))
+        return out
+
+    tables = {k: np.zeros((len(d_slews), len(clk_slews))) for k in ("rise_constraint", "fall_constraint")}
+    runs = []
+    chains = [(r, i) for r in (True, False) for i in range(len(d_slews))]
+    with ThreadPoolExecutor(max_workers=max(1, len(chains))) as pool:
+        for (rising, i), results in zip(chains, pool.map(lambda c: chain(*c), chains)):
+            kind = "rise_constraint" if rising else "fall_constraint"
+            for j, res in results:
+                tables[kind][i, j] = res.margin_ps
+                runs.append(res.runs + 1)  # the search's probes and its relaxed run
+    CONSTRAINT_RUNS.extend(runs)
+    return tables
+
+
+# Runs per constraint entry (probes plus the relaxed run), for reports/runs.md.
+CONSTRAINT_RUNS: list = []
+
+
+def refine_bound(value: np.ndarray, pct: float = REFINE_PCT, ps: float = REFINE_PS) -> np.ndarray:
+    return np.maximum(pct / 100.0 * np.abs(value), ps)
 
 
 def predicted_errors(x: np.ndarray, table: np.ndarray, axis: int) -> np.ndarray:
@@ -159,32 +387,33 @@ def predicted_errors(x: np.ndarray, table: np.ndarray, axis: int) -> np.ndarray:
     f'' at each interior node from its three-point difference; an interval takes the larger of its two
     ends (an end interval, its one interior neighbour). Shape: intervals x other axis.
     """
-    f = np.moveaxis(table, axis, 0)
+    f = np.moveaxis(np.asarray(table, dtype=float), axis, 0)
     h = np.diff(x)
     if len(x) < 3:
         return np.zeros((len(h),) + f.shape[1:])
     slope = np.diff(f, axis=0) / h[:, None]
-    f2 = 2 * np.diff(slope, axis=0) / (h[:-1] + h[1:])[:, None]  # at nodes 1..n-2
-    f2 = np.abs(f2)
-    left = np.vstack([f2[:1], f2])  # node i of interval i (first interval borrows node 1)
-    right = np.vstack([f2, f2[-1:]])  # node i+1 of interval i (last interval borrows node n-2)
+    f2 = np.abs(2 * np.diff(slope, axis=0) / (h[:-1] + h[1:])[:, None])  # at nodes 1..n-2
+    left = np.vstack([f2[:1], f2])  # node i of interval i (the first interval borrows node 1)
+    right = np.vstack([f2, f2[-1:]])  # node i+1 of interval i (the last borrows node n-2)
     return np.maximum(left, right) * (h ** 2)[:, None] / 8.0
 
 
-def candidate_midpoints(x: np.ndarray, tables: list[np.ndarray], axis: int) -> list[int]:
+def candidate_midpoints(x: np.ndarray, tables: list[np.ndarray], axis: int,
+                        pct: float = REFINE_PCT, ps: float = REFINE_PS) -> list[int]:
     """Intervals whose predicted error exceeds the refinement bound in any table."""
     out = set()
     for table in tables:
         err = predicted_errors(x, table, axis)
-        f = np.moveaxis(table, axis, 0)
+        f = np.moveaxis(np.asarray(table, dtype=float), axis, 0)
         mid = (f[:-1] + f[1:]) / 2
-        out.update(np.nonzero((err > refine_bound(mid)).any(axis=1))[0].tolist())
+        out.update(np.nonzero((err > refine_bound(mid, pct, ps)).any(axis=1))[0].tolist())
     return sorted(out)
 
 
-def midpoint_misses(lin: np.ndarray, sim: np.ndarray) -> np.ndarray:
+def midpoint_misses(lin: np.ndarray, sim: np.ndarray, pct: float = REFINE_PCT,
+                    ps: float = REFINE_PS) -> np.ndarray:
     """|simulated - linear| at a midpoint line, in ps, less the bound (positive: it misses)."""
-    return np.abs(sim - lin) - refine_bound(sim)
+    return np.abs(sim - lin) - refine_bound(sim, pct, ps)
 
 
 @dataclass
@@ -195,53 +424,65 @@ class ArcIndex:
     misses: list = field(default_factory=list)
 
 
-def refine_arc(cell: str, arc: kit.Arc, points: list[Point], header: kit.Header) -> ArcIndex:
-    """The refined index of one arc's tables, shared by every grid point (union over the fit points)."""
-    shipped = kit.shipped_cell(cell).index[(arc.related_pin, arc.pin)]
-    x1, x2 = list(shipped[0]), list(shipped[1])
-    depth1 = {(a, b): 0 for a, b in zip(x1[:-1], x1[1:])}
-    depth2 = {(a, b): 0 for a, b in zip(x2[:-1], x2[1:])}
+def refine_index(x1: list, x2: list, simulate, points: list, pct: float, ps: float) -> tuple:
+    """Shipped index plus confirmed midpoints, at most MAX_HALVINGS per interval, union over points.
+
+    simulate(point, index_1, index_2) -> {table kind: array}. Returns (index_1, index_2, misses).
+    """
+    x1, x2 = list(x1), list(x2)
+    depth = [{(a, b): 0 for a, b in zip(x[:-1], x[1:])} for x in (x1, x2)]
     misses: list = []
     for _round in range(MAX_HALVINGS + 1):
-        per_point = [simulate_arc(cell, arc, p, header, x1, x2) for p in points]
+        per_point = [simulate(p, x1, x2) for p in points]
+        tables = [t for tabs in per_point for t in tabs.values()]
         added = False
-        for axis, xs, depth in ((0, x1, depth1), (1, x2, depth2)):
-            tables = [t for tabs in per_point for t in tabs.values()]
-            for k in candidate_midpoints(np.array(xs), tables, axis):
+        for axis, xs in ((0, x1), (1, x2)):
+            grid = np.array(xs)
+            for k in candidate_midpoints(grid, tables, axis, pct, ps):
                 a, b = xs[k], xs[k + 1]
                 mid = (a + b) / 2
-                worst = _confirm_midpoint(cell, arc, points, header, per_point, x1, x2, axis, k, mid)
+                worst = _confirm_midpoint(simulate, points, per_point, x1, x2, axis, k, mid, pct, ps)
                 if worst <= 0:
                     continue
-                if depth[(a, b)] >= MAX_HALVINGS:
+                if depth[axis][(a, b)] >= MAX_HALVINGS:
                     misses.append({"axis": axis + 1, "interval": [a, b], "excess_ps": round(worst, 3)})
                     continue
-                depth[(a, mid)] = depth[(mid, b)] = depth[(a, b)] + 1
+                depth[axis][(a, mid)] = depth[axis][(mid, b)] = depth[axis][(a, b)] + 1
                 added = True
                 xs.append(mid)
             xs.sort()
         if not added:
             break
-    return ArcIndex(x1, x2, [p.corner for p in points], misses)
+    return x1, x2, misses
 
 
-def _confirm_midpoint(cell, arc, points, header, per_point, x1, x2, axis, k, mid) -> float:
+def _confirm_midpoint(simulate, points, per_point, x1, x2, axis, k, mid, pct, ps) -> float:
     """Simulate the midpoint line of interval k; the worst excess over the bound (ps) over points."""
     worst = -np.inf
+    grid = np.array(x1 if axis == 0 else x2)
     for p, tabs in zip(points, per_point):
-        line = simulate_arc(cell, arc, p, header, [mid] if axis == 0 else x1,
-                            x2 if axis == 0 else [mid])
+        line = simulate(p, [mid] if axis == 0 else x1, x2 if axis == 0 else [mid])
         for kind, table in tabs.items():
-            f = np.moveaxis(table, axis, 0)
-            lin = _lerp(f, np.array(x1 if axis == 0 else x2), k, mid)
-            sim = np.moveaxis(line[kind], axis, 0)[0]
-            worst = max(worst, float(midpoint_misses(lin, sim).max()))
+            lin = _lerp(np.moveaxis(np.asarray(table), axis, 0), grid, k, mid)
+            sim = np.moveaxis(np.asarray(line[kind]), axis, 0)[0]
+            worst = max(worst, float(midpoint_misses(lin, sim, pct, ps).max()))
     return worst
 
 
 def _lerp(f: np.ndarray, x: np.ndarray, k: int, xm: float) -> np.ndarray:
     w = (xm - x[k]) / (x[k + 1] - x[k])
     return f[k] + w * (f[k + 1] - f[k])
+
+
+def refine_arc(cell: str, arc: kit.Arc, points: list[Point], header: kit.Header) -> ArcIndex:
+    """The refined index of one arc's delay and slew tables (bound max(2.5%, 1 ps))."""
+    shipped = kit.shipped_cell(cell).index[(arc.related_pin, arc.pin)]
+
+    def simulate(p, a, b):
+        return arc_tables(cell, arc, p, header, a, b)
+
+    x1, x2, misses = refine_index(shipped[0], shipped[1], simulate, points, REFINE_PCT, REFINE_PS)
+    return ArcIndex(x1, x2, [p.corner for p in points], misses)
 
 
 # ---------------------------------------------------------------- pin capacitance and leakage
@@ -270,10 +511,10 @@ def pin_cap_deck(spec: kit.CellSpec, pin: str, point: Point, header: kit.Header,
     end = 2 * settle
     pwl = [(0.0, sup.vss)] + rise + fall + [(end, sup.vss)]
     values = dict(
-        cell=spec.name, pin=pin, slew_ps=f"{slew_ps:g}", corner=point.corner, models=point.models,
+        cell=spec.name, pin=pin, slew_ps=f"{slew_ps:g}", corner=point.corner, temp_c=f"{point.temp_c:g}", models=point.models,
         netlist=point.netlist, vdd=f"{sup.vdd:.6g}", vss=f"{sup.vss:.6g}", side_sources=side_text,
         pwl=_pwl_text(pwl), ports=_ports(spec.name, nodes), loads="\n".join(loads),
-        tstep_ps="0.2", tmax_ps=f"{end:.6g}",
+        tstep_ps=f"{TSTEP_PS:g}", tmax_ps=f"{end:.6g}",
         t_rise_from=f"{T_START_PS - 1:g}", t_rise_to=f"{settle - 1:.6g}",
         t_fall_from=f"{settle - 1:.6g}", t_fall_to=f"{end - 1:.6g}",
     )
@@ -313,7 +554,7 @@ def leakage_deck(spec: kit.CellSpec, state: dict, point: Point) -> run.Job:
         nodes[out] = f"out_{out.lower()}"
     sources = ["vdd", "vss"] + [f"v{nodes[p]}" for p in state]
     power = " + ".join(f"v({s[1:] if s.startswith('vside') else s})*i({s})" for s in sources)
-    values = dict(cell=spec.name, state=when_text(state), corner=point.corner, models=point.models,
+    values = dict(cell=spec.name, state=when_text(state), corner=point.corner, temp_c=f"{point.temp_c:g}", models=point.models,
                   netlist=point.netlist, vdd=f"{sup.vdd:.6g}", vss=f"{sup.vss:.6g}",
                   side_sources=side_text, ports=_ports(spec.name, nodes), power_sum=f"-({power})")
     return run.Job("leakage", deck_template("leakage").substitute(values), ("leakage_power",))

@@ -60,6 +60,30 @@ class Arc:
     pin: str
     timing_sense: str
     side: dict = field(default_factory=dict)
+    timing_type: str = "combinational"
+
+
+@dataclass(frozen=True)
+class Constraint:
+    """Setup and hold of a data pin against its clock (Liberty setup_rising / hold_rising)."""
+
+    pin: str
+    related_pin: str
+    timing_types: tuple
+
+
+@dataclass(frozen=True)
+class Clocked:
+    """What a flop's decks need: its clock and data pins, storage nets and the captured output."""
+
+    clock: str
+    clock_edge: str  # "rise" or "fall": the active edge
+    data: str
+    storage: dict  # slave nets -> "Q" / "!Q" of the output's old value (.ic: one capture a run)
+    master: dict  # master nets -> "Q" / "!Q" of the output's value (.nodeset for leakage states)
+    output_inverts: bool  # the output shows the complement of the captured data
+    state: tuple  # Liberty ff group's state names
+    next_state: str
 
 
 @dataclass(frozen=True)
@@ -71,6 +95,8 @@ class CellSpec:
     outputs: tuple
     function: dict
     arcs: tuple
+    constraints: tuple = ()
+    clocked: Clocked | None = None
 
 
 def cell_spec(name: str, cfg: dict | None = None) -> CellSpec:
@@ -79,10 +105,20 @@ def cell_spec(name: str, cfg: dict | None = None) -> CellSpec:
         raise ConfigError(f"E115 cell '{name}' is not in config/cells.toml")
     c = cfg["cell"][name]
     try:
-        arcs = tuple(Arc(a["related_pin"], a["pin"], a["timing_sense"], dict(a.get("side", {})))
-                     for a in c["arcs"])
+        arcs = tuple(Arc(a["related_pin"], a["pin"], a["timing_sense"], dict(a.get("side", {})),
+                         a.get("timing_type", "combinational")) for a in c["arcs"])
+        constraints = tuple(Constraint(k["pin"], k["related_pin"], tuple(k["timing_types"]))
+                            for k in c.get("constraints", []))
+        clocked = None
+        if "clocked" in c:
+            k = c["clocked"]
+            if k["clock_edge"] not in ("rise", "fall"):
+                raise ConfigError(f"E116 cell '{name}': clock_edge '{k['clock_edge']}' is not rise or fall")
+            clocked = Clocked(k["clock"], k["clock_edge"], k["data"], dict(k["storage"]),
+                              dict(k["master"]), bool(k["output_inverts"]), tuple(k["state"]),
+                              k["next_state"])
         return CellSpec(name, c["group"], c["cell_class"], tuple(c["inputs"]), tuple(c["outputs"]),
-                        dict(c["function"]), arcs)
+                        dict(c["function"]), arcs, constraints, clocked)
     except KeyError as exc:
         raise ConfigError(f"E116 cell '{name}' in config/cells.toml lacks {exc}") from exc
 
@@ -319,6 +355,11 @@ def read_header(group: str) -> Header:
     )
 
 
+def nominal_temperature(group: str) -> float:
+    """The shipped library's nom_temperature (25 C for ASAP7 TT): every deck runs at it."""
+    return read_header(group).nom_temperature
+
+
 @dataclass(frozen=True)
 class ShippedCell:
     """What the project takes from a shipped cell: its area and the index grids of its tables."""
@@ -326,6 +367,8 @@ class ShippedCell:
     area: float
     template: dict  # (related_pin, pin) -> template name of its delay tables
     index: dict  # (related_pin, pin) -> (index_1, index_2)
+    constraint_template: dict = field(default_factory=dict)  # (pin, related, type) -> template
+    constraint_index: dict = field(default_factory=dict)  # (pin, related, type) -> (index_1, index_2)
 
 
 @functools.lru_cache(maxsize=None)
@@ -339,15 +382,22 @@ def shipped_cell(cell: str) -> ShippedCell:
         raise KitError(f"E220 shipped Liberty {path} has no cell {cell}") from exc
     if group is None:
         raise KitError(f"E220 shipped Liberty {path} has no cell {cell}")
-    index, template = {}, {}
+    index, template, c_index, c_template = {}, {}, {}, {}
     for pin in group.get_groups("pin"):
+        pin_name = _unquote(pin.args[0])
         for timing in pin.get_groups("timing"):
             related = _unquote(timing["related_pin"])
+            ttype = _unquote(timing["timing_type"]) if timing["timing_type"] is not None else "combinational"
             for table in timing.groups:
                 if table.group_name in TABLE_KINDS:
-                    key = (related, _unquote(pin.args[0]))
+                    key = (related, pin_name)
                     index[key] = (_floats(table["index_1"])[0], _floats(table["index_2"])[0])
                     template[key] = _unquote(table.args[0])
+                elif table.group_name in ("rise_constraint", "fall_constraint") and table["index_2"] is not None:
+                    key = (pin_name, related, ttype)
+                    c_index[key] = (_floats(table["index_1"])[0], _floats(table["index_2"])[0])
+                    c_template[key] = _unquote(table.args[0])
     if group["area"] is None:
         raise KitError(f"E221 shipped cell {cell} in {path} has no area")
-    return ShippedCell(area=float(group["area"]), template=template, index=index)
+    return ShippedCell(area=float(group["area"]), template=template, index=index,
+                       constraint_template=c_template, constraint_index=c_index)

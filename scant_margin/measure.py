@@ -11,10 +11,13 @@ _LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+
 _FAILED = re.compile(r"meas\w*\s+\w+\s+(\w+)\b.*failed", re.IGNORECASE)
 
 
-def read_measures(output: str, names) -> dict:
-    """Values of the named measures; a missing, failed, repeated or non-finite one is an error."""
+def read_measures(output: str, names, optional=()) -> dict:
+    """Values of the named measures; a missing, failed, repeated or non-finite one is an error.
+
+    An optional measure is returned only where it triggered; printed twice or non-finite, it is an error.
+    """
     failed = {m.lower() for m in _FAILED.findall(output)}
-    wanted = {n.lower() for n in names}
+    wanted = {n.lower() for n in list(names) + list(optional)}
     found: dict[str, float] = {}
     for name, value in _LINE.findall(output):
         key = name.lower()
@@ -31,4 +34,10 @@ def read_measures(output: str, names) -> dict:
         if not math.isfinite(found[key]):
             raise MeasureError(f"E404 measure '{name}' is not finite")
         out[name] = found[key]
+    for name in optional:
+        key = name.lower()
+        if key in found and key not in failed:
+            if not math.isfinite(found[key]):
+                raise MeasureError(f"E404 measure '{name}' is not finite")
+            out[name] = found[key]
     return out

@@ -27,6 +27,8 @@ def delvtrand(dvth_mv: float) -> float:
 
 def age_device(line: str, dvth_mv: float) -> str:
     """One kit device line as an aged OSDI instance: N for M, no W=, DELVTRAND = -dvth."""
+    if dvth_mv < 0:
+        raise ValueError(f"E233 a BTI shift raises |Vth|; {dvth_mv} mV is negative")
     body, _, comment = line.partition("$")
     words = body.split()
     if len(words) < 6 or words[0][:1].upper() != "M":

@@ -6,6 +6,7 @@ patched netlist, deck or model never reads a stale result (design review R11, ar
 """
 from __future__ import annotations
 
+import atexit
 import functools
 import hashlib
 import json
@@ -30,7 +31,7 @@ CACHE = BUILD / "cache"
 FAILED = RUNS / "failed"
 _INCLUDE = re.compile(r"^\s*\.(?:include|inc|lib)\s+\"?([^\"\s]+)\"?", re.IGNORECASE | re.MULTILINE)
 # Lines of ngspice output that mean the run is void (a stop by 'stop when' is not one of them).
-_FATAL = re.compile(r"(^error\b|simulation interrupted due to error|timestep too small|"
+_FATAL = re.compile(r"(^error\b(?!: measure)|simulation interrupted due to error|timestep too small|"
                     r"singular matrix|no such (?:vector|device)|could not find|unknown subckt|"
                     r"incomplete or empty netlist)", re.IGNORECASE | re.MULTILINE)
 
@@ -47,6 +48,7 @@ class Job:
     deck: str  # template name, for messages
     text: str
     measures: tuple
+    optional: tuple = ()  # measures read only where they triggered (clock-to-Q of a capture probe)
 
 
 def spiceinit_text() -> str:
@@ -69,7 +71,7 @@ def ngspice_version() -> str:
 
 
 @functools.lru_cache(maxsize=None)
-def _file_hash(path: str, mtime_ns: int, size: int) -> str:
+def _file_hash(path: str, mtime_ns: int, ctime_ns: int, size: int, inode: int) -> str:
     h = hashlib.sha256()
     with open(path, "rb") as fh:
         for chunk in iter(lambda: fh.read(1 << 20), b""):
@@ -82,7 +84,8 @@ def file_hash(path: Path) -> str:
         st = path.stat()
     except OSError as exc:
         raise RunError(f"E303 included file {path} is missing") from exc
-    return _file_hash(str(path), st.st_mtime_ns, st.st_size)
+    # ctime moves on every write and cannot be set back, so a rewritten file is hashed again
+    return _file_hash(str(path), st.st_mtime_ns, st.st_ctime_ns, st.st_size, st.st_ino)
 
 
 def includes(text: str) -> list[Path]:
@@ -99,6 +102,7 @@ def cache_key(job: Job) -> str:
     h.update(file_hash(kit.kit_path("osdi")).encode())
     h.update(ngspice_version().encode())
     h.update(",".join(job.measures).encode())
+    h.update(("optional:" + ",".join(job.optional)).encode())
     return h.hexdigest()
 
 
@@ -123,7 +127,7 @@ def _run_in(folder: Path, job: Job, key: str) -> dict:
         why = fatal.group(0) if fatal else f"exit code {proc.returncode}"
         raise RunError(_fail(folder, job, key, f"ngspice failed ({why})"))
     try:
-        return measure.read_measures(output, job.measures)
+        return measure.read_measures(output, job.measures, job.optional)
     except measure.MeasureError as exc:
         raise measure.MeasureError(_fail(folder, job, key, str(exc))) from exc
 
@@ -166,22 +170,41 @@ def workers() -> int:
     return int(value)
 
 
+_POOL: dict = {}
+_POOL_LOCK = threading.Lock()
+
+
+def _folders(runs_dir: Path) -> tuple:
+    """The worker folders of a runs directory, as a queue shared by every caller in this process."""
+    with _POOL_LOCK:
+        if runs_dir not in _POOL:
+            q: queue.Queue = queue.Queue()
+            n = workers()
+            # a folder per worker of this process, so two processes never share one
+            own = runs_dir / f"p{os.getpid()}"
+            for k in range(n):
+                q.put(own / f"worker{k}")
+            atexit.register(shutil.rmtree, own, True)
+            _POOL[runs_dir] = (q, n)
+        return _POOL[runs_dir]
+
+
+def run_single(job: Job, runs_dir: Path = RUNS) -> dict:
+    """One job in the first free worker folder; at most workers() ngspice runs at once."""
+    folders, _ = _folders(runs_dir)
+    folder = folders.get()
+    try:
+        return run_one(job, folder)
+    finally:
+        folders.put(folder)
+
+
 def run_jobs(jobs: list[Job], n_workers: int | None = None, runs_dir: Path = RUNS) -> list[dict]:
     """Run every job (or read it from the cache); results in job order. The first failure stops."""
-    n = min(n_workers or workers(), max(1, len(jobs)))
-    folders: queue.Queue = queue.Queue()
-    for k in range(n):
-        folders.put(runs_dir / f"worker{k}")
-
-    def task(job: Job) -> dict:
-        folder = folders.get()
-        try:
-            return run_one(job, folder)
-        finally:
-            folders.put(folder)
-
+    _, n = _folders(runs_dir)
+    n = min(n_workers or n, max(1, len(jobs)))
     with ThreadPoolExecutor(max_workers=n) as pool:
-        futures = [pool.submit(task, job) for job in jobs]
+        futures = [pool.submit(run_single, job, runs_dir) for job in jobs]
         try:
             return [f.result() for f in futures]
         except Exception:

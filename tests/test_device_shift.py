@@ -176,11 +176,10 @@ def test_constant_current_check_rejects_a_34p5_mv_offset():
 def test_aged_current_lies_below_fresh(sweeps, model, vds):
     s = sweeps[model, vds]
     above = np.nonzero(s["aged"] >= s["fresh"])[0]
-    if len(above):
-        k = above[0]
-        pytest.fail(f"aged |Id| is not below fresh |Id|: {model} at |Vds| {vds:g} V, |Vgs| "
-                    f"{s['vgs'][k]:.3f} V: aged {s['aged'][k]:.4g} A, fresh {s['fresh'][k]:.4g} A "
-                    f"({len(above)} of {len(s['vgs'])} points)")
+    k = above[0] if len(above) else 0
+    assert not len(above), (
+        f"aged |Id| is not below fresh |Id|: {model} at |Vds| {vds:g} V, |Vgs| {s['vgs'][k]:.3f} V: "
+        f"aged {s['aged'][k]:.4g} A, fresh {s['fresh'][k]:.4g} A ({len(above)} of {len(s['vgs'])} points)")
 
 
 @pytest.mark.parametrize("vds", VDS)

@@ -3,6 +3,9 @@
 * charge that its source delivers on each edge, over the swing Vdd - Vss, is its capacitance.
 .include "${models}"
 .include "${netlist}"
+* the grid point's temperature (the kit's 25 C); KLU is several times faster than SPARSE on these netlists
+.temp ${temp_c}
+.options klu
 vdd vdd 0 ${vdd}
 vss vss 0 ${vss}
 ${side_sources}

@@ -1,0 +1,24 @@
+* constraint probe ${cell} ${constraint} ${data_pin} ${data_edge} against ${clock} ${clock_edge}: margin ${margin_ps} ps, data slew ${data_slew_ps} ps, clock slew ${clock_slew_ps} ps, corner ${corner}
+* The data edge sits ${margin_ps} ps on the relaxed side of the clock edge (50% points). The run ends
+* at a stop time taken from the relaxed clock-to-Q; whether the flop captured is read from a value
+* that always exists (q_final), and clock-to-Q only on a run that captured.
+.include "${models}"
+.include "${netlist}"
+* the grid point's temperature (the kit's 25 C); KLU is several times faster than SPARSE on these netlists
+.temp ${temp_c}
+.options klu
+vdd vdd 0 ${vdd}
+vss vss 0 ${vss}
+${side_sources}
+vclk clk 0 pwl(${clock_pwl})
+vdata data 0 pwl(${data_pwl})
+xdut ${ports} ${cell}
+cload out 0 ${load_ff}f
+.ic ${ic}
+.tran ${tstep_ps}p ${tmax_ps}p
+.control
+run
+meas tran q_final find v(out) at=${tmax_ps}p
+meas tran clk_to_q trig v(clk) val=${v_in} ${clock_edge}=1 targ v(out) val=${v_out} ${out_edge}=1
+.endc
+.end

@@ -1,0 +1,135 @@
+"""Liberty writer: a grid point's supplies, the shipped header's values, tables checked (architecture 7)."""
+import json
+import math
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from scant_margin import kit, liberty
+from scant_margin.errors import LibertyError
+
+CORNER = "dv50_vw500"
+CELLS = ["INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"]
+
+
+def _delay(x1, x2, base):
+    """A table that rises with slew and load, as a built one does (ps)."""
+    return (base + 0.3 * np.asarray(x1)[:, None] + 3.0 * np.asarray(x2)[None, :]).tolist()
+
+
+def _result(cell: str, corner: str = CORNER) -> dict:
+    """A cell result as build/cells holds it, with the shipped index of each arc."""
+    spec, shipped = kit.cell_spec(cell), kit.shipped_cell(cell)
+    arcs = []
+    for arc in spec.arcs:
+        x1, x2 = (list(map(float, v)) for v in shipped.index[(arc.related_pin, arc.pin)])
+        arcs.append({"related_pin": arc.related_pin, "pin": arc.pin, "timing_sense": arc.timing_sense,
+                     "index_1": x1, "index_2": x2, "misses": [],
+                     "tables": {"cell_rise": _delay(x1, x2, 10.0), "rise_transition": _delay(x1, x2, 8.0),
+                                "cell_fall": _delay(x1, x2, 9.0), "fall_transition": _delay(x1, x2, 7.0)}})
+    return {"cell": cell, "corner": corner, "vdd": 0.6, "vss": 0.1, "area": shipped.area,
+            "cell_class": spec.cell_class, "function": spec.function, "inputs": list(spec.inputs),
+            "outputs": list(spec.outputs), "pin_cap_slew_ps": 40.0,
+            "pins": {p: {"rise_capacitance": 0.5, "fall_capacitance": 0.52, "capacitance": 0.52}
+                     for p in spec.inputs},
+            "leakage": [{"when": "!A", "value": 30.0}, {"when": "A", "value": 40.0}], "arcs": arcs}
+
+
+@pytest.fixture
+def cells_dir(tmp_path, monkeypatch):
+    """Results in a folder of the test's own; the module paths point there so build/ is never written."""
+    cells = tmp_path / "cells"
+    monkeypatch.setattr(liberty, "CELLS_DIR", cells)
+    monkeypatch.setattr(liberty, "LIB_DIR", tmp_path / "lib")
+    for cell in CELLS:
+        _store(cells, _result(cell))
+    return cells
+
+
+def _store(cells, result):
+    path = cells / result["corner"] / f"{result['cell']}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(result))
+
+
+def _write(cells_dir):
+    return liberty.write_library(CORNER, CELLS, cells_dir=cells_dir, out_dir=cells_dir.parent / "lib")
+
+
+def test_supplies_of_the_grid_point_are_written(cells_dir):
+    text = _write(cells_dir).read_text()
+    assert "voltage_map (VDD, 0.6);" in text and "voltage_map (VSS, 0.1);" in text
+    assert "nom_voltage : 0.6;" in text and "    voltage : 0.6;" in text
+
+
+def test_header_values_are_the_shipped_ones(cells_dir):
+    lib = parse_liberty(_write(cells_dir).read_text())
+    for key, value in kit.read_header("INVBUF").pct.items():
+        assert float(lib[key]) == value
+    driver = kit.read_header("INVBUF").driver
+    [wave] = lib.get_groups("normalized_driver_waveform")
+    written = np.array([[float(v) for v in str(row).strip('"').split(",")] for row in wave["values"]])
+    assert written == pytest.approx(driver.times, rel=1e-5)
+
+
+def test_table_value_reads_back(cells_dir):
+    lib = parse_liberty(_write(cells_dir).read_text())
+    pin_y = lib.get_group("cell", "NAND2xp5_ASAP7_75t_R").get_group("pin", "Y")
+    timing = [t for t in pin_y.get_groups("timing") if str(t["related_pin"]).strip('"') == "B"][0]
+    values = timing.get_group("cell_fall").get_array("values")
+    x1, x2 = kit.shipped_cell("NAND2xp5_ASAP7_75t_R").index[("B", "Y")]
+    assert values[2][3] == pytest.approx(9.0 + 0.3 * x1[2] + 3.0 * x2[3], rel=1e-5)
+
+
+@pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA is not on PATH")
+def test_opensta_reads_the_library_with_no_warning(cells_dir, tmp_path):
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {_write(cells_dir)}\n"
+                      "puts [get_full_name [get_lib_cells */NAND2xp5_ASAP7_75t_R]]\nexit\n")
+    proc = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                          capture_output=True, text=True, timeout=60)
+    output = proc.stdout + proc.stderr
+    assert proc.returncode == 0, output
+    assert "Warning" not in output and "Error" not in output, output
+    assert f"scant_margin_{CORNER}/NAND2xp5_ASAP7_75t_R" in output
+
+
+def _spoil_table(cells_dir, spoil):
+    result = _result(CELLS[0])
+    spoil(result["arcs"][0]["tables"])
+    _store(cells_dir, result)
+
+
+def test_table_of_wrong_shape_fails(cells_dir):
+    _spoil_table(cells_dir, lambda t: t["cell_rise"].pop())
+    with pytest.raises(LibertyError, match="E601"):
+        _write(cells_dir)
+
+
+def test_table_with_nan_fails(cells_dir):
+    _spoil_table(cells_dir, lambda t: t["fall_transition"][3].__setitem__(4, math.nan))
+    with pytest.raises(LibertyError, match="E602"):
+        _write(cells_dir)
+
+
+def test_garbled_result_file_fails(cells_dir):
+    (cells_dir / CORNER / f"{CELLS[1]}.json").write_text('{"cell": "NAND2xp5_ASAP7_75t_R", "arcs": [')
+    with pytest.raises(LibertyError, match="E606"):
+        _write(cells_dir)
+
+
+def test_result_for_another_corner_fails(cells_dir):
+    result = _result(CELLS[1], corner="dv0_vw700")
+    (cells_dir / CORNER / f"{CELLS[1]}.json").write_text(json.dumps(result))
+    with pytest.raises(LibertyError, match="E609"):
+        _write(cells_dir)
+
+
+def test_no_partial_library_is_left_after_a_failure(cells_dir):
+    _spoil_table(cells_dir, lambda t: t["cell_rise"].pop())
+    with pytest.raises(LibertyError):
+        _write(cells_dir)
+    assert not list((cells_dir.parent / "lib").rglob("*.lib*"))

@@ -1,0 +1,74 @@
+"""Pin capacitance (charge over swing, architecture section 7) against a second, small-signal simulation."""
+import functools
+
+import numpy as np
+import pytest
+
+from scant_margin import characterise, kit, netlist, run
+
+CELL = "INVx1_ASAP7_75t_R"
+BIAS_STEP_V = 0.005  # fine enough for the Miller peak at the switching point (10 mV moves the sum 0.1%)
+AC_HZ = 1e6  # the 0.72 fF load is 220 Mohm here, so the output sits on its DC transfer curve
+
+
+@pytest.fixture
+def own_build(tmp_path, monkeypatch):
+    """Netlists, runs and cache of the test's own, so build/ is never written and every run is fresh."""
+    monkeypatch.setattr(netlist, "write_cell_netlist",
+                        functools.partial(netlist.write_cell_netlist, out_dir=tmp_path / "netlists"))
+    monkeypatch.setattr(run, "CACHE", tmp_path / "cache")
+    monkeypatch.setattr(run, "FAILED", tmp_path / "failed")
+    monkeypatch.setattr(run, "RUNS", tmp_path / "runs")
+    # run_jobs binds build/runs as its default, so the product's calls are pointed here as well
+    monkeypatch.setattr(run, "run_jobs", functools.partial(run.run_jobs, runs_dir=tmp_path / "runs"))
+    return tmp_path
+
+
+def _ac_input_cap_deck(point: characterise.Point, biases) -> run.Job:
+    """Im(Y)/(2 pi f) of pin A at each DC bias from Vss to Vdd, the output on its DC transfer curve."""
+    sup = point.supplies
+    lines = [f"* {CELL} A: small-signal input capacitance over the swing at {point.corner}",
+             f'.include "{point.models}"', f'.include "{point.netlist}"',
+             f"vdd vdd 0 {sup.vdd:g}", f"vss vss 0 {sup.vss:g}", f"vin in 0 dc {sup.vss:g} ac 1",
+             f"xdut vss vdd in out {CELL}", "cload out 0 0.72f",
+             # without it, direct Newton printed 'singular matrix' at one dv50_vw500 bias, which run.py rejects
+             ".options noopiter", ".control"]
+    for k, v in enumerate(biases):
+        lines += [f"alter vin dc = {v:.6g}", f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
+                  f"let c_in_{k} = -imag(i(vin)) / (2 * pi * {AC_HZ:g})", f"print c_in_{k}"]
+    lines += [".endc", ".end"]
+    return run.Job("ac_input_cap", "\n".join(lines) + "\n", tuple(f"c_in_{k}" for k in range(len(biases))))
+
+
+def _charge_over_swing_by_ac(point: characterise.Point) -> float:
+    """The gate charge moved over the swing, summed from small-signal capacitances, over the swing (fF)."""
+    sup = point.supplies
+    biases = np.linspace(sup.vss, sup.vdd, int(round(sup.window / BIAS_STEP_V)) + 1)
+    [res] = run.run_jobs([_ac_input_cap_deck(point, biases)], n_workers=1)
+    c_ff = np.array([res[f"c_in_{k}"] for k in range(len(biases))]) * 1e15
+    return float(np.trapezoid(c_ff, biases) / sup.window)
+
+
+@pytest.mark.parametrize("corner", ["dv0_vw700", "dv50_vw500"])
+def test_pin_cap_matches_small_signal_charge_over_swing(own_build, corner):
+    spec = kit.cell_spec(CELL)
+    point = characterise.point_for(CELL, corner)
+    caps = characterise.pin_caps(spec, point, kit.read_header(spec.group), 40, 0.72)["A"]
+    expected = _charge_over_swing_by_ac(point)
+    # gate charge is a state function, so both carry Miller and bias alike: 5% is numerics, yet catches 2x
+    assert caps["rise_capacitance"] == pytest.approx(expected, rel=0.05)
+    assert caps["fall_capacitance"] == pytest.approx(expected, rel=0.05)
+
+
+def test_pin_cap_of_a_linear_capacitor_is_its_value(own_build, monkeypatch):
+    # a 1 fF capacitor on the pin at Vss raised to 0.1 V: charge over the 0.5 V swing must give 1 fF
+    cap_netlist = own_build / "capx1.sp"
+    cap_netlist.write_text(".subckt CAPx1 VSS VDD A Y\nc1 A VSS 1f\nr1 Y VSS 1k\n.ends CAPx1\n")
+    monkeypatch.setattr(kit, "cell_ports", lambda cell, netlist=None: ["VSS", "VDD", "A", "Y"])
+    spec = kit.CellSpec("CAPx1", "INVBUF", "inverter", ("A",), ("Y",), {"Y": "!A"},
+                        (kit.Arc("A", "Y", "negative_unate"),))
+    sup = characterise.aging.supplies(500)
+    point = characterise.Point("dv50_vw500", sup, cap_netlist, kit.kit_path("models"))
+    caps = characterise.pin_caps(spec, point, kit.read_header("INVBUF"), 40, 0.72)["A"]
+    assert caps["rise_capacitance"] == pytest.approx(1.0, rel=0.01)
+    assert caps["fall_capacitance"] == pytest.approx(1.0, rel=0.01)
