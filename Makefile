@@ -6,8 +6,8 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 SM := $(PY) -m scant_margin
 
-# The CI sample built so far (issue 'The method on its first cells').
-CELLS := INVx1_ASAP7_75t_R,NAND2xp5_ASAP7_75t_R
+# The CI sample built so far (issues 'The method on its first cells' and 'DFFHQNx1').
+CELLS := INVx1_ASAP7_75t_R,NAND2xp5_ASAP7_75t_R,DFFHQNx1_ASAP7_75t_R
 CORNERS := dv0_vw700,dv50_vw500
 
 .PHONY: all venv libs test signoff device-test clean samples

@@ -171,15 +171,22 @@ def threshold_time(header: kit.Header, slew_ps: float, pct: float) -> float:
     return float(np.interp(pct / 100.0, header.driver.voltages, header.driver.times_at(slew_ps)))
 
 
-def _storage_ic(clocked: kit.Clocked, q_old: int, sup: aging.Supplies) -> str:
-    """.ic of the storage nets so the output starts at its old value (one capture edge a run)."""
-    parts = []
-    for net, expr in sorted(clocked.storage.items()):
-        if expr not in ("Q", "!Q"):
-            raise TableError(f"E513 storage net {net}: level '{expr}' is not Q or !Q")
-        level = q_old if expr == "Q" else 1 - q_old
-        parts.append(f"v(xdut.{net.lower()})={sup.vdd if level else sup.vss:.6g}")
-    return " ".join(parts)
+def storage_lines(clocked: kit.Clocked, q_slave: int, q_master: int, sup: aging.Supplies | None) -> str:
+    """.ic of the slave nets (the output's old value: one capture edge a run) and .nodeset of the
+    master nets (the value the data gives it) so the operating point finds the intended state."""
+    def levels(nets: dict, q: int) -> str:
+        parts = []
+        for net, expr in sorted(nets.items()):
+            if expr not in ("Q", "!Q"):
+                raise TableError(f"E513 storage net {net}: level '{expr}' is not Q or !Q")
+            level = q if expr == "Q" else 1 - q
+            if sup is None:  # filled in by the caller
+                parts.append(f"v(xdut.{net.lower()})={{{'vdd' if level else 'vss'}}}")
+            else:
+                parts.append(f"v(xdut.{net.lower()})={sup.vdd if level else sup.vss:.6g}")
+        return " ".join(parts)
+
+    return f".ic {levels(clocked.storage, q_slave)}\n.nodeset {levels(clocked.master, q_master)}"
 
 
 def captured_output(clocked: kit.Clocked, data: int) -> int:
@@ -208,7 +215,7 @@ def clock_arc_deck(spec: kit.CellSpec, arc: kit.Arc, point: Point, header: kit.H
         data_level=data, slew_ps=f"{slew_ps:g}", load_ff=f"{load_ff:g}", corner=point.corner, temp_c=f"{point.temp_c:g}",
         models=point.models, netlist=point.netlist, vdd=f"{sup.vdd:.6g}", vss=f"{sup.vss:.6g}",
         side_sources=side_text, pwl=_pwl_text([(0.0, edge[0][1])] + edge), ports=_ports(spec.name, nodes),
-        ic=_storage_ic(clocked, 1 - q_new, sup),
+        storage=storage_lines(clocked, 1 - q_new, q_new, sup),
         tstep_ps=f"{TSTEP_PS:g}", tmax_ps=f"{edge[-1][0] + RUN_SLACK_PS:.6g}",
         stop_cmp=">" if q_new else "<", v_stop=f"{sup.level(past):.6g}",
         in_edge=in_key, out_edge=out_key,
@@ -237,6 +244,12 @@ def simulate_clock_arc(cell: str, arc: kit.Arc, point: Point, header: kit.Header
         tables[d_kind][i, j] = res["cell_delay"] * 1e12
         tables[s_kind][i, j] = res["transition"] * 1e12 / derate
     return tables
+
+
+def probe_step(t_end_ps: float) -> float:
+    """Largest step of a constraint probe: 1/200 of its run, between 1 and 5 ps. Measured on a
+    DFFHQNx1 probe at dv50_vw500: clock-to-Q moves 0.12% from 1 to 5 ps, and the run takes a third."""
+    return float(min(5.0, max(TSTEP_PS, round(t_end_ps / 200.0, 1))))
 
 
 @dataclass(frozen=True)
@@ -280,6 +293,8 @@ def probe_deck(ps: ProbeSetup, point: Point, header: kit.Header, margin_ps: floa
     t_end = max(t_clk50 + 2 * relaxed_ps, max(clock[-1][0], data[-1][0]) + relaxed_ps) \
         + relaxed_transition_ps
     out_key = "rise" if q_new else "fall"
+    # the master follows the data present at the start: the old data for setup, the kept data for hold
+    q_start = captured_output(clocked, (0 if ps.data_rising else 1))
     side_text, nodes = _side_sources({}, sup)
     nodes.update({"VDD": "vdd", "VSS": "vss", clocked.clock: "clk", clocked.data: "data", ps.pin: "out"})
     values = dict(
@@ -289,9 +304,9 @@ def probe_deck(ps: ProbeSetup, point: Point, header: kit.Header, margin_ps: floa
         models=point.models, netlist=point.netlist, vdd=f"{sup.vdd:.6g}", vss=f"{sup.vss:.6g}",
         side_sources=side_text, clock_pwl=_pwl_text([(0.0, clock[0][1])] + clock),
         data_pwl=_pwl_text([(0.0, data[0][1])] + data), ports=_ports(ps.spec.name, nodes),
-        load_ff=f"{ps.load_ff:g}", ic=_storage_ic(clocked, 1 - q_new, sup),
-        tstep_ps=f"{TSTEP_PS:g}",
-        tmax_ps=f"{t_end:.6g}", out_edge=out_key,
+        load_ff=f"{ps.load_ff:g}", storage=storage_lines(clocked, 1 - q_new, q_start, sup),
+        tstep_ps=f"{probe_step(t_end):g}",
+        t_end_ps=f"{t_end:.6g}", t_run_ps=f"{t_end + TSTEP_PS:.6g}", out_edge=out_key,
         v_in=f"{sup.level(pct[f'input_threshold_pct_{in_key}']):.6g}",
         v_out=f"{sup.level(pct[f'output_threshold_pct_{out_key}']):.6g}",
     )
@@ -304,7 +319,11 @@ def read_probe(result: dict, ps: ProbeSetup, point: Point, relaxed_ps: float,
     """Captured when q_final sits past the output's 50% point toward its new value; then clock-to-Q."""
     q_new = captured_output(ps.spec.clocked, ps.captured_data)
     mid = point.supplies.level(50.0)
-    captured = result["q_final"] > mid if q_new else result["q_final"] < mid
+    q_final = result.get("q_final")
+    if not isinstance(q_final, (int, float)) or not np.isfinite(q_final):
+        raise TableError(f"E520 probe result holds no finite q_final ({q_final!r}): deck '{job.deck}' "
+                         f"({ps.timing_type})")
+    captured = q_final > mid if q_new else q_final < mid
     if not captured:
         return search.Probe(False)
     if "clk_to_q" not in result:
@@ -435,13 +454,14 @@ def refine_index(x1: list, x2: list, simulate, points: list, pct: float, ps: flo
     for _round in range(MAX_HALVINGS + 1):
         per_point = [simulate(p, x1, x2) for p in points]
         tables = [t for tabs in per_point for t in tabs.values()]
+        base1, base2 = list(x1), list(x2)  # the index these tables were simulated on
         added = False
         for axis, xs in ((0, x1), (1, x2)):
-            grid = np.array(xs)
+            grid = np.array(base1 if axis == 0 else base2)
             for k in candidate_midpoints(grid, tables, axis, pct, ps):
-                a, b = xs[k], xs[k + 1]
+                a, b = float(grid[k]), float(grid[k + 1])
                 mid = (a + b) / 2
-                worst = _confirm_midpoint(simulate, points, per_point, x1, x2, axis, k, mid, pct, ps)
+                worst = _confirm_midpoint(simulate, points, per_point, base1, base2, axis, k, mid, pct, ps)
                 if worst <= 0:
                     continue
                 if depth[axis][(a, b)] >= MAX_HALVINGS:
@@ -489,7 +509,11 @@ def refine_arc(cell: str, arc: kit.Arc, points: list[Point], header: kit.Header)
 
 
 def _pin_side(spec: kit.CellSpec, pin: str) -> dict:
-    """Side levels while a pin moves: those of its first arc, so the output switches (Miller)."""
+    """Side levels while a pin moves: those of its first arc, so the output switches (Miller); a
+    clocked cell's data pin moves with the clock at rest (master open) and its clock with data low."""
+    if spec.clocked is not None:
+        rest = 0 if spec.clocked.clock_edge == "rise" else 1
+        return {p: (rest if p == spec.clocked.clock else 0) for p in spec.inputs if p != pin}
     for arc in spec.arcs:
         if arc.related_pin == pin:
             return arc.side
@@ -539,39 +563,102 @@ def pin_caps(spec: kit.CellSpec, point: Point, header: kit.Header, slew_ps: floa
 
 
 def states(spec: kit.CellSpec) -> list[dict]:
-    return [dict(zip(spec.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(spec.inputs))]
+    """Leakage states: every input vector, and for a clocked cell every stored output value too."""
+    names = list(spec.inputs) + ([spec.outputs[0]] if spec.clocked is not None else [])
+    return [dict(zip(names, bits)) for bits in itertools.product((0, 1), repeat=len(names))]
 
 
 def when_text(state: dict) -> str:
     return " * ".join(p if v else f"!{p}" for p, v in state.items())
 
 
+# Leakage is averaged 4.8-5.0 ns after the start: DFFHQNx1 at dv50_vw500 reads 39.18 pW at 1 ns and
+# 39.26 pW at 5 ns and 20 ns for one state, where a 1.0-1.2 ns window read 27-33 pW in the first build.
+LEAK_STEP_PS, LEAK_T_SETTLE_PS, LEAK_T_END_PS = 10.0, 4800.0, 5000.0
+
+
+def leakage_start(spec: kit.CellSpec, state: dict) -> tuple[dict, str] | None:
+    """Input levels of a state and its .ic/.nodeset lines, or None where no settled state exists.
+
+    A clocked cell is taken with its clock at rest only: there the slave holds the stored value from
+    .ic and the master takes the value its data gives (.nodeset).
+    With the clock active, an input-stage node of DFFHQNx1 floats between two off devices: it settles
+    by leakage over tens of ns (5.9 nW at 1 ns, 253 pW at 50 ns for one state at dv0_vw700) and the
+    operating point does not converge at dv50_vw500 (E304), so those states are not built.
+    """
+    if spec.clocked is None:
+        return dict(state), ""
+    c = spec.clocked
+    q = state[spec.outputs[0]]
+    rest = 0 if c.clock_edge == "rise" else 1
+    if state[c.clock] != rest:
+        return None
+    return state_inputs(spec, state), storage_lines(c, q, captured_output(c, state[c.data]), None)
+
+
+def state_inputs(spec: kit.CellSpec, state: dict) -> dict:
+    return {p: state[p] for p in spec.inputs}
+
+
 def leakage_deck(spec: kit.CellSpec, state: dict, point: Point) -> run.Job:
     sup = point.supplies
-    side_text, nodes = _side_sources(state, sup)
-    nodes.update({"VDD": "vdd", "VSS": "vss"})
+    reach = leakage_start(spec, state)
+    if reach is None:
+        raise TableError(f"E519 state {when_text(state)} of {spec.name} has no leakage deck")
+    inputs, storage = reach
+    lines, nodes = [], {"VDD": "vdd", "VSS": "vss"}
+    for pin in spec.inputs:
+        node = f"in_{pin.lower()}"
+        lines.append(f"v{node} {node} 0 {sup.vdd if inputs[pin] else sup.vss:.6g}")
+        nodes[pin] = node
     for out in spec.outputs:
         nodes[out] = f"out_{out.lower()}"
-    sources = ["vdd", "vss"] + [f"v{nodes[p]}" for p in state]
-    power = " + ".join(f"v({s[1:] if s.startswith('vside') else s})*i({s})" for s in sources)
-    values = dict(cell=spec.name, state=when_text(state), corner=point.corner, temp_c=f"{point.temp_c:g}", models=point.models,
-                  netlist=point.netlist, vdd=f"{sup.vdd:.6g}", vss=f"{sup.vss:.6g}",
-                  side_sources=side_text, ports=_ports(spec.name, nodes), power_sum=f"-({power})")
-    return run.Job("leakage", deck_template("leakage").substitute(values), ("leakage_power",))
+    sources = ["vdd", "vss"] + [f"vin_{p.lower()}" for p in spec.inputs]
+    power = " + ".join(f"v({s[1:] if s.startswith('vin_') else s})*i({s})" for s in sources)
+    reaching = " + ".join(f"({sup.vdd:.6g} - v({s[1:] if s.startswith('vin_') else s}))*i({s})"
+                          for s in sources[1:])
+    storage = storage.replace("{vdd}", f"{sup.vdd:.6g}").replace("{vss}", f"{sup.vss:.6g}")
+    values = dict(cell=spec.name, state=when_text(state), corner=point.corner, temp_c=f"{point.temp_c:g}",
+                  models=point.models, netlist=point.netlist, vdd=f"{sup.vdd:.6g}", vss=f"{sup.vss:.6g}",
+                  side_sources="\n".join(lines), ports=_ports(spec.name, nodes), power_sum=f"-({power})",
+                  power_reaching=reaching, storage=storage, out_node=f"out_{spec.outputs[0].lower()}",
+                  tstep_ps=f"{LEAK_STEP_PS:g}", t_settle_ps=f"{LEAK_T_SETTLE_PS:g}",
+                  t_end_ps=f"{LEAK_T_END_PS:g}", t_run_ps=f"{LEAK_T_END_PS + LEAK_STEP_PS:g}")
+    return run.Job("leakage", deck_template("leakage").substitute(values),
+                   ("leakage_power", "v_out", "leakage_power_reaching"))
 
 
-def leakage(spec: kit.CellSpec, point: Point) -> list[dict]:
-    """Leakage power (pW) per input state, from every source."""
-    all_states = states(spec)
+# The two accountings of a state's leakage must agree within the specification's leakage factor.
+LEAKAGE_AGREEMENT = 1.35
+
+
+def leakage_determined(power: float, reaching: float, limit: float = LEAKAGE_AGREEMENT) -> bool:
+    """Whether the power drawn from all sources and the power of the currents that reach the other
+    sources agree within the factor: else ngspice's unaccounted current decides the figure."""
+    if power <= 0 or reaching <= 0:
+        return False
+    return max(power, reaching) / min(power, reaching) <= limit
+
+
+def leakage(spec: kit.CellSpec, point: Point) -> tuple[list[dict], list[dict]]:
+    """Leakage power (pW) per state that has a settled state (leakage_start), from every source;
+    and the states left out, with their two accountings, where those disagree past the factor."""
+    all_states = [s for s in states(spec) if leakage_start(spec, s) is not None]
     results = run.run_jobs([leakage_deck(spec, s, point) for s in all_states])
-    out = []
+    out, left_out = [], []
     for state, res in zip(all_states, results):
-        value = res["leakage_power"] * 1e12
-        if value <= 0:
-            raise TableError(f"E507 {spec.name} at {point.corner}, state {when_text(state)}: "
-                             f"leakage {value:.4g} pW is not positive")
+        if spec.clocked is not None:  # the stored value must have held
+            q = state[spec.outputs[0]]
+            held = res["v_out"] > point.supplies.level(50.0) if q else res["v_out"] < point.supplies.level(50.0)
+            if not held:
+                raise TableError(f"E518 {spec.name} at {point.corner}: state {when_text(state)} did not "
+                                 f"hold ({spec.outputs[0]} = {res['v_out']:.4g} V), deck 'leakage'")
+        value, reaching = res["leakage_power"] * 1e12, res["leakage_power_reaching"] * 1e12
+        if not leakage_determined(value, reaching):
+            left_out.append({"when": when_text(state), "value": value, "reaching": reaching})
+            continue
         out.append({"when": when_text(state), "value": value})
-    return out
+    return out, left_out
 
 
 # ---------------------------------------------------------------- a cell at a grid point
@@ -581,8 +668,65 @@ def index_path(cell: str) -> Path:
     return INDEX_DIR / f"{cell}.json"
 
 
+REFINE_CONSTRAINT_PS = 1.0  # half the specification's 2 ps, absolute: constraints cross zero (R6)
+
+
+def constraint_key(con: kit.Constraint, timing_type: str) -> str:
+    return f"{con.pin}<-{con.related_pin}:{timing_type}"
+
+
+def constraint_load(cell: str) -> float:
+    """The output load during constraint probes: the smallest load of the clock-to-Q index."""
+    spec = kit.cell_spec(cell)
+    shipped = kit.shipped_cell(cell)
+    return float(min(shipped.index[(a.related_pin, a.pin)][1][0] for a in spec.arcs))
+
+
+def _interp_seed(table: dict | None, kind: str, d_slew: float, clk_slew: float) -> list:
+    """The same entry at another grid point, interpolated on that point's index."""
+    if not table:
+        return []
+    x1, x2 = np.array(table["index_1"]), np.array(table["index_2"])
+    t = np.array(table["tables"][kind])
+    i = int(np.clip(np.searchsorted(x1, d_slew) - 1, 0, len(x1) - 2))
+    j = int(np.clip(np.searchsorted(x2, clk_slew) - 1, 0, len(x2) - 2))
+    u = (d_slew - x1[i]) / (x1[i + 1] - x1[i])
+    v = (clk_slew - x2[j]) / (x2[j + 1] - x2[j])
+    return [float((1 - u) * (1 - v) * t[i, j] + u * (1 - v) * t[i + 1, j]
+                  + (1 - u) * v * t[i, j + 1] + u * v * t[i + 1, j + 1])]
+
+
+def nearest_built(cell: str, corner: str, known: dict) -> dict | None:
+    """Tables of the grid point nearest to `corner` among those known (lattice steps as distance)."""
+    here = aging.parse_corner(corner)
+    best, best_d = None, None
+    for other, tables in known.items():
+        if other == corner or tables is None:
+            continue
+        o = aging.parse_corner(other)
+        d = abs(o.dvth_mv - here.dvth_mv) / 12.5 + abs(o.vwin_mv - here.vwin_mv) / 50.0
+        if best_d is None or d < best_d:
+            best, best_d = tables, d
+    return best
+
+
+def _constraint_simulator(spec, con, timing_type, header, load_ff, known: dict):
+    """simulate(point, d_slews, clk_slews) for refine_index, seeding from the nearest known point."""
+    def simulate(point, d_slews, clk_slews):
+        # a midpoint line or a re-run on a grown index seeds from this point's own table first
+        near = known.get(point.corner) or nearest_built(spec.name, point.corner, known)
+        tables = constraint_tables(spec, con, timing_type, point, header, d_slews, clk_slews, load_ff,
+                                   lambda kind, d, c: _interp_seed(near, kind, d, c))
+        if len(d_slews) > 1 and len(clk_slews) > 1:  # a whole table, not a midpoint line
+            known[point.corner] = {"index_1": list(d_slews), "index_2": list(clk_slews),
+                                   "tables": {k: v.tolist() for k, v in tables.items()}}
+        return tables
+    return simulate
+
+
 def refine_cell(cell: str, corners: list[str]) -> dict:
-    """Refine every arc's index over the given fit points and store it (build/index/CELL.json)."""
+    """Refine every arc's and constraint's index over the given fit points; store the index in
+    build/index/CELL.json and the constraint tables searched on it in build/index/CELL.CORNER.json."""
     fit = {p.name for p in aging.fit_points()}
     outside = [c for c in corners if c not in fit]
     if outside:
@@ -594,10 +738,43 @@ def refine_cell(cell: str, corners: list[str]) -> dict:
     for arc in spec.arcs:
         idx = refine_arc(cell, arc, points, header)
         result[f"{arc.related_pin}->{arc.pin}"] = idx.__dict__
+    shipped = kit.shipped_cell(cell)
+    searched: dict = {c: {} for c in corners}
+    jobs = [(con, t) for con in spec.constraints for t in con.timing_types]
+
+    def refine_one(job):
+        con, timing_type = job
+        x = shipped.constraint_index.get((con.pin, con.related_pin, timing_type))
+        if x is None:
+            raise TableError(f"E516 shipped {cell} has no {timing_type} table of {con.pin}")
+        known: dict = {c: _stored_constraint(cell, c, constraint_key(con, timing_type)) for c in corners}
+        sim = _constraint_simulator(spec, con, timing_type, header, constraint_load(cell), known)
+        x1, x2, misses = refine_index(x[0], x[1], sim, points, 0.0, REFINE_CONSTRAINT_PS)
+        return con, timing_type, x1, x2, misses, known
+
+    with ThreadPoolExecutor(max_workers=max(1, len(jobs))) as pool:
+        for con, timing_type, x1, x2, misses, known in pool.map(refine_one, jobs):
+            key = constraint_key(con, timing_type)
+            result[key] = ArcIndex(x1, x2, list(corners), misses).__dict__
+            for c in corners:
+                searched[c][key] = known[c]
     path = index_path(cell)
     path.parent.mkdir(parents=True, exist_ok=True)
     _write_json(path, result)
+    for c in corners:
+        if searched[c]:
+            _write_json(INDEX_DIR / f"{cell}.{c}.json", searched[c])
     return result
+
+
+def _stored_constraint(cell: str, corner: str, key: str) -> dict | None:
+    path = INDEX_DIR / f"{cell}.{corner}.json"
+    if not path.exists():
+        return None
+    try:
+        return json.loads(path.read_text()).get(key)
+    except json.JSONDecodeError as exc:
+        raise TableError(f"E517 {path} is garbled: {exc}") from exc
 
 
 def read_index(cell: str) -> dict:
@@ -610,6 +787,46 @@ def read_index(cell: str) -> dict:
         raise TableError(f"E510 {path} is garbled: {exc}") from exc
 
 
+def _indexed(index: dict, key: str, cell: str) -> tuple[list, list, list]:
+    if key not in index:
+        raise TableError(f"E511 index of {cell} has no {key}")
+    return index[key]["index_1"], index[key]["index_2"], index[key]["misses"]
+
+
+def constraints_at(spec: kit.CellSpec, point: Point, header: kit.Header, index: dict) -> list:
+    """Constraint tables at a grid point: those searched during refinement on the same index, else
+    new searches seeded from the nearest grid point built."""
+    out = []
+    for con in spec.constraints:
+        for timing_type in con.timing_types:
+            key = constraint_key(con, timing_type)
+            x1, x2, misses = _indexed(index, key, spec.name)
+            stored = _stored_constraint(spec.name, point.corner, key)
+            if stored and stored["index_1"] == x1 and stored["index_2"] == x2:
+                tables = stored["tables"]
+            else:
+                # seeds: this point's own tables searched during refinement, else the nearest point built
+                known = {c.name: _built_constraint(spec.name, c.name, key) for c in aging.grid_points()}
+                near = stored or nearest_built(spec.name, point.corner, known)
+                found = constraint_tables(spec, con, timing_type, point, header, x1, x2,
+                                          constraint_load(spec.name),
+                                          lambda kind, d, c: _interp_seed(near, kind, d, c))
+                tables = {k: v.tolist() for k, v in found.items()}
+            out.append({"pin": con.pin, "related_pin": con.related_pin, "timing_type": timing_type,
+                        "index_1": x1, "index_2": x2, "misses": misses, "tables": tables})
+    return out
+
+
+def _built_constraint(cell: str, corner: str, key: str) -> dict | None:
+    path = CELLS_DIR / corner / f"{cell}.json"
+    if not path.exists():
+        return None
+    for c in json.loads(path.read_text()).get("constraints", []):
+        if constraint_key(kit.Constraint(c["pin"], c["related_pin"], ()), c["timing_type"]) == key:
+            return c
+    return None
+
+
 def characterise_cell(cell: str, corner: str) -> Path:
     """All tables, pin capacitances and leakage of a cell at a grid point: build/cells/CORNER/CELL.json."""
     spec = kit.cell_spec(cell)
@@ -618,26 +835,29 @@ def characterise_cell(cell: str, corner: str) -> Path:
     point = point_for(cell, corner)
     arcs = []
     for arc in spec.arcs:
-        key = f"{arc.related_pin}->{arc.pin}"
-        if key not in index:
-            raise TableError(f"E511 index of {cell} has no arc {key}")
-        x1, x2 = index[key]["index_1"], index[key]["index_2"]
-        tables = simulate_arc(cell, arc, point, header, x1, x2)
-        arcs.append({"related_pin": arc.related_pin, "pin": arc.pin,
-                     "timing_sense": arc.timing_sense, "index_1": x1, "index_2": x2,
-                     "misses": index[key]["misses"],
+        x1, x2, misses = _indexed(index, f"{arc.related_pin}->{arc.pin}", cell)
+        tables = arc_tables(cell, arc, point, header, x1, x2)
+        arcs.append({"related_pin": arc.related_pin, "pin": arc.pin, "timing_sense": arc.timing_sense,
+                     "timing_type": arc.timing_type, "index_1": x1, "index_2": x2, "misses": misses,
                      "tables": {k: v.tolist() for k, v in tables.items()}})
     shipped = kit.shipped_cell(cell)
-    first = next(iter(index.values()))
+    first = index[f"{spec.arcs[0].related_pin}->{spec.arcs[0].pin}"]
     cap_slew = float(np.median(first["index_1"]))
+    leak, leak_left_out = leakage(spec, point)
     result = {
+        "leakage": leak, "leakage_left_out": leak_left_out,
         "cell": cell, "corner": corner, "vdd": point.supplies.vdd, "vss": point.supplies.vss,
         "area": shipped.area, "cell_class": spec.cell_class, "function": spec.function,
         "inputs": list(spec.inputs), "outputs": list(spec.outputs),
         "pin_cap_slew_ps": cap_slew, "pins": pin_caps(spec, point, header, cap_slew,
                                                       first["index_2"][0]),
-        "leakage": leakage(spec, point), "arcs": arcs,
+        "arcs": arcs,
+        "constraints": constraints_at(spec, point, header, index),
     }
+    if spec.clocked is not None:
+        c = spec.clocked
+        result["ff"] = {"state": list(c.state), "clocked_on": c.clock if c.clock_edge == "rise" else f"!{c.clock}",
+                        "next_state": c.next_state, "clock": c.clock}
     path = CELLS_DIR / corner / f"{cell}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     _write_json(path, result)

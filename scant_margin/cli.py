@@ -3,6 +3,7 @@ checked by a named checker; every message carries its number (E1xx..E6xx errors,
 from __future__ import annotations
 
 import argparse
+import json
 import subprocess
 import sys
 import time
@@ -105,6 +106,10 @@ def do_characterise(a):
             path = characterise.characterise_cell(cell, corner)
             print(f"{cell} {corner}: {path.relative_to(ROOT)} ({time.time() - t0:.1f} s; "
                   f"{_runs_since(before)})")
+            for s in json.loads(path.read_text()).get("leakage_left_out", []):
+                print(f"W702 {cell} {corner} leakage state {s['when']} left out: {s['value']:.4g} pW from "
+                      f"all sources against {s['reaching']:.4g} pW reaching the other sources "
+                      f"(past the factor {characterise.LEAKAGE_AGREEMENT})")
 
 
 @step("check-tables", "load monotony and shift/window sense of built tables",

@@ -60,7 +60,31 @@ def _common_header(cells: list[dict]) -> kit.Header:
     return first
 
 
-def header_lines(corner: str, header: kit.Header, templates: set) -> list[str]:
+def template_definitions(cells: list[dict], names: set) -> dict:
+    """Each template used, from the shipped header of the cell's own group; a name defined
+    differently by two groups is an error."""
+    out: dict = {}
+    for c in cells:
+        header = kit.read_header(kit.cell_spec(c["cell"]).group)
+        for name in names:
+            t = header.templates.get(name)
+            if t is None:
+                continue
+            if name in out and not _same_template(out[name], t):
+                raise LibertyError(f"E610 template {name} differs between shipped headers")
+            out[name] = t
+    missing = sorted(n for n in names if n not in out)
+    if missing:
+        raise LibertyError(f"E604 templates {missing} are in no shipped header of the cells written")
+    return out
+
+
+def _same_template(a: dict, b: dict) -> bool:
+    return a.keys() == b.keys() and all(
+        np.array_equal(a[k], b[k]) if k.startswith("index") else a[k] == b[k] for k in a)
+
+
+def header_lines(corner: str, header: kit.Header, templates: dict) -> list[str]:
     point = aging.grid_point(corner)
     sup = aging.supplies(point.vwin_mv)
     op_name = f"PVT_{_num(sup.vdd).replace('.', 'P')}V_{_num(header.nom_temperature)}C"
@@ -81,8 +105,8 @@ def header_lines(corner: str, header: kit.Header, templates: set) -> list[str]:
               f"  operating_conditions ({op_name}) {{", "    process : 1;",
               f"    temperature : {_num(header.nom_temperature)};", f"    voltage : {_num(sup.vdd)};",
               "  }", f"  default_operating_conditions : {op_name};"]
-    for name in sorted(templates | {header.driver_name}):
-        t = header.templates.get(name)
+    for name in sorted(set(templates) | {header.driver_name}):
+        t = templates.get(name) or header.templates.get(name)
         if t is None:
             raise LibertyError(f"E604 template {name} is not in the shipped header {header.path.name}")
         lines.append(f"  lu_table_template ({name}) {{")
@@ -105,18 +129,34 @@ def cell_lines(c: dict, templates: dict) -> list[str]:
     lines = [f"  cell ({name}) {{", f"    area : {_num(c['area'])};",
              "    pg_pin (VDD) {", "      pg_type : primary_power;", '      voltage_name : "VDD";', "    }",
              "    pg_pin (VSS) {", "      pg_type : primary_ground;", '      voltage_name : "VSS";', "    }"]
+    if "ff" in c:
+        ff = c["ff"]
+        lines += [f"    ff ({', '.join(ff['state'])}) {{", f'      clocked_on : "{ff["clocked_on"]}";',
+                  f'      next_state : "{ff["next_state"]}";', "    }"]
     leak = c["leakage"]
-    lines.append(f"    cell_leakage_power : {_num(np.mean([s['value'] for s in leak]))};")
+    if leak:  # states left out (undetermined) are listed by the build, not written
+        lines.append(f"    cell_leakage_power : {_num(np.mean([s['value'] for s in leak]))};")
     for s in leak:
         lines += ["    leakage_power () {", f"      value : {_num(s['value'])};",
                   f'      when : "{s["when"]}";', "      related_pg_pin : VDD;", "    }"]
+    clock = c.get("ff", {}).get("clock")
     for pin in c["inputs"]:
         caps = c["pins"][pin]
-        lines += [f"    pin ({pin}) {{", "      direction : input;",
-                  "      related_ground_pin : VSS;", "      related_power_pin : VDD;",
+        lines += [f"    pin ({pin}) {{", "      direction : input;"]
+        if pin == clock:
+            lines.append("      clock : true;")
+        lines += ["      related_ground_pin : VSS;", "      related_power_pin : VDD;",
                   f"      capacitance : {_num(caps['capacitance'])};",
                   f"      rise_capacitance : {_num(caps['rise_capacitance'])};",
-                  f"      fall_capacitance : {_num(caps['fall_capacitance'])};", "    }"]
+                  f"      fall_capacitance : {_num(caps['fall_capacitance'])};"]
+        for k in (k for k in c.get("constraints", []) if k["pin"] == pin):
+            template = templates[(name, k["pin"], k["related_pin"], k["timing_type"])]
+            lines += ["      timing () {", f'        related_pin : "{k["related_pin"]}";',
+                      f"        timing_type : {k['timing_type']};"]
+            for kind in ("rise_constraint", "fall_constraint"):
+                lines += _table(kind, template, k["index_1"], k["index_2"], k["tables"][kind], "        ")
+            lines.append("      }")
+        lines.append("    }")
     for pin in c["outputs"]:
         arcs = [a for a in c["arcs"] if a["pin"] == pin]
         max_cap = max(a["index_2"][-1] for a in arcs)
@@ -127,7 +167,8 @@ def cell_lines(c: dict, templates: dict) -> list[str]:
         for a in arcs:
             template = templates[(name, a["related_pin"], pin)]
             lines += ["      timing () {", f'        related_pin : "{a["related_pin"]}";',
-                      f"        timing_sense : {a['timing_sense']};", "        timing_type : combinational;"]
+                      f"        timing_sense : {a['timing_sense']};",
+                      f"        timing_type : {a.get('timing_type', 'combinational')};"]
             for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 if kind in a["tables"]:
                     lines += _table(kind, template, a["index_1"], a["index_2"], a["tables"][kind],
@@ -166,9 +207,12 @@ def write_library(corner: str, cells: list[str], cells_dir: Path = CELLS_DIR,
         shipped = kit.shipped_cell(r["cell"])
         for a in r["arcs"]:
             templates[(r["cell"], a["related_pin"], a["pin"])] = shipped.template[(a["related_pin"], a["pin"])]
+        for k in r.get("constraints", []):
+            key = (k["pin"], k["related_pin"], k["timing_type"])
+            templates[(r["cell"],) + key] = shipped.constraint_template[key]
     lines = [f"/* scant-margin Liberty for grid point {corner}. Generated by scant_margin/liberty.py",
              "   from the project's own ngspice runs (build/cells); do not edit. */"]
-    lines += header_lines(corner, header, set(templates.values()))
+    lines += header_lines(corner, header, template_definitions(results, set(templates.values())))
     for r in results:
         lines += cell_lines(r, templates)
     lines.append("}")

@@ -34,10 +34,21 @@ def read_rows(path: Path) -> list[tuple[str, str]]:
     return rows
 
 
+# Items of signoff's arcs check that judge no delay or slew table: roughly compared figures, not gates.
+NOT_GATE_ITEMS = ("leakage", "capacitance", "energy")
+
+
 def covers_gate(key: str) -> bool:
-    """Whether a row's key covers an accuracy gate (a wildcard check covers every check)."""
-    check = key.split(":")[1]
-    return any(fnmatch.fnmatchcase(gate, check) for gate in GATE_CHECKS)
+    """Whether a row's key covers an accuracy gate (a wildcard check covers every check). An arcs
+    item covers one unless it names a leakage, capacitance or energy figure (CELL/CORNER/KIND/...)."""
+    parts = key.split(":")
+    check = parts[1]
+    if not any(fnmatch.fnmatchcase(gate, check) for gate in GATE_CHECKS):
+        return False
+    if check == "arcs" and len(parts) > 2:
+        fields = parts[2].split("/")
+        return not (len(fields) > 2 and fields[2] in NOT_GATE_ITEMS)
+    return True
 
 
 def gate_rows(rows) -> list[str]:

@@ -106,6 +106,16 @@ def cache_key(job: Job) -> str:
     return h.hexdigest()
 
 
+def _valid(result, job: Job) -> bool:
+    if not isinstance(result, dict):
+        return False
+    for name in list(job.measures) + [n for n in job.optional if n in result]:
+        value = result.get(name)
+        if not isinstance(value, (int, float)) or value != value or value in (float("inf"), float("-inf")):
+            return False
+    return True
+
+
 def _cache_path(key: str) -> Path:
     return CACHE / key[:2] / f"{key}.json"
 
@@ -142,20 +152,40 @@ def _fail(folder: Path, job: Job, key: str, why: str) -> str:
     return f"E304 {why}: deck '{job.deck}' in run folder {folder}, kept in {keep}"
 
 
+_KEY_LOCKS: dict = {}
+
+
+def _key_lock(key: str) -> threading.Lock:
+    """One lock a cache key: two searches that need the same run (a shared relaxed run) make it once."""
+    with _STATS_LOCK:
+        return _KEY_LOCKS.setdefault(key, threading.Lock())
+
+
 def run_one(job: Job, folder: Path) -> dict:
     key = cache_key(job)
+    with _key_lock(key):
+        return _run_or_read(job, folder, key)
+
+
+def _run_or_read(job: Job, folder: Path, key: str) -> dict:
     cached = _cache_path(key)
     with _STATS_LOCK:
         STATS["jobs"] += 1
     if cached.exists():
-        return json.loads(cached.read_text())
+        try:
+            result = json.loads(cached.read_text())
+        except json.JSONDecodeError:
+            result = None
+        if _valid(result, job):
+            return result
+        # a cache entry that lacks a measure or holds a non-finite one is run again
     t0 = time.perf_counter()
     result = _run_in(folder, job, key)
     with _STATS_LOCK:
         STATS["simulated"] += 1
         STATS["seconds"] += time.perf_counter() - t0
     cached.parent.mkdir(parents=True, exist_ok=True)
-    tmp = cached.with_suffix(f".{os.getpid()}.tmp")
+    tmp = cached.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")
     tmp.write_text(json.dumps(result))
     tmp.replace(cached)
     return result
@@ -163,8 +193,8 @@ def run_one(job: Job, folder: Path) -> dict:
 
 def workers() -> int:
     value = os.environ.get("SCANT_WORKERS")
-    if value is None:
-        return os.cpu_count() or 1
+    if value is None:  # the cores this process may run on (taskset), not all the machine's
+        return len(os.sched_getaffinity(0)) or 1
     if not value.isdigit() or int(value) < 1:
         raise RunError(f"E305 SCANT_WORKERS='{value}' is not a positive count")
     return int(value)

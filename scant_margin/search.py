@@ -101,48 +101,72 @@ def _bracket(prober: _Prober, seeds: list[float]) -> tuple[tuple, tuple]:
     raise SearchError(f"E533 no bracket within {MAX_DOUBLINGS} doublings from seeds {seeds}")
 
 
-def _log_push(probe: Probe) -> float:
-    """Push-out grows about exponentially as the margin shrinks: interpolate its logarithm."""
-    return math.log(max(probe.push_out, 1e-6))
+def _g(probe: Probe, target: float) -> float | None:
+    """Distance from the target in log push-out (push-out grows about exponentially as the margin
+    shrinks); None for a probe that did not capture."""
+    if not probe.captured or probe.push_out is None:
+        return None
+    return math.log(max(probe.push_out, 1e-6)) - math.log(target)
 
 
-def _estimate(trace: list, xf: float, xp: float, target: float, resolution: float) -> float:
-    """Next margin to try: log-linear in the push-out between the nearest captured points on each
-    side; from the two nearest passing points when the failing end did not capture; else bisection."""
-    captured = [(x, p) for x, p in trace if p.captured and p.push_out is not None and xf <= x <= xp]
-    fail_side = [t for t in captured if t[1].push_out > target]
-    pass_side = sorted((t for t in captured if t[1].push_out <= target), key=lambda t: t[0])
-    if fail_side and pass_side:
-        (x1, p1), (x2, p2) = max(fail_side, key=lambda t: t[0]), pass_side[0]
-    elif len(pass_side) >= 2:
-        (x1, p1), (x2, p2) = pass_side[0], pass_side[1]
-    else:
-        return (xf + xp) / 2
-    y1, y2 = _log_push(p1), _log_push(p2)
-    if y1 == y2:
-        return (xf + xp) / 2
-    x = x1 + (math.log(target) - y1) * (x2 - x1) / (y2 - y1)
-    if not math.isfinite(x):
-        return (xf + xp) / 2
-    return min(max(x, xf + resolution / 2), xp - resolution / 2)
+def _extrapolate(trace: list, xf: float, xp: float, target: float) -> float | None:
+    """Root of g from the two captured passing points nearest the failing end, or None."""
+    passing = sorted((x, _g(p, target)) for x, p in trace if p.passes(target) and xf < x <= xp)
+    if len(passing) < 2 or passing[0][1] == passing[1][1]:
+        return None
+    (x1, g1), (x2, g2) = passing[0], passing[1]
+    return x1 - g1 * (x2 - x1) / (g2 - g1)
 
 
 def find_margin(probe: Callable[[float], Probe], seeds: list[float], target: float = PUSH_OUT,
                 resolution: float = RESOLUTION_PS) -> SearchResult:
     """The smallest margin (to `resolution`) at which the probe still passes."""
     prober = _Prober(probe, target, MAX_RUNS)
-    (xf, _), (xp, _) = _bracket(prober, seeds)
+    (xf, pf), (xp, pp) = _bracket(prober, seeds)
     prober.limit = min(MAX_RUNS, len(prober.trace) + run_limit(xp - xf, resolution))
+    gf, gp = _g(pf, target), _g(pp, target)
+    kept = 0  # Illinois: +1 if the passing end stayed put last time, -1 the failing end
+    same_side = 0  # steps in a row that moved the same end
     try:
-        while xp - xf > resolution:
-            x = _estimate(prober.trace, xf, xp, target, resolution)
-            passed = prober(x).passes(target)
-            xf, xp = (xf, x) if passed else (x, xp)
-            # an estimate close to the crossing closes the bracket with one run on its other side
-            partner = x - resolution if passed else x + resolution
-            if xp - xf > resolution and xf < partner < xp:
-                passed = prober(partner).passes(target)
-                xf, xp = (xf, partner) if passed else (partner, xp)
+        while xp - xf > resolution * (1 + 1e-9):
+            if same_side >= 2:
+                x = (xf + xp) / 2  # a push-out shaped like a step stalls the secant: bisect once
+                same_side = 0
+            elif gf is not None and gf != gp:
+                x = xp - gp * (xp - xf) / (gp - gf)  # regula falsi in log push-out
+            else:
+                x = _extrapolate(prober.trace, xf, xp, target)
+                x = (xf + xp) / 2 if x is None or not math.isfinite(x) else x
+            x = min(max(x, xf + resolution / 2), xp - resolution / 2)
+            r = prober(x)
+            if r.passes(target):
+                xp, gp = x, _g(r, target)
+                if kept == -1 and gf is not None:
+                    gf /= 2
+                same_side = same_side + 1 if kept == -1 else 1
+                kept = -1
+                close = x - resolution  # the crossing is likely just below: close the bracket there
+            else:
+                xf, gf = x, _g(r, target)
+                if kept == 1:
+                    gp /= 2
+                same_side = same_side + 1 if kept == 1 else 1
+                kept = 1
+                close = x + resolution
+            if xp - xf > resolution * (1 + 1e-9) and xf < close < xp and _near(x, xf, xp, gf, gp, resolution):
+                r = prober(close)
+                if r.passes(target):
+                    xp, gp = close, _g(r, target)
+                else:
+                    xf, gf = close, _g(r, target)
     except SearchError as exc:
         raise SearchError(f"{exc}; bracket [{xf:.4g}, {xp:.4g}] ps") from exc
     return SearchResult(xp, (xf, xp), len(prober.trace), prober.limit, prober.trace)
+
+
+def _near(x: float, xf: float, xp: float, gf, gp, resolution: float) -> bool:
+    """Whether the secant puts the crossing within one resolution step of the probe just made."""
+    if gf is None or gp is None or gf == gp:
+        return False
+    root = xp - gp * (xp - xf) / (gp - gf)
+    return abs(root - x) <= resolution

@@ -53,3 +53,15 @@ def test_unbuilt_part_keys_are_not_gates(key):
 def test_gate_rows_names_only_the_gates(tmp_path):
     rows = pending.read_rows(_write(tmp_path, GOOD + "ci:reference  kit median not met yet\n"))
     assert pending.gate_rows(rows) == ["ci:reference"]
+
+
+def test_leakage_and_capacitance_items_of_arcs_are_not_gates():
+    assert not pending.covers_gate("ci:arcs:DFFHQNx1_ASAP7_75t_R/dv50_vw500/leakage/!CLK&D&QN")
+    assert not pending.covers_gate("ci:arcs:INVx1_ASAP7_75t_R/dv0_vw700/capacitance/A")
+
+
+def test_delay_slew_and_wildcard_items_of_arcs_are_gates():
+    assert pending.covers_gate("ci:arcs:INVx1_ASAP7_75t_R/dv50_vw500/delay/A-Y/fall")
+    assert pending.covers_gate("ci:arcs:INVx1_ASAP7_75t_R/dv50_vw500/slew/A-Y/rise")
+    assert pending.covers_gate("ci:arcs:INVx1_ASAP7_75t_R/*")
+    assert pending.covers_gate("ci:arcs:*/dv50_vw500/*")

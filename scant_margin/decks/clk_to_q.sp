@@ -12,7 +12,7 @@ ${side_sources}
 vclk clk 0 pwl(${pwl})
 xdut ${ports} ${cell}
 cload out 0 ${load_ff}f
-.ic ${ic}
+${storage}
 .tran ${tstep_ps}p ${tmax_ps}p
 .control
 * end the run once the output is past its last trip point

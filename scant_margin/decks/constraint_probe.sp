@@ -14,11 +14,11 @@ vclk clk 0 pwl(${clock_pwl})
 vdata data 0 pwl(${data_pwl})
 xdut ${ports} ${cell}
 cload out 0 ${load_ff}f
-.ic ${ic}
-.tran ${tstep_ps}p ${tmax_ps}p
+${storage}
+.tran ${tstep_ps}p ${t_run_ps}p
 .control
 run
-meas tran q_final find v(out) at=${tmax_ps}p
+meas tran q_final find v(out) at=${t_end_ps}p
 meas tran clk_to_q trig v(clk) val=${v_in} ${clock_edge}=1 targ v(out) val=${v_out} ${out_edge}=1
 .endc
 .end

@@ -1,0 +1,229 @@
+"""The constraint probe of DFFHQNx1 in ngspice: failed runs are errors and never "not captured" (design
+review R4), and the search's answer stands against a plain 0.1 ps sweep of the data arrival (architecture,
+section 7)."""
+import dataclasses
+import functools
+import math
+import re
+import subprocess
+
+import pytest
+
+from scant_margin import characterise, kit, measure, netlist, run
+from scant_margin.errors import MeasureError, RunError, ScantError
+from scant_margin.search import PUSH_OUT, Probe
+
+CELL = "DFFHQNx1_ASAP7_75t_R"
+CORNER = "dv0_vw700"
+SLEW_PS = 40.0  # data and clock slew of the entry under test
+SWEEP_STEP_PS = 0.1
+SWEEP_HALF_PS = 1.0
+AGREE_PS = 0.2
+# one Newton iteration for the operating point, no gmin or source stepping: ngspice prints
+# "Transient op failed, timestep too small" and no data rows
+NO_CONVERGENCE = ".options itl1=1 itl2=1 gminsteps=0 srcsteps=0"
+
+
+@pytest.fixture(scope="module")
+def own_build(tmp_path_factory):
+    """Netlists, runs, cache and failed runs of the module's own, so build/ is never written."""
+    tmp = tmp_path_factory.mktemp("constraint_probe")
+    single = run.run_single
+    with pytest.MonkeyPatch.context() as mp:
+        mp.setattr(netlist, "write_cell_netlist",
+                   functools.partial(netlist.write_cell_netlist, out_dir=tmp / "netlists"))
+        mp.setattr(run, "CACHE", tmp / "cache")
+        mp.setattr(run, "FAILED", tmp / "failed")
+        # run_single binds build/runs as its default; run_jobs passes its own runs_dir on
+        mp.setattr(run, "run_single", lambda job, runs_dir=tmp / "runs": single(job, runs_dir))
+        yield tmp
+
+
+@pytest.fixture(scope="module")
+def flop(own_build):
+    spec = kit.cell_spec(CELL)
+    return spec, characterise.point_for(CELL, CORNER), kit.read_header(spec.group)
+
+
+def probe_setup(flop, timing_type: str) -> characterise.ProbeSetup:
+    spec, _, _ = flop
+    return characterise.ProbeSetup(spec, "QN", timing_type, True, SLEW_PS, SLEW_PS,
+                                   characterise.constraint_load(CELL))
+
+
+@pytest.fixture(scope="module")
+def setup_entry(flop):
+    """setup_rising, data rising: the entry's ProbeSetup and its relaxed clock-to-Q and transition (ps)."""
+    ps = probe_setup(flop, "setup_rising")
+    return ps, characterise.relaxed_clock_to_q(ps, flop[1], flop[2])
+
+
+def probe_job(flop, entry, margin_ps: float) -> run.Job:
+    (ps, (relaxed, relaxed_tr)), (_, point, header) = entry, flop
+    return characterise.probe_deck(ps, point, header, margin_ps, relaxed, relaxed_tr)
+
+
+def ngspice_output(job: run.Job, folder) -> str:
+    """The deck's ngspice output, as run.py's workers run it (its .spiceinit, batch mode)."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(run.spiceinit_text())
+    (folder / "deck.sp").write_text(job.text)
+    proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          timeout=120)
+    return proc.stdout + proc.stderr
+
+
+# ---------------------------------------------------------------- failed runs are errors (R4)
+
+
+def test_probe_deck_that_does_not_converge_is_an_error(flop, setup_entry):
+    job = probe_job(flop, setup_entry, 20.0)
+    broken = dataclasses.replace(job, text=job.text.replace("\n.tran ", f"\n{NO_CONVERGENCE}\n.tran ", 1))
+    assert broken.text != job.text
+    with pytest.raises((RunError, MeasureError), match="^E304 .*deck 'constraint_probe'"):
+        run.run_single(broken)
+
+
+def test_search_stops_on_a_probe_that_does_not_converge(flop, monkeypatch):
+    plain = characterise.probe_deck
+
+    def no_convergence(*args, **kwargs):
+        job = plain(*args, **kwargs)
+        return dataclasses.replace(job, text=job.text.replace("\n.tran ", f"\n{NO_CONVERGENCE}\n.tran ", 1))
+
+    monkeypatch.setattr(characterise, "probe_deck", no_convergence)
+    with pytest.raises((RunError, MeasureError), match="^E304"):
+        characterise.search_entry(probe_setup(flop, "setup_rising"), flop[1], flop[2], [])
+
+
+def test_probe_deck_with_a_zero_length_run_is_an_error(flop, setup_entry):
+    job = probe_job(flop, setup_entry, 20.0)
+    broken = dataclasses.replace(job, text=re.sub(r"^\.tran .*$", ".tran 1p 0p", job.text, flags=re.MULTILINE))
+    with pytest.raises((RunError, MeasureError), match="^E304"):
+        run.run_single(broken)
+
+
+def test_probe_that_ran_to_its_stop_time_has_a_q_final(flop):
+    # with the run ending at 135.77 ps, ngspice's last time point fell 2.6e-26 s short of it and
+    # 'find at=135.77p' failed out of interval
+    spec, point, header = flop
+    ps = characterise.ProbeSetup(spec, "QN", "setup_rising", False, 10.0, 10.0,
+                                 characterise.constraint_load(CELL))
+    job = characterise.probe_deck(ps, point, header, 0.268846,
+                                  *characterise.relaxed_clock_to_q(ps, point, header))
+    assert re.search(r"^meas tran q_final find v\(out\) at=135\.77p$", job.text, re.MULTILINE)
+    assert "q_final" in run.run_single(job)
+
+
+def test_probe_where_qn_never_switches_is_not_captured(flop, setup_entry):
+    # the data rises 200 ps after the clock: the flop keeps its old QN = 1 and clk_to_q never triggers
+    job = probe_job(flop, setup_entry, -200.0)
+    result = run.run_single(job)
+    assert "clk_to_q" not in result
+    assert result["q_final"] > flop[1].supplies.level(90.0)
+    assert characterise.read_probe(result, setup_entry[0], flop[1], setup_entry[1][0], job) == Probe(False)
+
+
+# ---------------------------------------------------------------- missing or garbled outputs fail
+
+
+@pytest.fixture(scope="module")
+def captured_output(flop, setup_entry, tmp_path_factory):
+    """ngspice output of a probe 20 ps on the relaxed side: captured, both measures printed."""
+    job = probe_job(flop, setup_entry, 20.0)
+    text = ngspice_output(job, tmp_path_factory.mktemp("captured"))
+    assert re.search(r"^q_final\s*=", text, re.MULTILINE) and re.search(r"^clk_to_q\s*=", text, re.MULTILINE)
+    return job, text
+
+
+def _reread(flop, setup_entry, job, text) -> Probe:
+    values = measure.read_measures(text, job.measures, job.optional)
+    return characterise.read_probe(values, setup_entry[0], flop[1], setup_entry[1][0], job)
+
+
+def test_captured_output_reads_as_captured(flop, setup_entry, captured_output):
+    probe = _reread(flop, setup_entry, *captured_output)
+    assert probe.captured and probe.passes(PUSH_OUT)
+
+
+def test_output_without_q_final_fails(flop, setup_entry, captured_output):
+    job, text = captured_output
+    without = re.sub(r"^q_final\s*=.*$", "", text, flags=re.MULTILINE)
+    with pytest.raises(MeasureError, match="^E403 measure 'q_final'"):
+        _reread(flop, setup_entry, job, without)
+
+
+@pytest.mark.parametrize("garbled", ["6.9.9e-05", "nan", "inf", "", "1e999"])
+def test_output_with_a_garbled_q_final_fails(flop, setup_entry, captured_output, garbled):
+    job, text = captured_output
+    bad = re.sub(r"^(q_final\s*=\s*)\S+", lambda m: m.group(1) + garbled, text, flags=re.MULTILINE)
+    assert bad != text
+    with pytest.raises(MeasureError):
+        _reread(flop, setup_entry, job, bad)
+
+
+@pytest.mark.parametrize("garbled", ["5.9e-11x", "nan", "--"])
+def test_captured_output_with_a_garbled_clk_to_q_fails(flop, setup_entry, captured_output, garbled):
+    job, text = captured_output
+    bad = re.sub(r"^(clk_to_q\s*=\s*)\S+", lambda m: m.group(1) + garbled, text, flags=re.MULTILINE)
+    with pytest.raises(ScantError, match="^E515"):
+        _reread(flop, setup_entry, job, bad)
+
+
+def test_read_probe_without_q_final_fails_with_a_numbered_error(flop, setup_entry, captured_output):
+    with pytest.raises(ScantError):
+        characterise.read_probe({}, setup_entry[0], flop[1], setup_entry[1][0], captured_output[0])
+
+
+def test_read_probe_with_a_non_finite_q_final_fails(flop, setup_entry, captured_output):
+    with pytest.raises(ScantError):
+        characterise.read_probe({"q_final": math.nan}, setup_entry[0], flop[1], setup_entry[1][0],
+                                captured_output[0])
+
+
+@pytest.mark.parametrize("change, error", [("unreached", "E402"), ("missing", "E403")])
+def test_relaxed_run_without_clock_to_q_fails(flop, monkeypatch, change, error):
+    plain = characterise.clock_arc_deck
+
+    def broken(*args, **kwargs):
+        job = plain(*args, **kwargs)
+        if change == "unreached":  # QN never reaches 2 V: the measure prints 'failed'
+            text = re.sub(r"(meas tran cell_delay .* targ v\(out\) val=)\S+", r"\g<1>2", job.text)
+        else:
+            text = re.sub(r"^meas tran cell_delay .*$", "", job.text, flags=re.MULTILINE)
+        assert text != job.text
+        return dataclasses.replace(job, text=text)
+
+    monkeypatch.setattr(characterise, "clock_arc_deck", broken)
+    with pytest.raises(MeasureError, match=f"{error} measure 'cell_delay'"):
+        characterise.search_entry(probe_setup(flop, "setup_rising"), flop[1], flop[2], [])
+
+
+# ---------------------------------------------------------------- second simulation: a plain sweep
+
+
+def sweep_crossing(flop, ps, relaxed, answer_ps: float, runs_dir) -> tuple[float, list]:
+    """Smallest passing margin of a 0.1 ps sweep over answer +/- 1 ps, on the 0.1 ps grid of ps."""
+    _, point, header = flop
+    k0 = round(answer_ps / SWEEP_STEP_PS)
+    half = round(SWEEP_HALF_PS / SWEEP_STEP_PS)
+    margins = [round((k0 + k) * SWEEP_STEP_PS, 6) for k in range(-half, half + 1)]
+    jobs = [characterise.probe_deck(ps, point, header, x, *relaxed) for x in margins]
+    results = run.run_jobs(jobs, runs_dir=runs_dir)
+    passes = [characterise.read_probe(r, ps, point, relaxed[0], j).passes(PUSH_OUT)
+              for r, j in zip(results, jobs)]
+    # the window must hold the crossing: fails at its tight end, passes at its relaxed end
+    assert not passes[0] and passes[-1], list(zip(margins, passes))
+    first = next(i for i in range(len(passes)) if all(passes[i:]))
+    return margins[first], list(zip(margins, passes))
+
+
+@pytest.mark.parametrize("timing_type", ["setup_rising", "hold_rising"])
+def test_search_agrees_with_a_plain_sweep(own_build, flop, timing_type):
+    ps = probe_setup(flop, timing_type)
+    relaxed = characterise.relaxed_clock_to_q(ps, flop[1], flop[2])
+    found = characterise.search_entry(ps, flop[1], flop[2], [])
+    swept, table = sweep_crossing(flop, ps, relaxed, found.margin_ps, own_build / "runs")
+    assert abs(swept - found.margin_ps) <= AGREE_PS, (found.margin_ps, found.runs, table)
+    # the sweep passes and fails on one side each of the crossing: a single crossing in the window
+    assert [p for _, p in table] == sorted(p for _, p in table), table

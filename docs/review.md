@@ -1,0 +1,35 @@
+# Design review: what shows each finding
+
+The project's review table. For each finding of the design review of the first plan (R1–R14) and
+each case of the second review of the plan (S1–S4), the test or run that shows it handled, or "not
+built yet" with the issue that builds it. A test named here was run in the run named with it.
+
+## First review (R1–R14)
+
+| # | finding, in short | shown by |
+|---|---|---|
+| R1 | a flipped shift sign passes everything | `tests/test_device_shift.py`: aged nmos_rvt and pmos_rvt (nfin 2) written by `netlist.py` against fresh, \|Id\| below fresh at \|Vds\| 0.05 and 0.7 V, shift read at constant current 33.00–33.10 mV, agreement with a series gate source written in the test within 0.01%; INVx1 at dv50_vw500 against series gate sources within 0.004%. signoff fault `shift_sign_flipped` (patch `tests/faults/shift_sign_flipped.patch`, command: the device test) caught in the clean-clone CI run of this issue. `check_tables.py` sense check: `tests/test_check_tables.py`. |
+| R2 | `write_path_spice` measures at pct × Vdd | not built yet: `correlate.py` (pending `scant-margin:build:correlation`). The trip points of every deck written so far are Vss + pct·(Vdd − Vss): `tests/test_aging.py` (50% at dv50_vw500 is 0.35 V, not 0.30 V) and `tests/test_window.py`. |
+| R3 | the test design needs cells the CI sample lacks | not built yet: `tests/cases/design_ci/` comes with the correlation (pending `scant-margin:build:correlation`). |
+| R4 | the late probe never captures; constraint tables are not monotone | capture from `q_final` (`decks/constraint_probe.sp`), clock-to-Q read only on a captured run: `tests/test_constraint_probe.py` (a probe where QN never switches reads "not captured"; a broken probe is an error). Constraint tables carry no monotony test (`check_tables.py` reads delay and slew tables only). |
+| R5 | a 12-run bisection cannot reach 0.1 ps over the aged brackets | `search.py`: seeded bracket, doubling, regula falsi in log push-out with Illinois steps; limit 3 + ceil(log2(bracket/0.1 ps)), at most 16: `tests/test_search.py`. |
+| R6 | relative tests on constraints that cross zero | constraint refinement at 1 ps absolute (`characterise.REFINE_CONSTRAINT_PS`); no value is divided by a constraint. The fit's 0.5 ps absolute acceptance: not built yet (`fit.py`, issue 'The grid and the fit'). |
+| R7 | a late derate from the highest table ratio | not built yet: `derate.py` (pending `scant-margin:build:derates`). |
+| R8 | `-rise` keyed by the input edge | not built yet: `derate.py` and its one-INVx1 hand check (pending `scant-margin:build:derates`). |
+| R9 | bisection makes DFFHQNx1 cost 2,870 runs a point | seeded search, one relaxed run per related-pin slew, stop time from the relaxed run, `.ic` on the slave nets: runs per entry in `reports/runs.md`. |
+| R10 | fault builds re-characterise everything | each fault's build calls the CLI for one cell at one corner (`signoff/ci.toml`, fault `vss_rise_dropped`: INVx1 at dv50_vw500, then the library of that corner is reassembled from per-cell results). |
+| R11 | the cache key misses a changed include | `run.cache_key` hashes the deck, every included file's content, `.spiceinit`, the OSDI model and the ngspice version: `tests/test_run.py` (a one-byte change of an included file, also under a restored mtime, changes the key). |
+| R12 | per-point refinement gives different indexes | one index per table, the union over the fit points built (`build/index/CELL.json`); `check_tables.py` refuses tables whose index differs between points: `tests/test_check_tables.py`. |
+| R13 | CharLib's environment | not built yet: `second_opinion.py` (pending `scant-margin:build:second-opinion`). |
+| R14 | derates above 2.0 over the nominal library | not built yet: the SDC over the same-window fresh library (pending `scant-margin:build:derates`). |
+
+## Second review (S1–S4)
+
+Cases found by reading the plan; each is entered here in the project's words with what was done.
+
+| # | case | status |
+|---|---|---|
+| S1 | ICGx1 clock-gate setup with falling enable (and hold with rising enable): the relaxed run has no GCLK edge to push out, and a runt GCLK pulse that returns low reads as a pass. | not built yet (ICGx1 is not characterised). Rule for the part: a disabled-cycle probe passes only if GCLK's peak stays below a stated fraction of the window through the whole CLK-high phase; enabled cycles keep the 10% push-out. Pending rows `scant-margin:cells:ICGx1_ASAP7_75t_R`, `scant-margin:arc-classes:clock-gate`. |
+| S2 | Latches: clock-to-Q push-out measured from the opening edge gives a setup that grows with the deck's pulse width and no hold. | not built yet (DHLx1, DLLx1). Rule for the part: both constraints are referred to the closing edge: setup by a 10% D-to-Q push-out with the right final value, hold by Q keeping its value within a stated disturbance while closed. Pending rows `scant-margin:cells:DHLx1_ASAP7_75t_R`, `scant-margin:cells:DLLx1_ASAP7_75t_R`. |
+| S3 | Derate factors chosen and judged on the same paths can be optimistic on any other design. | not built yet (`derate.py`). Rule for the part: late and early factors are chosen over a stated slew and load range per cell class and judged on a second design whose paths took no part in the choice. Pending row `scant-margin:build:derates`. |
+| S4 | Minimum pulse width is a named arc class that nothing measures. | not built yet. Rule for the part: a pulse-width search on every sequential clock pin, with fit and held-out checks as for the other constraints. Pending row `scant-margin:arc-classes:min-pulse-width`. |
