@@ -358,25 +358,34 @@ def search_entry(ps: ProbeSetup, point: Point, header: kit.Header, seeds: list) 
 
 
 def constraint_tables(spec: kit.CellSpec, con: kit.Constraint, timing_type: str, point: Point,
-                      header: kit.Header, d_slews, clk_slews, load_ff: float, seed_fn=None) -> dict:
+                      header: kit.Header, d_slews, clk_slews, load_ff: float, seed_fn=None,
+                      memo: dict | None = None) -> dict:
     """rise_constraint / fall_constraint (ps) of one check over (data slew, clock slew).
 
     Each row (data edge, data slew) is a chain over the clock slews, each entry seeded from the one
     before it and from seed_fn(kind, data slew, clock slew) (the same entry at the nearest built point).
+    An entry already in `memo` ((kind, data slew, clock slew) -> ps, searched at this same point) is
+    taken from it, not searched again; new results are added to it.
     """
     pin = next(a.pin for a in spec.arcs if a.related_pin == con.related_pin)
+    memo = {} if memo is None else memo
 
     def chain(data_rising: bool, i: int) -> list:
         kind = "rise_constraint" if data_rising else "fall_constraint"
         out, previous = [], None
         for j, clk_slew in enumerate(clk_slews):
+            key = (kind, float(d_slews[i]), float(clk_slew))
+            if key in memo:
+                previous = memo[key]
+                out.append((j, previous, None))
+                continue
             seeds = list(seed_fn(kind, d_slews[i], clk_slew)) if seed_fn else []
             if previous is not None:
                 seeds.append(previous)
             ps = ProbeSetup(spec, pin, timing_type, data_rising, d_slews[i], clk_slew, load_ff)
             result = search_entry(ps, point, header, seeds[-2:])
             previous = result.margin_ps
-            out.append((j, result))
+            out.append((j, result.margin_ps, result.runs + 1))  # its probes and its relaxed run
         return out
 
     tables = {k: np.zeros((len(d_slews), len(clk_slews))) for k in ("rise_constraint", "fall_constraint")}
@@ -385,11 +394,38 @@ def constraint_tables(spec: kit.CellSpec, con: kit.Constraint, timing_type: str,
     with ThreadPoolExecutor(max_workers=max(1, len(chains))) as pool:
         for (rising, i), results in zip(chains, pool.map(lambda c: chain(*c), chains)):
             kind = "rise_constraint" if rising else "fall_constraint"
-            for j, res in results:
-                tables[kind][i, j] = res.margin_ps
-                runs.append(res.runs + 1)  # the search's probes and its relaxed run
+            for j, value, n_runs in results:
+                tables[kind][i, j] = value
+                memo[(kind, float(d_slews[i]), float(clk_slews[j]))] = value
+                if n_runs is not None:
+                    runs.append(n_runs)
     CONSTRAINT_RUNS.extend(runs)
     return tables
+
+
+def fingerprint(point: Point) -> str:
+    """What a stored constraint table was searched with: netlist, decks, models, OSDI, ngspice version.
+    A table stored under another fingerprint may seed a search but is never taken as a result."""
+    import hashlib
+
+    h = hashlib.sha256()
+    for path in [point.netlist, point.models, kit.kit_path("osdi")] + sorted(DECKS.glob("*.sp")):
+        h.update(run.file_hash(Path(path)).encode())
+    h.update(run.ngspice_version().encode())
+    h.update(run.spiceinit_text().encode())
+    return h.hexdigest()[:16]
+
+
+def memo_from(table: dict | None, point: Point | None = None) -> dict:
+    """(kind, data slew, clock slew) -> ps of a stored constraint table of the same grid point, if it
+    was searched with the same netlist, decks and tools (its fingerprint)."""
+    memo: dict = {}
+    if table and point is not None and table.get("fingerprint") == fingerprint(point):
+        for kind, values in table["tables"].items():
+            for i, d in enumerate(table["index_1"]):
+                for j, c in enumerate(table["index_2"]):
+                    memo[(kind, float(d), float(c))] = float(values[i][j])
+    return memo
 
 
 # Runs per constraint entry (probes plus the relaxed run), for reports/runs.md.
@@ -711,15 +747,20 @@ def nearest_built(cell: str, corner: str, known: dict) -> dict | None:
 
 
 def _constraint_simulator(spec, con, timing_type, header, load_ff, known: dict):
-    """simulate(point, d_slews, clk_slews) for refine_index, seeding from the nearest known point."""
+    """simulate(point, d_slews, clk_slews) for refine_index, seeding from the nearest known point;
+    entries searched before at the same point (a grown index, a midpoint line) are not searched again."""
+    memos: dict = {}
+
     def simulate(point, d_slews, clk_slews):
         # a midpoint line or a re-run on a grown index seeds from this point's own table first
         near = known.get(point.corner) or nearest_built(spec.name, point.corner, known)
         tables = constraint_tables(spec, con, timing_type, point, header, d_slews, clk_slews, load_ff,
-                                   lambda kind, d, c: _interp_seed(near, kind, d, c))
+                                   lambda kind, d, c: _interp_seed(near, kind, d, c),
+                                   memos.setdefault(point.corner, {}))
         if len(d_slews) > 1 and len(clk_slews) > 1:  # a whole table, not a midpoint line
             known[point.corner] = {"index_1": list(d_slews), "index_2": list(clk_slews),
-                                   "tables": {k: v.tolist() for k, v in tables.items()}}
+                                   "tables": {k: v.tolist() for k, v in tables.items()},
+                                   "fingerprint": fingerprint(point)}
         return tables
     return simulate
 
@@ -802,7 +843,8 @@ def constraints_at(spec: kit.CellSpec, point: Point, header: kit.Header, index: 
             key = constraint_key(con, timing_type)
             x1, x2, misses = _indexed(index, key, spec.name)
             stored = _stored_constraint(spec.name, point.corner, key)
-            if stored and stored["index_1"] == x1 and stored["index_2"] == x2:
+            if stored and stored["index_1"] == x1 and stored["index_2"] == x2 \
+                    and stored.get("fingerprint") == fingerprint(point):
                 tables = stored["tables"]
             else:
                 # seeds: this point's own tables searched during refinement, else the nearest point built
@@ -810,7 +852,8 @@ def constraints_at(spec: kit.CellSpec, point: Point, header: kit.Header, index: 
                 near = stored or nearest_built(spec.name, point.corner, known)
                 found = constraint_tables(spec, con, timing_type, point, header, x1, x2,
                                           constraint_load(spec.name),
-                                          lambda kind, d, c: _interp_seed(near, kind, d, c))
+                                          lambda kind, d, c: _interp_seed(near, kind, d, c),
+                                          memo_from(stored, point))
                 tables = {k: v.tolist() for k, v in found.items()}
             out.append({"pin": con.pin, "related_pin": con.related_pin, "timing_type": timing_type,
                         "index_1": x1, "index_2": x2, "misses": misses, "tables": tables})

@@ -9,7 +9,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import aging, characterise, check_tables, kit, liberty, netlist, pending, run
+from . import aging, characterise, check_constraints, check_tables, fit, kit, liberty, netlist, pending, run
 from .errors import ScantError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -141,6 +141,34 @@ def do_build(a):
     do_characterise(a)
     do_check_tables(a)
     do_liberty(a)
+
+
+@step("fit", "fit every table entry over the nine fit points; write the held-out points' results",
+      [("--cells", _list(check_cell), "cells, comma-separated")])
+def do_fit(a):
+    fits = [p.name for p in aging.fit_points()]
+    held = [p.name for p in aging.held_out_points()]
+    for cell in a.cells:
+        summary = fit.write_fit(cell, fits, held)
+        total = summary["alpha"] + summary["pchip"]
+        print(f"{cell}: {total} entries; alpha-power form accepted for {summary['alpha']}, "
+              f"piecewise-cubic fallback for {summary['pchip']}; {len(held)} held-out points written")
+
+
+@step("check-constraints", "direct constraint searches at held-out points against the fitted tables",
+      [("--cells", _list(check_cell), "cells, comma-separated"),
+       ("--corners", _list(check_corner), "held-out points, comma-separated")])
+def do_check_constraints(a):
+    rows = []
+    for cell in a.cells:
+        if not kit.cell_spec(cell).constraints:
+            continue
+        for corner in a.corners:
+            rows += check_constraints.check_point(cell, corner)
+    path = check_constraints.OUT_DIR / "results.csv"
+    check_constraints.write_rows(rows, path)
+    print(f"{path.relative_to(ROOT)}: {len(rows)} entries")
+    print(check_constraints.judge(rows))
 
 
 @step("device-test", "the device test of the shift's sign (tests/test_device_shift.py)", [])

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from scant_margin import aging, check_tables
-from scant_margin.check_tables import dominates, load_violations, sense_violations
+from scant_margin.check_tables import dominates, large_reversals, load_violations, sense_violations, table_reversed
 from scant_margin.errors import TableError
 
 CELL = "INVx1_ASAP7_75t_R"
@@ -74,12 +74,23 @@ def test_cell_whose_aged_narrow_point_is_slower_passes():
 
 
 def test_cell_whose_aged_narrow_point_is_faster_fails():
-    aged = RISING * 1.4
-    aged[1, 0] = RISING[1, 0] - 0.001
-    results = {"dv0_vw700": _result("dv0_vw700", RISING), "dv50_vw500": _result("dv50_vw500", aged)}
+    results = {"dv0_vw700": _result("dv0_vw700", RISING * 1.4), "dv50_vw500": _result("dv50_vw500", RISING)}
     faults = check_tables.check_cell_results(results)
-    assert faults and all(f.startswith("E525") and "[1][0]" in f for f in faults)
-    assert any("dv50_vw500 lies below dv0_vw700" in f for f in faults)
+    assert faults and any(f.startswith("E525") and "dv50_vw500 lies below dv0_vw700" in f for f in faults)
+
+
+def test_single_entry_reversed_just_past_the_bound_fails_and_just_under_is_a_note():
+    # the bound is max(2.5%, 1 ps) of the faster point's entry
+    fast = RISING * 1.0
+    bound = max(0.025 * fast[1, 0], 1.0)
+    for excess, fails in ((0.001, True), (-0.001, False)):
+        aged = RISING * 1.4
+        aged[1, 0] = fast[1, 0] - bound - excess
+        notes = []
+        faults = check_tables.check_cell_results(
+            {"dv0_vw700": _result("dv0_vw700", fast), "dv50_vw500": _result("dv50_vw500", aged)}, notes)
+        assert bool(faults) is fails
+        assert fails or (notes and all(n.startswith("W703") and "[1][0]" in n for n in notes))
 
 
 def test_cell_whose_index_differs_between_points_fails():
@@ -119,3 +130,13 @@ def test_garbled_result_file_fails(tmp_path):
     _write(tmp_path, "dv50_vw500", json.dumps(_result("dv50_vw500", RISING))[:-20])
     with pytest.raises(TableError, match="E522"):
         check_tables.check_cells([CELL], ["dv0_vw700", "dv50_vw500"], cells_dir=tmp_path)
+
+
+def test_table_reversed_by_its_median_in_both_orders():
+    assert table_reversed(RISING, RISING * 1.4)
+    assert not table_reversed(RISING * 1.4, RISING)
+
+
+def test_large_reversals_in_both_orders():
+    assert large_reversals(RISING * 1.4, RISING) == []
+    assert len(large_reversals(RISING, RISING * 1.4)) > 0

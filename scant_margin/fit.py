@@ -1,0 +1,246 @@
+"""The fit: every table entry over (dvth, vwin) from the nine fit points, and tables at any grid point.
+
+Architecture section 8: per entry, the alpha-power form t = k * vwin / (vwin - vt - dvth)^a + t0 (four
+parameters, least squares from a fixed start) on the fit points; accepted when it meets max(1%, 0.5 ps)
+(delay, slew) or 0.5 ps (constraints: they cross zero, so no relative test) at each of its own points;
+else the entry falls back to a monotone piecewise-cubic interpolation over the fit lattice. Pin
+capacitance and leakage follow the piecewise-cubic interpolation (leakage in its logarithm).
+The fit takes fit points only: a held-out point given as input is refused.
+"""
+from __future__ import annotations
+
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+from scipy.optimize import least_squares
+
+from . import aging
+from .errors import ScantError
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS_DIR = ROOT / "build" / "cells"
+FIT_DIR = ROOT / "build" / "fit"
+DELAY_PCT, DELAY_PS, CONSTRAINT_PS = 1.0, 0.5, 0.5
+START_VT, START_A = 0.25, 1.3  # V and the alpha-power exponent: the fixed starting point
+VT_BOUNDS, A_BOUNDS = (-1.0, 0.44), (0.3, 4.0)  # vt + dvth stays below the narrowest window (0.5 V)
+
+
+class FitError(ScantError):
+    pass
+
+
+@dataclass
+class EntryModel:
+    """One table entry over the grid: alpha-power parameters, or the piecewise-cubic fallback."""
+
+    form: str  # "alpha" or "pchip"
+    params: tuple | None  # (k, vt, a, t0) with dvth and vwin in V, t in ps
+    worst_ps: float  # worst error of the alpha-power form at its own fit points
+
+
+def alpha_power(p, dvth_v, vwin_v):
+    k, vt, a, t0 = p
+    return k * vwin_v / np.power(vwin_v - vt - dvth_v, a) + t0
+
+
+def _start(dvth_v, vwin_v, t):
+    """Fixed start: vt and a fixed; k and t0 from a straight line through the data in that shape."""
+    shape = vwin_v / np.power(vwin_v - START_VT - dvth_v, START_A)
+    k, t0 = np.polyfit(shape, t, 1)
+    return np.array([k, START_VT, START_A, t0])
+
+
+def accepted(t: np.ndarray, predicted: np.ndarray, constraint: bool) -> bool:
+    """The acceptance bound of architecture section 8, at every fit point."""
+    err = np.abs(predicted - t)
+    bound = CONSTRAINT_PS if constraint else np.maximum(DELAY_PCT / 100 * np.abs(t), DELAY_PS)
+    return bool(np.all(err <= bound))
+
+
+def fit_entry(dvth_v, vwin_v, t, constraint: bool) -> EntryModel:
+    """Fit one entry's nine values; fall back when the form misses its acceptance bound."""
+    dvth_v, vwin_v, t = (np.asarray(x, dtype=float) for x in (dvth_v, vwin_v, t))
+    if not np.all(np.isfinite(t)):
+        raise FitError("E540 a fit point's value is not finite")
+    p0 = _start(dvth_v, vwin_v, t)
+    lo = [-np.inf, VT_BOUNDS[0], A_BOUNDS[0], -np.inf]
+    hi = [np.inf, VT_BOUNDS[1], A_BOUNDS[1], np.inf]
+    try:
+        sol = least_squares(lambda p: alpha_power(p, dvth_v, vwin_v) - t, p0, bounds=(lo, hi),
+                            x_scale="jac", max_nfev=2000)
+        params = sol.x
+        predicted = alpha_power(params, dvth_v, vwin_v)
+        worst = float(np.max(np.abs(predicted - t)))
+        ok = sol.success and np.all(np.isfinite(predicted)) and accepted(t, predicted, constraint)
+    except (ValueError, FloatingPointError):
+        params, worst, ok = None, float("inf"), False
+    if ok:
+        return EntryModel("alpha", tuple(float(x) for x in params), worst)
+    return EntryModel("pchip", tuple(float(x) for x in params) if params is not None else None, worst)
+
+
+def lattice_interpolate(dvth_axis, vwin_axis, grid: np.ndarray, dvth: float, vwin: float) -> float:
+    """Monotone piecewise-cubic (PCHIP) over the fit lattice: along vwin at each dvth, then along dvth."""
+    d, w = np.asarray(dvth_axis, dtype=float), np.asarray(vwin_axis, dtype=float)
+    order = np.argsort(w)
+    along_w = [PchipInterpolator(w[order], grid[i][order])(vwin) for i in range(len(d))]
+    return float(PchipInterpolator(d, np.array(along_w))(dvth))
+
+
+# ---------------------------------------------------------------- a cell over the fit lattice
+
+
+def _lattice(corners: list[str]) -> tuple[list[float], list[float]]:
+    fit = {p.name for p in aging.fit_points()}
+    refused = [c for c in corners if c not in fit]
+    if refused:
+        raise FitError(f"E541 fit.py takes fit points only; {refused} are held out or off the fit set")
+    points = [aging.parse_corner(c) for c in corners]
+    d = sorted({p.dvth_mv for p in points})
+    w = sorted({p.vwin_mv for p in points})
+    if len(points) != len(d) * len(w) or len(d) < 2 or len(w) < 2:
+        raise FitError(f"E542 the fit points {corners} do not form a full lattice")
+    return d, w
+
+
+def read_fit_results(cell: str, corners: list[str], cells_dir: Path = CELLS_DIR) -> dict:
+    out = {}
+    for corner in corners:
+        path = cells_dir / corner / f"{cell}.json"
+        try:
+            data = json.loads(path.read_text())
+        except OSError as exc:
+            raise FitError(f"E543 result {path} of fit point {corner} is missing") from exc
+        except json.JSONDecodeError as exc:
+            raise FitError(f"E544 result {path} is garbled: {exc}") from exc
+        if data.get("predicted"):
+            raise FitError(f"E545 result {path} is itself predicted, not characterised")
+        out[corner] = data
+    return out
+
+
+def _groups(result: dict):
+    """(group key, table kind, values) of every fitted table: arcs and constraints."""
+    for a in result["arcs"]:
+        for kind, table in a["tables"].items():
+            yield f"arc:{a['related_pin']}->{a['pin']}", kind, np.asarray(table, dtype=float), False
+    for c in result.get("constraints", []):
+        for kind, table in c["tables"].items():
+            yield f"con:{c['pin']}<-{c['related_pin']}:{c['timing_type']}", kind, \
+                np.asarray(table, dtype=float), True
+
+
+def fit_cell(cell: str, corners: list[str], cells_dir: Path = CELLS_DIR) -> dict:
+    """Models of every table entry of a cell from its fit points; the shared index must agree."""
+    d_axis, w_axis = _lattice(corners)
+    results = read_fit_results(cell, corners, cells_dir)
+    ref = results[corners[0]]
+    dvth_v = np.array([aging.parse_corner(c).dvth_mv / 1000 for c in corners])
+    vwin_v = np.array([aging.parse_corner(c).vwin_mv / 1000 for c in corners])
+    models: dict = {}
+    stacks: dict = {}
+    for corner in corners:
+        for group, kind, table, constraint in _groups(results[corner]):
+            stacks.setdefault((group, kind, constraint), []).append(table)
+    for (group, kind, constraint), tables in stacks.items():
+        shapes = {t.shape for t in tables}
+        if len(tables) != len(corners) or len(shapes) != 1:
+            raise FitError(f"E546 {cell} {group} {kind}: tables differ in shape or are missing at a "
+                           "fit point; the index must be shared (design review R12)")
+        stack = np.stack(tables)  # corner x i x j
+        entries = [[fit_entry(dvth_v, vwin_v, stack[:, i, j], constraint).__dict__
+                    for j in range(stack.shape[2])] for i in range(stack.shape[1])]
+        models[f"{group}/{kind}"] = {"constraint": constraint, "entries": entries}
+    return {"cell": cell, "corners": corners, "dvth_mv": d_axis, "vwin_mv": w_axis,
+            "models": models, "reference": ref["corner"]}
+
+
+def _value_at(model: dict, i: int, j: int, values_by_corner: dict, corners, d_axis, w_axis,
+              dvth_mv: float, vwin_mv: float) -> float:
+    e = model["entries"][i][j]
+    if e["form"] == "alpha":
+        return float(alpha_power(e["params"], dvth_mv / 1000, vwin_mv / 1000))
+    grid = np.array([[values_by_corner[aging.corner_name(d, w)][i][j] for w in w_axis] for d in d_axis])
+    return lattice_interpolate(d_axis, w_axis, grid, dvth_mv, vwin_mv)
+
+
+def predict_cell(fitted: dict, corner: str, cells_dir: Path = CELLS_DIR) -> dict:
+    """A full cell result at a grid point from the fit alone (tables, pin capacitance, leakage)."""
+    point = aging.grid_point(corner)
+    corners, d_axis, w_axis = fitted["corners"], fitted["dvth_mv"], fitted["vwin_mv"]
+    if not (min(d_axis) <= point.dvth_mv <= max(d_axis) and min(w_axis) <= point.vwin_mv <= max(w_axis)):
+        raise FitError(f"E547 {corner} lies outside the fit lattice")
+    results = read_fit_results(fitted["cell"], corners, cells_dir)
+    out = json.loads(json.dumps(results[fitted["reference"]]))
+    sup = aging.supplies(point.vwin_mv)
+    out.update({"corner": corner, "vdd": sup.vdd, "vss": sup.vss, "predicted": True})
+
+    def table_at(group: str, kind: str, get) -> list:
+        model = fitted["models"][f"{group}/{kind}"]
+        by_corner = {c: get(results[c]) for c in corners}
+        n_i, n_j = len(model["entries"]), len(model["entries"][0])
+        return [[_value_at(model, i, j, by_corner, corners, d_axis, w_axis, point.dvth_mv, point.vwin_mv)
+                 for j in range(n_j)] for i in range(n_i)]
+
+    for a_idx, a in enumerate(out["arcs"]):
+        group = f"arc:{a['related_pin']}->{a['pin']}"
+        for kind in a["tables"]:
+            a["tables"][kind] = table_at(group, kind, lambda r, k=kind, n=a_idx: r["arcs"][n]["tables"][k])
+    for c_idx, c in enumerate(out.get("constraints", [])):
+        group = f"con:{c['pin']}<-{c['related_pin']}:{c['timing_type']}"
+        for kind in c["tables"]:
+            c["tables"][kind] = table_at(group, kind,
+                                         lambda r, k=kind, n=c_idx: r["constraints"][n]["tables"][k])
+    for pin, caps in out["pins"].items():
+        for key in caps:
+            grid = np.array([[results[aging.corner_name(d, w)]["pins"][pin][key] for w in w_axis]
+                             for d in d_axis])
+            caps[key] = lattice_interpolate(d_axis, w_axis, grid, point.dvth_mv, point.vwin_mv)
+    out["leakage"] = _leakage_at(results, d_axis, w_axis, point)
+    out["leakage_left_out"] = []
+    return out
+
+
+def _leakage_at(results: dict, d_axis, w_axis, point) -> list:
+    """Leakage states present at every fit point, interpolated in their logarithm."""
+    names = None
+    for r in results.values():
+        present = {s["when"] for s in r["leakage"]}
+        names = present if names is None else names & present
+    out = []
+    for when in sorted(names or []):
+        grid = np.array([[np.log(next(s["value"] for s in results[aging.corner_name(d, w)]["leakage"]
+                                      if s["when"] == when)) for w in w_axis] for d in d_axis])
+        out.append({"when": when, "value": float(np.exp(lattice_interpolate(d_axis, w_axis, grid,
+                                                                              point.dvth_mv, point.vwin_mv)))})
+    return out
+
+
+def write_fit(cell: str, corners: list[str], held_out: list[str], cells_dir: Path = CELLS_DIR,
+              fit_dir: Path = FIT_DIR) -> dict:
+    """Fit a cell and write its predicted results at the held-out points; returns a summary."""
+    fitted = fit_cell(cell, corners, cells_dir)
+    fit_dir.mkdir(parents=True, exist_ok=True)
+    _atomic(fit_dir / f"{cell}.json", fitted)
+    summary = {"alpha": 0, "pchip": 0}
+    for model in fitted["models"].values():
+        for row in model["entries"]:
+            for e in row:
+                summary[e["form"]] += 1
+    fit_set = {p.name for p in aging.fit_points()}
+    for corner in held_out:
+        if corner in fit_set:
+            raise FitError(f"E548 {corner} is a fit point: it is characterised, not predicted")
+        path = cells_dir / corner / f"{cell}.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        _atomic(path, predict_cell(fitted, corner, cells_dir))
+    return summary
+
+
+def _atomic(path: Path, data) -> None:
+    tmp = path.with_suffix(".json.tmp")
+    tmp.write_text(json.dumps(data, indent=1))
+    tmp.replace(path)
