@@ -6,11 +6,18 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 SM := $(PY) -m scant_margin
 
-# The CI sample built so far (issues 'The method on its first cells' and 'DFFHQNx1').
-CELLS := INVx1_ASAP7_75t_R,NAND2xp5_ASAP7_75t_R,DFFHQNx1_ASAP7_75t_R
-CORNERS := dv0_vw700,dv50_vw500
+# The CI sample (scant-margin architecture, section 11). INVx1 and NAND2xp5 are characterised at the
+# nine fit points and written at the sixteen held-out points from the fit; DFFHQNx1 is characterised
+# at two fit points only in CI (its nine take past the CI budget: see reports/runs.md and
+# signoff/pending), and at all nine by 'make release-dff'.
+COMB := INVx1_ASAP7_75t_R,NAND2xp5_ASAP7_75t_R
+FLOP := DFFHQNx1_ASAP7_75t_R
+CELLS := $(COMB),$(FLOP)
+FIT := dv0_vw700,dv0_vw600,dv0_vw500,dv25_vw700,dv25_vw600,dv25_vw500,dv50_vw700,dv50_vw600,dv50_vw500
+HELD := dv0_vw650,dv0_vw550,dv12p5_vw700,dv12p5_vw650,dv12p5_vw600,dv12p5_vw550,dv12p5_vw500,dv25_vw650,dv25_vw550,dv37p5_vw700,dv37p5_vw650,dv37p5_vw600,dv37p5_vw550,dv37p5_vw500,dv50_vw650,dv50_vw550
+FLOP_CI := dv0_vw700,dv50_vw500
 
-.PHONY: all venv libs test signoff device-test clean samples
+.PHONY: all venv libs test signoff device-test clean samples release-dff
 
 all: libs
 
@@ -22,7 +29,18 @@ $(VENV)/.installed: requirements.txt
 	touch $@
 
 libs: venv
-	$(SM) build --cells $(CELLS) --corners $(CORNERS)
+	$(SM) build --cells $(COMB) --corners $(FIT)
+	$(SM) fit --cells $(COMB)
+	$(SM) build --cells $(FLOP) --corners $(FLOP_CI)
+	$(SM) libraries --cells $(CELLS) --corners $(FIT),$(HELD)
+
+# DFFHQNx1 at all nine fit points, its fit, the sixteen held-out libraries and the direct constraint
+# searches at held-out points (outside CI: about an hour on 8 cores).
+release-dff: libs
+	$(SM) build --cells $(FLOP) --corners $(FIT)
+	$(SM) fit --cells $(FLOP)
+	$(SM) libraries --cells $(CELLS) --corners $(FIT),$(HELD)
+	$(SM) check-constraints --cells $(FLOP) --corners $(HELD)
 
 test: venv
 	$(PY) -m pytest -q
@@ -38,4 +56,5 @@ clean:
 
 # Renew the committed Liberty samples from a build (signoff's [[rebuilt]] compares them).
 samples: libs
-	cp build/lib/dv0_vw700/scant_margin_dv0_vw700.lib build/lib/dv50_vw500/scant_margin_dv50_vw500.lib liberty/samples/
+	cp build/lib/dv0_vw700/scant_margin_dv0_vw700.lib build/lib/dv50_vw500/scant_margin_dv50_vw500.lib \
+	  build/lib/dv37p5_vw550/scant_margin_dv37p5_vw550.lib liberty/samples/

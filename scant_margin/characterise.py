@@ -246,6 +246,11 @@ def simulate_clock_arc(cell: str, arc: kit.Arc, point: Point, header: kit.Header
     return tables
 
 
+# A probe decides capture and a push-out against 10%: reltol 3e-3 moves a DFFHQNx1 clock-to-Q at
+# dv50_vw500 by 0.03 ps (0.016%) and takes 0.35 s where 1e-3 takes 0.57 s.
+PROBE_OPTIONS = "reltol=3e-3"
+
+
 def probe_step(t_end_ps: float) -> float:
     """Largest step of a constraint probe: 1/200 of its run, between 1 and 5 ps. Measured on a
     DFFHQNx1 probe at dv50_vw500: clock-to-Q moves 0.12% from 1 to 5 ps, and the run takes a third."""
@@ -305,7 +310,7 @@ def probe_deck(ps: ProbeSetup, point: Point, header: kit.Header, margin_ps: floa
         side_sources=side_text, clock_pwl=_pwl_text([(0.0, clock[0][1])] + clock),
         data_pwl=_pwl_text([(0.0, data[0][1])] + data), ports=_ports(ps.spec.name, nodes),
         load_ff=f"{ps.load_ff:g}", storage=storage_lines(clocked, 1 - q_new, q_start, sup),
-        tstep_ps=f"{probe_step(t_end):g}",
+        tstep_ps=f"{probe_step(t_end):g}", probe_options=PROBE_OPTIONS,
         t_end_ps=f"{t_end:.6g}", t_run_ps=f"{t_end + TSTEP_PS:.6g}", out_edge=out_key,
         v_in=f"{sup.level(pct[f'input_threshold_pct_{in_key}']):.6g}",
         v_out=f"{sup.level(pct[f'output_threshold_pct_{out_key}']):.6g}",

@@ -98,6 +98,8 @@ def check_point(cell: str, corner: str, cells_dir: Path = CELLS_DIR) -> list[dic
 
 
 def write_rows(rows: list[dict], path: Path) -> None:
+    if not rows:
+        raise ConstraintCheckError("E551 no constraint entry was checked")
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_suffix(".csv.tmp")
     with open(tmp, "w", newline="") as fh:

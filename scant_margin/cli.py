@@ -9,7 +9,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import aging, characterise, check_constraints, check_tables, fit, kit, liberty, netlist, pending, run
+from . import aging, characterise, check_constraints, check_tables, fit, kit, liberty, netlist, pending, report, run
 from .errors import ScantError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -60,7 +60,7 @@ def _runs_since(before: dict) -> str:
     return f"{jobs} runs asked, {sims} simulated, {jobs - sims} from the cache{per}"
 
 STEPS = {}
-OPTIONAL = ("--refine-over",)
+OPTIONAL = ("--refine-over", "--signoff")
 
 
 def step(name: str, help_text: str, args: list[tuple[str, object, str]]):
@@ -128,6 +128,23 @@ def do_liberty(a):
         print(liberty.write_library(corner, a.cells).relative_to(ROOT))
 
 
+@step("libraries", "one Liberty file per grid point from every listed cell that has a result there",
+      [("--cells", _list(check_cell), "cells, comma-separated"),
+       ("--corners", _list(check_corner), "grid points, comma-separated")])
+def do_libraries(a):
+    for corner in a.corners:
+        present = [c for c in a.cells if (liberty.CELLS_DIR / corner / f"{c}.json").exists()]
+        for cell in a.cells:
+            if cell not in present:
+                print(f"W704 {cell} has no result at {corner}: left out of its library")
+        if not present:
+            print(f"W705 no cell has a result at {corner}: no library written")
+            continue
+        for cell in present:  # the netlist that signoff re-simulates the library's tables on
+            netlist.write_cell_netlist(cell, corner)
+        print(liberty.write_library(corner, present).relative_to(ROOT))
+
+
 @step("build", "netlists, index refinement over the fit points given, tables, checks and Liberty",
       [("--cells", _list(check_cell), "cells, comma-separated"),
        ("--corners", _list(check_corner), "grid points, comma-separated"),
@@ -187,6 +204,14 @@ def do_pending_check(a):
     if gates:
         raise ScantError("E133 accuracy gates stand on the pending list: " + ", ".join(gates))
     print(f"pending-check: {len(rows)} rows, none covers an accuracy gate")
+
+
+@step("report", "error histograms per arc class, reports/accuracy.md and reports/accuracy.csv",
+      [("--signoff", Path, "signoff's report.json (default build/signoff/ci/report.json)"),
+       ("--run", report.check_run_text, "the run that made the figures, as the report names it")])
+def do_report(a):
+    for path in report.write_report(a.signoff or report.SIGNOFF_JSON, a.run):
+        print(report.shown(path))
 
 
 def parser() -> argparse.ArgumentParser:

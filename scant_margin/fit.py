@@ -101,8 +101,9 @@ def _lattice(corners: list[str]) -> tuple[list[float], list[float]]:
     points = [aging.parse_corner(c) for c in corners]
     d = sorted({p.dvth_mv for p in points})
     w = sorted({p.vwin_mv for p in points})
-    if len(points) != len(d) * len(w) or len(d) < 2 or len(w) < 2:
-        raise FitError(f"E542 the fit points {corners} do not form a full lattice")
+    full = {aging.GridPoint(x, y) for x in d for y in w}
+    if len(points) != len(full) or set(points) != full or len(d) < 2 or len(w) < 2:
+        raise FitError(f"E542 the fit points {corners} do not form a full lattice, each point once")
     return d, w
 
 
@@ -118,19 +119,35 @@ def read_fit_results(cell: str, corners: list[str], cells_dir: Path = CELLS_DIR)
             raise FitError(f"E544 result {path} is garbled: {exc}") from exc
         if data.get("predicted"):
             raise FitError(f"E545 result {path} is itself predicted, not characterised")
+        missing = [k for k in ("arcs", "pins", "leakage", "corner") if k not in data]
+        if missing:
+            raise FitError(f"E544 result {path} is garbled: it lacks {missing}")
         out[corner] = data
     return out
 
 
+def _table(values, where: str) -> np.ndarray:
+    try:
+        table = np.asarray(values, dtype=float)
+    except ValueError as exc:
+        raise FitError(f"E546 {where}: the table's rows differ in length") from exc
+    if table.ndim != 2:
+        raise FitError(f"E546 {where}: the table is not two-dimensional")
+    return table
+
+
 def _groups(result: dict):
-    """(group key, table kind, values) of every fitted table: arcs and constraints."""
+    """(group key, table kind, values, constraint?, index) of every fitted table."""
     for a in result["arcs"]:
+        group = f"arc:{a['related_pin']}->{a['pin']}"
         for kind, table in a["tables"].items():
-            yield f"arc:{a['related_pin']}->{a['pin']}", kind, np.asarray(table, dtype=float), False
+            yield group, kind, _table(table, f"{result['corner']} {group} {kind}"), False, \
+                (tuple(a["index_1"]), tuple(a["index_2"]))
     for c in result.get("constraints", []):
+        group = f"con:{c['pin']}<-{c['related_pin']}:{c['timing_type']}"
         for kind, table in c["tables"].items():
-            yield f"con:{c['pin']}<-{c['related_pin']}:{c['timing_type']}", kind, \
-                np.asarray(table, dtype=float), True
+            yield group, kind, _table(table, f"{result['corner']} {group} {kind}"), True, \
+                (tuple(c["index_1"]), tuple(c["index_2"]))
 
 
 def fit_cell(cell: str, corners: list[str], cells_dir: Path = CELLS_DIR) -> dict:
@@ -142,14 +159,16 @@ def fit_cell(cell: str, corners: list[str], cells_dir: Path = CELLS_DIR) -> dict
     vwin_v = np.array([aging.parse_corner(c).vwin_mv / 1000 for c in corners])
     models: dict = {}
     stacks: dict = {}
+    indexes: dict = {}
     for corner in corners:
-        for group, kind, table, constraint in _groups(results[corner]):
+        for group, kind, table, constraint, index in _groups(results[corner]):
             stacks.setdefault((group, kind, constraint), []).append(table)
+            indexes.setdefault((group, kind), set()).add(index)
     for (group, kind, constraint), tables in stacks.items():
         shapes = {t.shape for t in tables}
-        if len(tables) != len(corners) or len(shapes) != 1:
-            raise FitError(f"E546 {cell} {group} {kind}: tables differ in shape or are missing at a "
-                           "fit point; the index must be shared (design review R12)")
+        if len(tables) != len(corners) or len(shapes) != 1 or len(indexes[(group, kind)]) != 1:
+            raise FitError(f"E546 {cell} {group} {kind}: tables differ in index or shape, or are missing "
+                           "at a fit point; the index must be shared (design review R12)")
         stack = np.stack(tables)  # corner x i x j
         entries = [[fit_entry(dvth_v, vwin_v, stack[:, i, j], constraint).__dict__
                     for j in range(stack.shape[2])] for i in range(stack.shape[1])]
@@ -222,6 +241,10 @@ def _leakage_at(results: dict, d_axis, w_axis, point) -> list:
 def write_fit(cell: str, corners: list[str], held_out: list[str], cells_dir: Path = CELLS_DIR,
               fit_dir: Path = FIT_DIR) -> dict:
     """Fit a cell and write its predicted results at the held-out points; returns a summary."""
+    fit_set = {p.name for p in aging.fit_points()}
+    refused = [c for c in held_out if c in fit_set]
+    if refused:
+        raise FitError(f"E548 {refused} are fit points: they are characterised, not predicted")
     fitted = fit_cell(cell, corners, cells_dir)
     fit_dir.mkdir(parents=True, exist_ok=True)
     _atomic(fit_dir / f"{cell}.json", fitted)
@@ -230,10 +253,7 @@ def write_fit(cell: str, corners: list[str], held_out: list[str], cells_dir: Pat
         for row in model["entries"]:
             for e in row:
                 summary[e["form"]] += 1
-    fit_set = {p.name for p in aging.fit_points()}
     for corner in held_out:
-        if corner in fit_set:
-            raise FitError(f"E548 {corner} is a fit point: it is characterised, not predicted")
         path = cells_dir / corner / f"{cell}.json"
         path.parent.mkdir(parents=True, exist_ok=True)
         _atomic(path, predict_cell(fitted, corner, cells_dir))

@@ -31,8 +31,9 @@ CACHE = BUILD / "cache"
 FAILED = RUNS / "failed"
 _INCLUDE = re.compile(r"^\s*\.(?:include|inc|lib)\s+\"?([^\"\s]+)\"?", re.IGNORECASE | re.MULTILINE)
 # Lines of ngspice output that mean the run is void (a stop by 'stop when' is not one of them).
+# ("singular matrix" is not among them: ngspice warns so during gmin stepping that then completes)
 _FATAL = re.compile(r"(^error\b(?!: measure)|simulation interrupted due to error|timestep too small|"
-                    r"singular matrix|no such (?:vector|device)|could not find|unknown subckt|"
+                    r"no such (?:vector|device)|could not find|unknown subckt|"
                     r"incomplete or empty netlist)", re.IGNORECASE | re.MULTILINE)
 
 

@@ -30,8 +30,8 @@ def _ac_input_cap_deck(point: characterise.Point, biases) -> run.Job:
     lines = [f"* {CELL} A: small-signal input capacitance over the swing at {point.corner}",
              f'.include "{point.models}"', f'.include "{point.netlist}"',
              f"vdd vdd 0 {sup.vdd:g}", f"vss vss 0 {sup.vss:g}", f"vin in 0 dc {sup.vss:g} ac 1",
-             f"xdut vss vdd in out {CELL}", "cload out 0 0.72f",
-             # without it, direct Newton printed 'singular matrix' at one dv50_vw500 bias, which run.py rejects
+             f"xdut vss vdd in out {CELL}", "cload out 0 0.72f", f".temp {point.temp_c:g}",
+             # without it, direct Newton stopped on a singular matrix at one dv50_vw500 bias
              ".options noopiter", ".control"]
     for k, v in enumerate(biases):
         lines += [f"alter vin dc = {v:.6g}", f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",

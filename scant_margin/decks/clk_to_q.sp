@@ -5,7 +5,9 @@
 .include "${netlist}"
 * the grid point's temperature (the kit's 25 C); KLU is several times faster than SPARSE on these netlists
 .temp ${temp_c}
-.options klu
+* rshunt 1e12 (1 pA at 1 V a node) lets the operating point converge where DFFHQNx1's latches leave
+* a node floating (dv50_vw600); it moved a clock-to-Q of 131.2279 ps by 0.003 ps
+.options klu rshunt=1e12
 vdd vdd 0 ${vdd}
 vss vss 0 ${vss}
 ${side_sources}

@@ -1,0 +1,129 @@
+"""Constraints at held-out points: the fixed entry list, the worst error, the 2 ps gate, the neighbouring
+fit points and the refusals raised before any search (architecture section 8; design review R6)."""
+import csv
+import json
+
+import numpy as np
+import pytest
+
+from scant_margin import aging, check_constraints as cc
+from scant_margin.check_constraints import ConstraintCheckError
+
+FLOP = "DFFHQNx1_ASAP7_75t_R"
+CORNERS_AND_CENTRE = [(0, 0), (0, 4), (4, 0), (4, 4), (2, 2)]
+FRESH = np.arange(25, dtype=float).reshape(5, 5) - 12.0  # setup-like values crossing zero, all distinct
+
+
+def _aged(change_at: dict) -> np.ndarray:
+    change = np.full((5, 5), 1.0)
+    for (i, j), value in change_at.items():
+        change[i, j] = value
+    return FRESH + change
+
+
+# ---------------------------------------------------------------- entries to search
+
+
+def test_unique_highest_and_lowest_change_give_seven_entries():
+    aged = _aged({(1, 3): 4.0, (3, 1): -2.0})
+    assert cc.chosen_entries(FRESH, aged) == CORNERS_AND_CENTRE + [(1, 3), (3, 1)]
+
+
+def test_highest_change_at_a_corner_is_listed_once():
+    aged = _aged({(0, 4): 4.0, (3, 1): -2.0})
+    assert cc.chosen_entries(FRESH, aged) == CORNERS_AND_CENTRE + [(3, 1)]
+
+
+def test_swapping_fresh_and_aged_swaps_highest_and_lowest():
+    aged = _aged({(1, 3): 4.0, (3, 1): -2.0})
+    assert cc.chosen_entries(aged, FRESH) == CORNERS_AND_CENTRE + [(3, 1), (1, 3)]
+
+
+def test_fit_tables_of_different_shape_fail():
+    with pytest.raises(ConstraintCheckError, match="E550"):
+        cc.chosen_entries(FRESH, FRESH[:4])
+
+
+# ---------------------------------------------------------------- worst error and the 2 ps gate
+
+
+def _row(error_ps: float, i: int = 0) -> dict:
+    return {"cell": FLOP, "corner": "dv37p5_vw550", "timing_type": "setup_rising", "table": "rise_constraint",
+            "i": i, "j": 0, "error_ps": error_ps}
+
+
+@pytest.mark.parametrize("errors, picked", [([1.2, -1.5], -1.5), ([-1.5, 1.2], -1.5),
+                                            ([-1.2, 1.5], 1.5), ([1.5, -1.2], 1.5)])
+def test_worst_is_the_largest_absolute_error(errors, picked):
+    assert cc.worst([_row(e, i) for i, e in enumerate(errors)])["error_ps"] == picked
+
+
+@pytest.mark.parametrize("error_ps", [2.0, -2.0])
+def test_judge_passes_at_2_ps(error_ps):
+    assert "worst" in cc.judge([_row(0.3), _row(error_ps, 1)])
+
+
+@pytest.mark.parametrize("error_ps", [2.001, -2.001])
+def test_judge_fails_just_past_2_ps(error_ps):
+    with pytest.raises(ConstraintCheckError, match="E556"):
+        cc.judge([_row(0.3), _row(error_ps, 1)])
+
+
+def test_judge_of_no_entries_fails():
+    with pytest.raises(ConstraintCheckError, match="E551"):
+        cc.judge([])
+
+
+def test_rows_are_written_as_csv(tmp_path):
+    path = tmp_path / "out" / "rows.csv"
+    cc.write_rows([_row(0.25), _row(-1.5, 1)], path)
+    with open(path, newline="") as fh:
+        rows = list(csv.DictReader(fh))
+    assert [float(r["error_ps"]) for r in rows] == [0.25, -1.5]
+    assert not path.with_suffix(".csv.tmp").exists()
+
+
+# ---------------------------------------------------------------- neighbouring fit points
+
+
+@pytest.mark.parametrize("corner, fresh, aged", [
+    ("dv12p5_vw650", "dv0_vw600", "dv50_vw600"),  # 650 lies midway between 700 and 600: the lower window
+    ("dv37p5_vw550", "dv0_vw500", "dv50_vw500"),  # 550 lies midway between 600 and 500: the lower window
+    ("dv0_vw650", "dv0_vw600", "dv50_vw600"),
+    ("dv12p5_vw700", "dv0_vw700", "dv50_vw700"),  # a fit window: itself
+])
+def test_neighbour_fit_points(corner, fresh, aged):
+    assert cc.neighbour_fit_points(corner) == (fresh, aged)
+    fit_names = {p.name for p in aging.fit_points()}
+    assert {fresh, aged} <= fit_names
+
+
+# ---------------------------------------------------------------- refusals before any search
+
+
+def test_check_point_refuses_a_fit_point(tmp_path):
+    with pytest.raises(ConstraintCheckError, match="E554"):
+        cc.check_point(FLOP, "dv25_vw600", tmp_path)
+
+
+def _write(cells_dir, corner, text: str) -> None:
+    path = cells_dir / corner / f"{FLOP}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+
+
+def test_check_point_refuses_a_result_not_written_from_the_fit(tmp_path):
+    _write(tmp_path, "dv37p5_vw550", json.dumps({"cell": FLOP, "corner": "dv37p5_vw550", "constraints": []}))
+    with pytest.raises(ConstraintCheckError, match="E555"):
+        cc.check_point(FLOP, "dv37p5_vw550", tmp_path)
+
+
+def test_check_point_fails_on_a_missing_result(tmp_path):
+    with pytest.raises(ConstraintCheckError, match="E552"):
+        cc.check_point(FLOP, "dv37p5_vw550", tmp_path)
+
+
+def test_check_point_fails_on_a_garbled_result(tmp_path):
+    _write(tmp_path, "dv37p5_vw550", '{"cell": "' + FLOP + '", "predicted": tr')
+    with pytest.raises(ConstraintCheckError, match="E553"):
+        cc.check_point(FLOP, "dv37p5_vw550", tmp_path)

@@ -1,0 +1,289 @@
+"""The fit: alpha-power form per entry, its acceptance, the piecewise-cubic fallback, and a cell over the
+fit lattice (architecture sections 2 and 8; design review R6, R12)."""
+import json
+
+import numpy as np
+import pytest
+
+from scant_margin import aging, fit
+from scant_margin.fit import FitError
+
+CELL = "INVx1_ASAP7_75t_R"
+FIT_CORNERS = [p.name for p in aging.fit_points()]
+HELD_OUT = ["dv12p5_vw650", "dv37p5_vw550"]
+LAW = (50.0, 0.2, 1.4, 10.0)  # k (ps V^(a-1)), vt (V), a, t0 (ps): 102-184 ps over the fit set
+KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def _volts(corner: str) -> tuple[float, float]:
+    point = aging.parse_corner(corner)
+    return point.dvth_mv / 1000, point.vwin_mv / 1000
+
+
+def _fit_set_values(law, corners=FIT_CORNERS):
+    dvth_v, vwin_v = (np.array(x) for x in zip(*(_volts(c) for c in corners)))
+    return dvth_v, vwin_v, fit.alpha_power(law, dvth_v, vwin_v)
+
+
+# ---------------------------------------------------------------- one entry
+
+
+@pytest.mark.parametrize("corner", HELD_OUT)
+def test_fit_of_an_alpha_power_law_recovers_held_out_value(corner):
+    model = fit.fit_entry(*_fit_set_values(LAW), constraint=False)
+    assert model.form == "alpha"
+    assert fit.alpha_power(model.params, *_volts(corner)) == pytest.approx(
+        fit.alpha_power(LAW, *_volts(corner)), rel=1e-3)
+
+
+def test_kinked_entry_falls_back_to_pchip():
+    dvth_v, vwin_v, t = _fit_set_values(LAW)
+    t[FIT_CORNERS.index("dv25_vw600")] *= 1.03  # 3% on the centre: about 3.9 ps on 128 ps
+    model = fit.fit_entry(dvth_v, vwin_v, t, constraint=False)
+    assert model.form == "pchip"
+    assert model.worst_ps > 0.01 * np.min(t)
+
+
+def test_non_finite_fit_value_fails():
+    dvth_v, vwin_v, t = _fit_set_values(LAW)
+    t[0] = np.nan
+    with pytest.raises(FitError, match="E540"):
+        fit.fit_entry(dvth_v, vwin_v, t, constraint=False)
+
+
+# ---------------------------------------------------------------- acceptance: max(1%, 0.5 ps) and 0.5 ps
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_delay_just_past_1_percent_is_refused(sign):
+    # at 100 ps, 1% (1 ps) is above the 0.5 ps floor
+    t = np.array([100.0, 100.0])
+    assert fit.accepted(t, t + sign * np.array([0.0, 1.0]), constraint=False)
+    assert not fit.accepted(t, t + sign * np.array([0.0, 1.001]), constraint=False)
+    assert not fit.accepted(t, t + sign * np.array([1.001, 0.0]), constraint=False)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_delay_just_past_half_ps_floor_is_refused(sign):
+    # at 20 ps, 1% is 0.2 ps: the 0.5 ps floor is the bound
+    t = np.array([20.0])
+    assert fit.accepted(t, t + sign * 0.5, constraint=False)
+    assert not fit.accepted(t, t + sign * 0.501, constraint=False)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_constraint_just_past_half_ps_is_refused_near_zero(sign):
+    # at 0.1 ps a 1% test would ask for 0.001 ps; constraints are judged in absolute ps (R6)
+    t = np.array([0.1, -0.1])
+    assert fit.accepted(t, t + sign * np.array([0.49, 0.5]), constraint=True)
+    assert not fit.accepted(t, t + sign * np.array([0.0, 0.501]), constraint=True)
+
+
+def test_constraint_gets_no_relative_allowance_on_large_values():
+    # at 100 ps the delay bound would be 1 ps; a constraint stays at 0.5 ps
+    t = np.array([100.0])
+    assert fit.accepted(t, t + 0.8, constraint=False)
+    assert not fit.accepted(t, t + 0.8, constraint=True)
+
+
+# ---------------------------------------------------------------- interpolation over the fit lattice
+
+D_AXIS = [0.0, 25.0, 50.0]
+W_AXIS = [700.0, 600.0, 500.0]  # descending, as config/grid.toml lists it
+OFF_GRID = [(12.5, 650.0), (37.5, 550.0), (12.5, 550.0), (37.5, 650.0)]  # first and last interval of each
+
+
+def _bilinear(d, w):
+    return (1.0 + 0.02 * d) * (0.5 + 0.01 * w)
+
+
+@pytest.mark.parametrize("dvth, vwin", OFF_GRID)
+def test_lattice_interpolation_is_exact_on_a_bilinear_table(dvth, vwin):
+    # PCHIP of straight-line data is the line, so a function linear in each axis is reproduced
+    grid = np.array([[_bilinear(d, w) for w in W_AXIS] for d in D_AXIS])
+    assert len({grid[0, 0], grid[0, -1], grid[-1, 0], grid[-1, -1]}) == 4
+    assert fit.lattice_interpolate(D_AXIS, W_AXIS, grid, dvth, vwin) == pytest.approx(
+        _bilinear(dvth, vwin), rel=1e-12)
+
+
+# rising with dvth, falling with vwin, steep at deep droop: scipy's CubicSpline dips below 10 ps at vw650
+MONOTONE = np.array([[10.0, 11.0, 30.0],
+                     [12.0, 14.0, 45.0],
+                     [13.0, 20.0, 90.0]])
+
+
+@pytest.mark.parametrize("dvth, vwin", OFF_GRID)
+def test_lattice_interpolation_stays_within_its_cell_on_a_monotone_table(dvth, vwin):
+    i = int(np.searchsorted(D_AXIS, dvth))
+    j = int(np.searchsorted(-np.array(W_AXIS), -vwin))
+    cell = MONOTONE[i - 1:i + 1, j - 1:j + 1]
+    value = fit.lattice_interpolate(D_AXIS, W_AXIS, MONOTONE, dvth, vwin)
+    assert cell.min() < value < cell.max()
+
+
+def test_lattice_interpolation_keeps_a_flat_interval_flat():
+    # data 10, 10, 40 along vwin: PCHIP sets zero slope on the flat side, so no dip below 10
+    grid = np.array([[10.0, 10.0, 40.0], [11.0, 11.0, 44.0], [12.0, 12.0, 48.0]])
+    assert fit.lattice_interpolate(D_AXIS, W_AXIS, grid, 37.5, 650.0) == pytest.approx(11.5, rel=1e-12)
+
+
+# ---------------------------------------------------------------- a cell over the fit lattice
+
+
+def _entry_law(kind: str, i: int, j: int):
+    """A distinct alpha-power law per table entry: slower with input slew and load."""
+    scale = 1.0 + 0.3 * i + 0.6 * j + 0.05 * KINDS.index(kind)
+    k, vt, a, t0 = LAW
+    return (k * scale, vt, a, t0 * scale)
+
+
+def _law_value(kind, i, j, corner):
+    return float(fit.alpha_power(_entry_law(kind, i, j), *_volts(corner)))
+
+
+def _pin_cap(corner):
+    point = aging.parse_corner(corner)
+    return 0.615 + 0.0004 * point.dvth_mv - 0.0001 * (700 - point.vwin_mv)
+
+
+def _leakage(corner):
+    point = aging.parse_corner(corner)
+    return 35.3 * np.exp(-0.02 * point.dvth_mv - 0.004 * (700 - point.vwin_mv))
+
+
+def _inv_result(corner: str) -> dict:
+    """An INVx1 result in the layout characterise.py writes, tables from the entry laws."""
+    sup = aging.supplies(aging.parse_corner(corner).vwin_mv)
+    cap = _pin_cap(corner)
+    return {
+        "cell": CELL, "corner": corner, "vdd": sup.vdd, "vss": sup.vss, "area": 0.04374,
+        "cell_class": "inverter", "function": {"Y": "!A"}, "inputs": ["A"], "outputs": ["Y"],
+        "pin_cap_slew_ps": 40.0,
+        "pins": {"A": {"rise_capacitance": cap, "fall_capacitance": cap + 0.001, "capacitance": cap + 0.001}},
+        "arcs": [{"related_pin": "A", "pin": "Y", "timing_sense": "negative_unate",
+                  "timing_type": "combinational", "index_1": [5.0, 40.0], "index_2": [0.72, 5.76],
+                  "misses": [],
+                  "tables": {kind: [[_law_value(kind, i, j, corner) for j in range(2)] for i in range(2)]
+                             for kind in KINDS}}],
+        "constraints": [],
+        "leakage": [{"when": "!A", "value": _leakage(corner)}, {"when": "A", "value": 2 * _leakage(corner)}],
+        "leakage_left_out": [],
+    }
+
+
+def _write(cells_dir, corner, data) -> None:
+    path = cells_dir / corner / f"{CELL}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(data if isinstance(data, str) else json.dumps(data))
+
+
+@pytest.fixture
+def cells_dir(tmp_path):
+    cells = tmp_path / "cells"
+    for corner in FIT_CORNERS:
+        _write(cells, corner, _inv_result(corner))
+    return cells
+
+
+def test_fit_cell_takes_the_alpha_form_on_every_entry(cells_dir):
+    fitted = fit.fit_cell(CELL, FIT_CORNERS, cells_dir)
+    forms = {e["form"] for m in fitted["models"].values() for row in m["entries"] for e in row}
+    assert forms == {"alpha"}
+    assert set(fitted["models"]) == {f"arc:A->Y/{kind}" for kind in KINDS}
+
+
+def test_predicted_delay_at_dv25_vw600_is_the_alpha_power_formula(cells_dir):
+    fitted = fit.fit_cell(CELL, FIT_CORNERS, cells_dir)
+    entry = fitted["models"]["arc:A->Y/cell_rise"]["entries"][1][0]
+    assert entry["form"] == "alpha"
+    k, vt, a, t0 = entry["params"]
+    dvth, vwin = 0.025, 0.600
+    expected = k * vwin / (vwin - vt - dvth) ** a + t0
+    assert fit.alpha_power(entry["params"], dvth, vwin) == pytest.approx(expected, rel=1e-12)
+    predicted = fit.predict_cell(fitted, "dv25_vw600", cells_dir)
+    assert predicted["arcs"][0]["tables"]["cell_rise"][1][0] == pytest.approx(expected, rel=1e-12)
+    # and the fitted formula lands on the characterised value at this fit point
+    assert expected == pytest.approx(_law_value("cell_rise", 1, 0, "dv25_vw600"), rel=1e-6)
+
+
+@pytest.mark.parametrize("corner, vdd, vss", [("dv12p5_vw650", 0.675, 0.025), ("dv37p5_vw550", 0.625, 0.075)])
+def test_write_fit_writes_predicted_results_at_held_out_points(cells_dir, tmp_path, corner, vdd, vss):
+    summary = fit.write_fit(CELL, FIT_CORNERS, HELD_OUT, cells_dir, tmp_path / "fit")
+    assert summary == {"alpha": 16, "pchip": 0}
+    assert (tmp_path / "fit" / f"{CELL}.json").exists()
+    out = json.loads((cells_dir / corner / f"{CELL}.json").read_text())
+    assert out["predicted"] is True
+    assert out["corner"] == corner
+    assert out["vdd"] == pytest.approx(vdd, abs=1e-9)
+    assert out["vss"] == pytest.approx(vss, abs=1e-9)
+    tables = out["arcs"][0]["tables"]
+    for kind in KINDS:
+        for i in range(2):
+            for j in range(2):
+                assert tables[kind][i][j] == pytest.approx(_law_value(kind, i, j, corner), rel=1e-3)
+    # pin capacitance is linear in each axis, so the piecewise-cubic interpolation is exact on it
+    assert out["pins"]["A"]["rise_capacitance"] == pytest.approx(_pin_cap(corner), rel=1e-9)
+    # leakage is exponential in each axis, so interpolation in its logarithm is exact on it
+    assert {s["when"]: s["value"] for s in out["leakage"]} == pytest.approx(
+        {"!A": _leakage(corner), "A": 2 * _leakage(corner)}, rel=1e-9)
+
+
+def test_held_out_point_as_fit_input_is_refused(cells_dir):
+    _write(cells_dir, "dv12p5_vw650", _inv_result("dv12p5_vw650"))
+    corners = [c for c in FIT_CORNERS if c != "dv25_vw600"] + ["dv12p5_vw650"]
+    with pytest.raises(FitError, match="E541"):
+        fit.fit_cell(CELL, corners, cells_dir)
+
+
+def test_fit_set_short_of_a_lattice_is_refused(cells_dir):
+    with pytest.raises(FitError, match="E542"):
+        fit.fit_cell(CELL, [c for c in FIT_CORNERS if c != "dv50_vw500"], cells_dir)
+
+
+def test_fit_set_with_a_repeated_point_is_refused(cells_dir):
+    corners = [c for c in FIT_CORNERS if c != "dv50_vw500"] + ["dv0_vw700"]
+    with pytest.raises(FitError, match="E542"):
+        fit.fit_cell(CELL, corners, cells_dir)
+
+
+def test_missing_fit_point_result_fails(cells_dir):
+    (cells_dir / "dv50_vw500" / f"{CELL}.json").unlink()
+    with pytest.raises(FitError, match="E543"):
+        fit.fit_cell(CELL, FIT_CORNERS, cells_dir)
+
+
+def test_garbled_fit_point_result_fails(cells_dir):
+    text = json.dumps(_inv_result("dv25_vw600"))
+    _write(cells_dir, "dv25_vw600", text[: len(text) // 2])  # cut short, as an interrupted write leaves it
+    with pytest.raises(FitError, match="E544"):
+        fit.fit_cell(CELL, FIT_CORNERS, cells_dir)
+
+
+def test_predicted_result_as_fit_input_fails(cells_dir):
+    _write(cells_dir, "dv25_vw600", {**_inv_result("dv25_vw600"), "predicted": True})
+    with pytest.raises(FitError, match="E545"):
+        fit.fit_cell(CELL, FIT_CORNERS, cells_dir)
+
+
+def test_table_of_another_shape_at_one_fit_point_fails(cells_dir):
+    result = _inv_result("dv50_vw700")
+    arc = result["arcs"][0]
+    arc["index_2"] = [0.72, 2.88, 5.76]
+    arc["tables"]["cell_rise"] = [row + [row[-1] + 1.0] for row in arc["tables"]["cell_rise"]]
+    _write(cells_dir, "dv50_vw700", result)
+    with pytest.raises(FitError, match="E546"):
+        fit.fit_cell(CELL, FIT_CORNERS, cells_dir)
+
+
+def test_table_of_another_index_at_one_fit_point_fails(cells_dir):
+    # design review R12: every grid point's table has the same index, so the entries line up
+    result = _inv_result("dv50_vw700")
+    result["arcs"][0]["index_1"] = [5.0, 80.0]
+    _write(cells_dir, "dv50_vw700", result)
+    with pytest.raises(FitError, match="E546"):
+        fit.fit_cell(CELL, FIT_CORNERS, cells_dir)
+
+
+def test_write_fit_refuses_a_fit_point_as_held_out(cells_dir, tmp_path):
+    with pytest.raises(FitError, match="E548"):
+        fit.write_fit(CELL, FIT_CORNERS, ["dv25_vw600"], cells_dir, tmp_path / "fit")

@@ -1,0 +1,234 @@
+"""Error histograms and the accuracy report from signoff's items and the constraint checks (architecture §4, §8)."""
+import json
+
+import pandas as pd
+import pytest
+
+from scant_margin import cli, report
+from scant_margin.report import ReportError
+
+INV = "INVx1_ASAP7_75t_R"
+DFF = "DFFHQNx1_ASAP7_75t_R"
+KIT_CSV = """cell,arc,timing_type,table,index,own_ps,kit_ps
+INVx1_ASAP7_75t_R,A-Y,combinational,cell_fall,0 0,6.6,6.0
+INVx1_ASAP7_75t_R,A-Y,combinational,fall_transition,0 0,3.8,4.0
+DFFHQNx1_ASAP7_75t_R,CLK-D,setup_rising,rise_constraint,0 0,-2.0,0.0
+DFFHQNx1_ASAP7_75t_R,CLK-D,hold_rising,fall_constraint,0 0,5.0,3.5
+"""
+RESULTS_HEADER = "cell,corner,timing_type,table,i,j,data_slew_ps,clock_slew_ps,table_ps,direct_ps,error_ps,runs\n"
+RESULTS_CSV = RESULTS_HEADER + (
+    "DFFHQNx1_ASAP7_75t_R,dv12p5_vw650,setup_rising,rise_constraint,0,0,5,5,10.0,11.5,-1.5,6\n"
+    "DFFHQNx1_ASAP7_75t_R,dv12p5_vw650,setup_rising,fall_constraint,0,1,5,10,-3.0,-4.0,1.0,6\n"
+    "DFFHQNx1_ASAP7_75t_R,dv37p5_vw550,hold_rising,rise_constraint,2,2,40,40,-8.0,-8.5,0.5,5\n")
+
+
+def item(name, table_ps=None, ngspice_ps=None):
+    out = {"name": name, "status": "pass", "text": "the table gives ..."}
+    if table_ps is not None:
+        out.update(table_ps=table_ps, ngspice_ps=ngspice_ps, gate=True)
+    return out
+
+
+ITEMS = [item(f"{INV}/dv0_vw700/delay/A-Y/fall", 105.0, [100.0, 100.0]),
+         item(f"{INV}/dv50_vw500/delay/A-Y/rise/between", 48.0, 50.0),
+         item(f"{INV}/dv12p5_vw650/slew/A-Y/fall", 20.2, [20.0]),
+         item(f"{DFF}/dv0_vw700/setup/CLK-D/rise"),
+         item(f"{INV}/dv0_vw700/leakage/mean")]
+
+
+def write_signoff(tmp_path, items=ITEMS, kit=KIT_CSV, checks=None):
+    path = tmp_path / "signoff" / "report.json"
+    (path.parent / "models").mkdir(parents=True)
+    checks = checks if checks is not None else {"arcs": {"status": "pass", "items": items}}
+    path.write_text(json.dumps({"version": "1.6c", "name": "ci", "verdict": "PARTIAL", "not_run": ["lock"],
+                                "checks": checks}))
+    if kit is not None:
+        (path.parent / "models" / "reference.dv0_vw700.csv").write_text(kit)
+    return path
+
+
+def run_report(tmp_path, signoff, results=None):
+    csv_path = tmp_path / "results.csv"
+    if results is not None:
+        csv_path.write_text(results)
+    return report.write_report(signoff, "signoff run signoff/ci.toml of commit abc1234 on 2026-12-19",
+                               constraints_csv=csv_path, report_dir=tmp_path / "reports", bulk_dir=tmp_path / "bulk")
+
+
+# ---------------------------------------------------------------- one error, and reading ngspice_ps
+
+
+def test_table_105_against_ngspice_100_is_plus_5_pct_and_plus_5_ps():
+    row = report.item_error(item(f"{INV}/dv50_vw500/delay/A-Y/fall", 105.0, [100.0]))
+    assert row["error_pct"] == pytest.approx(5.0, abs=1e-12)
+    assert row["error_ps"] == pytest.approx(5.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("value", [100.0, [100.0], [100.0, 99.0], 100])
+def test_ngspice_as_float_or_list_reads_its_first_value(value):
+    assert report.ngspice_ps(value, "x") == 100.0
+
+
+@pytest.mark.parametrize("value", [[], None, "100", 0.0, -1.0, [float("nan")], True])
+def test_ngspice_empty_text_or_not_positive_fails(value):
+    with pytest.raises(ReportError, match="E564"):
+        report.ngspice_ps(value, "x")
+
+
+def test_ngspice_just_above_zero_reads():
+    assert report.ngspice_ps([1e-9], "x") == 1e-9
+
+
+# ---------------------------------------------------------------- worst and median picks
+
+
+@pytest.mark.parametrize("values, expected", [([-7.0, 5.0], -7.0), ([5.0, -7.0], -7.0),
+                                              ([7.0, -5.0], 7.0), ([-5.0, 7.0], 7.0)])
+def test_worst_is_largest_magnitude_with_its_sign_in_either_order(values, expected):
+    assert report.worst(values) == expected
+
+
+@pytest.mark.parametrize("values", [[-7.0, 5.0, 1.0], [1.0, 5.0, -7.0]])
+def test_median_is_of_magnitudes_in_either_order(values):
+    assert report.median_abs(values) == 5.0
+
+
+def test_no_values_have_no_worst_or_median():
+    assert report.worst([]) is None and report.median_abs([]) is None
+
+
+# ---------------------------------------------------------------- item names
+
+
+@pytest.mark.parametrize("name, kind, place, set_name", [
+    (f"{INV}/dv50_vw500/delay/A-Y/fall", "delay", "entry", "fit"),
+    (f"{INV}/dv25_vw600/slew/A-Y/rise/between", "slew", "between", "fit"),
+    (f"{INV}/dv37p5_vw600/delay/A-Y/rise/between", "delay", "between", "held-out"),
+    (f"{INV}/dv25_vw550/slew/A-Y/fall", "slew", "entry", "held-out"),
+    (f"{DFF}/dv0_vw700/setup/CLK-D/rise", "setup", "", "fit"),
+    (f"{DFF}/dv0_vw650/hold/CLK-D/fall", "hold", "", "held-out"),
+    (f"{INV}/dv0_vw700/leakage/mean", "leakage", "", "fit")])
+def test_item_name_gives_class_place_and_set(name, kind, place, set_name):
+    got = report.classify_item(name)
+    assert (got.kind, got.place, got.set) == (kind, place, set_name)
+
+
+@pytest.mark.parametrize("name", [f"{INV}/dv50_vw500", f"{INV}/dv50_vw500/delay/A-Y/up",
+                                  f"{INV}/dv50_vw500/delay/A-Y/fall/inside", f"{INV}/dv50_vw500/slew/A-Y",
+                                  f"{INV}/dv51_vw500/delay/A-Y/fall", f"{INV}/dv50_vw450/delay/A-Y/fall"])
+def test_garbled_item_name_or_corner_off_the_grid_fails(name):
+    with pytest.raises(ReportError, match="E563"):
+        report.classify_item(name)
+
+
+# ---------------------------------------------------------------- missing and garbled inputs
+
+
+def test_missing_report_json_fails(tmp_path):
+    with pytest.raises(ReportError, match="E560"):
+        run_report(tmp_path, tmp_path / "report.json")
+
+
+def test_garbled_report_json_fails(tmp_path):
+    path = tmp_path / "report.json"
+    path.write_text('{"checks": {"arcs": ')
+    with pytest.raises(ReportError, match="E561"):
+        run_report(tmp_path, path)
+
+
+@pytest.mark.parametrize("checks", [{"liberty": {"items": []}}, {"arcs": {"status": "pass"}}])
+def test_report_json_without_checks_arcs_items_fails(tmp_path, checks):
+    with pytest.raises(ReportError, match="E562"):
+        run_report(tmp_path, write_signoff(tmp_path, checks=checks))
+
+
+def test_arcs_without_a_slew_item_fails(tmp_path):
+    with pytest.raises(ReportError, match="E570"):
+        run_report(tmp_path, write_signoff(tmp_path, items=[ITEMS[0], ITEMS[3]]))
+
+
+@pytest.mark.parametrize("text", [
+    RESULTS_HEADER.replace(",error_ps", ""),  # a column missing
+    RESULTS_HEADER,  # no entries
+    RESULTS_CSV.replace(",-1.5,6", ",n/a,6"),  # a number that is not one
+    RESULTS_CSV.replace("hold_rising", "hold_falling"),  # a timing type of no class here
+    RESULTS_CSV.replace(",-1.5,6", ",-1.4,6"),  # error_ps is not table_ps - direct_ps
+    RESULTS_CSV.replace("dv37p5_vw550", "dv40_vw550"),  # a corner off the grid
+    RESULTS_CSV + "DFFHQNx1_ASAP7_75t_R,dv12p5_vw650\n",  # a short line
+    RESULTS_CSV.replace(",-1.5,6", ",-1.5,"),  # a short line missing only its run count
+])
+def test_garbled_constraint_results_fail(tmp_path, text):
+    with pytest.raises(ReportError, match="E568"):
+        run_report(tmp_path, write_signoff(tmp_path), results=text)
+
+
+def test_missing_kit_comparison_fails(tmp_path):
+    with pytest.raises(ReportError, match="E565"):
+        run_report(tmp_path, write_signoff(tmp_path, kit=None))
+
+
+@pytest.mark.parametrize("kit", [KIT_CSV.replace(",kit_ps", ",kit"), KIT_CSV.replace(",6.0\n", ",0.0\n"),
+                                 KIT_CSV.replace("cell_fall", "cell_flal"), "", KIT_CSV.replace("6.6", "x")])
+def test_garbled_kit_comparison_fails(tmp_path, kit):
+    with pytest.raises(ReportError, match="E566"):
+        run_report(tmp_path, write_signoff(tmp_path, kit=kit))
+
+
+def test_kit_comparison_without_a_setup_section_fails_when_setup_is_shown(tmp_path):
+    kit = "".join(line + "\n" for line in KIT_CSV.splitlines() if "setup_rising" not in line)
+    with pytest.raises(ReportError, match="E567"):
+        run_report(tmp_path, write_signoff(tmp_path, kit=kit))
+
+
+@pytest.mark.parametrize("text", ["", "  ", "run a\nrun b"])
+def test_run_not_named_on_one_line_fails(text):
+    with pytest.raises(ReportError, match="E569"):
+        report.check_run_text(text)
+
+
+# ---------------------------------------------------------------- written reports
+
+
+def read_summary(tmp_path):
+    return pd.read_csv(tmp_path / "reports" / "accuracy.csv", comment="#").set_index(["class", "set"])
+
+
+def test_report_without_constraint_results_says_not_run(tmp_path):
+    written = run_report(tmp_path, write_signoff(tmp_path))
+    md = (tmp_path / "reports" / "accuracy.md").read_text()
+    assert md.startswith("Generated by scant_margin/report.py from ")
+    assert "commit abc1234 on 2026-12-19" in md
+    assert "| setup | not run in this build |" in md and "| hold | not run in this build |" in md
+    assert "1 setup items are left out" in md.replace("Signoff's ", "")
+    summary = read_summary(tmp_path)
+    assert summary.loc[("delay", "fit"), "count"] == 2
+    assert summary.loc[("delay", "fit"), "worst"] == pytest.approx(5.0)  # +5% outweighs -4%
+    assert summary.loc[("delay", "fit"), "median"] == pytest.approx(4.5)
+    assert summary.loc[("slew", "held-out"), "worst"] == pytest.approx(1.0)
+    assert summary.loc[("delay", "kit dv0_vw700"), "median"] == pytest.approx(10.0)
+    assert summary.loc[("setup", "held-out"), "note"] == "not run in this build"
+    assert sorted(p.name for p in written if p.suffix == ".png") == ["hist_delay.png", "hist_slew.png"]
+    for path in (tmp_path / "reports" / "accuracy.csv", tmp_path / "bulk" / "errors.csv"):
+        assert path.read_text().startswith("# generated by scant_margin/report.py from ")
+
+
+def test_report_with_constraint_results_gives_ps_and_kit_in_ps(tmp_path):
+    (tmp_path / "bulk").mkdir()
+    run_report(tmp_path, write_signoff(tmp_path), results=RESULTS_CSV)
+    summary = read_summary(tmp_path)
+    assert summary.loc[("setup", "held-out"), "worst"] == pytest.approx(-1.5)  # -1.5 ps outweighs +1.0 ps
+    assert summary.loc[("setup", "held-out"), "unit"] == "ps"
+    assert summary.loc[("hold", "fit"), "note"] == "none in this run"
+    assert summary.loc[("setup", "kit dv0_vw700"), "worst"] == pytest.approx(-2.0)  # kit 0 ps: never divided
+    assert (tmp_path / "bulk" / "hist_setup.png").stat().st_size > 0
+
+
+def test_cli_report_step_writes_and_fails_with_its_number(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(report, "REPORT_DIR", tmp_path / "reports")
+    monkeypatch.setattr(report, "BULK_DIR", tmp_path / "bulk")
+    monkeypatch.setattr(report, "CONSTRAINTS_CSV", tmp_path / "results.csv")
+    path = write_signoff(tmp_path)
+    assert cli.main(["report", "--signoff", str(path), "--run", "signoff run signoff/ci.toml"]) == 0
+    assert (tmp_path / "reports" / "accuracy.md").exists()
+    assert cli.main(["report", "--signoff", str(tmp_path / "none.json"), "--run", "x"]) == 1
+    assert "E560" in capsys.readouterr().err

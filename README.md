@@ -12,9 +12,13 @@ are read from the shipped ASAP7 Liberty header of each cell's group.
     make         # the main job: sets up build/venv, builds the CI sample and writes its Liberty
     make test    # the tests: sets up build/venv and runs pytest
 
-`make` builds, for now, INVx1 and NAND2xp5 at the grid points `dv0_vw700` (the kit's own corner) and
-`dv50_vw500` (every device aged by 50 mV, Vdd 0.60 V, Vss 0.10 V) and writes
-`build/lib/CORNER/scant_margin_CORNER.lib`. Both commands need `python3` (3.11), `ngspice`, and the
+`make` builds the CI sample: INVx1 and NAND2xp5 characterised at the nine fit points (shift 0, 25,
+50 mV × window 700, 600, 500 mV), fitted entry by entry, and written from the fit alone at the
+sixteen held-out points; DFFHQNx1 characterised at `dv0_vw700` (the kit's own corner) and
+`dv50_vw500` (every device aged by 50 mV, Vdd 0.60 V, Vss 0.10 V). It writes one library per grid
+point, `build/lib/CORNER/scant_margin_CORNER.lib`. `make release-dff` adds DFFHQNx1 at all nine fit
+points, its fit, its held-out libraries and the direct constraint searches at held-out points
+(outside CI: its cost is over the CI budget, see `reports/runs.md`). Both commands need `python3` (3.11), `ngspice`, and the
 kits at `$PDK_ROOT` (asap7) and `$FLOW_HOME` (the shipped ASAP7 Liberty); `.ci/run` checks for them.
 
 ## Sign-off
@@ -41,6 +45,10 @@ and compared by `signoff run` itself.
 | `check-tables` | load monotony, and sense in shift and window, of every delay and slew table |
 | `liberty` | one Liberty file per grid point, assembled from per-cell results |
 | `build` | all of the above |
+| `fit` | every table entry fitted over the nine fit points; results at the held-out points |
+| `libraries` | the library of every grid point from the cells that have a result there |
+| `check-constraints` | direct constraint searches at held-out points against the fitted tables (≤ 2 ps) |
+| `report` | error histograms per arc class, `reports/accuracy.md` and `reports/accuracy.csv` |
 | `device-test` | the device test of the shift's sign (`tests/test_device_shift.py`) |
 | `pending-check` | fails if a row of `signoff/pending` covers an accuracy gate |
 

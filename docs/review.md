@@ -13,13 +13,13 @@ built yet" with the issue that builds it. A test named here was run in the run n
 | R3 | the test design needs cells the CI sample lacks | not built yet: `tests/cases/design_ci/` comes with the correlation (pending `scant-margin:build:correlation`). |
 | R4 | the late probe never captures; constraint tables are not monotone | capture from `q_final` (`decks/constraint_probe.sp`), clock-to-Q read only on a captured run: `tests/test_constraint_probe.py` (a probe where QN never switches reads "not captured"; a broken probe is an error). Constraint tables carry no monotony test (`check_tables.py` reads delay and slew tables only). |
 | R5 | a 12-run bisection cannot reach 0.1 ps over the aged brackets | `search.py`: seeded bracket, doubling, regula falsi in log push-out with Illinois steps; limit 3 + ceil(log2(bracket/0.1 ps)), at most 16: `tests/test_search.py`. |
-| R6 | relative tests on constraints that cross zero | constraint refinement at 1 ps absolute (`characterise.REFINE_CONSTRAINT_PS`); no value is divided by a constraint. The fit's 0.5 ps absolute acceptance: not built yet (`fit.py`, issue 'The grid and the fit'). |
+| R6 | relative tests on constraints that cross zero | constraint refinement at 1 ps absolute (`characterise.REFINE_CONSTRAINT_PS`); the fit accepts a constraint entry at 0.5 ps absolute (`tests/test_fit.py`: a value near zero just past 0.5 ps fails where a relative test would pass); `check_constraints.py` judges in ps and the report gives setup and hold in ps (`tests/test_check_constraints.py`, `tests/test_report.py`); the leakage check and the sense check divide by no constraint. |
 | R7 | a late derate from the highest table ratio | not built yet: `derate.py` (pending `scant-margin:build:derates`). |
 | R8 | `-rise` keyed by the input edge | not built yet: `derate.py` and its one-INVx1 hand check (pending `scant-margin:build:derates`). |
 | R9 | bisection makes DFFHQNx1 cost 2,870 runs a point | seeded search, one relaxed run per related-pin slew, stop time from the relaxed run, `.ic` on the slave nets: runs per entry in `reports/runs.md`. |
 | R10 | fault builds re-characterise everything | each fault's build calls the CLI for one cell at one corner (`signoff/ci.toml`, fault `vss_rise_dropped`: INVx1 at dv50_vw500, then the library of that corner is reassembled from per-cell results). |
 | R11 | the cache key misses a changed include | `run.cache_key` hashes the deck, every included file's content, `.spiceinit`, the OSDI model and the ngspice version: `tests/test_run.py` (a one-byte change of an included file, also under a restored mtime, changes the key). |
-| R12 | per-point refinement gives different indexes | one index per table, the union over the fit points built (`build/index/CELL.json`); `check_tables.py` refuses tables whose index differs between points: `tests/test_check_tables.py`. |
+| R12 | per-point refinement gives different indexes | one index per table, the union over the fit points built (`build/index/CELL.json`); `check_tables.py` refuses tables whose index differs between points (`tests/test_check_tables.py`), and so does `fit.py` (`tests/test_fit.py`: the same shape on another index at one fit point fails). |
 | R13 | CharLib's environment | not built yet: `second_opinion.py` (pending `scant-margin:build:second-opinion`). |
 | R14 | derates above 2.0 over the nominal library | not built yet: the SDC over the same-window fresh library (pending `scant-margin:build:derates`). |
 
