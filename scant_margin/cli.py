@@ -52,6 +52,15 @@ def _list(checker):
 # ---------------------------------------------------------------- steps
 
 
+def _entry_runs_since(start: int) -> str:
+    """Runs per constraint entry searched since `start` (probes plus its relaxed run)."""
+    runs = characterise.CONSTRAINT_RUNS[start:]
+    if not runs:
+        return "no constraint entry searched"
+    return (f"{len(runs)} constraint entries searched, {sum(runs) / len(runs):.2f} runs an entry "
+            f"on average, {max(runs)} at most")
+
+
 def _runs_since(before: dict) -> str:
     jobs = run.STATS["jobs"] - before["jobs"]
     sims = run.STATS["simulated"] - before["simulated"]
@@ -85,9 +94,10 @@ def do_netlists(a):
        ("--corners", _list(check_fit_corner), "fit points, comma-separated")])
 def do_refine(a):
     for cell in a.cells:
-        t0, before = time.time(), dict(run.STATS)
+        t0, before, start = time.time(), dict(run.STATS), len(characterise.CONSTRAINT_RUNS)
         result = characterise.refine_cell(cell, a.corners)
-        print(f"{cell} refined over {','.join(a.corners)}: {_runs_since(before)}")
+        print(f"{cell} refined over {','.join(a.corners)}: {_runs_since(before)}; "
+              f"{_entry_runs_since(start)}")
         for arc, idx in result.items():
             print(f"{cell} {arc}: index_1 {len(idx['index_1'])}, index_2 {len(idx['index_2'])}, "
                   f"misses {len(idx['misses'])} ({time.time() - t0:.1f} s)")
@@ -102,10 +112,10 @@ def do_refine(a):
 def do_characterise(a):
     for corner in a.corners:
         for cell in a.cells:
-            t0, before = time.time(), dict(run.STATS)
+            t0, before, start = time.time(), dict(run.STATS), len(characterise.CONSTRAINT_RUNS)
             path = characterise.characterise_cell(cell, corner)
             print(f"{cell} {corner}: {path.relative_to(ROOT)} ({time.time() - t0:.1f} s; "
-                  f"{_runs_since(before)})")
+                  f"{_runs_since(before)}; {_entry_runs_since(start)})")
             for s in json.loads(path.read_text()).get("leakage_left_out", []):
                 print(f"W702 {cell} {corner} leakage state {s['when']} left out: {s['value']:.4g} pW from "
                       f"all sources against {s['reaching']:.4g} pW reaching the other sources "

@@ -4,8 +4,10 @@ The margin x (ps) grows toward the relaxed side: setup x = t(CLK) - t(D), hold x
 at the 50% points. A probe at x either captures (with a push-out over the relaxed clock-to-Q) or does
 not; it passes when it captured and the push-out is at most the target. The search is seeded (the
 neighbouring entry, the same entry at the nearest built grid point), bracketed by doubling, and closed
-by regula falsi (Illinois) on the push-out; a probe that did not capture closes by bisection. Its run
-limit is 3 + ceil(log2(bracket / resolution)), at most 16; an unfinished search is an error.
+by regula falsi (Illinois) on the push-out; a probe that did not capture closes by bisection. The
+bracketing is bounded by its own count (the two seeds and at most ten doublings from a first step of
+max(2 ps, the seeds' spread, 5% of the seed)); the closing from the bracket found is bounded by
+3 + ceil(log2(bracket / resolution)) runs, at most 16. An unfinished search is an error.
 """
 from __future__ import annotations
 
@@ -19,6 +21,7 @@ PUSH_OUT = 0.10
 RESOLUTION_PS = 0.1
 MAX_RUNS = 16
 FIRST_STEP_PS = 2.0
+FIRST_STEP_SHARE = 0.05  # a margin far from zero starts doubling from 5% of itself
 MAX_DOUBLINGS = 10  # 2 ps * 2^10 = 2 ns: past any margin of a cell in the first release
 
 
@@ -42,6 +45,7 @@ class SearchResult:
     runs: int
     limit: int
     trace: list = field(default_factory=list)
+    bracket_runs: int = 0  # of `runs`, those spent on the seeds and the doubling
 
 
 def run_limit(bracket_ps: float, resolution: float = RESOLUTION_PS) -> int:
@@ -81,7 +85,8 @@ def _bracket(prober: _Prober, seeds: list[float]) -> tuple[tuple, tuple]:
             return fail, good
         raise SearchError(f"E532 probe passes at {good[0]:.4g} ps but fails at the larger margin "
                           f"{fail[0]:.4g} ps: the push-out is not monotone in the margin")
-    step = max(FIRST_STEP_PS, (seeds[-1] - seeds[0]) if len(seeds) > 1 else 0.0)
+    spread = (seeds[-1] - seeds[0]) if len(seeds) > 1 else 0.0
+    step = max(FIRST_STEP_PS, spread, FIRST_STEP_SHARE * max(abs(s) for s in seeds))
     if passes:  # all pass: move toward the tight side
         good = min(passes, key=lambda t: t[0])
         for _ in range(MAX_DOUBLINGS):
@@ -121,9 +126,10 @@ def _extrapolate(trace: list, xf: float, xp: float, target: float) -> float | No
 def find_margin(probe: Callable[[float], Probe], seeds: list[float], target: float = PUSH_OUT,
                 resolution: float = RESOLUTION_PS) -> SearchResult:
     """The smallest margin (to `resolution`) at which the probe still passes."""
-    prober = _Prober(probe, target, MAX_RUNS)
+    prober = _Prober(probe, target, 2 + MAX_DOUBLINGS)
     (xf, pf), (xp, pp) = _bracket(prober, seeds)
-    prober.limit = min(MAX_RUNS, len(prober.trace) + run_limit(xp - xf, resolution))
+    bracket_runs = len(prober.trace)
+    prober.limit = bracket_runs + min(MAX_RUNS, run_limit(xp - xf, resolution))
     gf, gp = _g(pf, target), _g(pp, target)
     kept = 0  # Illinois: +1 if the passing end stayed put last time, -1 the failing end
     same_side = 0  # steps in a row that moved the same end
@@ -161,7 +167,7 @@ def find_margin(probe: Callable[[float], Probe], seeds: list[float], target: flo
                     xf, gf = close, _g(r, target)
     except SearchError as exc:
         raise SearchError(f"{exc}; bracket [{xf:.4g}, {xp:.4g}] ps") from exc
-    return SearchResult(xp, (xf, xp), len(prober.trace), prober.limit, prober.trace)
+    return SearchResult(xp, (xf, xp), len(prober.trace), prober.limit, prober.trace, bracket_runs)
 
 
 def _near(x: float, xf: float, xp: float, gf, gp, resolution: float) -> bool:

@@ -39,26 +39,28 @@ def assert_on_crossing(result, probe, xc: float):
 # ---------------------------------------------------------------- the run limit, both sides
 
 
-def test_bisection_that_needs_16_runs_converges_at_the_cap():
-    # seeds 0 and 1600 ps: 2 runs, then ceil(log2(16000)) = 14 halvings; 2 + 14 = 16, the cap
-    result = find_margin(step_probe(3.21), [0.0, 1600.0])
-    assert result.runs == result.limit == search.MAX_RUNS == 16
+def test_bisection_that_needs_16_closing_runs_converges_at_the_cap():
+    # seeds 0 and 6400 ps: 2 runs, then ceil(log2(64000)) = 16 halvings, the closing cap
+    result = find_margin(step_probe(3.21), [0.0, 6400.0])
+    assert result.runs == result.limit == 2 + search.MAX_RUNS == 18
     assert_on_crossing(result, step_probe(3.21), 3.21)
 
 
-def test_bisection_that_needs_17_runs_is_unfinished():
-    # a 1700 ps bracket needs ceil(log2(17000)) = 15 halvings: 2 + 15 = 17, one past the cap
-    with pytest.raises(SearchError, match=r"^E530 search unfinished after 16 runs \(limit 16\)"):
-        find_margin(step_probe(3.21), [0.0, 1700.0])
+def test_bisection_that_needs_17_closing_runs_is_unfinished():
+    # a 6600 ps bracket needs ceil(log2(66000)) = 17 halvings, one past the closing cap of 16
+    with pytest.raises(SearchError, match=r"^E530 search unfinished after 18 runs \(limit 18\)"):
+        find_margin(step_probe(3.21), [0.0, 6600.0])
 
 
 @pytest.mark.parametrize("curve", [exp_probe(7.33, 4.0), hyperbolic_probe(7.33, 4.0)], ids=["exp", "hyperbolic"])
 def test_search_converges_at_its_run_count_and_fails_one_run_short(curve, monkeypatch):
+    # the cap bounds the closing runs, those after the seeds and the doubling
     free = find_margin(curve, [30.0])
-    monkeypatch.setattr(search, "MAX_RUNS", free.runs)
+    closing = free.runs - free.bracket_runs
+    monkeypatch.setattr(search, "MAX_RUNS", closing)
     exact = find_margin(curve, [30.0])
     assert (exact.runs, exact.margin_ps) == (free.runs, free.margin_ps)
-    monkeypatch.setattr(search, "MAX_RUNS", free.runs - 1)
+    monkeypatch.setattr(search, "MAX_RUNS", closing - 1)
     with pytest.raises(SearchError, match=rf"^E530 search unfinished after {free.runs - 1} runs"):
         find_margin(curve, [30.0])
 
