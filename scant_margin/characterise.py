@@ -409,12 +409,14 @@ def constraint_tables(spec: kit.CellSpec, con: kit.Constraint, timing_type: str,
 
 
 def fingerprint(point: Point) -> str:
-    """What a stored constraint table was searched with: netlist, decks, models, OSDI, ngspice version.
+    """What a stored constraint table was searched with: netlist, probe and clock-to-Q decks, models,
+    OSDI, ngspice version.
     A table stored under another fingerprint may seed a search but is never taken as a result."""
     import hashlib
 
     h = hashlib.sha256()
-    for path in [point.netlist, point.models, kit.kit_path("osdi")] + sorted(DECKS.glob("*.sp")):
+    decks = [DECKS / "constraint_probe.sp", DECKS / "clk_to_q.sp"]  # the decks a search runs
+    for path in [point.netlist, point.models, kit.kit_path("osdi")] + decks:
         h.update(run.file_hash(Path(path)).encode())
     h.update(run.ngspice_version().encode())
     h.update(run.spiceinit_text().encode())
@@ -561,6 +563,15 @@ def _pin_side(spec: kit.CellSpec, pin: str) -> dict:
     raise TableError(f"E505 input {pin} of {spec.name} has no arc in config/cells.toml")
 
 
+def op_aid(spec: kit.CellSpec) -> dict:
+    """A latch's floating node keeps ngspice's operating point from converging (DFFHQNx1 at
+    dv50_vw600): rshunt 1e12 (1 pA at 1 V a node) lets it converge; a combinational cell needs none."""
+    if spec.clocked is None:
+        return {"op_options": "", "op_note": "no convergence aid: a combinational cell"}
+    return {"op_options": "rshunt=1e12",
+            "op_note": "rshunt 1e12 lets the operating point of a latch converge (1 pA at 1 V a node)"}
+
+
 def pin_cap_deck(spec: kit.CellSpec, pin: str, point: Point, header: kit.Header,
                  slew_ps: float, load_ff: float) -> run.Job:
     sup = point.supplies
@@ -579,7 +590,7 @@ def pin_cap_deck(spec: kit.CellSpec, pin: str, point: Point, header: kit.Header,
         cell=spec.name, pin=pin, slew_ps=f"{slew_ps:g}", corner=point.corner, temp_c=f"{point.temp_c:g}", models=point.models,
         netlist=point.netlist, vdd=f"{sup.vdd:.6g}", vss=f"{sup.vss:.6g}", side_sources=side_text,
         pwl=_pwl_text(pwl), ports=_ports(spec.name, nodes), loads="\n".join(loads),
-        tstep_ps=f"{TSTEP_PS:g}", tmax_ps=f"{end:.6g}",
+        tstep_ps=f"{TSTEP_PS:g}", tmax_ps=f"{end:.6g}", **op_aid(spec),
         t_rise_from=f"{T_START_PS - 1:g}", t_rise_to=f"{settle - 1:.6g}",
         t_fall_from=f"{settle - 1:.6g}", t_fall_to=f"{end - 1:.6g}",
     )
@@ -669,6 +680,7 @@ def leakage_deck(spec: kit.CellSpec, state: dict, point: Point) -> run.Job:
                    ("leakage_power", "v_out", "leakage_power_reaching"))
 
 
+NO_OPERATING_POINT = "Transient op failed"
 # The two accountings of a state's leakage must agree within the specification's leakage factor.
 LEAKAGE_AGREEMENT = 1.35
 
@@ -685,9 +697,21 @@ def leakage(spec: kit.CellSpec, point: Point) -> tuple[list[dict], list[dict]]:
     """Leakage power (pW) per state that has a settled state (leakage_start), from every source;
     and the states left out, with their two accountings, where those disagree past the factor."""
     all_states = [s for s in states(spec) if leakage_start(spec, s) is not None]
-    results = run.run_jobs([leakage_deck(spec, s, point) for s in all_states])
     out, left_out = [], []
+    results = []
+    for state in all_states:
+        try:
+            results.append(run.run_single(leakage_deck(spec, state, point)))
+        except run.RunError as exc:
+            if NO_OPERATING_POINT not in str(exc):
+                raise
+            # a state whose operating point ngspice cannot find has no figure: left out and listed
+            left_out.append({"when": when_text(state), "value": None, "reaching": None,
+                             "reason": f"ngspice found no operating point ({exc})"})
+            results.append(None)
     for state, res in zip(all_states, results):
+        if res is None:
+            continue
         if spec.clocked is not None:  # the stored value must have held
             q = state[spec.outputs[0]]
             held = res["v_out"] > point.supplies.level(50.0) if q else res["v_out"] < point.supplies.level(50.0)

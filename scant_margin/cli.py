@@ -117,6 +117,9 @@ def do_characterise(a):
             print(f"{cell} {corner}: {path.relative_to(ROOT)} ({time.time() - t0:.1f} s; "
                   f"{_runs_since(before)}; {_entry_runs_since(start)})")
             for s in json.loads(path.read_text()).get("leakage_left_out", []):
+                if s["value"] is None:
+                    print(f"W706 {cell} {corner} leakage state {s['when']} left out: {s['reason']}")
+                    continue
                 print(f"W702 {cell} {corner} leakage state {s['when']} left out: {s['value']:.4g} pW from "
                       f"all sources against {s['reaching']:.4g} pW reaching the other sources "
                       f"(past the factor {characterise.LEAKAGE_AGREEMENT})")

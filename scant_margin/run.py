@@ -135,7 +135,7 @@ def _run_in(folder: Path, job: Job, key: str) -> dict:
     (folder / "ngspice.out").write_text(output)
     fatal = _FATAL.search(output)
     if proc.returncode != 0 or fatal:
-        why = fatal.group(0) if fatal else f"exit code {proc.returncode}"
+        why = output[fatal.start():].splitlines()[0].strip() if fatal else f"exit code {proc.returncode}"
         raise RunError(_fail(folder, job, key, f"ngspice failed ({why})"))
     try:
         return measure.read_measures(output, job.measures, job.optional)

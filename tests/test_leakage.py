@@ -35,3 +35,27 @@ def test_inverter_leakage_at_the_kit_corner_is_determined_and_positive():
     kept, left_out = characterise.leakage(spec, point)
     assert [s["when"] for s in kept] == ["!A", "A"] and not left_out
     assert all(10.0 < s["value"] < 100.0 for s in kept)  # tens of pW for ASAP7 INVx1 at 0.7 V
+
+
+def _failing_run(message):
+    def run_single(job, runs_dir=None):
+        raise characterise.run.RunError(message)
+    return run_single
+
+
+def test_state_without_an_operating_point_is_left_out_and_listed(monkeypatch):
+    spec = kit.cell_spec("INVx1_ASAP7_75t_R")
+    point = characterise.point_for(spec.name, "dv0_vw700")
+    monkeypatch.setattr(characterise.run, "run_single",
+                        _failing_run("E304 ngspice failed (Error: Transient op failed, timestep too small)"))
+    kept, left_out = characterise.leakage(spec, point)
+    assert kept == [] and [s["when"] for s in left_out] == ["!A", "A"]
+    assert all(s["value"] is None and "operating point" in s["reason"] for s in left_out)
+
+
+def test_other_run_failures_of_a_leakage_state_stop_the_build(monkeypatch):
+    spec = kit.cell_spec("INVx1_ASAP7_75t_R")
+    point = characterise.point_for(spec.name, "dv0_vw700")
+    monkeypatch.setattr(characterise.run, "run_single", _failing_run("E304 ngspice failed (exit code 1)"))
+    with pytest.raises(characterise.run.RunError, match="exit code 1"):
+        characterise.leakage(spec, point)
