@@ -565,11 +565,11 @@ def _pin_side(spec: kit.CellSpec, pin: str) -> dict:
 
 def op_aid(spec: kit.CellSpec) -> dict:
     """A latch's floating node keeps ngspice's operating point from converging (DFFHQNx1 at
-    dv50_vw600): rshunt 1e12 (1 pA at 1 V a node) lets it converge; a combinational cell needs none."""
+    dv50_vw600): rshunt 1e11 (10 pA at 1 V a node) lets it converge; a combinational cell needs none."""
     if spec.clocked is None:
         return {"op_options": "", "op_note": "no convergence aid: a combinational cell"}
-    return {"op_options": "rshunt=1e12",
-            "op_note": "rshunt 1e12 lets the operating point of a latch converge (1 pA at 1 V a node)"}
+    return {"op_options": "rshunt=1e11",
+            "op_note": "rshunt 1e11 lets the operating point of a latch converge (10 pA at 1 V a node)"}
 
 
 def pin_cap_deck(spec: kit.CellSpec, pin: str, point: Point, header: kit.Header,

@@ -9,6 +9,7 @@ from __future__ import annotations
 
 import csv
 import json
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -79,22 +80,26 @@ def check_point(cell: str, corner: str, cells_dir: Path = CELLS_DIR) -> list[dic
     fresh, aged = _read(cells_dir / fresh_c / f"{cell}.json"), _read(cells_dir / aged_c / f"{cell}.json")
     point = characterise.point_for(cell, corner)
     pin = {a.related_pin: a.pin for a in spec.arcs}
-    rows = []
+    entries = []
     for k, con in enumerate(predicted.get("constraints", [])):
         for kind, table in con["tables"].items():
             picks = chosen_entries(fresh["constraints"][k]["tables"][kind], aged["constraints"][k]["tables"][kind])
-            for i, j in picks:
-                ps = characterise.ProbeSetup(spec, pin[con["related_pin"]], con["timing_type"],
-                                             kind == "rise_constraint", con["index_1"][i], con["index_2"][j],
-                                             characterise.constraint_load(cell))
-                value = float(table[i][j])
-                found = characterise.search_entry(ps, point, header, [value])
-                rows.append({"cell": cell, "corner": corner, "timing_type": con["timing_type"],
-                             "table": kind, "i": i, "j": j, "data_slew_ps": con["index_1"][i],
-                             "clock_slew_ps": con["index_2"][j], "table_ps": value,
-                             "direct_ps": found.margin_ps, "error_ps": value - found.margin_ps,
-                             "runs": found.runs})
-    return rows
+            entries += [(con, kind, float(table[i][j]), i, j) for i, j in picks]
+
+    def direct(entry) -> dict:
+        con, kind, value, i, j = entry
+        ps = characterise.ProbeSetup(spec, pin[con["related_pin"]], con["timing_type"],
+                                     kind == "rise_constraint", con["index_1"][i], con["index_2"][j],
+                                     characterise.constraint_load(cell))
+        found = characterise.search_entry(ps, point, header, [value])
+        return {"cell": cell, "corner": corner, "timing_type": con["timing_type"], "table": kind,
+                "i": i, "j": j, "data_slew_ps": con["index_1"][i], "clock_slew_ps": con["index_2"][j],
+                "table_ps": value, "direct_ps": found.margin_ps, "error_ps": value - found.margin_ps,
+                "runs": found.runs}
+
+    # searches of different entries are independent: they share the worker pool of run.py
+    with ThreadPoolExecutor(max_workers=max(1, len(entries))) as pool:
+        return list(pool.map(direct, entries))
 
 
 def write_rows(rows: list[dict], path: Path) -> None:

@@ -6,9 +6,9 @@
 .include "${netlist}"
 * the grid point's temperature (the kit's 25 C); KLU is several times faster than SPARSE on these netlists
 .temp ${temp_c}
-* rshunt 1e12 (1 pA at 1 V a node) lets the operating point converge where DFFHQNx1's latches leave
-* a node floating (dv50_vw600); it moved a clock-to-Q of 131.2279 ps by 0.003 ps
-.options klu rshunt=1e12 ${probe_options}
+* rshunt 1e11 (10 pA at 1 V a node) lets the operating point converge where DFFHQNx1's latches leave
+* a node floating (dv50_vw600, dv50_vw650); at dv25_vw500 it moves a clock-to-Q of 131.228 ps by 0.021 ps
+.options klu rshunt=1e11 ${probe_options}
 vdd vdd 0 ${vdd}
 vss vss 0 ${vss}
 ${side_sources}

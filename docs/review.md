@@ -8,16 +8,16 @@ built yet" with the issue that builds it. A test named here was run in the run n
 
 | # | finding, in short | shown by |
 |---|---|---|
-| R1 | a flipped shift sign passes everything | `tests/test_device_shift.py`: aged nmos_rvt and pmos_rvt (nfin 2) written by `netlist.py` against fresh, \|Id\| below fresh at \|Vds\| 0.05 and 0.7 V, shift read at constant current 33.00–33.10 mV, agreement with a series gate source written in the test within 0.01%; INVx1 at dv50_vw500 against series gate sources within 0.004%. signoff fault `shift_sign_flipped` (patch `tests/faults/shift_sign_flipped.patch`, command: the device test) caught in the clean-clone CI run of this issue. `check_tables.py` sense check: `tests/test_check_tables.py`. |
+| R1 | a flipped shift sign passes everything | `tests/test_device_shift.py`: aged nmos_rvt and pmos_rvt (nfin 2) written by `netlist.py` against fresh, \|Id\| below fresh at \|Vds\| 0.05 and 0.7 V, shift read at constant current 33.00–33.10 mV, agreement with a series gate source written in the test within 0.01%; INVx1 at dv50_vw500 against series gate sources within 0.004%. signoff fault `shift_sign_flipped` (patch `tests/faults/shift_sign_flipped.patch`, command: the device test) caught in the clean-clone CI runs of commits bea5898, 90991f1 and 9af0bc0 (signoff `faults` 2 of 2). `check_tables.py` sense check: `tests/test_check_tables.py`. |
 | R2 | `write_path_spice` measures at pct × Vdd | not built yet: `correlate.py` (pending `scant-margin:build:correlation`). The trip points of every deck written so far are Vss + pct·(Vdd − Vss): `tests/test_aging.py` (50% at dv50_vw500 is 0.35 V, not 0.30 V) and `tests/test_window.py`. |
 | R3 | the test design needs cells the CI sample lacks | not built yet: `tests/cases/design_ci/` comes with the correlation (pending `scant-margin:build:correlation`). |
 | R4 | the late probe never captures; constraint tables are not monotone | capture from `q_final` (`decks/constraint_probe.sp`), clock-to-Q read only on a captured run: `tests/test_constraint_probe.py` (a probe where QN never switches reads "not captured"; a broken probe is an error). Constraint tables carry no monotony test (`check_tables.py` reads delay and slew tables only). |
-| R5 | a 12-run bisection cannot reach 0.1 ps over the aged brackets | `search.py`: seeded bracket, doubling, regula falsi in log push-out with Illinois steps; limit 3 + ceil(log2(bracket/0.1 ps)), at most 16: `tests/test_search.py`. |
+| R5 | a 12-run bisection cannot reach 0.1 ps over the aged brackets | `search.py`: seeded bracket, doubling (bounded by its own count), closing by regula falsi in log push-out with Illinois steps within 3 + ceil(log2(bracket/0.1 ps)) runs, at most 16; an unfinished search is E530 with its bracket: `tests/test_search.py` (both sides of the limit, seeds above and below, a known crossing hit within 0.1 ps), `tests/test_constraint_probe.py` (setup and hold at dv0_vw700, 40/40 ps, against a plain 0.1 ps sweep: 0.064 and 0.050 ps apart). The clean-clone CI run of commit 6e1b245 stopped on E530 at setup_rising 320/5 ps, dv50_vw500 (16 runs counting the doubling from a seed 150 ps away); since commit 9af0bc0 the doubling is counted apart from the closing. |
 | R6 | relative tests on constraints that cross zero | constraint refinement at 1 ps absolute (`characterise.REFINE_CONSTRAINT_PS`); the fit accepts a constraint entry at 0.5 ps absolute (`tests/test_fit.py`: a value near zero just past 0.5 ps fails where a relative test would pass); `check_constraints.py` judges in ps and the report gives setup and hold in ps (`tests/test_check_constraints.py`, `tests/test_report.py`); the leakage check and the sense check divide by no constraint. |
 | R7 | a late derate from the highest table ratio | not built yet: `derate.py` (pending `scant-margin:build:derates`). |
 | R8 | `-rise` keyed by the input edge | not built yet: `derate.py` and its one-INVx1 hand check (pending `scant-margin:build:derates`). |
-| R9 | bisection makes DFFHQNx1 cost 2,870 runs a point | seeded search, one relaxed run per related-pin slew, stop time from the relaxed run, `.ic` on the slave nets: runs per entry in `reports/runs.md`. |
-| R10 | fault builds re-characterise everything | each fault's build calls the CLI for one cell at one corner (`signoff/ci.toml`, fault `vss_rise_dropped`: INVx1 at dv50_vw500, then the library of that corner is reassembled from per-cell results). |
+| R9 | bisection makes DFFHQNx1 cost 2,870 runs a point | seeded search, one relaxed run per related-pin slew (shared by the searches of that slew), stop time from the relaxed run, `.ic` on the slave nets, entries searched once a build: `reports/runs.md` (7.5 runs an entry on average in the clean-clone CI run of commit 9af0bc0; about 3,000 runs a grid point with the refined index). The nine fit points remain over the CI budget: pending `scant-margin:budget:DFFHQNx1-fit-points`. |
+| R10 | fault builds re-characterise everything | each fault's build calls the CLI for one cell at one corner (`signoff/ci.toml`, fault `vss_rise_dropped`: INVx1 at dv50_vw500, then the library of that corner is reassembled from per-cell results); signoff's `faults` took 48 s for both faults in the clean-clone CI run of commit 9af0bc0 on 2 cores; `tests/test_window.py` shows the move (15.68 ps with the Vss rise, 8.15 ps without, at 5 ps and 0.72 fF). |
 | R11 | the cache key misses a changed include | `run.cache_key` hashes the deck, every included file's content, `.spiceinit`, the OSDI model and the ngspice version: `tests/test_run.py` (a one-byte change of an included file, also under a restored mtime, changes the key). |
 | R12 | per-point refinement gives different indexes | one index per table, the union over the fit points built (`build/index/CELL.json`); `check_tables.py` refuses tables whose index differs between points (`tests/test_check_tables.py`), and so does `fit.py` (`tests/test_fit.py`: the same shape on another index at one fit point fails). |
 | R13 | CharLib's environment | not built yet: `second_opinion.py` (pending `scant-margin:build:second-opinion`). |
