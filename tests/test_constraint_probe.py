@@ -104,14 +104,16 @@ def test_probe_deck_with_a_zero_length_run_is_an_error(flop, setup_entry):
 
 
 def test_probe_that_ran_to_its_stop_time_has_a_q_final(flop):
-    # with the run ending at 135.77 ps, ngspice's last time point fell 2.6e-26 s short of it and
-    # 'find at=135.77p' failed out of interval
+    # with the run ending at its stop time (135.77 ps in the first build), ngspice's last time point
+    # fell 2.6e-26 s short of it and 'find at=135.77p' failed out of interval
     spec, point, header = flop
     ps = characterise.ProbeSetup(spec, "QN", "setup_rising", False, 10.0, 10.0,
                                  characterise.constraint_load(CELL))
     job = characterise.probe_deck(ps, point, header, 0.268846,
                                   *characterise.relaxed_clock_to_q(ps, point, header))
-    assert re.search(r"^meas tran q_final find v\(out\) at=135\.77p$", job.text, re.MULTILINE)
+    at = float(re.search(r"^meas tran q_final find v\(out\) at=(\S+)p$", job.text, re.MULTILINE).group(1))
+    stop = float(re.search(r"^\.tran \S+ (\S+)p$", job.text, re.MULTILINE).group(1))
+    assert stop > at  # the run goes past the point where q_final is read
     assert "q_final" in run.run_single(job)
 
 
