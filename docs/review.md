@@ -8,11 +8,11 @@ built yet" with the issue that builds it. A test named here was run in the run n
 
 | # | finding, in short | shown by |
 |---|---|---|
-| R1 | a flipped shift sign passes everything | `tests/test_device_shift.py`: aged nmos_rvt and pmos_rvt (nfin 2) written by `netlist.py` against fresh, \|Id\| below fresh at \|Vds\| 0.05 and 0.7 V, shift read at constant current 33.00–33.10 mV, agreement with a series gate source written in the test within 0.01%; INVx1 at dv50_vw500 against series gate sources within 0.004%. signoff fault `shift_sign_flipped` (patch `tests/faults/shift_sign_flipped.patch`, command: the device test) caught in the clean-clone CI runs of commits bea5898, 90991f1 and 9af0bc0 (signoff `faults` 2 of 2). `check_tables.py` sense check: `tests/test_check_tables.py`. |
+| R1 | a flipped shift sign passes everything | `tests/test_device_shift.py`: aged nmos_rvt and pmos_rvt (nfin 2) written by `netlist.py` against fresh, \|Id\| below fresh at \|Vds\| 0.05 and 0.7 V, shift read at constant current 33.00–33.10 mV, agreement with a series gate source written in the test within 0.01%; INVx1 at dv50_vw500 against series gate sources within 0.004% (figures printed by that test's run on commit bea5898). signoff fault `shift_sign_flipped` (patch `tests/faults/shift_sign_flipped.patch`, command: the device test) caught in the clean-clone CI runs of commits bea5898, 90991f1 and 9af0bc0 (signoff `faults` 2 of 2). `check_tables.py` sense check: `tests/test_check_tables.py`. |
 | R2 | `write_path_spice` measures at pct × Vdd | not built yet: `correlate.py` (pending `scant-margin:build:correlation`). The trip points of every deck written so far are Vss + pct·(Vdd − Vss): `tests/test_aging.py` (50% at dv50_vw500 is 0.35 V, not 0.30 V) and `tests/test_window.py`. |
 | R3 | the test design needs cells the CI sample lacks | not built yet: `tests/cases/design_ci/` comes with the correlation (pending `scant-margin:build:correlation`). |
 | R4 | the late probe never captures; constraint tables are not monotone | capture from `q_final` (`decks/constraint_probe.sp`), clock-to-Q read only on a captured run: `tests/test_constraint_probe.py` (a probe where QN never switches reads "not captured"; a broken probe is an error). Constraint tables carry no monotony test (`check_tables.py` reads delay and slew tables only). |
-| R5 | a 12-run bisection cannot reach 0.1 ps over the aged brackets | `search.py`: seeded bracket, doubling (bounded by its own count), closing by regula falsi in log push-out with Illinois steps within 3 + ceil(log2(bracket/0.1 ps)) runs, at most 16; an unfinished search is E530 with its bracket: `tests/test_search.py` (both sides of the limit, seeds above and below, a known crossing hit within 0.1 ps), `tests/test_constraint_probe.py` (setup and hold at dv0_vw700, 40/40 ps, against a plain 0.1 ps sweep: 0.064 and 0.050 ps apart). The clean-clone CI run of commit 6e1b245 stopped on E530 at setup_rising 320/5 ps, dv50_vw500 (16 runs counting the doubling from a seed 150 ps away); since commit 9af0bc0 the doubling is counted apart from the closing. |
+| R5 | a 12-run bisection cannot reach 0.1 ps over the aged brackets | `search.py`: seeded bracket, doubling (bounded by its own count), closing by regula falsi in log push-out with Illinois steps within 3 + ceil(log2(bracket/0.1 ps)) runs, at most 16; an unfinished search is E530 with its bracket: `tests/test_search.py` (both sides of the limit, seeds above and below, a known crossing hit within 0.1 ps), `tests/test_constraint_probe.py` (setup and hold at dv0_vw700, 40/40 ps, against a plain 0.1 ps sweep: 0.064 and 0.050 ps apart). The clean-clone CI run of commit 6e1b245 stopped on E530 at setup_rising 320/5 ps, dv50_vw500 (16 runs counting the doubling; that entry is 42.6 ps at dv0_vw700 and 192.4 ps at dv50_vw500 in a build of the same code in the working tree); since commit 9af0bc0 the doubling is counted apart from the closing. |
 | R6 | relative tests on constraints that cross zero | constraint refinement at 1 ps absolute (`characterise.REFINE_CONSTRAINT_PS`); the fit accepts a constraint entry at 0.5 ps absolute (`tests/test_fit.py`: a value near zero just past 0.5 ps fails where a relative test would pass); `check_constraints.py` judges in ps and the report gives setup and hold in ps (`tests/test_check_constraints.py`, `tests/test_report.py`); the leakage check and the sense check divide by no constraint. |
 | R7 | a late derate from the highest table ratio | not built yet: `derate.py` (pending `scant-margin:build:derates`). |
 | R8 | `-rise` keyed by the input edge | not built yet: `derate.py` and its one-INVx1 hand check (pending `scant-margin:build:derates`). |

@@ -52,3 +52,12 @@ specification allows). The step that costs it is the constraint search: about 40
 point on the refined index, at about 7.5 runs an entry, 0.3–0.5 s a run. DFFHQNx1 is therefore built
 at two fit points in CI and at nine by `make release-dff` (listed as
 `scant-margin:budget:DFFHQNx1-fit-points`).
+
+## Last clean-clone runs
+
+Run: `.ci/run` on a clean clone of commit 2b7dadf, 2 cores: 28 min 44 s
+(1723 s by the script's own clock). DFFHQNx1 refinement over its two points: 6,192 runs asked, 5,404
+simulated, 0.493 s a run; 800 constraint entries searched, 7.50 runs an entry on average, 18 at most.
+signoff: arcs 871 of 871, logic 52 of 52, reference and faults (2 of 2) pass, liberty open on the
+listed rows; `rebuilt` failed on the two samples holding DFFHQNx1, whose refined constraint index had
+moved with the flop decks' rshunt (1e12 to 1e11), so the samples were renewed from that run's build.
