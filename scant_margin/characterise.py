@@ -817,7 +817,8 @@ def refine_cell(cell: str, corners: list[str]) -> dict:
         x = shipped.constraint_index.get((con.pin, con.related_pin, timing_type))
         if x is None:
             raise TableError(f"E516 shipped {cell} has no {timing_type} table of {con.pin}")
-        known: dict = {c: _stored_constraint(cell, c, constraint_key(con, timing_type)) for c in corners}
+        # seeds come from this refinement's own searches only, so a build does not hang on earlier ones
+        known: dict = {c: None for c in corners}
         sim = _constraint_simulator(spec, con, timing_type, header, constraint_load(cell), known)
         x1, x2, misses = refine_index(x[0], x[1], sim, points, 0.0, REFINE_CONSTRAINT_PS)
         return con, timing_type, x1, x2, misses, known

@@ -149,7 +149,8 @@ def cell_lines(c: dict, templates: dict) -> list[str]:
                   f"      capacitance : {_num(caps['capacitance'])};",
                   f"      rise_capacitance : {_num(caps['rise_capacitance'])};",
                   f"      fall_capacitance : {_num(caps['fall_capacitance'])};"]
-        for k in (k for k in c.get("constraints", []) if k["pin"] == pin):
+        # a table still missing its refinement bound at the cap is left out (the build lists it, W701)
+        for k in (k for k in c.get("constraints", []) if k["pin"] == pin and not k.get("misses")):
             template = templates[(name, k["pin"], k["related_pin"], k["timing_type"])]
             lines += ["      timing () {", f'        related_pin : "{k["related_pin"]}";',
                       f"        timing_type : {k['timing_type']};"]
@@ -160,6 +161,7 @@ def cell_lines(c: dict, templates: dict) -> list[str]:
     for pin in c["outputs"]:
         arcs = [a for a in c["arcs"] if a["pin"] == pin]
         max_cap = max(a["index_2"][-1] for a in arcs)
+        arcs = [a for a in arcs if not a.get("misses")]
         lines += [f"    pin ({pin}) {{", "      direction : output;",
                   f'      function : "{c["function"][pin]}";',
                   "      related_ground_pin : VSS;", "      related_power_pin : VDD;",
