@@ -7,6 +7,7 @@ over every fit point built, so all grid points share it (design review R12).
 """
 from __future__ import annotations
 
+import hashlib
 import itertools
 import json
 from concurrent.futures import ThreadPoolExecutor
@@ -408,26 +409,54 @@ def constraint_tables(spec: kit.CellSpec, con: kit.Constraint, timing_type: str,
     return tables
 
 
-def fingerprint(point: Point) -> str:
-    """What a stored constraint table was searched with: netlist, probe and clock-to-Q decks, models,
-    OSDI, ngspice version.
-    A table stored under another fingerprint may seed a search but is never taken as a result."""
-    import hashlib
+REFERENCE_CORNER = "dv0_vw700"
+REFERENCE_SHIFT_MV = 12.5  # the netlist writer's output at one shift stands for its form and sign
 
+
+def constraint_fingerprint(cell: str) -> str:
+    """What every constraint search of a cell runs with, whatever the grid point."""
+    spec = kit.cell_spec(cell)
+    header = kit.read_header(spec.group)
+    con = spec.constraints[0] if spec.constraints else None
     h = hashlib.sha256()
-    decks = [DECKS / "constraint_probe.sp", DECKS / "clk_to_q.sp"]  # the decks a search runs
-    for path in [point.netlist, point.models, kit.kit_path("osdi")] + decks:
+
+    # Render the probe and clock-to-Q decks of one reference entry
+    if con is not None:
+        sup = aging.supplies(aging.parse_corner(REFERENCE_CORNER).vwin_mv)
+        point = Point(REFERENCE_CORNER, sup, Path("NETLIST"), kit.kit_path("models"),
+                      kit.nominal_temperature(spec.group))
+        x = kit.shipped_cell(cell).constraint_index[(con.pin, con.related_pin, con.timing_types[0])]
+        pin = next(a.pin for a in spec.arcs if a.related_pin == con.related_pin)
+        ps = ProbeSetup(spec, pin, con.timing_types[0], True, float(x[0][0]), float(x[1][0]),
+                        constraint_load(cell))
+        arc = next(a for a in spec.arcs if a.pin == pin and a.related_pin == spec.clocked.clock)
+        for job in (probe_deck(ps, point, header, 10.0, 50.0, 20.0),
+                    clock_arc_deck(spec, arc, point, header, ps.captured_data, ps.clock_slew_ps,
+                                   ps.load_ff)):
+            h.update(job.text.replace(str(ROOT), "$ROOT").encode())
+
+    # Add the netlist writer, models and tools
+    h.update(netlist.aged_subckts(cell, REFERENCE_SHIFT_MV).encode())
+    for path in (kit.kit_path("models"), kit.kit_path("osdi")):
         h.update(run.file_hash(Path(path)).encode())
     h.update(run.ngspice_version().encode())
-    h.update(run.spiceinit_text().encode())
+    h.update(run.spiceinit_text().replace(str(ROOT), "$ROOT").encode())
+    h.update(f"{search.PUSH_OUT} {search.RESOLUTION_PS} {search.MAX_RUNS}".encode())
     return h.hexdigest()[:16]
 
 
-def memo_from(table: dict | None, point: Point | None = None) -> dict:
+def fingerprint(cell: str, point: Point) -> str:
+    """The constraint fingerprint of a cell with the aged netlist of one grid point."""
+    h = hashlib.sha256(constraint_fingerprint(cell).encode())
+    h.update(run.file_hash(Path(point.netlist)).encode())
+    return h.hexdigest()[:16]
+
+
+def memo_from(table: dict | None, cell: str, point: Point | None = None) -> dict:
     """(kind, data slew, clock slew) -> ps of a stored constraint table of the same grid point, if it
     was searched with the same netlist, decks and tools (its fingerprint)."""
     memo: dict = {}
-    if table and point is not None and table.get("fingerprint") == fingerprint(point):
+    if table and point is not None and table.get("fingerprint") == fingerprint(cell, point):
         for kind, values in table["tables"].items():
             for i, d in enumerate(table["index_1"]):
                 for j, c in enumerate(table["index_2"]):
@@ -789,7 +818,7 @@ def _constraint_simulator(spec, con, timing_type, header, load_ff, known: dict):
         if len(d_slews) > 1 and len(clk_slews) > 1:  # a whole table, not a midpoint line
             known[point.corner] = {"index_1": list(d_slews), "index_2": list(clk_slews),
                                    "tables": {k: v.tolist() for k, v in tables.items()},
-                                   "fingerprint": fingerprint(point)}
+                                   "fingerprint": fingerprint(spec.name, point)}
         return tables
     return simulate
 
@@ -874,7 +903,7 @@ def constraints_at(spec: kit.CellSpec, point: Point, header: kit.Header, index: 
             x1, x2, misses = _indexed(index, key, spec.name)
             stored = _stored_constraint(spec.name, point.corner, key)
             if stored and stored["index_1"] == x1 and stored["index_2"] == x2 \
-                    and stored.get("fingerprint") == fingerprint(point):
+                    and stored.get("fingerprint") == fingerprint(spec.name, point):
                 tables = stored["tables"]
             else:
                 # seeds: this point's own tables searched during refinement, else the nearest point built
@@ -883,10 +912,11 @@ def constraints_at(spec: kit.CellSpec, point: Point, header: kit.Header, index: 
                 found = constraint_tables(spec, con, timing_type, point, header, x1, x2,
                                           constraint_load(spec.name),
                                           lambda kind, d, c: _interp_seed(near, kind, d, c),
-                                          memo_from(stored, point))
+                                          memo_from(stored, spec.name, point))
                 tables = {k: v.tolist() for k, v in found.items()}
             out.append({"pin": con.pin, "related_pin": con.related_pin, "timing_type": timing_type,
-                        "index_1": x1, "index_2": x2, "misses": misses, "tables": tables})
+                        "index_1": x1, "index_2": x2, "misses": misses, "tables": tables,
+                        "constraint_fingerprint": constraint_fingerprint(spec.name)})
     return out
 
 

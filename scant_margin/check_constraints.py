@@ -67,6 +67,21 @@ def _read(path: Path) -> dict:
         raise ConstraintCheckError(f"E553 result {path} is garbled: {exc}") from exc
 
 
+def check_fingerprints(cell: str, cells_dir: Path = CELLS_DIR) -> str:
+    """Refuse fit-point tables searched under another fingerprint than the direct searches'."""
+    current = characterise.constraint_fingerprint(cell)
+    for point in aging.fit_points():
+        path = cells_dir / point.name / f"{cell}.json"
+        for con in _read(path).get("constraints", []):
+            stored = con.get("constraint_fingerprint")
+            if stored != current:
+                raise ConstraintCheckError(
+                    f"E557 {con['timing_type']} of {cell} at fit point {point.name} ({path}) was searched "
+                    f"under fingerprint {stored}, the direct searches run under {current}: a fit and its "
+                    "judge must share decks, options, netlist writer, models and tools; rebuild the fit points")
+    return current
+
+
 def check_point(cell: str, corner: str, cells_dir: Path = CELLS_DIR) -> list[dict]:
     """Direct searches at one held-out point on the fixed entries of every constraint table."""
     if corner in {p.name for p in aging.fit_points()}:
@@ -76,6 +91,7 @@ def check_point(cell: str, corner: str, cells_dir: Path = CELLS_DIR) -> list[dic
     predicted = _read(cells_dir / corner / f"{cell}.json")
     if not predicted.get("predicted"):
         raise ConstraintCheckError(f"E555 {cell} at {corner} was not written from the fit")
+    check_fingerprints(cell, cells_dir)
     fresh_c, aged_c = neighbour_fit_points(corner)
     fresh, aged = _read(cells_dir / fresh_c / f"{cell}.json"), _read(cells_dir / aged_c / f"{cell}.json")
     point = characterise.point_for(cell, corner)

@@ -160,6 +160,12 @@ def fit_cell(cell: str, corners: list[str], cells_dir: Path = CELLS_DIR) -> dict
     models: dict = {}
     stacks: dict = {}
     indexes: dict = {}
+    fingerprints = {c["constraint_fingerprint"] if "constraint_fingerprint" in c else None
+                    for corner in corners for c in results[corner].get("constraints", [])}
+    if len(fingerprints) > 1 or None in fingerprints:
+        raise FitError(f"E549 {cell}: the constraint tables of the fit points were searched under "
+                       f"different fingerprints or none ({sorted(map(str, fingerprints))}); rebuild them "
+                       "with one set of decks, options and tools")
     for corner in corners:
         for group, kind, table, constraint, index in _groups(results[corner]):
             stacks.setdefault((group, kind, constraint), []).append(table)
@@ -174,7 +180,8 @@ def fit_cell(cell: str, corners: list[str], cells_dir: Path = CELLS_DIR) -> dict
                     for j in range(stack.shape[2])] for i in range(stack.shape[1])]
         models[f"{group}/{kind}"] = {"constraint": constraint, "entries": entries}
     return {"cell": cell, "corners": corners, "dvth_mv": d_axis, "vwin_mv": w_axis,
-            "models": models, "reference": ref["corner"]}
+            "models": models, "reference": ref["corner"],
+            "constraint_fingerprint": next(iter(fingerprints), None)}
 
 
 def _value_at(model: dict, i: int, j: int, values_by_corner: dict, corners, d_axis, w_axis,

@@ -127,3 +127,73 @@ def test_check_point_fails_on_a_garbled_result(tmp_path):
     _write(tmp_path, "dv37p5_vw550", '{"cell": "' + FLOP + '", "predicted": tr')
     with pytest.raises(ConstraintCheckError, match="E553"):
         cc.check_point(FLOP, "dv37p5_vw550", tmp_path)
+
+
+# ---------------------------------------------------------------- one fingerprint for a fit and its judge
+
+
+def _fit_point_results(cells_dir, fingerprint_at: dict) -> None:
+    """A constraint table at every fit point, stored under the current fingerprint unless given."""
+    from scant_margin import characterise
+    current = characterise.constraint_fingerprint(FLOP)
+    for point in aging.fit_points():
+        con = {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising",
+               "constraint_fingerprint": fingerprint_at.get(point.name, current)}
+        if con["constraint_fingerprint"] is None:
+            del con["constraint_fingerprint"]
+        _write(cells_dir, point.name, json.dumps({"cell": FLOP, "corner": point.name, "constraints": [con]}))
+
+
+def test_fit_points_of_the_current_fingerprint_are_taken(tmp_path):
+    from scant_margin import characterise
+    _fit_point_results(tmp_path, {})
+    assert cc.check_fingerprints(FLOP, tmp_path) == characterise.constraint_fingerprint(FLOP)
+
+
+@pytest.mark.parametrize("stored", ["0123456789abcdef", None])
+def test_a_fit_point_table_of_another_fingerprint_is_refused(tmp_path, stored):
+    _fit_point_results(tmp_path, {"dv50_vw600": stored})
+    with pytest.raises(ConstraintCheckError, match="E557 setup_rising .* at fit point dv50_vw600"):
+        cc.check_fingerprints(FLOP, tmp_path)
+
+
+def test_check_point_refuses_another_fingerprint_before_any_search(tmp_path, monkeypatch):
+    from scant_margin import characterise
+    _fit_point_results(tmp_path, {"dv0_vw500": "fedcba9876543210"})
+    _write(tmp_path, "dv37p5_vw550", json.dumps({"cell": FLOP, "corner": "dv37p5_vw550", "predicted": True,
+                                                  "constraints": []}))
+    monkeypatch.setattr(characterise, "search_entry", lambda *a, **k: pytest.fail("a search ran"))
+    with pytest.raises(ConstraintCheckError, match="E557"):
+        cc.check_point(FLOP, "dv37p5_vw550", tmp_path)
+
+
+def test_the_fingerprint_is_the_same_at_every_call_and_grid_point():
+    from scant_margin import characterise
+    assert characterise.constraint_fingerprint(FLOP) == characterise.constraint_fingerprint(FLOP)
+
+
+def _template_with(old: str, new: str):
+    from string import Template
+    from scant_margin import characterise
+    plain = characterise.deck_template
+
+    def changed(name):
+        text = plain(name).template
+        assert name != "constraint_probe" or old in text
+        return Template(text.replace(old, new))
+    return changed
+
+
+@pytest.mark.parametrize("change", ["rshunt", "probe_options", "shift_sign", "push_out"])
+def test_the_fingerprint_moves_with_decks_options_netlist_and_search(monkeypatch, change):
+    from scant_margin import characterise, netlist, search
+    before = characterise.constraint_fingerprint(FLOP)
+    if change == "rshunt":  # the option that the release build of commit 730bb10 mixed
+        monkeypatch.setattr(characterise, "deck_template", _template_with("rshunt=1e11", "rshunt=1e12"))
+    elif change == "probe_options":
+        monkeypatch.setattr(characterise, "PROBE_OPTIONS", "reltol=1e-3")
+    elif change == "shift_sign":
+        monkeypatch.setattr(netlist, "delvtrand", lambda dvth_mv: dvth_mv / 1000.0)
+    else:
+        monkeypatch.setattr(search, "PUSH_OUT", 0.2)
+    assert characterise.constraint_fingerprint(FLOP) != before

@@ -287,3 +287,31 @@ def test_table_of_another_index_at_one_fit_point_fails(cells_dir):
 def test_write_fit_refuses_a_fit_point_as_held_out(cells_dir, tmp_path):
     with pytest.raises(FitError, match="E548"):
         fit.write_fit(CELL, FIT_CORNERS, ["dv25_vw600"], cells_dir, tmp_path / "fit")
+
+
+# ---------------------------------------------------------------- one constraint fingerprint over the fit set
+
+
+def _with_constraint(corner: str, fingerprint) -> dict:
+    result = _inv_result(corner)
+    con = {"pin": "A", "related_pin": "A", "timing_type": "setup_rising", "index_1": [5.0, 40.0],
+           "index_2": [5.0, 40.0], "misses": [],
+           "tables": {"rise_constraint": [[1.0, 2.0], [3.0, 4.5]], "fall_constraint": [[-1.0, 2.5], [3.5, 5.0]]}}
+    if fingerprint is not None:
+        con["constraint_fingerprint"] = fingerprint
+    result["constraints"] = [con]
+    return result
+
+
+def test_fit_records_the_one_constraint_fingerprint_of_its_fit_points(tmp_path):
+    for corner in FIT_CORNERS:
+        _write(tmp_path, corner, _with_constraint(corner, "aaaa000011112222"))
+    assert fit.fit_cell(CELL, FIT_CORNERS, tmp_path)["constraint_fingerprint"] == "aaaa000011112222"
+
+
+@pytest.mark.parametrize("odd", ["bbbb000011112222", None])
+def test_fit_refuses_fit_points_searched_under_different_fingerprints(tmp_path, odd):
+    for corner in FIT_CORNERS:
+        _write(tmp_path, corner, _with_constraint(corner, odd if corner == "dv25_vw500" else "aaaa000011112222"))
+    with pytest.raises(FitError, match="E549"):
+        fit.fit_cell(CELL, FIT_CORNERS, tmp_path)
