@@ -338,12 +338,31 @@ def read_probe(result: dict, ps: ProbeSetup, point: Point, relaxed_ps: float,
     return search.Probe(True, (result["clk_to_q"] * 1e12 - relaxed_ps) / relaxed_ps)
 
 
+# A setup's relaxed run places the data edge 1 ns ahead of the clock in the probe deck itself. DFFHQNx1's
+# floating pmos stack nets keep the data edge's history for nanoseconds: at dv50_vw500 clock-to-Q is
+# 161.94 ps with the data held from the operating point and 170.41 ps 1 ns after a rising data edge
+# (170.04 ps after 4 ns), so a relaxed run without the edge misplaces the 10% push-out.
+RELAXED_MARGIN_PS = 1000.0
+
+
 def relaxed_clock_to_q(ps: ProbeSetup, point: Point, header: kit.Header) -> tuple[float, float]:
     """Clock-to-Q and output transition (ps) with the data settled long before the edge."""
     arc = next(a for a in ps.spec.arcs if a.pin == ps.pin and a.related_pin == ps.spec.clocked.clock)
     job = clock_arc_deck(ps.spec, arc, point, header, ps.captured_data, ps.clock_slew_ps, ps.load_ff)
     res = run.run_single(job)
-    return res["cell_delay"] * 1e12, res["transition"] * 1e12
+    held_ps, held_tr = res["cell_delay"] * 1e12, res["transition"] * 1e12
+
+    # Keep the held data for a hold check: its probes hold the old data from the start too
+    if not ps.is_setup:
+        return held_ps, held_tr
+
+    # Probe 1 ns ahead for a setup check
+    job = probe_deck(ps, point, header, RELAXED_MARGIN_PS, held_ps, held_tr)
+    res = run.run_single(job)
+    if not read_probe(res, ps, point, held_ps, job).captured:
+        raise TableError(f"E528 {ps.spec.name} {ps.timing_type} at {point.corner}: the relaxed probe "
+                         f"{RELAXED_MARGIN_PS:g} ps ahead did not capture, deck '{job.deck}'")
+    return res["clk_to_q"] * 1e12, held_tr
 
 
 def search_entry(ps: ProbeSetup, point: Point, header: kit.Header, seeds: list) -> search.SearchResult:
@@ -441,7 +460,7 @@ def constraint_fingerprint(cell: str) -> str:
         h.update(run.file_hash(Path(path)).encode())
     h.update(run.ngspice_version().encode())
     h.update(run.spiceinit_text().replace(str(ROOT), "$ROOT").encode())
-    h.update(f"{search.PUSH_OUT} {search.RESOLUTION_PS} {search.MAX_RUNS}".encode())
+    h.update(f"{search.PUSH_OUT} {search.RESOLUTION_PS} {search.MAX_RUNS} {RELAXED_MARGIN_PS}".encode())
     return h.hexdigest()[:16]
 
 

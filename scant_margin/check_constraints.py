@@ -1,21 +1,16 @@
-"""Constraints at held-out points: direct searches against the fitted tables (architecture section 8).
-
-On a fixed list of entries per constraint table (its four corners, its centre, and the entries whose
-aged-minus-fresh change is highest and lowest at the neighbouring fit points), the table written from
-the fit is compared with a direct search at the held-out point. Worst absolute error at most 2 ps: an
-accuracy gate, never a pending row. Constraints cross zero, so no value is divided by one (R6).
-"""
+"""Constraints at held-out points against direct searches."""
 from __future__ import annotations
 
 import csv
 import json
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import aging, characterise, kit
-from .errors import ScantError
+from . import aging, characterise, kit, liberty
+from .errors import LibertyError, ScantError
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS_DIR = ROOT / "build" / "cells"
@@ -82,8 +77,49 @@ def check_fingerprints(cell: str, cells_dir: Path = CELLS_DIR) -> str:
     return current
 
 
-def check_point(cell: str, corner: str, cells_dir: Path = CELLS_DIR) -> list[dict]:
-    """Direct searches at one held-out point on the fixed entries of every constraint table."""
+def _key(con: dict) -> tuple[str, str, str]:
+    return con["pin"], con["related_pin"], con["timing_type"]
+
+
+def _same_index(stated: list, searched: list) -> bool:
+    """The library's index against the fit points' (the writer keeps six significant digits)."""
+    return len(stated) == len(searched) and np.allclose(stated, searched, rtol=1e-5, atol=1e-9)
+
+
+def judged_entries(cell: str, corner: str, library: Path, cells_dir: Path = CELLS_DIR) -> list[tuple]:
+    """(group, kind, value, i, j) of every entry to judge: the entries come from the neighbouring fit
+    points' tables, the values and slews from the Liberty file."""
+    fresh_c, aged_c = neighbour_fit_points(corner)
+    fresh, aged = _read(cells_dir / fresh_c / f"{cell}.json"), _read(cells_dir / aged_c / f"{cell}.json")
+    aged_groups = {_key(con): con for con in aged.get("constraints", [])}
+    written = {_key(con): con for con in liberty.read_constraints(library, cell)}
+    entries = []
+    for con in fresh.get("constraints", []):
+        # Skip a table that misses its refinement bound: the writer leaves it out, the build lists it (W701)
+        if con.get("misses"):
+            continue
+        name = f"{con['timing_type']} of {cell} pin {con['pin']} related to {con['related_pin']}"
+        if _key(con) not in aged_groups:
+            raise ConstraintCheckError(f"E550 {name} is at fit point {fresh_c} but not at {aged_c} ({cells_dir})")
+        stated = written.get(_key(con))
+        for kind, table in con["tables"].items():
+            if stated is None or kind not in stated["tables"]:
+                raise ConstraintCheckError(f"E558 Liberty file {library} lacks {kind} of {name}, "
+                                           f"which the fit points hold")
+            same = all(_same_index(stated[k], con[k]) for k in ("index_1", "index_2"))
+            if not same:
+                raise ConstraintCheckError(
+                    f"E559 Liberty file {library} states {kind} of {name} on index_1 {stated['index_1']}, "
+                    f"index_2 {stated['index_2']}; the fit points hold index_1 {con['index_1']}, "
+                    f"index_2 {con['index_2']}")
+            picks = chosen_entries(table, aged_groups[_key(con)]["tables"][kind])
+            entries += [(stated, kind, float(stated["tables"][kind][i][j]), i, j) for i, j in picks]
+    return entries
+
+
+def check_point(cell: str, corner: str, library: Path, cells_dir: Path = CELLS_DIR) -> list[dict]:
+    """Direct searches at one held-out point on the fixed entries of every constraint table, against
+    the values that the Liberty file `library` states."""
     if corner in {p.name for p in aging.fit_points()}:
         raise ConstraintCheckError(f"E554 {corner} is a fit point, not a held-out one")
     spec = kit.cell_spec(cell)
@@ -92,15 +128,9 @@ def check_point(cell: str, corner: str, cells_dir: Path = CELLS_DIR) -> list[dic
     if not predicted.get("predicted"):
         raise ConstraintCheckError(f"E555 {cell} at {corner} was not written from the fit")
     check_fingerprints(cell, cells_dir)
-    fresh_c, aged_c = neighbour_fit_points(corner)
-    fresh, aged = _read(cells_dir / fresh_c / f"{cell}.json"), _read(cells_dir / aged_c / f"{cell}.json")
+    entries = judged_entries(cell, corner, library, cells_dir)
     point = characterise.point_for(cell, corner)
     pin = {a.related_pin: a.pin for a in spec.arcs}
-    entries = []
-    for k, con in enumerate(predicted.get("constraints", [])):
-        for kind, table in con["tables"].items():
-            picks = chosen_entries(fresh["constraints"][k]["tables"][kind], aged["constraints"][k]["tables"][kind])
-            entries += [(con, kind, float(table[i][j]), i, j) for i, j in picks]
 
     def direct(entry) -> dict:
         con, kind, value, i, j = entry
@@ -111,9 +141,9 @@ def check_point(cell: str, corner: str, cells_dir: Path = CELLS_DIR) -> list[dic
         return {"cell": cell, "corner": corner, "timing_type": con["timing_type"], "table": kind,
                 "i": i, "j": j, "data_slew_ps": con["index_1"][i], "clock_slew_ps": con["index_2"][j],
                 "table_ps": value, "direct_ps": found.margin_ps, "error_ps": value - found.margin_ps,
-                "runs": found.runs}
+                "runs": found.runs, "library": str(library)}
 
-    # searches of different entries are independent: they share the worker pool of run.py
+    # Search the entries in parallel; a search that raises stops the check with its error
     with ThreadPoolExecutor(max_workers=max(1, len(entries))) as pool:
         return list(pool.map(direct, entries))
 
@@ -138,3 +168,96 @@ def judge(rows: list[dict], limit: float = LIMIT_PS) -> str:
     if abs(w["error_ps"]) > limit:
         raise ConstraintCheckError("E556 " + text)
     return text
+
+
+# ---------------------------------------------------------------- libraries judged before they are renamed
+
+
+@dataclass
+class JudgedLibrary:
+    path: Path | None  # the library renamed into place; None when every cell was left out
+    rows: list  # every judged row, those of cells left out included
+    left_out: list  # {"cell", "corner", "error_ps", "worst"} of each cell left out
+
+
+def record_paths(corner: str, out_dir: Path = OUT_DIR) -> tuple[Path, Path]:
+    """The judged rows and the cells left out by the libraries step at one grid point."""
+    return out_dir / f"{corner}.csv", out_dir / f"{corner}.left_out.json"
+
+
+def _write_record(corner: str, rows: list[dict], left_out: list[dict], out_dir: Path) -> None:
+    rows_path, left_path = record_paths(corner, out_dir)
+    if rows:
+        write_rows(rows, rows_path)
+    else:
+        rows_path.unlink(missing_ok=True)
+    left_path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = left_path.with_suffix(".json.tmp")
+    tmp.write_text(json.dumps({"corner": corner, "left_out": left_out}, indent=1) + "\n")
+    tmp.replace(left_path)
+
+
+def write_judged_library(corner: str, cells: list[str], cells_dir: Path = CELLS_DIR,
+                         lib_dir: Path = liberty.LIB_DIR, out_dir: Path = OUT_DIR,
+                         limit: float = LIMIT_PS) -> JudgedLibrary:
+    """A grid point's library under its temporary name; at a held-out point each cell with
+    constraint tables is judged from that file, a cell past `limit` is left out and the library
+    written again; only then is it renamed into place."""
+    if not cells:
+        raise LibertyError(f"E608 no cells to write at {corner}")
+    held_out = corner not in {p.name for p in aging.fit_points()}
+    judged = [c for c in cells if held_out and kit.cell_spec(c).constraints]
+    kept, rows_of, left_out = list(cells), {}, []
+    while kept:
+        tmp = liberty.write_temporary(corner, kept, cells_dir, lib_dir)
+        failing = []
+        try:
+            for cell in (c for c in kept if c in judged):
+                rows_of[cell] = check_point(cell, corner, tmp, cells_dir)
+                w = worst(rows_of[cell])
+                if abs(w["error_ps"]) > limit:
+                    failing.append({"cell": cell, "corner": corner, "error_ps": w["error_ps"], "worst": w})
+        except BaseException:
+            tmp.unlink(missing_ok=True)
+            raise
+        if not failing:
+            break
+        left_out += failing
+        kept = [c for c in kept if c not in {f["cell"] for f in failing}]
+        tmp.unlink()
+
+    # Record the judgement before any library is renamed
+    rows = [dict(r, in_library=cell in kept) for cell in judged if cell in rows_of for r in rows_of[cell]]
+    if held_out:
+        _write_record(corner, rows, left_out, out_dir)
+
+    # Remove a library of an earlier build when no cell is left to write
+    if not kept:
+        liberty.lib_path(corner, lib_dir).unlink(missing_ok=True)
+        return JudgedLibrary(None, rows, left_out)
+    return JudgedLibrary(liberty.install(corner, lib_dir), rows, left_out)
+
+
+def left_out_note(entry: dict) -> str:
+    """The note that names a cell left out of a library, its worst entry and error."""
+    w = entry["worst"]
+    return (f"W707 {entry['cell']} left out of the {entry['corner']} library: worst {w['error_ps']:+.3f} ps "
+            f"at {w['timing_type']} {w['table']}[{w['i']}][{w['j']}] (data slew {w['data_slew_ps']:g} ps, "
+            f"clock slew {w['clock_slew_ps']:g} ps; bound {LIMIT_PS} ps)")
+
+
+def absence_note(cell: str, corner: str, cells_dir: Path = CELLS_DIR, lib_dir: Path = liberty.LIB_DIR,
+                 out_dir: Path = OUT_DIR) -> str:
+    """Why a cell is not in a grid point's library: left out by the libraries step, or no result there."""
+    _, left_path = record_paths(corner, out_dir)
+    if left_path.exists():
+        for entry in _read(left_path).get("left_out", []):
+            if entry.get("cell") == cell:
+                if not isinstance(entry.get("worst"), dict):
+                    raise ConstraintCheckError(f"E553 result {left_path} is garbled: {cell} has no worst entry")
+                return left_out_note(entry)
+    if not (cells_dir / corner / f"{cell}.json").exists():
+        return f"W704 {cell} has no result at {corner}: not in its library, not judged"
+    raise ConstraintCheckError(f"E571 {cell} has a result at {corner} but is not in its library "
+                               f"{liberty.lib_path(corner, lib_dir)}, and no record of the libraries step "
+                               f"({left_path}) names it left out")

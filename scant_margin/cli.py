@@ -138,10 +138,18 @@ def do_check_tables(a):
        ("--corners", _list(check_corner), "grid points, comma-separated")])
 def do_liberty(a):
     for corner in a.corners:
+        # Refuse a predicted cell with constraints: only the libraries step judges it before writing
+        for cell in a.cells:
+            result = liberty.CELLS_DIR / corner / f"{cell}.json"
+            if result.exists() and kit.cell_spec(cell).constraints \
+                    and json.loads(result.read_text()).get("predicted"):
+                raise ScantError(f"E620 {cell} at {corner} is written from the fit and has constraint "
+                                 "tables: write its library with the libraries step, which judges them first")
         print(liberty.write_library(corner, a.cells).relative_to(ROOT))
 
 
-@step("libraries", "one Liberty file per grid point from every listed cell that has a result there",
+@step("libraries", "one Liberty file per grid point from every listed cell that has a result there; "
+      "at held-out points each cell with constraints is judged from the file before it is renamed",
       [("--cells", _list(check_cell), "cells, comma-separated"),
        ("--corners", _list(check_corner), "grid points, comma-separated")])
 def do_libraries(a):
@@ -155,7 +163,26 @@ def do_libraries(a):
             continue
         for cell in present:  # the netlist that signoff re-simulates the library's tables on
             netlist.write_cell_netlist(cell, corner)
-        print(liberty.write_library(corner, present).relative_to(ROOT))
+
+        # Judge the library under its temporary name, then rename it
+        judged = check_constraints.write_judged_library(corner, present, liberty.CELLS_DIR, liberty.LIB_DIR,
+                                                        check_constraints.OUT_DIR)
+        for entry in judged.left_out:
+            print(check_constraints.left_out_note(entry))
+        if judged.rows:
+            rows_path, _ = check_constraints.record_paths(corner, check_constraints.OUT_DIR)
+            left_out = ", ".join(e["cell"] for e in judged.left_out) or "none"
+            print(f"{_shown(rows_path)}: {len(judged.rows)} entries judged; left out: {left_out}")
+        if judged.path is None:
+            print(f"W708 every cell at {corner} was left out: "
+                  f"{_shown(liberty.lib_path(corner, liberty.LIB_DIR))} is not written, and none of an earlier "
+                  "build is left in place")
+            continue
+        print(_shown(judged.path))
+
+
+def _shown(path: Path) -> str:
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
 @step("build", "netlists, index refinement over the fit points given, tables, checks and Liberty",
@@ -185,19 +212,26 @@ def do_fit(a):
               f"piecewise-cubic fallback for {summary['pchip']}; {len(held)} held-out points written")
 
 
-@step("check-constraints", "direct constraint searches at held-out points against the fitted tables",
+@step("check-constraints", "direct constraint searches at held-out points against the written libraries",
       [("--cells", _list(check_cell), "cells, comma-separated"),
        ("--corners", _list(check_corner), "held-out points, comma-separated")])
 def do_check_constraints(a):
-    rows = []
-    for cell in a.cells:
-        if not kit.cell_spec(cell).constraints:
-            continue
-        for corner in a.corners:
-            rows += check_constraints.check_point(cell, corner)
     path = check_constraints.OUT_DIR / "results.csv"
+    path.unlink(missing_ok=True)
+    rows = []
+    for corner in a.corners:
+        library = liberty.lib_path(corner, liberty.LIB_DIR)
+        written = liberty.cell_names(liberty.read_library(library), library) if library.exists() else []
+        for cell in a.cells:
+            if not kit.cell_spec(cell).constraints:
+                continue
+            if cell in written:
+                rows += check_constraints.check_point(cell, corner, library, check_constraints.CELLS_DIR)
+            else:
+                print(check_constraints.absence_note(cell, corner, check_constraints.CELLS_DIR, liberty.LIB_DIR,
+                                                     check_constraints.OUT_DIR))
     check_constraints.write_rows(rows, path)
-    print(f"{path.relative_to(ROOT)}: {len(rows)} entries")
+    print(f"{_shown(path)}: {len(rows)} entries")
     print(check_constraints.judge(rows))
 
 

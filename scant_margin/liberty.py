@@ -1,12 +1,8 @@
-"""Liberty writer: one library per grid point, assembled from per-cell results (design review R10).
-
-Header values (units, thresholds, slew derate, templates, driver waveform) are read from the shipped
-ASAP7 header of each cell's group; the supplies are the grid point's: voltage_map (VDD, Vdd),
-voltage_map (VSS, Vss), and the operating condition's voltage is Vdd (architecture §7).
-"""
+"""Liberty writer and reader."""
 from __future__ import annotations
 
 import json
+import math
 from pathlib import Path
 
 import numpy as np
@@ -194,9 +190,8 @@ def read_cell_result(path: Path) -> dict:
     return data
 
 
-def write_library(corner: str, cells: list[str], cells_dir: Path = CELLS_DIR,
-                  out_dir: Path = LIB_DIR) -> Path:
-    """Assemble build/lib/CORNER/scant_margin_CORNER.lib from build/cells/CORNER/CELL.json."""
+def library_text(corner: str, cells: list[str], cells_dir: Path = CELLS_DIR) -> str:
+    """The library of a grid point from build/cells/CORNER/CELL.json."""
     if not cells:
         raise LibertyError(f"E608 no cells to write at {corner}")
     results = [read_cell_result(cells_dir / corner / f"{c}.json") for c in cells]
@@ -218,9 +213,150 @@ def write_library(corner: str, cells: list[str], cells_dir: Path = CELLS_DIR,
     for r in results:
         lines += cell_lines(r, templates)
     lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def temporary_path(corner: str, out_dir: Path = LIB_DIR) -> Path:
+    """Where a library waits to be judged; signoff reads only names ending in .lib."""
+    return lib_path(corner, out_dir).with_suffix(".lib.tmp")
+
+
+def write_temporary(corner: str, cells: list[str], cells_dir: Path = CELLS_DIR,
+                    out_dir: Path = LIB_DIR) -> Path:
+    """The library of a grid point under its temporary name."""
+    text = library_text(corner, cells, cells_dir)
+    tmp = temporary_path(corner, out_dir)
+    tmp.parent.mkdir(parents=True, exist_ok=True)
+    tmp.write_text(text)
+    return tmp
+
+
+def install(corner: str, out_dir: Path = LIB_DIR) -> Path:
+    """Rename the temporary library of a grid point into place."""
     path = lib_path(corner, out_dir)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_suffix(".lib.tmp")
-    tmp.write_text("\n".join(lines) + "\n")
-    tmp.replace(path)
+    temporary_path(corner, out_dir).replace(path)
     return path
+
+
+def write_library(corner: str, cells: list[str], cells_dir: Path = CELLS_DIR,
+                  out_dir: Path = LIB_DIR) -> Path:
+    """Assemble build/lib/CORNER/scant_margin_CORNER.lib from build/cells/CORNER/CELL.json."""
+    write_temporary(corner, cells, cells_dir, out_dir)
+    return install(corner, out_dir)
+
+
+# ---------------------------------------------------------------- reader of constraint tables
+
+
+CONSTRAINT_KINDS = ("rise_constraint", "fall_constraint")
+
+
+def read_library(path: Path):
+    """A written Liberty file, parsed."""
+    from liberty.parser import parse_liberty
+
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as exc:
+        raise LibertyError(f"E611 Liberty file {path} cannot be read: {exc}") from exc
+    try:
+        library = parse_liberty(text)
+    except Exception as exc:  # the parser raises its own types on a garbled file
+        raise LibertyError(f"E612 Liberty file {path} is garbled: {exc}") from exc
+    if library.group_name != "library":
+        raise LibertyError(f"E612 Liberty file {path} is garbled: its top group is "
+                           f"{library.group_name}, not library")
+    return library
+
+
+def _unquote(value) -> str:
+    return str(value).strip().strip('"')
+
+
+def _name(group, path: Path) -> str:
+    if not group.args:
+        raise LibertyError(f"E612 Liberty file {path} is garbled: a {group.group_name} group has no name")
+    return _unquote(group.args[0])
+
+
+def cell_names(library, path: Path) -> list[str]:
+    return [_name(c, path) for c in library.get_groups("cell")]
+
+
+def _numbers(value, what: str, path: Path) -> list[list[float]]:
+    """Rows of numbers of an index or values attribute."""
+    rows = []
+    for item in value if isinstance(value, list) else [value]:
+        text = _unquote(item)
+        try:
+            row = [float(t) for t in text.split(",")]
+        except ValueError as exc:
+            raise LibertyError(f"E615 {what} in {path}: '{text[:40]}' is not a list of numbers") from exc
+        if not all(math.isfinite(v) for v in row):
+            raise LibertyError(f"E615 {what} in {path} holds a value that is not finite")
+        rows.append(row)
+    return rows
+
+
+def _constraint_table(table, what: str, path: Path) -> tuple[list, list, list]:
+    """(index_1, index_2, values) of one constraint table, the values matching the index."""
+    for key in ("index_1", "index_2", "values"):
+        if table[key] is None:
+            raise LibertyError(f"E616 {what} in {path} states no {key}")
+    index = []
+    for key in ("index_1", "index_2"):
+        rows = _numbers(table[key], f"{what} {key}", path)
+        if len(rows) != 1:
+            raise LibertyError(f"E615 {what} {key} in {path} is {len(rows)} lists, not one")
+        index.append(rows[0])
+    values = _numbers(table["values"], f"{what} values", path)
+    shape = [len(r) for r in values]
+    if len(values) != len(index[0]) or any(n != len(index[1]) for n in shape):
+        raise LibertyError(f"E614 {what} in {path}: values of {len(values)} rows of {shape} entries "
+                           f"do not match index_1 of {len(index[0])} and index_2 of {len(index[1])}")
+    return index[0], index[1], values
+
+
+def constraint_groups(library, cell: str, path: Path) -> list[dict]:
+    """The constraint timing groups of a cell as the file states them (ps)."""
+    found = [c for c in library.get_groups("cell") if _name(c, path) == cell]
+    if not found:
+        raise LibertyError(f"E613 Liberty file {path} has no cell {cell}")
+    if len(found) > 1:
+        raise LibertyError(f"E619 Liberty file {path} states cell {cell} {len(found)} times")
+    out, seen = [], set()
+    for pin in found[0].get_groups("pin"):
+        pin_name = _name(pin, path)
+        for timing in pin.get_groups("timing"):
+            tables = {kind: timing.get_groups(kind) for kind in CONSTRAINT_KINDS}
+            if not any(tables.values()):
+                continue
+            where = f"{cell} pin {pin_name}"
+            for key in ("related_pin", "timing_type"):
+                if timing[key] is None:
+                    raise LibertyError(f"E617 a constraint timing group of {where} in {path} states no {key}")
+            related, timing_type = _unquote(timing["related_pin"]), _unquote(timing["timing_type"])
+            where = f"{where} {timing_type} related to {related}"
+            if (pin_name, related, timing_type) in seen:
+                raise LibertyError(f"E619 Liberty file {path} states {where} twice")
+            seen.add((pin_name, related, timing_type))
+            group = {"pin": pin_name, "related_pin": related, "timing_type": timing_type, "tables": {}}
+            for kind, groups in tables.items():
+                if len(groups) > 1:
+                    raise LibertyError(f"E619 {where} in {path} states {kind} {len(groups)} times")
+                if not groups:
+                    continue
+                x1, x2, values = _constraint_table(groups[0], f"{where} {kind}", path)
+                if "index_1" in group and (group["index_1"], group["index_2"]) != (x1, x2):
+                    raise LibertyError(f"E618 {where} in {path}: rise_constraint and fall_constraint "
+                                       "state different indexes")
+                group.update(index_1=x1, index_2=x2)
+                group["tables"][kind] = values
+            out.append(group)
+    return out
+
+
+def read_constraints(path: Path, cell: str) -> list[dict]:
+    """A cell's constraint timing groups from a Liberty file: pin, related_pin, timing_type,
+    index_1, index_2 and the rise_constraint and fall_constraint values it states (ps)."""
+    return constraint_groups(read_library(path), cell, path)

@@ -1,13 +1,14 @@
-"""Constraints at held-out points: the fixed entry list, the worst error, the 2 ps gate, the neighbouring
-fit points and the refusals raised before any search (architecture section 8; design review R6)."""
+"""Constraints at held-out points against direct searches."""
 import csv
 import json
 
+import flop_case as case
 import numpy as np
 import pytest
 
-from scant_margin import aging, check_constraints as cc
+from scant_margin import aging, characterise, check_constraints as cc, liberty
 from scant_margin.check_constraints import ConstraintCheckError
+from scant_margin.errors import LibertyError, RunError
 
 FLOP = "DFFHQNx1_ASAP7_75t_R"
 CORNERS_AND_CENTRE = [(0, 0), (0, 4), (4, 0), (4, 4), (2, 2)]
@@ -103,7 +104,7 @@ def test_neighbour_fit_points(corner, fresh, aged):
 
 def test_check_point_refuses_a_fit_point(tmp_path):
     with pytest.raises(ConstraintCheckError, match="E554"):
-        cc.check_point(FLOP, "dv25_vw600", tmp_path)
+        cc.check_point(FLOP, "dv25_vw600", tmp_path / "none.lib", tmp_path)
 
 
 def _write(cells_dir, corner, text: str) -> None:
@@ -115,18 +116,18 @@ def _write(cells_dir, corner, text: str) -> None:
 def test_check_point_refuses_a_result_not_written_from_the_fit(tmp_path):
     _write(tmp_path, "dv37p5_vw550", json.dumps({"cell": FLOP, "corner": "dv37p5_vw550", "constraints": []}))
     with pytest.raises(ConstraintCheckError, match="E555"):
-        cc.check_point(FLOP, "dv37p5_vw550", tmp_path)
+        cc.check_point(FLOP, "dv37p5_vw550", tmp_path / "none.lib", tmp_path)
 
 
 def test_check_point_fails_on_a_missing_result(tmp_path):
     with pytest.raises(ConstraintCheckError, match="E552"):
-        cc.check_point(FLOP, "dv37p5_vw550", tmp_path)
+        cc.check_point(FLOP, "dv37p5_vw550", tmp_path / "none.lib", tmp_path)
 
 
 def test_check_point_fails_on_a_garbled_result(tmp_path):
     _write(tmp_path, "dv37p5_vw550", '{"cell": "' + FLOP + '", "predicted": tr')
     with pytest.raises(ConstraintCheckError, match="E553"):
-        cc.check_point(FLOP, "dv37p5_vw550", tmp_path)
+        cc.check_point(FLOP, "dv37p5_vw550", tmp_path / "none.lib", tmp_path)
 
 
 # ---------------------------------------------------------------- one fingerprint for a fit and its judge
@@ -164,7 +165,7 @@ def test_check_point_refuses_another_fingerprint_before_any_search(tmp_path, mon
                                                   "constraints": []}))
     monkeypatch.setattr(characterise, "search_entry", lambda *a, **k: pytest.fail("a search ran"))
     with pytest.raises(ConstraintCheckError, match="E557"):
-        cc.check_point(FLOP, "dv37p5_vw550", tmp_path)
+        cc.check_point(FLOP, "dv37p5_vw550", tmp_path / "none.lib", tmp_path)
 
 
 def test_the_fingerprint_is_the_same_at_every_call_and_grid_point():
@@ -197,3 +198,122 @@ def test_the_fingerprint_moves_with_decks_options_netlist_and_search(monkeypatch
     else:
         monkeypatch.setattr(search, "PUSH_OUT", 0.2)
     assert characterise.constraint_fingerprint(FLOP) != before
+
+
+# ---------------------------------------------------------------- values judged from the written Liberty file
+
+
+CHOSEN = {(0, 0), (0, 6), (6, 0), (6, 6), (3, 3), case.HIGHEST, case.LOWEST}  # on the shipped 7 x 7 index
+
+
+@pytest.fixture
+def judged(tmp_path, monkeypatch):
+    """Fit-point results, the held-out prediction and a fake direct search: no ngspice run."""
+    cells = tmp_path / "cells"
+    case.store_fit_points(cells)
+    case.store(cells, case.flop_result(case.HELD_OUT, predicted=True))
+    calls = []
+    monkeypatch.setattr(characterise, "search_entry", case.fake_search(calls))
+    monkeypatch.setattr(characterise, "point_for", lambda cell, corner: f"point {corner}")
+    return cells, calls
+
+
+def _library(cells, edit=None):
+    """The held-out library as the writer makes it, from the prediction after `edit`."""
+    if edit is not None:
+        result = case.flop_result(case.HELD_OUT, predicted=True)
+        edit(result)
+        case.store(cells, result)
+    return liberty.write_library(case.HELD_OUT, [FLOP], cells, cells.parent / "lib")
+
+
+def test_the_library_as_written_passes(judged):
+    cells, calls = judged
+    library = _library(cells)
+    rows = cc.check_point(FLOP, case.HELD_OUT, library, cells)
+    print(cc.judge(rows))
+    assert len(rows) == len(calls) == 4 * len(CHOSEN)
+    assert {(r["i"], r["j"]) for r in rows} == CHOSEN
+    assert all(r["library"] == str(library) for r in rows)
+    assert max(abs(r["error_ps"]) for r in rows) < 1e-3
+
+
+def test_a_library_with_rise_and_fall_constraint_swapped_fails(judged, tmp_path):
+    cells, _ = judged
+    written = _library(cells)
+    text = written.read_text()
+    swapped = tmp_path / "swapped.lib"
+    swapped.write_text(text.replace("rise_constraint", "KIND_SWAPPED").replace("fall_constraint", "rise_constraint")
+                       .replace("KIND_SWAPPED", "fall_constraint"))
+    assert swapped.read_text() != text
+    print(cc.judge(cc.check_point(FLOP, case.HELD_OUT, written, cells)))
+    with pytest.raises(ConstraintCheckError, match="E556"):
+        cc.judge(cc.check_point(FLOP, case.HELD_OUT, swapped, cells))
+
+
+@pytest.mark.parametrize("move_ps", [2.1, -2.1, 1.9, -1.9])
+def test_one_judged_entry_moved(judged, move_ps):
+    cells, _ = judged
+
+    def move(result):  # hold_rising fall_constraint at its entry of lowest aged-minus-fresh change
+        result["constraints"][1]["tables"]["fall_constraint"][5][1] += move_ps
+    rows = cc.check_point(FLOP, case.HELD_OUT, _library(cells, move), cells)
+    worst = cc.worst(rows)
+    print(f"moved {move_ps:+} ps: worst {worst['error_ps']:+.4f} ps")
+    assert (worst["timing_type"], worst["table"], worst["i"], worst["j"]) == ("hold_rising", "fall_constraint", 5, 1)
+    assert worst["error_ps"] == pytest.approx(move_ps, abs=1e-3)
+    if abs(move_ps) > cc.LIMIT_PS:
+        with pytest.raises(ConstraintCheckError, match="E556"):
+            cc.judge(rows)
+    else:
+        cc.judge(rows)
+
+
+def test_a_search_that_raises_fails_the_check(judged, monkeypatch):
+    cells, _ = judged
+    library = _library(cells)
+    failure = RunError("E304 ngspice failed (exit 1): deck 'constraint_probe' in run folder build/runs/w0")
+    monkeypatch.setattr(characterise, "search_entry",
+                        case.fake_search([], failure, ("hold_rising", False, 320.0, 5.0)))
+    with pytest.raises(RunError, match="E304"):
+        cc.check_point(FLOP, case.HELD_OUT, library, cells)
+
+
+def test_a_library_lacking_a_constraint_table_fails(judged):
+    cells, _ = judged
+
+    def drop(result):  # the writer leaves out a table marked as missing its refinement bound
+        result["constraints"][1]["misses"] = [{"axis": 1, "interval": [160.0, 320.0], "excess_ps": 0.4}]
+    library = _library(cells, drop)
+    assert "hold_rising" not in library.read_text()
+    with pytest.raises(ConstraintCheckError, match="E558 .* lacks rise_constraint of hold_rising"):
+        cc.check_point(FLOP, case.HELD_OUT, library, cells)
+
+
+def test_a_library_lacking_the_cell_fails(judged, tmp_path):
+    cells, _ = judged
+    other = tmp_path / "other.lib"
+    other.write_text(_library(cells).read_text().replace(f"cell ({FLOP})", "cell (DFFHQNx2_ASAP7_75t_R)"))
+    with pytest.raises(LibertyError, match="E613"):
+        cc.check_point(FLOP, case.HELD_OUT, other, cells)
+
+
+def test_a_library_on_another_index_fails(judged):
+    cells, _ = judged
+
+    def move_index(result):
+        result["constraints"][0]["index_2"][6] = 300.0
+    with pytest.raises(ConstraintCheckError, match="E559 .* setup_rising"):
+        cc.check_point(FLOP, case.HELD_OUT, _library(cells, move_index), cells)
+
+
+def test_a_table_missing_its_refinement_bound_at_the_fit_points_is_not_judged(judged):
+    cells, calls = judged
+    marked = [cells / p.name / f"{FLOP}.json" for p in aging.fit_points()] + \
+        [cells / case.HELD_OUT / f"{FLOP}.json"]
+    for path in marked:
+        result = json.loads(path.read_text())
+        result["constraints"][1]["misses"] = [{"axis": 1, "interval": [160.0, 320.0], "excess_ps": 0.4}]
+        path.write_text(json.dumps(result))
+    rows = cc.check_point(FLOP, case.HELD_OUT, _library(cells), cells)
+    assert {r["timing_type"] for r in rows} == {"setup_rising"} and len(rows) == 2 * len(CHOSEN)

@@ -229,3 +229,24 @@ def test_search_agrees_with_a_plain_sweep(own_build, flop, timing_type):
     assert abs(swept - found.margin_ps) <= AGREE_PS, (found.margin_ps, found.runs, table)
     # the sweep passes and fails on one side each of the crossing: a single crossing in the window
     assert [p for _, p in table] == sorted(p for _, p in table), table
+
+
+def test_relaxed_setup_run_that_does_not_capture_fails(flop, monkeypatch):
+    monkeypatch.setattr(characterise, "read_probe", lambda *a, **k: Probe(False))
+    with pytest.raises(ScantError, match="^E528 .*relaxed probe 1000 ps ahead did not capture"):
+        characterise.relaxed_clock_to_q(probe_setup(flop, "setup_rising"), flop[1], flop[2])
+
+
+def test_relaxed_setup_run_carries_the_data_edge(flop):
+    # the relaxed setup run is the probe deck with the data 1 ns ahead, not the clock-to-Q deck
+    ps = probe_setup(flop, "setup_rising")
+    held = run.run_single(characterise.clock_arc_deck(
+        ps.spec, ps.spec.arcs[0], flop[1], flop[2], ps.captured_data, ps.clock_slew_ps, ps.load_ff))
+    relaxed, _ = characterise.relaxed_clock_to_q(ps, flop[1], flop[2])
+    print(f"relaxed setup clock-to-Q {relaxed:.3f} ps, data held from the start {held['cell_delay'] * 1e12:.3f} ps")
+    assert relaxed != pytest.approx(held["cell_delay"] * 1e12, abs=1e-3)
+    hold = probe_setup(flop, "hold_rising")
+    assert characterise.relaxed_clock_to_q(hold, flop[1], flop[2])[0] == pytest.approx(
+        run.run_single(characterise.clock_arc_deck(hold.spec, hold.spec.arcs[0], flop[1], flop[2],
+                                                   hold.captured_data, hold.clock_slew_ps,
+                                                   hold.load_ff))["cell_delay"] * 1e12, abs=1e-9)

@@ -1,9 +1,10 @@
-"""Liberty writer: a grid point's supplies, the shipped header's values, tables checked (architecture 7)."""
+"""Liberty writer and reader."""
 import json
 import math
 import shutil
 import subprocess
 
+import flop_case as case
 import numpy as np
 import pytest
 from liberty.parser import parse_liberty
@@ -142,3 +143,79 @@ def test_arc_that_misses_its_refinement_bound_is_left_out(cells_dir):
     _store(cells_dir, result)
     inv = _write(cells_dir).read_text().split("cell (INVx1_ASAP7_75t_R)")[1].split("cell (")[0]
     assert "timing ()" not in inv and "pin (Y)" in inv
+
+
+# ---------------------------------------------------------------- reader of constraint tables
+
+
+@pytest.fixture
+def flop_library(cells_dir):
+    """The flop written beside the inverter; every entry of its constraint tables differs."""
+    case.store(cells_dir, case.flop_result(CORNER, predicted=True))
+    return liberty.write_library(CORNER, [CELLS[0], case.FLOP], cells_dir=cells_dir,
+                                 out_dir=cells_dir.parent / "lib")
+
+
+def test_reader_returns_what_the_writer_wrote(cells_dir, flop_library):
+    written = case.flop_result(CORNER, predicted=True)["constraints"]
+    read = liberty.read_constraints(flop_library, case.FLOP)
+    print(f"{len(read)} constraint groups read from {flop_library.name}")
+    assert [(g["pin"], g["related_pin"], g["timing_type"]) for g in read] == \
+        [(w["pin"], w["related_pin"], w["timing_type"]) for w in written]
+    for g, w in zip(read, written):
+        assert g["index_1"] == w["index_1"] and g["index_2"] == w["index_2"]
+        assert list(g["tables"]) == ["rise_constraint", "fall_constraint"]
+        for kind, values in w["tables"].items():
+            assert len(set(np.ravel(values))) == np.size(values)
+            assert np.array(g["tables"][kind]) == pytest.approx(np.array(values), rel=1e-6)
+    assert liberty.read_constraints(flop_library, CELLS[0]) == []
+
+
+def test_reader_of_a_missing_file_fails(tmp_path):
+    with pytest.raises(LibertyError, match="E611"):
+        liberty.read_constraints(tmp_path / "none.lib", case.FLOP)
+
+
+def test_reader_of_a_garbled_file_fails(flop_library):
+    flop_library.write_text(flop_library.read_text()[:-400])
+    with pytest.raises(LibertyError, match="E612"):
+        liberty.read_constraints(flop_library, case.FLOP)
+
+
+def test_reader_of_an_absent_cell_fails(flop_library):
+    with pytest.raises(LibertyError, match=f"E613 .* no cell {CELLS[1]}"):
+        liberty.read_constraints(flop_library, CELLS[1])
+
+
+def _edit_constraint(library, old: str, new: str) -> None:
+    """Replace the first `old` in the flop's pin D, whose first table is setup_rising rise_constraint."""
+    text = library.read_text()
+    at = text.index("pin (D)")
+    assert old in text[at:]
+    library.write_text(text[:at] + text[at:].replace(old, new, 1))
+
+
+@pytest.mark.parametrize("old, new, number", [
+    ('"20.2275, 20.105, ', '"20.2275, ', "E614"),  # a row one entry short
+    ('"20.2275, 20.105', '"20.2275, x20.105', "E615"),
+    ('index_2 ("5, 10, 20, 40, 80, 160, 320");', "", "E616"),
+    ("timing_type : setup_rising;", "", "E617"),
+])
+def test_reader_of_a_spoilt_constraint_table_fails(flop_library, old, new, number):
+    _edit_constraint(flop_library, old, new)
+    with pytest.raises(LibertyError, match=number):
+        liberty.read_constraints(flop_library, case.FLOP)
+
+
+def test_reader_of_rise_and_fall_on_different_indexes_fails(flop_library):
+    text = flop_library.read_text()
+    at = text.index("fall_constraint (")
+    flop_library.write_text(text[:at] + text[at:].replace('index_1 ("5, 10,', 'index_1 ("6, 10,', 1))
+    with pytest.raises(LibertyError, match="E618"):
+        liberty.read_constraints(flop_library, case.FLOP)
+
+
+def test_reader_of_a_table_stated_twice_fails(flop_library):
+    _edit_constraint(flop_library, "timing_type : hold_rising;", "timing_type : setup_rising;")
+    with pytest.raises(LibertyError, match="E619 .* setup_rising .* twice"):
+        liberty.read_constraints(flop_library, case.FLOP)

@@ -1,0 +1,107 @@
+"""A flop's results for tests of the constraint judge."""
+import json
+
+import numpy as np
+
+from scant_margin import aging, characterise, kit, search
+
+FLOP = "DFFHQNx1_ASAP7_75t_R"
+HELD_OUT = "dv37p5_vw550"  # its neighbouring fit points are dv0_vw500 and dv50_vw500
+OFFSET_PS = {("setup_rising", True): 20.0, ("setup_rising", False): 35.0,
+             ("hold_rising", True): -8.0, ("hold_rising", False): -15.0}
+HIGHEST, LOWEST = (1, 5), (5, 1)  # the entries of highest and lowest aged-minus-fresh change
+
+
+def truth(timing_type: str, data_rising: bool, data_slew: float, clock_slew: float) -> float:
+    """The constraint (ps) that the fake direct search finds at the held-out point; all entries differ."""
+    return OFFSET_PS[(timing_type, data_rising)] + 0.07 * data_slew - 0.031 * clock_slew \
+        + 0.0013 * data_slew * clock_slew
+
+
+def truth_table(timing_type: str, kind: str, x1, x2) -> list:
+    return [[truth(timing_type, kind == "rise_constraint", d, c) for c in x2] for d in x1]
+
+
+def change(dvth_mv: float, shape: tuple) -> np.ndarray:
+    """Aged-minus-fresh change at a fit point: unique highest and lowest entries."""
+    pattern = np.ones(shape)
+    pattern[HIGHEST], pattern[LOWEST] = 3.0, -2.0
+    return dvth_mv / 50.0 * pattern
+
+
+def flop_result(corner: str, predicted: bool) -> dict:
+    """A full result of the flop as build/cells holds it, with the shipped index of every table."""
+    spec, shipped = kit.cell_spec(FLOP), kit.shipped_cell(FLOP)
+    x1, x2 = (list(map(float, v)) for v in shipped.index[("CLK", "QN")])
+    delay = (10.0 + 0.3 * np.asarray(x1)[:, None] + 3.0 * np.asarray(x2)[None, :]).tolist()
+    arcs = [{"related_pin": "CLK", "pin": "QN", "timing_sense": "non_unate", "timing_type": "rising_edge",
+             "index_1": x1, "index_2": x2, "misses": [],
+             "tables": {"cell_rise": delay, "rise_transition": delay, "cell_fall": delay, "fall_transition": delay}}]
+    dvth = aging.grid_point(corner).dvth_mv
+    constraints = []
+    for timing_type in ("setup_rising", "hold_rising"):
+        c1, c2 = (list(map(float, v)) for v in shipped.constraint_index[("D", "CLK", timing_type)])
+        tables = {}
+        for kind in ("rise_constraint", "fall_constraint"):
+            table = np.array(truth_table(timing_type, kind, c1, c2))
+            tables[kind] = (table if predicted else table + change(dvth, table.shape)).tolist()
+        constraints.append({"pin": "D", "related_pin": "CLK", "timing_type": timing_type, "index_1": c1,
+                            "index_2": c2, "misses": [], "tables": tables,
+                            "constraint_fingerprint": characterise.constraint_fingerprint(FLOP)})
+    clocked = spec.clocked
+    result = {"cell": FLOP, "corner": corner, "vdd": 0.6, "vss": 0.1, "area": shipped.area,
+              "cell_class": spec.cell_class, "function": spec.function, "inputs": list(spec.inputs),
+              "outputs": list(spec.outputs), "pin_cap_slew_ps": 40.0,
+              "pins": {p: {"rise_capacitance": 0.5, "fall_capacitance": 0.52, "capacitance": 0.52}
+                       for p in spec.inputs},
+              "leakage": [{"when": "!CLK&!D", "value": 30.0}, {"when": "CLK&D", "value": 40.0}],
+              "arcs": arcs, "constraints": constraints,
+              "ff": {"state": list(clocked.state), "clocked_on": clocked.clock, "next_state": clocked.next_state,
+                     "clock": clocked.clock}}
+    if predicted:
+        result["predicted"] = True
+    return result
+
+
+def inverter_result(corner: str) -> dict:
+    """An inverter's result beside the flop (no constraint tables)."""
+    cell = "INVx1_ASAP7_75t_R"
+    spec, shipped = kit.cell_spec(cell), kit.shipped_cell(cell)
+    arcs = []
+    for arc in spec.arcs:
+        x1, x2 = (list(map(float, v)) for v in shipped.index[(arc.related_pin, arc.pin)])
+        delay = (8.0 + 0.3 * np.asarray(x1)[:, None] + 3.0 * np.asarray(x2)[None, :]).tolist()
+        arcs.append({"related_pin": arc.related_pin, "pin": arc.pin, "timing_sense": arc.timing_sense,
+                     "index_1": x1, "index_2": x2, "misses": [],
+                     "tables": {"cell_rise": delay, "rise_transition": delay, "cell_fall": delay,
+                                "fall_transition": delay}})
+    return {"cell": cell, "corner": corner, "vdd": 0.6, "vss": 0.1, "area": shipped.area,
+            "cell_class": spec.cell_class, "function": spec.function, "inputs": list(spec.inputs),
+            "outputs": list(spec.outputs), "pin_cap_slew_ps": 40.0,
+            "pins": {p: {"rise_capacitance": 0.5, "fall_capacitance": 0.52, "capacitance": 0.52}
+                     for p in spec.inputs},
+            "leakage": [{"when": "!A", "value": 30.0}, {"when": "A", "value": 40.0}], "arcs": arcs}
+
+
+def store(cells_dir, result: dict) -> None:
+    path = cells_dir / result["corner"] / f"{result['cell']}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(result))
+
+
+def store_fit_points(cells_dir) -> None:
+    for point in aging.fit_points():
+        store(cells_dir, flop_result(point.name, predicted=False))
+
+
+def fake_search(calls: list, fail: Exception | None = None, fail_at: tuple | None = None):
+    """characterise.search_entry without ngspice: the truth at every entry, or `fail` raised (at the
+    entry `fail_at` = (timing_type, data_rising, data slew, clock slew) alone when given)."""
+    def search_entry(ps, point, header, seeds):
+        entry = (ps.timing_type, ps.data_rising, ps.data_slew_ps, ps.clock_slew_ps)
+        calls.append(entry)
+        if fail is not None and fail_at in (None, entry):
+            raise fail
+        margin = truth(ps.timing_type, ps.data_rising, ps.data_slew_ps, ps.clock_slew_ps)
+        return search.SearchResult(margin_ps=margin, bracket=(margin - 0.1, margin), runs=5, limit=12)
+    return search_entry
