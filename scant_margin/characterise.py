@@ -167,9 +167,10 @@ def arc_tables(cell: str, arc: kit.Arc, point: Point, header: kit.Header, slews,
 # ---------------------------------------------------------------- clock-to-Q and constraints
 
 
-def threshold_time(header: kit.Header, slew_ps: float, pct: float) -> float:
+def threshold_time(header: kit.Header, slew_ps: float, pct: float, rising: bool) -> float:
     """Time (ps) from the start of a driver-waveform edge to its pct point."""
-    return float(np.interp(pct / 100.0, header.driver.voltages, header.driver.times_at(slew_ps)))
+    share = pct / 100.0 if rising else 1.0 - pct / 100.0
+    return float(np.interp(share, header.driver.voltages, header.driver.times_at(slew_ps)))
 
 
 def storage_lines(clocked: kit.Clocked, q_slave: int, q_master: int, sup: aging.Supplies | None) -> str:
@@ -289,8 +290,8 @@ def probe_deck(ps: ProbeSetup, point: Point, header: kit.Header, margin_ps: floa
     clk_rising = clocked.clock_edge == "rise"
     in_key = clocked.clock_edge
     d_key = "rise" if ps.data_rising else "fall"
-    t50c = threshold_time(header, ps.clock_slew_ps, pct[f"input_threshold_pct_{in_key}"])
-    t50d = threshold_time(header, ps.data_slew_ps, pct[f"input_threshold_pct_{d_key}"])
+    t50c = threshold_time(header, ps.clock_slew_ps, pct[f"input_threshold_pct_{in_key}"], clk_rising)
+    t50d = threshold_time(header, ps.data_slew_ps, pct[f"input_threshold_pct_{d_key}"], ps.data_rising)
     sign = -1.0 if ps.is_setup else 1.0  # setup: data before the clock; hold: after
     t_clk50 = T_START_PS + max(t50c, t50d - sign * margin_ps)
     clock = pwl_edge(header, ps.clock_slew_ps, clk_rising, sup, t_clk50 - t50c)

@@ -7,6 +7,7 @@ import math
 import re
 import subprocess
 
+import numpy as np
 import pytest
 
 from scant_margin import characterise, kit, measure, netlist, run
@@ -250,3 +251,18 @@ def test_relaxed_setup_run_carries_the_data_edge(flop):
         run.run_single(characterise.clock_arc_deck(hold.spec, hold.spec.arcs[0], flop[1], flop[2],
                                                    hold.captured_data, hold.clock_slew_ps,
                                                    hold.load_ff))["cell_delay"] * 1e12, abs=1e-9)
+
+
+@pytest.mark.parametrize("pct", [30.0, 70.0])
+@pytest.mark.parametrize("rising", [True, False])
+def test_threshold_time_is_where_the_edge_crosses_its_trip_point(flop, pct, rising):
+    # a falling edge crosses 30% where the driver waveform has come 70% of the way down
+    _, point, header = flop
+    sup = point.supplies
+    edge = characterise.pwl_edge(header, 320.0, rising, sup, 0.0)
+    at = characterise.threshold_time(header, 320.0, pct, rising)
+    times, volts = zip(*edge)
+    order = np.argsort(volts)
+    crossing = float(np.interp(sup.level(pct), np.array(volts)[order], np.array(times)[order]))
+    print(f"{'rising' if rising else 'falling'} 320 ps edge crosses {pct:g}% at {at:.3f} ps")
+    assert at == pytest.approx(crossing, abs=1e-9)
