@@ -9,7 +9,9 @@ import sys
 import time
 from pathlib import Path
 
-from . import aging, characterise, check_constraints, check_tables, fit, kit, liberty, netlist, pending, report, run
+import numpy as np
+
+from . import aging, characterise, check_constraints, check_tables, fit, forms, kit, liberty, netlist, pending, report, run
 from .errors import ScantError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -69,7 +71,7 @@ def _runs_since(before: dict) -> str:
     return f"{jobs} runs asked, {sims} simulated, {jobs - sims} from the cache{per}"
 
 STEPS = {}
-OPTIONAL = ("--refine-over", "--signoff")
+OPTIONAL = ("--refine-over", "--signoff", "--forms")
 
 
 def step(name: str, help_text: str, args: list[tuple[str, object, str]]):
@@ -210,6 +212,41 @@ def do_fit(a):
         total = summary["alpha"] + summary["pchip"]
         print(f"{cell}: {total} entries; alpha-power form accepted for {summary['alpha']}, "
               f"piecewise-cubic fallback for {summary['pchip']}; {len(held)} held-out points written")
+
+
+def check_form(name: str) -> str:
+    if name not in forms.FORMS:
+        raise ScantError(f"E121 form '{name}' is not one of {sorted(forms.FORMS)}")
+    return name
+
+
+@step("fit-forms", "leave-one-out error of each fit form over the nine fit points (build/fit/CELL.forms.csv)",
+      [("--cells", _list(check_cell), "cells, comma-separated"),
+       ("--forms", _list(check_form), "forms, comma-separated (default: all)")])
+def do_fit_forms(a):
+    import pandas as pd
+
+    fits = [p.name for p in aging.fit_points()]
+    names = a.forms or list(forms.FORMS)
+    for cell in a.cells:
+        print(f"{cell}: leave-one-out of {len(names)} forms over {len(fits)} fit points")
+        rows = pd.DataFrame(fit.compare_forms(cell, fits, names))
+        path = fit.FIT_DIR / f"{cell}.forms.csv"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        rows.to_csv(path.with_suffix(".csv.tmp"), index=False)
+        path.with_suffix(".csv.tmp").replace(path)
+        print(f"{_shown(path)}: {len(rows)} rows")
+
+        # Print each form's error, in ps for constraints and in % for delay and slew
+        rows["percent"] = 100 * rows["error_ps"] / rows["value_ps"].abs()
+        for constraint, group in rows.groupby("constraint"):
+            column, unit = ("error_ps", "ps") if constraint else ("percent", "%")
+            for name in names:
+                e = group.loc[group["form"] == name, column]
+                worst = e.iloc[int(np.argmax(np.abs(e.to_numpy())))] if len(e) else float("nan")
+                print(f"  {'constraint' if constraint else 'delay/slew'} {name:20s} {len(e):6d} values, worst "
+                      f"{worst:+8.3f} {unit}, 99th |error| {np.nanpercentile(np.abs(e), 99):7.3f} {unit}, "
+                      f"median {np.nanmedian(np.abs(e)):6.3f} {unit}, past 2 ps {int((np.abs(group.loc[group['form'] == name, 'error_ps']) > 2).sum())}")
 
 
 @step("check-constraints", "direct constraint searches at held-out points against the written libraries",

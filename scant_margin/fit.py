@@ -15,17 +15,15 @@ from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
-from scipy.optimize import least_squares
 
-from . import aging
+from . import aging, forms
+from .forms import alpha_power, fit_alpha
 from .errors import ScantError
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS_DIR = ROOT / "build" / "cells"
 FIT_DIR = ROOT / "build" / "fit"
 DELAY_PCT, DELAY_PS, CONSTRAINT_PS = 1.0, 0.5, 0.5
-START_VT, START_A = 0.25, 1.3  # V and the alpha-power exponent: the fixed starting point
-VT_BOUNDS, A_BOUNDS = (-1.0, 0.44), (0.3, 4.0)  # vt + dvth stays below the narrowest window (0.5 V)
 
 
 class FitError(ScantError):
@@ -41,18 +39,6 @@ class EntryModel:
     worst_ps: float  # worst error of the alpha-power form at its own fit points
 
 
-def alpha_power(p, dvth_v, vwin_v):
-    k, vt, a, t0 = p
-    return k * vwin_v / np.power(vwin_v - vt - dvth_v, a) + t0
-
-
-def _start(dvth_v, vwin_v, t):
-    """Fixed start: vt and a fixed; k and t0 from a straight line through the data in that shape."""
-    shape = vwin_v / np.power(vwin_v - START_VT - dvth_v, START_A)
-    k, t0 = np.polyfit(shape, t, 1)
-    return np.array([k, START_VT, START_A, t0])
-
-
 def accepted(t: np.ndarray, predicted: np.ndarray, constraint: bool) -> bool:
     """The acceptance bound of architecture section 8, at every fit point."""
     err = np.abs(predicted - t)
@@ -65,21 +51,12 @@ def fit_entry(dvth_v, vwin_v, t, constraint: bool) -> EntryModel:
     dvth_v, vwin_v, t = (np.asarray(x, dtype=float) for x in (dvth_v, vwin_v, t))
     if not np.all(np.isfinite(t)):
         raise FitError("E540 a fit point's value is not finite")
-    p0 = _start(dvth_v, vwin_v, t)
-    lo = [-np.inf, VT_BOUNDS[0], A_BOUNDS[0], -np.inf]
-    hi = [np.inf, VT_BOUNDS[1], A_BOUNDS[1], np.inf]
-    try:
-        sol = least_squares(lambda p: alpha_power(p, dvth_v, vwin_v) - t, p0, bounds=(lo, hi),
-                            x_scale="jac", max_nfev=2000)
-        params = sol.x
-        predicted = alpha_power(params, dvth_v, vwin_v)
-        worst = float(np.max(np.abs(predicted - t)))
-        ok = sol.success and np.all(np.isfinite(predicted)) and accepted(t, predicted, constraint)
-    except (ValueError, FloatingPointError):
-        params, worst, ok = None, float("inf"), False
-    if ok:
-        return EntryModel("alpha", tuple(float(x) for x in params), worst)
-    return EntryModel("pchip", tuple(float(x) for x in params) if params is not None else None, worst)
+    params = fit_alpha(dvth_v, vwin_v, t)
+    if params is None:
+        return EntryModel("pchip", None, float("inf"))
+    predicted = alpha_power(params, dvth_v, vwin_v)
+    worst = float(np.max(np.abs(predicted - t)))
+    return EntryModel("alpha" if accepted(t, predicted, constraint) else "pchip", params, worst)
 
 
 def lattice_interpolate(dvth_axis, vwin_axis, grid: np.ndarray, dvth: float, vwin: float) -> float:
@@ -271,3 +248,29 @@ def _atomic(path: Path, data) -> None:
     tmp = path.with_suffix(".json.tmp")
     tmp.write_text(json.dumps(data, indent=1))
     tmp.replace(path)
+
+
+# ---------------------------------------------------------------- forms compared by leave-one-out
+
+
+def compare_forms(cell: str, corners: list[str], names: list[str], cells_dir: Path = CELLS_DIR) -> list[dict]:
+    """Leave-one-out error of each form on every entry of a cell, over the fit points only."""
+    _lattice(corners)
+    results = read_fit_results(cell, corners, cells_dir)
+    dvth_v = np.array([aging.parse_corner(c).dvth_mv / 1000 for c in corners])
+    vwin_v = np.array([aging.parse_corner(c).vwin_mv / 1000 for c in corners])
+    stacks: dict = {}
+    for corner in corners:
+        for group, kind, table, constraint, _ in _groups(results[corner]):
+            stacks.setdefault((group, kind, constraint), []).append(table)
+    rows = []
+    for (group, kind, constraint), tables in stacks.items():
+        stack = np.stack(tables)
+        for i, j in np.ndindex(stack.shape[1:]):
+            t = stack[:, i, j]
+            errors = forms.leave_one_out([forms.FORMS[n] for n in names], dvth_v, vwin_v, t)
+            for name in names:
+                rows += [{"cell": cell, "form": name, "group": group, "table": kind, "i": i, "j": j,
+                          "constraint": constraint, "left_out": c, "value_ps": float(v), "error_ps": float(e)}
+                         for c, v, e in zip(corners, t, errors[name])]
+    return rows

@@ -1,0 +1,98 @@
+"""Fit forms and their leave-one-out error."""
+import numpy as np
+import pytest
+
+from scant_margin import aging, forms
+
+FIT = [aging.parse_corner(p.name) for p in aging.fit_points()]
+DVTH = np.array([p.dvth_mv / 1000 for p in FIT])
+VWIN = np.array([p.vwin_mv / 1000 for p in FIT])
+OFF_GRID = [(0.0125, 0.650), (0.0375, 0.550), (0.0125, 0.550), (0.0375, 0.650)]  # both intervals of each axis
+LAW = (50.0, 0.2, 1.4, 10.0)
+
+
+def _inverse_bilinear(d, w):
+    """Linear in the shift and in 1 / (vwin - 0.25 V), with a cross term: every corner differs."""
+    u = 1.0 / (w - forms.WINDOW_VT)
+    return 3.0 + 40.0 * d + 2.0 * u + 37.0 * d * u
+
+
+def _inverse_quadratic(d, w):
+    u = 1.0 / (w - forms.WINDOW_VT)
+    return 1.0 + 20.0 * d - 300.0 * d * d + 0.5 * u * u + 4.0 * d * u
+
+
+@pytest.mark.parametrize("dvth, vwin", OFF_GRID)
+@pytest.mark.parametrize("kind", ["pchip", "quadratic"])
+def test_lattice_in_the_inverse_window_is_exact_on_a_bilinear_law(kind, dvth, vwin):
+    t = _inverse_bilinear(DVTH, VWIN)
+    assert len({float(v) for v in t}) == 9
+    value = forms.lattice_value(DVTH, VWIN, t, dvth, vwin, kind, "inverse")
+    print(f"{kind} at ({dvth}, {vwin}): {value:.6f}")
+    assert value == pytest.approx(_inverse_bilinear(dvth, vwin), rel=1e-9)
+
+
+@pytest.mark.parametrize("dvth, vwin", OFF_GRID)
+def test_quadratic_lattice_is_exact_on_a_quadratic_law(dvth, vwin):
+    t = _inverse_quadratic(DVTH, VWIN)
+    value = forms.lattice_value(DVTH, VWIN, t, dvth, vwin, "quadratic", "inverse")
+    assert value == pytest.approx(_inverse_quadratic(dvth, vwin), rel=1e-9)
+
+
+def test_lattice_in_volts_is_not_exact_on_the_inverse_law():
+    # the coordinate matters: the same points taken in volts miss the law off the grid
+    t = _inverse_bilinear(DVTH, VWIN)
+    dvth, vwin = OFF_GRID[1]
+    miss = forms.lattice_value(DVTH, VWIN, t, dvth, vwin, "pchip", "vwin") - _inverse_bilinear(dvth, vwin)
+    print(f"pchip in volts misses by {miss:+.4f}")
+    assert abs(miss) > 1e-3
+
+
+def test_leave_one_out_of_the_law_on_its_own_values_is_near_zero():
+    t = forms.alpha_power(LAW, DVTH, VWIN)
+    errors = forms.leave_one_out([forms.FORMS["alpha"]], DVTH, VWIN, t)["alpha"]
+    print(f"alpha leave-one-out worst {np.max(np.abs(errors)):.2e} ps")
+    assert np.max(np.abs(errors)) < 1e-3
+
+
+def test_leave_one_out_of_a_lattice_form_predicts_from_the_rest_of_its_row():
+    # with a point left out, its shift keeps two windows: a straight line through them in 1/(vwin - vt)
+    t = _inverse_bilinear(DVTH, VWIN)
+    errors = forms.leave_one_out([forms.FORMS["pchip-inverse"]], DVTH, VWIN, t)["pchip-inverse"]
+    assert np.max(np.abs(errors)) < 1e-9
+    bent = t.copy()
+    k = int(np.flatnonzero((DVTH == 0.025) & (VWIN == 0.6))[0])
+    bent[k] += 1.0
+    errors = forms.leave_one_out([forms.FORMS["pchip-inverse"]], DVTH, VWIN, bent)["pchip-inverse"]
+    assert errors[k] == pytest.approx(-1.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("bend, form", [(0.5, "alpha"), (0.7, "pchip")])
+def test_composite_takes_the_law_within_its_acceptance_and_the_lattice_past_it(bend, form):
+    # a bend on one point: least squares spreads it, leaving the law inside or past 0.5 ps there
+    t = forms.alpha_power(LAW, DVTH, VWIN)
+    k = int(np.flatnonzero((DVTH == 0.025) & (VWIN == 0.6))[0])
+    t[k] += bend
+    params = forms.fit_alpha(DVTH, VWIN, t)
+    worst = float(np.max(np.abs(forms.alpha_power(params, DVTH, VWIN) - t)))
+    composite = forms.FORMS["alpha+pchip"]
+    at = composite.predict(DVTH, VWIN, t, 0.025, 0.6)
+    print(f"bend {bend}: the law's worst own error {worst:.3f} ps")
+    assert (worst <= 0.5) == (form == "alpha")
+    expected = forms.alpha_power(params, 0.025, 0.6) if form == "alpha" else t[k]
+    assert at == pytest.approx(expected, abs=1e-9)
+
+
+def test_an_unknown_window_coordinate_fails():
+    with pytest.raises(ValueError, match="E580"):
+        forms.window_axis(VWIN, "log")
+
+
+def test_an_axis_of_one_point_fails():
+    with pytest.raises(ValueError, match="E581"):
+        forms.lattice_value(DVTH[:1], VWIN[:1], [1.0], 0.0, 0.7, "pchip", "vwin")
+
+
+def test_an_unknown_lattice_kind_fails():
+    with pytest.raises(ValueError, match="E582"):
+        forms.lattice_value(DVTH, VWIN, _inverse_bilinear(DVTH, VWIN), 0.0, 0.65, "spline", "vwin")
