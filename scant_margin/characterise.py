@@ -10,6 +10,7 @@ from __future__ import annotations
 import hashlib
 import itertools
 import json
+import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -282,9 +283,66 @@ class ProbeSetup:
         return new if self.is_setup else 1 - new
 
 
+def _probe_nodes(ps: ProbeSetup, point: Point) -> tuple[dict, str]:
+    """Nodes of the probe's ports and the storage lines of its start: .ic on the slave at the old
+    output, .nodeset on the master at the data present before the first edge (the old data for
+    setup, the kept data for hold)."""
+    clocked, sup = ps.spec.clocked, point.supplies
+    q_new = captured_output(clocked, ps.captured_data)
+    q_start = captured_output(clocked, (0 if ps.data_rising else 1))
+    nodes = {"VDD": "vdd", "VSS": "vss", clocked.clock: "clk", clocked.data: "data", ps.pin: "out"}
+    return nodes, storage_lines(clocked, 1 - q_new, q_start, sup)
+
+
+def start_deck(ps: ProbeSetup, point: Point) -> run.Job:
+    """The operating point that every probe of a check and data edge starts from."""
+    clocked, sup = ps.spec.clocked, point.supplies
+    nodes, storage = _probe_nodes(ps, point)
+    clock_rest = sup.vss if clocked.clock_edge == "rise" else sup.vdd
+    values = dict(
+        cell=ps.spec.name, constraint=ps.timing_type, data_pin=clocked.data,
+        data_edge="rise" if ps.data_rising else "fall", clock=clocked.clock, clock_edge=clocked.clock_edge,
+        load_ff=f"{ps.load_ff:g}", corner=point.corner, temp_c=f"{point.temp_c:g}", models=point.models,
+        netlist=point.netlist, probe_options=PROBE_OPTIONS, vdd=f"{sup.vdd:.6g}", vss=f"{sup.vss:.6g}",
+        clock_level=f"{clock_rest:.6g}", data_level=f"{sup.vss if ps.data_rising else sup.vdd:.6g}",
+        ports=_ports(ps.spec.name, nodes), storage=storage,
+    )
+    return run.Job("probe_start", deck_template("probe_start").substitute(values), (), files=("start.raw",))
+
+
+def read_raw_start(text: str, where: str) -> dict:
+    """Node voltages at the first point of an ngspice ASCII raw file."""
+    lines = text.splitlines()
+    try:
+        count = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+        at = lines.index("Variables:")
+        names = [re.sub(r"^v\((.*)\)$", r"\1", lines[at + 1 + k].split()[1]) for k in range(count)]
+        first = lines.index("Values:") + 1
+        values = [float(lines[first].split()[1])] + [float(lines[first + k].split()[0]) for k in range(1, count)]
+    except (StopIteration, ValueError, IndexError) as exc:
+        raise TableError(f"E529 the start state of {where} is garbled: {exc}") from exc
+    if not all(np.isfinite(values)):
+        raise TableError(f"E529 the start state of {where} holds a value that is not finite")
+    return dict(zip(names, values))
+
+
+def start_nodeset(ps: ProbeSetup, point: Point) -> str:
+    """.nodeset of every net of the cell at the probes' start, but those the storage lines set."""
+    job = start_deck(ps, point)
+    state = read_raw_start(run.run_single(job)["file:start.raw"], f"deck '{job.deck}' at {point.corner}")
+    _, storage = _probe_nodes(ps, point)
+    fixed = {m.lower() for m in re.findall(r"v\(([^)]+)\)", storage)}
+    nets = [(n, v) for n, v in sorted(state.items()) if n.lower().startswith("xdut.") and n.lower() not in fixed]
+    if not nets:
+        raise TableError(f"E529 the start state of deck '{job.deck}' at {point.corner} names no net of the cell")
+    lines = [" ".join(f"v({n})={v:.9g}" for n, v in nets[k:k + 6]) for k in range(0, len(nets), 6)]
+    return ".nodeset " + "\n+ ".join(lines)
+
+
 def probe_deck(ps: ProbeSetup, point: Point, header: kit.Header, margin_ps: float,
-               relaxed_ps: float, relaxed_transition_ps: float) -> run.Job:
-    """Constraint probe: the data edge `margin_ps` on the relaxed side of the clock (50% points)."""
+               relaxed_ps: float, relaxed_transition_ps: float, start: str | None = None) -> run.Job:
+    """Constraint probe: the data edge `margin_ps` on the relaxed side of the clock (50% points).
+    `start` is the .nodeset of its starting state (default: from its start deck)."""
     clocked, sup, pct = ps.spec.clocked, point.supplies, header.pct
     q_new = captured_output(clocked, ps.captured_data)
     clk_rising = clocked.clock_edge == "rise"
@@ -300,10 +358,9 @@ def probe_deck(ps: ProbeSetup, point: Point, header: kit.Header, margin_ps: floa
     t_end = max(t_clk50 + 2 * relaxed_ps, max(clock[-1][0], data[-1][0]) + relaxed_ps) \
         + relaxed_transition_ps
     out_key = "rise" if q_new else "fall"
-    # the master follows the data present at the start: the old data for setup, the kept data for hold
-    q_start = captured_output(clocked, (0 if ps.data_rising else 1))
     side_text, nodes = _side_sources({}, sup)
-    nodes.update({"VDD": "vdd", "VSS": "vss", clocked.clock: "clk", clocked.data: "data", ps.pin: "out"})
+    probe_nodes, storage = _probe_nodes(ps, point)
+    nodes.update(probe_nodes)
     values = dict(
         cell=ps.spec.name, constraint=ps.timing_type, data_pin=clocked.data, data_edge=d_key,
         clock=clocked.clock, clock_edge=in_key, margin_ps=f"{margin_ps:.6g}",
@@ -311,7 +368,8 @@ def probe_deck(ps: ProbeSetup, point: Point, header: kit.Header, margin_ps: floa
         models=point.models, netlist=point.netlist, vdd=f"{sup.vdd:.6g}", vss=f"{sup.vss:.6g}",
         side_sources=side_text, clock_pwl=_pwl_text([(0.0, clock[0][1])] + clock),
         data_pwl=_pwl_text([(0.0, data[0][1])] + data), ports=_ports(ps.spec.name, nodes),
-        load_ff=f"{ps.load_ff:g}", storage=storage_lines(clocked, 1 - q_new, q_start, sup),
+        load_ff=f"{ps.load_ff:g}", storage=storage,
+        start=start_nodeset(ps, point) if start is None else start,
         tstep_ps=f"{probe_step(t_end):g}", probe_options=PROBE_OPTIONS,
         t_end_ps=f"{t_end:.6g}", t_run_ps=f"{t_end + TSTEP_PS:.6g}", out_edge=out_key,
         v_in=f"{sup.level(pct[f'input_threshold_pct_{in_key}']):.6g}",
@@ -450,7 +508,7 @@ def constraint_fingerprint(cell: str) -> str:
         ps = ProbeSetup(spec, pin, con.timing_types[0], True, float(x[0][0]), float(x[1][0]),
                         constraint_load(cell))
         arc = next(a for a in spec.arcs if a.pin == pin and a.related_pin == spec.clocked.clock)
-        for job in (probe_deck(ps, point, header, 10.0, 50.0, 20.0),
+        for job in (probe_deck(ps, point, header, 10.0, 50.0, 20.0, start="START"), start_deck(ps, point),
                     clock_arc_deck(spec, arc, point, header, ps.captured_data, ps.clock_slew_ps,
                                    ps.load_ff)):
             h.update(job.text.replace(str(ROOT), "$ROOT").encode())

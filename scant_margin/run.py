@@ -50,6 +50,7 @@ class Job:
     text: str
     measures: tuple
     optional: tuple = ()  # measures read only where they triggered (clock-to-Q of a capture probe)
+    files: tuple = ()  # files the deck writes in its run folder, returned as "file:NAME" text
 
 
 def spiceinit_text() -> str:
@@ -104,11 +105,15 @@ def cache_key(job: Job) -> str:
     h.update(ngspice_version().encode())
     h.update(",".join(job.measures).encode())
     h.update(("optional:" + ",".join(job.optional)).encode())
+    if job.files:
+        h.update(("files:" + ",".join(job.files)).encode())
     return h.hexdigest()
 
 
 def _valid(result, job: Job) -> bool:
     if not isinstance(result, dict):
+        return False
+    if any(not isinstance(result.get(f"file:{name}"), str) for name in job.files):
         return False
     for name in list(job.measures) + [n for n in job.optional if n in result]:
         value = result.get(name)
@@ -138,9 +143,19 @@ def _run_in(folder: Path, job: Job, key: str) -> dict:
         why = output[fatal.start():].splitlines()[0].strip() if fatal else f"exit code {proc.returncode}"
         raise RunError(_fail(folder, job, key, f"ngspice failed ({why})"))
     try:
-        return measure.read_measures(output, job.measures, job.optional)
+        result = measure.read_measures(output, job.measures, job.optional)
     except measure.MeasureError as exc:
         raise measure.MeasureError(_fail(folder, job, key, str(exc))) from exc
+
+    # Read the files the deck wrote, and remove them so the next run cannot read them
+    for name in job.files:
+        path = folder / name
+        try:
+            result[f"file:{name}"] = path.read_text()
+        except OSError as exc:
+            raise RunError(_fail(folder, job, key, f"ngspice wrote no file {name}")) from exc
+        path.unlink()
+    return result
 
 
 def _fail(folder: Path, job: Job, key: str, why: str) -> str:

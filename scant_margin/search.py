@@ -1,14 +1,4 @@
-"""Constraint search: the data-to-clock margin at which clock-to-Q is pushed out by 10% (architecture §7).
-
-The margin x (ps) grows toward the relaxed side: setup x = t(CLK) - t(D), hold x = t(D) - t(CLK), both
-at the 50% points. A probe at x either captures (with a push-out over the relaxed clock-to-Q) or does
-not; it passes when it captured and the push-out is at most the target. The search is seeded (the
-neighbouring entry, the same entry at the nearest built grid point), bracketed by doubling, and closed
-by regula falsi (Illinois) on the push-out; a probe that did not capture closes by bisection. The
-bracketing is bounded by its own count (the two seeds and at most ten doublings from a first step of
-max(2 ps, the seeds' spread, 5% of the seed)); the closing from the bracket found is bounded by
-3 + ceil(log2(bracket / resolution)) runs, at most 16. An unfinished search is an error.
-"""
+"""Constraint search."""
 from __future__ import annotations
 
 import math
@@ -23,6 +13,11 @@ MAX_RUNS = 16
 FIRST_STEP_PS = 2.0
 FIRST_STEP_SHARE = 0.05  # a margin far from zero starts doubling from 5% of itself
 MAX_DOUBLINGS = 10  # 2 ps * 2^10 = 2 ns: past any margin of a cell in the first release
+# Log push-out falls by 0.08 to 0.5 a ps near the crossing (DFFHQNx1 at dv50_vw500, slews 5 to 320 ps);
+# a search with no slope of its neighbour's starts from 0.2 a ps.
+START_SLOPE = -0.2
+# A step predicted from one probe and a slope goes at most this far: the slope holds near the crossing only
+MAX_PREDICTED_STEP_PS = 20.0
 
 
 class SearchError(ScantError):
@@ -45,7 +40,8 @@ class SearchResult:
     runs: int
     limit: int
     trace: list = field(default_factory=list)
-    bracket_runs: int = 0  # of `runs`, those spent on the seeds and the doubling
+    bracket_runs: int = 0  # of `runs`, those spent before a bracket was found
+    slope: float | None = None  # d(log push-out)/d(margin) near the crossing, per ps
 
 
 def run_limit(bracket_ps: float, resolution: float = RESOLUTION_PS) -> int:
@@ -72,107 +68,102 @@ class _Prober:
         return result
 
 
-def _bracket(prober: _Prober, seeds: list[float]) -> tuple[tuple, tuple]:
-    """(x, probe) of a failing and a passing point, from the seeds, widened by doubling."""
-    seeds = sorted({round(s, 6) for s in seeds}) or [0.0]
-    tried = [(x, prober(x)) for x in seeds[:2]]
-    fails = [t for t in tried if not t[1].passes(prober.target)]
-    passes = [t for t in tried if t[1].passes(prober.target)]
-    if fails and passes:
-        fail = max(fails, key=lambda t: t[0])
-        good = min(passes, key=lambda t: t[0])
-        if fail[0] < good[0]:
-            return fail, good
-        raise SearchError(f"E532 probe passes at {good[0]:.4g} ps but fails at the larger margin "
-                          f"{fail[0]:.4g} ps: the push-out is not monotone in the margin")
-    spread = (seeds[-1] - seeds[0]) if len(seeds) > 1 else 0.0
-    step = max(FIRST_STEP_PS, spread, FIRST_STEP_SHARE * max(abs(s) for s in seeds))
-    if passes:  # all pass: move toward the tight side
-        good = min(passes, key=lambda t: t[0])
-        for _ in range(MAX_DOUBLINGS):
-            x = good[0] - step
-            r = prober(x)
-            if not r.passes(prober.target):
-                return (x, r), good
-            good, step = (x, r), 2 * step
-    else:  # all fail: move toward the relaxed side
-        fail = max(fails, key=lambda t: t[0])
-        for _ in range(MAX_DOUBLINGS):
-            x = fail[0] + step
-            r = prober(x)
-            if r.passes(prober.target):
-                return fail, (x, r)
-            fail, step = (x, r), 2 * step
-    raise SearchError(f"E533 no bracket within {MAX_DOUBLINGS} doublings from seeds {seeds}")
-
-
 def _g(probe: Probe, target: float) -> float | None:
-    """Distance from the target in log push-out (push-out grows about exponentially as the margin
-    shrinks); None for a probe that did not capture."""
+    """Distance from the target in log push-out (it falls about linearly as the margin grows);
+    None for a probe that did not capture."""
     if not probe.captured or probe.push_out is None:
         return None
     return math.log(max(probe.push_out, 1e-6)) - math.log(target)
 
 
-def _extrapolate(trace: list, xf: float, xp: float, target: float) -> float | None:
-    """Root of g from the two captured passing points nearest the failing end, or None."""
-    passing = sorted((x, _g(p, target)) for x, p in trace if p.passes(target) and xf < x <= xp)
-    if len(passing) < 2 or passing[0][1] == passing[1][1]:
+def _secant(points: list) -> tuple[float, float] | None:
+    """(root, slope) of the line through the two captured points nearest the crossing, or None."""
+    near = sorted(points, key=lambda p: abs(p[1]))[:2]
+    if len(near) < 2 or near[0][0] == near[1][0]:
         return None
-    (x1, g1), (x2, g2) = passing[0], passing[1]
-    return x1 - g1 * (x2 - x1) / (g2 - g1)
+    (x1, g1), (x2, g2) = near
+    slope = (g2 - g1) / (x2 - x1)
+    if not math.isfinite(slope) or slope >= 0:
+        return None
+    return x1 - g1 / slope, slope
+
+
+def _captured(trace: list, target: float) -> list:
+    return [(x, _g(p, target)) for x, p in trace if _g(p, target) is not None]
+
+
+def _bracket(prober: _Prober, seeds: list[float], slope: float | None, resolution: float) -> tuple:
+    """(x, probe) of a failing and a passing point. The first seed is probed first; from a captured
+    probe the crossing is predicted by the slope (the neighbour's, else the start slope) and aimed at
+    just past it; a probe that did not capture, or a prediction that went the wrong way, doubles."""
+    target = prober.target
+    seeds = [s for s in seeds if s is not None and math.isfinite(s)] or [0.0]
+    spread = (max(seeds) - min(seeds)) if len(seeds) > 1 else 0.0
+    step = max(FIRST_STEP_PS, spread, FIRST_STEP_SHARE * max(abs(s) for s in seeds))
+    x = seeds[0]
+    for _ in range(2 + MAX_DOUBLINGS):
+        r = prober(x)
+        fails = [(xt, p) for xt, p in prober.trace if not p.passes(target)]
+        passes = [(xt, p) for xt, p in prober.trace if p.passes(target)]
+        # Stop at the first probe on the other side: every move goes toward it
+        if fails and passes:
+            return max(fails, key=lambda t: t[0]), min(passes, key=lambda t: t[0])
+
+        # Predict the crossing from the captured probes, else step by doubling
+        need_pass = not passes
+        known = _captured(prober.trace, target)
+        if len(known) == 1:
+            xk, gk = known[0]
+            root = xk - gk / (slope if slope is not None and slope < 0 else START_SLOPE)
+        else:
+            line = _secant(known)
+            root = None if line is None else line[0]
+        edge = max(fails)[0] if need_pass else min(passes)[0]
+        aim = None if root is None else root + (resolution / 2 if need_pass else -resolution / 2)
+        if aim is None or (need_pass and aim <= edge) or (not need_pass and aim >= edge) \
+                or abs(aim - edge) > MAX_PREDICTED_STEP_PS:
+            aim = edge + step if need_pass else edge - step
+            step *= 2
+        x = aim
+    raise SearchError(f"E533 no bracket within {MAX_DOUBLINGS} doublings from seeds {seeds}")
 
 
 def find_margin(probe: Callable[[float], Probe], seeds: list[float], target: float = PUSH_OUT,
-                resolution: float = RESOLUTION_PS) -> SearchResult:
-    """The smallest margin (to `resolution`) at which the probe still passes."""
+                resolution: float = RESOLUTION_PS, slope: float | None = None) -> SearchResult:
+    """The smallest margin (to `resolution`) at which the probe still passes.
+
+    The closing aims each probe half a resolution past the crossing that the captured probes nearest
+    to it predict, on the side the bracket lacks; Illinois halving keeps a stale end from stalling it,
+    and a probe that did not capture closes by bisection."""
     prober = _Prober(probe, target, 2 + MAX_DOUBLINGS)
-    (xf, pf), (xp, pp) = _bracket(prober, seeds)
+    (xf, pf), (xp, pp) = _bracket(prober, seeds, slope, resolution)
     bracket_runs = len(prober.trace)
     prober.limit = bracket_runs + min(MAX_RUNS, run_limit(xp - xf, resolution))
     gf, gp = _g(pf, target), _g(pp, target)
-    kept = 0  # Illinois: +1 if the passing end stayed put last time, -1 the failing end
-    same_side = 0  # steps in a row that moved the same end
+    same_side = 0  # probes in a row that moved the same end
+    last = None
     try:
         while xp - xf > resolution * (1 + 1e-9):
-            if same_side >= 2:
-                x = (xf + xp) / 2  # a push-out shaped like a step stalls the secant: bisect once
+            inside = [(x, g) for x, g in _captured(prober.trace, target) if xf <= x <= xp]
+            line = _secant(inside)
+            if same_side >= 2 or line is None:
+                x = (xf + xp) / 2  # a step-shaped push-out stalls the secant: bisect
                 same_side = 0
-            elif gf is not None and gf != gp:
-                x = xp - gp * (xp - xf) / (gp - gf)  # regula falsi in log push-out
             else:
-                x = _extrapolate(prober.trace, xf, xp, target)
-                x = (xf + xp) / 2 if x is None or not math.isfinite(x) else x
+                # Aim half a resolution past the crossing, toward the end that moved last
+                root = line[0]
+                x = root - resolution / 2 if last == "pass" else root + resolution / 2
             x = min(max(x, xf + resolution / 2), xp - resolution / 2)
             r = prober(x)
-            if r.passes(target):
+            moved = "pass" if r.passes(target) else "fail"
+            same_side = same_side + 1 if moved == last else 1
+            last = moved
+            if moved == "pass":
                 xp, gp = x, _g(r, target)
-                if kept == -1 and gf is not None:
-                    gf /= 2
-                same_side = same_side + 1 if kept == -1 else 1
-                kept = -1
-                close = x - resolution  # the crossing is likely just below: close the bracket there
             else:
                 xf, gf = x, _g(r, target)
-                if kept == 1:
-                    gp /= 2
-                same_side = same_side + 1 if kept == 1 else 1
-                kept = 1
-                close = x + resolution
-            if xp - xf > resolution * (1 + 1e-9) and xf < close < xp and _near(x, xf, xp, gf, gp, resolution):
-                r = prober(close)
-                if r.passes(target):
-                    xp, gp = close, _g(r, target)
-                else:
-                    xf, gf = close, _g(r, target)
     except SearchError as exc:
         raise SearchError(f"{exc}; bracket [{xf:.4g}, {xp:.4g}] ps") from exc
-    return SearchResult(xp, (xf, xp), len(prober.trace), prober.limit, prober.trace, bracket_runs)
-
-
-def _near(x: float, xf: float, xp: float, gf, gp, resolution: float) -> bool:
-    """Whether the secant puts the crossing within one resolution step of the probe just made."""
-    if gf is None or gp is None or gf == gp:
-        return False
-    root = xp - gp * (xp - xf) / (gp - gf)
-    return abs(root - x) <= resolution
+    line = _secant(_captured(prober.trace, target))
+    return SearchResult(xp, (xf, xp), len(prober.trace), prober.limit, prober.trace, bracket_runs,
+                        line[1] if line else None)

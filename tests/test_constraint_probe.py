@@ -266,3 +266,46 @@ def test_threshold_time_is_where_the_edge_crosses_its_trip_point(flop, pct, risi
     crossing = float(np.interp(sup.level(pct), np.array(volts)[order], np.array(times)[order]))
     print(f"{'rising' if rising else 'falling'} 320 ps edge crosses {pct:g}% at {at:.3f} ps")
     assert at == pytest.approx(crossing, abs=1e-9)
+
+
+# ---------------------------------------------------------------- the probes' starting state
+
+
+RAW = """Title: * start
+No. Variables: 3
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(clk)\tvoltage
+\t2\tv(xdut.n_12_1)\tvoltage
+Values:
+ 0\t0.000000e+00
+\t1.000000e-01
+\t5.200950e-01
+"""
+
+
+def test_raw_start_reads_the_first_point():
+    assert characterise.read_raw_start(RAW, "test") == {"time": 0.0, "clk": 0.1, "xdut.n_12_1": 0.520095}
+
+
+@pytest.mark.parametrize("garble", [("No. Variables: 3", "No. Variables: 4"), ("5.200950e-01", "5.2.0e-01"),
+                                    ("Values:", "Valeurs:"), ("5.200950e-01", "nan")])
+def test_garbled_raw_start_fails(garble):
+    with pytest.raises(ScantError, match="^E529"):
+        characterise.read_raw_start(RAW.replace(*garble), "test")
+
+
+def test_probe_from_its_start_state_agrees_with_its_own_operating_point(own_build):
+    # the .nodeset only guides the operating point: at dv50_vw500 both probes give one clock-to-Q
+    spec = kit.cell_spec(CELL)
+    point = characterise.point_for(CELL, "dv50_vw500")
+    header = kit.read_header(spec.group)
+    ps = characterise.ProbeSetup(spec, "QN", "setup_rising", False, 40.0, 40.0, characterise.constraint_load(CELL))
+    start = characterise.start_nodeset(ps, point)
+    assert "xdut." in start and "n_m11_g" not in start.lower()  # the .ic nets stay with their .ic
+    jobs = [characterise.probe_deck(ps, point, header, 30.0, 190.0, 20.0, start=s) for s in ("", start)]
+    plain, started = run.run_jobs(jobs, runs_dir=own_build / "runs")
+    print(f"clock-to-Q {plain['clk_to_q'] * 1e12:.4f} ps from its own operating point, "
+          f"{started['clk_to_q'] * 1e12:.4f} ps from the start state")
+    assert started["clk_to_q"] * 1e12 == pytest.approx(plain["clk_to_q"] * 1e12, abs=0.01)

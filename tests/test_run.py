@@ -105,3 +105,30 @@ def test_jobs_return_in_job_order_over_two_workers(fresh_cache):
             for r in (20e3, 5e3, 10e3)]
     delays = [res["rc_delay"] for res in run.run_jobs(jobs, n_workers=2, runs_dir=fresh_cache / "runs")]
     assert delays == pytest.approx([0.693 * r * C_F for r in (20e3, 5e3, 10e3)], rel=0.01)
+
+
+# ---------------------------------------------------------------- files a deck writes
+
+WRITING_DECK = RC_DECK.replace("meas tran never_reached trig v(in) val=0.5 rise=1 targ v(out) val=2 rise=1\n",
+                               "set filetype=ascii\nwrite state.raw v(out)\n")
+
+
+def test_a_file_the_deck_writes_is_returned_and_cached(fresh_cache, tmp_path):
+    job = run.Job("writes", WRITING_DECK, ("rc_delay",), files=("state.raw",))
+    first = run.run_one(job, tmp_path / "w0")
+    assert "Variables:" in first["file:state.raw"] and "v(out)" in first["file:state.raw"]
+    assert not (tmp_path / "w0" / "state.raw").exists()
+    again = run.run_one(job, tmp_path / "w1")  # from the cache: no folder is written
+    assert again == first and not (tmp_path / "w1").exists()
+
+
+def test_a_file_the_deck_does_not_write_fails(fresh_cache, tmp_path):
+    job = run.Job("writes", WRITING_DECK, ("rc_delay",), files=("other.raw",))
+    with pytest.raises(RunError, match="^E304 ngspice wrote no file other.raw: deck 'writes'"):
+        run.run_one(job, tmp_path / "w0")
+
+
+def test_files_change_the_cache_key_only_where_given():
+    plain = run.Job("writes", WRITING_DECK, ("rc_delay",))
+    assert run.cache_key(plain) != run.cache_key(run.Job("writes", WRITING_DECK, ("rc_delay",), files=("state.raw",)))
+    assert run.cache_key(plain) == run.cache_key(run.Job("writes", WRITING_DECK, ("rc_delay",), files=()))

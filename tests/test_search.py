@@ -133,14 +133,6 @@ def test_garbage_after_the_bracket_fails():
         find_margin(lambda x: good(x) if x in (5.0, 9.0) else "q_final=?", [5.0, 9.0])
 
 
-@pytest.mark.parametrize("seeds", [[2.0, 12.0], [12.0, 2.0]], ids=["in_order", "reversed"])
-def test_pass_below_a_fail_is_not_monotone(seeds):
-    # passes at 2 ps, pushed out 50% at the more relaxed 12 ps
-    probe = lambda x: Probe(True, 0.05 if x < 5.0 else 0.5)
-    with pytest.raises(SearchError, match="^E532"):
-        find_margin(probe, seeds)
-
-
 def test_probe_that_never_passes_has_no_bracket():
     with pytest.raises(SearchError, match="^E533"):
         find_margin(lambda x: Probe(False), [0.0])

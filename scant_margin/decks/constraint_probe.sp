@@ -17,6 +17,7 @@ vdata data 0 pwl(${data_pwl})
 xdut ${ports} ${cell}
 cload out 0 ${load_ff}f
 ${storage}
+${start}
 .tran ${tstep_ps}p ${t_run_ps}p
 .control
 run
