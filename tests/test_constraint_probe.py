@@ -78,7 +78,9 @@ def ngspice_output(job: run.Job, folder) -> str:
 
 
 def test_probe_deck_that_does_not_converge_is_an_error(flop, setup_entry):
-    job = probe_job(flop, setup_entry, 20.0)
+    # without its start state: one Newton iteration from a start .nodeset would converge
+    (ps, (relaxed, relaxed_tr)), (_, point, header) = setup_entry, flop
+    job = characterise.probe_deck(ps, point, header, 20.0, relaxed, relaxed_tr, start="")
     broken = dataclasses.replace(job, text=job.text.replace("\n.tran ", f"\n{NO_CONVERGENCE}\n.tran ", 1))
     assert broken.text != job.text
     with pytest.raises((RunError, MeasureError), match="^E304 .*deck 'constraint_probe'"):
@@ -89,7 +91,7 @@ def test_search_stops_on_a_probe_that_does_not_converge(flop, monkeypatch):
     plain = characterise.probe_deck
 
     def no_convergence(*args, **kwargs):
-        job = plain(*args, **kwargs)
+        job = plain(*args, **dict(kwargs, start=""))
         return dataclasses.replace(job, text=job.text.replace("\n.tran ", f"\n{NO_CONVERGENCE}\n.tran ", 1))
 
     monkeypatch.setattr(characterise, "probe_deck", no_convergence)
