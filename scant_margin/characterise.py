@@ -1,24 +1,15 @@
-"""Cell x grid point -> NLDM delay and slew tables, pin capacitances and leakage (architecture §7).
-
-Index refinement: the shipped index, plus midpoints where the table's own second differences predict
-a linear-interpolation error over half the specification's bound (max(2.5%, 1 ps)) and a simulation
-of the midpoint confirms it; at most two halvings per interval; the index of a table is the union
-over every fit point built, so all grid points share it (design review R12).
-"""
+"""Arc tables, pin capacitance and leakage."""
 from __future__ import annotations
 
-import hashlib
 import itertools
 import json
-import re
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
 
 import numpy as np
 
-from . import aging, kit, netlist, run, search
+from . import aging, kit, netlist, run
 from .errors import TableError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -165,13 +156,7 @@ def arc_tables(cell: str, arc: kit.Arc, point: Point, header: kit.Header, slews,
                      f"'{arc.timing_type}' has no deck")
 
 
-# ---------------------------------------------------------------- clock-to-Q and constraints
-
-
-def threshold_time(header: kit.Header, slew_ps: float, pct: float, rising: bool) -> float:
-    """Time (ps) from the start of a driver-waveform edge to its pct point."""
-    share = pct / 100.0 if rising else 1.0 - pct / 100.0
-    return float(np.interp(share, header.driver.voltages, header.driver.times_at(slew_ps)))
+# ---------------------------------------------------------------- clock-to-Q
 
 
 def storage_lines(clocked: kit.Clocked, q_slave: int, q_master: int, sup: aging.Supplies | None) -> str:
@@ -247,303 +232,6 @@ def simulate_clock_arc(cell: str, arc: kit.Arc, point: Point, header: kit.Header
         tables[d_kind][i, j] = res["cell_delay"] * 1e12
         tables[s_kind][i, j] = res["transition"] * 1e12 / derate
     return tables
-
-
-# A probe decides capture and a push-out against 10%: reltol 3e-3 moves a DFFHQNx1 clock-to-Q at
-# dv50_vw500 by 0.03 ps (0.016%) and takes 0.35 s where 1e-3 takes 0.57 s.
-PROBE_OPTIONS = "reltol=3e-3"
-
-
-def probe_step(t_end_ps: float) -> float:
-    """Largest step of a constraint probe: 1/200 of its run, between 1 and 5 ps. Measured on a
-    DFFHQNx1 probe at dv50_vw500: clock-to-Q moves 0.12% from 1 to 5 ps, and the run takes a third."""
-    return float(min(5.0, max(TSTEP_PS, round(t_end_ps / 200.0, 1))))
-
-
-@dataclass(frozen=True)
-class ProbeSetup:
-    """One constraint entry's fixed part: which check, which data edge, the two slews and the load."""
-
-    spec: kit.CellSpec
-    pin: str  # the output watched
-    timing_type: str  # setup_rising / hold_rising (or _falling)
-    data_rising: bool
-    data_slew_ps: float
-    clock_slew_ps: float
-    load_ff: float
-
-    @property
-    def is_setup(self) -> bool:
-        return self.timing_type.startswith("setup")
-
-    @property
-    def captured_data(self) -> int:
-        """Setup: the new data must be captured; hold: the old data must be kept."""
-        new = 1 if self.data_rising else 0
-        return new if self.is_setup else 1 - new
-
-
-def _probe_nodes(ps: ProbeSetup, point: Point) -> tuple[dict, str]:
-    """Nodes of the probe's ports and the storage lines of its start: .ic on the slave at the old
-    output, .nodeset on the master at the data present before the first edge (the old data for
-    setup, the kept data for hold)."""
-    clocked, sup = ps.spec.clocked, point.supplies
-    q_new = captured_output(clocked, ps.captured_data)
-    q_start = captured_output(clocked, (0 if ps.data_rising else 1))
-    nodes = {"VDD": "vdd", "VSS": "vss", clocked.clock: "clk", clocked.data: "data", ps.pin: "out"}
-    return nodes, storage_lines(clocked, 1 - q_new, q_start, sup)
-
-
-def start_deck(ps: ProbeSetup, point: Point) -> run.Job:
-    """The operating point that every probe of a check and data edge starts from."""
-    clocked, sup = ps.spec.clocked, point.supplies
-    nodes, storage = _probe_nodes(ps, point)
-    clock_rest = sup.vss if clocked.clock_edge == "rise" else sup.vdd
-    values = dict(
-        cell=ps.spec.name, constraint=ps.timing_type, data_pin=clocked.data,
-        data_edge="rise" if ps.data_rising else "fall", clock=clocked.clock, clock_edge=clocked.clock_edge,
-        load_ff=f"{ps.load_ff:g}", corner=point.corner, temp_c=f"{point.temp_c:g}", models=point.models,
-        netlist=point.netlist, probe_options=PROBE_OPTIONS, vdd=f"{sup.vdd:.6g}", vss=f"{sup.vss:.6g}",
-        clock_level=f"{clock_rest:.6g}", data_level=f"{sup.vss if ps.data_rising else sup.vdd:.6g}",
-        ports=_ports(ps.spec.name, nodes), storage=storage,
-    )
-    return run.Job("probe_start", deck_template("probe_start").substitute(values), (), files=("start.raw",))
-
-
-def read_raw_start(text: str, where: str) -> dict:
-    """Node voltages at the first point of an ngspice ASCII raw file."""
-    lines = text.splitlines()
-    try:
-        count = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
-        at = lines.index("Variables:")
-        names = [re.sub(r"^v\((.*)\)$", r"\1", lines[at + 1 + k].split()[1]) for k in range(count)]
-        first = lines.index("Values:") + 1
-        values = [float(lines[first].split()[1])] + [float(lines[first + k].split()[0]) for k in range(1, count)]
-    except (StopIteration, ValueError, IndexError) as exc:
-        raise TableError(f"E529 the start state of {where} is garbled: {exc}") from exc
-    if not all(np.isfinite(values)):
-        raise TableError(f"E529 the start state of {where} holds a value that is not finite")
-    return dict(zip(names, values))
-
-
-def start_nodeset(ps: ProbeSetup, point: Point) -> str:
-    """.nodeset of every net of the cell at the probes' start, but those the storage lines set."""
-    job = start_deck(ps, point)
-    state = read_raw_start(run.run_single(job)["file:start.raw"], f"deck '{job.deck}' at {point.corner}")
-    _, storage = _probe_nodes(ps, point)
-    fixed = {m.lower() for m in re.findall(r"v\(([^)]+)\)", storage)}
-    nets = [(n, v) for n, v in sorted(state.items()) if n.lower().startswith("xdut.") and n.lower() not in fixed]
-    if not nets:
-        raise TableError(f"E529 the start state of deck '{job.deck}' at {point.corner} names no net of the cell")
-    lines = [" ".join(f"v({n})={v:.9g}" for n, v in nets[k:k + 6]) for k in range(0, len(nets), 6)]
-    return ".nodeset " + "\n+ ".join(lines)
-
-
-def probe_deck(ps: ProbeSetup, point: Point, header: kit.Header, margin_ps: float,
-               relaxed_ps: float, relaxed_transition_ps: float, start: str | None = None) -> run.Job:
-    """Constraint probe: the data edge `margin_ps` on the relaxed side of the clock (50% points).
-    `start` is the .nodeset of its starting state (default: from its start deck)."""
-    clocked, sup, pct = ps.spec.clocked, point.supplies, header.pct
-    q_new = captured_output(clocked, ps.captured_data)
-    clk_rising = clocked.clock_edge == "rise"
-    in_key = clocked.clock_edge
-    d_key = "rise" if ps.data_rising else "fall"
-    t50c = threshold_time(header, ps.clock_slew_ps, pct[f"input_threshold_pct_{in_key}"], clk_rising)
-    t50d = threshold_time(header, ps.data_slew_ps, pct[f"input_threshold_pct_{d_key}"], ps.data_rising)
-    sign = -1.0 if ps.is_setup else 1.0  # setup: data before the clock; hold: after
-    t_clk50 = T_START_PS + max(t50c, t50d - sign * margin_ps)
-    clock = pwl_edge(header, ps.clock_slew_ps, clk_rising, sup, t_clk50 - t50c)
-    data = pwl_edge(header, ps.data_slew_ps, ps.data_rising, sup, t_clk50 + sign * margin_ps - t50d)
-    # stop time from the relaxed run: twice the relaxed clock-to-Q past the last input edge's end
-    t_end = max(t_clk50 + 2 * relaxed_ps, max(clock[-1][0], data[-1][0]) + relaxed_ps) \
-        + relaxed_transition_ps
-    out_key = "rise" if q_new else "fall"
-    side_text, nodes = _side_sources({}, sup)
-    probe_nodes, storage = _probe_nodes(ps, point)
-    nodes.update(probe_nodes)
-    values = dict(
-        cell=ps.spec.name, constraint=ps.timing_type, data_pin=clocked.data, data_edge=d_key,
-        clock=clocked.clock, clock_edge=in_key, margin_ps=f"{margin_ps:.6g}",
-        data_slew_ps=f"{ps.data_slew_ps:g}", clock_slew_ps=f"{ps.clock_slew_ps:g}", corner=point.corner, temp_c=f"{point.temp_c:g}",
-        models=point.models, netlist=point.netlist, vdd=f"{sup.vdd:.6g}", vss=f"{sup.vss:.6g}",
-        side_sources=side_text, clock_pwl=_pwl_text([(0.0, clock[0][1])] + clock),
-        data_pwl=_pwl_text([(0.0, data[0][1])] + data), ports=_ports(ps.spec.name, nodes),
-        load_ff=f"{ps.load_ff:g}", storage=storage,
-        start=start_nodeset(ps, point) if start is None else start,
-        tstep_ps=f"{probe_step(t_end):g}", probe_options=PROBE_OPTIONS,
-        t_end_ps=f"{t_end:.6g}", t_run_ps=f"{t_end + TSTEP_PS:.6g}", out_edge=out_key,
-        v_in=f"{sup.level(pct[f'input_threshold_pct_{in_key}']):.6g}",
-        v_out=f"{sup.level(pct[f'output_threshold_pct_{out_key}']):.6g}",
-    )
-    return run.Job("constraint_probe", deck_template("constraint_probe").substitute(values), ("q_final",),
-                   ("clk_to_q",))
-
-
-def read_probe(result: dict, ps: ProbeSetup, point: Point, relaxed_ps: float,
-               job: run.Job) -> search.Probe:
-    """Captured when q_final sits past the output's 50% point toward its new value; then clock-to-Q."""
-    q_new = captured_output(ps.spec.clocked, ps.captured_data)
-    mid = point.supplies.level(50.0)
-    q_final = result.get("q_final")
-    if not isinstance(q_final, (int, float)) or not np.isfinite(q_final):
-        raise TableError(f"E520 probe result holds no finite q_final ({q_final!r}): deck '{job.deck}' "
-                         f"({ps.timing_type})")
-    captured = q_final > mid if q_new else q_final < mid
-    if not captured:
-        return search.Probe(False)
-    if "clk_to_q" not in result:
-        raise TableError(f"E515 probe captured but printed no clk_to_q: deck '{job.deck}' "
-                         f"({ps.timing_type}, margin in the deck title)")
-    return search.Probe(True, (result["clk_to_q"] * 1e12 - relaxed_ps) / relaxed_ps)
-
-
-# A setup's relaxed run places the data edge 1 ns ahead of the clock in the probe deck itself. DFFHQNx1's
-# floating pmos stack nets keep the data edge's history for nanoseconds: at dv50_vw500 clock-to-Q is
-# 161.94 ps with the data held from the operating point and 170.41 ps 1 ns after a rising data edge
-# (170.04 ps after 4 ns), so a relaxed run without the edge misplaces the 10% push-out.
-RELAXED_MARGIN_PS = 1000.0
-
-
-def relaxed_clock_to_q(ps: ProbeSetup, point: Point, header: kit.Header) -> tuple[float, float]:
-    """Clock-to-Q and output transition (ps) with the data settled long before the edge."""
-    arc = next(a for a in ps.spec.arcs if a.pin == ps.pin and a.related_pin == ps.spec.clocked.clock)
-    job = clock_arc_deck(ps.spec, arc, point, header, ps.captured_data, ps.clock_slew_ps, ps.load_ff)
-    res = run.run_single(job)
-    held_ps, held_tr = res["cell_delay"] * 1e12, res["transition"] * 1e12
-
-    # Keep the held data for a hold check: its probes hold the old data from the start too
-    if not ps.is_setup:
-        return held_ps, held_tr
-
-    # Probe 1 ns ahead for a setup check
-    job = probe_deck(ps, point, header, RELAXED_MARGIN_PS, held_ps, held_tr)
-    res = run.run_single(job)
-    if not read_probe(res, ps, point, held_ps, job).captured:
-        raise TableError(f"E528 {ps.spec.name} {ps.timing_type} at {point.corner}: the relaxed probe "
-                         f"{RELAXED_MARGIN_PS:g} ps ahead did not capture, deck '{job.deck}'")
-    return res["clk_to_q"] * 1e12, held_tr
-
-
-def search_entry(ps: ProbeSetup, point: Point, header: kit.Header, seeds: list) -> search.SearchResult:
-    """One constraint entry: the margin at which clock-to-Q is pushed out by 10%."""
-    relaxed_ps, relaxed_tr = relaxed_clock_to_q(ps, point, header)
-
-    def probe(margin: float) -> search.Probe:
-        job = probe_deck(ps, point, header, margin, relaxed_ps, relaxed_tr)
-        return read_probe(run.run_single(job), ps, point, relaxed_ps, job)
-
-    try:
-        return search.find_margin(probe, seeds)
-    except search.SearchError as exc:
-        raise search.SearchError(
-            f"{exc}: {ps.spec.name} {ps.timing_type} {'rise' if ps.data_rising else 'fall'}_constraint "
-            f"at data slew {ps.data_slew_ps:g} ps, clock slew {ps.clock_slew_ps:g} ps, {point.corner}, "
-            "deck 'constraint_probe'") from exc
-
-
-def constraint_tables(spec: kit.CellSpec, con: kit.Constraint, timing_type: str, point: Point,
-                      header: kit.Header, d_slews, clk_slews, load_ff: float, seed_fn=None,
-                      memo: dict | None = None) -> dict:
-    """rise_constraint / fall_constraint (ps) of one check over (data slew, clock slew).
-
-    Each row (data edge, data slew) is a chain over the clock slews, each entry seeded from the one
-    before it and from seed_fn(kind, data slew, clock slew) (the same entry at the nearest built point).
-    An entry already in `memo` ((kind, data slew, clock slew) -> ps, searched at this same point) is
-    taken from it, not searched again; new results are added to it.
-    """
-    pin = next(a.pin for a in spec.arcs if a.related_pin == con.related_pin)
-    memo = {} if memo is None else memo
-
-    def chain(data_rising: bool, i: int) -> list:
-        kind = "rise_constraint" if data_rising else "fall_constraint"
-        out, previous = [], None
-        for j, clk_slew in enumerate(clk_slews):
-            key = (kind, float(d_slews[i]), float(clk_slew))
-            if key in memo:
-                previous = memo[key]
-                out.append((j, previous, None))
-                continue
-            seeds = list(seed_fn(kind, d_slews[i], clk_slew)) if seed_fn else []
-            if previous is not None:
-                seeds.append(previous)
-            ps = ProbeSetup(spec, pin, timing_type, data_rising, d_slews[i], clk_slew, load_ff)
-            result = search_entry(ps, point, header, seeds[-2:])
-            previous = result.margin_ps
-            out.append((j, result.margin_ps, result.runs + 1))  # its probes and its relaxed run
-        return out
-
-    tables = {k: np.zeros((len(d_slews), len(clk_slews))) for k in ("rise_constraint", "fall_constraint")}
-    runs = []
-    chains = [(r, i) for r in (True, False) for i in range(len(d_slews))]
-    with ThreadPoolExecutor(max_workers=max(1, len(chains))) as pool:
-        for (rising, i), results in zip(chains, pool.map(lambda c: chain(*c), chains)):
-            kind = "rise_constraint" if rising else "fall_constraint"
-            for j, value, n_runs in results:
-                tables[kind][i, j] = value
-                memo[(kind, float(d_slews[i]), float(clk_slews[j]))] = value
-                if n_runs is not None:
-                    runs.append(n_runs)
-    CONSTRAINT_RUNS.extend(runs)
-    return tables
-
-
-REFERENCE_CORNER = "dv0_vw700"
-REFERENCE_SHIFT_MV = 12.5  # the netlist writer's output at one shift stands for its form and sign
-
-
-def constraint_fingerprint(cell: str) -> str:
-    """What every constraint search of a cell runs with, whatever the grid point."""
-    spec = kit.cell_spec(cell)
-    header = kit.read_header(spec.group)
-    con = spec.constraints[0] if spec.constraints else None
-    h = hashlib.sha256()
-
-    # Render the probe and clock-to-Q decks of one reference entry
-    if con is not None:
-        sup = aging.supplies(aging.parse_corner(REFERENCE_CORNER).vwin_mv)
-        point = Point(REFERENCE_CORNER, sup, Path("NETLIST"), kit.kit_path("models"),
-                      kit.nominal_temperature(spec.group))
-        x = kit.shipped_cell(cell).constraint_index[(con.pin, con.related_pin, con.timing_types[0])]
-        pin = next(a.pin for a in spec.arcs if a.related_pin == con.related_pin)
-        ps = ProbeSetup(spec, pin, con.timing_types[0], True, float(x[0][0]), float(x[1][0]),
-                        constraint_load(cell))
-        arc = next(a for a in spec.arcs if a.pin == pin and a.related_pin == spec.clocked.clock)
-        for job in (probe_deck(ps, point, header, 10.0, 50.0, 20.0, start="START"), start_deck(ps, point),
-                    clock_arc_deck(spec, arc, point, header, ps.captured_data, ps.clock_slew_ps,
-                                   ps.load_ff)):
-            h.update(job.text.replace(str(ROOT), "$ROOT").encode())
-
-    # Add the netlist writer, models and tools
-    h.update(netlist.aged_subckts(cell, REFERENCE_SHIFT_MV).encode())
-    for path in (kit.kit_path("models"), kit.kit_path("osdi")):
-        h.update(run.file_hash(Path(path)).encode())
-    h.update(run.ngspice_version().encode())
-    h.update(run.spiceinit_text().replace(str(ROOT), "$ROOT").encode())
-    h.update(f"{search.PUSH_OUT} {search.RESOLUTION_PS} {search.MAX_RUNS} {RELAXED_MARGIN_PS}".encode())
-    return h.hexdigest()[:16]
-
-
-def fingerprint(cell: str, point: Point) -> str:
-    """The constraint fingerprint of a cell with the aged netlist of one grid point."""
-    h = hashlib.sha256(constraint_fingerprint(cell).encode())
-    h.update(run.file_hash(Path(point.netlist)).encode())
-    return h.hexdigest()[:16]
-
-
-def memo_from(table: dict | None, cell: str, point: Point | None = None) -> dict:
-    """(kind, data slew, clock slew) -> ps of a stored constraint table of the same grid point, if it
-    was searched with the same netlist, decks and tools (its fingerprint)."""
-    memo: dict = {}
-    if table and point is not None and table.get("fingerprint") == fingerprint(cell, point):
-        for kind, values in table["tables"].items():
-            for i, d in enumerate(table["index_1"]):
-                for j, c in enumerate(table["index_2"]):
-                    memo[(kind, float(d), float(c))] = float(values[i][j])
-    return memo
-
-
-# Runs per constraint entry (probes plus the relaxed run), for reports/runs.md.
-CONSTRAINT_RUNS: list = []
 
 
 def refine_bound(value: np.ndarray, pct: float = REFINE_PCT, ps: float = REFINE_PS) -> np.ndarray:
@@ -812,7 +500,7 @@ def leakage(spec: kit.CellSpec, point: Point) -> tuple[list[dict], list[dict]]:
         except run.RunError as exc:
             if NO_OPERATING_POINT not in str(exc):
                 raise
-            # a state whose operating point ngspice cannot find has no figure: left out and listed
+            # Leave out and list a state whose operating point ngspice cannot find: it has no figure
             left_out.append({"when": when_text(state), "value": None, "reaching": None,
                              "reason": f"ngspice found no operating point ({exc})"})
             results.append(None)
@@ -840,70 +528,12 @@ def index_path(cell: str) -> Path:
     return INDEX_DIR / f"{cell}.json"
 
 
-REFINE_CONSTRAINT_PS = 1.0  # half the specification's 2 ps, absolute: constraints cross zero (R6)
-
-
-def constraint_key(con: kit.Constraint, timing_type: str) -> str:
-    return f"{con.pin}<-{con.related_pin}:{timing_type}"
-
-
-def constraint_load(cell: str) -> float:
-    """The output load during constraint probes: the smallest load of the clock-to-Q index."""
-    spec = kit.cell_spec(cell)
-    shipped = kit.shipped_cell(cell)
-    return float(min(shipped.index[(a.related_pin, a.pin)][1][0] for a in spec.arcs))
-
-
-def _interp_seed(table: dict | None, kind: str, d_slew: float, clk_slew: float) -> list:
-    """The same entry at another grid point, interpolated on that point's index."""
-    if not table:
-        return []
-    x1, x2 = np.array(table["index_1"]), np.array(table["index_2"])
-    t = np.array(table["tables"][kind])
-    i = int(np.clip(np.searchsorted(x1, d_slew) - 1, 0, len(x1) - 2))
-    j = int(np.clip(np.searchsorted(x2, clk_slew) - 1, 0, len(x2) - 2))
-    u = (d_slew - x1[i]) / (x1[i + 1] - x1[i])
-    v = (clk_slew - x2[j]) / (x2[j + 1] - x2[j])
-    return [float((1 - u) * (1 - v) * t[i, j] + u * (1 - v) * t[i + 1, j]
-                  + (1 - u) * v * t[i, j + 1] + u * v * t[i + 1, j + 1])]
-
-
-def nearest_built(cell: str, corner: str, known: dict) -> dict | None:
-    """Tables of the grid point nearest to `corner` among those known (lattice steps as distance)."""
-    here = aging.parse_corner(corner)
-    best, best_d = None, None
-    for other, tables in known.items():
-        if other == corner or tables is None:
-            continue
-        o = aging.parse_corner(other)
-        d = abs(o.dvth_mv - here.dvth_mv) / 12.5 + abs(o.vwin_mv - here.vwin_mv) / 50.0
-        if best_d is None or d < best_d:
-            best, best_d = tables, d
-    return best
-
-
-def _constraint_simulator(spec, con, timing_type, header, load_ff, known: dict):
-    """simulate(point, d_slews, clk_slews) for refine_index, seeding from the nearest known point;
-    entries searched before at the same point (a grown index, a midpoint line) are not searched again."""
-    memos: dict = {}
-
-    def simulate(point, d_slews, clk_slews):
-        # a midpoint line or a re-run on a grown index seeds from this point's own table first
-        near = known.get(point.corner) or nearest_built(spec.name, point.corner, known)
-        tables = constraint_tables(spec, con, timing_type, point, header, d_slews, clk_slews, load_ff,
-                                   lambda kind, d, c: _interp_seed(near, kind, d, c),
-                                   memos.setdefault(point.corner, {}))
-        if len(d_slews) > 1 and len(clk_slews) > 1:  # a whole table, not a midpoint line
-            known[point.corner] = {"index_1": list(d_slews), "index_2": list(clk_slews),
-                                   "tables": {k: v.tolist() for k, v in tables.items()},
-                                   "fingerprint": fingerprint(spec.name, point)}
-        return tables
-    return simulate
-
-
 def refine_cell(cell: str, corners: list[str]) -> dict:
     """Refine every arc's and constraint's index over the given fit points; store the index in
     build/index/CELL.json and the constraint tables searched on it in build/index/CELL.CORNER.json."""
+    # Import late: constraints.py imports this module
+    from . import constraints
+
     fit = {p.name for p in aging.fit_points()}
     outside = [c for c in corners if c not in fit]
     if outside:
@@ -915,44 +545,11 @@ def refine_cell(cell: str, corners: list[str]) -> dict:
     for arc in spec.arcs:
         idx = refine_arc(cell, arc, points, header)
         result[f"{arc.related_pin}->{arc.pin}"] = idx.__dict__
-    shipped = kit.shipped_cell(cell)
-    searched: dict = {c: {} for c in corners}
-    jobs = [(con, t) for con in spec.constraints for t in con.timing_types]
-
-    def refine_one(job):
-        con, timing_type = job
-        x = shipped.constraint_index.get((con.pin, con.related_pin, timing_type))
-        if x is None:
-            raise TableError(f"E516 shipped {cell} has no {timing_type} table of {con.pin}")
-        # seeds come from this refinement's own searches only, so a build does not hang on earlier ones
-        known: dict = {c: None for c in corners}
-        sim = _constraint_simulator(spec, con, timing_type, header, constraint_load(cell), known)
-        x1, x2, misses = refine_index(x[0], x[1], sim, points, 0.0, REFINE_CONSTRAINT_PS)
-        return con, timing_type, x1, x2, misses, known
-
-    with ThreadPoolExecutor(max_workers=max(1, len(jobs))) as pool:
-        for con, timing_type, x1, x2, misses, known in pool.map(refine_one, jobs):
-            key = constraint_key(con, timing_type)
-            result[key] = ArcIndex(x1, x2, list(corners), misses).__dict__
-            for c in corners:
-                searched[c][key] = known[c]
+    result.update(constraints.refine_constraints(cell, corners, points, header))
     path = index_path(cell)
     path.parent.mkdir(parents=True, exist_ok=True)
     _write_json(path, result)
-    for c in corners:
-        if searched[c]:
-            _write_json(INDEX_DIR / f"{cell}.{c}.json", searched[c])
     return result
-
-
-def _stored_constraint(cell: str, corner: str, key: str) -> dict | None:
-    path = INDEX_DIR / f"{cell}.{corner}.json"
-    if not path.exists():
-        return None
-    try:
-        return json.loads(path.read_text()).get(key)
-    except json.JSONDecodeError as exc:
-        raise TableError(f"E517 {path} is garbled: {exc}") from exc
 
 
 def read_index(cell: str) -> dict:
@@ -971,45 +568,11 @@ def _indexed(index: dict, key: str, cell: str) -> tuple[list, list, list]:
     return index[key]["index_1"], index[key]["index_2"], index[key]["misses"]
 
 
-def constraints_at(spec: kit.CellSpec, point: Point, header: kit.Header, index: dict) -> list:
-    """Constraint tables at a grid point: those searched during refinement on the same index, else
-    new searches seeded from the nearest grid point built."""
-    out = []
-    for con in spec.constraints:
-        for timing_type in con.timing_types:
-            key = constraint_key(con, timing_type)
-            x1, x2, misses = _indexed(index, key, spec.name)
-            stored = _stored_constraint(spec.name, point.corner, key)
-            if stored and stored["index_1"] == x1 and stored["index_2"] == x2 \
-                    and stored.get("fingerprint") == fingerprint(spec.name, point):
-                tables = stored["tables"]
-            else:
-                # seeds: this point's own tables searched during refinement, else the nearest point built
-                known = {c.name: _built_constraint(spec.name, c.name, key) for c in aging.grid_points()}
-                near = stored or nearest_built(spec.name, point.corner, known)
-                found = constraint_tables(spec, con, timing_type, point, header, x1, x2,
-                                          constraint_load(spec.name),
-                                          lambda kind, d, c: _interp_seed(near, kind, d, c),
-                                          memo_from(stored, spec.name, point))
-                tables = {k: v.tolist() for k, v in found.items()}
-            out.append({"pin": con.pin, "related_pin": con.related_pin, "timing_type": timing_type,
-                        "index_1": x1, "index_2": x2, "misses": misses, "tables": tables,
-                        "constraint_fingerprint": constraint_fingerprint(spec.name)})
-    return out
-
-
-def _built_constraint(cell: str, corner: str, key: str) -> dict | None:
-    path = CELLS_DIR / corner / f"{cell}.json"
-    if not path.exists():
-        return None
-    for c in json.loads(path.read_text()).get("constraints", []):
-        if constraint_key(kit.Constraint(c["pin"], c["related_pin"], ()), c["timing_type"]) == key:
-            return c
-    return None
-
-
 def characterise_cell(cell: str, corner: str) -> Path:
     """All tables, pin capacitances and leakage of a cell at a grid point: build/cells/CORNER/CELL.json."""
+    # Import late: constraints.py imports this module
+    from . import constraints
+
     spec = kit.cell_spec(cell)
     header = kit.read_header(spec.group)
     index = read_index(cell)
@@ -1033,7 +596,7 @@ def characterise_cell(cell: str, corner: str) -> Path:
         "pin_cap_slew_ps": cap_slew, "pins": pin_caps(spec, point, header, cap_slew,
                                                       first["index_2"][0]),
         "arcs": arcs,
-        "constraints": constraints_at(spec, point, header, index),
+        "constraints": constraints.constraints_at(spec, point, header, index),
     }
     if spec.clocked is not None:
         c = spec.clocked

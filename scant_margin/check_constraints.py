@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import aging, characterise, kit, liberty
+from . import aging, characterise, constraints, kit, liberty
 from .errors import LibertyError, ScantError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -64,7 +64,7 @@ def _read(path: Path) -> dict:
 
 def check_fingerprints(cell: str, cells_dir: Path = CELLS_DIR) -> str:
     """Refuse fit-point tables searched under another fingerprint than the direct searches'."""
-    current = characterise.constraint_fingerprint(cell)
+    current = constraints.constraint_fingerprint(cell)
     for point in aging.fit_points():
         path = cells_dir / point.name / f"{cell}.json"
         for con in _read(path).get("constraints", []):
@@ -134,10 +134,10 @@ def check_point(cell: str, corner: str, library: Path, cells_dir: Path = CELLS_D
 
     def direct(entry) -> dict:
         con, kind, value, i, j = entry
-        ps = characterise.ProbeSetup(spec, pin[con["related_pin"]], con["timing_type"],
-                                     kind == "rise_constraint", con["index_1"][i], con["index_2"][j],
-                                     characterise.constraint_load(cell))
-        found = characterise.search_entry(ps, point, header, [value])
+        ps = constraints.ProbeSetup(spec, pin[con["related_pin"]], con["timing_type"],
+                                    kind == "rise_constraint", con["index_1"][i], con["index_2"][j],
+                                    constraints.constraint_load(cell))
+        found = constraints.search_entry(ps, point, header, [value])
         return {"cell": cell, "corner": corner, "timing_type": con["timing_type"], "table": kind,
                 "i": i, "j": j, "data_slew_ps": con["index_1"][i], "clock_slew_ps": con["index_2"][j],
                 "table_ps": value, "direct_ps": found.margin_ps, "error_ps": value - found.margin_ps,

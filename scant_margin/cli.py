@@ -11,7 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import aging, characterise, check_constraints, check_tables, fit, forms, kit, liberty, netlist, pending, report, run
+from . import (aging, characterise, check_constraints, check_tables, constraints, fit, forms, kit, liberty,
+               netlist, pending, report, run)
 from .errors import ScantError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -56,7 +57,7 @@ def _list(checker):
 
 def _entry_runs_since(start: int) -> str:
     """Runs per constraint entry searched since `start` (probes plus its relaxed run)."""
-    runs = characterise.CONSTRAINT_RUNS[start:]
+    runs = constraints.CONSTRAINT_RUNS[start:]
     if not runs:
         return "no constraint entry searched"
     return (f"{len(runs)} constraint entries searched, {sum(runs) / len(runs):.2f} runs an entry "
@@ -96,7 +97,7 @@ def do_netlists(a):
        ("--corners", _list(check_fit_corner), "fit points, comma-separated")])
 def do_refine(a):
     for cell in a.cells:
-        t0, before, start = time.time(), dict(run.STATS), len(characterise.CONSTRAINT_RUNS)
+        t0, before, start = time.time(), dict(run.STATS), len(constraints.CONSTRAINT_RUNS)
         result = characterise.refine_cell(cell, a.corners)
         print(f"{cell} refined over {','.join(a.corners)}: {_runs_since(before)}; "
               f"{_entry_runs_since(start)}")
@@ -114,7 +115,7 @@ def do_refine(a):
 def do_characterise(a):
     for corner in a.corners:
         for cell in a.cells:
-            t0, before, start = time.time(), dict(run.STATS), len(characterise.CONSTRAINT_RUNS)
+            t0, before, start = time.time(), dict(run.STATS), len(constraints.CONSTRAINT_RUNS)
             path = characterise.characterise_cell(cell, corner)
             print(f"{cell} {corner}: {path.relative_to(ROOT)} ({time.time() - t0:.1f} s; "
                   f"{_runs_since(before)}; {_entry_runs_since(start)})")

@@ -3,7 +3,7 @@ import json
 
 import numpy as np
 
-from scant_margin import aging, characterise, kit, search
+from scant_margin import aging, constraints, kit, search
 
 FLOP = "DFFHQNx1_ASAP7_75t_R"
 HELD_OUT = "dv37p5_vw550"  # its neighbouring fit points are dv0_vw500 and dv50_vw500
@@ -38,16 +38,16 @@ def flop_result(corner: str, predicted: bool) -> dict:
              "index_1": x1, "index_2": x2, "misses": [],
              "tables": {"cell_rise": delay, "rise_transition": delay, "cell_fall": delay, "fall_transition": delay}}]
     dvth = aging.grid_point(corner).dvth_mv
-    constraints = []
+    constraint_groups = []
     for timing_type in ("setup_rising", "hold_rising"):
         c1, c2 = (list(map(float, v)) for v in shipped.constraint_index[("D", "CLK", timing_type)])
         tables = {}
         for kind in ("rise_constraint", "fall_constraint"):
             table = np.array(truth_table(timing_type, kind, c1, c2))
             tables[kind] = (table if predicted else table + change(dvth, table.shape)).tolist()
-        constraints.append({"pin": "D", "related_pin": "CLK", "timing_type": timing_type, "index_1": c1,
-                            "index_2": c2, "misses": [], "tables": tables,
-                            "constraint_fingerprint": characterise.constraint_fingerprint(FLOP)})
+        constraint_groups.append({"pin": "D", "related_pin": "CLK", "timing_type": timing_type, "index_1": c1,
+                                  "index_2": c2, "misses": [], "tables": tables,
+                                  "constraint_fingerprint": constraints.constraint_fingerprint(FLOP)})
     clocked = spec.clocked
     result = {"cell": FLOP, "corner": corner, "vdd": 0.6, "vss": 0.1, "area": shipped.area,
               "cell_class": spec.cell_class, "function": spec.function, "inputs": list(spec.inputs),
@@ -55,7 +55,7 @@ def flop_result(corner: str, predicted: bool) -> dict:
               "pins": {p: {"rise_capacitance": 0.5, "fall_capacitance": 0.52, "capacitance": 0.52}
                        for p in spec.inputs},
               "leakage": [{"when": "!CLK&!D", "value": 30.0}, {"when": "CLK&D", "value": 40.0}],
-              "arcs": arcs, "constraints": constraints,
+              "arcs": arcs, "constraints": constraint_groups,
               "ff": {"state": list(clocked.state), "clocked_on": clocked.clock, "next_state": clocked.next_state,
                      "clock": clocked.clock}}
     if predicted:
@@ -95,7 +95,7 @@ def store_fit_points(cells_dir) -> None:
 
 
 def fake_search(calls: list, fail: Exception | None = None, fail_at: tuple | None = None):
-    """characterise.search_entry without ngspice: the truth at every entry, or `fail` raised (at the
+    """constraints.search_entry without ngspice: the truth at every entry, or `fail` raised (at the
     entry `fail_at` = (timing_type, data_rising, data slew, clock slew) alone when given)."""
     def search_entry(ps, point, header, seeds):
         entry = (ps.timing_type, ps.data_rising, ps.data_slew_ps, ps.clock_slew_ps)

@@ -6,7 +6,7 @@ import flop_case as case
 import numpy as np
 import pytest
 
-from scant_margin import aging, characterise, check_constraints as cc, liberty
+from scant_margin import aging, characterise, check_constraints as cc, constraints, liberty
 from scant_margin.check_constraints import ConstraintCheckError
 from scant_margin.errors import LibertyError, RunError
 
@@ -135,8 +135,7 @@ def test_check_point_fails_on_a_garbled_result(tmp_path):
 
 def _fit_point_results(cells_dir, fingerprint_at: dict) -> None:
     """A constraint table at every fit point, stored under the current fingerprint unless given."""
-    from scant_margin import characterise
-    current = characterise.constraint_fingerprint(FLOP)
+    current = constraints.constraint_fingerprint(FLOP)
     for point in aging.fit_points():
         con = {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising",
                "constraint_fingerprint": fingerprint_at.get(point.name, current)}
@@ -146,9 +145,8 @@ def _fit_point_results(cells_dir, fingerprint_at: dict) -> None:
 
 
 def test_fit_points_of_the_current_fingerprint_are_taken(tmp_path):
-    from scant_margin import characterise
     _fit_point_results(tmp_path, {})
-    assert cc.check_fingerprints(FLOP, tmp_path) == characterise.constraint_fingerprint(FLOP)
+    assert cc.check_fingerprints(FLOP, tmp_path) == constraints.constraint_fingerprint(FLOP)
 
 
 @pytest.mark.parametrize("stored", ["0123456789abcdef", None])
@@ -159,23 +157,20 @@ def test_a_fit_point_table_of_another_fingerprint_is_refused(tmp_path, stored):
 
 
 def test_check_point_refuses_another_fingerprint_before_any_search(tmp_path, monkeypatch):
-    from scant_margin import characterise
     _fit_point_results(tmp_path, {"dv0_vw500": "fedcba9876543210"})
     _write(tmp_path, "dv37p5_vw550", json.dumps({"cell": FLOP, "corner": "dv37p5_vw550", "predicted": True,
                                                   "constraints": []}))
-    monkeypatch.setattr(characterise, "search_entry", lambda *a, **k: pytest.fail("a search ran"))
+    monkeypatch.setattr(constraints, "search_entry", lambda *a, **k: pytest.fail("a search ran"))
     with pytest.raises(ConstraintCheckError, match="E557"):
         cc.check_point(FLOP, "dv37p5_vw550", tmp_path / "none.lib", tmp_path)
 
 
 def test_the_fingerprint_is_the_same_at_every_call_and_grid_point():
-    from scant_margin import characterise
-    assert characterise.constraint_fingerprint(FLOP) == characterise.constraint_fingerprint(FLOP)
+    assert constraints.constraint_fingerprint(FLOP) == constraints.constraint_fingerprint(FLOP)
 
 
 def _template_with(old: str, new: str):
     from string import Template
-    from scant_margin import characterise
     plain = characterise.deck_template
 
     def changed(name):
@@ -187,17 +182,20 @@ def _template_with(old: str, new: str):
 
 @pytest.mark.parametrize("change", ["rshunt", "probe_options", "shift_sign", "push_out"])
 def test_the_fingerprint_moves_with_decks_options_netlist_and_search(monkeypatch, change):
-    from scant_margin import characterise, netlist, search
-    before = characterise.constraint_fingerprint(FLOP)
+    from scant_margin import netlist, search
+    before = constraints.constraint_fingerprint(FLOP)
     if change == "rshunt":  # the option that the release build of commit 730bb10 mixed
-        monkeypatch.setattr(characterise, "deck_template", _template_with("rshunt=1e11", "rshunt=1e12"))
+        # Patch both modules: the clock-to-Q deck is made in characterise, the probe decks in constraints
+        changed = _template_with("rshunt=1e11", "rshunt=1e12")
+        monkeypatch.setattr(characterise, "deck_template", changed)
+        monkeypatch.setattr(constraints, "deck_template", changed)
     elif change == "probe_options":
-        monkeypatch.setattr(characterise, "PROBE_OPTIONS", "reltol=1e-3")
+        monkeypatch.setattr(constraints, "PROBE_OPTIONS", "reltol=1e-3")
     elif change == "shift_sign":
         monkeypatch.setattr(netlist, "delvtrand", lambda dvth_mv: dvth_mv / 1000.0)
     else:
         monkeypatch.setattr(search, "PUSH_OUT", 0.2)
-    assert characterise.constraint_fingerprint(FLOP) != before
+    assert constraints.constraint_fingerprint(FLOP) != before
 
 
 # ---------------------------------------------------------------- values judged from the written Liberty file
@@ -213,7 +211,7 @@ def judged(tmp_path, monkeypatch):
     case.store_fit_points(cells)
     case.store(cells, case.flop_result(case.HELD_OUT, predicted=True))
     calls = []
-    monkeypatch.setattr(characterise, "search_entry", case.fake_search(calls))
+    monkeypatch.setattr(constraints, "search_entry", case.fake_search(calls))
     monkeypatch.setattr(characterise, "point_for", lambda cell, corner: f"point {corner}")
     return cells, calls
 
@@ -273,7 +271,7 @@ def test_a_search_that_raises_fails_the_check(judged, monkeypatch):
     cells, _ = judged
     library = _library(cells)
     failure = RunError("E304 ngspice failed (exit 1): deck 'constraint_probe' in run folder build/runs/w0")
-    monkeypatch.setattr(characterise, "search_entry",
+    monkeypatch.setattr(constraints, "search_entry",
                         case.fake_search([], failure, ("hold_rising", False, 320.0, 5.0)))
     with pytest.raises(RunError, match="E304"):
         cc.check_point(FLOP, case.HELD_OUT, library, cells)

@@ -10,7 +10,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from scant_margin import characterise, kit, measure, netlist, run
+from scant_margin import characterise, constraints, kit, measure, netlist, run
 from scant_margin.errors import MeasureError, RunError, ScantError
 from scant_margin.search import PUSH_OUT, Probe
 
@@ -46,22 +46,22 @@ def flop(own_build):
     return spec, characterise.point_for(CELL, CORNER), kit.read_header(spec.group)
 
 
-def probe_setup(flop, timing_type: str) -> characterise.ProbeSetup:
+def probe_setup(flop, timing_type: str) -> constraints.ProbeSetup:
     spec, _, _ = flop
-    return characterise.ProbeSetup(spec, "QN", timing_type, True, SLEW_PS, SLEW_PS,
-                                   characterise.constraint_load(CELL))
+    return constraints.ProbeSetup(spec, "QN", timing_type, True, SLEW_PS, SLEW_PS,
+                                  constraints.constraint_load(CELL))
 
 
 @pytest.fixture(scope="module")
 def setup_entry(flop):
     """setup_rising, data rising: the entry's ProbeSetup and its relaxed clock-to-Q and transition (ps)."""
     ps = probe_setup(flop, "setup_rising")
-    return ps, characterise.relaxed_clock_to_q(ps, flop[1], flop[2])
+    return ps, constraints.relaxed_clock_to_q(ps, flop[1], flop[2])
 
 
 def probe_job(flop, entry, margin_ps: float) -> run.Job:
     (ps, (relaxed, relaxed_tr)), (_, point, header) = entry, flop
-    return characterise.probe_deck(ps, point, header, margin_ps, relaxed, relaxed_tr)
+    return constraints.probe_deck(ps, point, header, margin_ps, relaxed, relaxed_tr)
 
 
 def ngspice_output(job: run.Job, folder) -> str:
@@ -80,7 +80,7 @@ def ngspice_output(job: run.Job, folder) -> str:
 def test_probe_deck_that_does_not_converge_is_an_error(flop, setup_entry):
     # without its start state: one Newton iteration from a start .nodeset would converge
     (ps, (relaxed, relaxed_tr)), (_, point, header) = setup_entry, flop
-    job = characterise.probe_deck(ps, point, header, 20.0, relaxed, relaxed_tr, start="")
+    job = constraints.probe_deck(ps, point, header, 20.0, relaxed, relaxed_tr, start="")
     broken = dataclasses.replace(job, text=job.text.replace("\n.tran ", f"\n{NO_CONVERGENCE}\n.tran ", 1))
     assert broken.text != job.text
     with pytest.raises((RunError, MeasureError), match="^E304 .*deck 'constraint_probe'"):
@@ -88,15 +88,15 @@ def test_probe_deck_that_does_not_converge_is_an_error(flop, setup_entry):
 
 
 def test_search_stops_on_a_probe_that_does_not_converge(flop, monkeypatch):
-    plain = characterise.probe_deck
+    plain = constraints.probe_deck
 
     def no_convergence(*args, **kwargs):
         job = plain(*args, **dict(kwargs, start=""))
         return dataclasses.replace(job, text=job.text.replace("\n.tran ", f"\n{NO_CONVERGENCE}\n.tran ", 1))
 
-    monkeypatch.setattr(characterise, "probe_deck", no_convergence)
+    monkeypatch.setattr(constraints, "probe_deck", no_convergence)
     with pytest.raises((RunError, MeasureError), match="^E304"):
-        characterise.search_entry(probe_setup(flop, "setup_rising"), flop[1], flop[2], [])
+        constraints.search_entry(probe_setup(flop, "setup_rising"), flop[1], flop[2], [])
 
 
 def test_probe_deck_with_a_zero_length_run_is_an_error(flop, setup_entry):
@@ -110,10 +110,10 @@ def test_probe_that_ran_to_its_stop_time_has_a_q_final(flop):
     # with the run ending at its stop time (135.77 ps in the first build), ngspice's last time point
     # fell 2.6e-26 s short of it and 'find at=135.77p' failed out of interval
     spec, point, header = flop
-    ps = characterise.ProbeSetup(spec, "QN", "setup_rising", False, 10.0, 10.0,
-                                 characterise.constraint_load(CELL))
-    job = characterise.probe_deck(ps, point, header, 0.268846,
-                                  *characterise.relaxed_clock_to_q(ps, point, header))
+    ps = constraints.ProbeSetup(spec, "QN", "setup_rising", False, 10.0, 10.0,
+                                constraints.constraint_load(CELL))
+    job = constraints.probe_deck(ps, point, header, 0.268846,
+                                 *constraints.relaxed_clock_to_q(ps, point, header))
     at = float(re.search(r"^meas tran q_final find v\(out\) at=(\S+)p$", job.text, re.MULTILINE).group(1))
     stop = float(re.search(r"^\.tran \S+ (\S+)p$", job.text, re.MULTILINE).group(1))
     assert stop > at  # the run goes past the point where q_final is read
@@ -126,7 +126,7 @@ def test_probe_where_qn_never_switches_is_not_captured(flop, setup_entry):
     result = run.run_single(job)
     assert "clk_to_q" not in result
     assert result["q_final"] > flop[1].supplies.level(90.0)
-    assert characterise.read_probe(result, setup_entry[0], flop[1], setup_entry[1][0], job) == Probe(False)
+    assert constraints.read_probe(result, setup_entry[0], flop[1], setup_entry[1][0], job) == Probe(False)
 
 
 # ---------------------------------------------------------------- missing or garbled outputs fail
@@ -143,7 +143,7 @@ def captured_output(flop, setup_entry, tmp_path_factory):
 
 def _reread(flop, setup_entry, job, text) -> Probe:
     values = measure.read_measures(text, job.measures, job.optional)
-    return characterise.read_probe(values, setup_entry[0], flop[1], setup_entry[1][0], job)
+    return constraints.read_probe(values, setup_entry[0], flop[1], setup_entry[1][0], job)
 
 
 def test_captured_output_reads_as_captured(flop, setup_entry, captured_output):
@@ -177,13 +177,13 @@ def test_captured_output_with_a_garbled_clk_to_q_fails(flop, setup_entry, captur
 
 def test_read_probe_without_q_final_fails_with_a_numbered_error(flop, setup_entry, captured_output):
     with pytest.raises(ScantError):
-        characterise.read_probe({}, setup_entry[0], flop[1], setup_entry[1][0], captured_output[0])
+        constraints.read_probe({}, setup_entry[0], flop[1], setup_entry[1][0], captured_output[0])
 
 
 def test_read_probe_with_a_non_finite_q_final_fails(flop, setup_entry, captured_output):
     with pytest.raises(ScantError):
-        characterise.read_probe({"q_final": math.nan}, setup_entry[0], flop[1], setup_entry[1][0],
-                                captured_output[0])
+        constraints.read_probe({"q_final": math.nan}, setup_entry[0], flop[1], setup_entry[1][0],
+                               captured_output[0])
 
 
 @pytest.mark.parametrize("change, error", [("unreached", "E402"), ("missing", "E403")])
@@ -199,9 +199,9 @@ def test_relaxed_run_without_clock_to_q_fails(flop, monkeypatch, change, error):
         assert text != job.text
         return dataclasses.replace(job, text=text)
 
-    monkeypatch.setattr(characterise, "clock_arc_deck", broken)
+    monkeypatch.setattr(constraints, "clock_arc_deck", broken)
     with pytest.raises(MeasureError, match=f"{error} measure 'cell_delay'"):
-        characterise.search_entry(probe_setup(flop, "setup_rising"), flop[1], flop[2], [])
+        constraints.search_entry(probe_setup(flop, "setup_rising"), flop[1], flop[2], [])
 
 
 # ---------------------------------------------------------------- second simulation: a plain sweep
@@ -213,9 +213,9 @@ def sweep_crossing(flop, ps, relaxed, answer_ps: float, runs_dir) -> tuple[float
     k0 = round(answer_ps / SWEEP_STEP_PS)
     half = round(SWEEP_HALF_PS / SWEEP_STEP_PS)
     margins = [round((k0 + k) * SWEEP_STEP_PS, 6) for k in range(-half, half + 1)]
-    jobs = [characterise.probe_deck(ps, point, header, x, *relaxed) for x in margins]
+    jobs = [constraints.probe_deck(ps, point, header, x, *relaxed) for x in margins]
     results = run.run_jobs(jobs, runs_dir=runs_dir)
-    passes = [characterise.read_probe(r, ps, point, relaxed[0], j).passes(PUSH_OUT)
+    passes = [constraints.read_probe(r, ps, point, relaxed[0], j).passes(PUSH_OUT)
               for r, j in zip(results, jobs)]
     # the window must hold the crossing: fails at its tight end, passes at its relaxed end
     assert not passes[0] and passes[-1], list(zip(margins, passes))
@@ -226,8 +226,8 @@ def sweep_crossing(flop, ps, relaxed, answer_ps: float, runs_dir) -> tuple[float
 @pytest.mark.parametrize("timing_type", ["setup_rising", "hold_rising"])
 def test_search_agrees_with_a_plain_sweep(own_build, flop, timing_type):
     ps = probe_setup(flop, timing_type)
-    relaxed = characterise.relaxed_clock_to_q(ps, flop[1], flop[2])
-    found = characterise.search_entry(ps, flop[1], flop[2], [])
+    relaxed = constraints.relaxed_clock_to_q(ps, flop[1], flop[2])
+    found = constraints.search_entry(ps, flop[1], flop[2], [])
     swept, table = sweep_crossing(flop, ps, relaxed, found.margin_ps, own_build / "runs")
     assert abs(swept - found.margin_ps) <= AGREE_PS, (found.margin_ps, found.runs, table)
     # the sweep passes and fails on one side each of the crossing: a single crossing in the window
@@ -235,9 +235,9 @@ def test_search_agrees_with_a_plain_sweep(own_build, flop, timing_type):
 
 
 def test_relaxed_setup_run_that_does_not_capture_fails(flop, monkeypatch):
-    monkeypatch.setattr(characterise, "read_probe", lambda *a, **k: Probe(False))
+    monkeypatch.setattr(constraints, "read_probe", lambda *a, **k: Probe(False))
     with pytest.raises(ScantError, match="^E528 .*relaxed probe 1000 ps ahead did not capture"):
-        characterise.relaxed_clock_to_q(probe_setup(flop, "setup_rising"), flop[1], flop[2])
+        constraints.relaxed_clock_to_q(probe_setup(flop, "setup_rising"), flop[1], flop[2])
 
 
 def test_relaxed_setup_run_carries_the_data_edge(flop):
@@ -245,11 +245,11 @@ def test_relaxed_setup_run_carries_the_data_edge(flop):
     ps = probe_setup(flop, "setup_rising")
     held = run.run_single(characterise.clock_arc_deck(
         ps.spec, ps.spec.arcs[0], flop[1], flop[2], ps.captured_data, ps.clock_slew_ps, ps.load_ff))
-    relaxed, _ = characterise.relaxed_clock_to_q(ps, flop[1], flop[2])
+    relaxed, _ = constraints.relaxed_clock_to_q(ps, flop[1], flop[2])
     print(f"relaxed setup clock-to-Q {relaxed:.3f} ps, data held from the start {held['cell_delay'] * 1e12:.3f} ps")
     assert relaxed != pytest.approx(held["cell_delay"] * 1e12, abs=1e-3)
     hold = probe_setup(flop, "hold_rising")
-    assert characterise.relaxed_clock_to_q(hold, flop[1], flop[2])[0] == pytest.approx(
+    assert constraints.relaxed_clock_to_q(hold, flop[1], flop[2])[0] == pytest.approx(
         run.run_single(characterise.clock_arc_deck(hold.spec, hold.spec.arcs[0], flop[1], flop[2],
                                                    hold.captured_data, hold.clock_slew_ps,
                                                    hold.load_ff))["cell_delay"] * 1e12, abs=1e-9)
@@ -262,7 +262,7 @@ def test_threshold_time_is_where_the_edge_crosses_its_trip_point(flop, pct, risi
     _, point, header = flop
     sup = point.supplies
     edge = characterise.pwl_edge(header, 320.0, rising, sup, 0.0)
-    at = characterise.threshold_time(header, 320.0, pct, rising)
+    at = constraints.threshold_time(header, 320.0, pct, rising)
     times, volts = zip(*edge)
     order = np.argsort(volts)
     crossing = float(np.interp(sup.level(pct), np.array(volts)[order], np.array(times)[order]))
@@ -288,14 +288,14 @@ Values:
 
 
 def test_raw_start_reads_the_first_point():
-    assert characterise.read_raw_start(RAW, "test") == {"time": 0.0, "clk": 0.1, "xdut.n_12_1": 0.520095}
+    assert constraints.read_raw_start(RAW, "test") == {"time": 0.0, "clk": 0.1, "xdut.n_12_1": 0.520095}
 
 
 @pytest.mark.parametrize("garble", [("No. Variables: 3", "No. Variables: 4"), ("5.200950e-01", "5.2.0e-01"),
                                     ("Values:", "Valeurs:"), ("5.200950e-01", "nan")])
 def test_garbled_raw_start_fails(garble):
     with pytest.raises(ScantError, match="^E529"):
-        characterise.read_raw_start(RAW.replace(*garble), "test")
+        constraints.read_raw_start(RAW.replace(*garble), "test")
 
 
 def test_probe_from_its_start_state_agrees_with_its_own_operating_point(own_build):
@@ -303,10 +303,10 @@ def test_probe_from_its_start_state_agrees_with_its_own_operating_point(own_buil
     spec = kit.cell_spec(CELL)
     point = characterise.point_for(CELL, "dv50_vw500")
     header = kit.read_header(spec.group)
-    ps = characterise.ProbeSetup(spec, "QN", "setup_rising", False, 40.0, 40.0, characterise.constraint_load(CELL))
-    start = characterise.start_nodeset(ps, point)
+    ps = constraints.ProbeSetup(spec, "QN", "setup_rising", False, 40.0, 40.0, constraints.constraint_load(CELL))
+    start = constraints.start_nodeset(ps, point)
     assert "xdut." in start and "n_m11_g" not in start.lower()  # the .ic nets stay with their .ic
-    jobs = [characterise.probe_deck(ps, point, header, 30.0, 190.0, 20.0, start=s) for s in ("", start)]
+    jobs = [constraints.probe_deck(ps, point, header, 30.0, 190.0, 20.0, start=s) for s in ("", start)]
     plain, started = run.run_jobs(jobs, runs_dir=own_build / "runs")
     print(f"clock-to-Q {plain['clk_to_q'] * 1e12:.4f} ps from its own operating point, "
           f"{started['clk_to_q'] * 1e12:.4f} ps from the start state")

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from scant_margin import characterise, kit, netlist, run
+from scant_margin import characterise, constraints, kit, netlist, run
 
 CELL = "DFFHQNx1_ASAP7_75t_R"
 CORNER = "dv50_vw500"
@@ -94,7 +94,7 @@ def flop(own_build):
     point = characterise.point_for(CELL, CORNER)
     assert (point.supplies.vdd, point.supplies.vss) == (0.6, 0.1), point.supplies
     return Flop(spec, point, kit.read_header(spec.group), tuple(kit.cell_ports(CELL)),
-                characterise.constraint_load(CELL), own_build / "runs")
+                constraints.constraint_load(CELL), own_build / "runs")
 
 
 # ---------------------------------------------------------------- the test's own decks
@@ -247,9 +247,9 @@ def locate(flop: Flop, entry: Entry, centre: float, relaxed_ps: float,
 def searched(flop):
     """search_entry's answer for each entry; the four searches run at once."""
     def one(entry):
-        probe_setup = characterise.ProbeSetup(flop.spec, flop.spec.outputs[0], entry.timing_type,
-                                              entry.data_rising, DATA_SLEW_PS, CLOCK_SLEW_PS, flop.load_ff)
-        return characterise.search_entry(probe_setup, flop.point, flop.header, [])
+        probe_setup = constraints.ProbeSetup(flop.spec, flop.spec.outputs[0], entry.timing_type,
+                                             entry.data_rising, DATA_SLEW_PS, CLOCK_SLEW_PS, flop.load_ff)
+        return constraints.search_entry(probe_setup, flop.point, flop.header, [])
 
     t0 = time.perf_counter()
     with ThreadPoolExecutor(max_workers=len(ENTRIES)) as pool:

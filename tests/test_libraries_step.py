@@ -5,7 +5,7 @@ import json
 import flop_case as case
 import pytest
 
-from scant_margin import characterise, check_constraints as cc, cli, liberty, netlist
+from scant_margin import characterise, check_constraints as cc, cli, constraints, liberty, netlist
 from scant_margin.errors import LibertyError, RunError
 
 FLOP, INV = case.FLOP, "INVx1_ASAP7_75t_R"
@@ -23,7 +23,7 @@ def build(tmp_path, monkeypatch):
     monkeypatch.setattr(netlist, "write_cell_netlist", lambda cell, corner: tmp_path / f"{corner}_{cell}.sp")
     monkeypatch.setattr(characterise, "point_for", lambda cell, corner: f"point {corner}")
     calls = []
-    monkeypatch.setattr(characterise, "search_entry", case.fake_search(calls))
+    monkeypatch.setattr(constraints, "search_entry", case.fake_search(calls))
     case.store_fit_points(cells)
     for corner in (case.HELD_OUT, OTHER):
         case.store(cells, case.flop_result(corner, predicted=True))
@@ -107,7 +107,7 @@ def test_no_library_is_renamed_while_a_search_raises(build, monkeypatch, capsys)
     library.parent.mkdir(parents=True)
     library.write_text("/* the library of an earlier build */\n")
     failure = RunError("E304 ngspice failed (exit 1): deck 'constraint_probe' in run folder build/runs/w0")
-    monkeypatch.setattr(characterise, "search_entry",
+    monkeypatch.setattr(constraints, "search_entry",
                         case.fake_search([], failure, ("setup_rising", True, 5.0, 320.0)))
     assert _libraries(case.HELD_OUT) == 1
     err = capsys.readouterr().err
