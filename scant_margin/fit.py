@@ -1,12 +1,4 @@
-"""The fit: every table entry over (dvth, vwin) from the nine fit points, and tables at any grid point.
-
-Architecture section 8: per entry, the alpha-power form t = k * vwin / (vwin - vt - dvth)^a + t0 (four
-parameters, least squares from a fixed start) on the fit points; accepted when it meets max(1%, 0.5 ps)
-(delay, slew) or 0.5 ps (constraints: they cross zero, so no relative test) at each of its own points;
-else the entry falls back to a monotone piecewise-cubic interpolation over the fit lattice. Pin
-capacitance and leakage follow the piecewise-cubic interpolation (leakage in its logarithm).
-The fit takes fit points only: a held-out point given as input is refused.
-"""
+"""The fit of every table entry over the grid."""
 from __future__ import annotations
 
 import json
@@ -24,6 +16,10 @@ ROOT = Path(__file__).resolve().parent.parent
 CELLS_DIR = ROOT / "build" / "cells"
 FIT_DIR = ROOT / "build" / "fit"
 DELAY_PCT, DELAY_PS, CONSTRAINT_PS = 1.0, 0.5, 0.5
+# The lattice fallback (kind, window coordinate) of delay and slew entries and of constraint entries.
+# Constraints take the window as 1 / (vwin - 0.25 V): over the nine fit points of DFFHQNx1 it gives the
+# least leave-one-out error of the forms compared by 'scant-margin fit-forms' (reports/accuracy.md).
+FALLBACK = {False: ("pchip", "vwin"), True: ("pchip", "inverse")}
 
 
 class FitError(ScantError):
@@ -155,7 +151,8 @@ def fit_cell(cell: str, corners: list[str], cells_dir: Path = CELLS_DIR) -> dict
         stack = np.stack(tables)  # corner x i x j
         entries = [[fit_entry(dvth_v, vwin_v, stack[:, i, j], constraint).__dict__
                     for j in range(stack.shape[2])] for i in range(stack.shape[1])]
-        models[f"{group}/{kind}"] = {"constraint": constraint, "entries": entries}
+        models[f"{group}/{kind}"] = {"constraint": constraint, "fallback": list(FALLBACK[constraint]),
+                                     "entries": entries}
     return {"cell": cell, "corners": corners, "dvth_mv": d_axis, "vwin_mv": w_axis,
             "models": models, "reference": ref["corner"],
             "constraint_fingerprint": next(iter(fingerprints), None)}
@@ -166,8 +163,11 @@ def _value_at(model: dict, i: int, j: int, values_by_corner: dict, corners, d_ax
     e = model["entries"][i][j]
     if e["form"] == "alpha":
         return float(alpha_power(e["params"], dvth_mv / 1000, vwin_mv / 1000))
-    grid = np.array([[values_by_corner[aging.corner_name(d, w)][i][j] for w in w_axis] for d in d_axis])
-    return lattice_interpolate(d_axis, w_axis, grid, dvth_mv, vwin_mv)
+    kind, coordinate = model["fallback"]
+    lattice = [(d, w) for d in d_axis for w in w_axis]
+    values = [values_by_corner[aging.corner_name(d, w)][i][j] for d, w in lattice]
+    return forms.lattice_value([d / 1000 for d, _ in lattice], [w / 1000 for _, w in lattice], values,
+                               dvth_mv / 1000, vwin_mv / 1000, kind, coordinate)
 
 
 def predict_cell(fitted: dict, corner: str, cells_dir: Path = CELLS_DIR) -> dict:

@@ -315,3 +315,32 @@ def test_fit_refuses_fit_points_searched_under_different_fingerprints(tmp_path, 
         _write(tmp_path, corner, _with_constraint(corner, odd if corner == "dv25_vw500" else "aaaa000011112222"))
     with pytest.raises(FitError, match="E549"):
         fit.fit_cell(CELL, FIT_CORNERS, tmp_path)
+
+
+def _inverse_law(corner: str, i: int, j: int) -> float:
+    """Linear in the shift and in 1 / (vwin - 0.25 V) with a strong cross term, crossing zero: the
+    alpha-power law misses it by more than 0.5 ps, so the entry falls back."""
+    point = aging.parse_corner(corner)
+    d, u = point.dvth_mv / 1000, 1.0 / (point.vwin_mv / 1000 - 0.25)
+    return -60.0 + 10.0 * i + 3.0 * j + 900.0 * d + 25.0 * u - 500.0 * d * u
+
+
+@pytest.mark.parametrize("corner", ["dv12p5_vw650", "dv37p5_vw550", "dv12p5_vw550", "dv37p5_vw650"])
+def test_constraint_fallback_is_piecewise_cubic_in_the_inverse_window(tmp_path, corner):
+    for c in FIT_CORNERS:
+        result = _with_constraint(c, "aaaa000011112222")
+        result["constraints"][0]["tables"] = {
+            kind: [[_inverse_law(c, i, j) + (0.5 if kind == "fall_constraint" else 0.0) for j in range(2)]
+                   for i in range(2)] for kind in ("rise_constraint", "fall_constraint")}
+        _write(tmp_path, c, result)
+    fitted = fit.fit_cell(CELL, FIT_CORNERS, tmp_path)
+    model = fitted["models"]["con:A<-A:setup_rising/rise_constraint"]
+    assert model["fallback"] == ["pchip", "inverse"]
+    assert fitted["models"]["arc:A->Y/cell_rise"]["fallback"] == ["pchip", "vwin"]
+    assert {e["form"] for row in model["entries"] for e in row} == {"pchip"}
+    predicted = fit.predict_cell(fitted, corner, tmp_path)["constraints"][0]["tables"]
+    for i in range(2):
+        for j in range(2):
+            print(f"{corner} rise_constraint[{i}][{j}]: {predicted['rise_constraint'][i][j]:.4f} ps")
+            assert predicted["rise_constraint"][i][j] == pytest.approx(_inverse_law(corner, i, j), abs=1e-9)
+            assert predicted["fall_constraint"][i][j] == pytest.approx(_inverse_law(corner, i, j) + 0.5, abs=1e-9)

@@ -1,8 +1,9 @@
 # Design review: what shows each finding
 
-The project's review table. For each finding of the design review of the first plan (R1–R14) and
-each case of the second review of the plan (S1–S4), the test or run that shows it handled, or "not
-built yet" with the issue that builds it. A test named here was run in the run named with it.
+The project's review table. For each finding of the design review of the first plan (R1–R14), of the
+review of the changed plan (R15–R19) and each case of the second review of the plan (S1–S4), the test
+or run that shows it handled, or "not built yet" with the issue that builds it. A test named here was
+run in the run named with it.
 
 ## First review (R1–R14)
 
@@ -22,6 +23,16 @@ built yet" with the issue that builds it. A test named here was run in the run n
 | R12 | per-point refinement gives different indexes | one index per table, the union over the fit points built (`build/index/CELL.json`); `check_tables.py` refuses tables whose index differs between points (`tests/test_check_tables.py`), and so does `fit.py` (`tests/test_fit.py`: the same shape on another index at one fit point fails). |
 | R13 | CharLib's environment | not built yet: `second_opinion.py` (pending `scant-margin:build:second-opinion`). |
 | R14 | derates above 2.0 over the nominal library | not built yet: the SDC over the same-window fresh library (pending `scant-margin:build:derates`). |
+
+## Review of the changed plan (R15–R19)
+
+| # | finding, in short | shown by |
+|---|---|---|
+| R15 | DFFHQNx1 at two fit points in CI: no fit, no flop at a held-out corner | not built yet: issue 'DFFHQNx1 at nine fit points in CI, at half the runs'. Pending `scant-margin:budget:DFFHQNx1-fit-points`. |
+| R16 | an enabled clock-gate probe passed on a clipped GCLK | not built yet (ICGx1); pending `scant-margin:cells:ICGx1_ASAP7_75t_R`, `scant-margin:arc-classes:clock-gate`. |
+| R17 | thresholds at pct·Vdd and a writer that swaps rise and fall constraints go unseen | `tests/test_constraint_sweep_aged.py`: at dv50_vw500, 320 ps data slew, 5 ps clock slew, both data edges, one setup_rising and one hold_rising entry, a sweep whose decks, edges and thresholds are written in the test agrees with the search within 1 ps, and the same sweep with the data threshold at pct·Vdd lands more than 1 ps away on every entry. `tests/test_check_constraints.py` and `tests/test_libraries_step.py`: check-constraints reads the Liberty file as written, a copy with `rise_constraint` and `fall_constraint` swapped fails, an entry moved 2.1 ps fails and 1.9 ps passes, a search that raises fails. |
+| R18 | probe counts, a form rejected on held-out values, a corner silently without its path gate | the fit forms are compared by leave-one-out error over the nine fit points (`scant-margin fit-forms`, `tests/test_forms.py`); the path gate is not built yet (pending `scant-margin:build:correlation`). |
+| R19 | derates per library cell, not per cell class | not built yet: `derate.py` (pending `scant-margin:build:derates`). |
 
 ## Second review (S1–S4)
 
