@@ -528,9 +528,10 @@ def index_path(cell: str) -> Path:
     return INDEX_DIR / f"{cell}.json"
 
 
-def refine_cell(cell: str, corners: list[str]) -> dict:
+def refine_cell(cell: str, corners: list[str], refine_constraints: bool = True) -> dict:
     """Refine every arc's and constraint's index over the given fit points; store the index in
-    build/index/CELL.json and the constraint tables searched on it in build/index/CELL.CORNER.json."""
+    build/index/CELL.json and the constraint tables searched on it in build/index/CELL.CORNER.json.
+    Without `refine_constraints` the constraint tables keep the shipped index."""
     # Import late: constraints.py imports this module
     from . import constraints
 
@@ -545,7 +546,10 @@ def refine_cell(cell: str, corners: list[str]) -> dict:
     for arc in spec.arcs:
         idx = refine_arc(cell, arc, points, header)
         result[f"{arc.related_pin}->{arc.pin}"] = idx.__dict__
-    result.update(constraints.refine_constraints(cell, corners, points, header))
+    if refine_constraints:
+        result.update(constraints.refine_constraints(cell, corners, points, header))
+    else:
+        result.update(constraints.shipped_constraint_index(cell, corners))
     path = index_path(cell)
     path.parent.mkdir(parents=True, exist_ok=True)
     _write_json(path, result)

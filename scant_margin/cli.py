@@ -38,6 +38,13 @@ def check_fit_corner(name: str) -> str:
     return name
 
 
+def check_constraint_index(text: str) -> bool:
+    """True for a refined constraint index, False for the shipped one."""
+    if text not in ("refined", "shipped"):
+        raise ScantError(f"E122 constraint index '{text}' is not refined or shipped")
+    return text == "refined"
+
+
 def check_fit_list_or_none(text: str) -> list[str]:
     """Fit points, or 'none' (an empty list: reuse the stored index)."""
     return [] if text == "none" else _list(check_fit_corner)(text)
@@ -55,13 +62,19 @@ def _list(checker):
 # ---------------------------------------------------------------- steps
 
 
-def _entry_runs_since(start: int) -> str:
-    """Runs per constraint entry searched since `start` (probes plus its relaxed run)."""
+CONSTRAINT_DECKS = ("constraint_probe", "relaxed_probe", "relaxed_clk_to_q", "probe_start")
+
+
+def _entry_runs_since(start: int, before: dict) -> str:
+    """Probes per constraint entry searched since `start`, and the ngspice runs that the searches
+    made (probes, relaxed runs and start states not read from the cache) per entry."""
     runs = constraints.CONSTRAINT_RUNS[start:]
     if not runs:
         return "no constraint entry searched"
-    return (f"{len(runs)} constraint entries searched, {sum(runs) / len(runs):.2f} runs an entry "
-            f"on average, {max(runs)} at most")
+    made = sum(run.STATS.get(f"simulated:{d}", 0) - before.get(f"simulated:{d}", 0) for d in CONSTRAINT_DECKS)
+    return (f"{len(runs)} constraint entries searched, {sum(runs) / len(runs):.2f} probes an entry "
+            f"on average, {max(runs)} at most; {made} constraint runs simulated, {made / len(runs):.2f} "
+            "an entry")
 
 
 def _runs_since(before: dict) -> str:
@@ -72,7 +85,7 @@ def _runs_since(before: dict) -> str:
     return f"{jobs} runs asked, {sims} simulated, {jobs - sims} from the cache{per}"
 
 STEPS = {}
-OPTIONAL = ("--refine-over", "--signoff", "--forms")
+OPTIONAL = ("--refine-over", "--signoff", "--forms", "--constraint-index")
 
 
 def step(name: str, help_text: str, args: list[tuple[str, object, str]]):
@@ -92,15 +105,20 @@ def do_netlists(a):
             print(netlist.write_cell_netlist(cell, corner).relative_to(ROOT))
 
 
+CONSTRAINT_INDEX_HELP = "refined (default) or shipped: the constraint tables' index"
+
+
 @step("refine", "refine each arc's index over fit points (build/index/CELL.json)",
       [("--cells", _list(check_cell), "cells, comma-separated"),
-       ("--corners", _list(check_fit_corner), "fit points, comma-separated")])
+       ("--corners", _list(check_fit_corner), "fit points, comma-separated"),
+       ("--constraint-index", check_constraint_index, CONSTRAINT_INDEX_HELP)])
 def do_refine(a):
+    refined = True if a.constraint_index is None else a.constraint_index
     for cell in a.cells:
         t0, before, start = time.time(), dict(run.STATS), len(constraints.CONSTRAINT_RUNS)
-        result = characterise.refine_cell(cell, a.corners)
+        result = characterise.refine_cell(cell, a.corners, refined)
         print(f"{cell} refined over {','.join(a.corners)}: {_runs_since(before)}; "
-              f"{_entry_runs_since(start)}")
+              f"{_entry_runs_since(start, before)}")
         for arc, idx in result.items():
             print(f"{cell} {arc}: index_1 {len(idx['index_1'])}, index_2 {len(idx['index_2'])}, "
                   f"misses {len(idx['misses'])} ({time.time() - t0:.1f} s)")
@@ -118,7 +136,7 @@ def do_characterise(a):
             t0, before, start = time.time(), dict(run.STATS), len(constraints.CONSTRAINT_RUNS)
             path = characterise.characterise_cell(cell, corner)
             print(f"{cell} {corner}: {path.relative_to(ROOT)} ({time.time() - t0:.1f} s; "
-                  f"{_runs_since(before)}; {_entry_runs_since(start)})")
+                  f"{_runs_since(before)}; {_entry_runs_since(start, before)})")
             for s in json.loads(path.read_text()).get("leakage_left_out", []):
                 if s["value"] is None:
                     print(f"W706 {cell} {corner} leakage state {s['when']} left out: {s['reason']}")
@@ -192,12 +210,13 @@ def _shown(path: Path) -> str:
       [("--cells", _list(check_cell), "cells, comma-separated"),
        ("--corners", _list(check_corner), "grid points, comma-separated"),
        ("--refine-over", check_fit_list_or_none, "fit points whose union sets the index "
-        "(default: the fit points among --corners; none: reuse build/index)")])
+        "(default: the fit points among --corners; none: reuse build/index)"),
+       ("--constraint-index", check_constraint_index, CONSTRAINT_INDEX_HELP)])
 def do_build(a):
     fit = {p.name for p in aging.fit_points()}
     over = a.refine_over if a.refine_over is not None else [c for c in a.corners if c in fit]
     if over:
-        do_refine(argparse.Namespace(cells=a.cells, corners=over))
+        do_refine(argparse.Namespace(cells=a.cells, corners=over, constraint_index=a.constraint_index))
     do_characterise(a)
     do_check_tables(a)
     do_liberty(a)

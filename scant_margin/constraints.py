@@ -1,6 +1,7 @@
 """Constraint probes and tables."""
 from __future__ import annotations
 
+import dataclasses
 import hashlib
 import json
 import re
@@ -13,7 +14,7 @@ import numpy as np
 from . import aging, kit, netlist, run, search
 from .characterise import (CELLS_DIR, INDEX_DIR, ROOT, T_START_PS, TSTEP_PS, ArcIndex, Point, _indexed,
                            _ports, _pwl_text, _side_sources, _write_json, captured_output, clock_arc_deck,
-                           deck_template, pwl_edge, refine_index, storage_lines)
+                           deck_template, point_for, pwl_edge, refine_index, storage_lines)
 from .errors import TableError
 
 
@@ -182,24 +183,30 @@ def relaxed_clock_to_q(ps: ProbeSetup, point: Point, header: kit.Header) -> tupl
     """Clock-to-Q and output transition (ps) with the data settled long before the edge."""
     arc = next(a for a in ps.spec.arcs if a.pin == ps.pin and a.related_pin == ps.spec.clocked.clock)
     job = clock_arc_deck(ps.spec, arc, point, header, ps.captured_data, ps.clock_slew_ps, ps.load_ff)
-    res = run.run_single(job)
+    res = run.run_single(dataclasses.replace(job, deck="relaxed_clk_to_q"))
     held_ps, held_tr = res["cell_delay"] * 1e12, res["transition"] * 1e12
 
     # Keep the held data for a hold check: its probes hold the old data from the start too
     if not ps.is_setup:
         return held_ps, held_tr
 
-    # Probe 1 ns ahead for a setup check
-    job = probe_deck(ps, point, header, RELAXED_MARGIN_PS, held_ps, held_tr)
+    # Probe 1 ns ahead for a setup check, the data edge at the driver's shortest slew: 1 ns ahead a
+    # 320 ps data edge moves clock-to-Q by 0.01 ps against a 5 ps one (dv0_vw700, dv50_vw500), so one
+    # relaxed probe serves every data slew
+    shared = dataclasses.replace(ps, data_slew_ps=float(header.driver.slews[0]))
+    job = dataclasses.replace(probe_deck(shared, point, header, RELAXED_MARGIN_PS, held_ps, held_tr),
+                              deck="relaxed_probe")
     res = run.run_single(job)
-    if not read_probe(res, ps, point, held_ps, job).captured:
+    if not read_probe(res, shared, point, held_ps, job).captured:
         raise TableError(f"E528 {ps.spec.name} {ps.timing_type} at {point.corner}: the relaxed probe "
                          f"{RELAXED_MARGIN_PS:g} ps ahead did not capture, deck '{job.deck}'")
     return res["clk_to_q"] * 1e12, held_tr
 
 
-def search_entry(ps: ProbeSetup, point: Point, header: kit.Header, seeds: list) -> search.SearchResult:
-    """One constraint entry: the margin at which clock-to-Q is pushed out by 10%."""
+def search_entry(ps: ProbeSetup, point: Point, header: kit.Header, seeds: list,
+                 slope: float | None = None) -> search.SearchResult:
+    """One constraint entry: the margin at which clock-to-Q is pushed out by 10%; `slope` is a
+    neighbour's log push-out slope near its crossing."""
     relaxed_ps, relaxed_tr = relaxed_clock_to_q(ps, point, header)
 
     def probe(margin: float) -> search.Probe:
@@ -207,7 +214,7 @@ def search_entry(ps: ProbeSetup, point: Point, header: kit.Header, seeds: list) 
         return read_probe(run.run_single(job), ps, point, relaxed_ps, job)
 
     try:
-        return search.find_margin(probe, seeds)
+        return search.find_margin(probe, seeds, slope=slope)
     except search.SearchError as exc:
         raise search.SearchError(
             f"{exc}: {ps.spec.name} {ps.timing_type} {'rise' if ps.data_rising else 'fall'}_constraint "
@@ -216,34 +223,33 @@ def search_entry(ps: ProbeSetup, point: Point, header: kit.Header, seeds: list) 
 
 
 def constraint_tables(spec: kit.CellSpec, con: kit.Constraint, timing_type: str, point: Point,
-                      header: kit.Header, d_slews, clk_slews, load_ff: float, seed_fn=None,
+                      header: kit.Header, d_slews, clk_slews, load_ff: float, seeder: Seeder | None = None,
                       memo: dict | None = None) -> dict:
     """rise_constraint / fall_constraint (ps) of one check over (data slew, clock slew).
 
-    Each row (data edge, data slew) is a chain over the clock slews, each entry seeded from the one
-    before it and from seed_fn(kind, data slew, clock slew) (the same entry at the nearest built point).
-    An entry already in `memo` ((kind, data slew, clock slew) -> ps, searched at this same point) is
-    taken from it, not searched again; new results are added to it.
+    Each row (data edge, data slew) is a chain over the clock slews: each entry is seeded from the one
+    before it and from the same table at another grid point (`seeder`), and takes the slope of the one
+    before it. An entry already in `memo` ((kind, data slew, clock slew) -> ps, searched at this same
+    point) is taken from it, not searched again; new results are added to it.
     """
     pin = next(a.pin for a in spec.arcs if a.related_pin == con.related_pin)
     memo = {} if memo is None else memo
+    seeder = seeder or Seeder(None, None)
 
     def chain(data_rising: bool, i: int) -> list:
         kind = "rise_constraint" if data_rising else "fall_constraint"
-        out, previous = [], None
+        out, previous, slope = [], None, None
         for j, clk_slew in enumerate(clk_slews):
             key = (kind, float(d_slews[i]), float(clk_slew))
             if key in memo:
                 previous = memo[key]
                 out.append((j, previous, None))
                 continue
-            seeds = list(seed_fn(kind, d_slews[i], clk_slew)) if seed_fn else []
-            if previous is not None:
-                seeds.append(previous)
             ps = ProbeSetup(spec, pin, timing_type, data_rising, d_slews[i], clk_slew, load_ff)
-            result = search_entry(ps, point, header, seeds[-2:])
-            previous = result.margin_ps
-            out.append((j, result.margin_ps, result.runs + 1))  # its probes and its relaxed run
+            seeds = seeder.seeds(ps, point, kind, clk_slews, j, previous)
+            result = search_entry(ps, point, header, seeds, slope)
+            previous, slope = result.margin_ps, result.slope or slope
+            out.append((j, result.margin_ps, result.runs))
         return out
 
     tables = {k: np.zeros((len(d_slews), len(clk_slews))) for k in ("rise_constraint", "fall_constraint")}
@@ -334,31 +340,58 @@ def constraint_load(cell: str) -> float:
     return float(min(shipped.index[(a.related_pin, a.pin)][1][0] for a in spec.arcs))
 
 
-def _interp_seed(table: dict | None, kind: str, d_slew: float, clk_slew: float) -> list:
-    """The same entry at another grid point, interpolated on that point's index."""
-    if not table:
-        return []
-    x1, x2 = np.array(table["index_1"]), np.array(table["index_2"])
-    t = np.array(table["tables"][kind])
-    i = int(np.clip(np.searchsorted(x1, d_slew) - 1, 0, len(x1) - 2))
-    j = int(np.clip(np.searchsorted(x2, clk_slew) - 1, 0, len(x2) - 2))
-    u = (d_slew - x1[i]) / (x1[i + 1] - x1[i])
-    v = (clk_slew - x2[j]) / (x2[j + 1] - x2[j])
-    return [float((1 - u) * (1 - v) * t[i, j] + u * (1 - v) * t[i + 1, j]
-                  + (1 - u) * v * t[i, j + 1] + u * v * t[i + 1, j + 1])]
+@dataclass
+class Seeder:
+    """Seeds of a table's searches from the same table at another grid point."""
+
+    table: dict | None  # that point's constraint table: index_1, index_2, tables
+    point: Point | None  # that point, for its relaxed clock-to-Q
+    header: kit.Header | None = None
+
+    def value(self, kind: str, d_slew: float, clk_slew: float) -> float | None:
+        """The entry there, interpolated on that point's index."""
+        if not self.table:
+            return None
+        x1, x2 = np.array(self.table["index_1"]), np.array(self.table["index_2"])
+        t = np.array(self.table["tables"][kind])
+        i = int(np.clip(np.searchsorted(x1, d_slew) - 1, 0, len(x1) - 2))
+        j = int(np.clip(np.searchsorted(x2, clk_slew) - 1, 0, len(x2) - 2))
+        u = (d_slew - x1[i]) / (x1[i + 1] - x1[i])
+        v = (clk_slew - x2[j]) / (x2[j + 1] - x2[j])
+        return float((1 - u) * (1 - v) * t[i, j] + u * (1 - v) * t[i + 1, j]
+                     + (1 - u) * v * t[i, j + 1] + u * v * t[i + 1, j + 1])
+
+    def ratio(self, ps: ProbeSetup, here: Point) -> float:
+        """Relaxed clock-to-Q here over there: constraints scale about as the cell's delay does."""
+        if self.point is None or self.header is None or self.point.corner == here.corner:
+            return 1.0
+        return relaxed_clock_to_q(ps, here, self.header)[0] / relaxed_clock_to_q(ps, self.point, self.header)[0]
+
+    def seeds(self, ps: ProbeSetup, here: Point, kind: str, clk_slews, j: int, previous) -> list:
+        """The entry there scaled by the ratio, moved onto this point's previous entry where there is
+        one: of DFFHQNx1's fit points each from its nearest, that seed was 0.69 ps off at the median
+        and 5.4 ps at worst, the scaled entry alone 2.3 and 19 ps."""
+        there = self.value(kind, ps.data_slew_ps, clk_slews[j])
+        if there is None:
+            return [] if previous is None else [previous]
+        ratio = self.ratio(ps, here)
+        if previous is None or j == 0:
+            return [there * ratio]
+        step = there - self.value(kind, ps.data_slew_ps, clk_slews[j - 1])
+        return [previous + step * ratio, previous]
 
 
-def nearest_built(cell: str, corner: str, known: dict) -> dict | None:
-    """Tables of the grid point nearest to `corner` among those known (lattice steps as distance)."""
+def nearest_built(cell: str, corner: str, known: dict) -> tuple[str | None, dict | None]:
+    """(corner, tables) of the grid point nearest to `corner` among those known (lattice steps as distance)."""
     here = aging.parse_corner(corner)
-    best, best_d = None, None
+    best, best_d = (None, None), None
     for other, tables in known.items():
         if other == corner or tables is None:
             continue
         o = aging.parse_corner(other)
         d = abs(o.dvth_mv - here.dvth_mv) / 12.5 + abs(o.vwin_mv - here.vwin_mv) / 50.0
         if best_d is None or d < best_d:
-            best, best_d = tables, d
+            best, best_d = (other, tables), d
     return best
 
 
@@ -369,10 +402,13 @@ def _constraint_simulator(spec, con, timing_type, header, load_ff, known: dict):
 
     def simulate(point, d_slews, clk_slews):
         # Seed from this point's own table first (a midpoint line, a re-run on a grown index)
-        near = known.get(point.corner) or nearest_built(spec.name, point.corner, known)
+        if known.get(point.corner):
+            seeder = Seeder(known[point.corner], point, header)
+        else:
+            corner, table = nearest_built(spec.name, point.corner, known)
+            seeder = Seeder(table, point_for(spec.name, corner) if corner else None, header)
         tables = constraint_tables(spec, con, timing_type, point, header, d_slews, clk_slews, load_ff,
-                                   lambda kind, d, c: _interp_seed(near, kind, d, c),
-                                   memos.setdefault(point.corner, {}))
+                                   seeder, memos.setdefault(point.corner, {}))
         if len(d_slews) > 1 and len(clk_slews) > 1:  # a whole table, not a midpoint line
             known[point.corner] = {"index_1": list(d_slews), "index_2": list(clk_slews),
                                    "tables": {k: v.tolist() for k, v in tables.items()},
@@ -417,6 +453,21 @@ def refine_constraints(cell: str, corners: list[str], points: list[Point], heade
     return result
 
 
+def shipped_constraint_index(cell: str, corners: list[str]) -> dict:
+    """The shipped index of every constraint table, unrefined."""
+    spec = kit.cell_spec(cell)
+    shipped = kit.shipped_cell(cell)
+    result = {}
+    for con in spec.constraints:
+        for timing_type in con.timing_types:
+            x = shipped.constraint_index.get((con.pin, con.related_pin, timing_type))
+            if x is None:
+                raise TableError(f"E516 shipped {cell} has no {timing_type} table of {con.pin}")
+            result[constraint_key(con, timing_type)] = ArcIndex([float(v) for v in x[0]], [float(v) for v in x[1]],
+                                                                list(corners), []).__dict__
+    return result
+
+
 def _stored_constraint(cell: str, corner: str, key: str) -> dict | None:
     path = INDEX_DIR / f"{cell}.{corner}.json"
     if not path.exists():
@@ -442,11 +493,13 @@ def constraints_at(spec: kit.CellSpec, point: Point, header: kit.Header, index: 
             else:
                 # Seed from this point's refinement tables, else from the nearest point built
                 known = {c.name: _built_constraint(spec.name, c.name, key) for c in aging.grid_points()}
-                near = stored or nearest_built(spec.name, point.corner, known)
+                if stored:
+                    seeder = Seeder(stored, point, header)
+                else:
+                    corner, table = nearest_built(spec.name, point.corner, known)
+                    seeder = Seeder(table, point_for(spec.name, corner) if corner else None, header)
                 found = constraint_tables(spec, con, timing_type, point, header, x1, x2,
-                                          constraint_load(spec.name),
-                                          lambda kind, d, c: _interp_seed(near, kind, d, c),
-                                          memo_from(stored, spec.name, point))
+                                          constraint_load(spec.name), seeder, memo_from(stored, spec.name, point))
                 tables = {k: v.tolist() for k, v in found.items()}
             out.append({"pin": con.pin, "related_pin": con.related_pin, "timing_type": timing_type,
                         "index_1": x1, "index_2": x2, "misses": misses, "tables": tables,

@@ -200,6 +200,7 @@ def _run_or_read(job: Job, folder: Path, key: str) -> dict:
     with _STATS_LOCK:
         STATS["simulated"] += 1
         STATS["seconds"] += time.perf_counter() - t0
+        STATS[f"simulated:{job.deck}"] = STATS.get(f"simulated:{job.deck}", 0) + 1
     cached.parent.mkdir(parents=True, exist_ok=True)
     tmp = cached.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")
     tmp.write_text(json.dumps(result))

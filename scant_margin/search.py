@@ -132,14 +132,13 @@ def find_margin(probe: Callable[[float], Probe], seeds: list[float], target: flo
                 resolution: float = RESOLUTION_PS, slope: float | None = None) -> SearchResult:
     """The smallest margin (to `resolution`) at which the probe still passes.
 
-    The closing aims each probe half a resolution past the crossing that the captured probes nearest
-    to it predict, on the side the bracket lacks; Illinois halving keeps a stale end from stalling it,
-    and a probe that did not capture closes by bisection."""
+    The closing takes the crossing that the captured probes nearest to it predict: an end within a
+    resolution of it is closed by one probe a resolution away, else the farther end moves to half a
+    resolution past it; two moves of one end in a row, or no prediction, bisect."""
     prober = _Prober(probe, target, 2 + MAX_DOUBLINGS)
-    (xf, pf), (xp, pp) = _bracket(prober, seeds, slope, resolution)
+    (xf, _), (xp, _) = _bracket(prober, seeds, slope, resolution)
     bracket_runs = len(prober.trace)
     prober.limit = bracket_runs + min(MAX_RUNS, run_limit(xp - xf, resolution))
-    gf, gp = _g(pf, target), _g(pp, target)
     same_side = 0  # probes in a row that moved the same end
     last = None
     try:
@@ -150,18 +149,26 @@ def find_margin(probe: Callable[[float], Probe], seeds: list[float], target: flo
                 x = (xf + xp) / 2  # a step-shaped push-out stalls the secant: bisect
                 same_side = 0
             else:
-                # Aim half a resolution past the crossing, toward the end that moved last
+                # Close from an end within a resolution of the crossing, else move the farther end
+                # to half a resolution past it
                 root = line[0]
-                x = root - resolution / 2 if last == "pass" else root + resolution / 2
+                if xp - root < resolution:
+                    x = xp - resolution
+                elif root - xf < resolution:
+                    x = xf + resolution
+                elif xp - root > root - xf:
+                    x = root + resolution / 2
+                else:
+                    x = root - resolution / 2
             x = min(max(x, xf + resolution / 2), xp - resolution / 2)
             r = prober(x)
             moved = "pass" if r.passes(target) else "fail"
             same_side = same_side + 1 if moved == last else 1
             last = moved
             if moved == "pass":
-                xp, gp = x, _g(r, target)
+                xp = x
             else:
-                xf, gf = x, _g(r, target)
+                xf = x
     except SearchError as exc:
         raise SearchError(f"{exc}; bracket [{xf:.4g}, {xp:.4g}] ps") from exc
     line = _secant(_captured(prober.trace, target))

@@ -141,3 +141,29 @@ def test_probe_that_never_passes_has_no_bracket():
 def test_probe_pushed_out_everywhere_has_no_bracket():
     with pytest.raises(SearchError, match="^E533"):
         find_margin(lambda x: Probe(True, 0.11), [0.0])
+
+
+# ---------------------------------------------------------------- seeds and the neighbour's slope
+
+
+@pytest.mark.parametrize("offset", [-1.5, -0.3, 0.3, 1.5])
+def test_a_near_seed_and_the_neighbours_slope_close_in_four_runs(offset):
+    # log push-out falls 0.25 a ps; the seed is `offset` ps from the crossing, the slope hint 20% off
+    probe = exp_probe(37.21, 20.0, 4.0)
+    result = find_margin(probe, [37.21 + offset], slope=-0.25 * 1.2)
+    print(f"seed {offset:+} ps: {result.runs} runs, slope {result.slope:.3f}")
+    assert_on_crossing(result, probe, 37.21)
+    assert result.runs <= 4
+    assert result.slope == pytest.approx(-0.25, rel=1e-3)
+
+
+@pytest.mark.parametrize("slope", [None, -0.05, -1.0], ids=["none", "shallow", "steep"])
+def test_a_wrong_or_missing_slope_still_reaches_the_crossing(slope):
+    probe = hyperbolic_probe(-7.95, -12.0)
+    assert_on_crossing(find_margin(probe, [-2.0], slope=slope), probe, -7.95)
+
+
+def test_a_positive_slope_is_not_taken():
+    # a push-out that grows with the margin would send the prediction the wrong way: doubling instead
+    probe = exp_probe(7.33, 4.0)
+    assert_on_crossing(find_margin(probe, [30.0], slope=+0.3), probe, 7.33)

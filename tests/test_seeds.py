@@ -1,0 +1,69 @@
+"""Seeds of constraint searches from another grid point, and the shipped constraint index."""
+import pytest
+
+from scant_margin import constraints, kit
+from scant_margin.characterise import Point
+
+FLOP = "DFFHQNx1_ASAP7_75t_R"
+CLOCK_SLEWS = [5.0, 10.0, 20.0]
+THERE = {"index_1": [5.0, 40.0], "index_2": CLOCK_SLEWS,
+         "tables": {"rise_constraint": [[10.0, 12.0, 15.0], [20.0, 23.0, 27.0]],
+                    "fall_constraint": [[-5.0, -4.0, -2.0], [1.0, 3.0, 6.0]]}}
+HERE = Point("dv50_vw500", None, None, None)
+THERE_POINT = Point("dv50_vw600", None, None, None)
+
+
+@pytest.fixture
+def ratio_1p5(monkeypatch):
+    """Relaxed clock-to-Q 150 ps here and 100 ps there."""
+    relaxed = {"dv50_vw500": 150.0, "dv50_vw600": 100.0}
+    monkeypatch.setattr(constraints, "relaxed_clock_to_q", lambda ps, point, header: (relaxed[point.corner], 20.0))
+
+
+def _setup(data_slew: float = 40.0):
+    spec = kit.cell_spec(FLOP)
+    return constraints.ProbeSetup(spec, "QN", "setup_rising", True, data_slew, CLOCK_SLEWS[1], 0.72)
+
+
+def test_first_entry_of_a_row_takes_the_scaled_entry_there(ratio_1p5):
+    seeder = constraints.Seeder(THERE, THERE_POINT, "header")
+    assert seeder.seeds(_setup(), HERE, "rise_constraint", CLOCK_SLEWS, 0, None) == [pytest.approx(20.0 * 1.5)]
+
+
+def test_later_entries_move_the_previous_one_by_the_scaled_step_there(ratio_1p5):
+    # there the row goes 20 -> 23 ps; here the previous entry is 31 ps: 31 + 3 * 1.5
+    seeder = constraints.Seeder(THERE, THERE_POINT, "header")
+    seeds = seeder.seeds(_setup(), HERE, "rise_constraint", CLOCK_SLEWS, 1, 31.0)
+    assert seeds == [pytest.approx(35.5), 31.0]
+    # the other table gives its own step: 1 -> 3 ps
+    assert seeder.seeds(_setup(), HERE, "fall_constraint", CLOCK_SLEWS, 1, 2.0)[0] == pytest.approx(5.0)
+
+
+def test_the_entry_there_is_interpolated_off_its_index(ratio_1p5):
+    # data slew 22.5 ps lies halfway between 5 and 40 ps: (15 + 27) / 2 at the last clock slew
+    seeder = constraints.Seeder(THERE, THERE_POINT, "header")
+    assert seeder.value("rise_constraint", 22.5, 20.0) == pytest.approx(21.0)
+    assert seeder.value("rise_constraint", 22.5, 15.0) == pytest.approx(((12.0 + 23.0) / 2 + 21.0) / 2)
+
+
+def test_no_table_there_seeds_from_the_previous_entry_only():
+    seeder = constraints.Seeder(None, None)
+    assert seeder.seeds(_setup(), HERE, "rise_constraint", CLOCK_SLEWS, 1, 31.0) == [31.0]
+    assert seeder.seeds(_setup(), HERE, "rise_constraint", CLOCK_SLEWS, 0, None) == []
+
+
+def test_the_same_point_is_not_scaled(monkeypatch):
+    monkeypatch.setattr(constraints, "relaxed_clock_to_q", lambda *a: pytest.fail("a relaxed run was asked"))
+    seeder = constraints.Seeder(THERE, HERE, "header")
+    assert seeder.seeds(_setup(), HERE, "rise_constraint", CLOCK_SLEWS, 0, None) == [20.0]
+
+
+def test_the_shipped_constraint_index_is_taken_unrefined():
+    index = constraints.shipped_constraint_index(FLOP, ["dv0_vw700", "dv50_vw500"])
+    shipped = kit.shipped_cell(FLOP).constraint_index
+    for timing_type in ("setup_rising", "hold_rising"):
+        entry = index[f"D<-CLK:{timing_type}"]
+        assert entry["index_1"] == list(shipped[("D", "CLK", timing_type)][0])
+        assert entry["index_2"] == list(shipped[("D", "CLK", timing_type)][1])
+        assert entry["misses"] == []
+        print(f"{timing_type}: {len(entry['index_1'])} x {len(entry['index_2'])}")
