@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import itertools
 import json
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
@@ -182,9 +183,53 @@ def captured_output(clocked: kit.Clocked, data: int) -> int:
     return 1 - data if clocked.output_inverts else data
 
 
+def start_state_deck(spec: kit.CellSpec, point: Point, data: int, storage: str, options: str,
+                     load_ff: float, pin: str, deck: str) -> run.Job:
+    """The operating point of a clocked cell's deck: the clock at rest, the data at `data`, the
+    storage lines of the deck, its options."""
+    clocked, sup = spec.clocked, point.supplies
+    nodes = {"VDD": "vdd", "VSS": "vss", clocked.clock: "clk", clocked.data: "data", pin: "out"}
+    values = dict(
+        cell=spec.name, clock=clocked.clock, data_pin=clocked.data, load_ff=f"{load_ff:g}",
+        corner=point.corner, temp_c=f"{point.temp_c:g}", models=point.models, netlist=point.netlist,
+        options=options, vdd=f"{sup.vdd:.6g}", vss=f"{sup.vss:.6g}",
+        clock_level=f"{sup.vss if clocked.clock_edge == 'rise' else sup.vdd:.6g}",
+        data_level=f"{sup.vdd if data else sup.vss:.6g}", ports=_ports(spec.name, nodes), storage=storage,
+    )
+    return run.Job(deck, deck_template("start_state").substitute(values), (), files=("start.raw",))
+
+
+def read_raw_start(text: str, where: str) -> dict:
+    """Node voltages at the first point of an ngspice ASCII raw file."""
+    lines = text.splitlines()
+    try:
+        count = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+        at = lines.index("Variables:")
+        names = [re.sub(r"^v\((.*)\)$", r"\1", lines[at + 1 + k].split()[1]) for k in range(count)]
+        first = lines.index("Values:") + 1
+        values = [float(lines[first].split()[1])] + [float(lines[first + k].split()[0]) for k in range(1, count)]
+    except (StopIteration, ValueError, IndexError) as exc:
+        raise TableError(f"E529 the start state of {where} is garbled: {exc}") from exc
+    if not all(np.isfinite(values)):
+        raise TableError(f"E529 the start state of {where} holds a value that is not finite")
+    return dict(zip(names, values))
+
+
+def nodeset_of(job: run.Job, storage: str, corner: str) -> str:
+    """.nodeset of every net of the cell in a start state, but those the storage lines set."""
+    state = read_raw_start(run.run_single(job)["file:start.raw"], f"deck '{job.deck}' at {corner}")
+    fixed = {m.lower() for m in re.findall(r"v\(([^)]+)\)", storage)}
+    nets = [(n, v) for n, v in sorted(state.items()) if n.lower().startswith("xdut.") and n.lower() not in fixed]
+    if not nets:
+        raise TableError(f"E529 the start state of deck '{job.deck}' at {corner} names no net of the cell")
+    lines = [" ".join(f"v({n})={v:.9g}" for n, v in nets[k:k + 6]) for k in range(0, len(nets), 6)]
+    return ".nodeset " + "\n+ ".join(lines)
+
+
 def clock_arc_deck(spec: kit.CellSpec, arc: kit.Arc, point: Point, header: kit.Header, data: int,
-                   slew_ps: float, load_ff: float) -> run.Job:
-    """Clock-to-Q with the data held at `data` long before the active clock edge."""
+                   slew_ps: float, load_ff: float, start: str | None = None) -> run.Job:
+    """Clock-to-Q with the data held at `data` long before the active clock edge; `start` is the
+    .nodeset of its starting state (default: from its start deck)."""
     clocked, sup, pct = spec.clocked, point.supplies, header.pct
     if clocked is None:
         raise TableError(f"E514 cell {spec.name} has no [clocked] description")
@@ -192,6 +237,7 @@ def clock_arc_deck(spec: kit.CellSpec, arc: kit.Arc, point: Point, header: kit.H
     clk_rising = clocked.clock_edge == "rise"
     side_text, nodes = _side_sources({clocked.data: data}, sup)
     nodes.update({"VDD": "vdd", "VSS": "vss", clocked.clock: "clk", arc.pin: "out"})
+    storage = storage_lines(clocked, 1 - q_new, q_new, sup)
     edge = pwl_edge(header, slew_ps, clk_rising, sup, T_START_PS)
     in_key, out_key = clocked.clock_edge, ("rise" if q_new else "fall")
     lower = pct[f"slew_lower_threshold_pct_{out_key}"]
@@ -203,7 +249,10 @@ def clock_arc_deck(spec: kit.CellSpec, arc: kit.Arc, point: Point, header: kit.H
         data_level=data, slew_ps=f"{slew_ps:g}", load_ff=f"{load_ff:g}", corner=point.corner, temp_c=f"{point.temp_c:g}",
         models=point.models, netlist=point.netlist, vdd=f"{sup.vdd:.6g}", vss=f"{sup.vss:.6g}",
         side_sources=side_text, pwl=_pwl_text([(0.0, edge[0][1])] + edge), ports=_ports(spec.name, nodes),
-        storage=storage_lines(clocked, 1 - q_new, q_new, sup),
+        storage=storage,
+        start=start if start is not None else nodeset_of(
+            start_state_deck(spec, point, data, storage, "", load_ff, arc.pin, "clk_to_q_start"), storage,
+            point.corner),
         tstep_ps=f"{TSTEP_PS:g}", tmax_ps=f"{edge[-1][0] + RUN_SLACK_PS:.6g}",
         stop_cmp=">" if q_new else "<", v_stop=f"{sup.level(past):.6g}",
         in_edge=in_key, out_edge=out_key,

@@ -144,8 +144,18 @@ def check_point(cell: str, corner: str, library: Path, cells_dir: Path = CELLS_D
                 "runs": found.runs, "library": str(library)}
 
     # Search the entries in parallel; a search that raises stops the check with its error
+    done = [0]
+
+    def counted(entry) -> dict:
+        row = direct(entry)
+        with constraints._PROGRESS_LOCK:
+            done[0] += 1
+            if constraints.on_progress is not None and (done[0] % 5 == 0 or done[0] == len(entries)):
+                constraints.on_progress(f"{cell} {corner} direct searches: {done[0]} of {len(entries)} entries")
+        return row
+
     with ThreadPoolExecutor(max_workers=max(1, len(entries))) as pool:
-        return list(pool.map(direct, entries))
+        return list(pool.map(counted, entries))
 
 
 def write_rows(rows: list[dict], path: Path) -> None:

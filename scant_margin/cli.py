@@ -332,6 +332,7 @@ def parser() -> argparse.ArgumentParser:
 
 def main(argv=None) -> int:
     ns = parser().parse_args(argv)
+    constraints.on_progress = lambda line: print(line, flush=True)
     try:
         for flag, checker, _ in ns._args:
             dest = flag.lstrip("-").replace("-", "_")

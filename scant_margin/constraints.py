@@ -5,6 +5,7 @@ import dataclasses
 import hashlib
 import json
 import re
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -14,7 +15,8 @@ import numpy as np
 from . import aging, kit, netlist, run, search
 from .characterise import (CELLS_DIR, INDEX_DIR, ROOT, T_START_PS, TSTEP_PS, ArcIndex, Point, _indexed,
                            _ports, _pwl_text, _side_sources, _write_json, captured_output, clock_arc_deck,
-                           deck_template, point_for, pwl_edge, refine_index, storage_lines)
+                           deck_template, nodeset_of, point_for, pwl_edge, refine_index,
+                           start_state_deck, storage_lines)
 from .errors import TableError
 
 
@@ -71,47 +73,15 @@ def _probe_nodes(ps: ProbeSetup, point: Point) -> tuple[dict, str]:
 
 def start_deck(ps: ProbeSetup, point: Point) -> run.Job:
     """The operating point that every probe of a check and data edge starts from."""
-    clocked, sup = ps.spec.clocked, point.supplies
-    nodes, storage = _probe_nodes(ps, point)
-    clock_rest = sup.vss if clocked.clock_edge == "rise" else sup.vdd
-    values = dict(
-        cell=ps.spec.name, constraint=ps.timing_type, data_pin=clocked.data,
-        data_edge="rise" if ps.data_rising else "fall", clock=clocked.clock, clock_edge=clocked.clock_edge,
-        load_ff=f"{ps.load_ff:g}", corner=point.corner, temp_c=f"{point.temp_c:g}", models=point.models,
-        netlist=point.netlist, probe_options=PROBE_OPTIONS, vdd=f"{sup.vdd:.6g}", vss=f"{sup.vss:.6g}",
-        clock_level=f"{clock_rest:.6g}", data_level=f"{sup.vss if ps.data_rising else sup.vdd:.6g}",
-        ports=_ports(ps.spec.name, nodes), storage=storage,
-    )
-    return run.Job("probe_start", deck_template("probe_start").substitute(values), (), files=("start.raw",))
-
-
-def read_raw_start(text: str, where: str) -> dict:
-    """Node voltages at the first point of an ngspice ASCII raw file."""
-    lines = text.splitlines()
-    try:
-        count = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
-        at = lines.index("Variables:")
-        names = [re.sub(r"^v\((.*)\)$", r"\1", lines[at + 1 + k].split()[1]) for k in range(count)]
-        first = lines.index("Values:") + 1
-        values = [float(lines[first].split()[1])] + [float(lines[first + k].split()[0]) for k in range(1, count)]
-    except (StopIteration, ValueError, IndexError) as exc:
-        raise TableError(f"E529 the start state of {where} is garbled: {exc}") from exc
-    if not all(np.isfinite(values)):
-        raise TableError(f"E529 the start state of {where} holds a value that is not finite")
-    return dict(zip(names, values))
+    _, storage = _probe_nodes(ps, point)
+    return start_state_deck(ps.spec, point, 0 if ps.data_rising else 1, storage, PROBE_OPTIONS, ps.load_ff,
+                            ps.pin, "probe_start")
 
 
 def start_nodeset(ps: ProbeSetup, point: Point) -> str:
     """.nodeset of every net of the cell at the probes' start, but those the storage lines set."""
-    job = start_deck(ps, point)
-    state = read_raw_start(run.run_single(job)["file:start.raw"], f"deck '{job.deck}' at {point.corner}")
     _, storage = _probe_nodes(ps, point)
-    fixed = {m.lower() for m in re.findall(r"v\(([^)]+)\)", storage)}
-    nets = [(n, v) for n, v in sorted(state.items()) if n.lower().startswith("xdut.") and n.lower() not in fixed]
-    if not nets:
-        raise TableError(f"E529 the start state of deck '{job.deck}' at {point.corner} names no net of the cell")
-    lines = [" ".join(f"v({n})={v:.9g}" for n, v in nets[k:k + 6]) for k in range(0, len(nets), 6)]
-    return ".nodeset " + "\n+ ".join(lines)
+    return nodeset_of(start_deck(ps, point), storage, point.corner)
 
 
 def probe_deck(ps: ProbeSetup, point: Point, header: kit.Header, margin_ps: float,
@@ -255,8 +225,20 @@ def constraint_tables(spec: kit.CellSpec, con: kit.Constraint, timing_type: str,
     tables = {k: np.zeros((len(d_slews), len(clk_slews))) for k in ("rise_constraint", "fall_constraint")}
     runs = []
     chains = [(r, i) for r in (True, False) for i in range(len(d_slews))]
+    done = [0]
+
+    # Report each finished row to the progress hook
+    def counted(c):
+        out = chain(*c)
+        with _PROGRESS_LOCK:
+            done[0] += len(out)
+            if on_progress is not None:
+                on_progress(f"{spec.name} {point.corner} {timing_type}: {done[0]} of "
+                            f"{2 * len(d_slews) * len(clk_slews)} entries")
+        return out
+
     with ThreadPoolExecutor(max_workers=max(1, len(chains))) as pool:
-        for (rising, i), results in zip(chains, pool.map(lambda c: chain(*c), chains)):
+        for (rising, i), results in zip(chains, pool.map(counted, chains)):
             kind = "rise_constraint" if rising else "fall_constraint"
             for j, value, n_runs in results:
                 tables[kind][i, j] = value
@@ -290,7 +272,7 @@ def constraint_fingerprint(cell: str) -> str:
         arc = next(a for a in spec.arcs if a.pin == pin and a.related_pin == spec.clocked.clock)
         for job in (probe_deck(ps, point, header, 10.0, 50.0, 20.0, start="START"), start_deck(ps, point),
                     clock_arc_deck(spec, arc, point, header, ps.captured_data, ps.clock_slew_ps,
-                                   ps.load_ff)):
+                                   ps.load_ff, start="START")):
             h.update(job.text.replace(str(ROOT), "$ROOT").encode())
 
     # Add the netlist writer, models and tools
@@ -338,6 +320,11 @@ def constraint_load(cell: str) -> float:
     spec = kit.cell_spec(cell)
     shipped = kit.shipped_cell(cell)
     return float(min(shipped.index[(a.related_pin, a.pin)][1][0] for a in spec.arcs))
+
+
+# Called with a line of progress as rows of a constraint table finish (the CLI prints it)
+on_progress = None
+_PROGRESS_LOCK = threading.Lock()
 
 
 @dataclass

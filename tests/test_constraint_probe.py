@@ -288,14 +288,14 @@ Values:
 
 
 def test_raw_start_reads_the_first_point():
-    assert constraints.read_raw_start(RAW, "test") == {"time": 0.0, "clk": 0.1, "xdut.n_12_1": 0.520095}
+    assert characterise.read_raw_start(RAW, "test") == {"time": 0.0, "clk": 0.1, "xdut.n_12_1": 0.520095}
 
 
 @pytest.mark.parametrize("garble", [("No. Variables: 3", "No. Variables: 4"), ("5.200950e-01", "5.2.0e-01"),
                                     ("Values:", "Valeurs:"), ("5.200950e-01", "nan")])
 def test_garbled_raw_start_fails(garble):
     with pytest.raises(ScantError, match="^E529"):
-        constraints.read_raw_start(RAW.replace(*garble), "test")
+        characterise.read_raw_start(RAW.replace(*garble), "test")
 
 
 def test_probe_from_its_start_state_agrees_with_its_own_operating_point(own_build):
@@ -311,3 +311,17 @@ def test_probe_from_its_start_state_agrees_with_its_own_operating_point(own_buil
     print(f"clock-to-Q {plain['clk_to_q'] * 1e12:.4f} ps from its own operating point, "
           f"{started['clk_to_q'] * 1e12:.4f} ps from the start state")
     assert started["clk_to_q"] * 1e12 == pytest.approx(plain["clk_to_q"] * 1e12, abs=0.01)
+
+
+def test_clock_to_q_from_its_start_state_agrees_with_its_own_operating_point(own_build):
+    spec = kit.cell_spec(CELL)
+    point = characterise.point_for(CELL, "dv50_vw500")
+    header = kit.read_header(spec.group)
+    jobs = [characterise.clock_arc_deck(spec, spec.arcs[0], point, header, data, 40.0, 2.88, start=s)
+            for data in (0, 1) for s in ("", None)]
+    results = run.run_jobs(jobs, runs_dir=own_build / "runs")
+    for data, (plain, started) in zip((0, 1), (results[:2], results[2:])):
+        print(f"data {data}: clock-to-Q {plain['cell_delay'] * 1e12:.4f} ps from its own operating point, "
+              f"{started['cell_delay'] * 1e12:.4f} ps from the start state")
+        assert started["cell_delay"] * 1e12 == pytest.approx(plain["cell_delay"] * 1e12, abs=0.01)
+        assert started["transition"] * 1e12 == pytest.approx(plain["transition"] * 1e12, abs=0.01)

@@ -15,6 +15,7 @@ vclk clk 0 pwl(${pwl})
 xdut ${ports} ${cell}
 cload out 0 ${load_ff}f
 ${storage}
+${start}
 .tran ${tstep_ps}p ${tmax_ps}p
 .control
 * end the run once the output is past its last trip point
