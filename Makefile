@@ -34,9 +34,13 @@ libs: venv
 	$(SM) build --cells $(FLOP) --corners $(FLOP_CI)
 	$(SM) libraries --cells $(CELLS) --corners $(FIT),$(HELD)
 
-# DFFHQNx1 at all nine fit points, its fit, the sixteen held-out libraries and the direct constraint
-# searches at held-out points (outside CI: about an hour on 8 cores).
-release-dff: libs
+# Every cell of the CI sample at all nine fit points, DFFHQNx1 with its refined constraint index, the
+# fits, the libraries of all 25 grid points (each held-out one judged before it is renamed) and the
+# gate over the libraries written (outside CI: about 45 minutes on 8 cores). It does not build on
+# 'libs', whose DFFHQNx1 at two fit points takes an index of its own.
+release-dff: venv
+	$(SM) build --cells $(COMB) --corners $(FIT)
+	$(SM) fit --cells $(COMB)
 	$(SM) build --cells $(FLOP) --corners $(FIT)
 	$(SM) fit --cells $(FLOP)
 	$(SM) libraries --cells $(CELLS) --corners $(FIT),$(HELD)

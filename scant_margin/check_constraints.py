@@ -238,6 +238,19 @@ def write_judged_library(corner: str, cells: list[str], cells_dir: Path = CELLS_
     return JudgedLibrary(liberty.install(corner, lib_dir), rows, left_out)
 
 
+def left_out_rows(cell: str, corner: str, out_dir: Path = OUT_DIR) -> list[dict]:
+    """The judged rows of a cell that the libraries step left out at a grid point, marked so."""
+    rows_path, _ = record_paths(corner, out_dir)
+    if not rows_path.exists():
+        return []
+    with open(rows_path, newline="") as fh:
+        rows = [r for r in csv.DictReader(fh) if r.get("cell") == cell and r.get("in_library") == "False"]
+    for r in rows:
+        r.pop("in_library", None)
+        r["library"] = "left out"
+    return rows
+
+
 def left_out_note(entry: dict) -> str:
     """The note that names a cell left out of a library, its worst entry and error."""
     w = entry["worst"]

@@ -255,7 +255,7 @@ def do_fit_forms(a):
 def do_check_constraints(a):
     path = check_constraints.OUT_DIR / "results.csv"
     path.unlink(missing_ok=True)
-    rows = []
+    rows, left_out = [], []
     for corner in a.corners:
         library = liberty.lib_path(corner, liberty.LIB_DIR)
         written = liberty.cell_names(liberty.read_library(library), library) if library.exists() else []
@@ -267,8 +267,11 @@ def do_check_constraints(a):
             else:
                 print(check_constraints.absence_note(cell, corner, check_constraints.CELLS_DIR, liberty.LIB_DIR,
                                                      check_constraints.OUT_DIR))
-    check_constraints.write_rows(rows, path)
-    print(f"{_shown(path)}: {len(rows)} entries")
+                left_out += check_constraints.left_out_rows(cell, corner, check_constraints.OUT_DIR)
+
+    # Record the rows of cells left out beside the gate's own, for the report; the gate judges written ones
+    check_constraints.write_rows(rows + left_out, path)
+    print(f"{_shown(path)}: {len(rows)} entries of the libraries written, {len(left_out)} of cells left out")
     print(check_constraints.judge(rows))
 
 
