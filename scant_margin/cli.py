@@ -71,7 +71,7 @@ def _runs_since(before: dict) -> str:
     return f"{jobs} runs asked, {sims} simulated, {jobs - sims} from the cache{per}"
 
 STEPS = {}
-OPTIONAL = ("--refine-over", "--signoff", "--forms")
+OPTIONAL = ("--refine-over", "--signoff", "--forms", "--history")
 
 
 def step(name: str, help_text: str, args: list[tuple[str, object, str]]):
@@ -295,9 +295,10 @@ def do_pending_check(a):
 
 @step("report", "error histograms per arc class, reports/accuracy.md and reports/accuracy.csv",
       [("--signoff", Path, "signoff's report.json (default build/signoff/ci/report.json)"),
-       ("--run", report.check_run_text, "the run that made the figures, as the report names it")])
+       ("--run", report.check_run_text, "the run that made the figures, as the report names it"),
+       ("--history", Path, "a committed account of earlier builds, carried below the figures")])
 def do_report(a):
-    for path in report.write_report(a.signoff or report.SIGNOFF_JSON, a.run):
+    for path in report.write_report(a.signoff or report.SIGNOFF_JSON, a.run, history=a.history):
         print(report.shown(path))
 
 

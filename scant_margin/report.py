@@ -202,10 +202,12 @@ def read_constraint_results(path: Path = CONSTRAINTS_CSV) -> pd.DataFrame | None
     if (abs(data["error_ps"] - (data["table_ps"] - data["direct_ps"])) > SUM_TOLERANCE_PS).any():
         raise ReportError(f"E568 {path}: error_ps is not table_ps - direct_ps on every line")
     sets = [point_set(c, f"{path}", "E568") for c in data["corner"]]
+    left = data["library"] == "left out" if "library" in data.columns else pd.Series(False, index=data.index)
     return pd.DataFrame({
         "source": "check_constraints", "class": data["timing_type"].map(CONSTRAINT_CLASS), "set": sets,
         "place": "entry", "cell": data["cell"], "corner": data["corner"],
-        "what": data["table"] + "[" + data["i"] + "][" + data["j"] + "]", "status": "",
+        "what": data["table"] + "[" + data["i"] + "][" + data["j"] + "]",
+        "status": np.where(left, "left out", ""),
         "table_ps": data["table_ps"], "reference_ps": data["direct_ps"], "error_pct": np.nan,
         "error_ps": data["error_ps"]}, columns=ERROR_COLUMNS)
 
@@ -342,6 +344,8 @@ def markdown(summary: pd.DataFrame, context: dict) -> str:
         kit = _cell_text(rows.loc[f"kit {KIT_CORNER}"])
         lines.append(f"| {klass} | {' | '.join(fit)} | {' | '.join(held)} | {kit[0]} | {kit[2]} |")
     lines += ["", *[f"- {note}" for note in context["notes"]], ""]
+    if context.get("history"):
+        lines += [context["history"].rstrip(), ""]
     return "\n".join(lines)
 
 
@@ -394,6 +398,11 @@ def notes(errors: pd.DataFrame, left_out: dict[str, int], constraints: pd.DataFr
         corners = ", ".join(f"{c} ({s})" for c, s in sorted(set(zip(constraints["corner"], constraints["set"]))))
         out.append(f"Setup and hold: {shown(constraints_csv)}, table − direct search in ps (never divided by a "
                    f"constraint), {len(constraints)} entries; corners {corners}.")
+        left = constraints[constraints["status"] == "left out"]
+        if len(left):
+            where = ", ".join(sorted(set(left["cell"] + " at " + left["corner"])))
+            out.append(f"Of these, {len(left)} entries are of a cell that the libraries step left out of its "
+                       f"library for missing 2 ps ({where}); they count in the figures above.")
     skipped = {k: n for k, n in left_out.items() if k in ("setup", "hold")}
     others = {k: n for k, n in left_out.items() if k not in skipped}
     if skipped:
@@ -421,9 +430,24 @@ def signoff_line(report: dict) -> str:
             f"{verdict}; checks it did not run: {skipped}.")
 
 
+HISTORY_MD = REPORT_DIR / "accuracy-history.md"
+
+
+def read_history(path: Path) -> str:
+    """The committed account of earlier builds that the report carries below its figures."""
+    try:
+        text = path.read_text()
+    except OSError as exc:
+        raise ReportError(f"E572 the history {path} cannot be read: {exc}") from exc
+    if not text.lstrip().startswith("## "):
+        raise ReportError(f"E572 the history {path} does not begin with a second-level heading")
+    return text
+
+
 def write_report(signoff_json: Path, run: str, constraints_csv: Path | None = None,
-                 report_dir: Path | None = None, bulk_dir: Path | None = None) -> list[Path]:
-    """Read the three inputs, then write the markdown, the summary CSV, the raw errors and the histograms."""
+                 report_dir: Path | None = None, bulk_dir: Path | None = None,
+                 history: Path | None = None) -> list[Path]:
+    """Read the inputs, then write the markdown, the summary CSV, the raw errors and the histograms."""
     constraints_csv = constraints_csv or CONSTRAINTS_CSV
     report_dir, bulk_dir = report_dir or REPORT_DIR, bulk_dir or BULK_DIR
     run = check_run_text(run)
@@ -436,10 +460,12 @@ def write_report(signoff_json: Path, run: str, constraints_csv: Path | None = No
     kit = read_kit_reference(kit_path)
     require_kit_sections(kit, set(errors["class"]) | ({"setup", "hold"} & set(left_out)), kit_path)
     sources = (f"{shown(signoff_json)}, {shown(kit_path)} and {shown(constraints_csv)}"
-               + (" (absent)" if constraints is None else ""))
+               + (" (absent)" if constraints is None else "")
+               + (f"; its last section is {shown(history)}" if history else ""))
     summary = summarise(errors, kit, constraints is not None)
     context = {"sources": sources, "run": run, "signoff": signoff_line(report),
-               "notes": notes(errors, left_out, constraints, constraints_csv, kit_path, bulk_dir)}
+               "notes": notes(errors, left_out, constraints, constraints_csv, kit_path, bulk_dir),
+               "history": read_history(history) if history else ""}
     written = [_write_atomic(report_dir / "accuracy.md", markdown(summary, context)),
                _write_atomic(report_dir / "accuracy.csv", summary_csv(summary, sources, run)),
                _write_atomic(bulk_dir / "errors.csv", errors_csv(errors, sources, run))]

@@ -232,3 +232,41 @@ def test_cli_report_step_writes_and_fails_with_its_number(tmp_path, monkeypatch,
     assert (tmp_path / "reports" / "accuracy.md").exists()
     assert cli.main(["report", "--signoff", str(tmp_path / "none.json"), "--run", "x"]) == 1
     assert "E560" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------- the history below the figures
+
+
+def _with_history(tmp_path, text):
+    history = tmp_path / "history.md"
+    if text is not None:
+        history.write_text(text)
+    return report.write_report(write_signoff(tmp_path), "signoff run signoff/ci.toml of commit abc1234 on 2026-12-19",
+                               constraints_csv=tmp_path / "results.csv", report_dir=tmp_path / "reports",
+                               bulk_dir=tmp_path / "bulk", history=history)
+
+
+def test_the_history_is_carried_below_the_figures_and_named_as_a_source(tmp_path):
+    _with_history(tmp_path, "## Earlier builds\n\nThe build of commit abc1234 missed by 2.2 ps.\n")
+    text = (tmp_path / "reports" / "accuracy.md").read_text()
+    print(text.splitlines()[0])
+    assert "its last section is" in text.splitlines()[0] and "history.md" in text.splitlines()[0]
+    assert text.index("| delay |") < text.index("## Earlier builds") < text.index("missed by 2.2 ps")
+
+
+@pytest.mark.parametrize("text", [None, "Earlier builds\n", ""], ids=["missing", "no_heading", "empty"])
+def test_a_missing_or_headless_history_fails(tmp_path, text):
+    with pytest.raises(ReportError, match="E572"):
+        _with_history(tmp_path, text)
+
+
+def test_rows_of_a_cell_left_out_count_and_are_named(tmp_path):
+    (tmp_path / "bulk").mkdir()
+    lines = RESULTS_CSV.strip().splitlines()
+    marked = [lines[0] + ",library"] + [line + (",left out" if k == 0 else ",build/lib/x.lib")
+                                        for k, line in enumerate(lines[1:])]
+    run_report(tmp_path, write_signoff(tmp_path), results="\n".join(marked) + "\n")
+    md = (tmp_path / "reports" / "accuracy.md").read_text()
+    print([line for line in md.splitlines() if "left out of its" in line])
+    assert "Of these, 1 entries are of a cell that the libraries step left out" in md
+    assert read_summary(tmp_path).loc[("setup", "held-out"), "worst"] == pytest.approx(-1.5)
