@@ -237,16 +237,18 @@ def do_fit_forms(a):
         path.with_suffix(".csv.tmp").replace(path)
         print(f"{_shown(path)}: {len(rows)} rows")
 
-        # Print each form's error, in ps for constraints and in % for delay and slew
+        # Rank the forms of each class by leave-one-out error, in ps for constraints and in % for delay and slew
         rows["percent"] = 100 * rows["error_ps"] / rows["value_ps"].abs()
         for constraint, group in rows.groupby("constraint"):
             column, unit = ("error_ps", "ps") if constraint else ("percent", "%")
-            for name in names:
-                e = group.loc[group["form"] == name, column]
-                worst = e.iloc[int(np.argmax(np.abs(e.to_numpy())))] if len(e) else float("nan")
-                print(f"  {'constraint' if constraint else 'delay/slew'} {name:20s} {len(e):6d} values, worst "
-                      f"{worst:+8.3f} {unit}, 99th |error| {np.nanpercentile(np.abs(e), 99):7.3f} {unit}, "
-                      f"median {np.nanmedian(np.abs(e)):6.3f} {unit}, past 2 ps {int((np.abs(group.loc[group['form'] == name, 'error_ps']) > 2).sum())}")
+            errors = {name: group.loc[group["form"] == name, column].to_numpy() for name in names}
+            order = forms.ranked(errors)
+            label = "constraints" if constraint else "delay and slew"
+            for name, worst, p99, median in order:
+                print(f"  {label:15s} {name:22s} worst |error| {worst:8.3f} {unit}, 99th {p99:7.3f} {unit}, "
+                      f"median {median:6.3f} {unit}")
+            print(f"  {label}: least leave-one-out error {order[0][0]}; the fit's fallback is "
+                  f"{'+'.join(fit.FALLBACK[bool(constraint)])}")
 
 
 @step("check-constraints", "direct constraint searches at held-out points against the written libraries",

@@ -96,3 +96,28 @@ def test_an_axis_of_one_point_fails():
 def test_an_unknown_lattice_kind_fails():
     with pytest.raises(ValueError, match="E582"):
         forms.lattice_value(DVTH, VWIN, _inverse_bilinear(DVTH, VWIN), 0.0, 0.65, "spline", "vwin")
+
+
+# ---------------------------------------------------------------- ranking by leave-one-out error
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_ranking_puts_the_smaller_worst_error_first_in_either_order(order):
+    errors = {"a": [0.1, -3.0, 0.2], "b": [2.5, 2.5, 2.5]}
+    ranked = forms.ranked({name: errors[name] for name in order})
+    assert [r[0] for r in ranked] == ["b", "a"]
+    assert ranked[1][1] == pytest.approx(3.0)  # the worst is taken in magnitude
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_ranking_breaks_a_tie_of_worst_by_the_99th_percentile_then_the_median(order):
+    errors = {"a": [-4.0] + [1.0] * 199, "b": [-4.0, -4.0, -4.0] + [0.1] * 197}
+    assert [r[0] for r in forms.ranked({n: errors[n] for n in order})] == ["a", "b"]
+    errors = {"a": [-4.0] + [1.0] * 99, "b": [-4.0] + [0.5] * 99}
+    assert [r[0] for r in forms.ranked({n: errors[n] for n in order})] == ["b", "a"]
+
+
+@pytest.mark.parametrize("values", [[], [1.0, float("nan")], [float("inf")]])
+def test_ranking_refuses_a_form_without_a_finite_error(values):
+    with pytest.raises(ValueError, match="E583"):
+        forms.ranked({"a": [0.1], "b": values})
