@@ -247,8 +247,8 @@ def do_fit_forms(a):
             for name, worst, p99, median in order:
                 print(f"  {label:15s} {name:22s} worst |error| {worst:8.3f} {unit}, 99th {p99:7.3f} {unit}, "
                       f"median {median:6.3f} {unit}")
-            print(f"  {label}: least leave-one-out error {order[0][0]}; the fit's fallback is "
-                  f"{'+'.join(fit.FALLBACK[bool(constraint)])}")
+            print(f"  {label}: least leave-one-out error {order[0][0]}; the fit takes "
+                  f"{fit.FIT_FORM[bool(constraint)]}")
 
 
 @step("check-constraints", "direct constraint searches at held-out points against the written libraries",

@@ -16,10 +16,11 @@ ROOT = Path(__file__).resolve().parent.parent
 CELLS_DIR = ROOT / "build" / "cells"
 FIT_DIR = ROOT / "build" / "fit"
 DELAY_PCT, DELAY_PS, CONSTRAINT_PS = 1.0, 0.5, 0.5
-# The lattice fallback (kind, window coordinate) of delay and slew entries and of constraint entries.
-# Constraints take the window as 1 / (vwin - 0.25 V): over the nine fit points of DFFHQNx1 it gives the
-# least leave-one-out error of the forms compared by 'scant-margin fit-forms' (reports/accuracy.md).
-FALLBACK = {False: ("pchip", "vwin"), True: ("pchip", "inverse")}
+# The form of delay and slew entries and of constraint entries. Constraints fall back in the window
+# coordinate 1 / (vwin - 0.25 V): over the nine fit points of DFFHQNx1 that form gives the least
+# leave-one-out error of those compared by 'scant-margin fit-forms' (reports/accuracy.md).
+FIT_FORM = {False: "alpha+pchip", True: "alpha+pchip-inverse"}
+FALLBACK = {constraint: forms.FORMS[name].lattice for constraint, name in FIT_FORM.items()}
 
 
 class FitError(ScantError):

@@ -125,13 +125,16 @@ def leave_one_out(chosen: list[Form], dvth_v, vwin_v, t) -> dict:
     return errors
 
 
+RANK_DIGITS = 2  # figures equal to 0.01 ps (or %) rank as a tie
+
+
 def ranked(errors: dict) -> list[tuple[str, float, float, float]]:
     """Forms from the least leave-one-out error: by worst |error|, then the 99th percentile, then the
-    median; each with those three figures."""
+    median, each to 0.01; with those three figures."""
     rows = []
     for name, values in errors.items():
         a = np.abs(np.asarray(values, dtype=float))
         if a.size == 0 or not np.all(np.isfinite(a)):
             raise ValueError(f"E583 form {name} has no leave-one-out error or one that is not finite")
         rows.append((name, float(a.max()), float(np.percentile(a, 99)), float(np.median(a))))
-    return sorted(rows, key=lambda r: (r[1], r[2], r[3]))
+    return sorted(rows, key=lambda r: tuple(round(v, RANK_DIGITS) for v in r[1:]))

@@ -121,3 +121,9 @@ def test_ranking_breaks_a_tie_of_worst_by_the_99th_percentile_then_the_median(or
 def test_ranking_refuses_a_form_without_a_finite_error(values):
     with pytest.raises(ValueError, match="E583"):
         forms.ranked({"a": [0.1], "b": values})
+
+
+def test_figures_equal_to_a_hundredth_rank_as_a_tie_broken_by_the_next():
+    # worst and 99th percentile apart by 1e-9 only: the median decides
+    errors = {"a": [26.627000001] + [1.0] * 99, "b": [26.627] + [2.0] * 99}
+    assert [r[0] for r in forms.ranked(errors)] == ["a", "b"]

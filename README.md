@@ -16,9 +16,12 @@ are read from the shipped ASAP7 Liberty header of each cell's group.
 50 mV × window 700, 600, 500 mV), fitted entry by entry, and written from the fit alone at the
 sixteen held-out points; DFFHQNx1 characterised at `dv0_vw700` (the kit's own corner) and
 `dv50_vw500` (every device aged by 50 mV, Vdd 0.60 V, Vss 0.10 V). It writes one library per grid
-point, `build/lib/CORNER/scant_margin_CORNER.lib`. `make release-dff` adds DFFHQNx1 at all nine fit
-points, its fit, its held-out libraries and the direct constraint searches at held-out points
-(outside CI: its cost is over the CI budget, see `reports/runs.md`). Both commands need `python3` (3.11), `ngspice`, and the
+point, `build/lib/CORNER/scant_margin_CORNER.lib`. At a held-out point a cell with constraint tables
+is judged against direct searches before its library is renamed into place, and a cell that misses
+2 ps is left out of that library and listed. `make release-dff` builds the same cells with DFFHQNx1 at
+all nine fit points on its refined constraint index, fits it, writes every library and runs the gate
+`check-constraints` over them (outside CI: its cost is over the CI budget, see `reports/runs.md`).
+Both commands need `python3` (3.11), `ngspice`, and the
 kits at `$PDK_ROOT` (asap7) and `$FLOW_HOME` (the shipped ASAP7 Liberty); `.ci/run` checks for them.
 
 ## Sign-off

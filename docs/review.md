@@ -30,8 +30,8 @@ run in the run named with it.
 |---|---|---|
 | R15 | DFFHQNx1 at two fit points in CI: no fit, no flop at a held-out corner | not built yet: issue 'DFFHQNx1 at nine fit points in CI, at half the runs'. Pending `scant-margin:budget:DFFHQNx1-fit-points`. |
 | R16 | an enabled clock-gate probe passed on a clipped GCLK | not built yet (ICGx1); pending `scant-margin:cells:ICGx1_ASAP7_75t_R`, `scant-margin:arc-classes:clock-gate`. |
-| R17 | thresholds at pct·Vdd and a writer that swaps rise and fall constraints go unseen | `tests/test_constraint_sweep_aged.py`: at dv50_vw500, 320 ps data slew, 5 ps clock slew, both data edges, one setup_rising and one hold_rising entry, a sweep whose decks, edges and thresholds are written in the test agrees with the search within 1 ps, and the same sweep with the data threshold at pct·Vdd lands more than 1 ps away on every entry. `tests/test_check_constraints.py` and `tests/test_libraries_step.py`: check-constraints reads the Liberty file as written, a copy with `rise_constraint` and `fall_constraint` swapped fails, an entry moved 2.1 ps fails and 1.9 ps passes, a search that raises fails. |
-| R18 | probe counts, a form rejected on held-out values, a corner silently without its path gate | the fit forms are compared by leave-one-out error over the nine fit points (`scant-margin fit-forms`, `tests/test_forms.py`); the path gate is not built yet (pending `scant-margin:build:correlation`). |
+| R17 | thresholds at pct·Vdd and a writer that swaps rise and fall constraints go unseen | `tests/test_constraint_sweep_aged.py` at commit af16918: at dv50_vw500, 320 ps data slew, 5 ps clock slew, both data edges, one setup_rising and one hold_rising entry, a sweep whose decks, edges and thresholds are written in the test agrees with the search within 0.16 ps, and the same sweep with the data threshold at pct·Vdd lands 36–41 ps away (figures in reports/accuracy.md). The test first found the relaxed setup run 9.58 ps off (its data held from the operating point); a setup's relaxed run is now the probe deck with the data 1 ns ahead. `tests/test_check_constraints.py` and `tests/test_libraries_step.py`: check-constraints reads the Liberty file as written, a copy with `rise_constraint` and `fall_constraint` swapped fails, an entry moved 2.1 ps fails and 1.9 ps passes, a search that raises fails, and the libraries step renames a held-out library only after its judgement, leaving a failing cell out. |
+| R18 | probe counts, a form rejected on held-out values, a corner silently without its path gate | the fit forms are compared by leave-one-out error over the nine fit points only (`scant-margin fit-forms`, `tests/test_forms.py`); the constraint fallback in 1/(vwin − 0.25 V) was taken on that measure from the fit points of the build of commit 84582a7 (reports/accuracy.md); a cell left out of a library stands on signoff/pending by name with its error. The path gate is not built yet (pending `scant-margin:build:correlation`). |
 | R19 | derates per library cell, not per cell class | not built yet: `derate.py` (pending `scant-margin:build:derates`). |
 
 ## Second review (S1–S4)
