@@ -32,7 +32,7 @@ entries (table below), and the first of the two old misses goes to +1.49 ps.
 
 The fit forms were compared by leave-one-out error over the nine fit points only, with
 `scant-margin fit-forms --cells DFFHQNx1_ASAP7_75t_R` on the fit points of the build of commit 84582a7
-(the step at commit af16918). Over the 3,240 constraint values, the law with a fallback in the window
+(the step at commit ae621b4). Over the 3,240 constraint values, the law with a fallback in the window
 coordinate 1/(vwin − 0.25 V) has the least error. Its worst error ties with the lattice forms in that
 coordinate, and its median error is lower.
 
