@@ -85,7 +85,7 @@ def _runs_since(before: dict) -> str:
     return f"{jobs} runs asked, {sims} simulated, {jobs - sims} from the cache{per}"
 
 STEPS = {}
-OPTIONAL = ("--refine-over", "--signoff", "--forms", "--constraint-index")
+OPTIONAL = ("--refine-over", "--signoff", "--forms", "--constraint-index", "--history")
 
 
 def step(name: str, help_text: str, args: list[tuple[str, object, str]]):
@@ -257,16 +257,18 @@ def do_fit_forms(a):
         path.with_suffix(".csv.tmp").replace(path)
         print(f"{_shown(path)}: {len(rows)} rows")
 
-        # Print each form's error, in ps for constraints and in % for delay and slew
+        # Rank the forms of each class by leave-one-out error, in ps for constraints and in % for delay and slew
         rows["percent"] = 100 * rows["error_ps"] / rows["value_ps"].abs()
         for constraint, group in rows.groupby("constraint"):
             column, unit = ("error_ps", "ps") if constraint else ("percent", "%")
-            for name in names:
-                e = group.loc[group["form"] == name, column]
-                worst = e.iloc[int(np.argmax(np.abs(e.to_numpy())))] if len(e) else float("nan")
-                print(f"  {'constraint' if constraint else 'delay/slew'} {name:20s} {len(e):6d} values, worst "
-                      f"{worst:+8.3f} {unit}, 99th |error| {np.nanpercentile(np.abs(e), 99):7.3f} {unit}, "
-                      f"median {np.nanmedian(np.abs(e)):6.3f} {unit}, past 2 ps {int((np.abs(group.loc[group['form'] == name, 'error_ps']) > 2).sum())}")
+            errors = {name: group.loc[group["form"] == name, column].to_numpy() for name in names}
+            order = forms.ranked(errors)
+            label = "constraints" if constraint else "delay and slew"
+            for name, worst, p99, median in order:
+                print(f"  {label:15s} {name:22s} worst |error| {worst:8.3f} {unit}, 99th {p99:7.3f} {unit}, "
+                      f"median {median:6.3f} {unit}")
+            print(f"  {label}: least leave-one-out error {order[0][0]}; the fit takes "
+                  f"{fit.FIT_FORM[bool(constraint)]}")
 
 
 @step("check-constraints", "direct constraint searches at held-out points against the written libraries",
@@ -275,7 +277,7 @@ def do_fit_forms(a):
 def do_check_constraints(a):
     path = check_constraints.OUT_DIR / "results.csv"
     path.unlink(missing_ok=True)
-    rows = []
+    rows, left_out = [], []
     for corner in a.corners:
         library = liberty.lib_path(corner, liberty.LIB_DIR)
         written = liberty.cell_names(liberty.read_library(library), library) if library.exists() else []
@@ -287,8 +289,11 @@ def do_check_constraints(a):
             else:
                 print(check_constraints.absence_note(cell, corner, check_constraints.CELLS_DIR, liberty.LIB_DIR,
                                                      check_constraints.OUT_DIR))
-    check_constraints.write_rows(rows, path)
-    print(f"{_shown(path)}: {len(rows)} entries")
+                left_out += check_constraints.left_out_rows(cell, corner, check_constraints.OUT_DIR)
+
+    # Record the rows of cells left out beside the gate's own, for the report; the gate judges written ones
+    check_constraints.write_rows(rows + left_out, path)
+    print(f"{_shown(path)}: {len(rows)} entries of the libraries written, {len(left_out)} of cells left out")
     print(check_constraints.judge(rows))
 
 
@@ -312,9 +317,10 @@ def do_pending_check(a):
 
 @step("report", "error histograms per arc class, reports/accuracy.md and reports/accuracy.csv",
       [("--signoff", Path, "signoff's report.json (default build/signoff/ci/report.json)"),
-       ("--run", report.check_run_text, "the run that made the figures, as the report names it")])
+       ("--run", report.check_run_text, "the run that made the figures, as the report names it"),
+       ("--history", Path, "a committed account of earlier builds, carried below the figures")])
 def do_report(a):
-    for path in report.write_report(a.signoff or report.SIGNOFF_JSON, a.run):
+    for path in report.write_report(a.signoff or report.SIGNOFF_JSON, a.run, history=a.history):
         print(report.shown(path))
 
 
