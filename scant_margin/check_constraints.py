@@ -113,7 +113,10 @@ def judged_entries(cell: str, corner: str, library: Path, cells_dir: Path = CELL
                     f"index_2 {stated['index_2']}; the fit points hold index_1 {con['index_1']}, "
                     f"index_2 {con['index_2']}")
             picks = chosen_entries(table, aged_groups[_key(con)]["tables"][kind])
-            entries += [(stated, kind, float(stated["tables"][kind][i][j]), i, j) for i, j in picks]
+            # Take each entry's slope at the aged neighbour as the search's hint, where it was stored
+            slopes = aged_groups[_key(con)].get("slopes", {}).get(kind)
+            entries += [(stated, kind, float(stated["tables"][kind][i][j]), i, j,
+                         slopes[i][j] if slopes else None) for i, j in picks]
     return entries
 
 
@@ -133,11 +136,11 @@ def check_point(cell: str, corner: str, library: Path, cells_dir: Path = CELLS_D
     pin = {a.related_pin: a.pin for a in spec.arcs}
 
     def direct(entry) -> dict:
-        con, kind, value, i, j = entry
+        con, kind, value, i, j, slope = entry
         ps = constraints.ProbeSetup(spec, pin[con["related_pin"]], con["timing_type"],
                                     kind == "rise_constraint", con["index_1"][i], con["index_2"][j],
                                     constraints.constraint_load(cell))
-        found = constraints.search_entry(ps, point, header, [value])
+        found = constraints.search_entry(ps, point, header, [value], slope)
         return {"cell": cell, "corner": corner, "timing_type": con["timing_type"], "table": kind,
                 "i": i, "j": j, "data_slew_ps": con["index_1"][i], "clock_slew_ps": con["index_2"][j],
                 "table_ps": value, "direct_ps": found.margin_ps, "error_ps": value - found.margin_ps,

@@ -194,13 +194,14 @@ def search_entry(ps: ProbeSetup, point: Point, header: kit.Header, seeds: list,
 
 def constraint_tables(spec: kit.CellSpec, con: kit.Constraint, timing_type: str, point: Point,
                       header: kit.Header, d_slews, clk_slews, load_ff: float, seeder: Seeder | None = None,
-                      memo: dict | None = None) -> dict:
+                      memo: dict | None = None, slopes: dict | None = None) -> dict:
     """rise_constraint / fall_constraint (ps) of one check over (data slew, clock slew).
 
     Each row (data edge, data slew) is a chain over the clock slews: each entry is seeded from the one
     before it and from the same table at another grid point (`seeder`), and takes the slope of the one
     before it. An entry already in `memo` ((kind, data slew, clock slew) -> ps, searched at this same
-    point) is taken from it, not searched again; new results are added to it.
+    point) is taken from it, not searched again; new results are added to it. The slope of each entry
+    searched is added to `slopes` ((kind, data slew, clock slew) -> per ps).
     """
     pin = next(a.pin for a in spec.arcs if a.related_pin == con.related_pin)
     memo = {} if memo is None else memo
@@ -217,8 +218,10 @@ def constraint_tables(spec: kit.CellSpec, con: kit.Constraint, timing_type: str,
                 continue
             ps = ProbeSetup(spec, pin, timing_type, data_rising, d_slews[i], clk_slew, load_ff)
             seeds = seeder.seeds(ps, point, kind, clk_slews, j, previous)
-            result = search_entry(ps, point, header, seeds, slope)
+            result = search_entry(ps, point, header, seeds, slope or seeder.slope(ps, point, kind))
             previous, slope = result.margin_ps, result.slope or slope
+            if slopes is not None:
+                slopes[key] = result.slope
             out.append((j, result.margin_ps, result.runs))
         return out
 
@@ -354,6 +357,17 @@ class Seeder:
             return 1.0
         return relaxed_clock_to_q(ps, here, self.header)[0] / relaxed_clock_to_q(ps, self.point, self.header)[0]
 
+    def slope(self, ps: ProbeSetup, here: Point, kind: str) -> float | None:
+        """The log push-out slope of the nearest entry there, over the ratio (a margin that scales by
+        the ratio has a slope that scales by its inverse); None where that table stored none."""
+        slopes = (self.table or {}).get("slopes", {}).get(kind)
+        if not slopes:
+            return None
+        i = int(np.argmin(np.abs(np.array(self.table["index_1"]) - ps.data_slew_ps)))
+        j = int(np.argmin(np.abs(np.array(self.table["index_2"]) - ps.clock_slew_ps)))
+        value = slopes[i][j]
+        return None if value is None else value / self.ratio(ps, here)
+
     def seeds(self, ps: ProbeSetup, here: Point, kind: str, clk_slews, j: int, previous) -> list:
         """The entry there scaled by the ratio, moved onto this point's previous entry where there is
         one: of DFFHQNx1's fit points each from its nearest, that seed was 0.69 ps off at the median
@@ -476,7 +490,7 @@ def constraints_at(spec: kit.CellSpec, point: Point, header: kit.Header, index: 
             stored = _stored_constraint(spec.name, point.corner, key)
             if stored and stored["index_1"] == x1 and stored["index_2"] == x2 \
                     and stored.get("fingerprint") == fingerprint(spec.name, point):
-                tables = stored["tables"]
+                tables, searched_slopes = stored["tables"], {}
             else:
                 # Seed from this point's refinement tables, else from the nearest point built
                 known = {c.name: _built_constraint(spec.name, c.name, key) for c in aging.grid_points()}
@@ -485,11 +499,16 @@ def constraints_at(spec: kit.CellSpec, point: Point, header: kit.Header, index: 
                 else:
                     corner, table = nearest_built(spec.name, point.corner, known)
                     seeder = Seeder(table, point_for(spec.name, corner) if corner else None, header)
+                slopes: dict = {}
                 found = constraint_tables(spec, con, timing_type, point, header, x1, x2,
-                                          constraint_load(spec.name), seeder, memo_from(stored, spec.name, point))
+                                          constraint_load(spec.name), seeder, memo_from(stored, spec.name, point),
+                                          slopes)
                 tables = {k: v.tolist() for k, v in found.items()}
+                searched_slopes = {k: [[slopes.get((k, float(d), float(c))) for c in x2] for d in x1]
+                                   for k in tables}
             out.append({"pin": con.pin, "related_pin": con.related_pin, "timing_type": timing_type,
                         "index_1": x1, "index_2": x2, "misses": misses, "tables": tables,
+                        "slopes": searched_slopes,
                         "constraint_fingerprint": constraint_fingerprint(spec.name)})
     return out
 

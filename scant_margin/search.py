@@ -145,7 +145,9 @@ def find_margin(probe: Callable[[float], Probe], seeds: list[float], target: flo
         while xp - xf > resolution * (1 + 1e-9):
             inside = [(x, g) for x, g in _captured(prober.trace, target) if xf <= x <= xp]
             line = _secant(inside)
-            if same_side >= 2 or line is None:
+            if xp - xf <= 2 * resolution * (1 + 1e-9):
+                x = xp - resolution  # either outcome leaves a bracket of one resolution
+            elif same_side >= 2 or line is None:
                 x = (xf + xp) / 2  # a step-shaped push-out stalls the secant: bisect
                 same_side = 0
             else:

@@ -97,7 +97,7 @@ def store_fit_points(cells_dir) -> None:
 def fake_search(calls: list, fail: Exception | None = None, fail_at: tuple | None = None):
     """constraints.search_entry without ngspice: the truth at every entry, or `fail` raised (at the
     entry `fail_at` = (timing_type, data_rising, data slew, clock slew) alone when given)."""
-    def search_entry(ps, point, header, seeds):
+    def search_entry(ps, point, header, seeds, slope=None):
         entry = (ps.timing_type, ps.data_rising, ps.data_slew_ps, ps.clock_slew_ps)
         calls.append(entry)
         if fail is not None and fail_at in (None, entry):

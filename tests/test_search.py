@@ -167,3 +167,4 @@ def test_a_positive_slope_is_not_taken():
     # a push-out that grows with the margin would send the prediction the wrong way: doubling instead
     probe = exp_probe(7.33, 4.0)
     assert_on_crossing(find_margin(probe, [30.0], slope=+0.3), probe, 7.33)
+

@@ -67,3 +67,11 @@ def test_the_shipped_constraint_index_is_taken_unrefined():
         assert entry["index_2"] == list(shipped[("D", "CLK", timing_type)][1])
         assert entry["misses"] == []
         print(f"{timing_type}: {len(entry['index_1'])} x {len(entry['index_2'])}")
+
+
+def test_the_slope_there_is_taken_at_the_nearest_entry_over_the_ratio(ratio_1p5):
+    table = dict(THERE, slopes={"rise_constraint": [[-0.3, -0.45, -0.6], [-0.2, None, -0.9]]})
+    seeder = constraints.Seeder(table, THERE_POINT, "header")
+    assert seeder.slope(_setup(38.0), HERE, "rise_constraint") is None  # stored as none at [1][1]
+    assert seeder.slope(_setup(6.0), HERE, "rise_constraint") == pytest.approx(-0.45 / 1.5)
+    assert constraints.Seeder(THERE, THERE_POINT, "header").slope(_setup(), HERE, "rise_constraint") is None
