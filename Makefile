@@ -6,16 +6,14 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 SM := $(PY) -m scant_margin
 
-# The CI sample (scant-margin architecture, section 11). INVx1 and NAND2xp5 are characterised at the
-# nine fit points and written at the sixteen held-out points from the fit; DFFHQNx1 is characterised
-# at two fit points only in CI (its nine take past the CI budget: see reports/runs.md and
-# signoff/pending), and at all nine by 'make release-dff'.
+# The CI sample: INVx1, NAND2xp5 and DFFHQNx1 characterised at the nine fit points and written at the
+# sixteen held-out points from the fit. In CI the flop's constraint tables keep the shipped 7 x 7
+# index; the refinement of constraint indexes runs in the release build only (reports/runs.md).
 COMB := INVx1_ASAP7_75t_R,NAND2xp5_ASAP7_75t_R
 FLOP := DFFHQNx1_ASAP7_75t_R
 CELLS := $(COMB),$(FLOP)
 FIT := dv0_vw700,dv0_vw600,dv0_vw500,dv25_vw700,dv25_vw600,dv25_vw500,dv50_vw700,dv50_vw600,dv50_vw500
 HELD := dv0_vw650,dv0_vw550,dv12p5_vw700,dv12p5_vw650,dv12p5_vw600,dv12p5_vw550,dv12p5_vw500,dv25_vw650,dv25_vw550,dv37p5_vw700,dv37p5_vw650,dv37p5_vw600,dv37p5_vw550,dv37p5_vw500,dv50_vw650,dv50_vw550
-FLOP_CI := dv0_vw700,dv50_vw500
 
 .PHONY: all venv libs test signoff device-test clean samples release-dff
 
@@ -28,16 +26,18 @@ $(VENV)/.installed: requirements.txt
 	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
+# Each held-out library is judged before it is renamed; check-constraints is the gate over those written.
 libs: venv
 	$(SM) build --cells $(COMB) --corners $(FIT)
 	$(SM) fit --cells $(COMB)
-	$(SM) build --cells $(FLOP) --corners $(FLOP_CI)
+	$(SM) build --cells $(FLOP) --corners $(FIT) --constraint-index shipped
+	$(SM) fit --cells $(FLOP)
 	$(SM) libraries --cells $(CELLS) --corners $(FIT),$(HELD)
+	$(SM) check-constraints --cells $(FLOP) --corners $(HELD)
 
-# Every cell of the CI sample at all nine fit points, DFFHQNx1 with its refined constraint index, the
-# fits, the libraries of all 25 grid points (each held-out one judged before it is renamed) and the
-# gate over the libraries written (outside CI: about 45 minutes on 8 cores). It does not build on
-# 'libs', whose DFFHQNx1 at two fit points takes an index of its own.
+# The CI sample with DFFHQNx1 on its refined constraint index, the fits, the libraries of all 25 grid
+# points and the gate over those written (outside CI: about 45 minutes on 8 cores). It does not build
+# on 'libs', whose constraint index is the shipped one.
 release-dff: venv
 	$(SM) build --cells $(COMB) --corners $(FIT)
 	$(SM) fit --cells $(COMB)
