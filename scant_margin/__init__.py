@@ -1,1 +1,1 @@
-"""scant-margin: ASAP7 Liberty models carrying BTI ageing and supply droop together, proved against ngspice."""
+"""ASAP7 Liberty models with ageing and droop."""

@@ -1,8 +1,4 @@
-"""Lifetime to threshold shift (power law) and voltage window to supplies (droop split).
-
-Architecture sections 1 and 2: dvth = 33 mV * (t / 1 year)^(1/6); Vdd = 0.70 - droop * share,
-Vss = droop * (1 - share), droop = 700 mV - vwin.
-"""
+"""Ageing shift and supply window."""
 from __future__ import annotations
 
 import re

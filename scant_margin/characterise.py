@@ -448,7 +448,8 @@ def pin_caps(spec: kit.CellSpec, point: Point, header: kit.Header, slew_ps: floa
     out = {}
     for pin, res in zip(spec.inputs, run.run_jobs(jobs)):
         swing = point.supplies.window
-        # the source's current is negative while it charges the pin (ngspice: into its + node)
+        # Negate the rising charge: ngspice counts a source's current into its + node, so it is negative
+        # while the source charges the pin
         rise, fall = -res["q_rise"] / swing * 1e15, res["q_fall"] / swing * 1e15
         if rise <= 0 or fall <= 0:
             raise TableError(f"E506 pin {pin} of {spec.name} at {point.corner}: capacitance "

@@ -1,13 +1,4 @@
-"""Sense and monotony of every built delay and slew table (architecture §6, §7).
-
-Delay and slew entries rise with load (index_2). At equal index a grid point that is at least as aged
-and at most as wide as another is slower: a table whose median entry is reversed fails, and so does
-any entry reversed by more than the refinement bound max(2.5%, 1 ps). A smaller reversal of a single
-entry is a note: with a slow input and a light load the output transition follows the input, and a
-weaker device that turns on later in the ramp switches faster (NAND2xp5 B->Y rise_transition at
-40 ps and 0.36 fF: 18.867 ps at dv25_vw600, 18.820 ps at dv50_vw600). Constraint tables need no
-monotony (design review R4).
-"""
+"""Sense and monotony of built delay and slew tables."""
 from __future__ import annotations
 
 import json
@@ -20,6 +11,7 @@ from .errors import TableError
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS_DIR = ROOT / "build" / "cells"
+# Check delay and slew tables only: constraint tables need no monotony
 DELAY_SLEW = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
@@ -103,6 +95,11 @@ def check_cell_results(results: dict[str, dict], notes: list | None = None) -> l
                 for i, j in large:
                     faults.append(f"E527 {name}[{i}][{j}]: {slow_c} lies below {fast_c} by more than "
                                   f"max({REVERSAL_PCT}%, {REVERSAL_PS} ps)")
+
+                # Note a smaller reversal only: with a slow input and a light load the output transition
+                # follows the input, and a weaker device that turns on later in the ramp switches faster
+                # (NAND2xp5 B->Y rise_transition at 40 ps and 0.36 fF: 18.867 ps at dv25_vw600, 18.820 ps
+                # at dv50_vw600)
                 if notes is not None:
                     for i, j in sense_violations(slow, fast):
                         if (i, j) not in large:

@@ -1,5 +1,4 @@
-"""scant-margin <step>: each step declares its arguments once; one helper parses them and each value is
-checked by a named checker; every message carries its number (E1xx..E6xx errors, W7xx notes)."""
+"""The scant-margin command and its steps."""
 from __future__ import annotations
 
 import argparse
@@ -84,12 +83,14 @@ def _runs_since(before: dict) -> str:
     per = f", {secs / sims:.3f} s a run" if sims else ""
     return f"{jobs} runs asked, {sims} simulated, {jobs - sims} from the cache{per}"
 
+
 STEPS = {}
 OPTIONAL = ("--refine-over", "--signoff", "--forms", "--constraint-index", "--history")
 
 
 def step(name: str, help_text: str, args: list[tuple[str, object, str]]):
-    """Declare a step with its arguments: (flag, checker, help)."""
+    """Declare a step with its arguments once: (flag, checker, help). main() parses them and checks each
+    value with its named checker."""
     def wrap(fn):
         STEPS[name] = (fn, help_text, args)
         return fn
@@ -182,7 +183,9 @@ def do_libraries(a):
         if not present:
             print(f"W705 no cell has a result at {corner}: no library written")
             continue
-        for cell in present:  # the netlist that signoff re-simulates the library's tables on
+
+        # Write the netlists that signoff re-simulates the library's tables on
+        for cell in present:
             netlist.write_cell_netlist(cell, corner)
 
         # Judge the library under its temporary name, then rename it

@@ -231,8 +231,8 @@ def constraint_tables(spec: kit.CellSpec, con: kit.Constraint, timing_type: str,
     done = [0]
 
     # Report each finished row to the progress hook
-    def counted(c):
-        out = chain(*c)
+    def counted(row):
+        out = chain(*row)
         with _PROGRESS_LOCK:
             done[0] += len(out)
             if on_progress is not None:
@@ -261,7 +261,7 @@ def constraint_fingerprint(cell: str) -> str:
     spec = kit.cell_spec(cell)
     header = kit.read_header(spec.group)
     con = spec.constraints[0] if spec.constraints else None
-    h = hashlib.sha256()
+    digest = hashlib.sha256()
 
     # Render the probe and clock-to-Q decks of one reference entry
     if con is not None:
@@ -276,23 +276,23 @@ def constraint_fingerprint(cell: str) -> str:
         for job in (probe_deck(ps, point, header, 10.0, 50.0, 20.0, start="START"), start_deck(ps, point),
                     clock_arc_deck(spec, arc, point, header, ps.captured_data, ps.clock_slew_ps,
                                    ps.load_ff, start="START")):
-            h.update(job.text.replace(str(ROOT), "$ROOT").encode())
+            digest.update(job.text.replace(str(ROOT), "$ROOT").encode())
 
     # Add the netlist writer, models and tools
-    h.update(netlist.aged_subckts(cell, REFERENCE_SHIFT_MV).encode())
+    digest.update(netlist.aged_subckts(cell, REFERENCE_SHIFT_MV).encode())
     for path in (kit.kit_path("models"), kit.kit_path("osdi")):
-        h.update(run.file_hash(Path(path)).encode())
-    h.update(run.ngspice_version().encode())
-    h.update(run.spiceinit_text().replace(str(ROOT), "$ROOT").encode())
-    h.update(f"{search.PUSH_OUT} {search.RESOLUTION_PS} {search.MAX_RUNS} {RELAXED_MARGIN_PS}".encode())
-    return h.hexdigest()[:16]
+        digest.update(run.file_hash(Path(path)).encode())
+    digest.update(run.ngspice_version().encode())
+    digest.update(run.spiceinit_text().replace(str(ROOT), "$ROOT").encode())
+    digest.update(f"{search.PUSH_OUT} {search.RESOLUTION_PS} {search.MAX_RUNS} {RELAXED_MARGIN_PS}".encode())
+    return digest.hexdigest()[:16]
 
 
 def fingerprint(cell: str, point: Point) -> str:
     """The constraint fingerprint of a cell with the aged netlist of one grid point."""
-    h = hashlib.sha256(constraint_fingerprint(cell).encode())
-    h.update(run.file_hash(Path(point.netlist)).encode())
-    return h.hexdigest()[:16]
+    digest = hashlib.sha256(constraint_fingerprint(cell).encode())
+    digest.update(run.file_hash(Path(point.netlist)).encode())
+    return digest.hexdigest()[:16]
 
 
 def memo_from(table: dict | None, cell: str, point: Point | None = None) -> dict:
@@ -385,14 +385,14 @@ class Seeder:
 def nearest_built(cell: str, corner: str, known: dict) -> tuple[str | None, dict | None]:
     """(corner, tables) of the grid point nearest to `corner` among those known (lattice steps as distance)."""
     here = aging.parse_corner(corner)
-    best, best_d = (None, None), None
+    best, best_distance = (None, None), None
     for other, tables in known.items():
         if other == corner or tables is None:
             continue
-        o = aging.parse_corner(other)
-        d = abs(o.dvth_mv - here.dvth_mv) / 12.5 + abs(o.vwin_mv - here.vwin_mv) / 50.0
-        if best_d is None or d < best_d:
-            best, best_d = (other, tables), d
+        there = aging.parse_corner(other)
+        distance = abs(there.dvth_mv - here.dvth_mv) / 12.5 + abs(there.vwin_mv - here.vwin_mv) / 50.0
+        if best_distance is None or distance < best_distance:
+            best, best_distance = (other, tables), distance
     return best
 
 

@@ -1,9 +1,10 @@
-"""The project's errors: each message starts with its number (E1xx config, E2xx kit, E3xx runs,
-E4xx measures, E5xx tables, E6xx Liberty) and names the file, deck or run folder at fault."""
+"""The project's errors."""
 
 
 class ScantError(Exception):
-    """Base of every error the project raises on bad input or a failed step."""
+    """Base of every error the project raises on bad input or a failed step. A message starts with its
+    number (E1xx config, E2xx kit, E3xx runs, E4xx measures, E5xx tables, E6xx Liberty) and names the
+    file, deck or run folder at fault."""
 
 
 class ConfigError(ScantError):

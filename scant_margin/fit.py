@@ -37,7 +37,8 @@ class EntryModel:
 
 
 def accepted(t: np.ndarray, predicted: np.ndarray, constraint: bool) -> bool:
-    """The acceptance bound of architecture section 8, at every fit point."""
+    """Every fit point within the acceptance bound: max(1%, 0.5 ps) for delay and slew, 0.5 ps for a
+    constraint."""
     err = np.abs(predicted - t)
     bound = CONSTRAINT_PS if constraint else np.maximum(DELAY_PCT / 100 * np.abs(t), DELAY_PS)
     return bool(np.all(err <= bound))
@@ -148,7 +149,7 @@ def fit_cell(cell: str, corners: list[str], cells_dir: Path = CELLS_DIR) -> dict
         shapes = {t.shape for t in tables}
         if len(tables) != len(corners) or len(shapes) != 1 or len(indexes[(group, kind)]) != 1:
             raise FitError(f"E546 {cell} {group} {kind}: tables differ in index or shape, or are missing "
-                           "at a fit point; the index must be shared (design review R12)")
+                           "at a fit point; the index must be shared")
         stack = np.stack(tables)  # corner x i x j
         entries = [[fit_entry(dvth_v, vwin_v, stack[:, i, j], constraint).__dict__
                     for j in range(stack.shape[2])] for i in range(stack.shape[1])]
@@ -161,9 +162,9 @@ def fit_cell(cell: str, corners: list[str], cells_dir: Path = CELLS_DIR) -> dict
 
 def _value_at(model: dict, i: int, j: int, values_by_corner: dict, corners, d_axis, w_axis,
               dvth_mv: float, vwin_mv: float) -> float:
-    e = model["entries"][i][j]
-    if e["form"] == "alpha":
-        return float(alpha_power(e["params"], dvth_mv / 1000, vwin_mv / 1000))
+    entry = model["entries"][i][j]
+    if entry["form"] == "alpha":
+        return float(alpha_power(entry["params"], dvth_mv / 1000, vwin_mv / 1000))
     kind, coordinate = model["fallback"]
     lattice = [(d, w) for d in d_axis for w in w_axis]
     values = [values_by_corner[aging.corner_name(d, w)][i][j] for d, w in lattice]

@@ -133,8 +133,9 @@ def ranked(errors: dict) -> list[tuple[str, float, float, float]]:
     median, each to 0.01; with those three figures."""
     rows = []
     for name, values in errors.items():
-        a = np.abs(np.asarray(values, dtype=float))
-        if a.size == 0 or not np.all(np.isfinite(a)):
+        magnitudes = np.abs(np.asarray(values, dtype=float))
+        if magnitudes.size == 0 or not np.all(np.isfinite(magnitudes)):
             raise ValueError(f"E583 form {name} has no leave-one-out error or one that is not finite")
-        rows.append((name, float(a.max()), float(np.percentile(a, 99)), float(np.median(a))))
+        rows.append((name, float(magnitudes.max()), float(np.percentile(magnitudes, 99)),
+                     float(np.median(magnitudes))))
     return sorted(rows, key=lambda r: tuple(round(v, RANK_DIGITS) for v in r[1:]))

@@ -1,8 +1,4 @@
-"""The kit: cell subcircuits from the kit's .sp, cell configuration, and the shipped Liberty header.
-
-Nothing here is retyped from the kit: units, thresholds, slew derate, index grids, templates and the
-normalized driver waveform are read from the shipped library of the cell's group (architecture §7).
-"""
+"""The kit and the cell configuration."""
 from __future__ import annotations
 
 import functools
@@ -311,6 +307,8 @@ def _template(group) -> dict:
 
 @functools.lru_cache(maxsize=None)
 def read_header(group: str) -> Header:
+    """Units, thresholds, slew derate, templates and the normalized driver waveform, read from the shipped
+    library of a cell group: none of them is retyped from the kit."""
     path = library_path(group)
     lib = _parse_library(path)
     pct = {}

@@ -145,7 +145,7 @@ def cell_lines(c: dict, templates: dict) -> list[str]:
                   f"      capacitance : {_num(caps['capacitance'])};",
                   f"      rise_capacitance : {_num(caps['rise_capacitance'])};",
                   f"      fall_capacitance : {_num(caps['fall_capacitance'])};"]
-        # a table still missing its refinement bound at the cap is left out (the build lists it, W701)
+        # Leave out a table still missing its refinement bound at the cap: the build lists it (W701)
         for k in (k for k in c.get("constraints", []) if k["pin"] == pin and not k.get("misses")):
             template = templates[(name, k["pin"], k["related_pin"], k["timing_type"])]
             lines += ["      timing () {", f'        related_pin : "{k["related_pin"]}";',

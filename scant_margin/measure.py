@@ -1,4 +1,4 @@
-"""ngspice output to numbers: every measure a deck names must be printed with a value, or it is an error."""
+"""Measures read from ngspice output."""
 from __future__ import annotations
 
 import math

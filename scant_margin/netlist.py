@@ -1,10 +1,4 @@
-"""The aged netlist of a cell at a grid point: the one place where the BTI shift and its sign are applied.
-
-The kit's ASAP7 netlist writes its FinFETs as M devices with W=; in ngspice the BSIM-CMG OSDI model
-needs N devices, and W is not an instance parameter of BSIM-CMG (nfin sets the width). In this
-BSIM-CMG build a positive DELVTRAND strengthens a device (it lowers |Vth| for nmos and pmos alike),
-so an ageing shift that raises |Vth| is written DELVTRAND = -dvth (architecture section 6).
-"""
+"""Aged cell netlists, the one writer of the BTI shift."""
 from __future__ import annotations
 
 import re
@@ -21,7 +15,7 @@ _DELVTRAND = re.compile(r"\bdelvtrand\s*=", re.IGNORECASE)
 
 
 def delvtrand(dvth_mv: float) -> float:
-    """DELVTRAND of a device aged by dvth (mV): negative, because positive strengthens (section 6)."""
+    """DELVTRAND of a device aged by dvth (mV): negative, because a positive one strengthens a device."""
     return -dvth_mv / 1000.0
 
 
@@ -38,6 +32,10 @@ def age_device(line: str, dvth_mv: float) -> str:
         raise KitError(f"E231 device model '{model}' is not one of {DEVICE_MODELS}: '{line[:70]}'")
     if _DELVTRAND.search(body):
         raise KitError(f"E232 device already carries DELVTRAND: '{line[:70]}'")
+
+    # Write an OSDI instance: ngspice's BSIM-CMG needs N devices, and W is no instance parameter of it
+    # (nfin sets the width). A positive DELVTRAND lowers |Vth| of nmos and pmos alike, so the shift is
+    # written as DELVTRAND = -dvth.
     name = "N" + words[0][1:]
     params = _W_PARAM.sub("", " " + " ".join(words[6:])).strip()
     return f"{name} {' '.join(words[1:6])} {params} DELVTRAND={delvtrand(dvth_mv):.6g}"

@@ -1,6 +1,4 @@
-"""signoff/pending: the one list of unmet figures and unbuilt parts. An accuracy gate (kit median,
-held-out points, timed paths) may never stand on it (architecture §11); this reads the list and says
-which rows, if any, cover one."""
+"""The pending list of unmet figures and unbuilt parts."""
 from __future__ import annotations
 
 import fnmatch
@@ -9,7 +7,8 @@ from pathlib import Path
 
 from .errors import ConfigError
 
-# signoff's checks that carry accuracy gates in kind models, and the project's own gate names.
+# Signoff's checks that carry accuracy gates in kind models, and the project's own gate names. No row of
+# the pending list may cover an accuracy gate (kit median, held-out points, timed paths).
 GATE_CHECKS = ("arcs", "reference", "held-out", "check-constraints", "paths")
 _ROW = re.compile(r"^(\S+)\s+(\S.*)$")
 

@@ -1,13 +1,4 @@
-"""Error histograms per arc class and the short accuracy report (architecture sections 4, 8, 11).
-
-Read: signoff's arcs items (a delay or slew table entry, or a point between entries, against ngspice),
-signoff's comparison with the kit's shipped tables at dv0_vw700 (models/reference.dv0_vw700.csv beside
-report.json), and the direct constraint searches of check_constraints.py (build/check_constraints/results.csv).
-Delay and slew errors are (table - ngspice) / ngspice in %, with the ps beside; setup and hold errors are
-table - direct search in ps, since constraints cross zero and no value is divided by one.
-Signoff's setup and hold items say only where the cell works and where it is disturbed near the table's
-value: no measured error against a direct search, so they stay out of the histograms.
-"""
+"""Error histograms and the accuracy report."""
 from __future__ import annotations
 
 import json
@@ -31,6 +22,8 @@ REPORT_DIR = ROOT / "reports"
 BULK_DIR = ROOT / "build" / "report"
 KIT_CORNER = "dv0_vw700"
 CLASSES = ("delay", "slew", "setup", "hold")
+# Take delay and slew errors in % of ngspice's value, with the ps beside, and setup and hold errors in ps:
+# constraints cross zero, so no error is divided by one
 UNIT = {"delay": "%", "slew": "%", "setup": "ps", "hold": "ps"}
 SETS = ("fit", "held-out")
 TABLE_CLASS = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "slew", "fall_transition": "slew"}
@@ -149,7 +142,9 @@ def item_error(item: dict) -> dict:
 
 
 def arc_errors(items: list[dict]) -> tuple[pd.DataFrame, dict[str, int]]:
-    """Errors of the delay and slew items, and the count of every other kind of item left out."""
+    """Errors of the delay and slew items, and the count of every other kind of item left out. Signoff's
+    setup and hold items say only where the cell works and where it is disturbed near the table's value,
+    not a measured error against a direct search, so they stay out of the histograms."""
     rows, left_out = [], {}
     for item in items:
         name = classify_item(item["name"])

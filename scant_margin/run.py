@@ -1,9 +1,4 @@
-"""Job list to worker pool: one run folder a worker, one ngspice thread a run, a content-keyed cache.
-
-The cache key holds the deck text (project root written as $ROOT), the content hash of every file the
-deck includes, the run folder's .spiceinit, the OSDI model it loads and the ngspice version, so a
-patched netlist, deck or model never reads a stale result (design review R11, architecture §11).
-"""
+"""ngspice runs and their cache."""
 from __future__ import annotations
 
 import atexit
@@ -30,8 +25,8 @@ RUNS = BUILD / "runs"
 CACHE = BUILD / "cache"
 FAILED = RUNS / "failed"
 _INCLUDE = re.compile(r"^\s*\.(?:include|inc|lib)\s+\"?([^\"\s]+)\"?", re.IGNORECASE | re.MULTILINE)
-# Lines of ngspice output that mean the run is void (a stop by 'stop when' is not one of them).
-# ("singular matrix" is not among them: ngspice warns so during gmin stepping that then completes)
+# Lines of ngspice output that mean the run is void. A stop by 'stop when' is not one of them, nor is
+# "singular matrix": ngspice warns so during gmin stepping that then completes.
 _FATAL = re.compile(r"(^error\b(?!: measure)|simulation interrupted due to error|timestep too small|"
                     r"no such (?:vector|device)|could not find|unknown subckt|"
                     r"incomplete or empty netlist)", re.IGNORECASE | re.MULTILINE)
@@ -74,11 +69,11 @@ def ngspice_version() -> str:
 
 @functools.lru_cache(maxsize=None)
 def _file_hash(path: str, mtime_ns: int, ctime_ns: int, size: int, inode: int) -> str:
-    h = hashlib.sha256()
+    digest = hashlib.sha256()
     with open(path, "rb") as fh:
         for chunk in iter(lambda: fh.read(1 << 20), b""):
-            h.update(chunk)
-    return h.hexdigest()
+            digest.update(chunk)
+    return digest.hexdigest()
 
 
 def file_hash(path: Path) -> str:
@@ -86,7 +81,8 @@ def file_hash(path: Path) -> str:
         st = path.stat()
     except OSError as exc:
         raise RunError(f"E303 included file {path} is missing") from exc
-    # ctime moves on every write and cannot be set back, so a rewritten file is hashed again
+    # Key the memo on ctime too: it moves on every write and cannot be set back, so a rewritten file is
+    # hashed again
     return _file_hash(str(path), st.st_mtime_ns, st.st_ctime_ns, st.st_size, st.st_ino)
 
 
@@ -95,19 +91,22 @@ def includes(text: str) -> list[Path]:
 
 
 def cache_key(job: Job) -> str:
+    """The deck text (project root written as $ROOT), the content of every file it includes, the run
+    folder's .spiceinit, the OSDI model and the ngspice version: a patched netlist, deck or model never
+    reads a stale result."""
     init = spiceinit_text()
-    h = hashlib.sha256()
-    h.update(job.text.replace(str(ROOT), "$ROOT").encode())
+    digest = hashlib.sha256()
+    digest.update(job.text.replace(str(ROOT), "$ROOT").encode())
     for path in includes(job.text):
-        h.update(file_hash(path).encode())
-    h.update(init.replace(str(ROOT), "$ROOT").encode())
-    h.update(file_hash(kit.kit_path("osdi")).encode())
-    h.update(ngspice_version().encode())
-    h.update(",".join(job.measures).encode())
-    h.update(("optional:" + ",".join(job.optional)).encode())
+        digest.update(file_hash(path).encode())
+    digest.update(init.replace(str(ROOT), "$ROOT").encode())
+    digest.update(file_hash(kit.kit_path("osdi")).encode())
+    digest.update(ngspice_version().encode())
+    digest.update(",".join(job.measures).encode())
+    digest.update(("optional:" + ",".join(job.optional)).encode())
     if job.files:
-        h.update(("files:" + ",".join(job.files)).encode())
-    return h.hexdigest()
+        digest.update(("files:" + ",".join(job.files)).encode())
+    return digest.hexdigest()
 
 
 def _valid(result, job: Job) -> bool:
@@ -194,7 +193,7 @@ def _run_or_read(job: Job, folder: Path, key: str) -> dict:
             result = None
         if _valid(result, job):
             return result
-        # a cache entry that lacks a measure or holds a non-finite one is run again
+        # Run again an entry that lacks a measure or holds a non-finite one
     t0 = time.perf_counter()
     result = _run_in(folder, job, key)
     with _STATS_LOCK:
@@ -225,14 +224,15 @@ def _folders(runs_dir: Path) -> tuple:
     """The worker folders of a runs directory, as a queue shared by every caller in this process."""
     with _POOL_LOCK:
         if runs_dir not in _POOL:
-            q: queue.Queue = queue.Queue()
-            n = workers()
-            # a folder per worker of this process, so two processes never share one
+            free: queue.Queue = queue.Queue()
+            count = workers()
+
+            # Give each worker of this process a folder, so two processes never share one
             own = runs_dir / f"p{os.getpid()}"
-            for k in range(n):
-                q.put(own / f"worker{k}")
+            for k in range(count):
+                free.put(own / f"worker{k}")
             atexit.register(shutil.rmtree, own, True)
-            _POOL[runs_dir] = (q, n)
+            _POOL[runs_dir] = (free, count)
         return _POOL[runs_dir]
 
 

@@ -102,7 +102,7 @@ def _bracket(prober: _Prober, seeds: list[float], slope: float | None, resolutio
     step = max(FIRST_STEP_PS, spread, FIRST_STEP_SHARE * max(abs(s) for s in seeds))
     x = seeds[0]
     for _ in range(2 + MAX_DOUBLINGS):
-        r = prober(x)
+        prober(x)
         fails = [(xt, p) for xt, p in prober.trace if not p.passes(target)]
         passes = [(xt, p) for xt, p in prober.trace if p.passes(target)]
         # Stop at the first probe on the other side: every move goes toward it
@@ -163,8 +163,8 @@ def find_margin(probe: Callable[[float], Probe], seeds: list[float], target: flo
                 else:
                     x = root - resolution / 2
             x = min(max(x, xf + resolution / 2), xp - resolution / 2)
-            r = prober(x)
-            moved = "pass" if r.passes(target) else "fail"
+            outcome = prober(x)
+            moved = "pass" if outcome.passes(target) else "fail"
             same_side = same_side + 1 if moved == last else 1
             last = moved
             if moved == "pass":

@@ -1,11 +1,11 @@
-"""Power law, droop split, corner names and the grid of config/grid.toml (architecture sections 1, 2)."""
+"""Ageing shift, supply window and corner names."""
 import pytest
 
 from scant_margin import aging
 from scant_margin.errors import ConfigError
 
 
-# 33 mV * (t / 1 year)^(1/6): one day is 33 * 365.25^(-1/6) = 12.34 mV (section 1 prints it as 12.4)
+# 33 mV * (t / 1 year)^(1/6): one day gives 33 * 365.25^(-1/6) = 12.34 mV, which the architecture prints as 12.4
 @pytest.mark.parametrize("years, dvth_mv", [(1 / 365.25, 12.34), (1 / 12, 21.81), (10.0, 48.44)])
 def test_shift_follows_power_law_at_day_month_decade(years, dvth_mv):
     assert aging.shift_mv(years) == pytest.approx(dvth_mv, abs=0.05)
@@ -17,7 +17,7 @@ def test_shift_is_33_mv_at_one_year():
 
 @pytest.mark.parametrize("dvth_mv, years", [(33.0, 1.0), (48.44, 10.0), (12.34, 1 / 365.25)])
 def test_lifetime_is_inverse_of_shift(dvth_mv, years):
-    # the shifts are rounded to 0.01 mV; at a 1/6 power that is under 0.5% in time
+    # The shifts are rounded to 0.01 mV: at a 1/6 power that is under 0.5% in time.
     assert aging.lifetime_years(dvth_mv) == pytest.approx(years, rel=0.005)
     assert aging.shift_mv(aging.lifetime_years(dvth_mv)) == pytest.approx(dvth_mv, rel=1e-12)
 

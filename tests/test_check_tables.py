@@ -1,4 +1,4 @@
-"""Load monotony and grid-axis sense of built delay and slew tables (architecture sections 6, 7)."""
+"""Load monotony and grid-axis sense of built tables."""
 import json
 
 import numpy as np
@@ -80,7 +80,7 @@ def test_cell_whose_aged_narrow_point_is_faster_fails():
 
 
 def test_single_entry_reversed_just_past_the_bound_fails_and_just_under_is_a_note():
-    # the bound is max(2.5%, 1 ps) of the faster point's entry
+    # Set the entry just past and just under max(2.5%, 1 ps) of the faster point's entry
     fast = RISING * 1.0
     bound = max(0.025 * fast[1, 0], 1.0)
     for excess, fails in ((0.001, True), (-0.001, False)):

@@ -1,6 +1,4 @@
-"""The constraint probe of DFFHQNx1 in ngspice: failed runs are errors and never "not captured" (design
-review R4), and the search's answer stands against a plain 0.1 ps sweep of the data arrival (architecture,
-section 7)."""
+"""The constraint probe of DFFHQNx1 in ngspice."""
 import dataclasses
 import functools
 import math
@@ -20,7 +18,7 @@ SLEW_PS = 40.0  # data and clock slew of the entry under test
 SWEEP_STEP_PS = 0.1
 SWEEP_HALF_PS = 1.0
 AGREE_PS = 0.2
-# one Newton iteration for the operating point, no gmin or source stepping: ngspice prints
+# Allow one Newton iteration for the operating point and no gmin or source stepping: ngspice prints
 # "Transient op failed, timestep too small" and no data rows
 NO_CONVERGENCE = ".options itl1=1 itl2=1 gminsteps=0 srcsteps=0"
 
@@ -35,7 +33,8 @@ def own_build(tmp_path_factory):
                    functools.partial(netlist.write_cell_netlist, out_dir=tmp / "netlists"))
         mp.setattr(run, "CACHE", tmp / "cache")
         mp.setattr(run, "FAILED", tmp / "failed")
-        # run_single binds build/runs as its default; run_jobs passes its own runs_dir on
+        # Point run_single at the module's runs: it binds build/runs as its default, and run_jobs passes
+        # its own runs_dir on
         mp.setattr(run, "run_single", lambda job, runs_dir=tmp / "runs": single(job, runs_dir))
         yield tmp
 
@@ -74,11 +73,11 @@ def ngspice_output(job: run.Job, folder) -> str:
     return proc.stdout + proc.stderr
 
 
-# ---------------------------------------------------------------- failed runs are errors (R4)
+# ---------------------------------------------------------------- failed runs are errors, never "not captured"
 
 
 def test_probe_deck_that_does_not_converge_is_an_error(flop, setup_entry):
-    # without its start state: one Newton iteration from a start .nodeset would converge
+    # Leave out the start state: one Newton iteration from a start .nodeset would converge
     (ps, (relaxed, relaxed_tr)), (_, point, header) = setup_entry, flop
     job = constraints.probe_deck(ps, point, header, 20.0, relaxed, relaxed_tr, start="")
     broken = dataclasses.replace(job, text=job.text.replace("\n.tran ", f"\n{NO_CONVERGENCE}\n.tran ", 1))
@@ -107,8 +106,8 @@ def test_probe_deck_with_a_zero_length_run_is_an_error(flop, setup_entry):
 
 
 def test_probe_that_ran_to_its_stop_time_has_a_q_final(flop):
-    # with the run ending at its stop time (135.77 ps in the first build), ngspice's last time point
-    # fell 2.6e-26 s short of it and 'find at=135.77p' failed out of interval
+    # With the run ending at its stop time (135.77 ps in the first build), ngspice's last time point
+    # fell 2.6e-26 s short of it and 'find at=135.77p' failed out of interval.
     spec, point, header = flop
     ps = constraints.ProbeSetup(spec, "QN", "setup_rising", False, 10.0, 10.0,
                                 constraints.constraint_load(CELL))
@@ -121,7 +120,7 @@ def test_probe_that_ran_to_its_stop_time_has_a_q_final(flop):
 
 
 def test_probe_where_qn_never_switches_is_not_captured(flop, setup_entry):
-    # the data rises 200 ps after the clock: the flop keeps its old QN = 1 and clk_to_q never triggers
+    # Raise the data 200 ps after the clock: the flop keeps its old QN = 1 and clk_to_q never triggers
     job = probe_job(flop, setup_entry, -200.0)
     result = run.run_single(job)
     assert "clk_to_q" not in result
@@ -217,7 +216,7 @@ def sweep_crossing(flop, ps, relaxed, answer_ps: float, runs_dir) -> tuple[float
     results = run.run_jobs(jobs, runs_dir=runs_dir)
     passes = [constraints.read_probe(r, ps, point, relaxed[0], j).passes(PUSH_OUT)
               for r, j in zip(results, jobs)]
-    # the window must hold the crossing: fails at its tight end, passes at its relaxed end
+    # Require the crossing inside the window: a fail at its tight end, a pass at its relaxed end
     assert not passes[0] and passes[-1], list(zip(margins, passes))
     first = next(i for i in range(len(passes)) if all(passes[i:]))
     return margins[first], list(zip(margins, passes))
@@ -230,7 +229,7 @@ def test_search_agrees_with_a_plain_sweep(own_build, flop, timing_type):
     found = constraints.search_entry(ps, flop[1], flop[2], [])
     swept, table = sweep_crossing(flop, ps, relaxed, found.margin_ps, own_build / "runs")
     assert abs(swept - found.margin_ps) <= AGREE_PS, (found.margin_ps, found.runs, table)
-    # the sweep passes and fails on one side each of the crossing: a single crossing in the window
+    # Require a single crossing in the window: the sweep fails on one side of it and passes on the other
     assert [p for _, p in table] == sorted(p for _, p in table), table
 
 
@@ -241,7 +240,7 @@ def test_relaxed_setup_run_that_does_not_capture_fails(flop, monkeypatch):
 
 
 def test_relaxed_setup_run_carries_the_data_edge(flop):
-    # the relaxed setup run is the probe deck with the data 1 ns ahead, not the clock-to-Q deck
+    # The relaxed setup run is the probe deck with the data 1 ns ahead, not the clock-to-Q deck.
     ps = probe_setup(flop, "setup_rising")
     held = run.run_single(characterise.clock_arc_deck(
         ps.spec, ps.spec.arcs[0], flop[1], flop[2], ps.captured_data, ps.clock_slew_ps, ps.load_ff))
@@ -258,7 +257,7 @@ def test_relaxed_setup_run_carries_the_data_edge(flop):
 @pytest.mark.parametrize("pct", [30.0, 70.0])
 @pytest.mark.parametrize("rising", [True, False])
 def test_threshold_time_is_where_the_edge_crosses_its_trip_point(flop, pct, rising):
-    # a falling edge crosses 30% where the driver waveform has come 70% of the way down
+    # A falling edge crosses 30% where the driver waveform has come 70% of the way down.
     _, point, header = flop
     sup = point.supplies
     edge = characterise.pwl_edge(header, 320.0, rising, sup, 0.0)
@@ -299,7 +298,7 @@ def test_garbled_raw_start_fails(garble):
 
 
 def test_probe_from_its_start_state_agrees_with_its_own_operating_point(own_build):
-    # the .nodeset only guides the operating point: at dv50_vw500 both probes give one clock-to-Q
+    # The .nodeset only guides the operating point: at dv50_vw500 both probes give one clock-to-Q.
     spec = kit.cell_spec(CELL)
     point = characterise.point_for(CELL, "dv50_vw500")
     header = kit.read_header(spec.group)

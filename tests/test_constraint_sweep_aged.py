@@ -66,7 +66,8 @@ def own_build(tmp_path_factory):
                    functools.partial(netlist.write_cell_netlist, out_dir=tmp / "netlists"))
         mp.setattr(run, "CACHE", tmp / "cache")
         mp.setattr(run, "FAILED", tmp / "failed")
-        # run_single binds build/runs as its default; run_jobs passes its own runs_dir on
+        # Point run_single at the module's runs: it binds build/runs as its default, and run_jobs passes
+        # its own runs_dir on
         mp.setattr(run, "run_single", lambda job, runs_dir=tmp / "runs": single(job, runs_dir))
         yield tmp
 

@@ -1,10 +1,4 @@
-"""The sign of the ageing shift, anchored from outside the product (scant-margin architecture, section 6;
-scant-margin design review, finding R1).
-
-The aged device comes from the product's one writer of the shift; the fresh device and the second aged
-form (a series gate source that lowers |Vgs|, fixed here) are written in this file. A disagreement
-between the two aged forms fails; the test never switches form.
-"""
+"""The sign of the ageing shift, anchored outside the product."""
 from __future__ import annotations
 
 import subprocess
@@ -156,7 +150,7 @@ def test_constant_current_read_finds_a_known_33_mv_offset():
     levels, shift = shift_at_constant_current(vgs, synthetic_curve(vgs, 0.25),
                                               synthetic_curve(vgs, 0.25 + DVTH_MV / 1000.0))
     check_shift(levels, shift, "synthetic 33 mV pair")
-    # linear interpolation in log|Id| over 5 mV steps reads a pure offset to well under the limit
+    # Linear interpolation in log|Id| over 5 mV steps reads a pure offset to well under the limit.
     assert np.max(np.abs(shift - DVTH_MV)) < 0.05, f"synthetic 33 mV pair read as {shift}"
 
 
@@ -193,6 +187,7 @@ def test_shift_at_constant_current_is_33_mv(sweeps, model, vds):
 @pytest.mark.parametrize("vds", VDS)
 @pytest.mark.parametrize("model", POLARITY)
 def test_delvtrand_and_gate_source_agree(sweeps, model, vds):
+    # Fail where the two aged forms disagree: the test never switches form
     s = sweeps[model, vds]
     miss = np.abs(s["aged"] - s["gate"]) / s["gate"]
     k = int(np.argmax(miss))
@@ -219,7 +214,7 @@ def test_inverter_aged_forms_agree(tmp_path):
                       + gate_source_subckts(CELL, dvth))
     point_b = characterise.Point(CORNER, point_a.supplies, path_b, kit.kit_path("models"))
     jobs_a, jobs_b = arc_jobs(point_a), arc_jobs(point_b)
-    # one run folder a worker under tmp_path, so a concurrent build's workers are not shared
+    # Run in worker folders under tmp_path, so a concurrent build's workers are not shared
     results = run.run_jobs(jobs_a + jobs_b, runs_dir=tmp_path / "runs")
     res_a, res_b = results[:len(jobs_a)], results[len(jobs_a):]
     misses = []

@@ -1,5 +1,4 @@
-"""The fit: alpha-power form per entry, its acceptance, the piecewise-cubic fallback, and a cell over the
-fit lattice (architecture sections 2 and 8; design review R6, R12)."""
+"""The fit of table entries over the grid."""
 import json
 
 import numpy as np
@@ -56,7 +55,7 @@ def test_non_finite_fit_value_fails():
 
 @pytest.mark.parametrize("sign", [1.0, -1.0])
 def test_delay_just_past_1_percent_is_refused(sign):
-    # at 100 ps, 1% (1 ps) is above the 0.5 ps floor
+    # Take 100 ps, where 1% (1 ps) lies above the 0.5 ps floor
     t = np.array([100.0, 100.0])
     assert fit.accepted(t, t + sign * np.array([0.0, 1.0]), constraint=False)
     assert not fit.accepted(t, t + sign * np.array([0.0, 1.001]), constraint=False)
@@ -65,7 +64,7 @@ def test_delay_just_past_1_percent_is_refused(sign):
 
 @pytest.mark.parametrize("sign", [1.0, -1.0])
 def test_delay_just_past_half_ps_floor_is_refused(sign):
-    # at 20 ps, 1% is 0.2 ps: the 0.5 ps floor is the bound
+    # Take 20 ps, where 1% is 0.2 ps: the 0.5 ps floor is the bound
     t = np.array([20.0])
     assert fit.accepted(t, t + sign * 0.5, constraint=False)
     assert not fit.accepted(t, t + sign * 0.501, constraint=False)
@@ -73,14 +72,14 @@ def test_delay_just_past_half_ps_floor_is_refused(sign):
 
 @pytest.mark.parametrize("sign", [1.0, -1.0])
 def test_constraint_just_past_half_ps_is_refused_near_zero(sign):
-    # at 0.1 ps a 1% test would ask for 0.001 ps; constraints are judged in absolute ps (R6)
+    # Take 0.1 ps, where a 1% test would ask for 0.001 ps: constraints are judged in absolute ps
     t = np.array([0.1, -0.1])
     assert fit.accepted(t, t + sign * np.array([0.49, 0.5]), constraint=True)
     assert not fit.accepted(t, t + sign * np.array([0.0, 0.501]), constraint=True)
 
 
 def test_constraint_gets_no_relative_allowance_on_large_values():
-    # at 100 ps the delay bound would be 1 ps; a constraint stays at 0.5 ps
+    # Take 100 ps, where the delay bound would be 1 ps: a constraint stays at 0.5 ps
     t = np.array([100.0])
     assert fit.accepted(t, t + 0.8, constraint=False)
     assert not fit.accepted(t, t + 0.8, constraint=True)
@@ -99,14 +98,14 @@ def _bilinear(d, w):
 
 @pytest.mark.parametrize("dvth, vwin", OFF_GRID)
 def test_lattice_interpolation_is_exact_on_a_bilinear_table(dvth, vwin):
-    # PCHIP of straight-line data is the line, so a function linear in each axis is reproduced
+    # PCHIP of straight-line data is the line, so a function linear in each axis is reproduced.
     grid = np.array([[_bilinear(d, w) for w in W_AXIS] for d in D_AXIS])
     assert len({grid[0, 0], grid[0, -1], grid[-1, 0], grid[-1, -1]}) == 4
     assert fit.lattice_interpolate(D_AXIS, W_AXIS, grid, dvth, vwin) == pytest.approx(
         _bilinear(dvth, vwin), rel=1e-12)
 
 
-# rising with dvth, falling with vwin, steep at deep droop: scipy's CubicSpline dips below 10 ps at vw650
+# Rising with dvth, falling with vwin, steep at deep droop: scipy's CubicSpline dips below 10 ps at vw650.
 MONOTONE = np.array([[10.0, 11.0, 30.0],
                      [12.0, 14.0, 45.0],
                      [13.0, 20.0, 90.0]])
@@ -122,7 +121,7 @@ def test_lattice_interpolation_stays_within_its_cell_on_a_monotone_table(dvth, v
 
 
 def test_lattice_interpolation_keeps_a_flat_interval_flat():
-    # data 10, 10, 40 along vwin: PCHIP sets zero slope on the flat side, so no dip below 10
+    # Along vwin the data go 10, 10, 40: PCHIP sets zero slope on the flat side, so no dip below 10.
     grid = np.array([[10.0, 10.0, 40.0], [11.0, 11.0, 44.0], [12.0, 12.0, 48.0]])
     assert fit.lattice_interpolate(D_AXIS, W_AXIS, grid, 37.5, 650.0) == pytest.approx(11.5, rel=1e-12)
 
@@ -202,7 +201,7 @@ def test_predicted_delay_at_dv25_vw600_is_the_alpha_power_formula(cells_dir):
     assert fit.alpha_power(entry["params"], dvth, vwin) == pytest.approx(expected, rel=1e-12)
     predicted = fit.predict_cell(fitted, "dv25_vw600", cells_dir)
     assert predicted["arcs"][0]["tables"]["cell_rise"][1][0] == pytest.approx(expected, rel=1e-12)
-    # and the fitted formula lands on the characterised value at this fit point
+    # Check the fitted formula against the characterised value at this fit point
     assert expected == pytest.approx(_law_value("cell_rise", 1, 0, "dv25_vw600"), rel=1e-6)
 
 
@@ -221,9 +220,9 @@ def test_write_fit_writes_predicted_results_at_held_out_points(cells_dir, tmp_pa
         for i in range(2):
             for j in range(2):
                 assert tables[kind][i][j] == pytest.approx(_law_value(kind, i, j, corner), rel=1e-3)
-    # pin capacitance is linear in each axis, so the piecewise-cubic interpolation is exact on it
+    # Pin capacitance is linear in each axis, so the piecewise-cubic interpolation is exact on it.
     assert out["pins"]["A"]["rise_capacitance"] == pytest.approx(_pin_cap(corner), rel=1e-9)
-    # leakage is exponential in each axis, so interpolation in its logarithm is exact on it
+    # Leakage is exponential in each axis, so interpolation in its logarithm is exact on it.
     assert {s["when"]: s["value"] for s in out["leakage"]} == pytest.approx(
         {"!A": _leakage(corner), "A": 2 * _leakage(corner)}, rel=1e-9)
 
@@ -276,7 +275,7 @@ def test_table_of_another_shape_at_one_fit_point_fails(cells_dir):
 
 
 def test_table_of_another_index_at_one_fit_point_fails(cells_dir):
-    # design review R12: every grid point's table has the same index, so the entries line up
+    # Every grid point's table must have the same index, so that the entries line up.
     result = _inv_result("dv50_vw700")
     result["arcs"][0]["index_1"] = [5.0, 80.0]
     _write(cells_dir, "dv50_vw700", result)

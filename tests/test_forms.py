@@ -40,7 +40,7 @@ def test_quadratic_lattice_is_exact_on_a_quadratic_law(dvth, vwin):
 
 
 def test_lattice_in_volts_is_not_exact_on_the_inverse_law():
-    # the coordinate matters: the same points taken in volts miss the law off the grid
+    # The coordinate matters: the same points taken in volts miss the law off the grid.
     t = _inverse_bilinear(DVTH, VWIN)
     dvth, vwin = OFF_GRID[1]
     miss = forms.lattice_value(DVTH, VWIN, t, dvth, vwin, "pchip", "vwin") - _inverse_bilinear(dvth, vwin)
@@ -56,7 +56,7 @@ def test_leave_one_out_of_the_law_on_its_own_values_is_near_zero():
 
 
 def test_leave_one_out_of_a_lattice_form_predicts_from_the_rest_of_its_row():
-    # with a point left out, its shift keeps two windows: a straight line through them in 1/(vwin - vt)
+    # With a point left out, its shift keeps two windows: a straight line through them in 1/(vwin - vt).
     t = _inverse_bilinear(DVTH, VWIN)
     errors = forms.leave_one_out([forms.FORMS["pchip-inverse"]], DVTH, VWIN, t)["pchip-inverse"]
     assert np.max(np.abs(errors)) < 1e-9
@@ -69,7 +69,7 @@ def test_leave_one_out_of_a_lattice_form_predicts_from_the_rest_of_its_row():
 
 @pytest.mark.parametrize("bend, form", [(0.5, "alpha"), (0.7, "pchip")])
 def test_composite_takes_the_law_within_its_acceptance_and_the_lattice_past_it(bend, form):
-    # a bend on one point: least squares spreads it, leaving the law inside or past 0.5 ps there
+    # Bend one point: least squares spreads the bend, leaving the law inside or past 0.5 ps there
     t = forms.alpha_power(LAW, DVTH, VWIN)
     k = int(np.flatnonzero((DVTH == 0.025) & (VWIN == 0.6))[0])
     t[k] += bend
@@ -124,6 +124,6 @@ def test_ranking_refuses_a_form_without_a_finite_error(values):
 
 
 def test_figures_equal_to_a_hundredth_rank_as_a_tie_broken_by_the_next():
-    # worst and 99th percentile apart by 1e-9 only: the median decides
+    # Set worst and 99th percentile apart by 1e-9 only: the median decides
     errors = {"a": [26.627000001] + [1.0] * 99, "b": [26.627] + [2.0] * 99}
     assert [r[0] for r in forms.ranked(errors)] == ["a", "b"]

@@ -1,4 +1,4 @@
-"""Kit readers: subcircuits of a SPICE file, the driver waveform, the shipped Liberty header (section 7)."""
+"""Kit readers."""
 from pathlib import Path
 
 import numpy as np

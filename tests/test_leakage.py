@@ -1,5 +1,4 @@
-"""Leakage per state: the two accountings must agree within the specification's leakage factor, and
-a clocked cell's states are taken with the clock at rest (scant-margin architecture, section 7)."""
+"""Leakage per state."""
 import pytest
 
 from scant_margin import characterise, kit

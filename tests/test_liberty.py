@@ -137,7 +137,7 @@ def test_no_partial_library_is_left_after_a_failure(cells_dir):
 
 
 def test_arc_that_misses_its_refinement_bound_is_left_out(cells_dir):
-    # architecture section 7: a table still missing at the cap is left out and listed
+    # Mark a table still missing its refinement bound at the cap: it is left out and listed
     result = _result("INVx1_ASAP7_75t_R")
     result["arcs"][0]["misses"] = [{"axis": 1, "interval": [160.0, 320.0], "excess_ps": 0.4}]
     _store(cells_dir, result)

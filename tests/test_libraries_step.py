@@ -147,7 +147,7 @@ def test_the_gate_judges_written_cells_and_notes_those_left_out(build, capsys):
         rows = list(csv.DictReader(fh))
     written = [r for r in rows if r["library"] != "left out"]
     assert {r["corner"] for r in written} == {OTHER} and len(written) == len(calls) - searched == 28
-    # the rows of the cell left out are recorded beside them, with the libraries step's error
+    # Check the rows of the cell left out, recorded beside them with the libraries step's error
     left_out = [r for r in rows if r["library"] == "left out"]
     assert {r["corner"] for r in left_out} == {case.HELD_OUT} and len(left_out) == 28
     assert max(abs(float(r["error_ps"])) for r in left_out) == pytest.approx(2.5)

@@ -1,4 +1,4 @@
-"""ngspice output to numbers: a missing, failed, repeated or garbled measure is an error (architecture 7, 13)."""
+"""Measures read from ngspice output."""
 import pytest
 
 from scant_margin.measure import read_measures

@@ -1,4 +1,4 @@
-"""Aged device lines: the one place where the BTI shift and its sign are written (architecture section 6)."""
+"""Aged device lines."""
 from pathlib import Path
 
 import pytest
@@ -10,7 +10,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 
 def _continued_pmos_line() -> str:
-    # the pmos of the case netlist is written over two lines; the kit reader joins them
+    # Take the pmos, written over two lines in the case netlist: the kit reader joins them
     return kit.cell_devices("CELLx1", CASES / "kit_good.sp")[1]
 
 

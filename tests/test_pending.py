@@ -1,4 +1,4 @@
-"""signoff/pending reader: every row has a reason; accuracy gates may never stand on it (section 11)."""
+"""The pending list reader."""
 import pytest
 
 from scant_margin import pending

@@ -1,4 +1,4 @@
-"""Pin capacitance (charge over swing, architecture section 7) against a second, small-signal simulation."""
+"""Pin capacitance against a small-signal simulation."""
 import functools
 
 import numpy as np
@@ -19,7 +19,7 @@ def own_build(tmp_path, monkeypatch):
     monkeypatch.setattr(run, "CACHE", tmp_path / "cache")
     monkeypatch.setattr(run, "FAILED", tmp_path / "failed")
     monkeypatch.setattr(run, "RUNS", tmp_path / "runs")
-    # run_jobs binds build/runs as its default, so the product's calls are pointed here as well
+    # Point the product's run_jobs calls here too: it binds build/runs as its default
     monkeypatch.setattr(run, "run_jobs", functools.partial(run.run_jobs, runs_dir=tmp_path / "runs"))
     return tmp_path
 
@@ -31,7 +31,7 @@ def _ac_input_cap_deck(point: characterise.Point, biases) -> run.Job:
              f'.include "{point.models}"', f'.include "{point.netlist}"',
              f"vdd vdd 0 {sup.vdd:g}", f"vss vss 0 {sup.vss:g}", f"vin in 0 dc {sup.vss:g} ac 1",
              f"xdut vss vdd in out {CELL}", "cload out 0 0.72f", f".temp {point.temp_c:g}",
-             # without it, direct Newton stopped on a singular matrix at one dv50_vw500 bias
+             # Go straight to gmin stepping: direct Newton stopped on a singular matrix at one dv50_vw500 bias
              ".options noopiter", ".control"]
     for k, v in enumerate(biases):
         lines += [f"alter vin dc = {v:.6g}", f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
@@ -55,13 +55,13 @@ def test_pin_cap_matches_small_signal_charge_over_swing(own_build, corner):
     point = characterise.point_for(CELL, corner)
     caps = characterise.pin_caps(spec, point, kit.read_header(spec.group), 40, 0.72)["A"]
     expected = _charge_over_swing_by_ac(point)
-    # gate charge is a state function, so both carry Miller and bias alike: 5% is numerics, yet catches 2x
+    # Gate charge is a state function, so both carry Miller and bias alike: 5% is numerics, yet catches 2x.
     assert caps["rise_capacitance"] == pytest.approx(expected, rel=0.05)
     assert caps["fall_capacitance"] == pytest.approx(expected, rel=0.05)
 
 
 def test_pin_cap_of_a_linear_capacitor_is_its_value(own_build, monkeypatch):
-    # a 1 fF capacitor on the pin at Vss raised to 0.1 V: charge over the 0.5 V swing must give 1 fF
+    # Put a 1 fF capacitor on the pin with Vss raised to 0.1 V: charge over the 0.5 V swing must give 1 fF
     cap_netlist = own_build / "capx1.sp"
     cap_netlist.write_text(".subckt CAPx1 VSS VDD A Y\nc1 A VSS 1f\nr1 Y VSS 1k\n.ends CAPx1\n")
     monkeypatch.setattr(kit, "cell_ports", lambda cell, netlist=None: ["VSS", "VDD", "A", "Y"])

@@ -1,4 +1,4 @@
-"""Index refinement: predicted interpolation error, the bound max(2.5%, 1 ps), midpoint misses (section 7)."""
+"""Index refinement."""
 import numpy as np
 import pytest
 
@@ -33,7 +33,7 @@ X3 = np.array([0.0, 1.0, 2.0])
 
 
 def test_interval_just_past_1_ps_is_picked():
-    # values near 30 ps, where 2.5% would be 0.75 ps: the 1 ps floor is the bound
+    # Take values near 30 ps, where 2.5% would be 0.75 ps: the 1 ps floor is the bound
     assert candidate_midpoints(X3, [_three_points(30.0, 8 * 1.001)], axis=0) == [0, 1]
 
 
@@ -42,7 +42,7 @@ def test_interval_just_under_1_ps_is_not_picked():
 
 
 def test_interval_just_past_2p5_percent_is_picked_and_larger_neighbour_is_not():
-    # 1000 ps: interval 0 has midpoint 1000 (bound 25 ps), interval 1 midpoint 1100 (bound 27.5 ps)
+    # Take 1000 ps: interval 0 has midpoint 1000 (bound 25 ps), interval 1 midpoint 1100 (bound 27.5 ps)
     assert candidate_midpoints(X3, [_three_points(1000.0, 8 * 25 * 1.001)], axis=0) == [0]
 
 
@@ -67,5 +67,5 @@ def test_midpoint_under_1_ps_either_side_of_the_line_does_not_miss(sim):
 
 
 def test_midpoint_bound_is_2p5_percent_of_the_simulated_value():
-    # simulated 200 ps: bound 5 ps; 5.1 ps off misses by 0.1, 4.9 ps off clears by 0.1
+    # Take a simulated 200 ps, whose bound is 5 ps: 5.1 ps off misses by 0.1, 4.9 ps off clears by 0.1
     assert midpoint_misses(np.array([194.9, 204.9]), np.array([200.0, 200.0])) == pytest.approx([0.1, -0.1])

@@ -1,4 +1,4 @@
-"""Error histograms and the accuracy report from signoff's items and the constraint checks (architecture §4, §8)."""
+"""Error histograms and the accuracy report."""
 import json
 
 import pandas as pd

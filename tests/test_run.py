@@ -1,4 +1,4 @@
-"""Worker pool and result cache: content-keyed cache (design review R11), failed runs named (section 13)."""
+"""Worker pool and result cache."""
 import os
 import re
 

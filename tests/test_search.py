@@ -1,5 +1,4 @@
-"""Constraint search on synthetic push-out curves: bracketing, regula falsi to 0.1 ps, the run limit and
-its failures (architecture, section 7 and section 12; design review R4, R5, R9)."""
+"""Constraint search on synthetic push-out curves."""
 import math
 
 import pytest
@@ -40,21 +39,21 @@ def assert_on_crossing(result, probe, xc: float):
 
 
 def test_bisection_that_needs_16_closing_runs_converges_at_the_cap():
-    # seeds 0 and 6400 ps: 2 runs, then ceil(log2(64000)) = 16 halvings, the closing cap
+    # Seed at 0 and 6400 ps: 2 runs, then ceil(log2(64000)) = 16 halvings, the closing cap
     result = find_margin(step_probe(3.21), [0.0, 6400.0])
     assert result.runs == result.limit == 2 + search.MAX_RUNS == 18
     assert_on_crossing(result, step_probe(3.21), 3.21)
 
 
 def test_bisection_that_needs_17_closing_runs_is_unfinished():
-    # a 6600 ps bracket needs ceil(log2(66000)) = 17 halvings, one past the closing cap of 16
+    # A 6600 ps bracket needs ceil(log2(66000)) = 17 halvings, one past the closing cap of 16.
     with pytest.raises(SearchError, match=r"^E530 search unfinished after 18 runs \(limit 18\)"):
         find_margin(step_probe(3.21), [0.0, 6600.0])
 
 
 @pytest.mark.parametrize("curve", [exp_probe(7.33, 4.0), hyperbolic_probe(7.33, 4.0)], ids=["exp", "hyperbolic"])
 def test_search_converges_at_its_run_count_and_fails_one_run_short(curve, monkeypatch):
-    # the cap bounds the closing runs, those after the seeds and the doubling
+    # The cap bounds the closing runs, those after the seeds and the doubling.
     free = find_margin(curve, [30.0])
     closing = free.runs - free.bracket_runs
     monkeypatch.setattr(search, "MAX_RUNS", closing)
@@ -67,7 +66,7 @@ def test_search_converges_at_its_run_count_and_fails_one_run_short(curve, monkey
 
 @pytest.mark.parametrize("slack, fits", [(3, True), (4, False)], ids=["at_the_limit", "one_run_past"])
 def test_search_keeps_to_bracket_runs_plus_run_limit(slack, fits, monkeypatch):
-    # bisection of a 12.8 ps seed bracket needs 7 runs after its 2 seeds; the formula allows 3 + 7
+    # Bisection of a 12.8 ps seed bracket needs 7 runs after its 2 seeds; the formula allows 3 + 7.
     formula = search.run_limit
     monkeypatch.setattr(search, "run_limit", lambda b, r=RES: formula(b, r) - slack)
     probe = step_probe(3.21)
@@ -148,7 +147,7 @@ def test_probe_pushed_out_everywhere_has_no_bracket():
 
 @pytest.mark.parametrize("offset", [-1.5, -0.3, 0.3, 1.5])
 def test_a_near_seed_and_the_neighbours_slope_close_in_four_runs(offset):
-    # log push-out falls 0.25 a ps; the seed is `offset` ps from the crossing, the slope hint 20% off
+    # Log push-out falls 0.25 a ps; the seed lies `offset` ps from the crossing, the slope hint 20% off.
     probe = exp_probe(37.21, 20.0, 4.0)
     result = find_margin(probe, [37.21 + offset], slope=-0.25 * 1.2)
     print(f"seed {offset:+} ps: {result.runs} runs, slope {result.slope:.3f}")
@@ -164,7 +163,7 @@ def test_a_wrong_or_missing_slope_still_reaches_the_crossing(slope):
 
 
 def test_a_positive_slope_is_not_taken():
-    # a push-out that grows with the margin would send the prediction the wrong way: doubling instead
+    # A push-out that grows with the margin would send the prediction the wrong way: the search doubles instead.
     probe = exp_probe(7.33, 4.0)
     assert_on_crossing(find_margin(probe, [30.0], slope=+0.3), probe, 7.33)
 

@@ -31,16 +31,16 @@ def test_first_entry_of_a_row_takes_the_scaled_entry_there(ratio_1p5):
 
 
 def test_later_entries_move_the_previous_one_by_the_scaled_step_there(ratio_1p5):
-    # there the row goes 20 -> 23 ps; here the previous entry is 31 ps: 31 + 3 * 1.5
+    # There the row goes 20 -> 23 ps; here the previous entry is 31 ps: 31 + 3 * 1.5.
     seeder = constraints.Seeder(THERE, THERE_POINT, "header")
     seeds = seeder.seeds(_setup(), HERE, "rise_constraint", CLOCK_SLEWS, 1, 31.0)
     assert seeds == [pytest.approx(35.5), 31.0]
-    # the other table gives its own step: 1 -> 3 ps
+    # Take the other table's own step: 1 -> 3 ps
     assert seeder.seeds(_setup(), HERE, "fall_constraint", CLOCK_SLEWS, 1, 2.0)[0] == pytest.approx(5.0)
 
 
 def test_the_entry_there_is_interpolated_off_its_index(ratio_1p5):
-    # data slew 22.5 ps lies halfway between 5 and 40 ps: (15 + 27) / 2 at the last clock slew
+    # Data slew 22.5 ps lies halfway between 5 and 40 ps: (15 + 27) / 2 at the last clock slew.
     seeder = constraints.Seeder(THERE, THERE_POINT, "header")
     assert seeder.value("rise_constraint", 22.5, 20.0) == pytest.approx(21.0)
     assert seeder.value("rise_constraint", 22.5, 15.0) == pytest.approx(((12.0 + 23.0) / 2 + 21.0) / 2)

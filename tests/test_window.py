@@ -1,5 +1,4 @@
-"""The window deck's Vss rise matters: dropping it moves INVx1's delay at dv50_vw500 past the
-specification's 5% and 2 ps (scant-margin architecture, section 11, the Vss-rise fault)."""
+"""The Vss rise of the window deck."""
 import re
 
 from scant_margin import characterise, kit, run
@@ -26,10 +25,12 @@ def test_window_deck_raises_vss_at_dv50_vw500():
 
 def test_dropping_the_vss_rise_moves_the_delay_past_the_bound():
     with_rise = _deck("dv50_vw500")
-    # the same deck with the cell's Vss source held at 0 V: the fault the test guards
+    # Hold the cell's Vss source at 0 V in the same deck: the fault the test guards against
     without_rise = re.sub(r"^vss vss 0 \S+$", "vss vss 0 0", with_rise, flags=re.MULTILINE)
     assert without_rise != with_rise
     d_with, d_without = _fall_delay_ps(with_rise), _fall_delay_ps(without_rise)
     move = abs(d_with - d_without)
+
+    # Require a move past the specification's 5% and 2 ps
     assert move > 2.0 and move > 0.05 * d_with, (d_with, d_without)
     assert d_without < d_with  # a wider effective window is faster

@@ -1,6 +1,6 @@
 * combinational arc ${cell} ${related_pin}->${pin}: input ${in_edge}, slew ${slew_ps} ps, load ${load_ff} fF, corner ${corner}
 * The input follows the library's normalized_driver_waveform between Vss and Vdd of the grid point;
-* every trip point is Vss + pct * (Vdd - Vss) (scant-margin architecture, section 7).
+* every trip point is Vss + pct * (Vdd - Vss).
 .include "${models}"
 .include "${netlist}"
 * the grid point's temperature (the kit's 25 C); KLU is several times faster than SPARSE on these netlists

@@ -12,17 +12,21 @@ are read from the shipped ASAP7 Liberty header of each cell's group.
     make         # the main job: sets up build/venv, builds the CI sample and writes its Liberty
     make test    # the tests: sets up build/venv and runs pytest
 
-`make` builds the CI sample: INVx1 and NAND2xp5 characterised at the nine fit points (shift 0, 25,
-50 mV × window 700, 600, 500 mV), fitted entry by entry, and written from the fit alone at the
-sixteen held-out points; DFFHQNx1 characterised at `dv0_vw700` (the kit's own corner) and
-`dv50_vw500` (every device aged by 50 mV, Vdd 0.60 V, Vss 0.10 V). It writes one library per grid
-point, `build/lib/CORNER/scant_margin_CORNER.lib`. At a held-out point a cell with constraint tables
-is judged against direct searches before its library is renamed into place, and a cell that misses
-2 ps is left out of that library and listed. `make release-dff` builds the same cells with DFFHQNx1 at
-all nine fit points on its refined constraint index, fits it, writes every library and runs the gate
-`check-constraints` over them (outside CI: its cost is over the CI budget, see `reports/runs.md`).
-Both commands need `python3` (3.11), `ngspice`, and the
-kits at `$PDK_ROOT` (asap7) and `$FLOW_HOME` (the shipped ASAP7 Liberty); `.ci/run` checks for them.
+`make` builds the CI sample: INVx1, NAND2xp5 and DFFHQNx1 characterised at the nine fit points
+(shift 0, 25, 50 mV × window 700, 600, 500 mV), fitted entry by entry, and written from the fit alone
+at the sixteen held-out points. It writes one library per grid point,
+`build/lib/CORNER/scant_margin_CORNER.lib`. At a held-out point a cell with constraint tables is judged
+against direct searches before its library is renamed into place, and a cell that misses 2 ps is left
+out of that library and listed; `check-constraints` then judges every library written and prints its
+worst error. In CI the flop's setup and hold tables keep the shipped 7 × 7 index, because refining
+them at nine points costs more than the CI budget (`reports/runs.md`). `make release-dff` builds the
+same cells with the flop's constraint index refined over the nine fit points, and runs outside CI.
+Both commands need `python3` (3.11), `ngspice`, and the kits at `$PDK_ROOT` (asap7) and `$FLOW_HOME`
+(the shipped ASAP7 Liberty); `.ci/run` checks for them.
+
+Long steps print their progress as they run: each constraint table as its rows finish, each held-out
+grid point's direct searches, and for each cell and grid point the ngspice runs asked, simulated and
+read from the cache, the probes a constraint entry took and the constraint runs simulated an entry.
 
 ## Sign-off
 
@@ -43,7 +47,7 @@ and compared by `signoff run` itself.
 | step | what it does |
 |---|---|
 | `netlists` | aged netlists `build/netlists/CORNER/CELL.sp` (N devices, `DELVTRAND = −dvth`) |
-| `refine` | each arc's index: shipped points plus confirmed midpoints, union over the fit points given |
+| `refine` | each arc's index: shipped points plus confirmed midpoints, union over the fit points given; `--constraint-index shipped` keeps the constraint tables on the shipped index |
 | `characterise` | delay and slew tables, pin capacitance, leakage: `build/cells/CORNER/CELL.json` |
 | `check-tables` | load monotony, and sense in shift and window, of every delay and slew table |
 | `liberty` | one Liberty file per grid point, assembled from per-cell results |

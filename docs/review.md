@@ -14,7 +14,7 @@ run in the run named with it.
 | R3 | the test design needs cells the CI sample lacks | not built yet: `tests/cases/design_ci/` comes with the correlation (pending `scant-margin:build:correlation`). |
 | R4 | the late probe never captures; constraint tables are not monotone | capture from `q_final` (`decks/constraint_probe.sp`), clock-to-Q read only on a captured run: `tests/test_constraint_probe.py` (a probe where QN never switches reads "not captured"; a broken probe is an error). Constraint tables carry no monotony test (`check_tables.py` reads delay and slew tables only). |
 | R5 | a 12-run bisection cannot reach 0.1 ps over the aged brackets | `search.py`: seeded bracket, doubling (bounded by its own count), closing by regula falsi in log push-out with Illinois steps within 3 + ceil(log2(bracket/0.1 ps)) runs, at most 16; an unfinished search is E530 with its bracket: `tests/test_search.py` (both sides of the limit, seeds above and below, a known crossing hit within 0.1 ps), `tests/test_constraint_probe.py` (setup and hold at dv0_vw700, 40/40 ps, against a plain 0.1 ps sweep: 0.064 and 0.050 ps apart). The clean-clone CI run of commit 6e1b245 stopped on E530 at setup_rising 320/5 ps, dv50_vw500 (16 runs counting the doubling; that entry is 42.6 ps at dv0_vw700 and 192.4 ps at dv50_vw500 in a build of the same code in the working tree); since commit 9af0bc0 the doubling is counted apart from the closing. |
-| R6 | relative tests on constraints that cross zero | constraint refinement at 1 ps absolute (`characterise.REFINE_CONSTRAINT_PS`); the fit accepts a constraint entry at 0.5 ps absolute (`tests/test_fit.py`: a value near zero just past 0.5 ps fails where a relative test would pass); `check_constraints.py` judges in ps and the report gives setup and hold in ps (`tests/test_check_constraints.py`, `tests/test_report.py`); the leakage check and the sense check divide by no constraint. |
+| R6 | relative tests on constraints that cross zero | constraint refinement at 1 ps absolute (`constraints.REFINE_CONSTRAINT_PS`); the fit accepts a constraint entry at 0.5 ps absolute (`tests/test_fit.py`: a value near zero just past 0.5 ps fails where a relative test would pass); `check_constraints.py` judges in ps and the report gives setup and hold in ps (`tests/test_check_constraints.py`, `tests/test_report.py`); the leakage check and the sense check divide by no constraint. |
 | R7 | a late derate from the highest table ratio | not built yet: `derate.py` (pending `scant-margin:build:derates`). |
 | R8 | `-rise` keyed by the input edge | not built yet: `derate.py` and its one-INVx1 hand check (pending `scant-margin:build:derates`). |
 | R9 | bisection makes DFFHQNx1 cost 2,870 runs a point | seeded search, one relaxed run per related-pin slew (shared by the searches of that slew), stop time from the relaxed run, `.ic` on the slave nets, entries searched once a build: `reports/runs.md` (7.5 runs an entry on average in the clean-clone CI run of commit 9af0bc0; about 3,000 runs a grid point with the refined index). The nine fit points remain over the CI budget: pending `scant-margin:budget:DFFHQNx1-fit-points`. |
