@@ -206,23 +206,39 @@ def constraint_tables(spec: kit.CellSpec, con: kit.Constraint, timing_type: str,
     pin = next(a.pin for a in spec.arcs if a.related_pin == con.related_pin)
     memo = {} if memo is None else memo
     seeder = seeder or Seeder(None, None)
+    # The first entry of each row, (value, slope), for the row below when no other point seeds it
+    firsts = {(r, i): (threading.Event(), []) for r in (True, False) for i in range(len(d_slews))}
 
     def chain(data_rising: bool, i: int) -> list:
         kind = "rise_constraint" if data_rising else "fall_constraint"
         out, previous, slope = [], None, None
-        for j, clk_slew in enumerate(clk_slews):
-            key = (kind, float(d_slews[i]), float(clk_slew))
-            if key in memo:
-                previous = memo[key]
-                out.append((j, previous, None))
-                continue
-            ps = ProbeSetup(spec, pin, timing_type, data_rising, d_slews[i], clk_slew, load_ff)
-            seeds = seeder.seeds(ps, point, kind, clk_slews, j, previous)
-            result = search_entry(ps, point, header, seeds, slope or seeder.slope(ps, point, kind))
-            previous, slope = result.margin_ps, result.slope or slope
-            if slopes is not None:
-                slopes[key] = result.slope
-            out.append((j, result.margin_ps, result.runs))
+        try:
+            for j, clk_slew in enumerate(clk_slews):
+                key = (kind, float(d_slews[i]), float(clk_slew))
+                if key in memo:
+                    previous = memo[key]
+                    out.append((j, previous, None))
+                    continue
+                ps = ProbeSetup(spec, pin, timing_type, data_rising, d_slews[i], clk_slew, load_ff)
+                seeds = seeder.seeds(ps, point, kind, clk_slews, j, previous)
+                hint = slope or seeder.slope(ps, point, kind)
+
+                # Seed a row's first entry from the row above where no other point seeds it
+                if not seeds and j == 0 and i > 0:
+                    done, above = firsts[(data_rising, i - 1)]
+                    done.wait()
+                    if above:
+                        seeds, hint = [above[0][0]], hint or above[0][1]
+                result = search_entry(ps, point, header, seeds, hint)
+                previous, slope = result.margin_ps, result.slope or slope
+                if slopes is not None:
+                    slopes[key] = result.slope
+                if j == 0:
+                    firsts[(data_rising, i)][1].append((result.margin_ps, result.slope))
+                    firsts[(data_rising, i)][0].set()
+                out.append((j, result.margin_ps, result.runs))
+        finally:
+            firsts[(data_rising, i)][0].set()  # a failed or memo-fed row never holds the one below
         return out
 
     tables = {k: np.zeros((len(d_slews), len(clk_slews))) for k in ("rise_constraint", "fall_constraint")}

@@ -75,3 +75,25 @@ def test_the_slope_there_is_taken_at_the_nearest_entry_over_the_ratio(ratio_1p5)
     assert seeder.slope(_setup(38.0), HERE, "rise_constraint") is None  # stored as none at [1][1]
     assert seeder.slope(_setup(6.0), HERE, "rise_constraint") == pytest.approx(-0.45 / 1.5)
     assert constraints.Seeder(THERE, THERE_POINT, "header").slope(_setup(), HERE, "rise_constraint") is None
+
+
+def test_without_another_point_a_rows_first_entry_is_seeded_from_the_row_above(monkeypatch):
+    # a fake search whose answer is 10 * data slew index + clock slew index, and which records its seeds
+    spec = kit.cell_spec(FLOP)
+    seen = {}
+
+    def fake(ps, point, header, seeds, slope=None):
+        i, j = [5.0, 40.0, 320.0].index(ps.data_slew_ps), CLOCK_SLEWS.index(ps.clock_slew_ps)
+        seen[(ps.data_rising, i, j)] = (list(seeds), slope)
+        margin = 10.0 * i + j + (0.5 if ps.data_rising else 0.0)
+        return constraints.search.SearchResult(margin, (margin - 0.1, margin), 3, 12, slope=-0.2 - 0.01 * i)
+
+    monkeypatch.setattr(constraints, "search_entry", fake)
+    tables = constraints.constraint_tables(spec, spec.constraints[0], "setup_rising", HERE, None,
+                                           [5.0, 40.0, 320.0], CLOCK_SLEWS, 0.72)
+    assert tables["rise_constraint"][2][1] == pytest.approx(21.5)
+    assert seen[(True, 0, 0)] == ([], None)
+    assert seen[(True, 1, 0)] == ([0.5], pytest.approx(-0.2))  # the first entry of the row above
+    assert seen[(True, 2, 0)] == ([10.5], pytest.approx(-0.21))
+    assert seen[(False, 2, 0)] == ([10.0], pytest.approx(-0.21))
+    assert seen[(True, 2, 1)][0] == [20.5]  # later entries keep the previous entry of their own row
