@@ -4,6 +4,7 @@ from __future__ import annotations
 import itertools
 import json
 import re
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
@@ -543,17 +544,24 @@ def leakage(spec: kit.CellSpec, point: Point) -> tuple[list[dict], list[dict]]:
     and the states left out, with their two accountings, where those disagree past the factor."""
     all_states = [s for s in states(spec) if leakage_start(spec, s) is not None]
     out, left_out = [], []
-    results = []
-    for state in all_states:
+
+    # Run the states in parallel; a state whose operating point ngspice cannot find has no figure
+    def one(state):
         try:
-            results.append(run.run_single(leakage_deck(spec, state, point)))
+            return run.run_single(leakage_deck(spec, state, point)), None
         except run.RunError as exc:
             if NO_OPERATING_POINT not in str(exc):
                 raise
-            # Leave out and list a state whose operating point ngspice cannot find: it has no figure
+            return None, exc
+
+    with ThreadPoolExecutor(max_workers=max(1, len(all_states))) as pool:
+        outcomes = list(pool.map(one, all_states))
+    results = []
+    for state, (res, exc) in zip(all_states, outcomes):
+        if exc is not None:
             left_out.append({"when": when_text(state), "value": None, "reaching": None,
                              "reason": f"ngspice found no operating point ({exc})"})
-            results.append(None)
+        results.append(res)
     for state, res in zip(all_states, results):
         if res is None:
             continue

@@ -497,36 +497,38 @@ def _stored_constraint(cell: str, corner: str, key: str) -> dict | None:
 
 def constraints_at(spec: kit.CellSpec, point: Point, header: kit.Header, index: dict) -> list:
     """Constraint tables at a grid point: those searched during refinement on the same index, else
-    new searches seeded from the nearest grid point built."""
-    out = []
-    for con in spec.constraints:
-        for timing_type in con.timing_types:
-            key = constraint_key(con, timing_type)
-            x1, x2, misses = _indexed(index, key, spec.name)
-            stored = _stored_constraint(spec.name, point.corner, key)
-            if stored and stored["index_1"] == x1 and stored["index_2"] == x2 \
-                    and stored.get("fingerprint") == fingerprint(spec.name, point):
-                tables, searched_slopes = stored["tables"], {}
+    new searches seeded from the nearest grid point built. The checks are searched side by side."""
+
+    def one(job) -> dict:
+        con, timing_type = job
+        key = constraint_key(con, timing_type)
+        x1, x2, misses = _indexed(index, key, spec.name)
+        stored = _stored_constraint(spec.name, point.corner, key)
+        if stored and stored["index_1"] == x1 and stored["index_2"] == x2 \
+                and stored.get("fingerprint") == fingerprint(spec.name, point):
+            tables, searched_slopes = stored["tables"], {}
+        else:
+            # Seed from this point's refinement tables, else from the nearest point built
+            known = {c.name: _built_constraint(spec.name, c.name, key) for c in aging.grid_points()}
+            if stored:
+                seeder = Seeder(stored, point, header)
             else:
-                # Seed from this point's refinement tables, else from the nearest point built
-                known = {c.name: _built_constraint(spec.name, c.name, key) for c in aging.grid_points()}
-                if stored:
-                    seeder = Seeder(stored, point, header)
-                else:
-                    corner, table = nearest_built(spec.name, point.corner, known)
-                    seeder = Seeder(table, point_for(spec.name, corner) if corner else None, header)
-                slopes: dict = {}
-                found = constraint_tables(spec, con, timing_type, point, header, x1, x2,
-                                          constraint_load(spec.name), seeder, memo_from(stored, spec.name, point),
-                                          slopes)
-                tables = {k: v.tolist() for k, v in found.items()}
-                searched_slopes = {k: [[slopes.get((k, float(d), float(c))) for c in x2] for d in x1]
-                                   for k in tables}
-            out.append({"pin": con.pin, "related_pin": con.related_pin, "timing_type": timing_type,
-                        "index_1": x1, "index_2": x2, "misses": misses, "tables": tables,
-                        "slopes": searched_slopes,
-                        "constraint_fingerprint": constraint_fingerprint(spec.name)})
-    return out
+                corner, table = nearest_built(spec.name, point.corner, known)
+                seeder = Seeder(table, point_for(spec.name, corner) if corner else None, header)
+            slopes: dict = {}
+            found = constraint_tables(spec, con, timing_type, point, header, x1, x2,
+                                      constraint_load(spec.name), seeder, memo_from(stored, spec.name, point),
+                                      slopes)
+            tables = {k: v.tolist() for k, v in found.items()}
+            searched_slopes = {k: [[slopes.get((k, float(d), float(c))) for c in x2] for d in x1]
+                               for k in tables}
+        return {"pin": con.pin, "related_pin": con.related_pin, "timing_type": timing_type,
+                "index_1": x1, "index_2": x2, "misses": misses, "tables": tables,
+                "slopes": searched_slopes, "constraint_fingerprint": constraint_fingerprint(spec.name)}
+
+    jobs = [(con, timing_type) for con in spec.constraints for timing_type in con.timing_types]
+    with ThreadPoolExecutor(max_workers=max(1, len(jobs))) as pool:
+        return list(pool.map(one, jobs))
 
 
 def _built_constraint(cell: str, corner: str, key: str) -> dict | None:
