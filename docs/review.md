@@ -13,11 +13,11 @@ run in the run named with it.
 | R2 | `write_path_spice` measures at pct × Vdd | not built yet: `correlate.py` (pending `scant-margin:build:correlation`). The trip points of every deck written so far are Vss + pct·(Vdd − Vss): `tests/test_aging.py` (50% at dv50_vw500 is 0.35 V, not 0.30 V) and `tests/test_window.py`. |
 | R3 | the test design needs cells the CI sample lacks | not built yet: `tests/cases/design_ci/` comes with the correlation (pending `scant-margin:build:correlation`). |
 | R4 | the late probe never captures; constraint tables are not monotone | capture from `q_final` (`decks/constraint_probe.sp`), clock-to-Q read only on a captured run: `tests/test_constraint_probe.py` (a probe where QN never switches reads "not captured"; a broken probe is an error). Constraint tables carry no monotony test (`check_tables.py` reads delay and slew tables only). |
-| R5 | a 12-run bisection cannot reach 0.1 ps over the aged brackets | `search.py`: seeded bracket, doubling (bounded by its own count), closing by regula falsi in log push-out with Illinois steps within 3 + ceil(log2(bracket/0.1 ps)) runs, at most 16; an unfinished search is E530 with its bracket: `tests/test_search.py` (both sides of the limit, seeds above and below, a known crossing hit within 0.1 ps), `tests/test_constraint_probe.py` (setup and hold at dv0_vw700, 40/40 ps, against a plain 0.1 ps sweep: 0.064 and 0.050 ps apart). The clean-clone CI run of commit 6e1b245 stopped on E530 at setup_rising 320/5 ps, dv50_vw500 (16 runs counting the doubling; that entry is 42.6 ps at dv0_vw700 and 192.4 ps at dv50_vw500 in a build of the same code in the working tree); since commit 9af0bc0 the doubling is counted apart from the closing. |
+| R5 | a 12-run bisection cannot reach 0.1 ps over the aged brackets | `search.py`: the search probes its first seed, predicts the crossing from the captured probes' log push-out (from one probe with the neighbour's slope), aims each probe half a resolution past it, and closes the bracket to 0.1 ps within 3 + ceil(log2(bracket/0.1 ps)) runs, at most 16, bisecting where the prediction stalls; an unfinished search is E530 with its bracket: `tests/test_search.py` (both sides of the limit, seeds above and below, a wrong or missing slope, a known crossing hit within 0.1 ps). In the clean-clone CI run of commit 892c3d8 (2 cores) DFFHQNx1's 1,764 entries at nine fit points took 4.15 probes an entry and 14 at most, every search finished (reports/runs.md). |
 | R6 | relative tests on constraints that cross zero | constraint refinement at 1 ps absolute (`constraints.REFINE_CONSTRAINT_PS`); the fit accepts a constraint entry at 0.5 ps absolute (`tests/test_fit.py`: a value near zero just past 0.5 ps fails where a relative test would pass); `check_constraints.py` judges in ps and the report gives setup and hold in ps (`tests/test_check_constraints.py`, `tests/test_report.py`); the leakage check and the sense check divide by no constraint. |
 | R7 | a late derate from the highest table ratio | not built yet: `derate.py` (pending `scant-margin:build:derates`). |
 | R8 | `-rise` keyed by the input edge | not built yet: `derate.py` and its one-INVx1 hand check (pending `scant-margin:build:derates`). |
-| R9 | bisection makes DFFHQNx1 cost 2,870 runs a point | seeded search, one relaxed run per related-pin slew (shared by the searches of that slew), stop time from the relaxed run, `.ic` on the slave nets, entries searched once a build: `reports/runs.md` (7.5 runs an entry on average in the clean-clone CI run of commit 9af0bc0; about 3,000 runs a grid point with the refined index). The nine fit points remain over the CI budget: pending `scant-margin:budget:DFFHQNx1-fit-points`. |
+| R9 | bisection makes DFFHQNx1 cost 2,870 runs a point | seeds from the nearest point built (scaled by the relaxed clock-to-Q, moved onto the previous entry) with its slope, one relaxed setup probe for every data slew, a start state as `.nodeset` so no probe pays for gmin stepping, the shipped 7 × 7 constraint index in CI: about 880 runs a grid point and 4.24 constraint runs an entry in the clean-clone CI run of commit 892c3d8 on 2 cores (reports/runs.md). That run took 49 min 46 s against the 45-minute budget: pending `scant-margin:budget:ci-2-cores`. |
 | R10 | fault builds re-characterise everything | each fault's build calls the CLI for one cell at one corner (`signoff/ci.toml`, fault `vss_rise_dropped`: INVx1 at dv50_vw500, then the library of that corner is reassembled from per-cell results); signoff's `faults` took 48 s for both faults in the clean-clone CI run of commit 9af0bc0 on 2 cores; `tests/test_window.py` shows the move (15.68 ps with the Vss rise, 8.15 ps without, at 5 ps and 0.72 fF). |
 | R11 | the cache key misses a changed include | `run.cache_key` hashes the deck, every included file's content, `.spiceinit`, the OSDI model and the ngspice version: `tests/test_run.py` (a one-byte change of an included file, also under a restored mtime, changes the key). |
 | R12 | per-point refinement gives different indexes | one index per table, the union over the fit points built (`build/index/CELL.json`); `check_tables.py` refuses tables whose index differs between points (`tests/test_check_tables.py`), and so does `fit.py` (`tests/test_fit.py`: the same shape on another index at one fit point fails). |
@@ -28,7 +28,7 @@ run in the run named with it.
 
 | # | finding, in short | shown by |
 |---|---|---|
-| R15 | DFFHQNx1 at two fit points in CI: no fit, no flop at a held-out corner | not built yet: issue 'DFFHQNx1 at nine fit points in CI, at half the runs'. Pending `scant-margin:budget:DFFHQNx1-fit-points`. |
+| R15 | DFFHQNx1 at two fit points in CI: no fit, no flop at a held-out corner | CI characterises DFFHQNx1 at the nine fit points on the shipped constraint index, fits it and writes it into every held-out library where its constraint tables meet 2 ps against direct searches: 15 of 16 in the clean-clone CI run of commit 892c3d8, the gate's worst +1.40 ps; dv50_vw550 misses by +2.03 ps and stands on signoff/pending. |
 | R16 | an enabled clock-gate probe passed on a clipped GCLK | not built yet (ICGx1); pending `scant-margin:cells:ICGx1_ASAP7_75t_R`, `scant-margin:arc-classes:clock-gate`. |
 | R17 | thresholds at pct·Vdd and a writer that swaps rise and fall constraints go unseen | `tests/test_constraint_sweep_aged.py` at commit af16918: at dv50_vw500, 320 ps data slew, 5 ps clock slew, both data edges, one setup_rising and one hold_rising entry, a sweep whose decks, edges and thresholds are written in the test agrees with the search within 0.16 ps, and the same sweep with the data threshold at pct·Vdd lands 36–41 ps away (figures in reports/accuracy.md). The test first found the relaxed setup run 9.58 ps off (its data held from the operating point); a setup's relaxed run is now the probe deck with the data 1 ns ahead. `tests/test_check_constraints.py` and `tests/test_libraries_step.py`: check-constraints reads the Liberty file as written, a copy with `rise_constraint` and `fall_constraint` swapped fails, an entry moved 2.1 ps fails and 1.9 ps passes, a search that raises fails, and the libraries step renames a held-out library only after its judgement, leaving a failing cell out. |
 | R18 | probe counts, a form rejected on held-out values, a corner silently without its path gate | the fit forms are compared by leave-one-out error over the nine fit points only (`scant-margin fit-forms`, `tests/test_forms.py`); the constraint fallback in 1/(vwin − 0.25 V) was taken on that measure from the fit points of the build of commit 84582a7 (reports/accuracy.md); a cell left out of a library stands on signoff/pending by name with its error. The path gate is not built yet (pending `scant-margin:build:correlation`). |

@@ -1,11 +1,67 @@
 # Runs per cell and grid point, seconds per run, CI wall time
 
-Figures are read from the output of the runs named with them: the `scant-margin` steps print, for each
-cell and step, the ngspice runs asked, those simulated and those read from the cache, and the mean
-wall seconds of a simulated run (several run at once, one ngspice thread each, so a run's wall time
-includes its share of the machine). "2 cores" is `taskset -c 0,1`; the machine has 8.
+Figures are read from the output of the runs named with them. For each cell and grid point the
+`scant-margin` steps print the ngspice runs asked, simulated and read from the cache, the mean wall
+seconds of a simulated run (several run at once, one ngspice thread each, so a run's wall time includes
+its share of the machine), the probes a constraint entry took and the constraint runs simulated an
+entry (probes, relaxed runs and start states). "2 cores" is `taskset -c 0,1`; the machine has 8.
 
-## INVx1 and NAND2xp5 (issue 'The method on its first cells')
+## CI on 2 cores
+
+Run: `.ci/run` on a clean clone of commit 892c3d8 with an empty HOME, `taskset -c 0,1`, 2026-12-20:
+49 min 46 s in all (2985 s by the script's own clock), last line of signoff
+`SIGNOFF OPEN ci (not signed off): 6 passed; open: liberty; not applicable: spec, goals`. Other builds
+ran on cores 2 to 7 of the machine for most of that time. That is past the architecture's 45-minute
+budget and within the specification's 60 minutes; `scant-margin:budget:ci-2-cores` stays listed.
+
+| step | wall time |
+|---|---|
+| venv and the tests (466 tests) | 3 min 40 s, the tests 1 min 59 s |
+| INVx1 and NAND2xp5 at the nine fit points (3,024 runs of refinement, 0.06–0.08 s a run) | 2 min |
+| DFFHQNx1 clock-to-Q tables and their index over the nine fit points (1,008 runs, 0.475 s a run) | 4 min 29 s |
+| DFFHQNx1 constraint tables at the nine fit points (shipped 7 × 7 index) | 28 min 56 s |
+| fits, the 25 libraries and the direct searches at the sixteen held-out points (320 entries) | 5 min 45 s |
+| signoff run signoff/ci.toml | 7 min 40 s |
+
+DFFHQNx1's constraint tables, 196 entries a grid point, in the order the build takes the points:
+
+| grid point | seconds | probes an entry (at most) | constraint runs simulated an entry |
+|---|---|---|---|
+| dv0_vw700 (no other point built) | 288.2 | 6.62 (14) | 6.71 |
+| dv0_vw600 | 167.9 | 4.30 (10) | 4.39 |
+| dv0_vw500 | 201.0 | 3.98 (9) | 4.07 |
+| dv25_vw700 | 186.9 | 3.89 (8) | 3.98 |
+| dv25_vw600 | 180.7 | 3.80 (10) | 3.89 |
+| dv25_vw500 | 163.8 | 3.61 (8) | 3.70 |
+| dv50_vw700 | 165.2 | 3.87 (9) | 3.96 |
+| dv50_vw600 | 186.4 | 3.66 (10) | 3.76 |
+| dv50_vw500 | 196.3 | 3.58 (6) | 3.67 |
+
+Over the nine points that is 4.15 probes an entry and 4.24 constraint runs simulated an entry (7,654 in
+all), 0.35–0.49 s a run. The direct searches at held-out points took 3.18 probes an entry (7 at most).
+A grid point seeds each search from the same entry at the nearest point built, moved onto its own
+previous entry by the step there scaled by the ratio of the relaxed clock-to-Q, with that entry's log
+push-out slope; the first point has no such seed. After this run, commit 3cc55fc seeds a row's first
+entry at the first point from the row above, and commit 5bb35ff runs a cell's leakage states and its
+two checks side by side.
+
+The same build on 8 cores (commit 461e6bf, INVx1 and NAND2xp5 read from the cache): 15 min 40 s.
+
+## Before: two points in CI, 7.5 runs an entry
+
+Run: `.ci/run` on a clean clone of commit 9af0bc0, 2 cores: 28 min 6 s in all with DFFHQNx1 at two fit
+points on its refined index (setup_rising 10 × 9, hold_rising 10 × 8), 796 constraint entries searched
+over the two points at 7.50 runs an entry on average (probes and the relaxed run), 18 at most,
+0.482 s a run. Nine points at that rate were estimated at 98 minutes on 2 cores.
+
+## Release builds
+
+| build | DFFHQNx1 refinement over the nine fit points | wall time |
+|---|---|---|
+| `make release-dff`, commit 5191bc7, 8 cores | 26,139 runs asked, 19,951 simulated, 0.643 s a run; 3,600 entries at 7.02 runs an entry | 51 min 52 s |
+| `make release-dff`, commit 8a6f17e, 8 cores (INVx1, NAND2xp5 and the flop's hold runs from the cache) | refined index setup_rising 9 × 10, hold_rising 10 × 9 | 44 min 32 s |
+
+## INVx1 and NAND2xp5 alone
 
 Run: `.ci/run` on a clean clone of commit bea5898 with an empty HOME, 8 cores: 141 s in all.
 
@@ -15,49 +71,3 @@ Run: `.ci/run` on a clean clone of commit bea5898 with an empty HOME, 8 cores: 1
 | INVx1 | one grid point | 101 (98 table entries, 1 pin capacitance, 2 leakage states) | 0.053 |
 | NAND2xp5 | index refinement over dv0_vw700 and dv50_vw500 | 448 (2 × 196, 56 midpoint checks) | 0.128 |
 | NAND2xp5 | one grid point | 202 (196 table entries, 2 pin capacitances, 4 leakage states) | 0.090 |
-
-## DFFHQNx1 (issue 'DFFHQNx1: clock-to-Q, setup and hold tables')
-
-Run: `.ci/run` on a clean clone of commit 90991f1, 2 cores: 28 min 36 s in all (1716 s by the
-script's own clock); signoff's last line `SIGNOFF OPEN ci (not signed off): 6 passed; open: liberty`.
-
-| what | figure |
-|---|---|
-| index refinement of DFFHQNx1 over dv0_vw700 and dv50_vw500 | 6,658 runs asked, 5,794 simulated, 1,478 s; 0.501 s a run (2 at once) |
-| refined constraint index (union of the two points) | setup_rising 11 × 11, hold_rising 10 × 8 (shipped 7 × 7); clock-to-Q 7 × 7 |
-| one grid point after refinement | 215–217 runs asked, 39–41 simulated (clock-to-Q, pin capacitance, leakage) |
-| seconds a run, dv0_vw700 / dv50_vw500 | 0.587 / 0.667 (2 at once) |
-
-Runs per constraint entry, from `make release-dff` on commit 6e1b245 (its first step rebuilds
-DFFHQNx1 at dv0_vw700 and dv50_vw500 on 6 cores): 800 entries searched over the two points
-(table entries and midpoint checks), 6.24 runs an entry on average (its probes and its relaxed
-run), 12 at most; 5,184 runs asked, 4,393 simulated, 0.504 s a run (6 at once).
-
-Run: `.ci/run` on a clean clone of commit 9af0bc0, 2 cores (probes at reltol 3e-3, the search's
-doubling bounded apart from its closing): 28 min 6 s in all (1686 s by the script's own clock).
-
-| what | figure |
-|---|---|
-| INVx1, index refinement over the nine fit points | 1,008 runs, 0.054 s a run (2 at once) |
-| NAND2xp5, index refinement over the nine fit points | 2,016 runs, 0.077 s a run (2 at once) |
-| DFFHQNx1, index refinement over dv0_vw700 and dv50_vw500 | 6,164 runs asked, 5,380 simulated, 1,308.6 s; 0.482 s a run (2 at once) |
-| DFFHQNx1 constraint entries searched (table entries and midpoint checks, both points) | 796; 7.50 runs an entry on average, 18 at most |
-| refined constraint index in that run | setup_rising 10 × 9, hold_rising 10 × 8 |
-| signoff's last line | `SIGNOFF FAIL ci (not signed off): 5 passed; failed: rebuilt; open: liberty` (the [[rebuilt]] glob took all 25 built libraries against 3 samples; mended in the next commit) |
-
-Estimate for the nine fit points of issue 'The grid and the fit': the two points took 1,308.6 s of
-refinement on 2 cores, about 654 s a point, so nine take about 5,900 s (98 min) at that rate.
-Against the 45-minute CI budget that is over by about 53 min (and past the 60 minutes the
-specification allows). The step that costs it is the constraint search: about 400 entries a grid
-point on the refined index, at about 7.5 runs an entry, 0.3–0.5 s a run. DFFHQNx1 is therefore built
-at two fit points in CI and at nine by `make release-dff` (listed as
-`scant-margin:budget:DFFHQNx1-fit-points`).
-
-## Last clean-clone runs
-
-Run: `.ci/run` on a clean clone of commit 2b7dadf, 2 cores: 28 min 44 s
-(1723 s by the script's own clock). DFFHQNx1 refinement over its two points: 6,192 runs asked, 5,404
-simulated, 0.493 s a run; 800 constraint entries searched, 7.50 runs an entry on average, 18 at most.
-signoff: arcs 871 of 871, logic 52 of 52, reference and faults (2 of 2) pass, liberty open on the
-listed rows; `rebuilt` failed on the two samples holding DFFHQNx1, whose refined constraint index had
-moved with the flop decks' rshunt (1e12 to 1e11), so the samples were renewed from that run's build.
