@@ -55,3 +55,19 @@ def test_aged_cell_keeps_its_parasitic_subcircuit_and_ages_every_device():
     assert text.index(".subckt PARAx1") < text.index(".subckt CELLx1")
     assert text.count("DELVTRAND=-0.025") == 2
     assert "\nM" not in text
+
+
+def test_netlists_written_by_many_threads_at_once_all_land(tmp_path):
+    from concurrent.futures import ThreadPoolExecutor
+    write = lambda _: netlist.write_cell_netlist("DFFHQNx1_ASAP7_75t_R", "dv0_vw500", out_dir=tmp_path)
+    with ThreadPoolExecutor(max_workers=8) as pool:
+        paths = list(pool.map(write, range(32)))
+    assert len(set(paths)) == 1 and paths[0].exists()
+    assert not list(tmp_path.glob("**/*.tmp"))
+
+
+def test_a_netlist_that_holds_its_text_is_not_written_again(tmp_path):
+    path = netlist.write_cell_netlist("INVx1_ASAP7_75t_R", "dv50_vw500", out_dir=tmp_path)
+    stamp = path.stat().st_ctime_ns
+    assert netlist.write_cell_netlist("INVx1_ASAP7_75t_R", "dv50_vw500", out_dir=tmp_path) == path
+    assert path.stat().st_ctime_ns == stamp
