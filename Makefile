@@ -15,7 +15,7 @@ CELLS := $(COMB),$(FLOP)
 FIT := dv0_vw700,dv0_vw600,dv0_vw500,dv25_vw700,dv25_vw600,dv25_vw500,dv50_vw700,dv50_vw600,dv50_vw500
 HELD := dv0_vw650,dv0_vw550,dv12p5_vw700,dv12p5_vw650,dv12p5_vw600,dv12p5_vw550,dv12p5_vw500,dv25_vw650,dv25_vw550,dv37p5_vw700,dv37p5_vw650,dv37p5_vw600,dv37p5_vw550,dv37p5_vw500,dv50_vw650,dv50_vw550
 
-.PHONY: all venv libs test signoff device-test clean samples release-dff
+.PHONY: all venv libs test signoff device-test clean samples release
 
 all: libs
 
@@ -35,16 +35,22 @@ libs: venv
 	$(SM) libraries --cells $(CELLS) --corners $(FIT),$(HELD)
 	$(SM) check-constraints --cells $(FLOP) --corners $(HELD)
 
-# The CI sample with DFFHQNx1 on its refined constraint index, the fits, the libraries of all 25 grid
-# points and the gate over those written (outside CI: about 45 minutes on 8 cores). It does not build
-# on 'libs', whose constraint index is the shipped one.
-release-dff: venv
-	$(SM) build --cells $(COMB) --corners $(FIT)
-	$(SM) fit --cells $(COMB)
-	$(SM) build --cells $(FLOP) --corners $(FIT)
-	$(SM) fit --cells $(FLOP)
-	$(SM) libraries --cells $(CELLS) --corners $(FIT),$(HELD)
-	$(SM) check-constraints --cells $(FLOP) --corners $(HELD)
+# The release build: every cell built so far at every grid point, the flops on their refined constraint
+# index with their pulse-width tables, the gate over the held-out libraries and signoff's release
+# configuration whole (outside CI, on all cores). It does not build on 'libs', whose constraint index
+# is the shipped one.
+REL_COMB := $(COMB),INVx2_ASAP7_75t_R,NAND2x1_ASAP7_75t_R
+REL_FLOPS := $(FLOP),DFFLQNx2_ASAP7_75t_R
+REL_CELLS := $(REL_COMB),$(REL_FLOPS)
+
+release: venv
+	$(SM) build --cells $(REL_COMB) --corners $(FIT)
+	$(SM) fit --cells $(REL_COMB)
+	$(SM) build --cells $(REL_FLOPS) --corners $(FIT)
+	$(SM) fit --cells $(REL_FLOPS)
+	$(SM) libraries --cells $(REL_CELLS) --corners $(FIT),$(HELD)
+	$(SM) check-constraints --cells $(REL_FLOPS) --corners $(HELD)
+	signoff run signoff/release.toml
 
 test: venv
 	$(PY) -m pytest -q

@@ -18,15 +18,26 @@ at the sixteen held-out points. It writes one library per grid point,
 `build/lib/CORNER/scant_margin_CORNER.lib`. At a held-out point a cell with constraint tables is judged
 against direct searches before its library is renamed into place, and a cell that misses 2 ps is left
 out of that library and listed; `check-constraints` then judges every library written and prints its
-worst error. In CI the flop's setup and hold tables keep the shipped 7 × 7 index, because refining
-them at nine points costs more than the CI budget (`reports/runs.md`). `make release-dff` builds the
-same cells with the flop's constraint index refined over the nine fit points, and runs outside CI.
+worst error. In CI the flop's setup and hold tables keep the shipped 7 × 7 index and its clock pin has
+no pulse-width tables, because refining and searching them at nine points costs more than the CI budget
+(`reports/runs.md`).
+
 Both commands need `python3` (3.11), `ngspice`, and the kits at `$PDK_ROOT` (asap7) and `$FLOW_HOME`
 (the shipped ASAP7 Liberty); `.ci/run` checks for them.
 
 Long steps print their progress as they run: each constraint table as its rows finish, each held-out
 grid point's direct searches, and for each cell and grid point the ngspice runs asked, simulated and
 read from the cache, the probes a constraint entry took and the constraint runs simulated an entry.
+
+## The release build
+
+    make release
+
+builds every cell built so far at every grid point: INVx1, INVx2, NAND2xp5 and NAND2x1 by the method
+above, and the flops DFFHQNx1 and DFFLQNx2 with their constraint index refined over the nine fit points
+and the minimum pulse width of their clock pin. It then runs `check-constraints` on all sixteen
+held-out points and `signoff run signoff/release.toml` whole. It runs outside CI, on all cores;
+`reports/accuracy.md` and `reports/runs.md` give its last verdict, figures and wall time.
 
 ## Sign-off
 
