@@ -94,6 +94,7 @@ def arc_deck(cell: str, arc: kit.Arc, point: Point, header: kit.Header,
     if arc.timing_sense not in ("positive_unate", "negative_unate"):
         raise TableError(f"E504 arc {arc.related_pin}->{arc.pin} of {cell}: sense "
                          f"'{arc.timing_sense}' has no single output edge")
+    spec = kit.cell_spec(cell)
     side_text, nodes = _side_sources(arc.side, sup)
     nodes.update({"VDD": "vdd", "VSS": "vss", arc.related_pin: "in", arc.pin: "out"})
     edge = pwl_edge(header, slew_ps, in_rising, sup, T_START_PS)
@@ -109,6 +110,7 @@ def arc_deck(cell: str, arc: kit.Arc, point: Point, header: kit.Header,
         slew_ps=f"{slew_ps:g}", load_ff=f"{load_ff:g}", corner=point.corner, temp_c=f"{point.temp_c:g}",
         models=point.models, netlist=point.netlist, vdd=f"{sup.vdd:.6g}", vss=f"{sup.vss:.6g}",
         side_sources=side_text, pwl=_pwl_text(pwl), ports=_ports(cell, nodes),
+        cell_options=f" {spec.options}" if spec.options else "",
         tstep_ps=f"{TSTEP_PS:g}", tmax_ps=f"{pwl[-1][0] + RUN_SLACK_PS:.6g}",
         stop_cmp=">" if out_rising else "<", v_stop=f"{sup.level(past):.6g}",
         v_in=f"{sup.level(pct[f'input_threshold_pct_{in_key}']):.6g}",
@@ -410,11 +412,18 @@ def _pin_side(spec: kit.CellSpec, pin: str) -> dict:
 
 def op_aid(spec: kit.CellSpec) -> dict:
     """A latch's floating node keeps ngspice's operating point from converging (DFFHQNx1 at
-    dv50_vw600): rshunt 1e11 (10 pA at 1 V a node) lets it converge; a combinational cell needs none."""
-    if spec.clocked is None:
+    dv50_vw600): rshunt 1e11 (10 pA at 1 V a node) lets it converge; a combinational cell needs none
+    but the options of its own (config/cells.toml)."""
+    if spec.clocked is None and not spec.options:
         return {"op_options": "", "op_note": "no convergence aid: a combinational cell"}
-    return {"op_options": "rshunt=1e11",
-            "op_note": "rshunt 1e11 lets the operating point of a latch converge (10 pA at 1 V a node)"}
+    if spec.clocked is None:
+        return {"op_options": spec.options, "op_note": "the cell's own options (config/cells.toml)"}
+    if not spec.options:
+        return {"op_options": "rshunt=1e11",
+                "op_note": "rshunt 1e11 lets the operating point of a latch converge (10 pA at 1 V a node)"}
+    return {"op_options": f"rshunt=1e11 {spec.options}",
+            "op_note": "rshunt 1e11 lets the operating point of a latch converge (10 pA at 1 V a node); "
+                       "then the cell's own options (config/cells.toml)"}
 
 
 def pin_cap_deck(spec: kit.CellSpec, pin: str, point: Point, header: kit.Header,

@@ -93,6 +93,7 @@ class CellSpec:
     arcs: tuple
     constraints: tuple = ()
     clocked: Clocked | None = None
+    options: str = ""  # added to .options of the cell's arc and pin-capacitance decks
 
 
 def cell_spec(name: str, cfg: dict | None = None) -> CellSpec:
@@ -113,10 +114,59 @@ def cell_spec(name: str, cfg: dict | None = None) -> CellSpec:
             clocked = Clocked(k["clock"], k["clock_edge"], k["data"], dict(k["storage"]),
                               dict(k["master"]), bool(k["output_inverts"]), tuple(k["state"]),
                               k["next_state"])
+        check_clock_edges(name, arcs, constraints, clocked)
         return CellSpec(name, c["group"], c["cell_class"], tuple(c["inputs"]), tuple(c["outputs"]),
-                        dict(c["function"]), arcs, constraints, clocked)
+                        dict(c["function"]), arcs, constraints, clocked, check_options(name, c.get("options", "")))
     except KeyError as exc:
         raise ConfigError(f"E116 cell '{name}' in config/cells.toml lacks {exc}") from exc
+
+
+# ngspice options a cell may add to its decks, each with a positive value
+CELL_OPTIONS = ("rshunt", "gmin", "reltol", "abstol", "vntol", "chgtol")
+CLOCK_ARC_TYPE = {"rise": "rising_edge", "fall": "falling_edge"}
+CONSTRAINT_SUFFIX = {"rise": "_rising", "fall": "_falling"}
+
+
+def check_options(name: str, options) -> str:
+    """A cell's deck options: words NAME=VALUE, each name an ngspice option of CELL_OPTIONS, each value
+    a positive number."""
+    if not isinstance(options, str):
+        raise ConfigError(f"E123 cell '{name}': options {options!r} is not a string")
+    for word in options.split():
+        option, _, value = word.partition("=")
+        if option.lower() not in CELL_OPTIONS:
+            raise ConfigError(f"E123 cell '{name}': option '{word}' is not NAME=VALUE with NAME one of "
+                              f"{', '.join(CELL_OPTIONS)}")
+        try:
+            number = float(value)
+        except ValueError:
+            number = float("nan")
+        if not number > 0 or number == float("inf"):
+            raise ConfigError(f"E123 cell '{name}': option '{word}' has no positive value")
+    return " ".join(options.split())
+
+
+def check_clock_edges(name: str, arcs: tuple, constraints: tuple, clocked: Clocked | None) -> None:
+    """A clocked cell's clock arcs and constraints take its clock edge: rising_edge and *_rising for
+    'rise', falling_edge and *_falling for 'fall'."""
+    clock_arcs = [a for a in arcs if a.timing_type in CLOCK_ARC_TYPE.values()]
+    if clocked is None:
+        if clock_arcs or constraints:
+            raise ConfigError(f"E124 cell '{name}' has a clock arc or a constraint but no [clocked] description")
+        return
+    for arc in arcs:
+        if arc.related_pin == clocked.clock and arc.timing_type != CLOCK_ARC_TYPE[clocked.clock_edge]:
+            raise ConfigError(f"E125 cell '{name}': arc {arc.related_pin}->{arc.pin} has timing_type "
+                              f"'{arc.timing_type}', but the cell's clock_edge '{clocked.clock_edge}' "
+                              f"takes {CLOCK_ARC_TYPE[clocked.clock_edge]}")
+    for con in constraints:
+        for timing_type in con.timing_types:
+            if not (timing_type.startswith(("setup_", "hold_"))
+                    and timing_type.endswith(CONSTRAINT_SUFFIX[clocked.clock_edge])):
+                raise ConfigError(f"E126 cell '{name}': constraint {con.pin}<-{con.related_pin} timing_type "
+                                  f"'{timing_type}' is not setup or hold ending in "
+                                  f"'{CONSTRAINT_SUFFIX[clocked.clock_edge]}', as the cell's clock_edge "
+                                  f"'{clocked.clock_edge}' takes")
 
 
 def kit_path(key: str, cfg: dict | None = None) -> Path:

@@ -5,7 +5,7 @@
 .include "${netlist}"
 * the grid point's temperature (the kit's 25 C); KLU is several times faster than SPARSE on these netlists
 .temp ${temp_c}
-.options klu
+.options klu${cell_options}
 vdd vdd 0 ${vdd}
 vss vss 0 ${vss}
 ${side_sources}
