@@ -28,7 +28,9 @@ UNIT = {"delay": "%", "slew": "%", "setup": "ps", "hold": "ps"}
 SETS = ("fit", "held-out")
 TABLE_CLASS = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "slew", "fall_transition": "slew"}
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
-CONSTRAINT_CLASS = {"setup_rising": "setup", "hold_rising": "hold"}
+# Take a check of either clock edge into its class
+CONSTRAINT_CLASS = {"setup_rising": "setup", "setup_falling": "setup",
+                    "hold_rising": "hold", "hold_falling": "hold"}
 KIT_COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 RESULT_COLUMNS = ("cell", "corner", "timing_type", "table", "i", "j", "data_slew_ps", "clock_slew_ps",
                   "table_ps", "direct_ps", "error_ps", "runs")
@@ -191,7 +193,7 @@ def read_constraint_results(path: Path = CONSTRAINTS_CSV) -> pd.DataFrame | None
     data = _numbers(_read_csv(path, RESULT_COLUMNS, "E568"), ("table_ps", "direct_ps", "error_ps"), path, "E568")
     unknown = sorted(set(data["timing_type"]) - set(CONSTRAINT_CLASS))
     if unknown:
-        raise ReportError(f"E568 {path}: timing_type {', '.join(unknown)} is not setup_rising or hold_rising")
+        raise ReportError(f"E568 {path}: timing_type {', '.join(unknown)} is not one of {', '.join(CONSTRAINT_CLASS)}")
     if not data["table"].isin(CONSTRAINT_TABLES).all():
         raise ReportError(f"E568 {path}: a table is not rise_constraint or fall_constraint")
     if (abs(data["error_ps"] - (data["table_ps"] - data["direct_ps"])) > SUM_TOLERANCE_PS).any():

@@ -151,7 +151,7 @@ def test_arcs_without_a_slew_item_fails(tmp_path):
     RESULTS_HEADER.replace(",error_ps", ""),  # a column missing
     RESULTS_HEADER,  # no entries
     RESULTS_CSV.replace(",-1.5,6", ",n/a,6"),  # a number that is not one
-    RESULTS_CSV.replace("hold_rising", "hold_falling"),  # a timing type of no class here
+    RESULTS_CSV.replace("hold_rising", "recovery_rising"),  # a timing type of no class here
     RESULTS_CSV.replace(",-1.5,6", ",-1.4,6"),  # error_ps is not table_ps - direct_ps
     RESULTS_CSV.replace("dv37p5_vw550", "dv40_vw550"),  # a corner off the grid
     RESULTS_CSV + "DFFHQNx1_ASAP7_75t_R,dv12p5_vw650\n",  # a short line
@@ -160,6 +160,18 @@ def test_arcs_without_a_slew_item_fails(tmp_path):
 def test_garbled_constraint_results_fail(tmp_path, text):
     with pytest.raises(ReportError, match="E568"):
         run_report(tmp_path, write_signoff(tmp_path), results=text)
+
+
+def test_checks_of_the_falling_clock_edge_take_their_class(tmp_path):
+    # Write the negative-edge flop's checks, each pair in both orders
+    rows = RESULTS_CSV.replace("DFFHQNx1", "DFFLQNx2").replace("setup_rising", "setup_falling") \
+        .replace("hold_rising", "hold_falling")
+    rows += RESULTS_CSV.splitlines(keepends=True)[1]
+    path = tmp_path / "results.csv"
+    path.write_text(rows)
+    data = report.read_constraint_results(path)
+    print(data[["cell", "class", "what"]])
+    assert list(data["class"]) == ["setup", "setup", "hold", "setup"]
 
 
 def test_missing_kit_comparison_fails(tmp_path):
