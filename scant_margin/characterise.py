@@ -670,13 +670,18 @@ def characterise_cell(cell: str, corner: str) -> Path:
         "constraints": constraints.constraints_at(spec, point, header, index),
     }
     if spec.clocked is not None:
-        c = spec.clocked
-        result["ff"] = {"state": list(c.state), "clocked_on": c.clock if c.clock_edge == "rise" else f"!{c.clock}",
-                        "next_state": c.next_state, "clock": c.clock}
+        result["ff"] = ff_group(spec.clocked)
     path = CELLS_DIR / corner / f"{cell}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     _write_json(path, result)
     return path
+
+
+def ff_group(clocked: kit.Clocked) -> dict:
+    """The Liberty ff group of a flop: clocked_on is the clock, or its complement for a falling edge."""
+    return {"state": list(clocked.state),
+            "clocked_on": clocked.clock if clocked.clock_edge == "rise" else f"!{clocked.clock}",
+            "next_state": clocked.next_state, "clock": clocked.clock}
 
 
 def _write_json(path: Path, data) -> None:

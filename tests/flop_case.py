@@ -3,7 +3,7 @@ import json
 
 import numpy as np
 
-from scant_margin import aging, constraints, kit, search
+from scant_margin import aging, characterise, constraints, kit, search
 
 FLOP = "DFFHQNx1_ASAP7_75t_R"
 HELD_OUT = "dv37p5_vw550"  # its neighbouring fit points are dv0_vw500 and dv50_vw500
@@ -13,9 +13,10 @@ HIGHEST, LOWEST = (1, 5), (5, 1)  # the entries of highest and lowest aged-minus
 
 
 def truth(timing_type: str, data_rising: bool, data_slew: float, clock_slew: float) -> float:
-    """The constraint (ps) that the fake direct search finds at the held-out point; all entries differ."""
-    return OFFSET_PS[(timing_type, data_rising)] + 0.07 * data_slew - 0.031 * clock_slew \
-        + 0.0013 * data_slew * clock_slew
+    """The constraint (ps) that the fake direct search finds at the held-out point; all entries differ.
+    A check of the falling clock edge takes the offset of the rising one."""
+    offset = OFFSET_PS[(timing_type.replace("_falling", "_rising"), data_rising)]
+    return offset + 0.07 * data_slew - 0.031 * clock_slew + 0.0013 * data_slew * clock_slew
 
 
 def truth_table(timing_type: str, kind: str, x1, x2) -> list:
@@ -29,17 +30,17 @@ def change(dvth_mv: float, shape: tuple) -> np.ndarray:
     return dvth_mv / 50.0 * pattern
 
 
-def flop_result(corner: str, predicted: bool) -> dict:
-    """A full result of the flop as build/cells holds it, with the shipped index of every table."""
-    spec, shipped = kit.cell_spec(FLOP), kit.shipped_cell(FLOP)
+def flop_result(corner: str, predicted: bool, cell: str = FLOP) -> dict:
+    """A full result of a flop as build/cells holds it, with the shipped index of every table."""
+    spec, shipped = kit.cell_spec(cell), kit.shipped_cell(cell)
     x1, x2 = (list(map(float, v)) for v in shipped.index[("CLK", "QN")])
     delay = (10.0 + 0.3 * np.asarray(x1)[:, None] + 3.0 * np.asarray(x2)[None, :]).tolist()
-    arcs = [{"related_pin": "CLK", "pin": "QN", "timing_sense": "non_unate", "timing_type": "rising_edge",
+    arcs = [{"related_pin": "CLK", "pin": "QN", "timing_sense": "non_unate", "timing_type": spec.arcs[0].timing_type,
              "index_1": x1, "index_2": x2, "misses": [],
              "tables": {"cell_rise": delay, "rise_transition": delay, "cell_fall": delay, "fall_transition": delay}}]
     dvth = aging.grid_point(corner).dvth_mv
     constraint_groups = []
-    for timing_type in ("setup_rising", "hold_rising"):
+    for timing_type in spec.constraints[0].timing_types:
         c1, c2 = (list(map(float, v)) for v in shipped.constraint_index[("D", "CLK", timing_type)])
         tables = {}
         for kind in ("rise_constraint", "fall_constraint"):
@@ -47,17 +48,16 @@ def flop_result(corner: str, predicted: bool) -> dict:
             tables[kind] = (table if predicted else table + change(dvth, table.shape)).tolist()
         constraint_groups.append({"pin": "D", "related_pin": "CLK", "timing_type": timing_type, "index_1": c1,
                                   "index_2": c2, "misses": [], "tables": tables,
-                                  "constraint_fingerprint": constraints.constraint_fingerprint(FLOP)})
+                                  "constraint_fingerprint": constraints.constraint_fingerprint(cell)})
     clocked = spec.clocked
-    result = {"cell": FLOP, "corner": corner, "vdd": 0.6, "vss": 0.1, "area": shipped.area,
+    result = {"cell": cell, "corner": corner, "vdd": 0.6, "vss": 0.1, "area": shipped.area,
               "cell_class": spec.cell_class, "function": spec.function, "inputs": list(spec.inputs),
               "outputs": list(spec.outputs), "pin_cap_slew_ps": 40.0,
               "pins": {p: {"rise_capacitance": 0.5, "fall_capacitance": 0.52, "capacitance": 0.52}
                        for p in spec.inputs},
               "leakage": [{"when": "!CLK&!D", "value": 30.0}, {"when": "CLK&D", "value": 40.0}],
               "arcs": arcs, "constraints": constraint_groups,
-              "ff": {"state": list(clocked.state), "clocked_on": clocked.clock, "next_state": clocked.next_state,
-                     "clock": clocked.clock}}
+              "ff": characterise.ff_group(clocked)}
     if predicted:
         result["predicted"] = True
     return result

@@ -219,3 +219,53 @@ def test_reader_of_a_table_stated_twice_fails(flop_library):
     _edit_constraint(flop_library, "timing_type : hold_rising;", "timing_type : setup_rising;")
     with pytest.raises(LibertyError, match="E619 .* setup_rising .* twice"):
         liberty.read_constraints(flop_library, case.FLOP)
+
+
+NEGATIVE_EDGE = "DFFLQNx2_ASAP7_75t_R"
+
+
+@pytest.fixture
+def negative_edge_library(cells_dir):
+    """The negative-edge flop written beside the inverter."""
+    case.store(cells_dir, case.flop_result(CORNER, predicted=True, cell=NEGATIVE_EDGE))
+    return liberty.write_library(CORNER, [CELLS[0], NEGATIVE_EDGE], cells_dir=cells_dir,
+                                 out_dir=cells_dir.parent / "lib")
+
+
+def test_negative_edge_flop_is_written_on_the_falling_clock(negative_edge_library):
+    lib = parse_liberty(negative_edge_library.read_text())
+    cell = lib.get_group("cell", NEGATIVE_EDGE)
+    ff = cell.get_groups("ff")[0]
+    print(f"ff ({', '.join(str(a) for a in ff.args)}) clocked_on {ff['clocked_on']}")
+    assert str(ff["clocked_on"]).strip('"') == "!CLK"
+    [arc] = cell.get_group("pin", "QN").get_groups("timing")
+    assert str(arc["timing_type"]) == "falling_edge"
+    types = [str(t["timing_type"]) for t in cell.get_group("pin", "D").get_groups("timing")]
+    assert types == ["setup_falling", "hold_falling"]
+
+
+def test_reader_returns_the_falling_edge_checks(negative_edge_library):
+    written = case.flop_result(CORNER, predicted=True, cell=NEGATIVE_EDGE)["constraints"]
+    read = liberty.read_constraints(negative_edge_library, NEGATIVE_EDGE)
+    print(f"{len(read)} constraint groups read: {[g['timing_type'] for g in read]}")
+    assert [g["timing_type"] for g in read] == ["setup_falling", "hold_falling"]
+    for g, w in zip(read, written):
+        assert (g["pin"], g["related_pin"], g["index_1"], g["index_2"]) == \
+            (w["pin"], w["related_pin"], w["index_1"], w["index_2"])
+        for kind, values in w["tables"].items():
+            assert np.array(g["tables"][kind]) == pytest.approx(np.array(values), rel=1e-6)
+
+
+def test_opensta_reads_the_negative_edge_flop_with_no_warning(negative_edge_library, tmp_path):
+    # Fail, not skip, where OpenSTA is missing
+    assert shutil.which("sta"), "OpenSTA (sta) is not on PATH"
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {negative_edge_library}\n"
+                      f"puts [get_full_name [get_lib_cells */{NEGATIVE_EDGE}]]\nexit\n")
+    proc = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                          capture_output=True, text=True, timeout=60)
+    output = proc.stdout + proc.stderr
+    print(output)
+    assert proc.returncode == 0, output
+    assert "Warning" not in output and "Error" not in output, output
+    assert f"scant_margin_{CORNER}/{NEGATIVE_EDGE}" in output
