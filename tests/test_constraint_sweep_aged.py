@@ -89,13 +89,17 @@ class Flop:
         return supplies.vss + pct / 100.0 * (supplies.vdd - supplies.vss)
 
 
+def make_flop(cell: str, runs_dir: Path) -> Flop:
+    spec = kit.cell_spec(cell)
+    point = characterise.point_for(cell, CORNER)
+    assert (point.supplies.vdd, point.supplies.vss) == (0.6, 0.1), point.supplies
+    return Flop(spec, point, kit.read_header(spec.group), tuple(kit.cell_ports(cell)),
+                constraints.constraint_load(cell), runs_dir)
+
+
 @pytest.fixture(scope="module")
 def flop(own_build):
-    spec = kit.cell_spec(CELL)
-    point = characterise.point_for(CELL, CORNER)
-    assert (point.supplies.vdd, point.supplies.vss) == (0.6, 0.1), point.supplies
-    return Flop(spec, point, kit.read_header(spec.group), tuple(kit.cell_ports(CELL)),
-                constraints.constraint_load(CELL), own_build / "runs")
+    return make_flop(CELL, own_build / "runs")
 
 
 # ---------------------------------------------------------------- the test's own decks
@@ -143,12 +147,13 @@ def capture_deck(flop: Flop, entry: Entry, margin_ps: float, data_level: float |
     pct, supplies, clocked = flop.header.pct, flop.point.supplies, flop.spec.clocked
     out_value = 1 - entry.kept if clocked.output_inverts else entry.kept
     out_key, data_key = ("rise" if out_value else "fall"), ("rise" if entry.data_rising else "fall")
+    clock_key = clocked.clock_edge
 
-    # Place the clock and data edges
-    clock_level = flop.level(pct["input_threshold_pct_rise"])
+    # Place the clock and data edges, the clock's the cell's active one
+    clock_level = flop.level(pct[f"input_threshold_pct_{clock_key}"])
     out_level = flop.level(pct[f"output_threshold_pct_{out_key}"])
     data_level = flop.level(pct[f"input_threshold_pct_{data_key}"]) if data_level is None else data_level
-    clock_times, clock_volts = edge(flop, CLOCK_SLEW_PS, True)
+    clock_times, clock_volts = edge(flop, CLOCK_SLEW_PS, clock_key == "rise")
     data_times, data_volts = edge(flop, DATA_SLEW_PS, entry.data_rising)
     clock_to_threshold = crossing(clock_times, clock_volts, clock_level)
     data_to_threshold = crossing(data_times, data_volts, data_level)
@@ -164,7 +169,7 @@ def capture_deck(flop: Flop, entry: Entry, margin_ps: float, data_level: float |
     ports = {"VDD": "vdd", "VSS": "vss", clocked.clock: "clk", clocked.data: "data",
              flop.spec.outputs[0]: "out"}
     assert set(flop.ports) == set(ports), flop.ports
-    text = f"""* second simulation {CELL} {entry.name}, margin {margin_ps:g} ps, corner {CORNER}
+    text = f"""* second simulation {flop.spec.name} {entry.name}, margin {margin_ps:g} ps, corner {CORNER}
 .include "{flop.point.models}"
 .include "{flop.point.netlist}"
 .temp {flop.point.temp_c:g}
@@ -174,7 +179,7 @@ vdd vdd 0 {supplies.vdd:.6g}
 vss vss 0 {supplies.vss:.6g}
 vclk clk 0 pwl({pwl(clock_times, clock_volts)})
 vdata data 0 pwl({pwl(data_times, data_volts)})
-xdut {' '.join(ports[p] for p in flop.ports)} {CELL}
+xdut {' '.join(ports[p] for p in flop.ports)} {flop.spec.name}
 cload out 0 {flop.load_ff:g}f
 .ic {storage_levels(clocked.storage, 1 - out_value, supplies)}
 .nodeset {storage_levels(clocked.master, start_output, supplies)}
@@ -182,7 +187,7 @@ cload out 0 {flop.load_ff:g}f
 .control
 run
 meas tran q_final find v(out) at={final_at:.4f}p
-meas tran clk_to_q trig v(clk) val={clock_level:.6g} rise=1 targ v(out) val={out_level:.6g} {out_key}=1
+meas tran clk_to_q trig v(clk) val={clock_level:.6g} {clock_key}=1 targ v(out) val={out_level:.6g} {out_key}=1
 .endc
 .end
 """
@@ -244,17 +249,16 @@ def locate(flop: Flop, entry: Entry, centre: float, relaxed_ps: float,
 # ---------------------------------------------------------------- the product's search
 
 
-@pytest.fixture(scope="module")
-def searched(flop):
-    """search_entry's answer for each entry; the four searches run at once."""
+def search_all(flop: Flop, entries: list) -> dict:
+    """search_entry's answer for each entry; the searches run at once."""
     def one(entry):
         probe_setup = constraints.ProbeSetup(flop.spec, flop.spec.outputs[0], entry.timing_type,
                                              entry.data_rising, DATA_SLEW_PS, CLOCK_SLEW_PS, flop.load_ff)
         return constraints.search_entry(probe_setup, flop.point, flop.header, [])
 
     t0 = time.perf_counter()
-    with ThreadPoolExecutor(max_workers=len(ENTRIES)) as pool:
-        found = dict(zip(ENTRIES, pool.map(one, ENTRIES)))
+    with ThreadPoolExecutor(max_workers=len(entries)) as pool:
+        found = dict(zip(entries, pool.map(one, entries)))
     for entry, result in found.items():
         print(f"\nsearched {entry.name}: {result.margin_ps:.3f} ps in {result.runs} runs")
     print(f"searches took {time.perf_counter() - t0:.1f} s")
@@ -262,19 +266,28 @@ def searched(flop):
 
 
 @pytest.fixture(scope="module")
-def relaxed(flop):
+def searched(flop):
+    return search_all(flop, ENTRIES)
+
+
+def relaxed_all(flop: Flop, entries: list) -> dict:
     """The test's own relaxed clock-to-Q (ps) of each entry.
 
     Take it from the entry's own deck 1 ns on the relaxed side, so that it has the probes' data
     history: a setup run's data edge comes 1 ns before the clock, a hold run's old data is held from
     the start. DFFHQNx1's floating stack nets remember a rising data edge for nanoseconds."""
-    jobs = [capture_deck(flop, entry, RELAXED_MARGIN_PS) for entry in ENTRIES]
+    jobs = [capture_deck(flop, entry, RELAXED_MARGIN_PS) for entry in entries]
     values = {}
-    for entry, job, result in zip(ENTRIES, jobs, run.run_jobs(jobs, runs_dir=flop.runs_dir)):
+    for entry, job, result in zip(entries, jobs, run.run_jobs(jobs, runs_dir=flop.runs_dir)):
         values[entry] = clock_to_q(flop, entry, result, job)
         assert values[entry] is not None, f"relaxed run did not capture:\n{job.text}"
         print(f"\nrelaxed clock-to-Q of {entry.name}: {values[entry]:.2f} ps")
     return values
+
+
+@pytest.fixture(scope="module")
+def relaxed(flop):
+    return relaxed_all(flop, ENTRIES)
 
 
 # ---------------------------------------------------------------- the comparison
