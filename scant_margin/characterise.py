@@ -536,6 +536,9 @@ def leakage_deck(spec: kit.CellSpec, state: dict, point: Point) -> run.Job:
 
 
 NO_OPERATING_POINT = "Transient op failed"
+# ngspice found the operating point but its transient stopped: NAND2x1 at dv0_vw700 (node n_m0_g), under
+# KLU or Gear, with rshunt 1e11 or gmin 1e-12 alike, at 1 ps steps too
+TRANSIENT_STOPPED = "Timestep too small; time ="
 # The two accountings of a state's leakage must agree within the specification's leakage factor.
 LEAKAGE_AGREEMENT = 1.35
 
@@ -554,12 +557,12 @@ def leakage(spec: kit.CellSpec, point: Point) -> tuple[list[dict], list[dict]]:
     all_states = [s for s in states(spec) if leakage_start(spec, s) is not None]
     out, left_out = [], []
 
-    # Run the states in parallel; a state whose operating point ngspice cannot find has no figure
+    # Run the states in parallel; a state that ngspice cannot settle has no figure
     def one(state):
         try:
             return run.run_single(leakage_deck(spec, state, point)), None
         except run.RunError as exc:
-            if NO_OPERATING_POINT not in str(exc):
+            if NO_OPERATING_POINT not in str(exc) and TRANSIENT_STOPPED not in str(exc):
                 raise
             return None, exc
 
@@ -567,9 +570,12 @@ def leakage(spec: kit.CellSpec, point: Point) -> tuple[list[dict], list[dict]]:
         outcomes = list(pool.map(one, all_states))
     results = []
     for state, (res, exc) in zip(all_states, outcomes):
-        if exc is not None:
-            left_out.append({"when": when_text(state), "value": None, "reaching": None,
+        if exc is not None and NO_OPERATING_POINT in str(exc):
+            left_out.append({"when": when_text(state), "value": None, "reaching": None, "warning": "W706",
                              "reason": f"ngspice found no operating point ({exc})"})
+        elif exc is not None:
+            left_out.append({"when": when_text(state), "value": None, "reaching": None, "warning": "W709",
+                             "reason": f"ngspice's transient stopped before the state settled ({exc})"})
         results.append(res)
     for state, res in zip(all_states, results):
         if res is None:

@@ -140,7 +140,8 @@ def do_characterise(a):
                   f"{_runs_since(before)}; {_entry_runs_since(start, before)})")
             for s in json.loads(path.read_text()).get("leakage_left_out", []):
                 if s["value"] is None:
-                    print(f"W706 {cell} {corner} leakage state {s['when']} left out: {s['reason']}")
+                    print(f"{s.get('warning', 'W706')} {cell} {corner} leakage state {s['when']} left out: "
+                          f"{s['reason']}")
                     continue
                 print(f"W702 {cell} {corner} leakage state {s['when']} left out: {s['value']:.4g} pW from "
                       f"all sources against {s['reaching']:.4g} pW reaching the other sources "

@@ -49,7 +49,26 @@ def test_state_without_an_operating_point_is_left_out_and_listed(monkeypatch):
                         _failing_run("E304 ngspice failed (Error: Transient op failed, timestep too small)"))
     kept, left_out = characterise.leakage(spec, point)
     assert kept == [] and [s["when"] for s in left_out] == ["!A", "A"]
-    assert all(s["value"] is None and "operating point" in s["reason"] for s in left_out)
+    assert all(s["value"] is None and "operating point" in s["reason"] and s["warning"] == "W706"
+               for s in left_out)
+
+
+def test_state_whose_transient_stops_is_left_out_with_its_own_warning(monkeypatch):
+    spec = kit.cell_spec("INVx1_ASAP7_75t_R")
+    point = characterise.point_for(spec.name, "dv0_vw700")
+    monkeypatch.setattr(characterise.run, "run_single", _failing_run(
+        'E304 ngspice failed (Timestep too small; time = 1.25428e-09, timestep = 1.25e-23: trouble with '
+        'node "xdut.n_m0_g"): deck \'leakage\''))
+    kept, left_out = characterise.leakage(spec, point)
+    print(left_out[0]["reason"])
+    assert kept == [] and [s["when"] for s in left_out] == ["!A", "A"]
+    assert all(s["warning"] == "W709" and "transient stopped" in s["reason"] for s in left_out)
+
+
+def test_negative_edge_flop_states_are_taken_with_the_clock_high_only():
+    spec = kit.cell_spec("DFFLQNx2_ASAP7_75t_R")
+    taken = [s for s in characterise.states(spec) if characterise.leakage_start(spec, s) is not None]
+    assert len(taken) == 4 and all(s["CLK"] == 1 for s in taken)
 
 
 def test_other_run_failures_of_a_leakage_state_stop_the_build(monkeypatch):
