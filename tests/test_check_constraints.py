@@ -315,3 +315,36 @@ def test_a_table_missing_its_refinement_bound_at_the_fit_points_is_not_judged(ju
         path.write_text(json.dumps(result))
     rows = cc.check_point(FLOP, case.HELD_OUT, _library(cells), cells)
     assert {r["timing_type"] for r in rows} == {"setup_rising"} and len(rows) == 2 * len(CHOSEN)
+
+
+NEGATIVE_EDGE = "DFFLQNx2_ASAP7_75t_R"
+
+
+@pytest.mark.parametrize("move_ps", [0.0, 2.1, -2.1])
+def test_the_negative_edge_flop_is_judged_on_its_falling_checks(tmp_path, monkeypatch, move_ps):
+    cells = tmp_path / "cells"
+    for point in aging.fit_points():
+        case.store(cells, case.flop_result(point.name, predicted=False, cell=NEGATIVE_EDGE))
+    result = case.flop_result(case.HELD_OUT, predicted=True, cell=NEGATIVE_EDGE)
+
+    # Move hold_falling fall_constraint at its entry of lowest aged-minus-fresh change
+    result["constraints"][1]["tables"]["fall_constraint"][5][1] += move_ps
+    case.store(cells, result)
+    calls = []
+    monkeypatch.setattr(constraints, "search_entry", case.fake_search(calls))
+    monkeypatch.setattr(characterise, "point_for", lambda cell, corner: f"point {corner}")
+    library = liberty.write_library(case.HELD_OUT, [NEGATIVE_EDGE], cells, cells.parent / "lib")
+    rows = cc.check_point(NEGATIVE_EDGE, case.HELD_OUT, library, cells)
+    worst = cc.worst(rows)
+    print(f"moved {move_ps:+} ps: worst {worst['error_ps']:+.4f} ps at {worst['timing_type']}")
+    assert sorted({c[0] for c in calls}) == ["hold_falling", "setup_falling"]
+    assert len(rows) == len(calls) == 4 * len(CHOSEN)
+    if move_ps:
+        assert (worst["timing_type"], worst["table"], worst["i"], worst["j"]) == \
+            ("hold_falling", "fall_constraint", 5, 1)
+        assert worst["error_ps"] == pytest.approx(move_ps, abs=1e-3)
+        with pytest.raises(ConstraintCheckError, match="E556"):
+            cc.judge(rows)
+    else:
+        assert abs(worst["error_ps"]) < 1e-3
+        cc.judge(rows)
