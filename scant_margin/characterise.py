@@ -94,6 +94,7 @@ def arc_deck(cell: str, arc: kit.Arc, point: Point, header: kit.Header,
     if arc.timing_sense not in ("positive_unate", "negative_unate"):
         raise TableError(f"E504 arc {arc.related_pin}->{arc.pin} of {cell}: sense "
                          f"'{arc.timing_sense}' has no single output edge")
+    spec = kit.cell_spec(cell)
     side_text, nodes = _side_sources(arc.side, sup)
     nodes.update({"VDD": "vdd", "VSS": "vss", arc.related_pin: "in", arc.pin: "out"})
     edge = pwl_edge(header, slew_ps, in_rising, sup, T_START_PS)
@@ -109,6 +110,7 @@ def arc_deck(cell: str, arc: kit.Arc, point: Point, header: kit.Header,
         slew_ps=f"{slew_ps:g}", load_ff=f"{load_ff:g}", corner=point.corner, temp_c=f"{point.temp_c:g}",
         models=point.models, netlist=point.netlist, vdd=f"{sup.vdd:.6g}", vss=f"{sup.vss:.6g}",
         side_sources=side_text, pwl=_pwl_text(pwl), ports=_ports(cell, nodes),
+        cell_options=f" {spec.options}" if spec.options else "",
         tstep_ps=f"{TSTEP_PS:g}", tmax_ps=f"{pwl[-1][0] + RUN_SLACK_PS:.6g}",
         stop_cmp=">" if out_rising else "<", v_stop=f"{sup.level(past):.6g}",
         v_in=f"{sup.level(pct[f'input_threshold_pct_{in_key}']):.6g}",
@@ -410,11 +412,18 @@ def _pin_side(spec: kit.CellSpec, pin: str) -> dict:
 
 def op_aid(spec: kit.CellSpec) -> dict:
     """A latch's floating node keeps ngspice's operating point from converging (DFFHQNx1 at
-    dv50_vw600): rshunt 1e11 (10 pA at 1 V a node) lets it converge; a combinational cell needs none."""
-    if spec.clocked is None:
+    dv50_vw600): rshunt 1e11 (10 pA at 1 V a node) lets it converge; a combinational cell needs none
+    but the options of its own (config/cells.toml)."""
+    if spec.clocked is None and not spec.options:
         return {"op_options": "", "op_note": "no convergence aid: a combinational cell"}
-    return {"op_options": "rshunt=1e11",
-            "op_note": "rshunt 1e11 lets the operating point of a latch converge (10 pA at 1 V a node)"}
+    if spec.clocked is None:
+        return {"op_options": spec.options, "op_note": "the cell's own options (config/cells.toml)"}
+    if not spec.options:
+        return {"op_options": "rshunt=1e11",
+                "op_note": "rshunt 1e11 lets the operating point of a latch converge (10 pA at 1 V a node)"}
+    return {"op_options": f"rshunt=1e11 {spec.options}",
+            "op_note": "rshunt 1e11 lets the operating point of a latch converge (10 pA at 1 V a node); "
+                       "then the cell's own options (config/cells.toml)"}
 
 
 def pin_cap_deck(spec: kit.CellSpec, pin: str, point: Point, header: kit.Header,
@@ -527,6 +536,9 @@ def leakage_deck(spec: kit.CellSpec, state: dict, point: Point) -> run.Job:
 
 
 NO_OPERATING_POINT = "Transient op failed"
+# ngspice found the operating point but its transient stopped: NAND2x1 at dv0_vw700 (node n_m0_g), under
+# KLU or Gear, with rshunt 1e11 or gmin 1e-12 alike, at 1 ps steps too
+TRANSIENT_STOPPED = "Timestep too small; time ="
 # The two accountings of a state's leakage must agree within the specification's leakage factor.
 LEAKAGE_AGREEMENT = 1.35
 
@@ -545,12 +557,12 @@ def leakage(spec: kit.CellSpec, point: Point) -> tuple[list[dict], list[dict]]:
     all_states = [s for s in states(spec) if leakage_start(spec, s) is not None]
     out, left_out = [], []
 
-    # Run the states in parallel; a state whose operating point ngspice cannot find has no figure
+    # Run the states in parallel; a state that ngspice cannot settle has no figure
     def one(state):
         try:
             return run.run_single(leakage_deck(spec, state, point)), None
         except run.RunError as exc:
-            if NO_OPERATING_POINT not in str(exc):
+            if NO_OPERATING_POINT not in str(exc) and TRANSIENT_STOPPED not in str(exc):
                 raise
             return None, exc
 
@@ -558,9 +570,12 @@ def leakage(spec: kit.CellSpec, point: Point) -> tuple[list[dict], list[dict]]:
         outcomes = list(pool.map(one, all_states))
     results = []
     for state, (res, exc) in zip(all_states, outcomes):
-        if exc is not None:
-            left_out.append({"when": when_text(state), "value": None, "reaching": None,
+        if exc is not None and NO_OPERATING_POINT in str(exc):
+            left_out.append({"when": when_text(state), "value": None, "reaching": None, "warning": "W706",
                              "reason": f"ngspice found no operating point ({exc})"})
+        elif exc is not None:
+            left_out.append({"when": when_text(state), "value": None, "reaching": None, "warning": "W709",
+                             "reason": f"ngspice's transient stopped before the state settled ({exc})"})
         results.append(res)
     for state, res in zip(all_states, results):
         if res is None:
@@ -661,13 +676,18 @@ def characterise_cell(cell: str, corner: str) -> Path:
         "constraints": constraints.constraints_at(spec, point, header, index),
     }
     if spec.clocked is not None:
-        c = spec.clocked
-        result["ff"] = {"state": list(c.state), "clocked_on": c.clock if c.clock_edge == "rise" else f"!{c.clock}",
-                        "next_state": c.next_state, "clock": c.clock}
+        result["ff"] = ff_group(spec.clocked)
     path = CELLS_DIR / corner / f"{cell}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     _write_json(path, result)
     return path
+
+
+def ff_group(clocked: kit.Clocked) -> dict:
+    """The Liberty ff group of a flop: clocked_on is the clock, or its complement for a falling edge."""
+    return {"state": list(clocked.state),
+            "clocked_on": clocked.clock if clocked.clock_edge == "rise" else f"!{clocked.clock}",
+            "next_state": clocked.next_state, "clock": clocked.clock}
 
 
 def _write_json(path: Path, data) -> None:
