@@ -1,0 +1,24 @@
+* pulse width start state ${cell}: ${clock} at ${clock_level} V before its pulse, ${data_pin} at ${data_level} V, load ${load_ff} fF, corner ${corner}
+* The circuit of a pulse-width deck with its inputs held at their levels before the pulse: its
+* operating point, written as raw data, which the deck then takes as .nodeset so that its own
+* operating point needs no gmin stepping.
+.include "${models}"
+.include "${netlist}"
+* the grid point's temperature (the kit's 25 C); KLU is several times faster than SPARSE on these netlists
+.temp ${temp_c}
+* the deck's own options: rshunt 1e11 lets the operating point of DFFHQNx1's latches converge
+.options klu rshunt=1e11 ${options}
+vdd vdd 0 ${vdd}
+vss vss 0 ${vss}
+vclk clk 0 ${clock_level}
+vdata data 0 ${data_level}
+xdut ${ports} ${cell}
+cload out 0 ${load_ff}f
+${storage}
+.tran 0.01p 0.01p
+.control
+set filetype=ascii
+run
+write start.raw
+.endc
+.end
