@@ -630,10 +630,11 @@ def _indexed(index: dict, key: str, cell: str) -> tuple[list, list, list]:
     return index[key]["index_1"], index[key]["index_2"], index[key]["misses"]
 
 
-def characterise_cell(cell: str, corner: str) -> Path:
-    """All tables, pin capacitances and leakage of a cell at a grid point: build/cells/CORNER/CELL.json."""
-    # Import late: constraints.py imports this module
-    from . import constraints
+def characterise_cell(cell: str, corner: str, pulse_width: bool = True) -> Path:
+    """All tables, pin capacitances and leakage of a cell at a grid point: build/cells/CORNER/CELL.json.
+    Without `pulse_width` a flop's min_pulse_width tables are not searched."""
+    # Import late: constraints.py and pulse_width.py import this module
+    from . import constraints, pulse_width as pulse
 
     spec = kit.cell_spec(cell)
     header = kit.read_header(spec.group)
@@ -664,6 +665,8 @@ def characterise_cell(cell: str, corner: str) -> Path:
         c = spec.clocked
         result["ff"] = {"state": list(c.state), "clocked_on": c.clock if c.clock_edge == "rise" else f"!{c.clock}",
                         "next_state": c.next_state, "clock": c.clock}
+        if pulse_width:
+            result["pulse_width"] = pulse.pulse_width_at(spec, point, header, constraints.on_progress)
     path = CELLS_DIR / corner / f"{cell}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     _write_json(path, result)

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import aging, characterise, constraints, kit, liberty
+from . import aging, characterise, constraints, kit, liberty, pulse_width
 from .errors import LibertyError, ScantError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -132,10 +132,13 @@ def check_point(cell: str, corner: str, library: Path, cells_dir: Path = CELLS_D
         raise ConstraintCheckError(f"E555 {cell} at {corner} was not written from the fit")
     check_fingerprints(cell, cells_dir)
     entries = judged_entries(cell, corner, library, cells_dir)
+    entries += pulse_width.judged_entries(cell, corner, library, cells_dir)
     point = characterise.point_for(cell, corner)
     pin = {a.related_pin: a.pin for a in spec.arcs}
 
     def direct(entry) -> dict:
+        if isinstance(entry, pulse_width.PulseEntry):
+            return pulse_width.direct_row(entry, cell, corner, point, header, library)
         con, kind, value, i, j, slope = entry
         ps = constraints.ProbeSetup(spec, pin[con["related_pin"]], con["timing_type"],
                                     kind == "rise_constraint", con["index_1"][i], con["index_2"][j],
@@ -144,7 +147,7 @@ def check_point(cell: str, corner: str, library: Path, cells_dir: Path = CELLS_D
         return {"cell": cell, "corner": corner, "timing_type": con["timing_type"], "table": kind,
                 "i": i, "j": j, "data_slew_ps": con["index_1"][i], "clock_slew_ps": con["index_2"][j],
                 "table_ps": value, "direct_ps": found.margin_ps, "error_ps": value - found.margin_ps,
-                "runs": found.runs, "library": str(library)}
+                "runs": found.runs, "library": str(library), "when": ""}
 
     # Search the entries in parallel; a search that raises stops the check with its error
     done = [0]

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import (aging, characterise, check_constraints, check_tables, constraints, fit, forms, kit, liberty,
-               netlist, pending, report, run)
+               netlist, pending, pulse_width, report, run)
 from .errors import ScantError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -44,6 +44,13 @@ def check_constraint_index(text: str) -> bool:
     return text == "refined"
 
 
+def check_pulse_width(text: str) -> bool:
+    """True to search a flop's min_pulse_width tables, False to leave them out."""
+    if text not in ("yes", "no"):
+        raise ScantError(f"E623 pulse width '{text}' is not yes or no")
+    return text == "yes"
+
+
 def check_fit_list_or_none(text: str) -> list[str]:
     """Fit points, or 'none' (an empty list: reuse the stored index)."""
     return [] if text == "none" else _list(check_fit_corner)(text)
@@ -62,6 +69,7 @@ def _list(checker):
 
 
 CONSTRAINT_DECKS = ("constraint_probe", "relaxed_probe", "relaxed_clk_to_q", "probe_start")
+PULSE_DECKS = ("pulse_width", "wide_pulse", "pulse_width_start")
 
 
 def _entry_runs_since(start: int, before: dict) -> str:
@@ -76,6 +84,17 @@ def _entry_runs_since(start: int, before: dict) -> str:
             "an entry")
 
 
+def _pulse_runs_since(start: int, before: dict) -> str:
+    """Runs per pulse-width entry searched since `start` (probes and the wide run), and the ngspice
+    runs that those searches made."""
+    runs = pulse_width.PULSE_RUNS[start:]
+    if not runs:
+        return "no pulse-width entry searched"
+    made = sum(run.STATS.get(f"simulated:{d}", 0) - before.get(f"simulated:{d}", 0) for d in PULSE_DECKS)
+    return (f"{len(runs)} pulse-width entries searched, {sum(runs) / len(runs):.2f} runs an entry on average, "
+            f"{max(runs)} at most; {made} pulse-width runs simulated")
+
+
 def _runs_since(before: dict) -> str:
     jobs = run.STATS["jobs"] - before["jobs"]
     sims = run.STATS["simulated"] - before["simulated"]
@@ -85,7 +104,7 @@ def _runs_since(before: dict) -> str:
 
 
 STEPS = {}
-OPTIONAL = ("--refine-over", "--signoff", "--forms", "--constraint-index", "--history")
+OPTIONAL = ("--refine-over", "--signoff", "--forms", "--constraint-index", "--history", "--pulse-width")
 
 
 def step(name: str, help_text: str, args: list[tuple[str, object, str]]):
@@ -107,6 +126,8 @@ def do_netlists(a):
 
 
 CONSTRAINT_INDEX_HELP = "refined (default) or shipped: the constraint tables' index"
+PULSE_WIDTH_HELP = ("yes (default) or no: search each flop's min_pulse_width tables on the clock pin, on the "
+                    "shipped 7-point clock-slew index (no refinement)")
 
 
 @step("refine", "refine each arc's index over fit points (build/index/CELL.json)",
@@ -130,14 +151,20 @@ def do_refine(a):
 
 @step("characterise", "tables, pin capacitance and leakage of cells at grid points",
       [("--cells", _list(check_cell), "cells, comma-separated"),
-       ("--corners", _list(check_corner), "grid points, comma-separated")])
+       ("--corners", _list(check_corner), "grid points, comma-separated"),
+       ("--pulse-width", check_pulse_width, PULSE_WIDTH_HELP)])
 def do_characterise(a):
+    pulse = True if a.pulse_width is None else a.pulse_width
     for corner in a.corners:
         for cell in a.cells:
             t0, before, start = time.time(), dict(run.STATS), len(constraints.CONSTRAINT_RUNS)
-            path = characterise.characterise_cell(cell, corner)
+            pulse_start = len(pulse_width.PULSE_RUNS)
+            path = characterise.characterise_cell(cell, corner, pulse)
             print(f"{cell} {corner}: {path.relative_to(ROOT)} ({time.time() - t0:.1f} s; "
-                  f"{_runs_since(before)}; {_entry_runs_since(start, before)})")
+                  f"{_runs_since(before)}; {_entry_runs_since(start, before)}; "
+                  f"{_pulse_runs_since(pulse_start, before)})")
+            if not pulse and kit.cell_spec(cell).clocked is not None:
+                print(f"W713 {cell} {corner}: min_pulse_width tables not searched (--pulse-width no)")
             for s in json.loads(path.read_text()).get("leakage_left_out", []):
                 if s["value"] is None:
                     print(f"W706 {cell} {corner} leakage state {s['when']} left out: {s['reason']}")
@@ -214,7 +241,8 @@ def _shown(path: Path) -> str:
        ("--corners", _list(check_corner), "grid points, comma-separated"),
        ("--refine-over", check_fit_list_or_none, "fit points whose union sets the index "
         "(default: the fit points among --corners; none: reuse build/index)"),
-       ("--constraint-index", check_constraint_index, CONSTRAINT_INDEX_HELP)])
+       ("--constraint-index", check_constraint_index, CONSTRAINT_INDEX_HELP),
+       ("--pulse-width", check_pulse_width, PULSE_WIDTH_HELP)])
 def do_build(a):
     fit = {p.name for p in aging.fit_points()}
     over = a.refine_over if a.refine_over is not None else [c for c in a.corners if c in fit]

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from . import aging, forms
+from . import aging, forms, pulse_width
 from .forms import alpha_power, fit_alpha
 from .errors import ScantError
 
@@ -123,6 +123,31 @@ def _groups(result: dict):
         for kind, table in c["tables"].items():
             yield group, kind, _table(table, f"{result['corner']} {group} {kind}"), True, \
                 (tuple(c["index_1"]), tuple(c["index_2"]))
+    # Take a one-dimensional pulse-width table as a table of one row
+    for p in result.get("pulse_width", []):
+        group = pulse_group(p)
+        for kind in p["tables"]:
+            where = f"{result['corner']} {group}"
+            yield group, kind, _table([pulse_width.stored_table(p, kind, where)], where), True, (tuple(p["index_1"]),)
+
+
+def pulse_group(p: dict) -> str:
+    return f"mpw:{p['pin']}<-{p['related_pin']}:{p['when']}"
+
+
+def _pulse_fingerprint(cell: str, results: dict) -> str | None:
+    """The one fingerprint of the pulse-width tables of the fit points: all of them or none hold them."""
+    held = {c: [p.get("constraint_fingerprint") for p in r.get("pulse_width", [])] for c, r in results.items()}
+    without = sorted(c for c, fps in held.items() if not fps)
+    if without and len(without) != len(held):
+        raise FitError(f"E624 {cell}: fit points {without} hold no min_pulse_width tables and the others do; "
+                       "characterise every fit point with one --pulse-width")
+    fingerprints = {fp for fps in held.values() for fp in fps}
+    if len(fingerprints) > 1 or None in fingerprints:
+        raise FitError(f"E596 {cell}: the min_pulse_width tables of the fit points were searched under different "
+                       f"fingerprints or none ({sorted(map(str, fingerprints))}); rebuild them with one set of "
+                       "decks, options and tools")
+    return next(iter(fingerprints), None)
 
 
 def fit_cell(cell: str, corners: list[str], cells_dir: Path = CELLS_DIR) -> dict:
@@ -141,6 +166,7 @@ def fit_cell(cell: str, corners: list[str], cells_dir: Path = CELLS_DIR) -> dict
         raise FitError(f"E549 {cell}: the constraint tables of the fit points were searched under "
                        f"different fingerprints or none ({sorted(map(str, fingerprints))}); rebuild them "
                        "with one set of decks, options and tools")
+    pulse_fingerprint = _pulse_fingerprint(cell, results)
     for corner in corners:
         for group, kind, table, constraint, index in _groups(results[corner]):
             stacks.setdefault((group, kind, constraint), []).append(table)
@@ -157,7 +183,7 @@ def fit_cell(cell: str, corners: list[str], cells_dir: Path = CELLS_DIR) -> dict
                                      "entries": entries}
     return {"cell": cell, "corners": corners, "dvth_mv": d_axis, "vwin_mv": w_axis,
             "models": models, "reference": ref["corner"],
-            "constraint_fingerprint": next(iter(fingerprints), None)}
+            "constraint_fingerprint": next(iter(fingerprints), None), "pulse_fingerprint": pulse_fingerprint}
 
 
 def _value_at(model: dict, i: int, j: int, values_by_corner: dict, corners, d_axis, w_axis,
@@ -199,6 +225,12 @@ def predict_cell(fitted: dict, corner: str, cells_dir: Path = CELLS_DIR) -> dict
         for kind in c["tables"]:
             c["tables"][kind] = table_at(group, kind,
                                          lambda r, k=kind, n=c_idx: r["constraints"][n]["tables"][k])
+    for p in out.get("pulse_width", []):
+        for kind in p["tables"]:
+            p["tables"][kind] = table_at(pulse_group(p), kind, lambda r, k=kind, g=pulse_group(p): [next(
+                q for q in r["pulse_width"] if pulse_group(q) == g)["tables"][k]])[0]
+        p.pop("slopes", None)
+        p.pop("runs", None)
     for pin, caps in out["pins"].items():
         for key in caps:
             grid = np.array([[results[aging.corner_name(d, w)]["pins"][pin][key] for w in w_axis]

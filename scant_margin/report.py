@@ -21,14 +21,16 @@ CONSTRAINTS_CSV = ROOT / "build" / "check_constraints" / "results.csv"
 REPORT_DIR = ROOT / "reports"
 BULK_DIR = ROOT / "build" / "report"
 KIT_CORNER = "dv0_vw700"
-CLASSES = ("delay", "slew", "setup", "hold")
+CLASSES = ("delay", "slew", "setup", "hold", "pulse width")
 # Take delay and slew errors in % of ngspice's value, with the ps beside, and setup and hold errors in ps:
 # constraints cross zero, so no error is divided by one
-UNIT = {"delay": "%", "slew": "%", "setup": "ps", "hold": "ps"}
+UNIT = {"delay": "%", "slew": "%", "setup": "ps", "hold": "ps", "pulse width": "ps"}
 SETS = ("fit", "held-out")
 TABLE_CLASS = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "slew", "fall_transition": "slew"}
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
-CONSTRAINT_CLASS = {"setup_rising": "setup", "hold_rising": "hold"}
+CONSTRAINT_CLASS = {"setup_rising": "setup", "hold_rising": "hold", "min_pulse_width": "pulse width"}
+# Classes whose kit section the report requires: signoff's kit comparison holds no pulse width
+KIT_REQUIRED = ("delay", "slew", "setup", "hold")
 KIT_COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 RESULT_COLUMNS = ("cell", "corner", "timing_type", "table", "i", "j", "data_slew_ps", "clock_slew_ps",
                   "table_ps", "direct_ps", "error_ps", "runs")
@@ -191,7 +193,7 @@ def read_constraint_results(path: Path = CONSTRAINTS_CSV) -> pd.DataFrame | None
     data = _numbers(_read_csv(path, RESULT_COLUMNS, "E568"), ("table_ps", "direct_ps", "error_ps"), path, "E568")
     unknown = sorted(set(data["timing_type"]) - set(CONSTRAINT_CLASS))
     if unknown:
-        raise ReportError(f"E568 {path}: timing_type {', '.join(unknown)} is not setup_rising or hold_rising")
+        raise ReportError(f"E568 {path}: timing_type {', '.join(unknown)} is not one of {', '.join(CONSTRAINT_CLASS)}")
     if not data["table"].isin(CONSTRAINT_TABLES).all():
         raise ReportError(f"E568 {path}: a table is not rise_constraint or fall_constraint")
     if (abs(data["error_ps"] - (data["table_ps"] - data["direct_ps"])) > SUM_TOLERANCE_PS).any():
@@ -238,7 +240,7 @@ def read_kit_reference(path: Path) -> pd.DataFrame:
 
 def require_kit_sections(kit: pd.DataFrame, needed: set[str], path: Path) -> None:
     """Every class that this report shows must have its kit section."""
-    missing = [c for c in CLASSES if c in needed and not (kit["class"] == c).any()]
+    missing = [c for c in KIT_REQUIRED if c in needed and not (kit["class"] == c).any()]
     if missing:
         raise ReportError(f"E567 kit comparison {path} has no {', '.join(missing)} entries")
 
