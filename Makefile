@@ -8,7 +8,8 @@ SM := $(PY) -m scant_margin
 
 # The CI sample: INVx1, NAND2xp5 and DFFHQNx1 characterised at the nine fit points and written at the
 # sixteen held-out points from the fit. In CI the flop's constraint tables keep the shipped 7 x 7
-# index; the refinement of constraint indexes runs in the release build only (reports/runs.md).
+# index and its min_pulse_width tables are not searched; the refinement of constraint indexes and the
+# pulse widths run in the release build only (reports/runs.md).
 COMB := INVx1_ASAP7_75t_R,NAND2xp5_ASAP7_75t_R
 FLOP := DFFHQNx1_ASAP7_75t_R
 CELLS := $(COMB),$(FLOP)
@@ -30,7 +31,7 @@ $(VENV)/.installed: requirements.txt
 libs: venv
 	$(SM) build --cells $(COMB) --corners $(FIT)
 	$(SM) fit --cells $(COMB)
-	$(SM) build --cells $(FLOP) --corners $(FIT) --constraint-index shipped
+	$(SM) build --cells $(FLOP) --corners $(FIT) --constraint-index shipped --pulse-width no
 	$(SM) fit --cells $(FLOP)
 	$(SM) libraries --cells $(CELLS) --corners $(FIT),$(HELD)
 	$(SM) check-constraints --cells $(FLOP) --corners $(HELD)

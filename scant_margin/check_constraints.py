@@ -270,8 +270,10 @@ def left_out_rows(cell: str, corner: str, out_dir: Path = OUT_DIR) -> list[dict]
 def left_out_note(entry: dict) -> str:
     """The note that names a cell left out of a library, its worst entry and error."""
     w = entry["worst"]
+    where = (f"when {w['when']}" if w.get("timing_type") == pulse_width.TIMING_TYPE
+             else f"data slew {w['data_slew_ps']:g} ps")
     return (f"W707 {entry['cell']} left out of the {entry['corner']} library: worst {w['error_ps']:+.3f} ps "
-            f"at {w['timing_type']} {w['table']}[{w['i']}][{w['j']}] (data slew {w['data_slew_ps']:g} ps, "
+            f"at {w['timing_type']} {w['table']}[{w['i']}][{w['j']}] ({where}, "
             f"clock slew {w['clock_slew_ps']:g} ps; bound {LIMIT_PS} ps)")
 
 

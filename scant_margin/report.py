@@ -390,10 +390,10 @@ def notes(errors: pd.DataFrame, left_out: dict[str, int], constraints: pd.DataFr
            "Worst is the signed error of largest magnitude, median is of |error|; the ps figure beside a % "
            "is picked on its own."]
     if constraints is None:
-        out.append(f"Setup and hold: {NOT_RUN} ({shown(constraints_csv)} is absent).")
+        out.append(f"Setup, hold and pulse width: {NOT_RUN} ({shown(constraints_csv)} is absent).")
     else:
         corners = ", ".join(f"{c} ({s})" for c, s in sorted(set(zip(constraints["corner"], constraints["set"]))))
-        out.append(f"Setup and hold: {shown(constraints_csv)}, table − direct search in ps (never divided by a "
+        out.append(f"Setup, hold and pulse width: {shown(constraints_csv)}, table − direct search in ps (never divided by a "
                    f"constraint), {len(constraints)} entries; corners {corners}.")
         left = constraints[constraints["status"] == "left out"]
         if len(left):

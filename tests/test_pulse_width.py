@@ -462,3 +462,10 @@ def test_report_reads_pulse_width_rows_as_their_own_class(tmp_path):
     errors = report.read_constraint_results(path)
     assert list(errors["class"]) == ["pulse width", "setup"]
     assert report.figures(errors[errors["class"] == "pulse width"], "pulse width")["worst"] == pytest.approx(0.8)
+
+
+def test_note_of_a_cell_left_out_names_the_when_state_of_a_pulse_width_entry():
+    worst = {"timing_type": "min_pulse_width", "table": "fall_constraint", "i": 1, "j": 3, "when": "!D",
+             "data_slew_ps": float("nan"), "clock_slew_ps": 40.0, "error_ps": -2.4}
+    note = cc.left_out_note({"cell": FLOP, "corner": case.HELD_OUT, "worst": worst})
+    assert note.startswith("W707") and "min_pulse_width fall_constraint[1][3] (when !D, clock slew 40 ps" in note
