@@ -3,6 +3,7 @@ import dataclasses
 import functools
 import json
 import re
+import subprocess
 from pathlib import Path
 
 import flop_case as case
@@ -469,3 +470,38 @@ def test_note_of_a_cell_left_out_names_the_when_state_of_a_pulse_width_entry():
              "data_slew_ps": float("nan"), "clock_slew_ps": 40.0, "error_ps": -2.4}
     note = cc.left_out_note({"cell": FLOP, "corner": case.HELD_OUT, "worst": worst})
     assert note.startswith("W707") and "min_pulse_width fall_constraint[1][3] (when !D, clock slew 40 ps" in note
+
+
+# ---------------------------------------------------------------- OpenSTA and yosys read the groups
+
+
+def test_opensta_reads_min_pulse_width_groups_and_takes_the_high_pulse_from_rise_constraint(tmp_path):
+    # A missing tool fails here: this check is not skipped
+    result = flop_with_pulses(CORNER)
+    library = write_library(tmp_path, result)
+    (tmp_path / "one.v").write_text("module top (clk, d, qn);\n  input clk, d;\n  output qn;\n"
+                                    f"  {FLOP} ff (.CLK(clk), .D(d), .QN(qn));\nendmodule\n")
+    script = tmp_path / "mpw.tcl"
+    script.write_text(f"read_liberty {library}\nread_verilog {tmp_path / 'one.v'}\nlink_design top\n"
+                      "create_clock -name clk -period 1000 -waveform {0 500} [get_ports clk]\n"
+                      "set_input_transition 40 [get_ports clk]\n"
+                      "report_check_types -min_pulse_width -verbose\nexit\n")
+    proc = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
+                          timeout=120)
+    output = proc.stdout + proc.stderr
+    print(output)
+    assert proc.returncode == 0, output
+    assert "Warning" not in output and "Error" not in output, output
+    required = float(re.search(r"([\d.]+)\s+required pulse width \(high\)", output).group(1))
+    at_40 = SLEWS.index(40.0)
+    highs = [g["tables"]["rise_constraint"][at_40] for g in result["pulse_width"]]
+    assert any(abs(required - h) < 0.01 for h in highs), (required, highs)
+
+
+def test_yosys_reads_min_pulse_width_groups_without_warnings(tmp_path):
+    library = write_library(tmp_path, flop_with_pulses(CORNER))
+    proc = subprocess.run(["yosys", "-p", f"read_liberty -lib {library}"], capture_output=True, text=True, timeout=120)
+    output = proc.stdout + proc.stderr
+    assert proc.returncode == 0, output
+    assert "warning" not in output.lower() and "error" not in output.lower(), output
+    assert "Imported 1 cell types from liberty file." in output, output
