@@ -505,3 +505,26 @@ def test_yosys_reads_min_pulse_width_groups_without_warnings(tmp_path):
     assert proc.returncode == 0, output
     assert "warning" not in output.lower() and "error" not in output.lower(), output
     assert "Imported 1 cell types from liberty file." in output, output
+
+
+def test_library_on_another_index_than_the_fit_points_fails(judged):
+    cells, library = judged
+    library.write_text(library.read_text().replace('index_1 ("5, 10, 20, 40, 80, 160, 320");',
+                                                   'index_1 ("5, 10, 20, 40, 80, 160, 640");'))
+    with pytest.raises(TableError, match="E599"):
+        pw.judged_entries(FLOP, case.HELD_OUT, library, cells)
+
+
+def test_characterise_without_pulse_width_says_so(tmp_path, monkeypatch, capsys):
+    asked = []
+
+    def fake(cell, corner, pulse_width=True):
+        asked.append(pulse_width)
+        monkeypatch.setattr(cli, "ROOT", tmp_path)
+        result = tmp_path / "result.json"
+        result.write_text(json.dumps({"leakage_left_out": []}))
+        return result
+    monkeypatch.setattr(characterise, "characterise_cell", fake)
+    assert cli.main(["characterise", "--cells", FLOP, "--corners", "dv0_vw700", "--pulse-width", "no"]) == 0
+    assert asked == [False]
+    assert f"W713 {FLOP} dv0_vw700: min_pulse_width tables not searched (--pulse-width no)" in capsys.readouterr().out
