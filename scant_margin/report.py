@@ -21,16 +21,18 @@ CONSTRAINTS_CSV = ROOT / "build" / "check_constraints" / "results.csv"
 REPORT_DIR = ROOT / "reports"
 BULK_DIR = ROOT / "build" / "report"
 KIT_CORNER = "dv0_vw700"
-CLASSES = ("delay", "slew", "setup", "hold")
+CLASSES = ("delay", "slew", "setup", "hold", "pulse width")
 # Take delay and slew errors in % of ngspice's value, with the ps beside, and setup and hold errors in ps:
 # constraints cross zero, so no error is divided by one
-UNIT = {"delay": "%", "slew": "%", "setup": "ps", "hold": "ps"}
+UNIT = {"delay": "%", "slew": "%", "setup": "ps", "hold": "ps", "pulse width": "ps"}
 SETS = ("fit", "held-out")
 TABLE_CLASS = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "slew", "fall_transition": "slew"}
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 # Take a check of either clock edge into its class
 CONSTRAINT_CLASS = {"setup_rising": "setup", "setup_falling": "setup",
-                    "hold_rising": "hold", "hold_falling": "hold"}
+                    "hold_rising": "hold", "hold_falling": "hold", "min_pulse_width": "pulse width"}
+# Classes whose kit section the report requires: signoff's kit comparison holds no pulse width
+KIT_REQUIRED = ("delay", "slew", "setup", "hold")
 KIT_COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 RESULT_COLUMNS = ("cell", "corner", "timing_type", "table", "i", "j", "data_slew_ps", "clock_slew_ps",
                   "table_ps", "direct_ps", "error_ps", "runs")
@@ -240,7 +242,7 @@ def read_kit_reference(path: Path) -> pd.DataFrame:
 
 def require_kit_sections(kit: pd.DataFrame, needed: set[str], path: Path) -> None:
     """Every class that this report shows must have its kit section."""
-    missing = [c for c in CLASSES if c in needed and not (kit["class"] == c).any()]
+    missing = [c for c in KIT_REQUIRED if c in needed and not (kit["class"] == c).any()]
     if missing:
         raise ReportError(f"E567 kit comparison {path} has no {', '.join(missing)} entries")
 
@@ -390,10 +392,10 @@ def notes(errors: pd.DataFrame, left_out: dict[str, int], constraints: pd.DataFr
            "Worst is the signed error of largest magnitude, median is of |error|; the ps figure beside a % "
            "is picked on its own."]
     if constraints is None:
-        out.append(f"Setup and hold: {NOT_RUN} ({shown(constraints_csv)} is absent).")
+        out.append(f"Setup, hold and pulse width: {NOT_RUN} ({shown(constraints_csv)} is absent).")
     else:
         corners = ", ".join(f"{c} ({s})" for c, s in sorted(set(zip(constraints["corner"], constraints["set"]))))
-        out.append(f"Setup and hold: {shown(constraints_csv)}, table − direct search in ps (never divided by a "
+        out.append(f"Setup, hold and pulse width: {shown(constraints_csv)}, table − direct search in ps (never divided by a "
                    f"constraint), {len(constraints)} entries; corners {corners}.")
         left = constraints[constraints["status"] == "left out"]
         if len(left):
