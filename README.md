@@ -59,17 +59,24 @@ and compared by `signoff run` itself.
 |---|---|
 | `netlists` | aged netlists `build/netlists/CORNER/CELL.sp` (N devices, `DELVTRAND = −dvth`) |
 | `refine` | each arc's index: shipped points plus confirmed midpoints, union over the fit points given; `--constraint-index shipped` keeps the constraint tables on the shipped index |
-| `characterise` | delay and slew tables, pin capacitance, leakage: `build/cells/CORNER/CELL.json` |
+| `characterise` | delay and slew tables, pin capacitance, leakage, and for a flop its clock-to-Q, setup and hold tables and the `min_pulse_width` tables of its clock pin (`--pulse-width no` leaves those out): `build/cells/CORNER/CELL.json` |
 | `check-tables` | load monotony, and sense in shift and window, of every delay and slew table |
 | `liberty` | one Liberty file per grid point, assembled from per-cell results |
 | `build` | all of the above |
 | `fit` | every table entry fitted over the nine fit points; results at the held-out points |
 | `libraries` | the library of every grid point from the cells that have a result there; at a held-out point each cell with constraint tables is judged by direct searches from the file before it is renamed into place, and a cell past 2 ps is left out and recorded |
-| `check-constraints` | the gate: direct constraint searches at held-out points against the libraries as written (≤ 2 ps); it refuses fit-point tables searched under another constraint fingerprint |
+| `check-constraints` | the gate: direct searches of setup, hold and pulse-width entries at held-out points against the libraries as written (≤ 2 ps); it refuses fit-point tables searched under another constraint fingerprint |
 | `fit-forms` | leave-one-out error of each fit form over the nine fit points, the one measure by which a form is chosen |
 | `report` | error histograms per arc class, `reports/accuracy.md` and `reports/accuracy.csv` |
 | `device-test` | the device test of the shift's sign (`tests/test_device_shift.py`) |
 | `pending-check` | fails if a row of `signoff/pending` covers an accuracy gate |
+
+A flop's minimum pulse width is the narrowest clock pulse, measured between the trip points of its two
+edges, at which the flop still captures the new value with clock-to-Q pushed out by at most 10% over a
+1 ns pulse. The high pulse is written as `rise_constraint` and the low pulse as `fall_constraint`, over
+the clock slew of the shipped `mpw_constraint_template_7x7`, one group for each `when` state of D.
+At wide clock slews such a pulse is a runt that does not reach the rail, so those widths lie well below
+the shipped ones (`docs/review.md`, case S4).
 
 Runs are cached in `build/cache`, keyed by the deck text and the content hash of every file it
 includes, the `.spiceinit`, the OSDI model and the ngspice version. `SCANT_WORKERS` sets the number of
@@ -78,7 +85,7 @@ parallel ngspice runs (default: the number of cores); each run uses one thread.
 ## Layout
 
 `scant_margin/` (the package, decks in `scant_margin/decks/`), `config/grid.toml` (lattice, fit set,
-droop split, ageing law), `config/cells.toml` (cells, pins, arcs), `signoff/` (configuration, locked
+droop split, ageing law), `config/cells.toml` (cells, pins, arcs, and a cell's own ngspice `options` where its decks need them), `signoff/` (configuration, locked
 limits, pending list), `liberty/samples/` (committed Liberty samples, compared with a rebuild by
 signoff), `tests/` (pytest; `tests/cases/` own inputs, `tests/faults/` deliberate-bug patches),
 `reports/`, `docs/review.md` (the design review and the test or run that shows each finding).

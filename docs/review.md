@@ -30,7 +30,7 @@ run in the run named with it.
 |---|---|---|
 | R15 | DFFHQNx1 at two fit points in CI: no fit, no flop at a held-out corner | CI characterises DFFHQNx1 at the nine fit points on the shipped constraint index, fits it and writes it into every held-out library where its constraint tables meet 2 ps against direct searches: 15 of 16 in the clean-clone CI run of commit 892c3d8, the gate's worst +1.40 ps; dv50_vw550 misses by +2.03 ps and stands on signoff/pending. |
 | R16 | an enabled clock-gate probe passed on a clipped GCLK | not built yet (ICGx1); pending `scant-margin:cells:ICGx1_ASAP7_75t_R`, `scant-margin:arc-classes:clock-gate`. |
-| R17 | thresholds at pct·Vdd and a writer that swaps rise and fall constraints go unseen | `tests/test_constraint_sweep_aged.py` at commit af16918: at dv50_vw500, 320 ps data slew, 5 ps clock slew, both data edges, one setup_rising and one hold_rising entry, a sweep whose decks, edges and thresholds are written in the test agrees with the search within 0.16 ps, and the same sweep with the data threshold at pct·Vdd lands 36–41 ps away (figures in reports/accuracy.md). The test first found the relaxed setup run 9.58 ps off (its data held from the operating point); a setup's relaxed run is now the probe deck with the data 1 ns ahead. `tests/test_check_constraints.py` and `tests/test_libraries_step.py`: check-constraints reads the Liberty file as written, a copy with `rise_constraint` and `fall_constraint` swapped fails, an entry moved 2.1 ps fails and 1.9 ps passes, a search that raises fails, and the libraries step renames a held-out library only after its judgement, leaving a failing cell out. |
+| R17 | thresholds at pct·Vdd and a writer that swaps rise and fall constraints go unseen | `tests/test_constraint_sweep_aged.py` at commit af16918: at dv50_vw500, 320 ps data slew, 5 ps clock slew, both data edges, one setup_rising and one hold_rising entry, a sweep whose decks, edges and thresholds are written in the test agrees with the search within 0.16 ps, and the same sweep with the data threshold at pct·Vdd lands 36–41 ps away (figures in reports/accuracy.md). The test first found the relaxed setup run 9.58 ps off (its data held from the operating point); a setup's relaxed run is now the probe deck with the data 1 ns ahead. `tests/test_check_constraints.py` and `tests/test_libraries_step.py`: check-constraints reads the Liberty file as written, a copy with `rise_constraint` and `fall_constraint` swapped fails, an entry moved 2.1 ps fails and 1.9 ps passes, a search that raises fails, and the libraries step renames a held-out library only after its judgement, leaving a failing cell out. For the negative-edge flop, `tests/test_constraint_sweep_falling.py` (DFFLQNx2, dv50_vw500, 320 ps data slew, 5 ps clock slew, both data edges; run at fb49086): setup_falling 124.13 and 167.06 ps, hold_falling −84.19 and −136.02 ps, each within 0.13 ps of the test's own sweep, which moves 36–41 ps with a data threshold at pct·Vdd. Pulse width: row S4. |
 | R18 | probe counts, a form rejected on held-out values, a corner silently without its path gate | the fit forms are compared by leave-one-out error over the nine fit points only (`scant-margin fit-forms`, `tests/test_forms.py`); the constraint fallback in 1/(vwin − 0.25 V) was taken on that measure from the fit points of the build of commit 84582a7 (reports/accuracy.md); a cell left out of a library stands on signoff/pending by name with its error. The path gate is not built yet (pending `scant-margin:build:correlation`). |
 | R19 | derates per library cell, not per cell class | not built yet: `derate.py` (pending `scant-margin:build:derates`). |
 
@@ -43,4 +43,4 @@ Cases found by reading the plan; each is entered here in the project's words wit
 | S1 | ICGx1 clock-gate setup with falling enable (and hold with rising enable): the relaxed run has no GCLK edge to push out, and a runt GCLK pulse that returns low reads as a pass. | not built yet (ICGx1 is not characterised). Rule for the part: a disabled-cycle probe passes only if GCLK's peak stays below a stated fraction of the window through the whole CLK-high phase; enabled cycles keep the 10% push-out. Pending rows `scant-margin:cells:ICGx1_ASAP7_75t_R`, `scant-margin:arc-classes:clock-gate`. |
 | S2 | Latches: clock-to-Q push-out measured from the opening edge gives a setup that grows with the deck's pulse width and no hold. | not built yet (DHLx1, DLLx1). Rule for the part: both constraints are referred to the closing edge: setup by a 10% D-to-Q push-out with the right final value, hold by Q keeping its value within a stated disturbance while closed. Pending rows `scant-margin:cells:DHLx1_ASAP7_75t_R`, `scant-margin:cells:DLLx1_ASAP7_75t_R`. |
 | S3 | Derate factors chosen and judged on the same paths can be optimistic on any other design. | not built yet (`derate.py`). Rule for the part: late and early factors are chosen over a stated slew and load range per cell class and judged on a second design whose paths took no part in the choice. Pending row `scant-margin:build:derates`. |
-| S4 | Minimum pulse width is a named arc class that nothing measures. | not built yet. Rule for the part: a pulse-width search on every sequential clock pin, with fit and held-out checks as for the other constraints. Pending row `scant-margin:arc-classes:min-pulse-width`. |
+| S4 | Minimum pulse width is a named arc class that nothing measures. | The flops DFFHQNx1 and DFFLQNx2 get `min_pulse_width` groups on CLK, one for each `when` state of D that the shipped cell lists, with `rise_constraint` (high pulse) and `fall_constraint` (low pulse) over the clock slew: the narrowest pulse, between the trip points of its two edges, at which the flop still captures with clock-to-Q pushed out by at most 10% over a 1 ns pulse, by the seeded search (`scant_margin/pulse_width.py`, `decks/pulse_width.sp`). `tests/test_pulse_width_sweep.py` (DFFHQNx1, dv50_vw500, 5 ps clock slew, when D; run at commit 414030a and again in the 565 tests at fb49086): the search gives 116.18 ps (high) and 78.96 ps (low), a plain sweep written in the test 116.25 and 79.00 ps, a pulse 0.2 ps narrower fails (push-out 10.6% and 10.08%) and 0.2 ps wider passes (8.9% and 9.82%). `tests/test_pulse_width.py`: edges at Vss + pct·(Vdd − Vss) (a threshold at pct·Vdd and a swapped pulse level are caught), a wrong captured value fails, a missing measure is an error, fit and prediction of a one-row table, the Liberty round trip, and the judge's entries. Fitted and judged at the held-out points like setup and hold; the release build's figures are in reports/accuracy.md. A pulse narrower than its slew is a runt that does not reach the rail, and the flop may still capture it, so from 80 ps clock slew up the widths lie well below the shipped ones (99.7 against 321.0 ps at 320 ps, dv0_vw700): the definition counts such a pulse when the flop captures it within the push-out bound. The latches, the clock gate and the scan flop keep the pending row `scant-margin:arc-classes:min-pulse-width`. |
