@@ -85,8 +85,9 @@ def test_table_value_reads_back(cells_dir):
     assert values[2][3] == pytest.approx(9.0 + 0.3 * x1[2] + 3.0 * x2[3], rel=1e-5)
 
 
-@pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA is not on PATH")
 def test_opensta_reads_the_library_with_no_warning(cells_dir, tmp_path):
+    # Fail, not skip, where OpenSTA is missing
+    assert shutil.which("sta"), "OpenSTA (sta) is not on PATH"
     script = tmp_path / "read.tcl"
     script.write_text(f"read_liberty {_write(cells_dir)}\n"
                       "puts [get_full_name [get_lib_cells */NAND2xp5_ASAP7_75t_R]]\nexit\n")
