@@ -347,7 +347,8 @@ def do_pending_check(a):
     print(f"pending-check: {len(rows)} rows, none covers an accuracy gate")
 
 
-@step("report", "error histograms per arc class, reports/accuracy.md and reports/accuracy.csv",
+@step("report", "error histograms per arc class, reports/accuracy.md, reports/accuracy.csv and "
+      "reports/accuracy-cells.csv",
       [("--signoff", Path, "signoff's report.json (default build/signoff/ci/report.json)"),
        ("--run", report.check_run_text, "the run that made the figures, as the report names it"),
        ("--history", Path, "a committed account of earlier builds, carried below the figures")])

@@ -282,3 +282,114 @@ def test_rows_of_a_cell_left_out_count_and_are_named(tmp_path):
     print([line for line in md.splitlines() if "left out of its" in line])
     assert "Of these, 1 entries are of a cell that the libraries step left out" in md
     assert read_summary(tmp_path).loc[("setup", "held-out"), "worst"] == pytest.approx(-1.5)
+
+
+# ---------------------------------------------------------------- the worst error per cell
+
+NAND = "NAND2xp5_ASAP7_75t_R"
+DFFL = "DFFLQNx2_ASAP7_75t_R"
+# INVx1 at fit points +5% and -4%, NAND2xp5 at held-out points -7% and +2%; each cell's first pair in
+# either order
+CELL_ITEMS = [item(f"{INV}/dv0_vw700/delay/A-Y/fall", 105.0, [100.0]),  # +5%, +5 ps
+              item(f"{INV}/dv50_vw500/delay/A-Y/rise/between", 48.0, 50.0),  # -4%, -2 ps
+              item(f"{NAND}/dv37p5_vw600/delay/A-Y/fall", 93.0, 100.0),  # -7%, -7 ps
+              item(f"{NAND}/dv25_vw550/delay/B-Y/rise", 10.2, 10.0),  # +2%, +0.2 ps
+              item(f"{INV}/dv12p5_vw650/slew/A-Y/fall", 20.2, [20.0]),
+              item(f"{NAND}/dv12p5_vw650/slew/A-Y/fall", 30.0, [40.0])]
+CELL_RESULTS = [
+    f"{DFF},dv12p5_vw650,setup_rising,rise_constraint,0,0,5,5,10.0,11.5,-1.5,6\n",
+    f"{DFF},dv12p5_vw650,setup_rising,fall_constraint,0,1,5,10,-3.0,-4.0,1.0,6\n",
+    f"{DFFL},dv37p5_vw550,setup_falling,rise_constraint,2,2,40,40,-6.0,-8.5,2.5,5\n",
+    f"{DFFL},dv37p5_vw550,setup_falling,fall_constraint,1,2,20,40,-6.0,-5.5,-0.5,5\n",
+    f"{DFFL},dv37p5_vw550,min_pulse_width,rise_constraint,0,0,5,5,40.0,40.3,-0.3,6\n"]
+
+
+def cell_rows(tmp_path):
+    return pd.read_csv(tmp_path / "reports" / "accuracy-cells.csv", comment="#", dtype=str,
+                       keep_default_na=False).set_index(["cell", "class", "set"])
+
+
+def cell_line(md, cell):
+    return next(line for line in md.splitlines() if line.startswith(f"| {cell} |"))
+
+
+@pytest.mark.parametrize("order", ["as_written", "reversed"])
+def test_worst_per_cell_is_of_largest_magnitude_with_its_sign_in_either_order(tmp_path, order):
+    items, results = list(CELL_ITEMS), list(CELL_RESULTS)
+    if order == "reversed":
+        items[0:2], items[2:4] = items[1::-1], items[3:1:-1]
+        results[0:2], results[2:4] = results[1::-1], results[3:1:-1]
+    (tmp_path / "bulk").mkdir()
+    run_report(tmp_path, write_signoff(tmp_path, items=items), results=RESULTS_HEADER + "".join(results))
+    rows = cell_rows(tmp_path)
+    md = (tmp_path / "reports" / "accuracy.md").read_text()
+    print(*[line for line in md.splitlines() if line.startswith("| ") and "_ASAP7_" in line], sep="\n")
+    # Check the delay pick: +5% outweighs -4% on INVx1, -7% outweighs +2% on NAND2xp5
+    assert rows.loc[(INV, "delay", "fit"), "count"] == "2"
+    assert float(rows.loc[(INV, "delay", "fit"), "worst"]) == pytest.approx(5.0)
+    assert float(rows.loc[(INV, "delay", "fit"), "worst_ps"]) == pytest.approx(5.0)
+    assert float(rows.loc[(NAND, "delay", "held-out"), "worst"]) == pytest.approx(-7.0)
+    assert float(rows.loc[(NAND, "delay", "held-out"), "worst_ps"]) == pytest.approx(-7.0)
+    assert rows.loc[(INV, "delay", "held-out"), "note"] == "none in this run"
+    # Check the constraint pick: -1.5 ps outweighs +1.0 ps on DFFHQNx1, +2.5 ps outweighs -0.5 ps on DFFLQNx2
+    assert float(rows.loc[(DFF, "setup", "held-out"), "worst"]) == pytest.approx(-1.5)
+    assert float(rows.loc[(DFFL, "setup", "held-out"), "worst"]) == pytest.approx(2.5)
+    assert rows.loc[(DFFL, "setup", "held-out"), "unit"] == "ps"
+    assert float(rows.loc[(DFFL, "pulse width", "held-out"), "worst"]) == pytest.approx(-0.3)
+    # Check the table's text, one row per cell
+    assert cell_line(md, INV) == (f"| {INV} | held-out: none in this run; fit 2: +5% (+5 ps) "
+                                  "| held-out 1: +1% (+0.2 ps) | none in this run | none in this run "
+                                  "| none in this run |")
+    assert cell_line(md, NAND).startswith(f"| {NAND} | held-out 2: -7% (-7 ps) | held-out 1: -25% (-10 ps) |")
+    assert cell_line(md, DFF) == (f"| {DFF} | none in this run | none in this run | held-out 2: -1.5 ps "
+                                  "| none in this run | none in this run |")
+    assert cell_line(md, DFFL) == (f"| {DFFL} | none in this run | none in this run | held-out 2: +2.5 ps "
+                                   "| none in this run | held-out 1: -0.3 ps |")
+    assert md.index("| delay |") < md.index(f"| {DFF} |") < md.index("- Delay and slew:")
+
+
+def test_ps_beside_a_per_cell_pct_is_picked_on_its_own(tmp_path):
+    # Write -4% of 50 ps (-2 ps) and +3% of 100 ps (+3 ps): the % and the ps worst come from different entries
+    items = [item(f"{INV}/dv50_vw500/delay/A-Y/rise", 48.0, 50.0),
+             item(f"{INV}/dv0_vw700/delay/A-Y/fall", 103.0, 100.0),
+             item(f"{INV}/dv12p5_vw650/slew/A-Y/fall", 20.2, [20.0])]
+    run_report(tmp_path, write_signoff(tmp_path, items=items))
+    md = (tmp_path / "reports" / "accuracy.md").read_text()
+    print(cell_line(md, INV))
+    assert "fit 2: -4% (+3 ps)" in cell_line(md, INV)
+
+
+def test_cells_without_constraint_results_say_not_run(tmp_path):
+    run_report(tmp_path, write_signoff(tmp_path, items=CELL_ITEMS))
+    rows = cell_rows(tmp_path)
+    md = (tmp_path / "reports" / "accuracy.md").read_text()
+    print(cell_line(md, INV))
+    assert cell_line(md, INV).endswith("| not run in this build | not run in this build | not run in this build |")
+    assert rows.loc[(NAND, "setup", "held-out"), "note"] == "not run in this build"
+    assert rows.loc[(NAND, "setup", "held-out"), "count"] == ""
+    assert (tmp_path / "reports" / "accuracy-cells.csv").read_text().startswith("# generated by scant_margin/report.py")
+
+
+@pytest.mark.parametrize("results, code", [
+    (RESULTS_HEADER + CELL_RESULTS[0].replace(DFF, "DFF|HQNx1"), "E568"),  # a cell name that would break the table
+    (RESULTS_HEADER + CELL_RESULTS[0].replace(DFF, "DFF HQNx1"), "E568"),
+    (RESULTS_HEADER + CELL_RESULTS[0].replace(",-1.5,6", ",-1.5"), "E568"),  # a short line
+    (RESULTS_HEADER.replace("cell,", "cel,") + CELL_RESULTS[0], "E568"),  # the cell column missing
+    (None, "E560"),  # signoff's report missing
+])
+def test_garbled_or_missing_input_fails_and_keeps_the_last_report(tmp_path, results, code):
+    (tmp_path / "reports").mkdir()
+    for name in ("accuracy.md", "accuracy-cells.csv"):
+        (tmp_path / "reports" / name).write_text("the last report\n")
+    signoff = tmp_path / "none.json" if results is None else write_signoff(tmp_path, items=CELL_ITEMS)
+    with pytest.raises(ReportError, match=code) as caught:
+        run_report(tmp_path, signoff, results=results)
+    print(caught.value)
+    for name in ("accuracy.md", "accuracy-cells.csv"):
+        assert (tmp_path / "reports" / name).read_text() == "the last report\n"
+
+
+@pytest.mark.parametrize("cell", ["INV|x1", "INV x1", "1INVx1"])
+def test_an_arcs_item_of_a_garbled_cell_name_fails(cell):
+    with pytest.raises(ReportError, match="E563"):
+        report.classify_item(f"{cell}/dv50_vw500/delay/A-Y/fall")
