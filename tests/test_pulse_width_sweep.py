@@ -8,7 +8,7 @@ import pytest
 
 from scant_margin import pulse_width as pw, run
 from scant_margin.search import PUSH_OUT
-from test_constraint_sweep_aged import (CELL, CORNER, FINAL_PS, START_PS, crossing, edge, flop, margins_between,  # noqa: F401
+from test_constraint_sweep_aged import (CORNER, FINAL_PS, START_PS, crossing, edge, flop, margins_between,  # noqa: F401
                                         own_build, pwl, storage_levels, swept_crossing, time_step)
 
 CLOCK_SLEW_PS = 5.0
@@ -22,48 +22,61 @@ WIDE_PS = 1000.0
 
 @dataclass(frozen=True)
 class Entry:
+    """One pulse-width entry: the pulse's level and D's level throughout."""
+
     high: bool
+    data: int = DATA
 
     @property
     def name(self) -> str:
-        return f"{'high' if self.high else 'low'} pulse when D"
+        return f"{'high' if self.high else 'low'} pulse when {'D' if self.data else '!D'}"
 
 
 ENTRIES = [Entry(True), Entry(False)]
 
 
 def setup_of(flop, entry: Entry) -> pw.PulseSetup:
-    return pw.PulseSetup(flop.spec, flop.spec.outputs[0], entry.high, DATA, CLOCK_SLEW_PS, flop.load_ff)
+    return pw.PulseSetup(flop.spec, flop.spec.outputs[0], entry.high, entry.data, CLOCK_SLEW_PS, flop.load_ff)
+
+
+def search_all(flop, entries: list) -> dict:
+    """The product's search of each entry, all at once."""
+    t0 = time.perf_counter()
+    with ThreadPoolExecutor(max_workers=len(entries)) as pool:
+        found = dict(zip(entries, pool.map(lambda e: pw.search_entry(setup_of(flop, e), flop.point, flop.header, []),
+                                           entries)))
+    for entry, result in found.items():
+        print(f"\nsearched {flop.spec.name} {entry.name}: {result.margin_ps:.3f} ps in {result.runs} runs")
+    print(f"searches took {time.perf_counter() - t0:.1f} s")
+    return found
 
 
 @pytest.fixture(scope="module")
 def searched(flop):
-    """The product's search of each entry, both at once."""
-    t0 = time.perf_counter()
-    with ThreadPoolExecutor(max_workers=len(ENTRIES)) as pool:
-        found = dict(zip(ENTRIES, pool.map(lambda e: pw.search_entry(setup_of(flop, e), flop.point, flop.header, []),
-                                           ENTRIES)))
-    for entry, result in found.items():
-        print(f"\nsearched {entry.name}: {result.margin_ps:.3f} ps in {result.runs} runs")
-    print(f"searches took {time.perf_counter() - t0:.1f} s")
-    return found
+    return search_all(flop, ENTRIES)
 
 
 # ---------------------------------------------------------------- the product's probe either side
 
 
-@pytest.mark.parametrize("entry", ENTRIES, ids=lambda e: e.name.replace(" ", "-"))
-def test_narrower_pulse_fails_and_wider_passes(flop, searched, entry):
+def probes_either_side(flop, entry: Entry, answer: float) -> tuple:
+    """The product's probes STEP_PS narrower and wider than `answer`, and the wide clock-to-Q (ps)."""
     setup = setup_of(flop, entry)
     start = pw.start_nodeset(setup, flop.point)
     wide = pw.wide_clock_to_q(setup, flop.point, flop.header, start)
-    answer = searched[entry].margin_ps
-    outcome = {}
+    outcome = []
     for width in (answer - STEP_PS, answer + STEP_PS):
         job = pw.pulse_deck(setup, flop.point, flop.header, width, wide, start)
-        outcome[width] = pw.read_probe(run.run_single(job), setup, flop.point, flop.header, wide, job)
-    print(f"\n{entry.name}: searched {answer:.3f} ps, wide clock-to-Q {wide:.2f} ps; {outcome}")
-    narrow, wider = outcome[answer - STEP_PS], outcome[answer + STEP_PS]
+        outcome.append(pw.read_probe(run.run_single(job), setup, flop.point, flop.header, wide, job))
+    narrow, wider = outcome
+    print(f"\n{flop.spec.name} {entry.name}: searched {answer:.3f} ps, wide clock-to-Q {wide:.2f} ps; "
+          f"at -{STEP_PS:g} ps {narrow}, at +{STEP_PS:g} ps {wider}")
+    return narrow, wider, wide
+
+
+@pytest.mark.parametrize("entry", ENTRIES, ids=lambda e: e.name.replace(" ", "-"))
+def test_narrower_pulse_fails_and_wider_passes(flop, searched, entry):
+    narrow, wider, _ = probes_either_side(flop, entry, searched[entry].margin_ps)
     assert not narrow.passes(PUSH_OUT)
     assert wider.passes(PUSH_OUT)
 
@@ -71,9 +84,10 @@ def test_narrower_pulse_fails_and_wider_passes(flop, searched, entry):
 # ---------------------------------------------------------------- the test's own pulse and a plain sweep
 
 
-def own_deck(flop, high: bool, width: float) -> run.Job:
-    """A clock pulse of `width` between its edges' trip points at Vss + pct * (Vdd - Vss), D high, the
-    slave started at the old output and the master at the value it holds before the pulse."""
+def own_deck(flop, high: bool, width: float, data: int = DATA) -> run.Job:
+    """A clock pulse of `width` between its edges' trip points at Vss + pct * (Vdd - Vss), D at `data`,
+    the slave started at the old output and the master at the value it holds before the pulse;
+    clock-to-Q is measured from the cell's capture edge, whichever of the pulse's edges it is."""
     pct, supplies, clocked = flop.header.pct, flop.point.supplies, flop.spec.clocked
     first_key, second_key = ("rise", "fall") if high else ("fall", "rise")
     first_times, first_volts = edge(flop, CLOCK_SLEW_PS, high)
@@ -85,12 +99,19 @@ def own_deck(flop, high: bool, width: float) -> run.Job:
     assert second_times[0] > first_times[-1], "the two edges overlap at this width"
     final_at = second_times[-1] + FINAL_PS
 
-    # Start the slave at the old output; the master holds the new value only where the clock starts low
-    new_output = 1 - DATA if clocked.output_inverts else DATA
-    master = new_output if high else 1 - new_output
+    # Start the slave at the old output; the master holds the new value only where the clock starts at
+    # its rest level (low for a rising-edge flop, high for a falling-edge one), open to D
+    new_output = 1 - data if clocked.output_inverts else data
+    starts_at_rest = high == (clocked.clock_edge == "rise")
+    master = new_output if starts_at_rest else 1 - new_output
     out_key = "rise" if new_output else "fall"
+    capture_key = clocked.clock_edge
+    clock_level = flop.level(pct[f"input_threshold_pct_{capture_key}"])
+    out_level = flop.level(pct[f"output_threshold_pct_{out_key}"])
+    when = "D" if data else "!D"
     ports = {"VDD": "vdd", "VSS": "vss", clocked.clock: "clk", clocked.data: "data", flop.spec.outputs[0]: "out"}
-    text = f"""* second simulation {CELL} {'high' if high else 'low'} pulse of {width:g} ps, when D, corner {CORNER}
+    level = "high" if high else "low"
+    text = f"""* second simulation {flop.spec.name} {level} pulse of {width:g} ps, when {when}, corner {CORNER}
 .include "{flop.point.models}"
 .include "{flop.point.netlist}"
 .temp {flop.point.temp_c:g}
@@ -99,8 +120,8 @@ def own_deck(flop, high: bool, width: float) -> run.Job:
 vdd vdd 0 {supplies.vdd:.6g}
 vss vss 0 {supplies.vss:.6g}
 vclk clk 0 pwl({pwl(np.concatenate([first_times, second_times]), np.concatenate([first_volts, second_volts]))})
-vdata data 0 {supplies.vdd:.6g}
-xdut {' '.join(ports[p] for p in flop.ports)} {CELL}
+vdata data 0 {supplies.vdd if data else supplies.vss:.6g}
+xdut {' '.join(ports[p] for p in flop.ports)} {flop.spec.name}
 cload out 0 {flop.load_ff:g}f
 .ic {storage_levels(clocked.storage, 1 - new_output, supplies)}
 .nodeset {storage_levels(clocked.master, master, supplies)}
@@ -108,54 +129,71 @@ cload out 0 {flop.load_ff:g}f
 .control
 run
 meas tran q_final find v(out) at={final_at:.4f}p
-meas tran clk_to_q trig v(clk) val={flop.level(pct['input_threshold_pct_rise']):.6g} rise=1 targ v(out) val={flop.level(pct[f'output_threshold_pct_{out_key}']):.6g} {out_key}=1
+meas tran clk_to_q trig v(clk) val={clock_level:.6g} {capture_key}=1 targ v(out) val={out_level:.6g} {out_key}=1
 .endc
 .end
 """
     return run.Job("second_simulation", text, ("q_final",), ("clk_to_q",))
 
 
-def own_clock_to_q(flop, result: dict, job: run.Job) -> float | None:
+def own_clock_to_q(flop, result: dict, job: run.Job, data: int = DATA) -> float | None:
     """Clock-to-Q (ps) of a run that ended holding the new value, else None."""
-    mid = flop.level(flop.header.pct["output_threshold_pct_fall"])
-    if not result["q_final"] < mid:  # QN falls on capturing D high
+    new_output = 1 - data if flop.spec.clocked.output_inverts else data
+    mid = flop.level(flop.header.pct[f"output_threshold_pct_{'rise' if new_output else 'fall'}"])
+    held = result["q_final"] > mid if new_output else result["q_final"] < mid
+    if not held:
         return None
     assert "clk_to_q" in result, f"captured but no clk_to_q:\n{job.text}"
     return result["clk_to_q"] * 1e12
 
 
-def own_sweep(flop, high: bool, widths) -> tuple[float, list]:
+def own_sweep(flop, high: bool, widths, data: int = DATA) -> tuple[float, list]:
     """The wide pulse's clock-to-Q and (width, passes, clock-to-Q) of a plain sweep."""
-    jobs = [own_deck(flop, high, w) for w in [WIDE_PS, *widths]]
+    jobs = [own_deck(flop, high, w, data) for w in [WIDE_PS, *widths]]
     results = run.run_jobs(jobs, runs_dir=flop.runs_dir)
-    wide = own_clock_to_q(flop, results[0], jobs[0])
+    wide = own_clock_to_q(flop, results[0], jobs[0], data)
     assert wide is not None, f"the wide pulse did not capture:\n{jobs[0].text}"
     table = []
     for w, job, result in zip(widths, jobs[1:], results[1:]):
-        value = own_clock_to_q(flop, result, job)
+        value = own_clock_to_q(flop, result, job, data)
         table.append((w, value is not None and value <= (1 + PUSH_OUT) * wide, value))
     return wide, table
+
+
+def sweep_around(flop, entry: Entry, answer: float) -> tuple:
+    """The test's own sweep over `answer` +/- SWEEP_HALF_PS: its crossing (None where the window holds
+    none) and its table."""
+    centre = round(answer / SWEEP_STEP_PS) * SWEEP_STEP_PS
+    widths = margins_between(centre - SWEEP_HALF_PS, centre + SWEEP_HALF_PS, SWEEP_STEP_PS)
+    wide, table = own_sweep(flop, entry.high, widths, entry.data)
+    swept = swept_crossing(table)
+    print(f"\n{flop.spec.name} {entry.name}: wide clock-to-Q {wide:.2f} ps; {len(widths)} runs, swept "
+          f"{'none' if swept is None else f'{swept:.2f} ps'}, searched {answer:.3f} ps"
+          + ("" if swept is None else f", difference {swept - answer:+.3f} ps"))
+    return swept, table
 
 
 @pytest.mark.parametrize("entry", ENTRIES, ids=lambda e: e.name.replace(" ", "-"))
 def test_search_agrees_with_a_plain_sweep(flop, searched, entry):
     answer = searched[entry].margin_ps
-    centre = round(answer / SWEEP_STEP_PS) * SWEEP_STEP_PS
-    widths = margins_between(centre - SWEEP_HALF_PS, centre + SWEEP_HALF_PS, SWEEP_STEP_PS)
-    wide, table = own_sweep(flop, entry.high, widths)
-    swept = swept_crossing(table)
-    print(f"\n{entry.name}: wide clock-to-Q {wide:.2f} ps; {len(widths)} runs, swept "
-          f"{'none' if swept is None else f'{swept:.2f} ps'}, searched {answer:.3f} ps")
+    swept, table = sweep_around(flop, entry, answer)
     assert swept is not None, f"no crossing in the window: {table}"
     assert abs(swept - answer) <= AGREE_PS, table
+
+
+def other_level_crossing(flop, entry: Entry, answer: float) -> float | None:
+    """The crossing of the other pulse level's own sweep around `answer` (None where the window holds none)."""
+    centre = round(answer / SWEEP_STEP_PS) * SWEEP_STEP_PS
+    widths = margins_between(centre - SWEEP_HALF_PS, centre + SWEEP_HALF_PS, SWEEP_STEP_PS)
+    _, table = own_sweep(flop, not entry.high, widths, entry.data)
+    swept = swept_crossing(table)
+    print(f"\n{flop.spec.name} {'low' if entry.high else 'high'} pulse swept around the {entry.name}'s "
+          f"{answer:.3f} ps: crossing {swept}")
+    return swept
 
 
 def test_swapped_pulse_level_is_caught(flop, searched):
     # Sweep the low pulse around the high pulse's answer: the comparison must not agree
     answer = searched[ENTRIES[0]].margin_ps
-    centre = round(answer / SWEEP_STEP_PS) * SWEEP_STEP_PS
-    widths = margins_between(centre - SWEEP_HALF_PS, centre + SWEEP_HALF_PS, SWEEP_STEP_PS)
-    _, table = own_sweep(flop, False, widths)
-    swept = swept_crossing(table)
-    print(f"\nlow pulse swept around the high pulse's {answer:.3f} ps: crossing {swept}")
+    swept = other_level_crossing(flop, ENTRIES[0], answer)
     assert swept is None or abs(swept - answer) > AGREE_PS
