@@ -281,6 +281,11 @@ def read_probe(result: dict, setup: PulseSetup, point: Point, header: kit.Header
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise TableError(f"E592 pulse-width probe captured but printed no clk_to_q: deck '{job.deck}' "
                          f"({setup.kind}, when {setup.when}, width in the deck title)")
+    # Refuse an output that moved before the capture edge: the cell's clock edge is described wrongly
+    if value <= 0:
+        raise TableError(f"E626 pulse-width probe: {setup.spec.name}'s output switched {-value * 1e12:.4g} ps "
+                         f"before the capture edge ({setup.kind}, when {setup.when}): deck '{job.deck}'; is the "
+                         f"cell's clock_edge right?")
     return search.Probe(True, (value * 1e12 - wide_ps) / wide_ps)
 
 

@@ -178,6 +178,16 @@ def test_probe_that_captured_without_clk_to_q_is_an_error(flop):
         pw.read_probe({"q_final": 0.11}, setup_of(flop, True), flop[1], flop[2], 100.0, job())
 
 
+def test_probe_whose_output_moved_before_the_capture_edge_is_an_error(flop):
+    with pytest.raises(TableError, match="E626"):
+        pw.read_probe({"q_final": 0.11, "clk_to_q": -1e-13}, setup_of(flop, True), flop[1], flop[2], 100.0, job())
+
+
+def test_probe_just_after_the_capture_edge_is_read(flop):
+    probe = pw.read_probe({"q_final": 0.11, "clk_to_q": 1e-13}, setup_of(flop, True), flop[1], flop[2], 100.0, job())
+    assert probe.captured and probe.push_out == pytest.approx(-0.999)
+
+
 # ---------------------------------------------------------------- the wide pulse and the search
 
 

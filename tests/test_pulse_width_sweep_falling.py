@@ -81,10 +81,6 @@ def test_cell_taken_as_rising_edge_is_caught(flop, searched, entry):
     assert abs(swept - wrong) > AGREE_PS
 
 
-@pytest.mark.xfail(strict=True, reason="measured: wide_clock_to_q of DFFLQNx2 described as rising-edge, low "
-                   "pulse when D, returns -753.48 ps (the output moved at the pulse's first, falling edge) with no "
-                   "error; the search then probes a width of -452.09 ps whose deck ngspice refuses (E304, "
-                   "TSTOP must be greater than zero)")
 def test_wide_clock_to_q_before_the_capture_edge_is_refused(flop):
     setup = setup_of(as_rising_edge(flop), Entry(False, 1))
     with pytest.raises(ScantError) as caught:
