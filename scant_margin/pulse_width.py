@@ -157,13 +157,17 @@ def _nodes(setup: PulseSetup) -> dict:
     return {"VDD": "vdd", "VSS": "vss", clocked.clock: "clk", clocked.data: "data", setup.pin: "out"}
 
 
-def start_deck(setup: PulseSetup, point: Point) -> run.Job:
+# The start state's options where the probes' own find no operating point
+RETRY_START_OPTIONS = ""
+
+
+def start_deck(setup: PulseSetup, point: Point, options: str = PROBE_OPTIONS) -> run.Job:
     """The operating point before the pulse: the clock at the pulse's starting level, D at its level."""
     clocked, sup = setup.spec.clocked, point.supplies
     values = dict(
         cell=setup.spec.name, clock=clocked.clock, data_pin=clocked.data, load_ff=f"{setup.load_ff:g}",
         corner=point.corner, temp_c=f"{point.temp_c:g}", models=point.models, netlist=point.netlist,
-        options=PROBE_OPTIONS, vdd=f"{sup.vdd:.6g}", vss=f"{sup.vss:.6g}",
+        options=options, vdd=f"{sup.vdd:.6g}", vss=f"{sup.vss:.6g}",
         clock_level=f"{sup.vss if setup.high else sup.vdd:.6g}",
         data_level=f"{sup.vdd if setup.data else sup.vss:.6g}", ports=_ports(setup.spec.name, _nodes(setup)),
         storage=_storage(setup, sup),
@@ -173,7 +177,18 @@ def start_deck(setup: PulseSetup, point: Point) -> run.Job:
 
 
 def start_nodeset(setup: PulseSetup, point: Point) -> str:
-    return nodeset_of(start_deck(setup, point), _storage(setup, point.supplies), point.corner)
+    storage = _storage(setup, point.supplies)
+    try:
+        return nodeset_of(start_deck(setup, point), storage, point.corner)
+    except RunError as first:
+        # Retry at ngspice's own reltol (1e-3): at 3e-3 the operating point of DFFLQNx2 with CLK low
+        # finds no solution at dv50_vw550, and a tighter tolerance gives the same state more exactly
+        try:
+            nodeset = nodeset_of(start_deck(setup, point, RETRY_START_OPTIONS), storage, point.corner)
+        except RunError as second:
+            raise TableError(f"E627 no start state for {setup.spec.name} {setup.kind} when {setup.when} at "
+                             f"{point.corner}: at '{PROBE_OPTIONS}' {first}; at ngspice's own reltol {second}") from second
+        return f"* start state at ngspice's own reltol: at {PROBE_OPTIONS} it found no operating point\n{nodeset}"
 
 
 def _envelope(first: list, second: list, high: bool) -> list:

@@ -199,6 +199,40 @@ def test_failed_wide_pulse_run_is_an_error(flop, monkeypatch):
         pw.wide_clock_to_q(setup_of(flop, True), flop[1], flop[2], start="START")
 
 
+RAW = ("No. Variables: 3\nVariables:\n\t0\ttime\ttime\n\t1\tv(xdut.a)\tvoltage\n\t2\tv(xdut.b)\tvoltage\n"
+       "Values:\n 0\t0.0\n\t0.25\n\t0.5\n")
+
+
+def _start_fails_at(options_failing: tuple):
+    """A fake ngspice whose start deck fails where its .options line holds one of `options_failing`."""
+    def fake(job, *args):
+        line = next(l for l in job.text.splitlines() if l.startswith(".options"))
+        if any(option in line.split() for option in options_failing):
+            raise RunError(f"E304 ngspice failed (Transient op failed) at '{line}'")
+        return {"file:start.raw": RAW}
+    return fake
+
+
+def test_start_state_found_at_the_probes_options_is_taken(flop, monkeypatch):
+    monkeypatch.setattr(run, "run_single", _start_fails_at(()))
+    nodeset = pw.start_nodeset(setup_of(flop, True), flop[1])
+    assert nodeset.startswith(".nodeset v(xdut.a)=0.25 v(xdut.b)=0.5")
+
+
+def test_start_state_is_retried_at_ngspice_own_reltol(flop, monkeypatch):
+    monkeypatch.setattr(run, "run_single", _start_fails_at((pw.PROBE_OPTIONS,)))
+    nodeset = pw.start_nodeset(setup_of(flop, True), flop[1])
+    print(f"\n{nodeset}")
+    assert nodeset.splitlines()[0].startswith("* start state at ngspice's own reltol")
+    assert nodeset.splitlines()[1] == ".nodeset v(xdut.a)=0.25 v(xdut.b)=0.5"
+
+
+def test_start_state_that_fails_at_both_options_is_an_error(flop, monkeypatch):
+    monkeypatch.setattr(run, "run_single", _start_fails_at((pw.PROBE_OPTIONS, "rshunt=1e11")))
+    with pytest.raises(TableError, match="E627"):
+        pw.start_nodeset(setup_of(flop, True), flop[1])
+
+
 def test_no_capture_at_the_widest_pulse_is_an_error(flop, monkeypatch):
     monkeypatch.setattr(run, "run_single", lambda job, *args: {"q_final": 0.6})
     with pytest.raises(TableError, match="E593"):
