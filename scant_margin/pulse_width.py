@@ -157,6 +157,9 @@ def _nodes(setup: PulseSetup) -> dict:
     return {"VDD": "vdd", "VSS": "vss", clocked.clock: "clk", clocked.data: "data", setup.pin: "out"}
 
 
+# A captured output ends within 10% of the window from its new rail
+SETTLED_PCT = 90.0
+
 # The start state's options where the probes' own find no operating point
 RETRY_START_OPTIONS = ""
 
@@ -281,15 +284,16 @@ def pulse_deck(setup: PulseSetup, point: Point, header: kit.Header, width_ps: fl
 
 def read_probe(result: dict, setup: PulseSetup, point: Point, header: kit.Header, wide_ps: float,
                job: run.Job) -> search.Probe:
-    """Captured when q_final sits past the output's threshold toward its new value; then the push-out
+    """Captured when q_final has settled within 10% of the window from the new rail; then the push-out
     of clock-to-Q over the wide pulse's."""
-    out_key = "rise" if setup.q_new else "fall"
-    trip = point.supplies.level(header.pct[f"output_threshold_pct_{out_key}"])
+    # Take a settled level, not the output's trip point: a pulse just too short leaves QN hovering
+    # near mid-rail (0.349 V against a 0.35 V trip, DFFHQNx1 at dv0_vw500), which is no capture
+    settled = point.supplies.level(SETTLED_PCT if setup.q_new else 100.0 - SETTLED_PCT)
     q_final = result.get("q_final")
     if isinstance(q_final, bool) or not isinstance(q_final, (int, float)) or not math.isfinite(q_final):
         raise TableError(f"E591 pulse-width probe result holds no finite q_final ({q_final!r}): deck "
                          f"'{job.deck}' ({setup.kind}, when {setup.when})")
-    captured = q_final > trip if setup.q_new else q_final < trip
+    captured = q_final > settled if setup.q_new else q_final < settled
     if not captured:
         return search.Probe(False)
     value = result.get("clk_to_q")

@@ -168,6 +168,27 @@ def test_probe_that_captured_the_wrong_value_fails(flop):
     assert not probe.captured and not probe.passes(search.PUSH_OUT)
 
 
+def test_probe_whose_output_hovers_near_mid_rail_fails(flop):
+    # Measured: QN at 0.349 V after a pulse just too short (DFFHQNx1, dv0_vw500)
+    sup = flop[1].supplies
+    hovering = sup.level(50.0) - 0.001
+    probe = pw.read_probe({"q_final": hovering, "clk_to_q": 101e-12}, setup_of(flop, True), flop[1], flop[2], 100.0,
+                          job())
+    assert not probe.captured
+
+
+@pytest.mark.parametrize("data", [1, 0])
+def test_probe_is_captured_just_inside_the_settled_band_only(flop, data):
+    # D = 1 makes QN fall to Vss, D = 0 makes it rise to Vdd; the band is 10% of the window
+    sup = flop[1].supplies
+    edge = sup.level(10.0) if data else sup.level(90.0)
+    inside, outside = (edge - 0.001, edge + 0.001) if data else (edge + 0.001, edge - 0.001)
+    setup = setup_of(flop, True, data=data)
+    assert pw.read_probe({"q_final": inside, "clk_to_q": 101e-12}, setup, flop[1], flop[2], 100.0, job()).captured
+    assert not pw.read_probe({"q_final": outside, "clk_to_q": 101e-12}, setup, flop[1], flop[2], 100.0,
+                             job()).captured
+
+
 def test_probe_without_q_final_is_an_error(flop):
     with pytest.raises(TableError, match="E591"):
         pw.read_probe({"clk_to_q": 90e-12}, setup_of(flop, True), flop[1], flop[2], 100.0, job())
