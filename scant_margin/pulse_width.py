@@ -160,8 +160,8 @@ def _nodes(setup: PulseSetup) -> dict:
 # A captured output ends within 10% of the window from its new rail
 SETTLED_PCT = 90.0
 
-# The start state's options where the probes' own find no operating point
-RETRY_START_OPTIONS = ""
+# The options of a start state or probe where the probes' own stop ngspice
+RETRY_OPTIONS = ""
 
 
 def start_deck(setup: PulseSetup, point: Point, options: str = PROBE_OPTIONS) -> run.Job:
@@ -187,7 +187,7 @@ def start_nodeset(setup: PulseSetup, point: Point) -> str:
         # Retry at ngspice's own reltol (1e-3): at 3e-3 the operating point of DFFLQNx2 with CLK low
         # finds no solution at dv50_vw550, and a tighter tolerance gives the same state more exactly
         try:
-            nodeset = nodeset_of(start_deck(setup, point, RETRY_START_OPTIONS), storage, point.corner)
+            nodeset = nodeset_of(start_deck(setup, point, RETRY_OPTIONS), storage, point.corner)
         except RunError as second:
             raise TableError(f"E627 no start state for {setup.spec.name} {setup.kind} when {setup.when} at "
                              f"{point.corner}: at '{PROBE_OPTIONS}' {first}; at ngspice's own reltol {second}") from second
@@ -251,7 +251,7 @@ def _pwl_text(points) -> str:
 
 
 def pulse_deck(setup: PulseSetup, point: Point, header: kit.Header, width_ps: float,
-               wide_ps: float | None, start: str | None = None) -> run.Job:
+               wide_ps: float | None, start: str | None = None, options: str = PROBE_OPTIONS) -> run.Job:
     """Pulse-width probe of `width_ps`; `wide_ps` is the wide pulse's clock-to-Q, which sets the stop
     time (None: the wide run itself); `start` is the .nodeset of its starting state."""
     clocked, sup, pct = setup.spec.clocked, point.supplies, header.pct
@@ -269,7 +269,7 @@ def pulse_deck(setup: PulseSetup, point: Point, header: kit.Header, width_ps: fl
         width_ps=f"{width_ps:.6g}", data_pin=clocked.data, when=setup.when,
         clock_slew_ps=f"{setup.clock_slew_ps:g}", corner=point.corner, temp_c=f"{point.temp_c:g}",
         clock_start=f"{shape.points[0][1]:.6g}", capture="first" if setup.capture_at_first_edge else "closing",
-        pin=setup.pin, models=point.models, netlist=point.netlist, probe_options=PROBE_OPTIONS,
+        pin=setup.pin, models=point.models, netlist=point.netlist, probe_options=options,
         vdd=f"{sup.vdd:.6g}", vss=f"{sup.vss:.6g}", clock_pwl=_pwl_text(shape.points),
         data_level=f"{sup.vdd if setup.data else sup.vss:.6g}", ports=_ports(setup.spec.name, _nodes(setup)),
         load_ff=f"{setup.load_ff:g}", storage=_storage(setup, sup),
@@ -332,7 +332,14 @@ def search_entry(setup: PulseSetup, point: Point, header: kit.Header, seeds: lis
 
     def probe(width: float) -> search.Probe:
         job = pulse_deck(setup, point, header, width, wide, start)
-        return read_probe(run.run_single(job), setup, point, header, wide, job)
+        try:
+            result = run.run_single(job)
+        except RunError:
+            # Retry at ngspice's own reltol (1e-3): at 3e-3 a DFFLQNx2 probe at dv25_vw700 stopped on
+            # a timestep too small; a probe that fails at both is an error, never a failed pulse
+            job = pulse_deck(setup, point, header, width, wide, start, RETRY_OPTIONS)
+            result = run.run_single(job)
+        return read_probe(result, setup, point, header, wide, job)
 
     seeds = [s for s in seeds if s is not None] or [WIDE_SHARE * wide]
     try:

@@ -275,6 +275,36 @@ def test_search_that_finds_no_bracket_is_an_error(flop, monkeypatch):
     assert calls.count("pulse_width") == 2 + search.MAX_DOUBLINGS
 
 
+def _step_flop(failing_options: tuple):
+    """A flop that captures from 37.34 ps, clock-to-Q falling from 130 to 100 ps as the pulse widens, whose
+    probe decks stop ngspice where their .options line holds one of `failing_options`."""
+    def fake(job, *args):
+        line = next((l for l in job.text.splitlines() if l.startswith(".options")), "")
+        if job.deck == "pulse_width" and any(option in line.split() for option in failing_options):
+            raise RunError(f"E304 ngspice failed (Timestep too small) at '{line}'")
+        width = pw.WIDE_PULSE_PS if job.deck == "wide_pulse" else float(
+            re.search(r"pulse of (\S+) ps", job.text).group(1))
+        if width < 37.34:
+            return {"q_final": 0.6}
+        return {"q_final": 0.1, "clk_to_q": (100.0 + 30.0 * np.exp(-(width - 37.34) / 5.0)) * 1e-12}
+    return fake
+
+
+def test_probe_that_stops_ngspice_is_retried_at_its_own_reltol(flop, monkeypatch):
+    monkeypatch.setattr(run, "run_single", _step_flop((pw.PROBE_OPTIONS,)))
+    monkeypatch.setattr(pw, "start_nodeset", lambda setup, point: "START")
+    found = pw.search_entry(setup_of(flop, True), flop[1], flop[2], [])
+    edge = 37.34 + 5.0 * np.log(3.0)
+    assert edge <= found.margin_ps <= edge + search.RESOLUTION_PS
+
+
+def test_probe_that_stops_ngspice_at_both_options_is_an_error(flop, monkeypatch):
+    monkeypatch.setattr(run, "run_single", _step_flop((pw.PROBE_OPTIONS, "rshunt=1e11")))
+    monkeypatch.setattr(pw, "start_nodeset", lambda setup, point: "START")
+    with pytest.raises(RunError, match="E304"):
+        pw.search_entry(setup_of(flop, True), flop[1], flop[2], [])
+
+
 def test_search_finds_the_edge_of_a_step_to_a_tenth_of_a_ps(flop, monkeypatch):
     # A flop that captures from 37.34 ps, clock-to-Q falling from 130 to 100 ps as the pulse widens
     def fake(job, *args):

@@ -84,10 +84,12 @@ def test_narrower_pulse_fails_and_wider_passes(flop, searched, entry):
 # ---------------------------------------------------------------- the test's own pulse and a plain sweep
 
 
-def own_deck(flop, high: bool, width: float, data: int = DATA) -> run.Job:
+def own_deck(flop, high: bool, width: float, data: int = DATA, wide: float | None = None) -> run.Job:
     """A clock pulse of `width` between its edges' trip points at Vss + pct * (Vdd - Vss), D at `data`,
     the slave started at the old output and the master at the value it holds before the pulse;
-    clock-to-Q is measured from the cell's capture edge, whichever of the pulse's edges it is."""
+    clock-to-Q is measured from the cell's capture edge, whichever of the pulse's edges it is. With the
+    wide pulse's clock-to-Q `wide`, the output is read where the definition judges it: past the capture
+    by twice `wide` and past the last edge by one, and one more."""
     pct, supplies, clocked = flop.header.pct, flop.point.supplies, flop.spec.clocked
     first_key, second_key = ("rise", "fall") if high else ("fall", "rise")
     first_times, first_volts = edge(flop, CLOCK_SLEW_PS, high)
@@ -98,6 +100,9 @@ def own_deck(flop, high: bool, width: float, data: int = DATA) -> run.Job:
     second_times = second_times + START_PS + to_first + width - to_second
     assert second_times[0] > first_times[-1], "the two edges overlap at this width"
     final_at = second_times[-1] + FINAL_PS
+    if wide is not None:
+        capture_at = START_PS + to_first + (0.0 if first_key == flop.spec.clocked.clock_edge else width)
+        final_at = max(capture_at + 2 * wide, second_times[-1] + wide) + wide
 
     # Start the slave at the old output; the master holds the new value only where the clock starts at
     # its rest level (low for a rising-edge flop, high for a falling-edge one), open to D
@@ -137,10 +142,11 @@ meas tran clk_to_q trig v(clk) val={clock_level:.6g} {capture_key}=1 targ v(out)
 
 
 def own_clock_to_q(flop, result: dict, job: run.Job, data: int = DATA) -> float | None:
-    """Clock-to-Q (ps) of a run that ended holding the new value, else None."""
+    """Clock-to-Q (ps) of a run that ended settled at the new value (within 10% of the window from its
+    rail), else None: an output left hovering near mid-rail is no capture."""
     new_output = 1 - data if flop.spec.clocked.output_inverts else data
-    mid = flop.level(flop.header.pct[f"output_threshold_pct_{'rise' if new_output else 'fall'}"])
-    held = result["q_final"] > mid if new_output else result["q_final"] < mid
+    band = flop.level(90.0) if new_output else flop.level(10.0)
+    held = result["q_final"] > band if new_output else result["q_final"] < band
     if not held:
         return None
     assert "clk_to_q" in result, f"captured but no clk_to_q:\n{job.text}"
@@ -149,12 +155,13 @@ def own_clock_to_q(flop, result: dict, job: run.Job, data: int = DATA) -> float 
 
 def own_sweep(flop, high: bool, widths, data: int = DATA) -> tuple[float, list]:
     """The wide pulse's clock-to-Q and (width, passes, clock-to-Q) of a plain sweep."""
-    jobs = [own_deck(flop, high, w, data) for w in [WIDE_PS, *widths]]
+    wide_job = own_deck(flop, high, WIDE_PS, data)
+    wide = own_clock_to_q(flop, run.run_jobs([wide_job], runs_dir=flop.runs_dir)[0], wide_job, data)
+    assert wide is not None, f"the wide pulse did not capture:\n{wide_job.text}"
+    jobs = [own_deck(flop, high, w, data, wide) for w in widths]
     results = run.run_jobs(jobs, runs_dir=flop.runs_dir)
-    wide = own_clock_to_q(flop, results[0], jobs[0], data)
-    assert wide is not None, f"the wide pulse did not capture:\n{jobs[0].text}"
     table = []
-    for w, job, result in zip(widths, jobs[1:], results[1:]):
+    for w, job, result in zip(widths, jobs, results):
         value = own_clock_to_q(flop, result, job, data)
         table.append((w, value is not None and value <= (1 + PUSH_OUT) * wide, value))
     return wide, table
