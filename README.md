@@ -73,7 +73,7 @@ and compared by `signoff run` itself.
 
 A flop's minimum pulse width is the narrowest clock pulse, measured between the trip points of its two
 edges, at which the flop still captures the new value with clock-to-Q pushed out by at most 10% over a
-1 ns pulse. The high pulse is written as `rise_constraint` and the low pulse as `fall_constraint`, over
+1 ns pulse, its output settled within 10% of the window from the new rail when the run ends. The high pulse is written as `rise_constraint` and the low pulse as `fall_constraint`, over
 the clock slew of the shipped `mpw_constraint_template_7x7`, one group for each `when` state of D.
 At wide clock slews such a pulse is a runt that does not reach the rail, so those widths lie well below
 the shipped ones (`docs/review.md`, case S4).
