@@ -43,4 +43,4 @@ Cases found by reading the plan; each is entered here in the project's words wit
 | S1 | ICGx1 clock-gate setup with falling enable (and hold with rising enable): the relaxed run has no GCLK edge to push out, and a runt GCLK pulse that returns low reads as a pass. | not built yet (ICGx1 is not characterised). Rule for the part: a disabled-cycle probe passes only if GCLK's peak stays below a stated fraction of the window through the whole CLK-high phase; enabled cycles keep the 10% push-out. Pending rows `scant-margin:cells:ICGx1_ASAP7_75t_R`, `scant-margin:arc-classes:clock-gate`. |
 | S2 | Latches: clock-to-Q push-out measured from the opening edge gives a setup that grows with the deck's pulse width and no hold. | not built yet (DHLx1, DLLx1). Rule for the part: both constraints are referred to the closing edge: setup by a 10% D-to-Q push-out with the right final value, hold by Q keeping its value within a stated disturbance while closed. Pending rows `scant-margin:cells:DHLx1_ASAP7_75t_R`, `scant-margin:cells:DLLx1_ASAP7_75t_R`. |
 | S3 | Derate factors chosen and judged on the same paths can be optimistic on any other design. | not built yet (`derate.py`). Rule for the part: late and early factors are chosen over a stated slew and load range per cell class and judged on a second design whose paths took no part in the choice. Pending row `scant-margin:build:derates`. |
-| S4 | Minimum pulse width is a named arc class that nothing measures. | The flops DFFHQNx1 and DFFLQNx2 get `min_pulse_width` groups on CLK, one for each `when` state of D that the shipped cell lists, with `rise_constraint` (high pulse) and `fall_constraint` (low pulse) over the clock slew: the narrowest pulse, between the trip points of its two edges, at which the flop still captures, its output settled within 10% of the window from the new rail when the run ends (past the capture edge by three times the wide pulse's clock-to-Q), with clock-to-Q pushed out by at most 10% over a 1 ns pulse, by the seeded search (`scant_margin/pulse_width.py`, `decks/pulse_width.sp`). The first release build read capture at the output's trip point and so took a QN left hovering at mid-rail (0.349 V against a 0.35 V trip, DFFHQNx1 at dv0_vw500) as captured; signoff's release arcs item found the cell failing at 5% above nine such table values, and the settled band fixed it (all 2,662 arcs items passed afterwards, reports/accuracy.md). `tests/test_pulse_width_sweep.py` and `tests/test_pulse_width_sweep_falling.py` (dv50_vw500, 5 ps clock slew; run at commit bdc830c): the search and a plain sweep written in the test agree within 0.18 ps on DFFHQNx1's high and low pulse when D (127.16 and 78.96 ps) and on DFFLQNx2's high and low pulse when D and when !D (66.48, 172.57, 67.44, 167.01 ps); 0.2 ps narrower fails and 0.2 ps wider passes on each; the other pulse level's sweep finds no crossing there; DFFLQNx2 described as a rising-edge flop misses the sweep by 1.58 ps or stops with E626. `tests/test_pulse_width.py`: edges at Vss + pct·(Vdd − Vss) (a threshold at pct·Vdd and a swapped pulse level are caught), a wrong or unsettled captured value fails, a missing measure is an error, fit and prediction of a one-row table, the Liberty round trip, and the judge's entries. Fitted and judged at the held-out points like setup and hold. A pulse narrower than its slew is a runt that does not reach the rail, and the flop may still capture it, so from 80 ps clock slew up the widths lie well below the shipped ones: the definition counts such a pulse when the flop captures it within the push-out bound. The latches, the clock gate and the scan flop keep the pending row `scant-margin:arc-classes:min-pulse-width`. |
+| S4 | Minimum pulse width is a named arc class that nothing measures. | The flops DFFHQNx1 and DFFLQNx2 get `min_pulse_width` groups on CLK, one for each `when` state of D that the shipped cell lists, with `rise_constraint` (high pulse) and `fall_constraint` (low pulse) over the clock slew: the narrowest pulse, between the trip points of its two edges, at which the flop still captures, its output settled within 10% of the window from the new rail when the run ends (past the capture edge by at least three times the wide pulse's clock-to-Q), with clock-to-Q pushed out by at most 10% over a 1 ns pulse, by the seeded search (`scant_margin/pulse_width.py`, `decks/pulse_width.sp`). The first release build read capture at the output's trip point and so took a QN left hovering at mid-rail (0.349 V against a 0.35 V trip, DFFHQNx1 at dv0_vw500) as captured; signoff's release arcs item found the cell failing at 5% above nine such table values, and the settled band fixed it (all 2,662 arcs items passed afterwards, reports/accuracy.md). `tests/test_pulse_width_sweep.py` and `tests/test_pulse_width_sweep_falling.py` (dv50_vw500, 5 ps clock slew; run at commit bdc830c): the search and a plain sweep written in the test agree within 0.18 ps on DFFHQNx1's high and low pulse when D (127.16 and 78.96 ps) and on DFFLQNx2's high and low pulse when D and when !D (66.48, 172.57, 67.44, 167.01 ps); 0.2 ps narrower fails and 0.2 ps wider passes on each; the other pulse level's sweep finds no crossing there; DFFLQNx2 described as a rising-edge flop misses the sweep by 1.58 ps or stops with E626. `tests/test_pulse_width.py`: edges at Vss + pct·(Vdd − Vss) (a threshold at pct·Vdd and a swapped pulse level are caught), a wrong or unsettled captured value fails, a missing measure is an error, fit and prediction of a one-row table, the Liberty round trip, and the judge's entries. Fitted and judged at the held-out points like setup and hold. A pulse narrower than its slew is a runt that does not reach the rail, and the flop may still capture it, so from 80 ps clock slew up the widths lie well below the shipped ones: the definition counts such a pulse when the flop captures it within the push-out bound. The latches, the clock gate and the scan flop keep the pending row `scant-margin:arc-classes:min-pulse-width`. |
