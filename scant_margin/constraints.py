@@ -294,14 +294,18 @@ def constraint_fingerprint(cell: str) -> str:
                                    ps.load_ff, start="START")):
             digest.update(job.text.replace(str(ROOT), "$ROOT").encode())
 
-    # Add the netlist writer, models and tools
+    add_tools(digest, cell)
+    digest.update(f"{search.PUSH_OUT} {search.RESOLUTION_PS} {search.MAX_RUNS} {RELAXED_MARGIN_PS}".encode())
+    return digest.hexdigest()[:16]
+
+
+def add_tools(digest, cell: str) -> None:
+    """Add the aged netlist writer, the models and the tools to a fingerprint's digest."""
     digest.update(netlist.aged_subckts(cell, REFERENCE_SHIFT_MV).encode())
     for path in (kit.kit_path("models"), kit.kit_path("osdi")):
         digest.update(run.file_hash(Path(path)).encode())
     digest.update(run.ngspice_version().encode())
     digest.update(run.spiceinit_text().replace(str(ROOT), "$ROOT").encode())
-    digest.update(f"{search.PUSH_OUT} {search.RESOLUTION_PS} {search.MAX_RUNS} {RELAXED_MARGIN_PS}".encode())
-    return digest.hexdigest()[:16]
 
 
 def fingerprint(cell: str, point: Point) -> str:

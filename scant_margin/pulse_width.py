@@ -12,11 +12,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import aging, kit, netlist, run, search
+from . import aging, kit, run, search
 from .characterise import (CELLS_DIR, ROOT, T_START_PS, Point, _ports, captured_output, deck_template,
                            nodeset_of, point_for, pwl_edge, storage_lines)
-from .constraints import (PROBE_OPTIONS, REFERENCE_CORNER, REFERENCE_SHIFT_MV, constraint_load, nearest_built,
-                          probe_step, threshold_time)
+from .constraints import (PROBE_OPTIONS, REFERENCE_CORNER, add_tools, constraint_load, nearest_built, probe_step,
+                          threshold_time)
 from .errors import RunError, TableError
 
 TIMING_TYPE = "min_pulse_width"
@@ -486,12 +486,7 @@ def constraint_fingerprint(cell: str) -> str:
                     pulse_deck(setup, point, header, WIDE_PULSE_PS, None, start="START"), start_deck(setup, point)):
             digest.update(job.text.replace(str(ROOT), "$ROOT").encode())
 
-    # Add the netlist writer, models and tools
-    digest.update(netlist.aged_subckts(cell, REFERENCE_SHIFT_MV).encode())
-    for path in (kit.kit_path("models"), kit.kit_path("osdi")):
-        digest.update(run.file_hash(Path(path)).encode())
-    digest.update(run.ngspice_version().encode())
-    digest.update(run.spiceinit_text().replace(str(ROOT), "$ROOT").encode())
+    add_tools(digest, cell)
     digest.update(f"{search.PUSH_OUT} {search.RESOLUTION_PS} {search.MAX_RUNS} {WIDE_PULSE_PS} "
                   f"{WIDE_SETTLE_PS}".encode())
     return digest.hexdigest()[:16]
