@@ -13,6 +13,7 @@ by `scant-margin check-constraints` on the same 320 entries (7 a table less repe
 | commit 5191bc7 (51 min 52 s) | one constraint fingerprint throughout, rshunt 1e11 | 2 | 12 | 0.095 ps | +2.20 ps, dv50_vw550 setup `rise_constraint[8][0]` |
 | commit 8a6f17e (44 min 32 s) | a setup's relaxed run from the probe deck with the data 1 ns ahead | 1 | 9 | 0.090 ps | +2.06 ps, dv50_vw550 setup `fall_constraint[0][9]` |
 | commit 84582a7 (4 min 51 s, fit-point runs read from the cache of the build before) | constraint fallback in the window coordinate 1/(vwin − 0.25 V) | 1 | 3 | 0.095 ps | +2.04 ps, dv50_vw550 setup `fall_constraint[0][9]` |
+| commit bdc830c (`make release`, 36 min 23 s on 6 cores, runs from the cache of the builds of reports/runs.md) | searches seeded from the nearest point built with the neighbour's slope, a row's first entry from the row above | 0 | 3 | 0.10 ps | +1.986 ps, dv50_vw550 setup `fall_constraint[0][9]` |
 
 The old misses went with the deck option. With one fingerprint the 66 misses fall to 2, and both
 remaining ones sit at dv50_vw550, the steepest part of the surface. No build searched both the tables
@@ -53,9 +54,12 @@ A 0.5 ps sweep of the probe deck at commit 040038a, run by a script outside the 
 monotone push-out curves at 600, 550 and 500 mV, crossing 10% at −109.1, −132.5 and −153.5 ps. The
 miss is therefore the surface, not the search. At 500 mV the push-out falls only 0.5% a ps near the
 crossing, so the entry's value moves quickly with the window. The nine fit points cannot carry this
-entry within 2 ps at dv50_vw550. DFFHQNx1 stays out of that library and on signoff/pending with
-+2.04 ps. A fit window at 550 mV would carry it, but adding fit points changes the grid of the
-specification.
+entry within 2 ps at dv50_vw550 by a margin worth counting. In the build of commit 84582a7 DFFHQNx1
+stayed out of that library with +2.04 ps. The seeded searches of the build of commit bdc830c resolve
+the same entries to other values within the search's 0.1 ps, and the entry then misses by +1.986 ps,
+0.014 ps inside the bound, so DFFHQNx1 is in every library of that build. That pass is narrower than
+the search's resolution. A fit window at 550 mV would carry the entry, but adding fit points changes
+the grid of the specification.
 
 Second simulation at dv50_vw500 (320 ps data slew, 5 ps clock slew), `tests/test_constraint_sweep_aged.py`
 at commit af16918: the test's own decks, edges and thresholds against the search.

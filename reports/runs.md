@@ -8,11 +8,23 @@ entry (probes, relaxed runs and start states). "2 cores" is `taskset -c 0,1`; th
 
 ## CI on 2 cores
 
+Run: `.ci/run` on a clean clone of commit 47dc98f with an empty HOME, `taskset -c 0,1`, 2026-12-20:
+45 min 14 s in all (2,714 s by the script's own clock), last line of signoff
+`SIGNOFF OPEN ci (not signed off): 6 passed; open: liberty; not applicable: spec, goals`. The release
+builds ran on cores 2 to 7 of the machine for nearly all of that time. That is 14 s past the
+architecture's 45-minute budget and within the specification's 60 minutes;
+`scant-margin:budget:ci-2-cores` stays listed. The tests took 5 min 3 s (604 tests; the second
+simulations of the pulse widths and of DFFLQNx2's checks are new), DFFHQNx1's clock-to-Q tables and
+their index 5 min 10 s, and its constraint tables at the nine fit points 23 min 16 s, at 3.58 to 6.34
+probes an entry (dv0_vw700, the first point, has no other point to seed from). The run of commit
+db4a043 before it took 52 min 38 s (3,158 s) with the release build's constraint runs on the other
+cores.
+
+The run of commit 892c3d8 below is kept for its breakdown by step.
+
 Run: `.ci/run` on a clean clone of commit 892c3d8 with an empty HOME, `taskset -c 0,1`, 2026-12-20:
-49 min 46 s in all (2985 s by the script's own clock), last line of signoff
-`SIGNOFF OPEN ci (not signed off): 6 passed; open: liberty; not applicable: spec, goals`. Other builds
-ran on cores 2 to 7 of the machine for most of that time. That is past the architecture's 45-minute
-budget and within the specification's 60 minutes; `scant-margin:budget:ci-2-cores` stays listed.
+49 min 46 s in all (2985 s by the script's own clock), with other builds on cores 2 to 7 for most of
+that time.
 
 | step | wall time |
 |---|---|
@@ -56,7 +68,25 @@ over the two points at 7.50 runs an entry on average (probes and the relaxed run
 
 ## Release builds
 
-| build | DFFHQNx1 refinement over the nine fit points | wall time |
+The release build (`make release`) of commit bdc830c on cores 2 to 7 of this machine, 2026-12-20, took
+36 min 23 s (2,183 s) in all, every ngspice run but NAND2x1's failing leakage states read from the run cache of the
+builds below; its verdict and figures are in reports/accuracy.md. The runs themselves were simulated by
+these builds of the same day, each in a clone beside the repository, with their decks as in bdc830c:
+
+| build | what it simulated | runs | wall time |
+|---|---|---|---|
+| `make release-dff`, commit 684def7, 4 to 5 cores (other builds on the rest) | DFFHQNx1's refinement over the nine fit points: refined index setup_rising 9 × 10, hold_rising 10 × 9, 3,600 constraint entries at 3.76 probes and 3.83 constraint runs simulated an entry | 49,412 asked, 14,800 simulated, 0.476 s a run | 1,736 s for the refinement, 32 min in all |
+| `build` of INVx2 and NAND2x1 at the nine fit points, commit 2befefc, 3 cores | both arc indexes (7 × 7), tables, pin capacitance and leakage | 1,008 and 2,268 asked for the refinement, 0.097 and 0.138 s a run | NAND2x1's failing leakage runs took up to 337 s each |
+| `build` of DFFLQNx2 at the nine fit points, commit 2befefc, 6 cores shared with others | refined index setup_falling 10 × 11, hold_falling 10 × 10, 3,960 constraint entries at 4.12 probes and 3.83 constraint runs simulated an entry | 56,016 asked, 15,485 simulated, 0.456 s a run | 1,519 s for the refinement |
+| the pulse-width tables of both flops, commits fb49086 to f846cd2 | 28 entries a flop and fit point (7 clock slews, high and low pulse, when D and !D) at 6.4 to 10.4 runs an entry, 14 at most; the direct searches at the sixteen held-out points | 134 to 296 simulated a flop and point, 0.41 to 0.46 s a run | about 30 s a flop and point on 8 cores |
+
+A first `make release` at commit fb49086 (2,567 s on 8 cores) stopped in the libraries step on a
+DFFLQNx2 pulse-width start state with no operating point at dv50_vw550; the retry at ngspice's own
+reltol (commit 4129ef1), the settled-output rule of a pulse (dc589af) and the probe retry (f846cd2)
+followed, and signoff's release run of the build of f846cd2 passed all 2,662 arcs items before the
+whole recipe ran again at bdc830c.
+
+| earlier build | DFFHQNx1 refinement over the nine fit points | wall time |
 |---|---|---|
 | `make release-dff`, commit 5191bc7, 8 cores | 26,139 runs asked, 19,951 simulated, 0.643 s a run; 3,600 entries at 7.02 runs an entry | 51 min 52 s |
 | `make release-dff`, commit 8a6f17e, 8 cores (INVx1, NAND2xp5 and the flop's hold runs from the cache) | refined index setup_rising 9 × 10, hold_rising 10 × 9 | 44 min 32 s |
