@@ -8,7 +8,16 @@ entry (probes, relaxed runs and start states). "2 cores" is `taskset -c 0,1`; th
 
 ## CI on 2 cores
 
-Run: `.ci/run` on a clean clone of commit 47dc98f with an empty HOME, `taskset -c 0,1`, 2026-12-20:
+Run: `.ci/run` on a clean clone of commit 71e071c with an empty HOME, `taskset -c 0,1`, nothing else
+running on the machine, 2026-12-20: 49 min 11 s in all (2,951 s by the script's own clock), exit 0,
+last line of signoff `SIGNOFF OPEN ci (not signed off): 6 passed; open: liberty; not applicable: spec,
+goals`. That is past the architecture's 45-minute budget and within the specification's 60 minutes;
+`scant-margin:budget:ci-2-cores` stays listed. The tests took 5 min 37 s (604 tests), DFFHQNx1's
+clock-to-Q tables and their index 4 min 26 s, its constraint tables at the nine fit points 25 min 59 s,
+and signoff 3 min 23 s after the direct searches at the held-out points had written their results;
+the rest went to the venv, INVx1 and NAND2xp5, the fits, the libraries and those direct searches.
+
+The run before it, on a clean clone of commit 47dc98f with an empty HOME, `taskset -c 0,1`, 2026-12-20:
 45 min 14 s in all (2,714 s by the script's own clock), last line of signoff
 `SIGNOFF OPEN ci (not signed off): 6 passed; open: liberty; not applicable: spec, goals`. The release
 builds ran on cores 2 to 7 of the machine for nearly all of that time. That is 14 s past the
