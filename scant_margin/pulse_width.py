@@ -308,13 +308,25 @@ def read_probe(result: dict, setup: PulseSetup, point: Point, header: kit.Header
     return search.Probe(True, (value * 1e12 - wide_ps) / wide_ps)
 
 
+def run_retried(make_job) -> tuple[run.Job, dict]:
+    """Run the deck that `make_job(options)` renders at the probes' options, and once more at ngspice's own
+    reltol (1e-3) where those stop it: at 3e-3 a DFFLQNx2 probe at dv25_vw700 stopped on a timestep too
+    small. A deck that fails at both raises, never reads as a failed pulse."""
+    job = make_job(PROBE_OPTIONS)
+    try:
+        return job, run.run_single(job)
+    except RunError:
+        job = make_job(RETRY_OPTIONS)
+        return job, run.run_single(job)
+
+
 def wide_clock_to_q(setup: PulseSetup, point: Point, header: kit.Header, start: str | None = None) -> float:
     """Clock-to-Q (ps) of the wide pulse, the reference of every probe of the entry."""
-    job = dataclasses.replace(pulse_deck(setup, point, header, WIDE_PULSE_PS, None, start), deck="wide_pulse")
     where = (f"{setup.spec.name} {setup.kind} when {setup.when} at clock slew {setup.clock_slew_ps:g} ps, "
-             f"{point.corner}, deck '{job.deck}'")
+             f"{point.corner}, deck 'wide_pulse'")
     try:
-        result = run.run_single(job)
+        job, result = run_retried(lambda options: dataclasses.replace(
+            pulse_deck(setup, point, header, WIDE_PULSE_PS, None, start, options), deck="wide_pulse"))
     except RunError as exc:
         raise TableError(f"E590 the wide-pulse run of {where} failed: {exc}") from exc
     probe = read_probe(result, setup, point, header, 1.0, job)
@@ -331,14 +343,7 @@ def search_entry(setup: PulseSetup, point: Point, header: kit.Header, seeds: lis
     wide = wide_clock_to_q(setup, point, header, start)
 
     def probe(width: float) -> search.Probe:
-        job = pulse_deck(setup, point, header, width, wide, start)
-        try:
-            result = run.run_single(job)
-        except RunError:
-            # Retry at ngspice's own reltol (1e-3): at 3e-3 a DFFLQNx2 probe at dv25_vw700 stopped on
-            # a timestep too small; a probe that fails at both is an error, never a failed pulse
-            job = pulse_deck(setup, point, header, width, wide, start, RETRY_OPTIONS)
-            result = run.run_single(job)
+        job, result = run_retried(lambda options: pulse_deck(setup, point, header, width, wide, start, options))
         return read_probe(result, setup, point, header, wide, job)
 
     seeds = [s for s in seeds if s is not None] or [WIDE_SHARE * wide]

@@ -254,6 +254,16 @@ def test_start_state_that_fails_at_both_options_is_an_error(flop, monkeypatch):
         pw.start_nodeset(setup_of(flop, True), flop[1])
 
 
+def test_wide_pulse_run_that_stops_ngspice_is_retried_at_its_own_reltol(flop, monkeypatch):
+    def fake(job, *args):
+        line = next(l for l in job.text.splitlines() if l.startswith(".options"))
+        if pw.PROBE_OPTIONS in line.split():
+            raise RunError(f"E304 ngspice failed (Timestep too small) at '{line}'")
+        return {"q_final": 0.1, "clk_to_q": 123e-12}
+    monkeypatch.setattr(run, "run_single", fake)
+    assert pw.wide_clock_to_q(setup_of(flop, True), flop[1], flop[2], start="START") == pytest.approx(123.0)
+
+
 def test_no_capture_at_the_widest_pulse_is_an_error(flop, monkeypatch):
     monkeypatch.setattr(run, "run_single", lambda job, *args: {"q_final": 0.6})
     with pytest.raises(TableError, match="E593"):
