@@ -178,6 +178,9 @@ def storage_lines(clocked: kit.Clocked, q_slave: int, q_master: int, sup: aging.
                 parts.append(f"v(xdut.{net.lower()})={sup.vdd if level else sup.vss:.6g}")
         return " ".join(parts)
 
+    # Give a latch, which has no master, the .ic line alone
+    if not clocked.master:
+        return f".ic {levels(clocked.storage, q_slave)}"
     return f".ic {levels(clocked.storage, q_slave)}\n.nodeset {levels(clocked.master, q_master)}"
 
 

@@ -95,6 +95,10 @@ class CellSpec:
     clocked: Clocked | None = None
     options: str = ""  # added to .options of the cell's arc and pin-capacitance decks
 
+    @property
+    def is_latch(self) -> bool:
+        return self.cell_class == "latch"
+
 
 def cell_spec(name: str, cfg: dict | None = None) -> CellSpec:
     cfg = cfg or load_cells()
@@ -114,7 +118,7 @@ def cell_spec(name: str, cfg: dict | None = None) -> CellSpec:
             clocked = Clocked(k["clock"], k["clock_edge"], k["data"], dict(k["storage"]),
                               dict(k["master"]), bool(k["output_inverts"]), tuple(k["state"]),
                               k["next_state"])
-        check_clock_edges(name, arcs, constraints, clocked)
+        check_clock_edges(name, arcs, constraints, clocked, c["cell_class"] == "latch")
         return CellSpec(name, c["group"], c["cell_class"], tuple(c["inputs"]), tuple(c["outputs"]),
                         dict(c["function"]), arcs, constraints, clocked, check_options(name, c.get("options", "")))
     except KeyError as exc:
@@ -125,6 +129,7 @@ def cell_spec(name: str, cfg: dict | None = None) -> CellSpec:
 CELL_OPTIONS = ("rshunt", "gmin", "reltol", "abstol", "vntol", "chgtol")
 CLOCK_ARC_TYPE = {"rise": "rising_edge", "fall": "falling_edge"}
 CONSTRAINT_SUFFIX = {"rise": "_rising", "fall": "_falling"}
+OTHER_EDGE = {"rise": "fall", "fall": "rise"}
 
 
 def check_options(name: str, options) -> str:
@@ -146,9 +151,11 @@ def check_options(name: str, options) -> str:
     return " ".join(options.split())
 
 
-def check_clock_edges(name: str, arcs: tuple, constraints: tuple, clocked: Clocked | None) -> None:
+def check_clock_edges(name: str, arcs: tuple, constraints: tuple, clocked: Clocked | None,
+                      latch: bool = False) -> None:
     """A clocked cell's clock arcs and constraints take its clock edge: rising_edge and *_rising for
-    'rise', falling_edge and *_falling for 'fall'."""
+    'rise', falling_edge and *_falling for 'fall'. A latch's clock edge opens it, and its constraints
+    take the closing edge, the other one."""
     clock_arcs = [a for a in arcs if a.timing_type in CLOCK_ARC_TYPE.values()]
     if clocked is None:
         if clock_arcs or constraints:
@@ -159,14 +166,15 @@ def check_clock_edges(name: str, arcs: tuple, constraints: tuple, clocked: Clock
             raise ConfigError(f"E125 cell '{name}': arc {arc.related_pin}->{arc.pin} has timing_type "
                               f"'{arc.timing_type}', but the cell's clock_edge '{clocked.clock_edge}' "
                               f"takes {CLOCK_ARC_TYPE[clocked.clock_edge]}")
+    check_edge = OTHER_EDGE[clocked.clock_edge] if latch else clocked.clock_edge
     for con in constraints:
         for timing_type in con.timing_types:
             if not (timing_type.startswith(("setup_", "hold_"))
-                    and timing_type.endswith(CONSTRAINT_SUFFIX[clocked.clock_edge])):
+                    and timing_type.endswith(CONSTRAINT_SUFFIX[check_edge])):
                 raise ConfigError(f"E126 cell '{name}': constraint {con.pin}<-{con.related_pin} timing_type "
                                   f"'{timing_type}' is not setup or hold ending in "
-                                  f"'{CONSTRAINT_SUFFIX[clocked.clock_edge]}', as the cell's clock_edge "
-                                  f"'{clocked.clock_edge}' takes")
+                                  f"'{CONSTRAINT_SUFFIX[check_edge]}', as the {'latch' if latch else 'cell'}'s "
+                                  f"clock_edge '{clocked.clock_edge}' takes")
 
 
 def kit_path(key: str, cfg: dict | None = None) -> Path:

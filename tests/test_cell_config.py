@@ -12,6 +12,8 @@ BEFORE = CASES / "decks_before_cell_options"
 CORNER = "dv25_vw600"
 FLOP_RISE = "DFFHQNx1_ASAP7_75t_R"
 FLOP_FALL = "DFFLQNx2_ASAP7_75t_R"
+LATCH_HIGH = "DHLx1_ASAP7_75t_R"
+LATCH_LOW = "DLLx1_ASAP7_75t_R"
 
 
 def point() -> characterise.Point:
@@ -92,6 +94,31 @@ def test_constraint_of_the_other_edge_fails(cell, types):
     constraint = [{"pin": "D", "related_pin": "CLK", "timing_types": types}]
     with pytest.raises(ConfigError, match="^E126"):
         kit.cell_spec(cell, config_with(cell, constraints=constraint))
+
+
+def test_latches_open_on_their_clock_edge_and_check_at_the_other():
+    high, low = kit.cell_spec(LATCH_HIGH), kit.cell_spec(LATCH_LOW)
+    assert high.is_latch and low.is_latch and not kit.cell_spec(FLOP_RISE).is_latch
+    assert (high.clocked.clock_edge, high.arcs[0].timing_type) == ("rise", "rising_edge")
+    assert (low.clocked.clock_edge, low.arcs[0].timing_type) == ("fall", "falling_edge")
+    assert high.constraints[0].timing_types == ("setup_falling", "hold_falling")
+    assert low.constraints[0].timing_types == ("setup_rising", "hold_rising")
+
+
+@pytest.mark.parametrize("cell, types", [(LATCH_HIGH, ["setup_rising", "hold_falling"]),
+                                         (LATCH_HIGH, ["setup_falling", "hold_rising"]),
+                                         (LATCH_LOW, ["setup_falling", "hold_rising"]),
+                                         (LATCH_LOW, ["setup_rising", "hold_falling"])])
+def test_latch_constraint_at_its_opening_edge_fails(cell, types):
+    constraint = [{"pin": "D", "related_pin": "CLK", "timing_types": types}]
+    with pytest.raises(ConfigError, match="^E126 .*latch"):
+        kit.cell_spec(cell, config_with(cell, constraints=constraint))
+
+
+def test_latch_storage_lines_hold_no_master():
+    spec = kit.cell_spec(LATCH_HIGH)
+    lines = characterise.storage_lines(spec.clocked, 1, 0, point().supplies)
+    assert lines.splitlines() == [".ic v(xdut.n_m5_g)=0.65 v(xdut.n_m6_g)=0.05"]  # dv25_vw600
 
 
 @pytest.mark.parametrize("cell, timing_type", [(FLOP_FALL, "rising_edge"), (FLOP_RISE, "falling_edge"),
