@@ -53,8 +53,9 @@ release: venv
 	$(SM) check-constraints --cells $(REL_FLOPS) --corners $(HELD)
 	signoff run signoff/release.toml
 
+# Run the tests on as many processes as this shell may use cores (taskset counts)
 test: venv
-	$(PY) -m pytest -q
+	$(PY) -m pytest -q -n $(shell nproc)
 
 device-test: venv
 	$(SM) device-test

@@ -32,9 +32,16 @@ PROBE_OPTIONS = "reltol=3e-3"
 
 
 def probe_step(t_end_ps: float) -> float:
-    """Largest step of a constraint probe: 1/200 of its run, between 1 and 5 ps. Measured on a
+    """Largest step of a pulse-width probe: 1/200 of its run, between 1 and 5 ps. Measured on a
     DFFHQNx1 probe at dv50_vw500: clock-to-Q moves 0.12% from 1 to 5 ps, and the run takes a third."""
     return float(min(5.0, max(TSTEP_PS, round(t_end_ps / 200.0, 1))))
+
+
+# Largest step of a setup or hold probe. Against 1/200 of the run (1 to 5 ps), DFFHQNx1's 196 entries
+# at dv0_vw700 moved by 0.24 ps at most and the table took 28% less time.
+PROBE_MAX_STEP_PS = 5.0
+# A probe's output within 10% of the window from its new rail has settled there: the run ends
+SETTLED_PCT = 90.0
 
 
 @dataclass(frozen=True)
@@ -115,8 +122,9 @@ def probe_deck(ps: ProbeSetup, point: Point, header: kit.Header, margin_ps: floa
         data_pwl=_pwl_text([(0.0, data[0][1])] + data), ports=_ports(ps.spec.name, nodes),
         load_ff=f"{ps.load_ff:g}", storage=storage,
         start=start_nodeset(ps, point) if start is None else start,
-        tstep_ps=f"{probe_step(t_end):g}", probe_options=PROBE_OPTIONS,
-        t_end_ps=f"{t_end:.6g}", t_run_ps=f"{t_end + TSTEP_PS:.6g}", out_edge=out_key,
+        tstep_ps=f"{PROBE_MAX_STEP_PS:g}", probe_options=PROBE_OPTIONS,
+        t_end_ps=f"{t_end:.6g}", out_edge=out_key, stop_cmp=">" if q_new else "<",
+        v_settled=f"{sup.level(SETTLED_PCT if q_new else 100.0 - SETTLED_PCT):.6g}",
         v_in=f"{sup.level(pct[f'input_threshold_pct_{in_key}']):.6g}",
         v_out=f"{sup.level(pct[f'output_threshold_pct_{out_key}']):.6g}",
     )
@@ -126,7 +134,8 @@ def probe_deck(ps: ProbeSetup, point: Point, header: kit.Header, margin_ps: floa
 
 def read_probe(result: dict, ps: ProbeSetup, point: Point, relaxed_ps: float,
                job: run.Job) -> search.Probe:
-    """Captured when q_final sits past the output's 50% point toward its new value; then clock-to-Q."""
+    """Captured when q_final, the output's last value, sits past its 50% point toward its new value;
+    then clock-to-Q."""
     q_new = captured_output(ps.spec.clocked, ps.captured_data)
     mid = point.supplies.level(50.0)
     q_final = result.get("q_final")
@@ -211,26 +220,31 @@ def constraint_tables(spec: kit.CellSpec, con: kit.Constraint, timing_type: str,
 
     def chain(data_rising: bool, i: int) -> list:
         kind = "rise_constraint" if data_rising else "fall_constraint"
-        out, previous, slope = [], None, None
+        out, previous, before, slope = [], None, None, None
         try:
             for j, clk_slew in enumerate(clk_slews):
                 key = (kind, float(d_slews[i]), float(clk_slew))
                 if key in memo:
-                    previous = memo[key]
+                    previous, before = memo[key], previous
                     out.append((j, previous, None))
                     continue
                 ps = ProbeSetup(spec, pin, timing_type, data_rising, d_slews[i], clk_slew, load_ff)
-                seeds = seeder.seeds(ps, point, kind, clk_slews, j, previous)
+                seeds = seeder.seeds(ps, point, kind, clk_slews, j, previous, before)
                 hint = slope or seeder.slope(ps, point, kind)
 
-                # Seed a row's first entry from the row above where no other point seeds it
+                # Seed a row's first entry from the two rows above where no other point seeds it
                 if not seeds and j == 0 and i > 0:
                     done, above = firsts[(data_rising, i - 1)]
                     done.wait()
                     if above:
-                        seeds, hint = [above[0][0]], hint or above[0][1]
+                        two_above = None
+                        if i > 1:
+                            done_two, second = firsts[(data_rising, i - 2)]
+                            done_two.wait()
+                            two_above = second[0][0] if second else None
+                        seeds, hint = extrapolated(above[0][0], two_above), hint or above[0][1]
                 result = search_entry(ps, point, header, seeds, hint)
-                previous, slope = result.margin_ps, result.slope or slope
+                previous, before, slope = result.margin_ps, previous, result.slope or slope
                 if slopes is not None:
                     slopes[key] = result.slope
                 if j == 0:
@@ -388,18 +402,31 @@ class Seeder:
         value = slopes[i][j]
         return None if value is None else value / self.ratio(ps, here)
 
-    def seeds(self, ps: ProbeSetup, here: Point, kind: str, clk_slews, j: int, previous) -> list:
+    def seeds(self, ps: ProbeSetup, here: Point, kind: str, clk_slews, j: int, previous,
+              before: float | None = None) -> list:
         """The entry there scaled by the ratio, moved onto this point's previous entry where there is
         one: of DFFHQNx1's fit points each from its nearest, that seed was 0.69 ps off at the median
-        and 5.4 ps at worst, the scaled entry alone 2.3 and 19 ps."""
+        and 5.4 ps at worst, the scaled entry alone 2.3 and 19 ps. With no other point, the line
+        through this row's two entries before (`before`, `previous`)."""
         there = self.value(kind, ps.data_slew_ps, clk_slews[j])
         if there is None:
-            return [] if previous is None else [previous]
+            return extrapolated(previous, before)
         ratio = self.ratio(ps, here)
         if previous is None or j == 0:
             return [there * ratio]
         step = there - self.value(kind, ps.data_slew_ps, clk_slews[j - 1])
         return [previous + step * ratio, previous]
+
+
+def extrapolated(previous: float | None, before: float | None) -> list:
+    """Seeds from a row's two entries before, on an index that doubles at each step: the line through
+    them, then the previous entry. At DFFHQNx1's dv0_vw700 that seed was 1.7 ps off at the median and
+    3.4 ps at the 90th percentile, the previous entry alone 5.7 and 14 ps."""
+    if previous is None:
+        return []
+    if before is None:
+        return [previous]
+    return [previous + (previous - before), previous]
 
 
 def nearest_built(cell: str, corner: str, known: dict) -> tuple[str | None, dict | None]:

@@ -105,18 +105,46 @@ def test_probe_deck_with_a_zero_length_run_is_an_error(flop, setup_entry):
         run.run_single(broken)
 
 
-def test_probe_that_ran_to_its_stop_time_has_a_q_final(flop):
-    # With the run ending at its stop time (135.77 ps in the first build), ngspice's last time point
-    # fell 2.6e-26 s short of it and 'find at=135.77p' failed out of interval.
-    spec, point, header = flop
-    ps = constraints.ProbeSetup(spec, "QN", "setup_rising", False, 10.0, 10.0,
-                                constraints.constraint_load(CELL))
-    job = constraints.probe_deck(ps, point, header, 0.268846,
-                                 *constraints.relaxed_clock_to_q(ps, point, header))
-    at = float(re.search(r"^meas tran q_final find v\(out\) at=(\S+)p$", job.text, re.MULTILINE).group(1))
-    stop = float(re.search(r"^\.tran \S+ (\S+)p$", job.text, re.MULTILINE).group(1))
-    assert stop > at  # the run goes past the point where q_final is read
-    assert "q_final" in run.run_single(job)
+def with_last_time(job: run.Job) -> run.Job:
+    """The probe with the time of its last point printed as well (t_last)."""
+    text = job.text.replace("\n.endc", "\nlet t_last = time[length(time) - 1]\nprint t_last\n.endc", 1)
+    return dataclasses.replace(job, text=text, measures=job.measures + ("t_last",))
+
+
+def stop_time_ps(job: run.Job) -> float:
+    return float(re.search(r"^\.tran \S+ (\S+)p$", job.text, re.MULTILINE).group(1))
+
+
+def test_probe_that_captures_ends_once_its_output_has_settled(flop, setup_entry):
+    # Raise the data 60 ps ahead of the clock: QN falls and the run stops once it is within 10% of Vss
+    job = probe_job(flop, setup_entry, 60.0)
+    result = run.run_single(with_last_time(job))
+    sup = flop[1].supplies
+    print(f"\ncaptured: q_final {result['q_final']:.4f} V at {result['t_last'] * 1e12:.1f} ps of "
+          f"{stop_time_ps(job):.1f} ps")
+    assert sup.level(-2.0) < result["q_final"] < sup.level(10.0)
+    assert result["t_last"] * 1e12 < stop_time_ps(job) - 50.0
+    assert constraints.read_probe(result, setup_entry[0], flop[1], setup_entry[1][0], job).captured
+
+
+def test_probe_that_does_not_capture_runs_to_its_stop_time(flop, setup_entry):
+    job = probe_job(flop, setup_entry, -200.0)
+    result = run.run_single(with_last_time(job))
+    print(f"\nnot captured: q_final {result['q_final']:.4f} V at {result['t_last'] * 1e12:.3f} ps")
+    assert result["t_last"] * 1e12 == pytest.approx(stop_time_ps(job), abs=1e-6)
+
+
+def test_probe_that_stops_at_a_settled_level_past_its_new_value_only(flop, setup_entry):
+    # Stop for a falling QN below 10% of the window, never above 90%
+    job = probe_job(flop, setup_entry, 60.0)
+    sup = flop[1].supplies
+    line = re.search(r"^stop when v\(out\) (\S+) (\S+)$", job.text, re.MULTILINE)
+    assert line.group(1) == "<" and float(line.group(2)) == pytest.approx(sup.level(10.0))
+    hold = probe_setup(flop, "hold_rising")
+    hold_job = constraints.probe_deck(hold, flop[1], flop[2], 20.0,
+                                      *constraints.relaxed_clock_to_q(hold, flop[1], flop[2]))
+    line = re.search(r"^stop when v\(out\) (\S+) (\S+)$", hold_job.text, re.MULTILINE)
+    assert line.group(1) == ">" and float(line.group(2)) == pytest.approx(sup.level(90.0))
 
 
 def test_probe_where_qn_never_switches_is_not_captured(flop, setup_entry):

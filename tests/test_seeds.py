@@ -46,10 +46,13 @@ def test_the_entry_there_is_interpolated_off_its_index(ratio_1p5):
     assert seeder.value("rise_constraint", 22.5, 15.0) == pytest.approx(((12.0 + 23.0) / 2 + 21.0) / 2)
 
 
-def test_no_table_there_seeds_from_the_previous_entry_only():
+def test_no_table_there_seeds_from_the_entries_before_in_the_row():
     seeder = constraints.Seeder(None, None)
     assert seeder.seeds(_setup(), HERE, "rise_constraint", CLOCK_SLEWS, 1, 31.0) == [31.0]
     assert seeder.seeds(_setup(), HERE, "rise_constraint", CLOCK_SLEWS, 0, None) == []
+    # the line through the two entries before, rising and falling alike
+    assert seeder.seeds(_setup(), HERE, "rise_constraint", CLOCK_SLEWS, 2, 31.0, 27.0) == [35.0, 31.0]
+    assert seeder.seeds(_setup(), HERE, "rise_constraint", CLOCK_SLEWS, 2, 27.0, 31.0) == [23.0, 27.0]
 
 
 def test_the_same_point_is_not_scaled(monkeypatch):
@@ -94,6 +97,8 @@ def test_without_another_point_a_rows_first_entry_is_seeded_from_the_row_above(m
     assert tables["rise_constraint"][2][1] == pytest.approx(21.5)
     assert seen[(True, 0, 0)] == ([], None)
     assert seen[(True, 1, 0)] == ([0.5], pytest.approx(-0.2))  # the first entry of the row above
-    assert seen[(True, 2, 0)] == ([10.5], pytest.approx(-0.21))
-    assert seen[(False, 2, 0)] == ([10.0], pytest.approx(-0.21))
-    assert seen[(True, 2, 1)][0] == [20.5]  # later entries keep the previous entry of their own row
+    # the third row's first entry: the line through the first entries of the two rows above
+    assert seen[(True, 2, 0)] == ([20.5, 10.5], pytest.approx(-0.21))
+    assert seen[(False, 2, 0)] == ([20.0, 10.0], pytest.approx(-0.21))
+    assert seen[(True, 2, 1)][0] == [20.5]  # later entries take the entries before in their own row
+    assert seen[(True, 2, 2)][0] == [22.5, 21.5]
