@@ -403,7 +403,8 @@ def refine_arc(cell: str, arc: kit.Arc, points: list[Point], header: kit.Header)
 
 def _pin_side(spec: kit.CellSpec, pin: str) -> dict:
     """Side levels while a pin moves: those of its first arc, so the output switches (Miller); a
-    clocked cell's data pin moves with the clock at rest (master open) and its clock with data low."""
+    clocked cell's data pin moves with the clock at rest (a flop's master open, a latch closed) and its
+    clock with data low."""
     if spec.clocked is not None:
         rest = 0 if spec.clocked.clock_edge == "rise" else 1
         return {p: (rest if p == spec.clocked.clock else 0) for p in spec.inputs if p != pin}
@@ -490,11 +491,13 @@ LEAK_STEP_PS, LEAK_T_SETTLE_PS, LEAK_T_END_PS = 10.0, 4800.0, 5000.0
 def leakage_start(spec: kit.CellSpec, state: dict) -> tuple[dict, str] | None:
     """Input levels of a state and its .ic/.nodeset lines, or None where no settled state exists.
 
-    A clocked cell is taken with its clock at rest only: there the slave holds the stored value from
-    .ic and the master takes the value its data gives (.nodeset).
+    A flop is taken with its clock at rest only: there the slave holds the stored value from .ic and
+    the master takes the value its data gives (.nodeset).
     With the clock active, an input-stage node of DFFHQNx1 floats between two off devices: it settles
     by leakage over tens of ns (5.9 nW at 1 ns, 253 pW at 50 ns for one state at dv0_vw700) and the
     operating point does not converge at dv50_vw500 (E304), so those states are not built.
+    A latch closed (its clock at rest) holds any output from .ic; a transparent one shows its data, so
+    only the state whose output follows D exists, and it needs no .ic.
     """
     if spec.clocked is None:
         return dict(state), ""
@@ -502,6 +505,8 @@ def leakage_start(spec: kit.CellSpec, state: dict) -> tuple[dict, str] | None:
     q = state[spec.outputs[0]]
     rest = 0 if c.clock_edge == "rise" else 1
     if state[c.clock] != rest:
+        if spec.is_latch and q == captured_output(c, state[c.data]):
+            return state_inputs(spec, state), ""
         return None
     return state_inputs(spec, state), storage_lines(c, q, captured_output(c, state[c.data]), None)
 
@@ -650,7 +655,7 @@ def _indexed(index: dict, key: str, cell: str) -> tuple[list, list, list]:
 
 def characterise_cell(cell: str, corner: str, pulse_width: bool = True) -> Path:
     """All tables, pin capacitances and leakage of a cell at a grid point: build/cells/CORNER/CELL.json.
-    Without `pulse_width` a flop's min_pulse_width tables are not searched."""
+    Without `pulse_width` a flop's or latch's min_pulse_width tables are not searched."""
     # Import late: constraints.py and pulse_width.py import this module
     from . import constraints, pulse_width as pulse
 
@@ -679,10 +684,12 @@ def characterise_cell(cell: str, corner: str, pulse_width: bool = True) -> Path:
         "arcs": arcs,
         "constraints": constraints.constraints_at(spec, point, header, index),
     }
-    if spec.clocked is not None:
+    if spec.is_latch:
+        result["latch"] = latch_group(spec.clocked)
+    elif spec.clocked is not None:
         result["ff"] = ff_group(spec.clocked)
-        if pulse_width:
-            result["pulse_width"] = pulse.pulse_width_at(spec, point, header, constraints.on_progress)
+    if spec.clocked is not None and pulse_width:
+        result["pulse_width"] = pulse.pulse_width_at(spec, point, header, constraints.on_progress)
     path = CELLS_DIR / corner / f"{cell}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     _write_json(path, result)
@@ -694,6 +701,14 @@ def ff_group(clocked: kit.Clocked) -> dict:
     return {"state": list(clocked.state),
             "clocked_on": clocked.clock if clocked.clock_edge == "rise" else f"!{clocked.clock}",
             "next_state": clocked.next_state, "clock": clocked.clock}
+
+
+def latch_group(clocked: kit.Clocked) -> dict:
+    """The Liberty latch group: enable is the clock, or its complement for a latch that opens on the
+    falling edge."""
+    return {"state": list(clocked.state),
+            "enable": clocked.clock if clocked.clock_edge == "rise" else f"!{clocked.clock}",
+            "data_in": clocked.next_state, "clock": clocked.clock}
 
 
 def _write_json(path: Path, data) -> None:

@@ -144,13 +144,15 @@ def cell_lines(c: dict, templates: dict) -> list[str]:
         ff = c["ff"]
         lines += [f"    ff ({', '.join(ff['state'])}) {{", f'      clocked_on : "{ff["clocked_on"]}";',
                   f'      next_state : "{ff["next_state"]}";', "    }"]
+    if "latch" in c:
+        lines += latch_lines(c["latch"], name)
     leak = c["leakage"]
     if leak:  # states left out (undetermined) are listed by the build, not written
         lines.append(f"    cell_leakage_power : {_num(np.mean([s['value'] for s in leak]))};")
     for s in leak:
         lines += ["    leakage_power () {", f"      value : {_num(s['value'])};",
                   f'      when : "{s["when"]}";', "      related_pg_pin : VDD;", "    }"]
-    clock = c.get("ff", {}).get("clock")
+    clock = c.get("ff", c.get("latch", {})).get("clock")
     for pin in c["inputs"]:
         caps = c["pins"][pin]
         lines += [f"    pin ({pin}) {{", "      direction : input;"]
@@ -172,7 +174,8 @@ def cell_lines(c: dict, templates: dict) -> list[str]:
             lines += ["      timing () {", f'        related_pin : "{p["related_pin"]}";',
                       "        timing_type : min_pulse_width;", f'        when : "{p["when"]}";',
                       f'        sdf_cond : "{p["sdf_cond"]}";']
-            for kind in ("rise_constraint", "fall_constraint"):
+            # Write the kinds the group holds: a latch's shipped groups list its transparent pulse alone
+            for kind in (k for k in ("rise_constraint", "fall_constraint") if k in p["tables"]):
                 lines += _pulse_table(kind, templates[_pulse_key(name, p)], p["index_1"], p["tables"][kind],
                                       "        ")
             lines.append("      }")
@@ -198,6 +201,18 @@ def cell_lines(c: dict, templates: dict) -> list[str]:
         lines.append("    }")
     lines.append("  }")
     return lines
+
+
+def latch_lines(latch, cell: str) -> list[str]:
+    """The latch group of a cell result: two state names, enable and data_in, each a word."""
+    ok = isinstance(latch, dict) and isinstance(latch.get("state"), list) and len(latch["state"]) == 2 \
+        and all(isinstance(latch.get(k), str) and latch[k].lstrip("!").isidentifier()
+                for k in ("enable", "data_in", "clock")) \
+        and all(isinstance(n, str) and n.isidentifier() for n in latch["state"])
+    if not ok:
+        raise LibertyError(f"E630 the latch group of {cell}'s result is garbled: {str(latch)[:80]}")
+    return [f"    latch ({', '.join(latch['state'])}) {{", f'      enable : "{latch["enable"]}";',
+            f'      data_in : "{latch["data_in"]}";', "    }"]
 
 
 def read_cell_result(path: Path) -> dict:
@@ -393,7 +408,8 @@ def _is_pulse_width(timing) -> bool:
 
 def pulse_width_groups(library, cell: str, path: Path) -> list[dict]:
     """The min_pulse_width timing groups of a cell as the file states them: pin, related_pin, when,
-    sdf_cond, index_1 and the rise_constraint (high pulse) and fall_constraint (low pulse) values (ps)."""
+    sdf_cond, index_1 and the rise_constraint (high pulse) and fall_constraint (low pulse) values (ps),
+    each where the group states it (at least one of them)."""
     found = [c for c in library.get_groups("cell") if _name(c, path) == cell]
     if not found:
         raise LibertyError(f"E613 Liberty file {path} has no cell {cell}")
@@ -413,8 +429,12 @@ def pulse_width_groups(library, cell: str, path: Path) -> list[dict]:
             group = {"pin": pin_name, "related_pin": related, "when": when,
                      "sdf_cond": _unquote(timing["sdf_cond"]) if timing["sdf_cond"] is not None else None,
                      "tables": {}}
-            for kind in CONSTRAINT_KINDS:
-                tables = timing.get_groups(kind)
+            found = {kind: timing.get_groups(kind) for kind in CONSTRAINT_KINDS}
+            if not any(found.values()):
+                raise LibertyError(f"E621 {where} in {path} states neither rise_constraint nor fall_constraint")
+            for kind, tables in found.items():
+                if not tables:
+                    continue
                 if len(tables) != 1:
                     raise LibertyError(f"E621 {where} in {path} states {kind} {len(tables)} times, not once")
                 table = tables[0]

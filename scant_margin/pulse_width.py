@@ -1,4 +1,4 @@
-"""Minimum pulse width of a flop's clock pin."""
+"""Minimum pulse width of a flop's or a latch's clock pin."""
 from __future__ import annotations
 
 import dataclasses
@@ -40,13 +40,20 @@ _PROGRESS_LOCK = threading.Lock()
 
 @dataclass(frozen=True)
 class ShippedPulseGroup:
-    """One min_pulse_width group of the shipped cell: its when state and template."""
+    """One min_pulse_width group of the shipped cell: its when state, template and the tables it lists
+    (a latch's lists its transparent pulse alone)."""
 
     pin: str
     related_pin: str
     when: str
     sdf_cond: str
     template: str
+    kinds: tuple = tuple(KIND.values())
+
+    @property
+    def levels(self) -> tuple:
+        """The pulse levels of the kinds listed: True for a high pulse, False for a low one."""
+        return tuple(high for high, kind in KIND.items() if kind in self.kinds)
 
     def data_level(self, clocked: kit.Clocked) -> int:
         """D's level throughout the pulse: 1 for when "D", 0 for "!D"."""
@@ -79,6 +86,7 @@ def shipped_groups(cell: str) -> list[ShippedPulseGroup]:
             if timing["timing_type"] is None or _unquote(timing["timing_type"]) != TIMING_TYPE:
                 continue
             names = {_unquote(t.args[0]) for kind in KIND.values() for t in timing.get_groups(kind)}
+            kinds = tuple(kind for kind in KIND.values() if timing.get_groups(kind))
             if len(names) != 1 or timing["when"] is None or timing["related_pin"] is None:
                 raise TableError(f"E594 a min_pulse_width group of shipped {cell} in {path} states no when, "
                                  f"no related_pin, or templates {sorted(names)} instead of one")
@@ -89,7 +97,7 @@ def shipped_groups(cell: str) -> list[ShippedPulseGroup]:
                                  f"{TEMPLATE_VARIABLE} template of the header {path}")
             sdf = _unquote(timing["sdf_cond"]) if timing["sdf_cond"] is not None else _unquote(timing["when"])
             out.append(ShippedPulseGroup(spec.clocked.clock, _unquote(timing["related_pin"]),
-                                         _unquote(timing["when"]), sdf, name))
+                                         _unquote(timing["when"]), sdf, name, kinds))
     if not out:
         raise TableError(f"E594 shipped {cell} in {path} has no min_pulse_width group on {spec.clocked.clock}")
     return out
@@ -133,7 +141,8 @@ class PulseSetup:
     @property
     def capture_at_first_edge(self) -> bool:
         """A pulse of the level that follows the capture edge captures at its first edge; the other
-        level opens the master during the pulse and captures at the closing edge."""
+        level opens the master during the pulse and captures at the closing edge. A latch's capture
+        edge is its opening edge, so its transparent pulse passes D from its first edge on."""
         return self.high == (self.spec.clocked.clock_edge == "rise")
 
     @property
@@ -269,7 +278,7 @@ def pulse_deck(setup: PulseSetup, point: Point, header: kit.Header, width_ps: fl
         width_ps=f"{width_ps:.6g}", data_pin=clocked.data, when=setup.when,
         clock_slew_ps=f"{setup.clock_slew_ps:g}", corner=point.corner, temp_c=f"{point.temp_c:g}",
         clock_start=f"{shape.points[0][1]:.6g}", capture="first" if setup.capture_at_first_edge else "closing",
-        pin=setup.pin, models=point.models, netlist=point.netlist, probe_options=options,
+        pin=setup.pin, holder="latch" if setup.spec.is_latch else "flop", models=point.models, netlist=point.netlist, probe_options=options,
         vdd=f"{sup.vdd:.6g}", vss=f"{sup.vss:.6g}", clock_pwl=_pwl_text(shape.points),
         data_level=f"{sup.vdd if setup.data else sup.vss:.6g}", ports=_ports(setup.spec.name, _nodes(setup)),
         load_ff=f"{setup.load_ff:g}", storage=_storage(setup, sup),
@@ -409,15 +418,16 @@ def built_groups(cell: str, corner: str, cells_dir: Path = CELLS_DIR) -> list | 
 def pulse_tables(spec: kit.CellSpec, point: Point, header: kit.Header, seeder: PulseSeeder | None = None,
                  on_progress=None) -> list[dict]:
     """Every min_pulse_width group of the shipped cell: rise_constraint (high pulse) and
-    fall_constraint (low pulse) over the clock slew, for each when state. Each (when, level) is a
-    chain over the clock slews, each entry seeded from the one before and from another grid point."""
+    fall_constraint (low pulse) over the clock slew, those that the shipped group lists, for each when
+    state. Each (when, level) is a chain over the clock slews, each entry seeded from the one before
+    and from another grid point."""
     groups = shipped_groups(spec.name)
     slews = clock_slews(spec.name)
     load = constraint_load(spec.name)
     pin = output_pin(spec)
     seeder = seeder or PulseSeeder(None, None)
     done = [0]
-    total = 2 * len(groups) * len(slews)
+    total = sum(len(g.levels) for g in groups) * len(slews)
 
     def chain(job) -> list:
         group, high = job
@@ -433,15 +443,15 @@ def pulse_tables(spec: kit.CellSpec, point: Point, header: kit.Header, seeder: P
                 on_progress(f"{spec.name} {point.corner} {TIMING_TYPE}: {done[0]} of {total} entries")
         return out
 
-    jobs = [(g, high) for g in groups for high in (True, False)]
+    jobs = [(g, high) for g in groups for high in g.levels]
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         found = dict(zip(jobs, pool.map(chain, jobs)))
     fp = constraint_fingerprint(spec.name)
     out = []
     for g in groups:
-        tables = {KIND[h]: [v for v, _, _ in found[(g, h)]] for h in (True, False)}
-        slopes = {KIND[h]: [s for _, s, _ in found[(g, h)]] for h in (True, False)}
-        runs = {KIND[h]: [n for _, _, n in found[(g, h)]] for h in (True, False)}
+        tables = {KIND[h]: [v for v, _, _ in found[(g, h)]] for h in g.levels}
+        slopes = {KIND[h]: [s for _, s, _ in found[(g, h)]] for h in g.levels}
+        runs = {KIND[h]: [n for _, _, n in found[(g, h)]] for h in g.levels}
         PULSE_RUNS.extend(n for k in runs.values() for n in k)
         out.append({"pin": g.pin, "related_pin": g.related_pin, "timing_type": TIMING_TYPE, "when": g.when,
                     "sdf_cond": g.sdf_cond, "index_1": slews, "tables": tables, "slopes": slopes,
@@ -481,11 +491,12 @@ def constraint_fingerprint(cell: str) -> str:
     header = kit.read_header(spec.group)
     digest = hashlib.sha256()
 
-    # Render the probe and start decks of both pulse levels at one reference entry
+    # Render the probe and start decks of each pulse level searched at one reference entry
     sup = aging.supplies(aging.parse_corner(REFERENCE_CORNER).vwin_mv)
     point = Point(REFERENCE_CORNER, sup, Path("NETLIST"), kit.kit_path("models"), kit.nominal_temperature(spec.group))
-    data = shipped_groups(cell)[0].data_level(spec.clocked)
-    for high in (True, False):
+    groups = shipped_groups(cell)
+    data = groups[0].data_level(spec.clocked)
+    for high in (h for h in (True, False) if any(h in g.levels for g in groups)):
         setup = PulseSetup(spec, output_pin(spec), high, data, clock_slews(cell)[0], constraint_load(cell))
         for job in (pulse_deck(setup, point, header, 20.0, 50.0, start="START"),
                     pulse_deck(setup, point, header, WIDE_PULSE_PS, None, start="START"), start_deck(setup, point)):
@@ -568,7 +579,8 @@ def judged_entries(cell: str, corner: str, library: Path, cells_dir: Path = CELL
             raise TableError(f"E595 min_pulse_width when {when!r} of {cell} is at fit point {fresh_c} but not at "
                              f"{aged_c} ({cells_dir})")
         stated = written.get(when)
-        for kind in KIND.values():
+        # Judge the kinds the fit points hold: a latch's groups hold its transparent pulse alone
+        for kind in (k for k in KIND.values() if k in group.get("tables", {})):
             fresh_values = stored_table(group, kind, f"{cells_dir / fresh_c / cell}.json")
             aged_values = stored_table(aged[when], kind, f"{cells_dir / aged_c / cell}.json")
             if stated is None or kind not in stated["tables"]:

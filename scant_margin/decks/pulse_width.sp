@@ -1,6 +1,6 @@
 * pulse width ${cell} ${clock}: ${level} pulse of ${width_ps} ps, ${data_pin} held at ${data_level} V (when ${when}), clock slew ${clock_slew_ps} ps, corner ${corner}
 * The clock starts at ${clock_start} V and makes one pulse: its width is the time between the trip
-* points of its two edges at Vss + pct * (Vdd - Vss). The flop captures at the pulse's ${capture} edge;
+* points of its two edges at Vss + pct * (Vdd - Vss). The ${holder} captures at the pulse's ${capture} edge;
 * .ic on the storage nets starts ${pin} at its old value. Whether it captured is read from a value
 * that always exists (q_final), and clock-to-Q from the capture edge only on a run that captured.
 .include "${models}"
