@@ -6,6 +6,7 @@ from scant_margin import characterise, kit, pulse_width
 HIGH = "DHLx1_ASAP7_75t_R"
 LOW = "DLLx1_ASAP7_75t_R"
 SLEWS = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
+SYNTHETIC = "synthetic-tables"  # the fingerprint of the made-up setup and hold tables
 
 
 def _table(x1, x2, base: float) -> list:
@@ -30,7 +31,8 @@ def latch_result(corner: str, cell: str = HIGH) -> dict:
         checks.append({"pin": "D", "related_pin": "CLK", "timing_type": timing_type, "index_1": c1,
                        "index_2": c2, "misses": [],
                        "tables": {kind: _table(c1, c2, 3.0 * n - m) for m, kind in
-                                  enumerate(("rise_constraint", "fall_constraint"))}})
+                                  enumerate(("rise_constraint", "fall_constraint"))},
+                       "constraint_fingerprint": SYNTHETIC})
     pulses = []
     for g in pulse_width.shipped_groups(cell):
         pulses.append({"pin": g.pin, "related_pin": g.related_pin, "timing_type": pulse_width.TIMING_TYPE,

@@ -10,7 +10,7 @@ import latch_case as case
 import pytest
 from liberty.parser import parse_liberty
 
-from scant_margin import aging, characterise, constraints, kit, liberty, pulse_width as pw, search
+from scant_margin import aging, characterise, constraints, fit, kit, liberty, pulse_width as pw, search
 from scant_margin.errors import LibertyError, TableError
 
 CORNER = "dv50_vw500"
@@ -313,3 +313,32 @@ def test_characterise_writes_the_latch_group_beside_its_pulse_widths(tmp_path, m
     assert group in result and other not in result
     assert result[group]["clock"] == "CLK"
     assert ("pulse_width" in result) == pulses
+
+
+@pytest.mark.parametrize("corner", ["dv37p5_vw650", "dv12p5_vw550"])
+def test_fit_predicts_the_one_kind_of_a_latch_group_off_the_grid(tmp_path, corner):
+    # Give every entry, when state and fit point its own value; dv37p5_vw650 lies in both last intervals
+    cells = tmp_path / "cells"
+    fingerprint = pw.constraint_fingerprint(LOW)
+
+    # Take values of the fit's own alpha-power form, so that only the one-kind group is judged
+    def law(when, j, dvth_mv, vwin_mv):
+        params = (30.0 + 4.0 * j + (3.0 if when == "!D" else 0.0), 0.2, 1.3 + 0.02 * j, 5.0 + 0.5 * j)
+        return float(fit.alpha_power(params, dvth_mv / 1000, vwin_mv / 1000))
+
+    for point in aging.fit_points():
+        result = case.latch_result(point.name, LOW)
+        for group in result["pulse_width"]:
+            group["constraint_fingerprint"] = fingerprint
+            group["tables"]["fall_constraint"] = [law(group["when"], j, point.dvth_mv, point.vwin_mv)
+                                                  for j in range(len(case.SLEWS))]
+        flop_case.store(cells, result)
+    fitted = fit.fit_cell(LOW, [p.name for p in aging.fit_points()], cells)
+    predicted = fit.predict_cell(fitted, corner, cells)
+    here = aging.parse_corner(corner)
+    for group in predicted["pulse_width"]:
+        assert list(group["tables"]) == ["fall_constraint"]
+        expected = [law(group["when"], j, here.dvth_mv, here.vwin_mv) for j in range(len(case.SLEWS))]
+        print(f"{corner} when {group['when']}: {[round(v, 3) for v in group['tables']['fall_constraint']]}")
+        assert group["tables"]["fall_constraint"] == pytest.approx(expected, abs=0.01)
+    assert predicted["latch"]["enable"] == "!CLK" and "ff" not in predicted
