@@ -89,7 +89,8 @@ def own_deck(flop, high: bool, width: float, data: int = DATA, wide: float | Non
     the slave started at the old output and the master at the value it holds before the pulse;
     clock-to-Q is measured from the cell's capture edge, whichever of the pulse's edges it is. With the
     wide pulse's clock-to-Q `wide`, the output is read where the definition judges it: past the capture
-    by twice `wide` and past the last edge by one, and one more."""
+    by twice `wide` and past the last edge by one, and one more. A latch has no master: its clock-to-Q is
+    measured from its opening edge."""
     pct, supplies, clocked = flop.header.pct, flop.point.supplies, flop.spec.clocked
     first_key, second_key = ("rise", "fall") if high else ("fall", "rise")
     first_times, first_volts = edge(flop, CLOCK_SLEW_PS, high)
@@ -129,7 +130,7 @@ vdata data 0 {supplies.vdd if data else supplies.vss:.6g}
 xdut {' '.join(ports[p] for p in flop.ports)} {flop.spec.name}
 cload out 0 {flop.load_ff:g}f
 .ic {storage_levels(clocked.storage, 1 - new_output, supplies)}
-.nodeset {storage_levels(clocked.master, master, supplies)}
+{f".nodeset {storage_levels(clocked.master, master, supplies)}" if clocked.master else "* a latch: no master"}
 .tran {time_step(final_at):g}p {final_at + 5.0:.4f}p
 .control
 run
