@@ -45,7 +45,7 @@ def check_constraint_index(text: str) -> bool:
 
 
 def check_pulse_width(text: str) -> bool:
-    """True to search a flop's min_pulse_width tables, False to leave them out."""
+    """True to search a flop's or latch's min_pulse_width tables, False to leave them out."""
     if text not in ("yes", "no"):
         raise ScantError(f"E623 pulse width '{text}' is not yes or no")
     return text == "yes"
@@ -126,8 +126,8 @@ def do_netlists(a):
 
 
 CONSTRAINT_INDEX_HELP = "refined (default) or shipped: the constraint tables' index"
-PULSE_WIDTH_HELP = ("yes (default) or no: search each flop's min_pulse_width tables on the clock pin, on the "
-                    "shipped 7-point clock-slew index (no refinement)")
+PULSE_WIDTH_HELP = ("yes (default) or no: search each flop's and latch's min_pulse_width tables on the clock "
+                    "pin, on the shipped 7-point clock-slew index (no refinement)")
 
 
 @step("refine", "refine each arc's index over fit points (build/index/CELL.json)",
