@@ -342,3 +342,28 @@ def test_fit_predicts_the_one_kind_of_a_latch_group_off_the_grid(tmp_path, corne
         print(f"{corner} when {group['when']}: {[round(v, 3) for v in group['tables']['fall_constraint']]}")
         assert group["tables"]["fall_constraint"] == pytest.approx(expected, abs=0.01)
     assert predicted["latch"]["enable"] == "!CLK" and "ff" not in predicted
+
+
+@pytest.mark.parametrize("cell, level, kind", [(HIGH, "high", "rise_constraint"), (LOW, "low", "fall_constraint")])
+def test_opensta_takes_the_transparent_pulse_from_the_one_kind_written(tmp_path, cell, level, kind):
+    # OpenSTA checks a latch's pulse width only beside its setup and hold groups: without them it
+    # reported 0.00 required, so the synthetic result keeps them
+    assert shutil.which("sta"), "OpenSTA (sta) is not on PATH"
+    result = case.latch_result(CORNER, cell)
+    library = write(tmp_path, [result])
+    design = tmp_path / "one.v"
+    design.write_text(f"module top (en, d, q);\n  input en, d;\n  output q;\n  {cell} one (.CLK(en), .D(d), .Q(q));\n"
+                      "endmodule\n")
+    script = tmp_path / "mpw.tcl"
+    script.write_text(f"read_liberty {library}\nread_verilog {design}\nlink_design top\n"
+                      "create_clock -name en -period 1000 -waveform {0 500} [get_ports en]\n"
+                      "set_input_transition 40 [get_ports en]\nreport_check_types -min_pulse_width -verbose\nexit\n")
+    proc = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
+                          timeout=60)
+    output = proc.stdout + proc.stderr
+    print(output)
+    assert proc.returncode == 0 and "Warning" not in output and "Error" not in output, output
+    required = float(re.search(rf"([\d.]+)\s+required pulse width \({level}\)", output).group(1))
+    at_40 = case.SLEWS.index(40.0)
+    widths = [g["tables"][kind][at_40] for g in result["pulse_width"]]
+    assert len(set(widths)) == 2 and required == pytest.approx(max(widths), abs=0.01), (required, widths)
