@@ -36,21 +36,21 @@ libs: venv
 	$(SM) libraries --cells $(CELLS) --corners $(FIT),$(HELD)
 	$(SM) check-constraints --cells $(FLOP) --corners $(HELD)
 
-# The release build: every cell built so far at every grid point, the flops on their refined constraint
-# index with their pulse-width tables, the gate over the held-out libraries and signoff's release
+# The release build: every cell built so far at every grid point, the flops and latches on their refined
+# constraint index with their pulse-width tables, the gate over the held-out libraries and signoff's release
 # configuration whole (outside CI, on all cores). It does not build on 'libs', whose constraint index
 # is the shipped one.
 REL_COMB := $(COMB),INVx2_ASAP7_75t_R,NAND2x1_ASAP7_75t_R
-REL_FLOPS := $(FLOP),DFFLQNx2_ASAP7_75t_R
-REL_CELLS := $(REL_COMB),$(REL_FLOPS)
+REL_CLOCKED := $(FLOP),DFFLQNx2_ASAP7_75t_R,DHLx1_ASAP7_75t_R,DLLx1_ASAP7_75t_R
+REL_CELLS := $(REL_COMB),$(REL_CLOCKED)
 
 release: venv
 	$(SM) build --cells $(REL_COMB) --corners $(FIT)
 	$(SM) fit --cells $(REL_COMB)
-	$(SM) build --cells $(REL_FLOPS) --corners $(FIT)
-	$(SM) fit --cells $(REL_FLOPS)
+	$(SM) build --cells $(REL_CLOCKED) --corners $(FIT)
+	$(SM) fit --cells $(REL_CLOCKED)
 	$(SM) libraries --cells $(REL_CELLS) --corners $(FIT),$(HELD)
-	$(SM) check-constraints --cells $(REL_FLOPS) --corners $(HELD)
+	$(SM) check-constraints --cells $(REL_CLOCKED) --corners $(HELD)
 	signoff run signoff/release.toml
 
 # Run the tests on as many processes as this shell may use cores (taskset counts)

@@ -431,9 +431,10 @@ def op_aid(spec: kit.CellSpec) -> dict:
 
 
 def pin_cap_deck(spec: kit.CellSpec, pin: str, point: Point, header: kit.Header,
-                 slew_ps: float, load_ff: float) -> run.Job:
+                 slew_ps: float, load_ff: float, side: dict | None = None) -> run.Job:
+    """Charge into a pin over its rise and fall; `side` overrides the other pins' levels."""
     sup = point.supplies
-    side_text, nodes = _side_sources(_pin_side(spec, pin), sup)
+    side_text, nodes = _side_sources(_pin_side(spec, pin) if side is None else side, sup)
     nodes.update({"VDD": "vdd", "VSS": "vss", pin: "in"})
     loads = []
     for out in spec.outputs:
@@ -455,12 +456,22 @@ def pin_cap_deck(spec: kit.CellSpec, pin: str, point: Point, header: kit.Header,
     return run.Job("pin_cap", deck_template("pin_cap").substitute(values), ("q_rise", "q_fall"))
 
 
+def transparent_side(spec: kit.CellSpec) -> dict:
+    """A latch's clock at its open level, for the data pin's capacitance while the latch passes it."""
+    return {spec.clocked.clock: 1 if spec.clocked.clock_edge == "rise" else 0}
+
+
 def pin_caps(spec: kit.CellSpec, point: Point, header: kit.Header, slew_ps: float,
              load_ff: float) -> dict:
-    """rise/fall capacitance (fF) of every input: charge over swing."""
-    jobs = [pin_cap_deck(spec, pin, point, header, slew_ps, load_ff) for pin in spec.inputs]
+    """rise/fall capacitance (fF) of every input: charge over swing. A latch's data pin takes the
+    larger of the closed and the transparent latch: transparent, D also drives the loop (0.553 fF
+    against 0.440 fF closed, DHLx1 at dv0_vw700)."""
+    jobs = [(pin, pin_cap_deck(spec, pin, point, header, slew_ps, load_ff)) for pin in spec.inputs]
+    if spec.is_latch:
+        data = spec.clocked.data
+        jobs.append((data, pin_cap_deck(spec, data, point, header, slew_ps, load_ff, transparent_side(spec))))
     out = {}
-    for pin, res in zip(spec.inputs, run.run_jobs(jobs)):
+    for (pin, _), res in zip(jobs, run.run_jobs([job for _, job in jobs])):
         swing = point.supplies.window
         # Negate the rising charge: ngspice counts a source's current into its + node, so it is negative
         # while the source charges the pin
@@ -468,6 +479,8 @@ def pin_caps(spec: kit.CellSpec, point: Point, header: kit.Header, slew_ps: floa
         if rise <= 0 or fall <= 0:
             raise TableError(f"E506 pin {pin} of {spec.name} at {point.corner}: capacitance "
                              f"{rise:.4g}/{fall:.4g} fF is not positive")
+        if pin in out:
+            rise, fall = max(rise, out[pin]["rise_capacitance"]), max(fall, out[pin]["fall_capacitance"])
         out[pin] = {"rise_capacitance": rise, "fall_capacitance": fall,
                     "capacitance": max(rise, fall)}
     return out

@@ -72,3 +72,51 @@ def test_pin_cap_of_a_linear_capacitor_is_its_value(own_build, monkeypatch):
     caps = characterise.pin_caps(spec, point, kit.read_header("INVBUF"), 40, 0.72)["A"]
     assert caps["rise_capacitance"] == pytest.approx(1.0, rel=0.01)
     assert caps["fall_capacitance"] == pytest.approx(1.0, rel=0.01)
+
+
+def _fake_charges(closed_ff: tuple, open_ff: tuple):
+    """run_jobs giving each pin-capacitance deck its charge at dv0_vw700 (swing 0.7 V): D's pair (fF)
+    with the clock low (closed) or high (transparent), 0.4 fF for CLK."""
+    def fake(jobs, *args, **kwargs):
+        out = []
+        for job in jobs:
+            title = job.text.splitlines()[0]
+            if " D: " not in title:
+                rise, fall = 0.4, 0.4
+            elif "vside_clk side_clk 0 0.7\n" in job.text:
+                rise, fall = open_ff
+            elif "vside_clk side_clk 0 0.0\n" in job.text:
+                rise, fall = closed_ff
+            else:
+                raise AssertionError(f"no clock level in {title}")
+            out.append({"q_rise": -rise * 0.7e-15, "q_fall": fall * 0.7e-15})
+        return out
+    return fake
+
+
+@pytest.mark.parametrize("closed, transparent, expected", [((0.44, 0.43), (0.55, 0.54), (0.55, 0.54)),
+                                                           ((0.55, 0.54), (0.44, 0.43), (0.55, 0.54)),
+                                                           ((0.44, 0.56), (0.55, 0.43), (0.55, 0.56))])
+def test_latch_data_pin_takes_the_larger_of_closed_and_transparent(monkeypatch, closed, transparent, expected):
+    spec = kit.cell_spec("DHLx1_ASAP7_75t_R")
+    point = characterise.point_for(spec.name, "dv0_vw700")
+    texts = []
+    fake = _fake_charges(closed, transparent)
+
+    def recorded(jobs, *args, **kwargs):
+        texts.extend(job.text for job in jobs)
+        return fake(jobs)
+
+    monkeypatch.setattr(run, "run_jobs", recorded)
+    caps = characterise.pin_caps(spec, point, kit.read_header(spec.group), 40.0, 0.72)
+    assert len(texts) == 3  # CLK, D closed, D transparent
+    assert (caps["D"]["rise_capacitance"], caps["D"]["fall_capacitance"]) == pytest.approx(expected)
+    assert caps["D"]["capacitance"] == pytest.approx(max(expected))
+    assert caps["CLK"]["rise_capacitance"] == pytest.approx(0.4)
+
+
+def test_flop_data_pin_is_taken_once():
+    spec = kit.cell_spec("DFFHQNx1_ASAP7_75t_R")
+    assert not spec.is_latch
+    assert characterise.transparent_side(kit.cell_spec("DLLx1_ASAP7_75t_R")) == {"CLK": 0}
+    assert characterise.transparent_side(kit.cell_spec("DHLx1_ASAP7_75t_R")) == {"CLK": 1}
