@@ -24,6 +24,10 @@ MAX_HALVINGS = 2
 T_START_PS = 10.0  # quiet time before the input edge
 # Largest time step (ps); ngspice's own step control and the waveform's breakpoints set the rest.
 TSTEP_PS = 1.0
+# Largest step of a clock-to-Q run: against 1 ps, DFFHQNx1's delays moved by 0.03 ps at most and its
+# transitions by 0.13 ps (19.19 to 19.32 ps at a 5 ps clock slew, dv0_vw700) on six entries at dv0_vw700
+# and dv50_vw500, and a run took 30 to 55% less time
+CLOCK_ARC_STEP_PS = 2.0
 RUN_SLACK_PS = 5000.0  # limit of a run past its input edge; 'stop when' ends it far sooner
 
 
@@ -259,7 +263,7 @@ def clock_arc_deck(spec: kit.CellSpec, arc: kit.Arc, point: Point, header: kit.H
         start=start if start is not None else nodeset_of(
             start_state_deck(spec, point, data, storage, "", load_ff, arc.pin, "clk_to_q_start"), storage,
             point.corner),
-        tstep_ps=f"{TSTEP_PS:g}", tmax_ps=f"{edge[-1][0] + RUN_SLACK_PS:.6g}",
+        tstep_ps=f"{CLOCK_ARC_STEP_PS:g}", tmax_ps=f"{edge[-1][0] + RUN_SLACK_PS:.6g}",
         stop_cmp=">" if q_new else "<", v_stop=f"{sup.level(past):.6g}",
         in_edge=in_key, out_edge=out_key,
         v_in=f"{sup.level(pct[f'input_threshold_pct_{in_key}']):.6g}",
