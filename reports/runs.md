@@ -8,6 +8,45 @@ entry (probes, relaxed runs and start states). "2 cores" is `taskset -c 0,1`; th
 
 ## CI on 2 cores
 
+Run: `.ci/run` on a clean clone of commit 5fc535d with an empty HOME, `taskset -c 2,3`, 2026-12-20, while
+a release build ran on four other cores and a helper's latch runs on two: 49 min 3 s in all (2,943 s by
+the script's own clock), last line of signoff `SIGNOFF OPEN ci (not signed off): 6 passed; open:
+liberty; not applicable: spec, goals`. For about 20 s during DFFHQNx1's first grid point the build's
+processes were allowed cores 0, 1, 4 and 5 as well, by a mistaken affinity change; they were put back
+on cores 2 and 3. Commit 5fc535d ends a constraint probe once its output has settled within 10% of the
+window from its new rail (else at its stop time, as before), steps it by at most 5 ps (1/200 of the run
+before, 1 to 5 ps), seeds a row of the first grid point from the line through its two entries before,
+and runs the tests under pytest-xdist. DFFHQNx1's constraint tables at the nine fit points took
+22 min 7 s (1,327 s) against 25 min 59 s in the run of 71e071c below:
+
+| grid point | seconds | probes an entry (at most) | constraint runs simulated an entry | seconds a run |
+|---|---|---|---|---|
+| dv0_vw700 (no other point built) | 154.7 | 4.96 (11) | 5.05 | 0.282 |
+| dv0_vw600 | 146.1 | 4.37 (10) | 4.46 | 0.289 |
+| dv0_vw500 | 153.8 | 4.12 (9) | 4.21 | 0.323 |
+| dv25_vw700 | 139.6 | 3.97 (8) | 4.06 | 0.299 |
+| dv25_vw600 | 115.2 | 3.89 (10) | 3.98 | 0.250 |
+| dv25_vw500 | 140.3 | 3.68 (8) | 3.77 | 0.324 |
+| dv50_vw700 | 143.9 | 4.03 (9) | 4.12 | 0.303 |
+| dv50_vw600 | 165.5 | 3.76 (10) | 3.85 | 0.370 |
+| dv50_vw500 | 167.5 | 3.64 (6) | 3.73 | 0.396 |
+
+The tests took 5 min 33 s (613 tests, two processes), DFFHQNx1's clock-to-Q tables and their index
+5 min 7 s (1,008 runs at 0.540 s). The held-out gate judged 320 entries: DFFHQNx1 is left out at
+dv50_vw550 (+2.044 ps at setup_rising fall_constraint[0][6]) and passes elsewhere, worst +1.397 ps
+(dv37p5_vw550). The whole run was no shorter than the run of 71e071c on an idle machine, so the budget
+row stays. Commit 8d90b0c then steps clock-to-Q runs by at most 2 ps (1 ps before).
+
+Side by side on 2 cores each (DFFHQNx1 at dv0_vw700, dv0_vw600 and dv0_vw500 on the shipped index, three
+clones run at once on cores 2 to 7, 2026-12-20), the first two grid points took:
+
+| build | dv0_vw700 | dv0_vw600 | seconds a run | tables |
+|---|---|---|---|---|
+| commit 99d2e3b | 307.5 s, 6.34 probes an entry | 210.3 s, 4.30 | 0.458, 0.437 | |
+| the probe ending once settled | 261.6 s, 6.34 | 193.5 s, 4.30 | 0.387, 0.395 | the same as 99d2e3b to the last digit |
+| that and a 5 ps step | 222.5 s, 6.49 | 180.7 s, 4.37 | 0.316, 0.355 | within 0.24 ps of 99d2e3b at dv0_vw700 |
+| those and the first point's seeds (5fc535d) | 147.7 s, 4.96 | 159.6 s, 4.37 | 0.270, 0.315 | |
+
 Run: `.ci/run` on a clean clone of commit 71e071c with an empty HOME, `taskset -c 0,1`, nothing else
 running on the machine, 2026-12-20: 49 min 11 s in all (2,951 s by the script's own clock), exit 0,
 last line of signoff `SIGNOFF OPEN ci (not signed off): 6 passed; open: liberty; not applicable: spec,
