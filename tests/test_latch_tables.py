@@ -82,6 +82,30 @@ def test_constraints_at_searches_both_checks_on_the_shipped_index(tmp_path, monk
             assert np.asarray(table) == pytest.approx(np.asarray(truth))
 
 
+@pytest.mark.parametrize("cell", LATCHES)
+def test_refine_constraints_searches_the_latch_checks_at_each_fit_point(tmp_path, monkeypatch, cell):
+    # flop_case.truth is bilinear in the two slews: the shipped index needs no midpoint
+    calls = []
+    monkeypatch.setattr(constraints, "search_entry", case.fake_search(calls))
+    monkeypatch.setattr(constraints, "INDEX_DIR", tmp_path / "index")
+    monkeypatch.setattr(constraints, "fingerprint", lambda cell, point: "fingerprint")
+    corners = ["dv0_vw700", "dv50_vw500"]
+    points = [characterise.Point(c, aging.supplies(aging.grid_point(c).vwin_mv), None, None) for c in corners]
+
+    # Seed the second point from the first by a relaxed D-to-Q of 100 ps there and 300 ps here
+    monkeypatch.setattr(constraints, "point_for", lambda cell, corner: points[corners.index(corner)])
+    relaxed = {"dv0_vw700": 100.0, "dv50_vw500": 300.0}
+    monkeypatch.setattr(constraints, "relaxed_clock_to_q", lambda ps, point, header: (relaxed[point.corner], 110.0))
+    result = constraints.refine_constraints(cell, corners, points, "header")
+    assert sorted(result) == sorted(f"D<-CLK:{t}" for t in CHECKS[cell])
+    shipped = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
+    assert all(r["index_1"] == shipped and r["index_2"] == shipped and not r["misses"] for r in result.values())
+    assert len(calls) == len(corners) * 2 * 2 * 49
+    for corner in corners:
+        stored = json.loads((tmp_path / "index" / f"{cell}.{corner}.json").read_text())
+        assert sorted(stored) == sorted(result)
+
+
 @pytest.mark.parametrize("cell", ["DLLx1_ASAP7_75t_R"])
 def test_the_fit_predicts_the_latch_checks(tmp_path, cell):
     # Leave the arcs out and take 3 x 3 checks: the fit of each entry takes most of the time
