@@ -34,8 +34,8 @@ read from the cache, the probes a constraint entry took and the constraint runs 
     make release
 
 builds every cell built so far at every grid point: INVx1, INVx2, NAND2xp5 and NAND2x1 by the method
-above, and the flops DFFHQNx1 and DFFLQNx2 with their constraint index refined over the nine fit points
-and the minimum pulse width of their clock pin. It then runs `check-constraints` on all sixteen
+above, and the flops DFFHQNx1 and DFFLQNx2 and the latches DHLx1 and DLLx1 with their constraint index
+refined over the nine fit points and the minimum pulse width of their clock pin. It then runs `check-constraints` on all sixteen
 held-out points and `signoff run signoff/release.toml` whole. It runs outside CI, on all cores;
 `reports/accuracy.md` and `reports/runs.md` give its last verdict, figures and wall time.
 
@@ -59,7 +59,7 @@ and compared by `signoff run` itself.
 |---|---|
 | `netlists` | aged netlists `build/netlists/CORNER/CELL.sp` (N devices, `DELVTRAND = −dvth`) |
 | `refine` | each arc's index: shipped points plus confirmed midpoints, union over the fit points given; `--constraint-index shipped` keeps the constraint tables on the shipped index |
-| `characterise` | delay and slew tables, pin capacitance, leakage, and for a flop its clock-to-Q, setup and hold tables and the `min_pulse_width` tables of its clock pin (`--pulse-width no` leaves those out): `build/cells/CORNER/CELL.json` |
+| `characterise` | delay and slew tables, pin capacitance, leakage, and for a flop or latch its clock-to-Q, setup and hold tables and the `min_pulse_width` tables of its clock pin (`--pulse-width no` leaves those out): `build/cells/CORNER/CELL.json` |
 | `check-tables` | load monotony, and sense in shift and window, of every delay and slew table |
 | `liberty` | one Liberty file per grid point, assembled from per-cell results |
 | `build` | all of the above |
@@ -77,6 +77,25 @@ edges, at which the flop still captures the new value with clock-to-Q pushed out
 the clock slew of the shipped `mpw_constraint_template_7x7`, one group for each `when` state of D.
 At wide clock slews such a pulse is a runt that does not reach the rail, so those widths lie well below
 the shipped ones (`docs/review.md`, case S4).
+
+A latch (DHLx1 is transparent while CLK is high, DLLx1 while it is low) has the opening edge's arc CLK
+to Q (`rising_edge` or `falling_edge`, D settled long before, the old value held by `.ic` on the
+latch's loop), the transparent arc D to Q (`combinational`, `positive_unate`, CLK held at its open
+level), and setup and hold referred to the closing edge (`setup_falling`/`hold_falling` for DHLx1,
+`setup_rising`/`hold_rising` for DLLx1). Setup is the data time before closing at which D-to-Q is pushed
+out by 10% over its transparent value, with Q within 10% of the window from the new rail by 10% past
+the transparent D-to-settled time and still there when the run ends; hold is the data time after
+closing at which Q's excursion toward the other rail stays within 10% of the window until the run ends.
+The latch is open from the operating point for at least 500 ps before it closes, so neither value
+depends on the pulse before the closing edge. Its Liberty group is `latch (IQ, IQN)` with
+`enable : "CLK"` (or `"!CLK"`) and `data_in : "D"`; its minimum pulse width is that of the transparent
+pulse only (`rise_constraint` for DHLx1, `fall_constraint` for DLLx1), the one the shipped cells list;
+its D pin takes the larger capacitance of the closed and the transparent latch. Yosys maps a latch
+onto DHLx1 or DLLx1 with `dfflibmap -liberty` (`tests/test_latch_mapping.py`).
+
+A setup or hold probe ends once its output has settled within 10% of the window from its new rail,
+else at a stop time taken from the relaxed value, and steps by at most 5 ps; clock-to-Q runs step by
+at most 2 ps.
 
 Runs are cached in `build/cache`, keyed by the deck text and the content hash of every file it
 includes, the `.spiceinit`, the OSDI model and the ngspice version. `SCANT_WORKERS` sets the number of

@@ -12,7 +12,7 @@ run in the run named with it.
 | R1 | a flipped shift sign passes everything | `tests/test_device_shift.py`: aged nmos_rvt and pmos_rvt (nfin 2) written by `netlist.py` against fresh, \|Id\| below fresh at \|Vds\| 0.05 and 0.7 V, shift read at constant current 33.00–33.10 mV, agreement with a series gate source written in the test within 0.01%; INVx1 at dv50_vw500 against series gate sources within 0.004% (figures printed by that test's run on commit bea5898). signoff fault `shift_sign_flipped` (patch `tests/faults/shift_sign_flipped.patch`, command: the device test) caught in the clean-clone CI runs of commits bea5898, 90991f1 and 9af0bc0 (signoff `faults` 2 of 2). `check_tables.py` sense check: `tests/test_check_tables.py`. |
 | R2 | `write_path_spice` measures at pct × Vdd | not built yet: `correlate.py` (pending `scant-margin:build:correlation`). The trip points of every deck written so far are Vss + pct·(Vdd − Vss): `tests/test_aging.py` (50% at dv50_vw500 is 0.35 V, not 0.30 V) and `tests/test_window.py`. |
 | R3 | the test design needs cells the CI sample lacks | not built yet: `tests/cases/design_ci/` comes with the correlation (pending `scant-margin:build:correlation`). |
-| R4 | the late probe never captures; constraint tables are not monotone | capture from `q_final` (`decks/constraint_probe.sp`), clock-to-Q read only on a captured run: `tests/test_constraint_probe.py` (a probe where QN never switches reads "not captured"; a broken probe is an error). Constraint tables carry no monotony test (`check_tables.py` reads delay and slew tables only). |
+| R4 | the late probe never captures; constraint tables are not monotone | capture from `q_final`, the output's last value (`decks/constraint_probe.sp`): the run ends once the output has settled within 10% of the window from its new rail, else at its stop time, and clock-to-Q is read only on a captured run: `tests/test_constraint_probe.py` (a probe where QN never switches reads "not captured" and runs to its stop time; one that captures ends once settled; a broken probe is an error). Constraint tables carry no monotony test (`check_tables.py` reads delay and slew tables only). |
 | R5 | a 12-run bisection cannot reach 0.1 ps over the aged brackets | `search.py`: the search probes its first seed, predicts the crossing from the captured probes' log push-out (from one probe with the neighbour's slope), aims each probe half a resolution past it, and closes the bracket to 0.1 ps within 3 + ceil(log2(bracket/0.1 ps)) runs, at most 16, bisecting where the prediction stalls; an unfinished search is E530 with its bracket: `tests/test_search.py` (both sides of the limit, seeds above and below, a wrong or missing slope, a known crossing hit within 0.1 ps). In the clean-clone CI run of commit 892c3d8 (2 cores) DFFHQNx1's 1,764 entries at nine fit points took 4.15 probes an entry and 14 at most, every search finished (reports/runs.md). |
 | R6 | relative tests on constraints that cross zero | constraint refinement at 1 ps absolute (`constraints.REFINE_CONSTRAINT_PS`); the fit accepts a constraint entry at 0.5 ps absolute (`tests/test_fit.py`: a value near zero just past 0.5 ps fails where a relative test would pass); `check_constraints.py` judges in ps and the report gives setup and hold in ps (`tests/test_check_constraints.py`, `tests/test_report.py`); the leakage check and the sense check divide by no constraint. |
 | R7 | a late derate from the highest table ratio | not built yet: `derate.py` (pending `scant-margin:build:derates`). |
@@ -30,7 +30,7 @@ run in the run named with it.
 |---|---|---|
 | R15 | DFFHQNx1 at two fit points in CI: no fit, no flop at a held-out corner | CI characterises DFFHQNx1 at the nine fit points on the shipped constraint index, fits it and writes it into every held-out library where its constraint tables meet 2 ps against direct searches: 15 of 16 in the clean-clone CI run of commit 892c3d8, the gate's worst +1.40 ps; dv50_vw550 misses by +2.03 ps and stands on signoff/pending. |
 | R16 | an enabled clock-gate probe passed on a clipped GCLK | not built yet (ICGx1); pending `scant-margin:cells:ICGx1_ASAP7_75t_R`, `scant-margin:arc-classes:clock-gate`. |
-| R17 | thresholds at pct·Vdd and a writer that swaps rise and fall constraints go unseen | `tests/test_constraint_sweep_aged.py` at commit af16918: at dv50_vw500, 320 ps data slew, 5 ps clock slew, both data edges, one setup_rising and one hold_rising entry, a sweep whose decks, edges and thresholds are written in the test agrees with the search within 0.16 ps, and the same sweep with the data threshold at pct·Vdd lands 36–41 ps away (figures in reports/accuracy.md). The test first found the relaxed setup run 9.58 ps off (its data held from the operating point); a setup's relaxed run is now the probe deck with the data 1 ns ahead. `tests/test_check_constraints.py` and `tests/test_libraries_step.py`: check-constraints reads the Liberty file as written, a copy with `rise_constraint` and `fall_constraint` swapped fails, an entry moved 2.1 ps fails and 1.9 ps passes, a search that raises fails, and the libraries step renames a held-out library only after its judgement, leaving a failing cell out. For the negative-edge flop, `tests/test_constraint_sweep_falling.py` (DFFLQNx2, dv50_vw500, 320 ps data slew, 5 ps clock slew, both data edges; run at fb49086): setup_falling 124.13 and 167.06 ps, hold_falling −84.19 and −136.02 ps, each within 0.13 ps of the test's own sweep, which moves 36–41 ps with a data threshold at pct·Vdd. Pulse width: row S4. |
+| R17 | thresholds at pct·Vdd and a writer that swaps rise and fall constraints go unseen | `tests/test_constraint_sweep_aged.py` at commit af16918: at dv50_vw500, 320 ps data slew, 5 ps clock slew, both data edges, one setup_rising and one hold_rising entry, a sweep whose decks, edges and thresholds are written in the test agrees with the search within 0.16 ps, and the same sweep with the data threshold at pct·Vdd lands 36–41 ps away (figures in reports/accuracy.md). The test first found the relaxed setup run 9.58 ps off (its data held from the operating point); a setup's relaxed run is now the probe deck with the data 1 ns ahead. `tests/test_check_constraints.py` and `tests/test_libraries_step.py`: check-constraints reads the Liberty file as written, a copy with `rise_constraint` and `fall_constraint` swapped fails, an entry moved 2.1 ps fails and 1.9 ps passes, a search that raises fails, and the libraries step renames a held-out library only after its judgement, leaving a failing cell out. For the negative-edge flop, `tests/test_constraint_sweep_falling.py` (DFFLQNx2, dv50_vw500, 320 ps data slew, 5 ps clock slew, both data edges; run at fb49086): setup_falling 124.13 and 167.06 ps, hold_falling −84.19 and −136.02 ps, each within 0.13 ps of the test's own sweep, which moves 36–41 ps with a data threshold at pct·Vdd. Pulse width: row S4. The latches (`tests/test_latch_sweep.py`, merged at commit 585cee0, run by the helper that wrote it at commit ca2a1b3): at dv50_vw500, 320 ps data slew, 5 ps clock slew, both data edges, one setup and one hold entry of each latch, a sweep in 0.1 ps steps with the test's own deck, edges and thresholds agrees with the search within 0.22 ps on all eight entries (DHLx1 setup +0.100/+0.150, hold +0.067/−0.057 ps; DLLx1 setup +0.050/+0.216, hold −0.048/+0.202 ps, data rising/falling); with the data threshold at pct·Vdd every one of the eight moves past 1 ps; a probe 0.2 ps tighter than the searched value fails and 0.2 ps looser passes at all eight. Those figures were taken with the probes' step of 1/200 of the run; commit 585cee0 steps them by at most 5 ps and the same tests pass there. |
 | R18 | probe counts, a form rejected on held-out values, a corner silently without its path gate | the fit forms are compared by leave-one-out error over the nine fit points only (`scant-margin fit-forms`, `tests/test_forms.py`); the constraint fallback in 1/(vwin − 0.25 V) was taken on that measure from the fit points of the build of commit 84582a7 (reports/accuracy.md); a cell left out of a library stands on signoff/pending by name with its error. The path gate is not built yet (pending `scant-margin:build:correlation`). |
 | R19 | derates per library cell, not per cell class | not built yet: `derate.py` (pending `scant-margin:build:derates`). |
 
@@ -41,6 +41,6 @@ Cases found by reading the plan; each is entered here in the project's words wit
 | # | case | status |
 |---|---|---|
 | S1 | ICGx1 clock-gate setup with falling enable (and hold with rising enable): the relaxed run has no GCLK edge to push out, and a runt GCLK pulse that returns low reads as a pass. | not built yet (ICGx1 is not characterised). Rule for the part: a disabled-cycle probe passes only if GCLK's peak stays below a stated fraction of the window through the whole CLK-high phase; enabled cycles keep the 10% push-out. Pending rows `scant-margin:cells:ICGx1_ASAP7_75t_R`, `scant-margin:arc-classes:clock-gate`. |
-| S2 | Latches: clock-to-Q push-out measured from the opening edge gives a setup that grows with the deck's pulse width and no hold. | not built yet (DHLx1, DLLx1). Rule for the part: both constraints are referred to the closing edge: setup by a 10% D-to-Q push-out with the right final value, hold by Q keeping its value within a stated disturbance while closed. Pending rows `scant-margin:cells:DHLx1_ASAP7_75t_R`, `scant-margin:cells:DLLx1_ASAP7_75t_R`. |
+| S2 | Latches: clock-to-Q push-out measured from the opening edge gives a setup that grows with the deck's pulse width and no hold. | DHLx1 and DLLx1 take setup and hold at the closing edge (`setup_falling`/`hold_falling` for DHLx1, `setup_rising`/`hold_rising` for DLLx1) with probe decks of their own (`decks/latch_setup_probe.sp`, `decks/latch_hold_probe.sp`): the latch is open from the operating point for at least 500 ps and closes once. Setup: D-to-Q pushed out by at most 10% over the transparent value (the same deck with the data 1000 ps ahead), Q within 10% of the window from the new rail by 10% past the transparent D-to-settled time, and still there at the end of the run; the settling condition is added because at dv50_vw500 with a 320 ps data edge Q sits near its trip point for 1 to 2.5 ns while crossing 50% with a 2 to 5% push-out, and without it a run 1 ns longer moved a value by 1.1 ps. Hold: Q's excursion toward the other rail from the closing edge to the end of the run stays within 10% of the window (an overshoot past its own rail, 7.1% for DLLx1 at dv50_vw500, is not a disturbance of the stored value). `tests/test_latch_probe.py`: doubling the open time before the closing edge moves no value by more than 0.04 ps (DHLx1 at dv0_vw700, DLLx1 at dv50_vw500, setup and hold), the pass limits just either side of 10%, missing or garbled outputs and a clock that never closes fail (E573 to E576). `tests/test_latch_sweep.py`: the second simulation of R17 for both latches. |
 | S3 | Derate factors chosen and judged on the same paths can be optimistic on any other design. | not built yet (`derate.py`). Rule for the part: late and early factors are chosen over a stated slew and load range per cell class and judged on a second design whose paths took no part in the choice. Pending row `scant-margin:build:derates`. |
 | S4 | Minimum pulse width is a named arc class that nothing measures. | The flops DFFHQNx1 and DFFLQNx2 get `min_pulse_width` groups on CLK, one for each `when` state of D that the shipped cell lists, with `rise_constraint` (high pulse) and `fall_constraint` (low pulse) over the clock slew: the narrowest pulse, between the trip points of its two edges, at which the flop still captures, its output settled within 10% of the window from the new rail when the run ends (past the capture edge by at least three times the wide pulse's clock-to-Q), with clock-to-Q pushed out by at most 10% over a 1 ns pulse, by the seeded search (`scant_margin/pulse_width.py`, `decks/pulse_width.sp`). The first release build read capture at the output's trip point and so took a QN left hovering at mid-rail (0.349 V against a 0.35 V trip, DFFHQNx1 at dv0_vw500) as captured; signoff's release arcs item found the cell failing at 5% above nine such table values, and the settled band fixed it (all 2,662 arcs items passed afterwards, reports/accuracy.md). `tests/test_pulse_width_sweep.py` and `tests/test_pulse_width_sweep_falling.py` (dv50_vw500, 5 ps clock slew; run at commit bdc830c): the search and a plain sweep written in the test agree within 0.18 ps on DFFHQNx1's high and low pulse when D (127.16 and 78.96 ps) and on DFFLQNx2's high and low pulse when D and when !D (66.48, 172.57, 67.44, 167.01 ps); 0.2 ps narrower fails and 0.2 ps wider passes on each; the other pulse level's sweep finds no crossing there; DFFLQNx2 described as a rising-edge flop misses the sweep by 1.58 ps or stops with E626. `tests/test_pulse_width.py`: edges at Vss + pct·(Vdd − Vss) (a threshold at pct·Vdd and a swapped pulse level are caught), a wrong or unsettled captured value fails, a missing measure is an error, fit and prediction of a one-row table, the Liberty round trip, and the judge's entries. Fitted and judged at the held-out points like setup and hold. A pulse narrower than its slew is a runt that does not reach the rail, and the flop may still capture it, so from 80 ps clock slew up the widths lie well below the shipped ones: the definition counts such a pulse when the flop captures it within the push-out bound. The latches, the clock gate and the scan flop keep the pending row `scant-margin:arc-classes:min-pulse-width`. |
