@@ -8,6 +8,16 @@ entry (probes, relaxed runs and start states). "2 cores" is `taskset -c 0,1`; th
 
 ## CI on 2 cores
 
+Run: `.ci/run` on a clean clone of commit 585cee0 with an empty HOME, `taskset -c 6,7`, 2026-12-20, while
+the release build ran on the six other cores: 46 min 11 s in all (2,771 s by the script's own clock),
+exit 0, last line of signoff `SIGNOFF OPEN ci (not signed off): 6 passed; open: liberty; not applicable:
+spec, goals`. The tests took 7 min 36 s (818 tests, the latches' among them, two processes),
+DFFHQNx1's clock-to-Q tables and their index 1,008 runs at 0.342 s a run (2 ps steps since commit
+8d90b0c), its constraint tables at the nine fit points 21 min 50 s (1,310 s: 178.3, 162.8, 147.3,
+135.5, 132.1, 139.1, 134.4, 124.2 and 156.0 s in the order dv0_vw700 to dv50_vw500). The held-out gate
+left DFFHQNx1 out at dv50_vw550 (+2.037 ps at setup_rising fall_constraint[0][6]); its worst elsewhere
+was +1.390 ps (dv37p5_vw550). No run of this commit was made on an otherwise idle machine.
+
 Run: `.ci/run` on a clean clone of commit 5fc535d with an empty HOME, `taskset -c 2,3`, 2026-12-20, while
 a release build ran on four other cores and a helper's latch runs on two: 49 min 3 s in all (2,943 s by
 the script's own clock), last line of signoff `SIGNOFF OPEN ci (not signed off): 6 passed; open:
