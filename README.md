@@ -34,8 +34,9 @@ read from the cache, the probes a constraint entry took and the constraint runs 
     make release
 
 builds every cell built so far at every grid point: INVx1, INVx2, NAND2xp5 and NAND2x1 by the method
-above, and the flops DFFHQNx1 and DFFLQNx2 and the latches DHLx1 and DLLx1 with their constraint index
-refined over the nine fit points and the minimum pulse width of their clock pin. It then runs `check-constraints` on all sixteen
+above, the flops DFFHQNx1 and DFFLQNx2 with their constraint index refined over the nine fit points, the
+latches DHLx1 and DLLx1 on the shipped 7 × 7 constraint index (their refinement is still to run,
+`signoff/pending`), and the minimum pulse width of every clock pin. It then runs `check-constraints` on all sixteen
 held-out points and `signoff run signoff/release.toml` whole. It runs outside CI, on all cores;
 `reports/accuracy.md` and `reports/runs.md` give its last verdict, figures and wall time.
 
