@@ -126,6 +126,27 @@ over the two points at 7.50 runs an entry on average (probes and the relaxed run
 
 ## Release builds
 
+The release build (`make release`) of commit feeb210 ran on this machine on 2026-12-20 in a clone beside
+the repository, on cores 0 to 7 and from 19:21 on cores 0 to 5 (a CI run took the other two), every
+flop run read from the run cache that the builds below had filled; its verdict and figures are in
+reports/accuracy.md. The flops' refinement under the probes of commit 585cee0 (ending once settled,
+5 ps steps, the first point's rows seeded from their two entries before, clock-to-Q at 2 ps) ran in a
+`make release` of commit 585cee0 on 6 cores, stopped in the latches' refinement:
+
+| cell | refined index | runs asked | simulated | probes an entry | wall time |
+|---|---|---|---|---|---|
+| DFFHQNx1 | setup_rising 9 × 10, hold_rising 10 × 9, 3,600 entries | 49,272 | 11,198 at 0.329 s (the rest from a stopped run of commit 8d90b0c and the cache) | 3.74 (11 at most) | 1,010 s |
+| DFFLQNx2 | setup_falling 10 × 11, hold_falling 10 × 10, 3,960 entries | 55,948 | 17,456 at 0.331 s; 4.19 constraint runs simulated an entry | 4.11 (11 at most) | 1,282 s |
+
+The latches' refinement ran for 43 minutes on 6 cores in that run and was stopped: DHLx1's hold tables
+had passed every fit point twice and its setup_falling tables were being searched again at each point
+on an index grown to 156 entries a kind. The release build of commit feeb210 takes the latches on the
+shipped 7 × 7 constraint index (`scant-margin:release:latch-constraint-index` in signoff/pending); their
+first round of that refinement had searched the same tables, so dv0_vw700 came from the cache. At the
+other eight fit points each latch took 41 to 87 s on 6 to 8 cores, 458 to 965 runs simulated at about
+0.5 s a run, 5.4 to 6.3 probes a constraint entry (13 at most), and its 14 pulse-width entries 8.4 to
+9.1 runs an entry.
+
 The release build (`make release`) of commit bdc830c on cores 2 to 7 of this machine, 2026-12-20, took
 36 min 23 s (2,183 s) in all, every ngspice run but NAND2x1's failing leakage states read from the run cache of the
 builds below; its verdict and figures are in reports/accuracy.md. The runs themselves were simulated by
