@@ -8,6 +8,13 @@ entry (probes, relaxed runs and start states). "2 cores" is `taskset -c 0,1`; th
 
 ## CI on 2 cores
 
+Run: `.ci/run` on a clean clone of commit f395812 (the code of every later commit of this day; those
+change reports, README and signoff/pending only) with an empty HOME, `taskset -c 6,7`, 2026-12-20,
+while the release build ran on cores 0 to 5: 52 min 4 s in all (3,124 s by the script's own clock),
+exit 0, last line of signoff `SIGNOFF OPEN ci (not signed off): 6 passed; open: liberty; not
+applicable: spec, goals`; the tests took 7 min 3 s (818 tests). The held-out gate left DFFHQNx1 out at
+dv50_vw550 (+2.037 ps) and its worst elsewhere was +1.390 ps, as in the run of 585cee0 below.
+
 Run: `.ci/run` on a clean clone of commit 585cee0 with an empty HOME, `taskset -c 6,7`, 2026-12-20, while
 the release build ran on the six other cores: 46 min 11 s in all (2,771 s by the script's own clock),
 exit 0, last line of signoff `SIGNOFF OPEN ci (not signed off): 6 passed; open: liberty; not applicable:
