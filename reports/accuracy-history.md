@@ -14,6 +14,7 @@ by `scant-margin check-constraints` on the same 320 entries (7 a table less repe
 | commit 8a6f17e (44 min 32 s) | a setup's relaxed run from the probe deck with the data 1 ns ahead | 1 | 9 | 0.090 ps | +2.06 ps, dv50_vw550 setup `fall_constraint[0][9]` |
 | commit 84582a7 (4 min 51 s, fit-point runs read from the cache of the build before) | constraint fallback in the window coordinate 1/(vwin − 0.25 V) | 1 | 3 | 0.095 ps | +2.04 ps, dv50_vw550 setup `fall_constraint[0][9]` |
 | commit bdc830c (`make release`, 36 min 23 s on 6 cores, runs from the cache of the builds of reports/runs.md) | searches seeded from the nearest point built with the neighbour's slope, a row's first entry from the row above | 0 | 3 | 0.10 ps | +1.986 ps, dv50_vw550 setup `fall_constraint[0][9]` |
+| commit feeb210 (`make release`, flop runs from the cache of the stopped release run of commit 585cee0) | probes end once settled and step by at most 5 ps; clock-to-Q at 2 ps; the first point's rows seeded from their two entries before | 1 | 7 | 0.115 ps (setup), 0.100 ps (hold) | +2.012 ps, dv50_vw550 setup `fall_constraint[0][9]` |
 
 The old misses went with the deck option. With one fingerprint the 66 misses fall to 2, and both
 remaining ones sit at dv50_vw550, the steepest part of the surface. No build searched both the tables
