@@ -36,8 +36,8 @@ libs: venv
 	$(SM) libraries --cells $(CELLS) --corners $(FIT),$(HELD)
 	$(SM) check-constraints --cells $(FLOP) --corners $(HELD)
 
-# The release build: every cell built so far at every grid point, the flops and latches on their refined
-# constraint index with their pulse-width tables, the gate over the held-out libraries and signoff's release
+# The release build: every cell built so far at every grid point, the flops on their refined constraint
+# index, the flops and latches with their pulse-width tables, the gate over the held-out libraries and signoff's release
 # configuration whole (outside CI, on all cores). It does not build on 'libs', whose constraint index
 # is the shipped one.
 # The latches keep the shipped constraint index: their refinement over the nine fit points (about 7.4
