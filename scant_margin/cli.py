@@ -261,9 +261,9 @@ def do_fit(a):
     held = [p.name for p in aging.held_out_points()]
     for cell in a.cells:
         summary = fit.write_fit(cell, fits, held)
-        total = summary["alpha"] + summary["pchip"]
-        print(f"{cell}: {total} entries; alpha-power form accepted for {summary['alpha']}, "
-              f"piecewise-cubic fallback for {summary['pchip']}; {len(held)} held-out points written")
+        laws = ", ".join(f"{name} {count}" for name, count in sorted(summary.items()) if name != "pchip")
+        print(f"{cell}: {sum(summary.values())} entries; laws accepted: {laws or 'none'}; "
+              f"piecewise-cubic fallback for {summary.get('pchip', 0)}; {len(held)} held-out points written")
 
 
 def check_form(name: str) -> str:
@@ -272,35 +272,55 @@ def check_form(name: str) -> str:
     return name
 
 
+TABLE_SETS = ("all", "constraints", "delays")
+
+
+def check_tables(value: str) -> str:
+    if value not in TABLE_SETS:
+        raise ScantError(f"E134 tables '{value}' is not one of {', '.join(TABLE_SETS)}")
+    return value
+
+
 @step("fit-forms", "leave-one-out error of each fit form over the nine fit points (build/fit/CELL.forms.csv)",
       [("--cells", _list(check_cell), "cells, comma-separated"),
-       ("--forms", _list(check_form), "forms, comma-separated (default: all)")])
+       ("--forms", _list(check_form), "forms, comma-separated (default: all)"),
+       ("--tables", check_tables, "constraints, delays or all (default: all)")])
 def do_fit_forms(a):
     import pandas as pd
 
     fits = [p.name for p in aging.fit_points()]
     names = a.forms or list(forms.FORMS)
+    frames = []
     for cell in a.cells:
         print(f"{cell}: leave-one-out of {len(names)} forms over {len(fits)} fit points")
-        rows = pd.DataFrame(fit.compare_forms(cell, fits, names))
+        rows = pd.DataFrame(fit.compare_forms(cell, fits, names, tables=a.tables or "all", workers=run.workers()))
         path = fit.FIT_DIR / f"{cell}.forms.csv"
         path.parent.mkdir(parents=True, exist_ok=True)
         rows.to_csv(path.with_suffix(".csv.tmp"), index=False)
         path.with_suffix(".csv.tmp").replace(path)
         print(f"{_shown(path)}: {len(rows)} rows")
+        _rank_forms(rows, names, cell)
+        frames.append(rows)
+    if len(frames) > 1:
+        _rank_forms(pd.concat(frames, ignore_index=True), names, "all cells given")
 
-        # Rank the forms of each class by leave-one-out error, in ps for constraints and in % for delay and slew
-        rows["percent"] = 100 * rows["error_ps"] / rows["value_ps"].abs()
-        for constraint, group in rows.groupby("constraint"):
-            column, unit = ("error_ps", "ps") if constraint else ("percent", "%")
-            errors = {name: group.loc[group["form"] == name, column].to_numpy() for name in names}
+
+def _rank_forms(rows, names: list[str], label: str) -> None:
+    """Print the forms of each class ranked by leave-one-out error over all nine points, then over the
+    points that lie between two others (the held-out points' case), in ps for constraints and in %
+    for delay and slew."""
+    rows = rows.assign(percent=100 * rows["error_ps"] / rows["value_ps"].abs())
+    for constraint, group in rows.groupby("constraint"):
+        column, unit = ("error_ps", "ps") if constraint else ("percent", "%")
+        kind = "constraints" if constraint else "delay and slew"
+        for points, part in (("all nine points", group), ("points between two others", group[group["inside"]])):
+            errors = {name: part.loc[part["form"] == name, column].to_numpy() for name in names}
             order = forms.ranked(errors)
-            label = "constraints" if constraint else "delay and slew"
+            print(f"  {label}, {kind}, {points} ({len(part) // len(names)} values a form):")
             for name, worst, p99, median in order:
-                print(f"  {label:15s} {name:22s} worst |error| {worst:8.3f} {unit}, 99th {p99:7.3f} {unit}, "
+                print(f"    {name:34s} worst |error| {worst:8.3f} {unit}, 99th {p99:7.3f} {unit}, "
                       f"median {median:6.3f} {unit}")
-            print(f"  {label}: least leave-one-out error {order[0][0]}; the fit takes "
-                  f"{fit.FIT_FORM[bool(constraint)]}")
+            print(f"    least leave-one-out error: {order[0][0]}; the fit takes {fit.FIT_FORM[bool(constraint)]}")
 
 
 @step("check-constraints", "direct constraint searches at held-out points against the written libraries",

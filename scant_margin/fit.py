@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import json
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -9,7 +10,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 from . import aging, forms, pulse_width
-from .forms import alpha_power, fit_alpha
+from .forms import alpha_power
 from .errors import ScantError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,11 +30,11 @@ class FitError(ScantError):
 
 @dataclass
 class EntryModel:
-    """One table entry over the grid: alpha-power parameters, or the piecewise-cubic fallback."""
+    """One table entry over the grid: a law's parameters, or the piecewise-cubic fallback."""
 
-    form: str  # "alpha" or "pchip"
-    params: tuple | None  # (k, vt, a, t0) with dvth and vwin in V, t in ps
-    worst_ps: float  # worst error of the alpha-power form at its own fit points
+    form: str  # a law of forms.LAWS, or "pchip" for the lattice fallback
+    params: tuple | None  # the law's parameters ((k, vt, a, t0, ...) with dvth and vwin in V, t in ps)
+    worst_ps: float  # worst error of the law at its own fit points (the first law on a fallback)
 
 
 def accepted(t: np.ndarray, predicted: np.ndarray, constraint: bool) -> bool:
@@ -45,16 +46,27 @@ def accepted(t: np.ndarray, predicted: np.ndarray, constraint: bool) -> bool:
 
 
 def fit_entry(dvth_v, vwin_v, t, constraint: bool) -> EntryModel:
-    """Fit one entry's nine values; fall back when the form misses its acceptance bound."""
+    """Fit one entry's nine values by the laws of its form in turn, the first within its acceptance
+    bound taken; past them the form's lattice fallback, or its last law where it has none."""
     dvth_v, vwin_v, t = (np.asarray(x, dtype=float) for x in (dvth_v, vwin_v, t))
     if not np.all(np.isfinite(t)):
         raise FitError("E540 a fit point's value is not finite")
-    params = fit_alpha(dvth_v, vwin_v, t)
-    if params is None:
-        return EntryModel("pchip", None, float("inf"))
-    predicted = alpha_power(params, dvth_v, vwin_v)
-    worst = float(np.max(np.abs(predicted - t)))
-    return EntryModel("alpha" if accepted(t, predicted, constraint) else "pchip", params, worst)
+    form = forms.FORMS[FIT_FORM[constraint]]
+    tried = []
+    for name in form.laws:
+        params = forms.LAWS[name].fit(dvth_v, vwin_v, t)
+        if params is None:
+            continue
+        predicted = forms.law_value(name, params, dvth_v, vwin_v)
+        model = EntryModel(name, params, float(np.max(np.abs(predicted - t))))
+        if form.accept_ps is None or accepted(t, predicted, constraint):
+            return model
+        tried.append(model)
+    if form.lattice is not None:
+        return EntryModel("pchip", tried[0].params if tried else None, tried[0].worst_ps if tried else float("inf"))
+    if not tried:
+        raise FitError(f"E585 no law of the form {form.name} fits the entry's values {np.round(t, 3).tolist()}")
+    return tried[-1]
 
 
 def lattice_interpolate(dvth_axis, vwin_axis, grid: np.ndarray, dvth: float, vwin: float) -> float:
@@ -179,7 +191,8 @@ def fit_cell(cell: str, corners: list[str], cells_dir: Path = CELLS_DIR) -> dict
         stack = np.stack(tables)  # corner x i x j
         entries = [[fit_entry(dvth_v, vwin_v, stack[:, i, j], constraint).__dict__
                     for j in range(stack.shape[2])] for i in range(stack.shape[1])]
-        models[f"{group}/{kind}"] = {"constraint": constraint, "fallback": list(FALLBACK[constraint]),
+        fallback = FALLBACK[constraint]
+        models[f"{group}/{kind}"] = {"constraint": constraint, "fallback": list(fallback) if fallback else None,
                                      "entries": entries}
     return {"cell": cell, "corners": corners, "dvth_mv": d_axis, "vwin_mv": w_axis,
             "models": models, "reference": ref["corner"],
@@ -189,8 +202,10 @@ def fit_cell(cell: str, corners: list[str], cells_dir: Path = CELLS_DIR) -> dict
 def _value_at(model: dict, i: int, j: int, values_by_corner: dict, corners, d_axis, w_axis,
               dvth_mv: float, vwin_mv: float) -> float:
     entry = model["entries"][i][j]
-    if entry["form"] == "alpha":
-        return float(alpha_power(entry["params"], dvth_mv / 1000, vwin_mv / 1000))
+    if entry["form"] != "pchip":
+        return float(forms.law_value(entry["form"], entry["params"], dvth_mv / 1000, vwin_mv / 1000))
+    if not model["fallback"]:
+        raise FitError("E586 an entry takes the lattice fallback in a model that has none; fit the cell again")
     kind, coordinate = model["fallback"]
     lattice = [(d, w) for d in d_axis for w in w_axis]
     values = [values_by_corner[aging.corner_name(d, w)][i][j] for d, w in lattice]
@@ -266,11 +281,11 @@ def write_fit(cell: str, corners: list[str], held_out: list[str], cells_dir: Pat
     fitted = fit_cell(cell, corners, cells_dir)
     fit_dir.mkdir(parents=True, exist_ok=True)
     _atomic(fit_dir / f"{cell}.json", fitted)
-    summary = {"alpha": 0, "pchip": 0}
+    summary: dict = {"pchip": 0}
     for model in fitted["models"].values():
         for row in model["entries"]:
             for e in row:
-                summary[e["form"]] += 1
+                summary[e["form"]] = summary.get(e["form"], 0) + 1
     for corner in held_out:
         path = cells_dir / corner / f"{cell}.json"
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -287,24 +302,42 @@ def _atomic(path: Path, data) -> None:
 # ---------------------------------------------------------------- forms compared by leave-one-out
 
 
-def compare_forms(cell: str, corners: list[str], names: list[str], cells_dir: Path = CELLS_DIR) -> list[dict]:
-    """Leave-one-out error of each form on every entry of a cell, over the fit points only."""
+def _entry_errors(job) -> dict:
+    names, dvth_v, vwin_v, t = job
+    return forms.leave_one_out([forms.FORMS[n] for n in names], dvth_v, vwin_v, t)
+
+
+def compare_forms(cell: str, corners: list[str], names: list[str], cells_dir: Path = CELLS_DIR,
+                  tables: str = "all", workers: int = 1) -> list[dict]:
+    """Leave-one-out error of each form on every entry of a cell, over the fit points only; `tables`
+    takes constraint tables, delay and slew tables, or all; entries go to `workers` processes."""
     _lattice(corners)
     results = read_fit_results(cell, corners, cells_dir)
     dvth_v = np.array([aging.parse_corner(c).dvth_mv / 1000 for c in corners])
     vwin_v = np.array([aging.parse_corner(c).vwin_mv / 1000 for c in corners])
+    inside = forms.between_others(dvth_v, vwin_v)
+    wanted = {"all": (False, True), "constraints": (True,), "delays": (False,)}[tables]
     stacks: dict = {}
     for corner in corners:
         for group, kind, table, constraint, _ in _groups(results[corner]):
-            stacks.setdefault((group, kind, constraint), []).append(table)
+            if constraint in wanted:
+                stacks.setdefault((group, kind, constraint), []).append(table)
+    entries = [(group, kind, constraint, i, j, np.stack(stacked)[:, i, j])
+               for (group, kind, constraint), stacked in stacks.items()
+               for i, j in np.ndindex(np.stack(stacked).shape[1:])]
+
+    # Take the entries in worker processes where more than one is asked for
+    jobs = [(names, dvth_v, vwin_v, t) for *_, t in entries]
+    if workers > 1:
+        with ProcessPoolExecutor(max_workers=workers) as pool:
+            all_errors = list(pool.map(_entry_errors, jobs, chunksize=8))
+    else:
+        all_errors = [_entry_errors(job) for job in jobs]
     rows = []
-    for (group, kind, constraint), tables in stacks.items():
-        stack = np.stack(tables)
-        for i, j in np.ndindex(stack.shape[1:]):
-            t = stack[:, i, j]
-            errors = forms.leave_one_out([forms.FORMS[n] for n in names], dvth_v, vwin_v, t)
-            for name in names:
-                rows += [{"cell": cell, "form": name, "group": group, "table": kind, "i": i, "j": j,
-                          "constraint": constraint, "left_out": c, "value_ps": float(v), "error_ps": float(e)}
-                         for c, v, e in zip(corners, t, errors[name])]
+    for (group, kind, constraint, i, j, t), errors in zip(entries, all_errors):
+        for name in names:
+            rows += [{"cell": cell, "form": name, "group": group, "table": kind, "i": i, "j": j,
+                      "constraint": constraint, "left_out": c, "inside": bool(n), "value_ps": float(v),
+                      "error_ps": float(e)}
+                     for c, n, v, e in zip(corners, inside, t, errors[name])]
     return rows

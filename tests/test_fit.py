@@ -4,7 +4,7 @@ import json
 import numpy as np
 import pytest
 
-from scant_margin import aging, fit
+from scant_margin import aging, fit, forms
 from scant_margin.fit import FitError
 
 CELL = "INVx1_ASAP7_75t_R"
@@ -186,8 +186,8 @@ def cells_dir(tmp_path):
 
 def test_fit_cell_takes_the_alpha_form_on_every_entry(cells_dir):
     fitted = fit.fit_cell(CELL, FIT_CORNERS, cells_dir)
-    forms = {e["form"] for m in fitted["models"].values() for row in m["entries"] for e in row}
-    assert forms == {"alpha"}
+    taken = {e["form"] for m in fitted["models"].values() for row in m["entries"] for e in row}
+    assert taken == {"alpha"}
     assert set(fitted["models"]) == {f"arc:A->Y/{kind}" for kind in KINDS}
 
 
@@ -316,6 +316,42 @@ def test_fit_refuses_fit_points_searched_under_different_fingerprints(tmp_path, 
         fit.fit_cell(CELL, FIT_CORNERS, tmp_path)
 
 
+# ---------------------------------------------------------------- the constraint form
+
+CONSTRAINT_LAW = (-20.0, 0.20, 1.5, 60.0)  # crosses zero: +20.4 ps at dv0_vw700, -20.0 ps at dv50_vw500
+OFF_LATTICE = ["dv12p5_vw650", "dv37p5_vw550", "dv12p5_vw550", "dv37p5_vw650"]  # both intervals of each axis
+
+
+def _constraint_law(corner: str, i: int, j: int, kind: str) -> float:
+    """A distinct law per entry and kind, so that no two corners of a table are alike."""
+    k, vt, a, t0 = CONSTRAINT_LAW
+    scale = 1.0 + 0.25 * i + 0.5 * j + (0.1 if kind == "fall_constraint" else 0.0)
+    return float(fit.alpha_power((k * scale, vt + 0.01 * j, a, t0 + 3.0 * i - 2.0 * j), *_volts(corner)))
+
+
+def _write_constraint_cells(cells_dir, value) -> None:
+    for c in FIT_CORNERS:
+        result = _with_constraint(c, "aaaa000011112222")
+        result["constraints"][0]["tables"] = {
+            kind: [[value(c, i, j, kind) for j in range(2)] for i in range(2)]
+            for kind in ("rise_constraint", "fall_constraint")}
+        _write(cells_dir, c, result)
+
+
+@pytest.mark.parametrize("corner", OFF_LATTICE)
+def test_constraint_table_off_the_lattice_is_the_law_computed_here(tmp_path, corner):
+    _write_constraint_cells(tmp_path, _constraint_law)
+    table = fit.predict_cell(fit.fit_cell(CELL, FIT_CORNERS, tmp_path), corner, tmp_path)["constraints"][0]["tables"]
+    corners_of = [table["rise_constraint"][i][j] for i in (0, 1) for j in (0, 1)]
+    assert len({round(v, 6) for v in corners_of}) == 4
+    for kind in ("rise_constraint", "fall_constraint"):
+        for i in range(2):
+            for j in range(2):
+                expected = _constraint_law(corner, i, j, kind)
+                print(f"{corner} {kind}[{i}][{j}]: {table[kind][i][j]:.4f} ps against {expected:.4f} ps")
+                assert table[kind][i][j] == pytest.approx(expected, abs=0.01)
+
+
 def _inverse_law(corner: str, i: int, j: int) -> float:
     """Linear in the shift and in 1 / (vwin - 0.25 V) with a strong cross term, crossing zero: the
     alpha-power law misses it by more than 0.5 ps, so the entry falls back."""
@@ -343,3 +379,81 @@ def test_constraint_fallback_is_piecewise_cubic_in_the_inverse_window(tmp_path, 
             print(f"{corner} rise_constraint[{i}][{j}]: {predicted['rise_constraint'][i][j]:.4f} ps")
             assert predicted["rise_constraint"][i][j] == pytest.approx(_inverse_law(corner, i, j), abs=1e-9)
             assert predicted["fall_constraint"][i][j] == pytest.approx(_inverse_law(corner, i, j) + 0.5, abs=1e-9)
+
+
+TRIP = (-40.0, 60.0)  # ps/V along the window and the shift, about the lattice's centre
+
+
+def _with_trip(dvth, vwin):
+    return forms.alpha_linear(CONSTRAINT_LAW + TRIP, dvth, vwin)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending scant-margin:tests:constraint-form-linear-trip): "
+                   "the constraint form, unchanged, carries no term linear in the window and the shift")
+def test_the_constraint_form_recovers_a_linear_trip_term_within_a_tenth_of_a_ps():
+    dvth_v, vwin_v = (np.array(x) for x in zip(*(_volts(c) for c in FIT_CORNERS)))
+    t = _with_trip(dvth_v, vwin_v)
+    errors = {c: forms.FORMS[fit.FIT_FORM[True]].predict(dvth_v, vwin_v, t, *_volts(c)) - _with_trip(*_volts(c))
+              for c in [p.name for p in aging.held_out_points()]}
+    before = max(abs(forms.FORMS["alpha+pchip-inverse"].predict(dvth_v, vwin_v, t, *_volts(c)) - _with_trip(*_volts(c)))
+                 for c in errors)
+    print(f"constraint form worst {max(map(abs, errors.values())):.3f} ps; alpha+pchip-inverse {before:.3f} ps")
+    assert before > 0.1
+    assert max(map(abs, errors.values())) <= 0.1
+
+
+# ---------------------------------------------------------------- leave-one-out over the fit points
+
+
+def test_compare_forms_takes_the_tables_asked_and_marks_the_points_between_others(tmp_path):
+    _write_constraint_cells(tmp_path, _constraint_law)
+    names = ["alpha+pchip-inverse", "alpha"]
+    rows = fit.compare_forms(CELL, FIT_CORNERS, names, tmp_path, tables="constraints")
+    assert {r["constraint"] for r in rows} == {True}
+    assert len(rows) == 2 * 4 * len(names) * len(FIT_CORNERS)  # two kinds of a 2 x 2 table
+    inside = {r["left_out"] for r in rows if r["inside"]}
+    assert inside == {"dv0_vw600", "dv25_vw700", "dv25_vw600", "dv25_vw500", "dv50_vw600"}
+    delays = fit.compare_forms(CELL, FIT_CORNERS, names, tmp_path, tables="delays")
+    assert {r["constraint"] for r in delays} == {False}
+
+
+def test_compare_forms_gives_the_same_rows_in_worker_processes(tmp_path):
+    _write_constraint_cells(tmp_path, _constraint_law)
+    one = fit.compare_forms(CELL, FIT_CORNERS, ["alpha+pchip-inverse"], tmp_path, tables="constraints")
+    two = fit.compare_forms(CELL, FIT_CORNERS, ["alpha+pchip-inverse"], tmp_path, tables="constraints", workers=2)
+    assert one == two
+
+
+def test_compare_forms_refuses_a_held_out_point(tmp_path):
+    _write_constraint_cells(tmp_path, _constraint_law)
+    corners = [c for c in FIT_CORNERS if c != "dv25_vw600"] + ["dv12p5_vw650"]
+    with pytest.raises(FitError, match="E541"):
+        fit.compare_forms(CELL, corners, ["alpha"], tmp_path)
+
+
+def test_an_unknown_table_set_fails_the_step():
+    from scant_margin import cli
+    from scant_margin.errors import ScantError
+    with pytest.raises(ScantError, match="E134"):
+        cli.check_tables("arcs")
+
+
+def test_a_form_without_a_lattice_takes_its_last_law_where_none_is_accepted(monkeypatch):
+    monkeypatch.setitem(fit.FIT_FORM, True, "alpha|alpha-linear")
+    dvth_v, vwin_v, t = _fit_set_values(CONSTRAINT_LAW)
+    t[FIT_CORNERS.index("dv25_vw600")] += 3.0
+    model = fit.fit_entry(dvth_v, vwin_v, t, constraint=True)
+    assert model.form == "alpha-linear" and model.worst_ps > fit.CONSTRAINT_PS
+
+
+def test_a_form_without_a_lattice_whose_laws_all_fail_is_an_error(monkeypatch):
+    monkeypatch.setitem(fit.FIT_FORM, True, "alpha")
+    monkeypatch.setitem(forms.LAWS, "alpha", forms.Law("alpha", forms.alpha_power, lambda d, w, t: None))
+    with pytest.raises(FitError, match="E585"):
+        fit.fit_entry(*_fit_set_values(CONSTRAINT_LAW), constraint=True)
+
+
+def test_a_fallback_entry_in_a_model_without_a_lattice_is_an_error():
+    model = {"entries": [[{"form": "pchip", "params": None, "worst_ps": 9.0}]], "fallback": None}
+    with pytest.raises(FitError, match="E586"):
+        fit._value_at(model, 0, 0, {}, FIT_CORNERS, D_AXIS, W_AXIS, 12.5, 650.0)

@@ -127,3 +127,81 @@ def test_figures_equal_to_a_hundredth_rank_as_a_tie_broken_by_the_next():
     # Set worst and 99th percentile apart by 1e-9 only: the median decides
     errors = {"a": [26.627000001] + [1.0] * 99, "b": [26.627] + [2.0] * 99}
     assert [r[0] for r in forms.ranked(errors)] == ["a", "b"]
+
+
+# ---------------------------------------------------------------- laws, their derivatives and the cascade
+
+
+@pytest.mark.parametrize("law, jacobian, params", [
+    (forms.alpha_power, forms.alpha_power_jac, (50.0, 0.2, 1.4, 10.0)),
+    (forms.alpha_linear, forms.alpha_linear_jac, (50.0, 0.2, 1.4, 10.0, -30.0, 80.0)),
+])
+def test_each_law_derivative_agrees_with_a_difference_quotient(law, jacobian, params):
+    p = np.array(params)
+    numeric = np.empty((len(DVTH), len(p)))
+    for n in range(len(p)):
+        step = 1e-6 * max(1.0, abs(p[n]))
+        up, down = p.copy(), p.copy()
+        up[n] += step
+        down[n] -= step
+        numeric[:, n] = (law(up, DVTH, VWIN) - law(down, DVTH, VWIN)) / (2 * step)
+    assert np.allclose(jacobian(p, DVTH, VWIN), numeric, rtol=1e-5, atol=1e-6)
+
+
+def test_the_linear_law_recovers_its_own_values_off_the_lattice():
+    truth = (50.0, 0.2, 1.4, 10.0, -30.0, 80.0)
+    params = forms.fit_alpha_linear(DVTH, VWIN, forms.alpha_linear(truth, DVTH, VWIN))
+    for dvth, vwin in OFF_GRID:
+        assert forms.alpha_linear(params, dvth, vwin) == pytest.approx(forms.alpha_linear(truth, dvth, vwin),
+                                                                     abs=0.01)
+
+
+def test_an_unknown_law_fails():
+    with pytest.raises(ValueError, match="E584"):
+        forms.law_value("spline", (1.0,), DVTH, VWIN)
+
+
+def test_a_cascade_takes_the_first_law_within_its_acceptance():
+    t = forms.alpha_power(LAW, DVTH, VWIN)
+    name, _ = forms.FORMS["alpha|alpha-linear"].choose(DVTH, VWIN, t)
+    assert name == "alpha"
+
+
+def test_a_cascade_without_a_lattice_takes_its_last_law_where_none_is_accepted():
+    # Bend the centre by 3 ps: no law of four or six parameters comes within 0.5 ps of all nine
+    t = forms.alpha_power(LAW, DVTH, VWIN)
+    t[int(np.flatnonzero((DVTH == 0.025) & (VWIN == 0.6))[0])] += 3.0
+    name, params = forms.FORMS["alpha|alpha-linear"].choose(DVTH, VWIN, t)
+    assert name == "alpha-linear" and len(params) == 6
+    name, _ = forms.FORMS["alpha|alpha-linear+pchip-inverse"].choose(DVTH, VWIN, t)
+    assert name == "lattice"
+
+
+def _equivalent(d, w):
+    """A knee along vwin - 1.75 dvth: flat above 600 mV, a line of 0.4 ps/mV below."""
+    x = w - 1.75 * d
+    return 20.0 + 400.0 * 0.02 * np.logaddexp(0.0, (0.6 - x) / 0.02)
+
+
+def test_the_equivalent_window_finds_the_multiplier_of_a_one_variable_surface():
+    params = forms.fit_equivalent_window(DVTH, VWIN, _equivalent(DVTH, VWIN))
+    print(f"multiplier {params[0]}")
+    assert params[0] == pytest.approx(1.75)
+    assert np.allclose(forms.equivalent_window(params, DVTH, VWIN), _equivalent(DVTH, VWIN), atol=1e-12)
+
+
+def test_the_equivalent_window_skips_a_multiplier_that_brings_two_points_together():
+    # At m = 2, dv0_vw600 and dv50_vw700 meet at 600 mV: never taken
+    t = forms.alpha_power(LAW, DVTH, VWIN)
+    x = VWIN - 2.0 * DVTH
+    assert np.min(np.diff(np.sort(x))) < forms.MIN_SPACING_V
+    assert forms.fit_equivalent_window(DVTH, VWIN, t)[0] != 2.0
+
+
+def test_points_between_two_others_are_the_centre_and_the_edge_midpoints():
+    inside = forms.between_others(DVTH, VWIN)
+    names = {(round(d * 1000, 1), round(w * 1000)) for d, w, n in zip(DVTH, VWIN, inside) if n}
+    assert names == {(25.0, 600), (0.0, 600), (50.0, 600), (25.0, 700), (25.0, 500)}
+    # Leave one out: its own row and column lose that point
+    keep = np.arange(len(DVTH)) != 4
+    assert forms.between_others(DVTH[keep], VWIN[keep]).sum() == 4

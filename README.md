@@ -67,7 +67,7 @@ and compared by `signoff run` itself.
 | `fit` | every table entry fitted over the nine fit points; results at the held-out points |
 | `libraries` | the library of every grid point from the cells that have a result there; at a held-out point each cell with constraint tables is judged by direct searches from the file before it is renamed into place, and a cell past 2 ps is left out and recorded |
 | `check-constraints` | the gate: direct searches of setup, hold and pulse-width entries at held-out points against the libraries as written (≤ 2 ps); it refuses fit-point tables searched under another constraint fingerprint |
-| `fit-forms` | leave-one-out error of each fit form over the nine fit points, the one measure by which a form is chosen |
+| `fit-forms` | leave-one-out error of each fit form over the nine fit points, the measure by which forms are compared; it ranks the forms over all nine points and over the five that lie between two others, as the held-out points do (`--tables constraints` or `delays` takes one class) |
 | `report` | error histograms per arc class, `reports/accuracy.md` (with the worst error per cell and class), `reports/accuracy.csv` and the per-cell `reports/accuracy-cells.csv` |
 | `device-test` | the device test of the shift's sign (`tests/test_device_shift.py`) |
 | `pending-check` | fails if a row of `signoff/pending` covers an accuracy gate |
