@@ -275,7 +275,7 @@ def check_form(name: str) -> str:
 TABLE_SETS = ("all", "constraints", "delays")
 
 
-def check_tables(value: str) -> str:
+def check_table_set(value: str) -> str:
     if value not in TABLE_SETS:
         raise ScantError(f"E134 tables '{value}' is not one of {', '.join(TABLE_SETS)}")
     return value
@@ -284,7 +284,7 @@ def check_tables(value: str) -> str:
 @step("fit-forms", "leave-one-out error of each fit form over the nine fit points (build/fit/CELL.forms.csv)",
       [("--cells", _list(check_cell), "cells, comma-separated"),
        ("--forms", _list(check_form), "forms, comma-separated (default: all)"),
-       ("--tables", check_tables, "constraints, delays or all (default: all)")])
+       ("--tables", check_table_set, "constraints, delays or all (default: all)")])
 def do_fit_forms(a):
     import pandas as pd
 

@@ -435,7 +435,7 @@ def test_an_unknown_table_set_fails_the_step():
     from scant_margin import cli
     from scant_margin.errors import ScantError
     with pytest.raises(ScantError, match="E134"):
-        cli.check_tables("arcs")
+        cli.check_table_set("arcs")
 
 
 def test_a_form_without_a_lattice_takes_its_last_law_where_none_is_accepted(monkeypatch):
