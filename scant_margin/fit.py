@@ -18,8 +18,9 @@ CELLS_DIR = ROOT / "build" / "cells"
 FIT_DIR = ROOT / "build" / "fit"
 DELAY_PCT, DELAY_PS, CONSTRAINT_PS = 1.0, 0.5, 0.5
 # The form of delay and slew entries and of constraint entries. Constraints fall back in the window
-# coordinate 1 / (vwin - 0.25 V): over the nine fit points of DFFHQNx1 that form gives the least
-# leave-one-out error of those compared by 'scant-margin fit-forms' (reports/accuracy.md).
+# coordinate 1 / (vwin - 0.25 V). Leave-one-out over the fit points ranks the law alone above it, but
+# that law left 32 (cell, corner) pairs out of the release build's held-out libraries against 8, so
+# this form stays (reports/accuracy.md).
 FIT_FORM = {False: "alpha+pchip", True: "alpha+pchip-inverse"}
 FALLBACK = {constraint: forms.FORMS[name].lattice for constraint, name in FIT_FORM.items()}
 

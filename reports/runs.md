@@ -133,6 +133,22 @@ over the two points at 7.50 runs an entry on average (probes and the relaxed run
 
 ## Release builds
 
+The release build of commit 8051998 ran the steps of `make release` in another order, in a clone
+beside the repository on cores 2 to 7 (`SCANT_WORKERS=6`), 2026-12-20 and 21, from a cold run cache:
+the latches first, then the flops, then the four combinational cells. Other work ran on cores 0 and 1
+throughout. Its verdict and figures are in reports/accuracy.md.
+
+| step | runs | wall time |
+|---|---|---|
+| DHLx1 and DLLx1 at the nine fit points, shipped 7 × 7 constraint index, pulse widths | 2,646 a latch for the arc indexes; 5.4 to 6.3 probes a constraint entry; 48 to 108 s a latch and point | 27 min 10 s |
+| DFFHQNx1 and DFFLQNx2, refined index over the nine fit points, then each point | 49,272 and 55,948 asked for the refinement, 14,748 and 17,618 simulated at 0.361 and 0.369 s a run | 54 min 34 s |
+| INVx1, NAND2xp5, INVx2 and NAND2x1 at the nine fit points | 1,008, 2,016, 1,008 and 2,268 runs of refinement, 0.06 to 0.11 s a run; NAND2x1's failing leakage states | 8 min 53 s |
+| fits, the 25 libraries with the direct searches at the sixteen held-out points, check-constraints | 2,003 entries judged, 1,766 of the libraries written (part of the searches read from the cache of a first fit of the same build) | 17 min 44 s |
+| signoff run signoff/release.toml | | 5 min 2 s |
+
+The characterisation from a cold cache took 1 h 30 min 37 s on six cores, and the steps after it
+22 min 46 s, 1 h 53 min in all.
+
 The release build (`make release`) of commit feeb210 ran on this machine on 2026-12-20 in a clone beside
 the repository, on cores 0 to 7 and from 19:21 on cores 0 to 5 (a CI run took the other two), every
 flop run read from the run cache that the builds below had filled; its verdict and figures are in
