@@ -8,6 +8,16 @@ entry (probes, relaxed runs and start states). "2 cores" is `taskset -c 0,1`; th
 
 ## CI on 2 cores
 
+Run: `.ci/run` on a clean clone of commit 736fa29 with an empty HOME, `taskset -c 0,1`, 2026-12-21:
+50 min 46 s in all (3,046 s by the script's own clock), exit 0, last line of signoff `SIGNOFF OPEN ci
+(not signed off): 6 passed; open: liberty; not applicable: spec, goals`. For its first 7 minutes a
+`fit-forms` run used the six other cores; the machine was otherwise idle. The tests took 10 min 42 s
+(839 passed, 1 listed miss), DFFHQNx1's clock-to-Q tables and their index 3 min 56 s, its constraint
+tables at the nine fit points 21 min 19 s (1,279 s), and signoff 5 min 53 s (arcs 216 s, faults 65 s).
+The held-out gate left DFFHQNx1 out at dv50_vw550 (+2.037 ps) and passed elsewhere, worst +1.390 ps, as
+in the runs below. The only later commit, 0be5365, changes reports, docs, signoff/pending and one
+comment of scant_margin/fit.py.
+
 Run: `.ci/run` on a clean clone of commit f395812 (the code of every later commit of this day; those
 change reports, README and signoff/pending only) with an empty HOME, `taskset -c 6,7`, 2026-12-20,
 while the release build ran on cores 0 to 5: 52 min 4 s in all (3,124 s by the script's own clock),
