@@ -10,7 +10,6 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 from . import aging, forms, pulse_width
-from .forms import alpha_power
 from .errors import ScantError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -53,21 +52,22 @@ def fit_entry(dvth_v, vwin_v, t, constraint: bool) -> EntryModel:
     if not np.all(np.isfinite(t)):
         raise FitError("E540 a fit point's value is not finite")
     form = forms.FORMS[FIT_FORM[constraint]]
-    tried = []
-    for name in form.laws:
-        params = forms.LAWS[name].fit(dvth_v, vwin_v, t)
-        if params is None:
-            continue
-        predicted = forms.law_value(name, params, dvth_v, vwin_v)
-        model = EntryModel(name, params, float(np.max(np.abs(predicted - t))))
-        if form.accept_ps is None or accepted(t, predicted, constraint):
-            return model
-        tried.append(model)
-    if form.lattice is not None:
-        return EntryModel("pchip", tried[0].params if tried else None, tried[0].worst_ps if tried else float("inf"))
-    if not tried:
+    fitted: dict = {}
+    name, params = form.choose(dvth_v, vwin_v, t, fitted, accept=lambda t_, p_: accepted(t_, p_, constraint))
+    if name != "lattice":
+        return EntryModel(name, params, _worst(name, params, dvth_v, vwin_v, t))
+    if form.lattice is None:
         raise FitError(f"E585 no law of the form {form.name} fits the entry's values {np.round(t, 3).tolist()}")
-    return tried[-1]
+
+    # Keep the first law's fit beside the fallback, as the record of how far it missed
+    first = next((n for n in form.laws if fitted.get(n) is not None), None)
+    if first is None:
+        return EntryModel("pchip", None, float("inf"))
+    return EntryModel("pchip", fitted[first], _worst(first, fitted[first], dvth_v, vwin_v, t))
+
+
+def _worst(name: str, params, dvth_v, vwin_v, t) -> float:
+    return float(np.max(np.abs(forms.law_value(name, params, dvth_v, vwin_v) - t)))
 
 
 def lattice_interpolate(dvth_axis, vwin_axis, grid: np.ndarray, dvth: float, vwin: float) -> float:
@@ -323,9 +323,9 @@ def compare_forms(cell: str, corners: list[str], names: list[str], cells_dir: Pa
         for group, kind, table, constraint, _ in _groups(results[corner]):
             if constraint in wanted:
                 stacks.setdefault((group, kind, constraint), []).append(table)
-    entries = [(group, kind, constraint, i, j, np.stack(stacked)[:, i, j])
-               for (group, kind, constraint), stacked in stacks.items()
-               for i, j in np.ndindex(np.stack(stacked).shape[1:])]
+    stacked = {key: np.stack(tables) for key, tables in stacks.items()}
+    entries = [(group, kind, constraint, i, j, stack[:, i, j])
+               for (group, kind, constraint), stack in stacked.items() for i, j in np.ndindex(stack.shape[1:])]
 
     # Take the entries in worker processes where more than one is asked for
     jobs = [(names, dvth_v, vwin_v, t) for *_, t in entries]

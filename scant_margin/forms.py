@@ -208,9 +208,9 @@ class Form:
     laws: tuple = ()  # names in LAWS, tried in this order
     accept_ps: float | None = None  # a law's acceptance at its own points; None: the law alone
 
-    def choose(self, dvth_v, vwin_v, t, fitted: dict | None = None) -> tuple[str, tuple | None]:
+    def choose(self, dvth_v, vwin_v, t, fitted: dict | None = None, accept=None) -> tuple[str, tuple | None]:
         """(law, params) of the law taken, or ("lattice", None); `fitted` caches each law's fit on
-        the same points."""
+        the same points; `accept(t, predicted)` may replace the test against `accept_ps`."""
         fitted = {} if fitted is None else fitted
         for name in self.laws:
             if name not in fitted:
@@ -218,8 +218,10 @@ class Form:
             params = fitted[name]
             if params is None:
                 continue
-            own = np.abs(law_value(name, params, dvth_v, vwin_v) - t)
-            if self.accept_ps is None or np.all(own <= self.accept_ps):
+            predicted = law_value(name, params, dvth_v, vwin_v)
+            if self.accept_ps is None:
+                return name, params
+            if accept(t, predicted) if accept else np.all(np.abs(predicted - t) <= self.accept_ps):
                 return name, params
 
         # Take the last law that fitted where there is no lattice part

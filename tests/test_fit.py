@@ -21,7 +21,7 @@ def _volts(corner: str) -> tuple[float, float]:
 
 def _fit_set_values(law, corners=FIT_CORNERS):
     dvth_v, vwin_v = (np.array(x) for x in zip(*(_volts(c) for c in corners)))
-    return dvth_v, vwin_v, fit.alpha_power(law, dvth_v, vwin_v)
+    return dvth_v, vwin_v, forms.alpha_power(law, dvth_v, vwin_v)
 
 
 # ---------------------------------------------------------------- one entry
@@ -31,8 +31,8 @@ def _fit_set_values(law, corners=FIT_CORNERS):
 def test_fit_of_an_alpha_power_law_recovers_held_out_value(corner):
     model = fit.fit_entry(*_fit_set_values(LAW), constraint=False)
     assert model.form == "alpha"
-    assert fit.alpha_power(model.params, *_volts(corner)) == pytest.approx(
-        fit.alpha_power(LAW, *_volts(corner)), rel=1e-3)
+    assert forms.alpha_power(model.params, *_volts(corner)) == pytest.approx(
+        forms.alpha_power(LAW, *_volts(corner)), rel=1e-3)
 
 
 def test_kinked_entry_falls_back_to_pchip():
@@ -137,7 +137,7 @@ def _entry_law(kind: str, i: int, j: int):
 
 
 def _law_value(kind, i, j, corner):
-    return float(fit.alpha_power(_entry_law(kind, i, j), *_volts(corner)))
+    return float(forms.alpha_power(_entry_law(kind, i, j), *_volts(corner)))
 
 
 def _pin_cap(corner):
@@ -198,7 +198,7 @@ def test_predicted_delay_at_dv25_vw600_is_the_alpha_power_formula(cells_dir):
     k, vt, a, t0 = entry["params"]
     dvth, vwin = 0.025, 0.600
     expected = k * vwin / (vwin - vt - dvth) ** a + t0
-    assert fit.alpha_power(entry["params"], dvth, vwin) == pytest.approx(expected, rel=1e-12)
+    assert forms.alpha_power(entry["params"], dvth, vwin) == pytest.approx(expected, rel=1e-12)
     predicted = fit.predict_cell(fitted, "dv25_vw600", cells_dir)
     assert predicted["arcs"][0]["tables"]["cell_rise"][1][0] == pytest.approx(expected, rel=1e-12)
     # Check the fitted formula against the characterised value at this fit point
@@ -326,7 +326,7 @@ def _constraint_law(corner: str, i: int, j: int, kind: str) -> float:
     """A distinct law per entry and kind, so that no two corners of a table are alike."""
     k, vt, a, t0 = CONSTRAINT_LAW
     scale = 1.0 + 0.25 * i + 0.5 * j + (0.1 if kind == "fall_constraint" else 0.0)
-    return float(fit.alpha_power((k * scale, vt + 0.01 * j, a, t0 + 3.0 * i - 2.0 * j), *_volts(corner)))
+    return float(forms.alpha_power((k * scale, vt + 0.01 * j, a, t0 + 3.0 * i - 2.0 * j), *_volts(corner)))
 
 
 def _write_constraint_cells(cells_dir, value) -> None:

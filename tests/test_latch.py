@@ -10,7 +10,7 @@ import latch_case as case
 import pytest
 from liberty.parser import parse_liberty
 
-from scant_margin import aging, characterise, constraints, fit, kit, liberty, pulse_width as pw, search
+from scant_margin import aging, characterise, constraints, fit, forms, kit, liberty, pulse_width as pw, search
 from scant_margin.errors import LibertyError, TableError
 
 CORNER = "dv50_vw500"
@@ -324,7 +324,7 @@ def test_fit_predicts_the_one_kind_of_a_latch_group_off_the_grid(tmp_path, corne
     # Take values of the fit's own alpha-power form, so that only the one-kind group is judged
     def law(when, j, dvth_mv, vwin_mv):
         params = (30.0 + 4.0 * j + (3.0 if when == "!D" else 0.0), 0.2, 1.3 + 0.02 * j, 5.0 + 0.5 * j)
-        return float(fit.alpha_power(params, dvth_mv / 1000, vwin_mv / 1000))
+        return float(forms.alpha_power(params, dvth_mv / 1000, vwin_mv / 1000))
 
     for point in aging.fit_points():
         result = case.latch_result(point.name, LOW)

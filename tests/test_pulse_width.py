@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from scant_margin import aging, characterise, check_constraints as cc, cli, fit, kit, liberty, pulse_width as pw
-from scant_margin import report, run, search
+from scant_margin import forms, report, run, search
 from scant_margin.errors import LibertyError, RunError, ScantError, TableError
 
 FLOP = case.FLOP
@@ -344,7 +344,7 @@ def pulse_groups(corner: str, offset: float = 0.0) -> list:
     point = aging.parse_corner(corner)
     out = []
     for g in pw.shipped_groups(FLOP):
-        tables = {kind: [float(fit.alpha_power(law(g.when, kind, j), point.dvth_mv / 1000, point.vwin_mv / 1000))
+        tables = {kind: [float(forms.alpha_power(law(g.when, kind, j), point.dvth_mv / 1000, point.vwin_mv / 1000))
                          + offset for j in range(len(SLEWS))] for kind in pw.KIND.values()}
         out.append({"pin": "CLK", "related_pin": "CLK", "timing_type": pw.TIMING_TYPE, "when": g.when,
                     "sdf_cond": g.sdf_cond, "index_1": SLEWS, "tables": tables,
@@ -381,7 +381,7 @@ def test_fit_predicts_a_one_dimensional_table_off_the_grid(fit_cells, corner):
     for group in predicted["pulse_width"]:
         for kind, values in group["tables"].items():
             assert len(values) == len(SLEWS) and not isinstance(values[0], list)
-            expected = [fit.alpha_power(law(group["when"], kind, j), point.dvth_mv / 1000, point.vwin_mv / 1000)
+            expected = [forms.alpha_power(law(group["when"], kind, j), point.dvth_mv / 1000, point.vwin_mv / 1000)
                         for j in range(len(SLEWS))]
             assert values == pytest.approx(expected, abs=0.01)
     assert len({v for g in predicted["pulse_width"] for t in g["tables"].values() for v in t}) == 28
