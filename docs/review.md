@@ -31,7 +31,7 @@ run in the run named with it.
 | R15 | DFFHQNx1 at two fit points in CI: no fit, no flop at a held-out corner | CI characterises DFFHQNx1 at the nine fit points on the shipped constraint index, fits it and writes it into every held-out library where its constraint tables meet 2 ps against direct searches: 15 of 16 in the clean-clone CI run of commit 892c3d8, the gate's worst +1.40 ps; dv50_vw550 misses by +2.03 ps and stands on signoff/pending. |
 | R16 | an enabled clock-gate probe passed on a clipped GCLK | not built yet (ICGx1); pending `scant-margin:cells:ICGx1_ASAP7_75t_R`, `scant-margin:arc-classes:clock-gate`. |
 | R17 | thresholds at pct·Vdd and a writer that swaps rise and fall constraints go unseen | `tests/test_constraint_sweep_aged.py` at commit af16918: at dv50_vw500, 320 ps data slew, 5 ps clock slew, both data edges, one setup_rising and one hold_rising entry, a sweep whose decks, edges and thresholds are written in the test agrees with the search within 0.16 ps, and the same sweep with the data threshold at pct·Vdd lands 36–41 ps away (figures in reports/accuracy.md). The test first found the relaxed setup run 9.58 ps off (its data held from the operating point); a setup's relaxed run is now the probe deck with the data 1 ns ahead. `tests/test_check_constraints.py` and `tests/test_libraries_step.py`: check-constraints reads the Liberty file as written, a copy with `rise_constraint` and `fall_constraint` swapped fails, an entry moved 2.1 ps fails and 1.9 ps passes, a search that raises fails, and the libraries step renames a held-out library only after its judgement, leaving a failing cell out. For the negative-edge flop, `tests/test_constraint_sweep_falling.py` (DFFLQNx2, dv50_vw500, 320 ps data slew, 5 ps clock slew, both data edges; run at fb49086): setup_falling 124.13 and 167.06 ps, hold_falling −84.19 and −136.02 ps, each within 0.13 ps of the test's own sweep, which moves 36–41 ps with a data threshold at pct·Vdd. Pulse width: row S4. The latches (`tests/test_latch_sweep.py`, merged at commit 585cee0, run by the helper that wrote it at commit ca2a1b3): at dv50_vw500, 320 ps data slew, 5 ps clock slew, both data edges, one setup and one hold entry of each latch, a sweep in 0.1 ps steps with the test's own deck, edges and thresholds agrees with the search within 0.22 ps on all eight entries (DHLx1 setup +0.100/+0.150, hold +0.067/−0.057 ps; DLLx1 setup +0.050/+0.216, hold −0.048/+0.202 ps, data rising/falling); with the data threshold at pct·Vdd every one of the eight moves past 1 ps; a probe 0.2 ps tighter than the searched value fails and 0.2 ps looser passes at all eight. Those figures were taken with the probes' step of 1/200 of the run; commit 585cee0 steps them by at most 5 ps and the same tests pass there. |
-| R18 | probe counts, a form rejected on held-out values, a corner silently without its path gate | the fit forms are compared by leave-one-out error over the nine fit points only (`scant-margin fit-forms`, `tests/test_forms.py`); the constraint fallback in 1/(vwin − 0.25 V) was taken on that measure from the fit points of the build of commit 84582a7 (reports/accuracy.md); at commit 8051998 `fit-forms --tables constraints` compared thirteen forms over the four clocked cells of a release build, over all nine points and over the five between two others; the form it ranked first (the law alone, vt at most 0.25 V) left 32 (cell, corner) pairs out of the held-out libraries against 8, so the form in use was kept and the held-out results were used once, to refuse it (reports/accuracy.md, "Constraints at the slowest clock slew"); a cell left out of a library stands on signoff/pending by name with its error. The path gate is not built yet (pending `scant-margin:build:correlation`). |
+| R18 | probe counts, a form rejected on held-out values, a corner silently without its path gate | the fit forms are compared by leave-one-out error over the nine fit points only (`scant-margin fit-forms`, `tests/test_forms.py`); the constraint fallback in 1/(vwin − 0.25 V) was taken on that measure from the fit points of the build of commit 84582a7 (reports/accuracy.md); at commit 8051998 `fit-forms --tables constraints` compared thirteen forms over the four clocked cells of a release build, over all nine points and over the five between two others; the form it ranked first (the law alone, vt at most 0.25 V) left 32 (cell, corner) pairs out of the held-out libraries of the release build of commit 8051998 against 8, so the form in use was kept and the held-out results were used once, to refuse it (reports/accuracy.md, "Constraints at the slowest clock slew"); a cell left out of a library stands on signoff/pending by name with its error. The path gate is not built yet (pending `scant-margin:build:correlation`). |
 | R19 | derates per library cell, not per cell class | not built yet: `derate.py` (pending `scant-margin:build:derates`). |
 
 ## Second review (S1–S4)

@@ -110,16 +110,16 @@ by up to 5.7 ps, so the entry falls back to the piecewise-cubic lattice, which p
 41.71 ps. DHLx1's `setup_falling` entries at the 320 ps clock have a similar shape.
 
 The trip point named in the issue is not the cause. A DC sweep of the clock input inverter, the same
-two-fin pair at the clock pin of DLLx1, DHLx1 and DFFHQNx1, run on the aged netlists at all 25 grid
-points by a script outside the repository, puts its switching point at 0.4964 of the window above
+two-fin pair at the clock pin of DLLx1, DHLx1 and DFFHQNx1, run on the aged netlists of commit 0959cb7 at all 25 grid
+points by a script outside the repository (2026-12-20), puts its switching point at 0.4964 of the window above
 Vss at dv0_vw700 and 0.5114 at dv50_vw500. Near mid-swing the header's 320 ps driver edge takes
 3.88 ps for each 1% of the window, so the switching point moves the stage by −1.4 to +4.4 ps over the
 whole grid. It does so smoothly, and a quadratic along the window through the three fit windows finds it
 at dv0_vw550 within 0.06 ps. What moves with the ramp is the stage's delay itself. From CLK at 50% to
 the inverter's output at mid-window, the 320 ps edge takes 32.7 ps longer than the 5 ps edge at
-dv0_vw700 and 140.4 ps longer at dv50_vw500 (same script). The probes' own resolution is not the cause
-either. A sweep of the DLLx1 entry at dv0_vw700 and dv0_vw500 with the probe's step at 0.5 ps in
-place of 5 ps moves the crossing by 0.4 ps, with smooth push-out curves near it.
+dv0_vw700 and 140.4 ps longer at dv50_vw500 (a second such script, the same day). The probes' own resolution is not the cause
+either. A sweep of the DLLx1 entry at dv0_vw700 and dv0_vw500 with the probe deck of commit 0959cb7 (a
+script outside the repository, 2026-12-20), its step at 0.5 ps in place of 5 ps, moves the crossing by 0.4 ps, with smooth push-out curves near it.
 
 ### Forms compared
 
