@@ -128,3 +128,13 @@ def supplies(vwin_mv: float, grid: dict | None = None) -> Supplies:
     vdd = nominal - droop * share
     vss = droop * (1.0 - share)
     return Supplies(round(vdd, 9), round(vss, 9))
+
+
+def neighbour_fit_points(corner: str) -> tuple[str, str]:
+    """The fresh and the most aged fit point in the fit window nearest the held-out point's window."""
+    point = grid_point(corner)
+    fits = fit_points()
+    windows = sorted({p.vwin_mv for p in fits})
+    window = min(windows, key=lambda w: (abs(w - point.vwin_mv), w))
+    shifts = sorted({p.dvth_mv for p in fits})
+    return corner_name(shifts[0], window), corner_name(shifts[-1], window)

@@ -67,11 +67,11 @@ def pwl_edge(header: kit.Header, slew_ps: float, rising: bool, sup: aging.Suppli
     return [(t0 + t, sup.vss + s * sup.window) for t, s in zip(times, share)]
 
 
-def _pwl_text(points) -> str:
+def pwl_text(points) -> str:
     return " ".join(f"{t:.6g}p {v:.6g}" for t, v in points)
 
 
-def _ports(cell: str, nodes: dict) -> str:
+def port_nodes(cell: str, nodes: dict) -> str:
     """Nodes in the .subckt's port order; every port must be given a node."""
     ports = kit.cell_ports(cell)
     missing = [p for p in ports if p not in nodes]
@@ -80,7 +80,7 @@ def _ports(cell: str, nodes: dict) -> str:
     return " ".join(nodes[p] for p in ports)
 
 
-def _side_sources(side: dict, sup: aging.Supplies) -> tuple[str, dict]:
+def side_sources(side: dict, sup: aging.Supplies) -> tuple[str, dict]:
     lines, nodes = [], {}
     for pin, level in sorted(side.items()):
         if level not in (0, 1):
@@ -99,7 +99,7 @@ def arc_deck(cell: str, arc: kit.Arc, point: Point, header: kit.Header,
         raise TableError(f"E504 arc {arc.related_pin}->{arc.pin} of {cell}: sense "
                          f"'{arc.timing_sense}' has no single output edge")
     spec = kit.cell_spec(cell)
-    side_text, nodes = _side_sources(arc.side, sup)
+    side_text, nodes = side_sources(arc.side, sup)
     nodes.update({"VDD": "vdd", "VSS": "vss", arc.related_pin: "in", arc.pin: "out"})
     edge = pwl_edge(header, slew_ps, in_rising, sup, T_START_PS)
     pwl = [(0.0, edge[0][1])] + edge
@@ -113,7 +113,7 @@ def arc_deck(cell: str, arc: kit.Arc, point: Point, header: kit.Header,
         cell=cell, related_pin=arc.related_pin, pin=arc.pin, in_edge=in_key, out_edge=out_key,
         slew_ps=f"{slew_ps:g}", load_ff=f"{load_ff:g}", corner=point.corner, temp_c=f"{point.temp_c:g}",
         models=point.models, netlist=point.netlist, vdd=f"{sup.vdd:.6g}", vss=f"{sup.vss:.6g}",
-        side_sources=side_text, pwl=_pwl_text(pwl), ports=_ports(cell, nodes),
+        side_sources=side_text, pwl=pwl_text(pwl), ports=port_nodes(cell, nodes),
         cell_options=f" {spec.options}" if spec.options else "",
         tstep_ps=f"{TSTEP_PS:g}", tmax_ps=f"{pwl[-1][0] + RUN_SLACK_PS:.6g}",
         stop_cmp=">" if out_rising else "<", v_stop=f"{sup.level(past):.6g}",
@@ -204,7 +204,7 @@ def start_state_deck(spec: kit.CellSpec, point: Point, data: int, storage: str, 
         corner=point.corner, temp_c=f"{point.temp_c:g}", models=point.models, netlist=point.netlist,
         options=options, vdd=f"{sup.vdd:.6g}", vss=f"{sup.vss:.6g}",
         clock_level=f"{sup.vss if clocked.clock_edge == 'rise' else sup.vdd:.6g}",
-        data_level=f"{sup.vdd if data else sup.vss:.6g}", ports=_ports(spec.name, nodes), storage=storage,
+        data_level=f"{sup.vdd if data else sup.vss:.6g}", ports=port_nodes(spec.name, nodes), storage=storage,
     )
     return run.Job(deck, deck_template("start_state").substitute(values), (), files=("start.raw",))
 
@@ -245,7 +245,7 @@ def clock_arc_deck(spec: kit.CellSpec, arc: kit.Arc, point: Point, header: kit.H
         raise TableError(f"E514 cell {spec.name} has no [clocked] description")
     q_new = captured_output(clocked, data)
     clk_rising = clocked.clock_edge == "rise"
-    side_text, nodes = _side_sources({clocked.data: data}, sup)
+    side_text, nodes = side_sources({clocked.data: data}, sup)
     nodes.update({"VDD": "vdd", "VSS": "vss", clocked.clock: "clk", arc.pin: "out"})
     storage = storage_lines(clocked, 1 - q_new, q_new, sup)
     edge = pwl_edge(header, slew_ps, clk_rising, sup, T_START_PS)
@@ -258,7 +258,7 @@ def clock_arc_deck(spec: kit.CellSpec, arc: kit.Arc, point: Point, header: kit.H
         cell=spec.name, clock=clocked.clock, pin=arc.pin, clock_edge=in_key, data_pin=clocked.data,
         data_level=data, slew_ps=f"{slew_ps:g}", load_ff=f"{load_ff:g}", corner=point.corner, temp_c=f"{point.temp_c:g}",
         models=point.models, netlist=point.netlist, vdd=f"{sup.vdd:.6g}", vss=f"{sup.vss:.6g}",
-        side_sources=side_text, pwl=_pwl_text([(0.0, edge[0][1])] + edge), ports=_ports(spec.name, nodes),
+        side_sources=side_text, pwl=pwl_text([(0.0, edge[0][1])] + edge), ports=port_nodes(spec.name, nodes),
         storage=storage,
         start=start if start is not None else nodeset_of(
             start_state_deck(spec, point, data, storage, "", load_ff, arc.pin, "clk_to_q_start"), storage,
@@ -405,7 +405,7 @@ def refine_arc(cell: str, arc: kit.Arc, points: list[Point], header: kit.Header)
 # ---------------------------------------------------------------- pin capacitance and leakage
 
 
-def _pin_side(spec: kit.CellSpec, pin: str) -> dict:
+def pin_side(spec: kit.CellSpec, pin: str) -> dict:
     """Side levels while a pin moves: those of its first arc, so the output switches (Miller); a
     clocked cell's data pin moves with the clock at rest (a flop's master open, a latch closed) and its
     clock with data low."""
@@ -438,7 +438,7 @@ def pin_cap_deck(spec: kit.CellSpec, pin: str, point: Point, header: kit.Header,
                  slew_ps: float, load_ff: float, side: dict | None = None) -> run.Job:
     """Charge into a pin over its rise and fall; `side` overrides the other pins' levels."""
     sup = point.supplies
-    side_text, nodes = _side_sources(_pin_side(spec, pin) if side is None else side, sup)
+    side_text, nodes = side_sources(pin_side(spec, pin) if side is None else side, sup)
     nodes.update({"VDD": "vdd", "VSS": "vss", pin: "in"})
     loads = []
     for out in spec.outputs:
@@ -452,7 +452,7 @@ def pin_cap_deck(spec: kit.CellSpec, pin: str, point: Point, header: kit.Header,
     values = dict(
         cell=spec.name, pin=pin, slew_ps=f"{slew_ps:g}", corner=point.corner, temp_c=f"{point.temp_c:g}", models=point.models,
         netlist=point.netlist, vdd=f"{sup.vdd:.6g}", vss=f"{sup.vss:.6g}", side_sources=side_text,
-        pwl=_pwl_text(pwl), ports=_ports(spec.name, nodes), loads="\n".join(loads),
+        pwl=pwl_text(pwl), ports=port_nodes(spec.name, nodes), loads="\n".join(loads),
         tstep_ps=f"{TSTEP_PS:g}", tmax_ps=f"{end:.6g}", **op_aid(spec),
         t_rise_from=f"{T_START_PS - 1:g}", t_rise_to=f"{settle - 1:.6g}",
         t_fall_from=f"{settle - 1:.6g}", t_fall_to=f"{end - 1:.6g}",
@@ -552,7 +552,7 @@ def leakage_deck(spec: kit.CellSpec, state: dict, point: Point) -> run.Job:
     storage = storage.replace("{vdd}", f"{sup.vdd:.6g}").replace("{vss}", f"{sup.vss:.6g}")
     values = dict(cell=spec.name, state=when_text(state), corner=point.corner, temp_c=f"{point.temp_c:g}",
                   models=point.models, netlist=point.netlist, vdd=f"{sup.vdd:.6g}", vss=f"{sup.vss:.6g}",
-                  side_sources="\n".join(lines), ports=_ports(spec.name, nodes), power_sum=f"-({power})",
+                  side_sources="\n".join(lines), ports=port_nodes(spec.name, nodes), power_sum=f"-({power})",
                   power_reaching=reaching, storage=storage, out_node=f"out_{spec.outputs[0].lower()}",
                   tstep_ps=f"{LEAK_STEP_PS:g}", t_settle_ps=f"{LEAK_T_SETTLE_PS:g}",
                   t_end_ps=f"{LEAK_T_END_PS:g}", t_run_ps=f"{LEAK_T_END_PS + LEAK_STEP_PS:g}")
@@ -626,34 +626,6 @@ def index_path(cell: str) -> Path:
     return INDEX_DIR / f"{cell}.json"
 
 
-def refine_cell(cell: str, corners: list[str], refine_constraints: bool = True) -> dict:
-    """Refine every arc's and constraint's index over the given fit points; store the index in
-    build/index/CELL.json and the constraint tables searched on it in build/index/CELL.CORNER.json.
-    Without `refine_constraints` the constraint tables keep the shipped index."""
-    # Import late: constraints.py imports this module
-    from . import constraints
-
-    fit = {p.name for p in aging.fit_points()}
-    outside = [c for c in corners if c not in fit]
-    if outside:
-        raise TableError(f"E508 index refinement takes fit points only; {outside} are not")
-    spec = kit.cell_spec(cell)
-    header = kit.read_header(spec.group)
-    points = [point_for(cell, c) for c in corners]
-    result = {}
-    for arc in spec.arcs:
-        idx = refine_arc(cell, arc, points, header)
-        result[f"{arc.related_pin}->{arc.pin}"] = idx.__dict__
-    if refine_constraints:
-        result.update(constraints.refine_constraints(cell, corners, points, header))
-    else:
-        result.update(constraints.shipped_constraint_index(cell, corners))
-    path = index_path(cell)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    _write_json(path, result)
-    return result
-
-
 def read_index(cell: str) -> dict:
     path = index_path(cell)
     if not path.exists():
@@ -664,71 +636,13 @@ def read_index(cell: str) -> dict:
         raise TableError(f"E510 {path} is garbled: {exc}") from exc
 
 
-def _indexed(index: dict, key: str, cell: str) -> tuple[list, list, list]:
+def indexed(index: dict, key: str, cell: str) -> tuple[list, list, list]:
     if key not in index:
         raise TableError(f"E511 index of {cell} has no {key}")
     return index[key]["index_1"], index[key]["index_2"], index[key]["misses"]
 
 
-def characterise_cell(cell: str, corner: str, pulse_width: bool = True) -> Path:
-    """All tables, pin capacitances and leakage of a cell at a grid point: build/cells/CORNER/CELL.json.
-    Without `pulse_width` a flop's or latch's min_pulse_width tables are not searched."""
-    # Import late: constraints.py and pulse_width.py import this module
-    from . import constraints, pulse_width as pulse
-
-    spec = kit.cell_spec(cell)
-    header = kit.read_header(spec.group)
-    index = read_index(cell)
-    point = point_for(cell, corner)
-    arcs = []
-    for arc in spec.arcs:
-        x1, x2, misses = _indexed(index, f"{arc.related_pin}->{arc.pin}", cell)
-        tables = arc_tables(cell, arc, point, header, x1, x2)
-        arcs.append({"related_pin": arc.related_pin, "pin": arc.pin, "timing_sense": arc.timing_sense,
-                     "timing_type": arc.timing_type, "index_1": x1, "index_2": x2, "misses": misses,
-                     "tables": {k: v.tolist() for k, v in tables.items()}})
-    shipped = kit.shipped_cell(cell)
-    first = index[f"{spec.arcs[0].related_pin}->{spec.arcs[0].pin}"]
-    cap_slew = float(np.median(first["index_1"]))
-    leak, leak_left_out = leakage(spec, point)
-    result = {
-        "leakage": leak, "leakage_left_out": leak_left_out,
-        "cell": cell, "corner": corner, "vdd": point.supplies.vdd, "vss": point.supplies.vss,
-        "area": shipped.area, "cell_class": spec.cell_class, "function": spec.function,
-        "inputs": list(spec.inputs), "outputs": list(spec.outputs),
-        "pin_cap_slew_ps": cap_slew, "pins": pin_caps(spec, point, header, cap_slew,
-                                                      first["index_2"][0]),
-        "arcs": arcs,
-        "constraints": constraints.constraints_at(spec, point, header, index),
-    }
-    if spec.is_latch:
-        result["latch"] = latch_group(spec.clocked)
-    elif spec.clocked is not None:
-        result["ff"] = ff_group(spec.clocked)
-    if spec.clocked is not None and pulse_width:
-        result["pulse_width"] = pulse.pulse_width_at(spec, point, header, constraints.on_progress)
-    path = CELLS_DIR / corner / f"{cell}.json"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    _write_json(path, result)
-    return path
-
-
-def ff_group(clocked: kit.Clocked) -> dict:
-    """The Liberty ff group of a flop: clocked_on is the clock, or its complement for a falling edge."""
-    return {"state": list(clocked.state),
-            "clocked_on": clocked.clock if clocked.clock_edge == "rise" else f"!{clocked.clock}",
-            "next_state": clocked.next_state, "clock": clocked.clock}
-
-
-def latch_group(clocked: kit.Clocked) -> dict:
-    """The Liberty latch group: enable is the clock, or its complement for a latch that opens on the
-    falling edge."""
-    return {"state": list(clocked.state),
-            "enable": clocked.clock if clocked.clock_edge == "rise" else f"!{clocked.clock}",
-            "data_in": clocked.next_state, "clock": clocked.clock}
-
-
-def _write_json(path: Path, data) -> None:
+def write_json(path: Path, data) -> None:
     tmp = path.with_suffix(".json.tmp")
     tmp.write_text(json.dumps(data, indent=1))
     tmp.replace(path)

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import aging, characterise, constraints, kit, liberty, pulse_width
+from . import aging, characterise, constraints, kit, liberty, probes, pulse_width, pulse_width_judge
 from .errors import LibertyError, ScantError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,16 +20,6 @@ LIMIT_PS = 2.0
 
 class ConstraintCheckError(ScantError):
     pass
-
-
-def neighbour_fit_points(corner: str) -> tuple[str, str]:
-    """The fresh and the most aged fit point in the fit window nearest the held-out point's window."""
-    point = aging.grid_point(corner)
-    fits = aging.fit_points()
-    windows = sorted({p.vwin_mv for p in fits})
-    window = min(windows, key=lambda w: (abs(w - point.vwin_mv), w))
-    shifts = sorted({p.dvth_mv for p in fits})
-    return aging.corner_name(shifts[0], window), aging.corner_name(shifts[-1], window)
 
 
 def chosen_entries(fresh: np.ndarray, aged: np.ndarray) -> list[tuple[int, int]]:
@@ -89,7 +79,7 @@ def _same_index(stated: list, searched: list) -> bool:
 def judged_entries(cell: str, corner: str, library: Path, cells_dir: Path = CELLS_DIR) -> list[tuple]:
     """(group, kind, value, i, j) of every entry to judge: the entries come from the neighbouring fit
     points' tables, the values and slews from the Liberty file."""
-    fresh_c, aged_c = neighbour_fit_points(corner)
+    fresh_c, aged_c = aging.neighbour_fit_points(corner)
     fresh, aged = _read(cells_dir / fresh_c / f"{cell}.json"), _read(cells_dir / aged_c / f"{cell}.json")
     aged_groups = {_key(con): con for con in aged.get("constraints", [])}
     written = {_key(con): con for con in liberty.read_constraints(library, cell)}
@@ -132,13 +122,13 @@ def check_point(cell: str, corner: str, library: Path, cells_dir: Path = CELLS_D
         raise ConstraintCheckError(f"E555 {cell} at {corner} was not written from the fit")
     check_fingerprints(cell, cells_dir)
     entries = judged_entries(cell, corner, library, cells_dir)
-    entries += pulse_width.judged_entries(cell, corner, library, cells_dir)
+    entries += pulse_width_judge.judged_entries(cell, corner, library, cells_dir)
     point = characterise.point_for(cell, corner)
     pin = {a.related_pin: a.pin for a in spec.arcs}
 
     def direct(entry) -> dict:
-        if isinstance(entry, pulse_width.PulseEntry):
-            return pulse_width.direct_row(entry, cell, corner, point, header, library)
+        if isinstance(entry, pulse_width_judge.PulseEntry):
+            return pulse_width_judge.direct_row(entry, cell, corner, point, header, library)
         con, kind, value, i, j, slope = entry
         ps = constraints.ProbeSetup(spec, pin[con["related_pin"]], con["timing_type"],
                                     kind == "rise_constraint", con["index_1"][i], con["index_2"][j],
@@ -154,10 +144,10 @@ def check_point(cell: str, corner: str, library: Path, cells_dir: Path = CELLS_D
 
     def counted(entry) -> dict:
         row = direct(entry)
-        with constraints._PROGRESS_LOCK:
+        with probes.PROGRESS_LOCK:
             done[0] += 1
-            if constraints.on_progress is not None and (done[0] % 5 == 0 or done[0] == len(entries)):
-                constraints.on_progress(f"{cell} {corner} direct searches: {done[0]} of {len(entries)} entries")
+            if probes.on_progress is not None and (done[0] % 5 == 0 or done[0] == len(entries)):
+                probes.on_progress(f"{cell} {corner} direct searches: {done[0]} of {len(entries)} entries")
         return row
 
     with ThreadPoolExecutor(max_workers=max(1, len(entries))) as pool:

@@ -10,8 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import (aging, characterise, check_constraints, check_tables, constraints, fit, forms, kit, liberty,
-               netlist, pending, pulse_width, report, run)
+from . import (aging, cells, characterise, check_constraints, check_tables, constraints, fit, forms, kit, liberty,
+               netlist, pending, probes, pulse_width, report, run)
 from .errors import ScantError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -138,7 +138,7 @@ def do_refine(a):
     refined = True if a.constraint_index is None else a.constraint_index
     for cell in a.cells:
         t0, before, start = time.time(), dict(run.STATS), len(constraints.CONSTRAINT_RUNS)
-        result = characterise.refine_cell(cell, a.corners, refined)
+        result = cells.refine_cell(cell, a.corners, refined)
         print(f"{cell} refined over {','.join(a.corners)}: {_runs_since(before)}; "
               f"{_entry_runs_since(start, before)}")
         for arc, idx in result.items():
@@ -159,7 +159,7 @@ def do_characterise(a):
         for cell in a.cells:
             t0, before, start = time.time(), dict(run.STATS), len(constraints.CONSTRAINT_RUNS)
             pulse_start = len(pulse_width.PULSE_RUNS)
-            path = characterise.characterise_cell(cell, corner, pulse)
+            path = cells.characterise_cell(cell, corner, pulse)
             print(f"{cell} {corner}: {path.relative_to(ROOT)} ({time.time() - t0:.1f} s; "
                   f"{_runs_since(before)}; {_entry_runs_since(start, before)}; "
                   f"{_pulse_runs_since(pulse_start, before)})")
@@ -391,7 +391,7 @@ def parser() -> argparse.ArgumentParser:
 
 def main(argv=None) -> int:
     ns = parser().parse_args(argv)
-    constraints.on_progress = lambda line: print(line, flush=True)
+    probes.on_progress = lambda line: print(line, flush=True)
     try:
         for flag, checker, _ in ns._args:
             dest = flag.lstrip("-").replace("-", "_")

@@ -277,7 +277,7 @@ def cell_devices(cell: str, netlist: Path | None = None) -> list[str]:
 
 
 @functools.lru_cache(maxsize=None)
-def _parse_library(path: Path):
+def parse_library(path: Path):
     from liberty.parser import parse_liberty
 
     try:
@@ -368,7 +368,7 @@ def read_header(group: str) -> Header:
     """Units, thresholds, slew derate, templates and the normalized driver waveform, read from the shipped
     library of a cell group: none of them is retyped from the kit."""
     path = library_path(group)
-    lib = _parse_library(path)
+    lib = parse_library(path)
     pct = {}
     for key in HEADER_KEYS_PCT:
         if lib[key] is None:
@@ -431,7 +431,7 @@ class ShippedCell:
 def shipped_cell(cell: str) -> ShippedCell:
     spec = cell_spec(cell)
     path = library_path(spec.group)
-    lib = _parse_library(path)
+    lib = parse_library(path)
     try:
         group = lib.get_group("cell", cell)
     except Exception as exc:

@@ -13,10 +13,10 @@ from pathlib import Path
 import numpy as np
 
 from . import aging, kit, run, search
-from .characterise import (CELLS_DIR, ROOT, T_START_PS, Point, _ports, captured_output, deck_template,
-                           nodeset_of, point_for, pwl_edge, storage_lines)
-from .constraints import (PROBE_OPTIONS, REFERENCE_CORNER, add_tools, constraint_load, nearest_built, probe_step,
-                          threshold_time)
+from .characterise import (CELLS_DIR, ROOT, T_START_PS, Point, captured_output, deck_template, nodeset_of,
+                           point_for, port_nodes, pwl_edge, storage_lines)
+from .probes import (PROBE_OPTIONS, add_tools, constraint_load, nearest_built, probe_step, reference_point,
+                     threshold_time)
 from .errors import RunError, TableError
 
 TIMING_TYPE = "min_pulse_width"
@@ -74,7 +74,7 @@ def shipped_groups(cell: str) -> list[ShippedPulseGroup]:
     if spec.clocked is None:
         raise TableError(f"E594 cell {cell} has no [clocked] description, so no clock pin")
     path = kit.library_path(spec.group)
-    group = kit._parse_library(path).get_group("cell", cell)
+    group = kit.parse_library(path).get_group("cell", cell)
     if group is None:
         raise TableError(f"E594 shipped Liberty {path} has no cell {cell}")
     header = kit.read_header(spec.group)
@@ -181,7 +181,7 @@ def start_deck(setup: PulseSetup, point: Point, options: str = PROBE_OPTIONS) ->
         corner=point.corner, temp_c=f"{point.temp_c:g}", models=point.models, netlist=point.netlist,
         options=options, vdd=f"{sup.vdd:.6g}", vss=f"{sup.vss:.6g}",
         clock_level=f"{sup.vss if setup.high else sup.vdd:.6g}",
-        data_level=f"{sup.vdd if setup.data else sup.vss:.6g}", ports=_ports(setup.spec.name, _nodes(setup)),
+        data_level=f"{sup.vdd if setup.data else sup.vss:.6g}", ports=port_nodes(setup.spec.name, _nodes(setup)),
         storage=_storage(setup, sup),
     )
     return run.Job("pulse_width_start", deck_template("pulse_width_start").substitute(values), (),
@@ -255,7 +255,7 @@ def pulse(setup: PulseSetup, header: kit.Header, sup: aging.Supplies, width_ps: 
     return Pulse([(0.0, points[0][1])] + points, trip_first, trip_second, capture, second[-1][0])
 
 
-def _pwl_text(points) -> str:
+def pulse_pwl_text(points) -> str:
     return " ".join(f"{t:.4f}p {v:.6g}" for t, v in points)
 
 
@@ -280,8 +280,8 @@ def pulse_deck(setup: PulseSetup, point: Point, header: kit.Header, width_ps: fl
         clock_start=f"{shape.points[0][1]:.6g}", capture="first" if setup.capture_at_first_edge else "closing",
         pin=setup.pin, holder="latch" if setup.spec.is_latch else "flop", models=point.models,
         netlist=point.netlist, probe_options=options,
-        vdd=f"{sup.vdd:.6g}", vss=f"{sup.vss:.6g}", clock_pwl=_pwl_text(shape.points),
-        data_level=f"{sup.vdd if setup.data else sup.vss:.6g}", ports=_ports(setup.spec.name, _nodes(setup)),
+        vdd=f"{sup.vdd:.6g}", vss=f"{sup.vss:.6g}", clock_pwl=pulse_pwl_text(shape.points),
+        data_level=f"{sup.vdd if setup.data else sup.vss:.6g}", ports=port_nodes(setup.spec.name, _nodes(setup)),
         load_ff=f"{setup.load_ff:g}", storage=_storage(setup, sup),
         start=start_nodeset(setup, point) if start is None else start,
         tstep_ps=f"{probe_step(t_end):g}", t_end_ps=f"{t_end:.6g}", t_run_ps=f"{t_end + 1.0:.6g}",
@@ -493,8 +493,7 @@ def constraint_fingerprint(cell: str) -> str:
     digest = hashlib.sha256()
 
     # Render the probe and start decks of each pulse level searched at one reference entry
-    sup = aging.supplies(aging.parse_corner(REFERENCE_CORNER).vwin_mv)
-    point = Point(REFERENCE_CORNER, sup, Path("NETLIST"), kit.kit_path("models"), kit.nominal_temperature(spec.group))
+    point = reference_point(cell)
     groups = shipped_groups(cell)
     data = groups[0].data_level(spec.clocked)
     for high in (h for h in (True, False) if any(h in g.levels for g in groups)):
@@ -507,106 +506,3 @@ def constraint_fingerprint(cell: str) -> str:
     digest.update(f"{search.PUSH_OUT} {search.RESOLUTION_PS} {search.MAX_RUNS} {WIDE_PULSE_PS} "
                   f"{WIDE_SETTLE_PS}".encode())
     return digest.hexdigest()[:16]
-
-
-# ---------------------------------------------------------------- judged at held-out points
-
-
-def chosen_entries(fresh, aged) -> list[int]:
-    """Both ends, the centre, and the entries of highest and lowest aged-minus-fresh change."""
-    fresh, aged = np.asarray(fresh, dtype=float), np.asarray(aged, dtype=float)
-    if fresh.shape != aged.shape or fresh.ndim != 1 or len(fresh) < 2:
-        raise TableError(f"E625 min_pulse_width fit tables of shape {fresh.shape} and {aged.shape} do not pair")
-    n = len(fresh)
-    change = aged - fresh
-    return list(dict.fromkeys([0, n - 1, n // 2, int(np.argmax(change)), int(np.argmin(change))]))
-
-
-def _read(path: Path) -> dict:
-    try:
-        return json.loads(path.read_text())
-    except OSError as exc:
-        raise TableError(f"E595 result {path} is missing") from exc
-    except json.JSONDecodeError as exc:
-        raise TableError(f"E595 result {path} is garbled: {exc}") from exc
-
-
-def check_fingerprints(cell: str, cells_dir: Path = CELLS_DIR) -> str:
-    """Refuse fit-point pulse-width tables searched under another fingerprint than the direct searches'."""
-    current = constraint_fingerprint(cell)
-    for point in aging.fit_points():
-        path = cells_dir / point.name / f"{cell}.json"
-        for group in _read(path).get("pulse_width", []):
-            stored = group.get("constraint_fingerprint")
-            if stored != current:
-                raise TableError(
-                    f"E597 min_pulse_width when {group.get('when')} of {cell} at fit point {point.name} ({path}) "
-                    f"was searched under fingerprint {stored}, the direct searches run under {current}: a fit and "
-                    "its judge must share decks, options, netlist writer, models and tools; rebuild the fit points")
-    return current
-
-
-@dataclass(frozen=True)
-class PulseEntry:
-    """One entry of a written min_pulse_width table to judge by a direct search."""
-
-    when: str
-    kind: str
-    j: int  # index into the clock slews
-    clock_slew_ps: float
-    value_ps: float  # as the Liberty file states it
-    slope: float | None
-    i: int  # the when state's place among the cell's groups
-
-
-def judged_entries(cell: str, corner: str, library: Path, cells_dir: Path = CELLS_DIR) -> list[PulseEntry]:
-    """The entries to judge: chosen from the neighbouring fit points' tables, with the values and
-    slews that the Liberty file states. A cell whose fit points hold no pulse-width table has none."""
-    from .check_constraints import neighbour_fit_points  # that module imports this one
-
-    fresh_c, aged_c = neighbour_fit_points(corner)
-    fresh = _read(cells_dir / fresh_c / f"{cell}.json").get("pulse_width", [])
-    aged = {g.get("when"): g for g in _read(cells_dir / aged_c / f"{cell}.json").get("pulse_width", [])}
-    if not fresh and not aged:
-        return []
-    check_fingerprints(cell, cells_dir)
-    from .liberty import read_pulse_widths
-
-    written = {g["when"]: g for g in read_pulse_widths(library, cell)}
-    entries = []
-    for i, group in enumerate(fresh):
-        when = group.get("when")
-        if when not in aged:
-            raise TableError(f"E595 min_pulse_width when {when!r} of {cell} is at fit point {fresh_c} but not at "
-                             f"{aged_c} ({cells_dir})")
-        stated = written.get(when)
-        # Judge the kinds the fit points hold: a latch's groups hold its transparent pulse alone
-        for kind in (k for k in KIND.values() if k in group.get("tables", {})):
-            fresh_values = stored_table(group, kind, f"{cells_dir / fresh_c / cell}.json")
-            aged_values = stored_table(aged[when], kind, f"{cells_dir / aged_c / cell}.json")
-            if stated is None or kind not in stated["tables"]:
-                raise TableError(f"E598 Liberty file {library} lacks {kind} of min_pulse_width when {when} of {cell} "
-                                 f"pin {group.get('pin')}, which the fit points hold")
-            if len(stated["index_1"]) != len(group["index_1"]) or not np.allclose(
-                    stated["index_1"], group["index_1"], rtol=1e-5, atol=1e-9):
-                raise TableError(f"E599 Liberty file {library} states {kind} of min_pulse_width when {when} of {cell} "
-                                 f"on index_1 {stated['index_1']}; the fit points hold {group['index_1']}")
-            slopes = aged[when].get("slopes", {}).get(kind)
-            for j in chosen_entries(fresh_values, aged_values):
-                entries.append(PulseEntry(when, kind, j, float(stated["index_1"][j]),
-                                          float(stated["tables"][kind][j]), slopes[j] if slopes else None, i))
-    return entries
-
-
-def direct_row(entry: PulseEntry, cell: str, corner: str, point: Point, header: kit.Header,
-               library: Path) -> dict:
-    """A direct search of one entry against the value that the Liberty file states."""
-    spec = kit.cell_spec(cell)
-    data = ShippedPulseGroup(spec.clocked.clock, spec.clocked.clock, entry.when, entry.when, "").data_level(spec.clocked)
-    setup = PulseSetup(spec, output_pin(spec), entry.kind == KIND[True], data, entry.clock_slew_ps,
-                       constraint_load(cell))
-    found = search_entry(setup, point, header, [entry.value_ps], entry.slope)
-    return {"cell": cell, "corner": corner, "timing_type": TIMING_TYPE, "table": entry.kind, "i": entry.i,
-            "j": entry.j, "data_slew_ps": float("nan"), "clock_slew_ps": entry.clock_slew_ps,
-            "table_ps": entry.value_ps, "direct_ps": found.margin_ps, "error_ps": entry.value_ps - found.margin_ps,
-            "runs": found.runs, "library": str(library), "when": entry.when}

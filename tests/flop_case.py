@@ -3,7 +3,7 @@ import json
 
 import numpy as np
 
-from scant_margin import aging, characterise, constraints, kit, search
+from scant_margin import aging, cells, constraints, kit, search
 
 FLOP = "DFFHQNx1_ASAP7_75t_R"
 HELD_OUT = "dv37p5_vw550"  # its neighbouring fit points are dv0_vw500 and dv50_vw500
@@ -57,7 +57,7 @@ def flop_result(corner: str, predicted: bool, cell: str = FLOP) -> dict:
                        for p in spec.inputs},
               "leakage": [{"when": "!CLK&!D", "value": 30.0}, {"when": "CLK&D", "value": 40.0}],
               "arcs": arcs, "constraints": constraint_groups,
-              "ff": characterise.ff_group(clocked)}
+              "ff": cells.ff_group(clocked)}
     if predicted:
         result["predicted"] = True
     return result

@@ -1,7 +1,7 @@
 """A latch's results for tests of the Liberty writer, OpenSTA and Yosys."""
 import numpy as np
 
-from scant_margin import characterise, kit, pulse_width
+from scant_margin import cells, characterise, kit, pulse_width
 
 HIGH = "DHLx1_ASAP7_75t_R"
 LOW = "DLLx1_ASAP7_75t_R"
@@ -47,4 +47,4 @@ def latch_result(corner: str, cell: str = HIGH) -> dict:
             "pins": {p: {"rise_capacitance": 0.45, "fall_capacitance": 0.44, "capacitance": 0.45}
                      for p in spec.inputs},
             "leakage": leakage, "leakage_left_out": [], "arcs": arcs, "constraints": checks,
-            "pulse_width": pulses, "latch": characterise.latch_group(spec.clocked)}
+            "pulse_width": pulses, "latch": cells.latch_group(spec.clocked)}

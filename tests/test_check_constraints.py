@@ -6,7 +6,7 @@ import flop_case as case
 import numpy as np
 import pytest
 
-from scant_margin import aging, characterise, check_constraints as cc, constraints, liberty
+from scant_margin import aging, characterise, check_constraints as cc, constraints, flop, liberty
 from scant_margin.check_constraints import ConstraintCheckError
 from scant_margin.errors import LibertyError, RunError
 
@@ -94,7 +94,7 @@ def test_rows_are_written_as_csv(tmp_path):
     ("dv12p5_vw700", "dv0_vw700", "dv50_vw700"),  # a fit window: itself
 ])
 def test_neighbour_fit_points(corner, fresh, aged):
-    assert cc.neighbour_fit_points(corner) == (fresh, aged)
+    assert aging.neighbour_fit_points(corner) == (fresh, aged)
     fit_names = {p.name for p in aging.fit_points()}
     assert {fresh, aged} <= fit_names
 
@@ -185,12 +185,12 @@ def test_the_fingerprint_moves_with_decks_options_netlist_and_search(monkeypatch
     from scant_margin import netlist, search
     before = constraints.constraint_fingerprint(FLOP)
     if change == "rshunt":  # the option that the release build of commit 730bb10 mixed
-        # Patch both modules: the clock-to-Q deck is made in characterise, the probe decks in constraints
+        # Patch both modules: the clock-to-Q deck is made in characterise, the probe decks in flop
         changed = _template_with("rshunt=1e11", "rshunt=1e12")
         monkeypatch.setattr(characterise, "deck_template", changed)
-        monkeypatch.setattr(constraints, "deck_template", changed)
+        monkeypatch.setattr(flop, "deck_template", changed)
     elif change == "probe_options":
-        monkeypatch.setattr(constraints, "PROBE_OPTIONS", "reltol=1e-3")
+        monkeypatch.setattr(flop, "PROBE_OPTIONS", "reltol=1e-3")
     elif change == "shift_sign":
         monkeypatch.setattr(netlist, "delvtrand", lambda dvth_mv: dvth_mv / 1000.0)
     else:

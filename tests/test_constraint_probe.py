@@ -8,7 +8,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from scant_margin import characterise, constraints, kit, measure, netlist, run
+from scant_margin import characterise, constraints, flop as flops, kit, measure, netlist, probes, run
 from scant_margin.errors import MeasureError, RunError, ScantError
 from scant_margin.search import PUSH_OUT, Probe
 
@@ -87,13 +87,13 @@ def test_probe_deck_that_does_not_converge_is_an_error(flop, setup_entry):
 
 
 def test_search_stops_on_a_probe_that_does_not_converge(flop, monkeypatch):
-    plain = constraints.probe_deck
+    plain = flops.probe_deck
 
     def no_convergence(*args, **kwargs):
         job = plain(*args, **dict(kwargs, start=""))
         return dataclasses.replace(job, text=job.text.replace("\n.tran ", f"\n{NO_CONVERGENCE}\n.tran ", 1))
 
-    monkeypatch.setattr(constraints, "probe_deck", no_convergence)
+    monkeypatch.setattr(flops, "probe_deck", no_convergence)
     with pytest.raises((RunError, MeasureError), match="^E304"):
         constraints.search_entry(probe_setup(flop, "setup_rising"), flop[1], flop[2], [])
 
@@ -226,7 +226,7 @@ def test_relaxed_run_without_clock_to_q_fails(flop, monkeypatch, change, error):
         assert text != job.text
         return dataclasses.replace(job, text=text)
 
-    monkeypatch.setattr(constraints, "clock_arc_deck", broken)
+    monkeypatch.setattr(flops, "clock_arc_deck", broken)
     with pytest.raises(MeasureError, match=f"{error} measure 'cell_delay'"):
         constraints.search_entry(probe_setup(flop, "setup_rising"), flop[1], flop[2], [])
 
@@ -262,7 +262,7 @@ def test_search_agrees_with_a_plain_sweep(own_build, flop, timing_type):
 
 
 def test_relaxed_setup_run_that_does_not_capture_fails(flop, monkeypatch):
-    monkeypatch.setattr(constraints, "read_probe", lambda *a, **k: Probe(False))
+    monkeypatch.setattr(flops, "read_probe", lambda *a, **k: Probe(False))
     with pytest.raises(ScantError, match="^E528 .*relaxed probe 1000 ps ahead did not capture"):
         constraints.relaxed_clock_to_q(probe_setup(flop, "setup_rising"), flop[1], flop[2])
 
@@ -289,7 +289,7 @@ def test_threshold_time_is_where_the_edge_crosses_its_trip_point(flop, pct, risi
     _, point, header = flop
     sup = point.supplies
     edge = characterise.pwl_edge(header, 320.0, rising, sup, 0.0)
-    at = constraints.threshold_time(header, 320.0, pct, rising)
+    at = probes.threshold_time(header, 320.0, pct, rising)
     times, volts = zip(*edge)
     order = np.argsort(volts)
     crossing = float(np.interp(sup.level(pct), np.array(volts)[order], np.array(times)[order]))
@@ -331,7 +331,7 @@ def test_probe_from_its_start_state_agrees_with_its_own_operating_point(own_buil
     point = characterise.point_for(CELL, "dv50_vw500")
     header = kit.read_header(spec.group)
     ps = constraints.ProbeSetup(spec, "QN", "setup_rising", False, 40.0, 40.0, constraints.constraint_load(CELL))
-    start = constraints.start_nodeset(ps, point)
+    start = flops.start_nodeset(ps, point)
     assert "xdut." in start and "n_m11_g" not in start.lower()  # the .ic nets stay with their .ic
     jobs = [constraints.probe_deck(ps, point, header, 30.0, 190.0, 20.0, start=s) for s in ("", start)]
     plain, started = run.run_jobs(jobs, runs_dir=own_build / "runs")

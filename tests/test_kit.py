@@ -80,9 +80,9 @@ def test_shipped_driver_waveform_runs_from_zero_to_full_swing():
 
 def test_garbled_liberty_header_fails():
     with pytest.raises(KitError, match="E212"):
-        kit._parse_library(CASES / "liberty_garbled.lib")
+        kit.parse_library(CASES / "liberty_garbled.lib")
 
 
 def test_missing_liberty_header_fails(tmp_path):
     with pytest.raises(KitError, match="E211"):
-        kit._parse_library(tmp_path / "absent.lib")
+        kit.parse_library(tmp_path / "absent.lib")

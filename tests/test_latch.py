@@ -10,7 +10,8 @@ import latch_case as case
 import pytest
 from liberty.parser import parse_liberty
 
-from scant_margin import aging, characterise, constraints, fit, forms, kit, liberty, pulse_width as pw, search
+from scant_margin import aging, cells, characterise, constraints, fit, forms, kit, liberty, search
+from scant_margin import pulse_width as pw, pulse_width_judge as pwj
 from scant_margin.errors import LibertyError, TableError
 
 CORNER = "dv50_vw500"
@@ -67,8 +68,8 @@ def test_clock_arc_starts_closed_on_the_old_value_without_a_master(cell, clock_s
 @pytest.mark.parametrize("cell", [HIGH, LOW])
 def test_pins_move_with_the_latch_closed_and_d_low(cell):
     spec = kit.cell_spec(cell)
-    assert characterise._pin_side(spec, "D") == {"CLK": closed_level(cell)}
-    assert characterise._pin_side(spec, "CLK") == {"D": 0}
+    assert characterise.pin_side(spec, "D") == {"CLK": closed_level(cell)}
+    assert characterise.pin_side(spec, "CLK") == {"D": 0}
 
 
 @pytest.mark.parametrize("cell", [HIGH, LOW])
@@ -115,7 +116,7 @@ def test_flop_leakage_states_stay_those_of_the_clock_at_rest():
 
 @pytest.mark.parametrize("cell, enable", [(HIGH, "CLK"), (LOW, "!CLK")])
 def test_latch_group_enables_on_the_opening_level(cell, enable):
-    group = characterise.latch_group(kit.cell_spec(cell).clocked)
+    group = cells.latch_group(kit.cell_spec(cell).clocked)
     assert group == {"state": ["IQ", "IQN"], "enable": enable, "data_in": "D", "clock": "CLK"}
 
 
@@ -266,7 +267,7 @@ def test_judge_takes_the_kind_that_the_fit_points_hold(tmp_path):
     held = case.latch_result(flop_case.HELD_OUT)
     flop_case.store(cells, held)
     library = liberty.write_library(flop_case.HELD_OUT, [HIGH], cells_dir=cells, out_dir=tmp_path / "lib")
-    entries = pw.judged_entries(HIGH, flop_case.HELD_OUT, library, cells)
+    entries = pwj.judged_entries(HIGH, flop_case.HELD_OUT, library, cells)
     print(f"{len(entries)} entries: {sorted({(e.when, e.kind) for e in entries})}")
     assert {e.kind for e in entries} == {"rise_constraint"} and {e.when for e in entries} == {"D", "!D"}
 
@@ -308,7 +309,7 @@ def test_characterise_writes_the_latch_group_beside_its_pulse_widths(tmp_path, m
     monkeypatch.setattr(characterise, "pin_caps", lambda *args: {})
     monkeypatch.setattr(constraints, "constraints_at", lambda *args: [])
     monkeypatch.setattr(pw, "pulse_width_at", lambda spec, *args: [{"searched": spec.name}])
-    result = json.loads(characterise.characterise_cell(cell, CORNER, pulses).read_text())
+    result = json.loads(cells.characterise_cell(cell, CORNER, pulses).read_text())
     print(f"{cell}: {sorted(result)}")
     assert group in result and other not in result
     assert result[group]["clock"] == "CLK"

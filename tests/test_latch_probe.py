@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from scant_margin import aging, characterise, constraints, kit, measure, run, search
+from scant_margin import aging, characterise, constraints, kit, latch as latches, measure, probes, run, search
 from scant_margin.errors import MeasureError, RunError, ScantError, TableError
 from scant_margin.search import PUSH_OUT, Probe
 from test_constraint_probe import NO_CONVERGENCE, ngspice_output, own_build
@@ -96,8 +96,8 @@ SETUP_RESULT = {"q_settled": 0.5999, "q_final": 0.6, "clk_final": 0.1, "d_to_q":
 
 def read(cell: str, timing_type: str, result: dict, data_rising: bool = True, corner: str = DROOPED) -> Probe:
     ps = probe_setup(cell, timing_type, data_rising)
-    job = run.Job(constraints.LATCH_DECKS[ps.is_setup], "", ())
-    return constraints.read_latch_probe(result, ps, bare_point(corner), 100.0, job)
+    job = run.Job(latches.LATCH_DECKS[ps.is_setup], "", ())
+    return latches.read_latch_probe(result, ps, bare_point(corner), 100.0, job)
 
 
 def closed(cell: str, sup) -> float:
@@ -169,7 +169,7 @@ def test_hold_disturbance_is_the_excursion_toward_the_other_rail(cell, data_risi
     probe = read(cell, hold_type(cell), {"q_max": q_max, "q_min": q_min, "clk_final": closed(cell, sup)},
                  data_rising)
     assert probe.captured and probe.push_out == pytest.approx(disturbance, abs=1e-9)
-    assert probe.passes(constraints.HOLD_DISTURBANCE) == (disturbance <= 0.10 + 1e-12)
+    assert probe.passes(latches.HOLD_DISTURBANCE) == (disturbance <= 0.10 + 1e-12)
 
 
 @pytest.mark.parametrize("result", [{"q_max": 0.1, "q_min": 0.2}, {"q_min": 0.1}, {"q_max": float("nan"), "q_min": 0.1}])
@@ -209,7 +209,7 @@ def reread(latch, entry, text: str) -> Probe:
 def test_outputs_read_as_passing(latch, outputs):
     setup, hold = (reread(latch, outputs[t], outputs[t][3]) for t in (setup_type(HIGH), hold_type(HIGH)))
     print(f"setup probe 20 ps ahead {setup}, hold probe 20 ps after {hold}")
-    assert setup.passes(PUSH_OUT) and hold.passes(constraints.HOLD_DISTURBANCE)
+    assert setup.passes(PUSH_OUT) and hold.passes(latches.HOLD_DISTURBANCE)
 
 
 @pytest.mark.parametrize("timing_type, name", [("setup_falling", "q_settled"), ("setup_falling", "q_final"),
@@ -246,13 +246,13 @@ def test_hold_run_that_never_closes_fails(latch):
 
 
 def test_search_stops_on_a_probe_that_does_not_converge(latch, monkeypatch):
-    plain = constraints.latch_probe_deck
+    plain = latches.latch_probe_deck
 
     def no_convergence(*args, **kwargs):
         job = plain(*args, **kwargs)
         return dataclasses.replace(job, text=job.text.replace("\n.tran ", f"\n{NO_CONVERGENCE}\n.tran ", 1))
 
-    monkeypatch.setattr(constraints, "latch_probe_deck", no_convergence)
+    monkeypatch.setattr(latches, "latch_probe_deck", no_convergence)
     with pytest.raises((RunError, MeasureError), match="^E304 .*deck 'relaxed_latch_probe'"):
         constraints.search_entry(probe_setup(HIGH, hold_type(HIGH)), latch[1], latch[2], [])
 
@@ -266,17 +266,17 @@ def test_probe_whose_transient_stops_is_run_again_at_ngspice_own_reltol(latch, m
     _, point, header = latch
     ps = probe_setup(HIGH, hold_type(HIGH), True, 20.0, 320.0)
     relaxed = constraints.relaxed_clock_to_q(ps, point, header)
-    t_end = float(re.search(r"^\.tran \S+ (\S+)p$", constraints.latch_probe_deck(
+    t_end = float(re.search(r"^\.tran \S+ (\S+)p$", latches.latch_probe_deck(
         ps, point, header, 40.0804, *relaxed).text, re.MULTILINE).group(1))
-    monkeypatch.setattr(constraints, "PROBE_MAX_STEP_PS", constraints.probe_step(t_end))
-    first = constraints.latch_probe_deck(ps, point, header, 40.0804, *relaxed)
+    monkeypatch.setattr(latches, "PROBE_MAX_STEP_PS", probes.probe_step(t_end))
+    first = latches.latch_probe_deck(ps, point, header, 40.0804, *relaxed)
     with pytest.raises(RunError, match="Timestep too small"):
         run.run_single(first)
-    constraints.RETRIED.clear()
-    job, result = constraints.run_latch_probe(ps, point, header, 40.0804, *relaxed)
+    latches.RETRIED.clear()
+    job, result = latches.run_latch_probe(ps, point, header, 40.0804, *relaxed)
     probe = constraints.read_probe(result, ps, point, relaxed[0], job)
     print(f"retried at ngspice's own reltol: {probe}")
-    assert "reltol" not in job.text and constraints.RETRIED == [first.text.splitlines()[0]]
+    assert "reltol" not in job.text and latches.RETRIED == [first.text.splitlines()[0]]
 
 
 @pytest.mark.parametrize("first, second, retried", [
@@ -298,11 +298,11 @@ def test_only_a_stopped_transient_is_run_again(latch, monkeypatch, first, second
     monkeypatch.setattr(run, "run_single", fake)
     ps = probe_setup(HIGH, setup_type(HIGH))
     if retried and second is None:
-        job, result = constraints.run_latch_probe(ps, latch[1], latch[2], 10.0, 50.0, 60.0)
+        job, result = latches.run_latch_probe(ps, latch[1], latch[2], 10.0, 50.0, 60.0)
         assert result == {"ran": 2} and "reltol" in runs[0].text and "reltol" not in job.text
     else:
         with pytest.raises(RunError, match="^E304"):
-            constraints.run_latch_probe(ps, latch[1], latch[2], 10.0, 50.0, 60.0)
+            latches.run_latch_probe(ps, latch[1], latch[2], 10.0, 50.0, 60.0)
         assert len(runs) == (2 if retried else 1)
 
 
@@ -311,7 +311,7 @@ def test_only_a_stopped_transient_is_run_again(latch, monkeypatch, first, second
 
 def test_relaxed_run_that_does_not_settle_fails(latch, monkeypatch):
     # Move the relaxed data edge 200 ps after the closing edge: the closed latch keeps the old value
-    monkeypatch.setattr(constraints, "RELAXED_MARGIN_PS", -200.0)
+    monkeypatch.setattr(latches, "RELAXED_MARGIN_PS", -200.0)
     with pytest.raises(ScantError, match="^E576 .*did not settle"):
         constraints.relaxed_clock_to_q(probe_setup(HIGH, setup_type(HIGH)), latch[1], latch[2])
 
@@ -327,7 +327,7 @@ def test_relaxed_d_to_q_does_not_depend_on_the_clock_slew(own_build, cell, corne
         values = []
         for clock_slew in (5.0, 320.0):
             ps = probe_setup(cell, setup_type(cell), data_rising, 320.0, clock_slew)
-            job = constraints.latch_probe_deck(ps, point, header, constraints.RELAXED_MARGIN_PS, 0.0, 0.0)
+            job = latches.latch_probe_deck(ps, point, header, constraints.RELAXED_MARGIN_PS, 0.0, 0.0)
             result = run.run_single(job)
             values.append((result["d_to_q"] * 1e12, result["d_to_settled"] * 1e12))
         shared = constraints.relaxed_clock_to_q(probe_setup(cell, hold_type(cell), data_rising, 320.0, 80.0),
@@ -344,7 +344,7 @@ def test_seeds_scale_by_the_relaxed_d_to_q(own_build):
     here, there = characterise.point_for(LOW, DROOPED), characterise.point_for(LOW, CORNER)
     ps = probe_setup(LOW, hold_type(LOW))
     ratio = constraints.Seeder({}, there, header).ratio(ps, here)
-    expected = constraints.relaxed_d_to_q(ps, here, header)[0] / constraints.relaxed_d_to_q(ps, there, header)[0]
+    expected = latches.relaxed_d_to_q(ps, here, header)[0] / latches.relaxed_d_to_q(ps, there, header)[0]
     print(f"{LOW} relaxed D-to-Q at {DROOPED} over {CORNER}: {ratio:.4f}")
     assert ratio == pytest.approx(expected) and ratio > 1.5
 
@@ -363,13 +363,13 @@ def test_values_do_not_depend_on_the_time_the_latch_is_open(own_build, monkeypat
     before = constraints.probe_deck(ps, point, header, found.margin_ps, *relaxed).text
 
     # Double the time the latch is open before the closing edge
-    monkeypatch.setattr(constraints, "LATCH_OPEN_PS", 2 * constraints.LATCH_OPEN_PS)
+    monkeypatch.setattr(latches, "LATCH_OPEN_PS", 2 * latches.LATCH_OPEN_PS)
     after = constraints.probe_deck(ps, point, header, found.margin_ps, *relaxed).text
     closing = [float(re.search(r"50% point at (\S+) ps", text).group(1)) for text in (before, after)]
     assert closing[1] == pytest.approx(2 * closing[0])
     doubled = constraints.search_entry(ps, point, header, [])
-    print(f"{cell} {corner} {ps.timing_type}: {found.margin_ps:.3f} ps open {constraints.LATCH_OPEN_PS / 2:g} ps "
-          f"({found.runs} runs), {doubled.margin_ps:.3f} ps open {constraints.LATCH_OPEN_PS:g} ps ({doubled.runs} runs)")
+    print(f"{cell} {corner} {ps.timing_type}: {found.margin_ps:.3f} ps open {latches.LATCH_OPEN_PS / 2:g} ps "
+          f"({found.runs} runs), {doubled.margin_ps:.3f} ps open {latches.LATCH_OPEN_PS:g} ps ({doubled.runs} runs)")
     assert abs(doubled.margin_ps - found.margin_ps) <= MOVE_PS
 
 
@@ -380,7 +380,7 @@ def test_latch_fingerprints_hold_their_own_decks_and_constants(monkeypatch):
     flop = "DFFHQNx1_ASAP7_75t_R"
     before = {c: constraints.constraint_fingerprint(c) for c in (HIGH, LOW, flop)}
     assert len(set(before.values())) == 3
-    monkeypatch.setattr(constraints, "LATCH_OPEN_PS", 2 * constraints.LATCH_OPEN_PS)
+    monkeypatch.setattr(latches, "LATCH_OPEN_PS", 2 * latches.LATCH_OPEN_PS)
     after = {c: constraints.constraint_fingerprint(c) for c in (HIGH, LOW, flop)}
     assert after[HIGH] != before[HIGH] and after[LOW] != before[LOW]
     assert after[flop] == before[flop]  # the flop's decks and constants are untouched

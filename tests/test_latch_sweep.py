@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import pytest
 
-from scant_margin import constraints, run
+from scant_margin import constraints, latch as latch_probes, run
 from test_constraint_sweep_aged import (CORNER, START_PS, Flop, crossing, edge, make_flop, margins_between,
                                         own_build, pwl, storage_levels, swept_crossing)
 
@@ -245,7 +245,7 @@ def test_product_probe_either_side_of_the_answer(latches, searched, entry):
             for d in (-STEP_PS, STEP_PS)]
     tighter, looser = (constraints.read_probe(r, ps, latch.point, relaxed_ps, j)
                        for r, j in zip(run.run_jobs(jobs, runs_dir=latch.runs_dir), jobs))
-    target = constraints.HOLD_DISTURBANCE if not entry.is_setup else PUSH_OUT
+    target = latch_probes.HOLD_DISTURBANCE if not entry.is_setup else PUSH_OUT
     print(f"\n{entry.name}: {STEP_PS} ps tighter {tighter}, {STEP_PS} ps looser {looser}")
     assert not tighter.passes(target)
     assert looser.passes(target)

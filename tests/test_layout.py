@@ -5,9 +5,7 @@ import json
 import sys
 from pathlib import Path
 
-import pytest
-
-from scant_margin import aging, characterise, constraints, kit, liberty, pulse_width
+from scant_margin import aging, characterise, constraints, flop, kit, latch, liberty, pulse_width
 
 CASES = Path(__file__).resolve().parent / "cases"
 BEFORE = CASES / "renderings_before_layout"
@@ -48,10 +46,10 @@ def rendered(cell: str) -> dict:
             for rising in (True, False):
                 ps = constraints.ProbeSetup(spec, pin, timing_type, rising, 40.0, 20.0, load)
                 if spec.is_latch:
-                    job = constraints.latch_probe_deck(ps, p, header, 12.5, 45.0, 60.0)
+                    job = latch.latch_probe_deck(ps, p, header, 12.5, 45.0, 60.0)
                 else:
                     job = constraints.probe_deck(ps, p, header, 12.5, 45.0, 60.0, start="START")
-                    decks[f"probe_start.{timing_type}.{int(rising)}"] = constraints.start_deck(ps, p).text
+                    decks[f"probe_start.{timing_type}.{int(rising)}"] = flop.start_deck(ps, p).text
                 decks[f"probe.{timing_type}.{int(rising)}"] = job.text
     for group in pulse_width.shipped_groups(cell):
         for high in group.levels:
@@ -70,6 +68,107 @@ def placeholders(text: str) -> str:
 
 def renderings() -> dict:
     return {cell: {k: placeholders(v) for k, v in rendered(cell).items()} for cell in BUILT}
+
+
+PACKAGE = Path(characterise.__file__).resolve().parent
+# The layers of the architecture's section 4, lowest first: a module imports only its own layer or a lower one
+LAYERS = [
+    ["errors", "kit", "aging", "netlist", "forms"],
+    ["run", "measure", "search"],
+    ["characterise"],
+    ["probes"],
+    ["flop", "latch", "clock_gate", "pulse_width"],
+    ["constraints"],
+    ["cells", "check_constraints", "pulse_width_judge", "liberty", "fit", "report", "check_tables", "pending"],
+    ["cli", "__main__"],
+]
+LAYER = {name: k for k, names in enumerate(LAYERS) for name in names}
+
+
+def package_imports(path: Path) -> tuple[set, list]:
+    """The package's modules that a module imports, and every private name it takes from one of them."""
+    tree = ast.parse(path.read_text())
+    modules, private = set(), []
+    for node in ast.walk(tree):
+        if isinstance(node, ast.ImportFrom) and node.level == 1:
+            if node.module is None:
+                modules.update(a.name for a in node.names)
+            else:
+                modules.add(node.module.split(".")[0])
+                private += [f"{node.module}.{a.name}" for a in node.names if a.name.startswith("_")]
+    aliases = {}
+    for node in ast.walk(tree):
+        if isinstance(node, ast.ImportFrom) and node.level == 1 and node.module is None:
+            aliases.update({(a.asname or a.name): a.name for a in node.names})
+    for node in ast.walk(tree):
+        if isinstance(node, ast.Attribute) and isinstance(node.value, ast.Name) and node.value.id in aliases \
+                and node.attr.startswith("_") and not node.attr.startswith("__"):
+            private.append(f"{aliases[node.value.id]}.{node.attr}")
+    return modules, private
+
+
+def module_graph(package: Path = PACKAGE) -> dict:
+    return {p.stem: package_imports(p) for p in sorted(package.glob("*.py")) if p.stem != "__init__"}
+
+
+def layer_faults(graph: dict) -> list[str]:
+    """Each import of a higher layer, each module placed in no layer, each private name taken."""
+    faults = []
+    for name, (imports, private) in graph.items():
+        if name not in LAYER:
+            faults.append(f"{name} is in no layer")
+            continue
+        faults += [f"{name} imports {m}, a higher layer" for m in sorted(imports) if LAYER.get(m, -1) > LAYER[name]]
+        faults += [f"{name} takes the private name {p}" for p in private]
+    return faults
+
+
+def cycles(graph: dict) -> list[list[str]]:
+    """Import cycles among the package's modules (each found once from its first module)."""
+    found, state = [], {}
+
+    def visit(name, path):
+        state[name] = "open"
+        for m in sorted(graph.get(name, (set(), []))[0]):
+            if m not in graph:
+                continue
+            if state.get(m) == "open":
+                found.append(path[path.index(m):] + [m])
+            elif m not in state:
+                visit(m, path + [m])
+        state[name] = "done"
+    for name in sorted(graph):
+        if name not in state:
+            visit(name, [name])
+    return found
+
+
+def test_imports_run_one_way_with_no_private_name_taken():
+    graph = module_graph()
+    print(f"\n{len(graph)} modules in {len(LAYERS)} layers")
+    assert layer_faults(graph) == []
+    assert cycles(graph) == []
+
+
+def write_package(tmp_path: Path, files: dict) -> Path:
+    for name, text in files.items():
+        (tmp_path / f"{name}.py").write_text(text)
+    return tmp_path
+
+
+def test_an_upward_import_and_a_private_name_are_found(tmp_path):
+    graph = module_graph(write_package(tmp_path, {
+        "kit": "from . import characterise\n", "flop": "from .latch import _hidden\nfrom . import probes\nprobes._lock\n",
+        "latch": "", "probes": "", "characterise": ""}))
+    assert layer_faults(graph) == ["flop takes the private name latch._hidden", "flop takes the private name probes._lock",
+                                   "kit imports characterise, a higher layer"]
+
+
+def test_a_cycle_and_a_module_in_no_layer_are_found(tmp_path):
+    graph = module_graph(write_package(tmp_path, {"flop": "from . import latch\n", "latch": "from . import flop\n",
+                                                  "stray": ""}))
+    assert cycles(graph) == [["flop", "latch", "flop"]]
+    assert layer_faults(graph) == ["stray is in no layer"]
 
 
 LIBRARY_CELLS = ["NAND2xp5_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R", "DLLx1_ASAP7_75t_R"]

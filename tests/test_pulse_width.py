@@ -10,8 +10,8 @@ import flop_case as case
 import numpy as np
 import pytest
 
-from scant_margin import aging, characterise, check_constraints as cc, cli, fit, kit, liberty, pulse_width as pw
-from scant_margin import forms, report, run, search
+from scant_margin import aging, cells, characterise, check_constraints as cc, cli, fit, kit, liberty, pulse_width as pw
+from scant_margin import forms, pulse_width_judge as pwj, report, run, search
 from scant_margin.errors import LibertyError, RunError, ScantError, TableError
 
 FLOP = case.FLOP
@@ -467,17 +467,17 @@ FRESH = np.array([30.0, 31.0, 33.0, 36.0, 40.0, 45.0, 51.0])  # every entry diff
 
 def test_chosen_entries_of_a_one_dimensional_table():
     change = np.array([1.0, 1.0, 4.0, 1.0, 1.0, -2.0, 1.0])
-    assert pw.chosen_entries(FRESH, FRESH + change) == [0, 6, 3, 2, 5]
+    assert pwj.chosen_entries(FRESH, FRESH + change) == [0, 6, 3, 2, 5]
 
 
 def test_chosen_entries_swap_highest_and_lowest_with_fresh_and_aged():
     change = np.array([1.0, 1.0, 4.0, 1.0, 1.0, -2.0, 1.0])
-    assert pw.chosen_entries(FRESH + change, FRESH) == [0, 6, 3, 5, 2]
+    assert pwj.chosen_entries(FRESH + change, FRESH) == [0, 6, 3, 5, 2]
 
 
 def test_chosen_entries_refuse_tables_that_do_not_pair():
     with pytest.raises(TableError, match="E625"):
-        pw.chosen_entries(FRESH, FRESH[:6])
+        pwj.chosen_entries(FRESH, FRESH[:6])
 
 
 @pytest.fixture
@@ -501,7 +501,7 @@ def judged(tmp_path):
 
 def test_judged_entries_take_the_values_the_library_states(judged):
     cells, library = judged
-    entries = pw.judged_entries(FLOP, case.HELD_OUT, library, cells)
+    entries = pwj.judged_entries(FLOP, case.HELD_OUT, library, cells)
     assert len(entries) == 2 * 2 * 5
     assert sorted({e.j for e in entries}) == [0, 2, 3, 5, 6]
     stated = {g["when"]: g for g in liberty.read_pulse_widths(library, FLOP)}
@@ -516,7 +516,7 @@ def test_library_without_the_pulse_width_groups_fails(judged, tmp_path):
     assert "min_pulse_width" not in text
     library.write_text(text)
     with pytest.raises(TableError, match="E598"):
-        pw.judged_entries(FLOP, case.HELD_OUT, library, cells)
+        pwj.judged_entries(FLOP, case.HELD_OUT, library, cells)
 
 
 def test_fit_point_of_another_fingerprint_is_refused_by_the_judge(judged):
@@ -526,7 +526,7 @@ def test_fit_point_of_another_fingerprint_is_refused_by_the_judge(judged):
     result["pulse_width"][1]["constraint_fingerprint"] = "0123456789abcdef"
     path.write_text(json.dumps(result))
     with pytest.raises(TableError, match="E597"):
-        pw.judged_entries(FLOP, case.HELD_OUT, library, cells)
+        pwj.judged_entries(FLOP, case.HELD_OUT, library, cells)
 
 
 def test_check_point_judges_pulse_width_beside_setup_and_hold(judged, monkeypatch):
@@ -617,7 +617,7 @@ def test_library_on_another_index_than_the_fit_points_fails(judged):
     library.write_text(library.read_text().replace('index_1 ("5, 10, 20, 40, 80, 160, 320");',
                                                    'index_1 ("5, 10, 20, 40, 80, 160, 640");'))
     with pytest.raises(TableError, match="E599"):
-        pw.judged_entries(FLOP, case.HELD_OUT, library, cells)
+        pwj.judged_entries(FLOP, case.HELD_OUT, library, cells)
 
 
 def test_characterise_without_pulse_width_says_so(tmp_path, monkeypatch, capsys):
@@ -629,7 +629,7 @@ def test_characterise_without_pulse_width_says_so(tmp_path, monkeypatch, capsys)
         result = tmp_path / "result.json"
         result.write_text(json.dumps({"leakage_left_out": []}))
         return result
-    monkeypatch.setattr(characterise, "characterise_cell", fake)
+    monkeypatch.setattr(cells, "characterise_cell", fake)
     assert cli.main(["characterise", "--cells", FLOP, "--corners", "dv0_vw700", "--pulse-width", "no"]) == 0
     assert asked == [False]
     assert f"W713 {FLOP} dv0_vw700: min_pulse_width tables not searched (--pulse-width no)" in capsys.readouterr().out

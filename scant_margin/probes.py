@@ -1,0 +1,113 @@
+"""Shared parts of the clocked probes: edges, options, the entry's setup, seeds and tools."""
+from __future__ import annotations
+
+import threading
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import aging, kit, netlist, run
+from .characterise import ROOT, TSTEP_PS, Point
+
+def threshold_time(header: kit.Header, slew_ps: float, pct: float, rising: bool) -> float:
+    """Time (ps) from the start of a driver-waveform edge to its pct point."""
+    share = pct / 100.0 if rising else 1.0 - pct / 100.0
+    return float(np.interp(share, header.driver.voltages, header.driver.times_at(slew_ps)))
+
+
+# A probe decides capture and a push-out against 10%: reltol 3e-3 moves a DFFHQNx1 clock-to-Q at
+# dv50_vw500 by 0.03 ps (0.016%) and takes 0.35 s where 1e-3 takes 0.57 s.
+PROBE_OPTIONS = "reltol=3e-3"
+
+
+def probe_step(t_end_ps: float) -> float:
+    """Largest step of a pulse-width probe: 1/200 of its run, between 1 and 5 ps. Measured on a
+    DFFHQNx1 probe at dv50_vw500: clock-to-Q moves 0.12% from 1 to 5 ps, and the run takes a third."""
+    return float(min(5.0, max(TSTEP_PS, round(t_end_ps / 200.0, 1))))
+
+
+# Largest step of a setup or hold probe, a flop's or a latch's. Against 1/200 of the run (1 to 5 ps),
+# DFFHQNx1's 196 entries at dv0_vw700 moved by 0.24 ps at most and the table took 28% less time.
+PROBE_MAX_STEP_PS = 5.0
+# A probe's output within 10% of the window from its new rail has settled there: the run ends
+SETTLED_PCT = 90.0
+
+
+@dataclass(frozen=True)
+class ProbeSetup:
+    """One constraint entry's fixed part: which check, which data edge, the two slews and the load."""
+
+    spec: kit.CellSpec
+    pin: str  # the output watched
+    timing_type: str  # setup_rising / hold_rising (or _falling)
+    data_rising: bool
+    data_slew_ps: float
+    clock_slew_ps: float
+    load_ff: float
+
+    @property
+    def is_setup(self) -> bool:
+        return self.timing_type.startswith("setup")
+
+    @property
+    def captured_data(self) -> int:
+        """Setup: the new data must be captured; hold: the old data must be kept."""
+        new = 1 if self.data_rising else 0
+        return new if self.is_setup else 1 - new
+
+
+
+# A setup's relaxed run places the data edge 1 ns ahead of the clock in the probe deck itself. DFFHQNx1's
+# floating pmos stack nets keep the data edge's history for nanoseconds: at dv50_vw500 clock-to-Q is
+# 161.94 ps with the data held from the operating point and 170.41 ps 1 ns after a rising data edge
+# (170.04 ps after 4 ns), so a relaxed run without the edge misplaces the 10% push-out.
+RELAXED_MARGIN_PS = 1000.0
+
+
+REFERENCE_CORNER = "dv0_vw700"
+REFERENCE_SHIFT_MV = 12.5  # the netlist writer's output at one shift stands for its form and sign
+
+
+def add_tools(digest, cell: str) -> None:
+    """Add the aged netlist writer, the models and the tools to a fingerprint's digest."""
+    digest.update(netlist.aged_subckts(cell, REFERENCE_SHIFT_MV).encode())
+    for path in (kit.kit_path("models"), kit.kit_path("osdi")):
+        digest.update(run.file_hash(Path(path)).encode())
+    digest.update(run.ngspice_version().encode())
+    digest.update(run.spiceinit_text().replace(str(ROOT), "$ROOT").encode())
+
+
+
+def constraint_load(cell: str) -> float:
+    """The output load during constraint probes: the smallest load of the clock-to-Q index."""
+    spec = kit.cell_spec(cell)
+    shipped = kit.shipped_cell(cell)
+    return float(min(shipped.index[(a.related_pin, a.pin)][1][0] for a in spec.arcs))
+
+
+# Called with a line of progress as rows of a constraint table finish (the CLI prints it)
+on_progress = None
+PROGRESS_LOCK = threading.Lock()
+
+
+def nearest_built(cell: str, corner: str, known: dict) -> tuple[str | None, dict | None]:
+    """(corner, tables) of the grid point nearest to `corner` among those known (lattice steps as distance)."""
+    here = aging.parse_corner(corner)
+    best, best_distance = (None, None), None
+    for other, tables in known.items():
+        if other == corner or tables is None:
+            continue
+        there = aging.parse_corner(other)
+        distance = abs(there.dvth_mv - here.dvth_mv) / 12.5 + abs(there.vwin_mv - here.vwin_mv) / 50.0
+        if best_distance is None or distance < best_distance:
+            best, best_distance = (other, tables), distance
+    return best
+
+
+
+def reference_point(cell: str) -> Point:
+    """The grid point at which a fingerprint renders its decks, its netlist path a placeholder."""
+    spec = kit.cell_spec(cell)
+    sup = aging.supplies(aging.parse_corner(REFERENCE_CORNER).vwin_mv)
+    return Point(REFERENCE_CORNER, sup, Path("NETLIST"), kit.kit_path("models"), kit.nominal_temperature(spec.group))
