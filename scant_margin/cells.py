@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import aging, characterise, constraints, kit, probes, pulse_width
+from . import aging, characterise, clock_gate, constraints, kit, probes, pulse_width
 from .errors import TableError
 
 
@@ -22,7 +22,8 @@ def refine_cell(cell: str, corners: list[str], refine_constraints: bool = True) 
     points = [characterise.point_for(cell, c) for c in corners]
     result = {}
     for arc in spec.arcs:
-        idx = characterise.refine_arc(cell, arc, points, header)
+        idx = gate_arc_index(spec, points, header) if spec.is_clock_gate else \
+            characterise.refine_arc(cell, arc, points, header)
         result[f"{arc.related_pin}->{arc.pin}"] = idx.__dict__
     if refine_constraints:
         result.update(constraints.refine_constraints(cell, corners, points, header))
@@ -34,6 +35,15 @@ def refine_cell(cell: str, corners: list[str], refine_constraints: bool = True) 
     return result
 
 
+def gate_arc_index(spec: kit.CellSpec, points: list, header: kit.Header) -> characterise.ArcIndex:
+    """The refined index of a clock gate's CLK->GCLK tables, over every state of every group."""
+    arc = spec.arcs[0]
+    shipped = kit.shipped_cell(spec.name).index[(arc.related_pin, arc.pin)]
+    x1, x2, misses = characterise.refine_index(shipped[0], shipped[1], clock_gate.refine_simulator(spec, header),
+                                               points, characterise.REFINE_PCT, characterise.REFINE_PS)
+    return characterise.ArcIndex(x1, x2, [p.corner for p in points], misses)
+
+
 def characterise_cell(cell: str, corner: str, pulse_width_tables: bool = True) -> Path:
     """All tables, pin capacitances and leakage of a cell at a grid point: build/cells/CORNER/CELL.json.
     Without `pulse_width_tables` a flop's or latch's min_pulse_width tables are not searched."""
@@ -41,8 +51,8 @@ def characterise_cell(cell: str, corner: str, pulse_width_tables: bool = True) -
     header = kit.read_header(spec.group)
     index = characterise.read_index(cell)
     point = characterise.point_for(cell, corner)
-    arcs = []
-    for arc in spec.arcs:
+    arcs = clock_gate.arc_results(spec, point, header, index) if spec.is_clock_gate else []
+    for arc in (a for a in spec.arcs if not spec.is_clock_gate):
         x1, x2, misses = characterise.indexed(index, f"{arc.related_pin}->{arc.pin}", cell)
         tables = characterise.arc_tables(cell, arc, point, header, x1, x2)
         arcs.append({"related_pin": arc.related_pin, "pin": arc.pin, "timing_sense": arc.timing_sense,
@@ -66,8 +76,12 @@ def characterise_cell(cell: str, corner: str, pulse_width_tables: bool = True) -
         result["latch"] = latch_group(spec.clocked)
     elif spec.clocked is not None:
         result["ff"] = ff_group(spec.clocked)
+    elif spec.is_clock_gate:
+        result["clock_gate"] = gate_group(spec.clock_gate)
     if spec.clocked is not None and pulse_width_tables:
         result["pulse_width"] = pulse_width.pulse_width_at(spec, point, header, probes.on_progress)
+    elif spec.is_clock_gate and pulse_width_tables:
+        result["pulse_width"] = clock_gate.pulse_width_at(spec, point, header, probes.on_progress)
     path = characterise.CELLS_DIR / corner / f"{cell}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     characterise.write_json(path, result)
@@ -89,3 +103,7 @@ def latch_group(clocked: kit.Clocked) -> dict:
             "data_in": clocked.next_state, "clock": clocked.clock}
 
 
+def gate_group(gate: kit.ClockGate) -> dict:
+    """A clock gate's Liberty description: its kind, statetable and the role of each pin."""
+    return {"kind": gate.kind, "clock": gate.clock, "enable": gate.enable, "test": gate.test, "output": gate.output,
+            "state": gate.state, "statetable": list(gate.statetable)}

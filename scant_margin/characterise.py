@@ -408,7 +408,13 @@ def refine_arc(cell: str, arc: kit.Arc, points: list[Point], header: kit.Header)
 def pin_side(spec: kit.CellSpec, pin: str) -> dict:
     """Side levels while a pin moves: those of its first arc, so the output switches (Miller); a
     clocked cell's data pin moves with the clock at rest (a flop's master open, a latch closed) and its
-    clock with data low."""
+    clock with data low. A clock gate's clock moves with the gate enabled (GCLK follows), an enable with
+    the latch open and the other enable low (IQ follows)."""
+    if spec.clock_gate is not None:
+        gate = spec.clock_gate
+        if pin == gate.clock:
+            return {gate.enable: 1, gate.test: 0}
+        return {p: 0 for p in spec.inputs if p != pin}
     if spec.clocked is not None:
         rest = 0 if spec.clocked.clock_edge == "rise" else 1
         return {p: (rest if p == spec.clocked.clock else 0) for p in spec.inputs if p != pin}
@@ -422,9 +428,10 @@ def op_aid(spec: kit.CellSpec) -> dict:
     """A latch's floating node keeps ngspice's operating point from converging (DFFHQNx1 at
     dv50_vw600): rshunt 1e11 (10 pA at 1 V a node) lets it converge; a combinational cell needs none
     but the options of its own (config/cells.toml)."""
-    if spec.clocked is None and not spec.options:
+    stored = spec.clocked is not None or spec.clock_gate is not None
+    if not stored and not spec.options:
         return {"op_options": "", "op_note": "no convergence aid: a combinational cell"}
-    if spec.clocked is None:
+    if not stored:
         return {"op_options": spec.options, "op_note": "the cell's own options (config/cells.toml)"}
     if not spec.options:
         return {"op_options": "rshunt=1e11",
@@ -474,6 +481,13 @@ def pin_caps(spec: kit.CellSpec, point: Point, header: kit.Header, slew_ps: floa
     if spec.is_latch:
         data = spec.clocked.data
         jobs.append((data, pin_cap_deck(spec, data, point, header, slew_ps, load_ff, transparent_side(spec))))
+
+    # Take a clock gate's enable with the latch closed too, and keep the larger
+    if spec.clock_gate is not None:
+        gate = spec.clock_gate
+        for pin in gate.enables():
+            side = {gate.clock: 1, **{p: 0 for p in gate.enables() if p != pin}}
+            jobs.append((pin, pin_cap_deck(spec, pin, point, header, slew_ps, load_ff, side)))
     out = {}
     for (pin, _), res in zip(jobs, run.run_jobs([job for _, job in jobs])):
         swing = point.supplies.window
@@ -492,7 +506,8 @@ def pin_caps(spec: kit.CellSpec, point: Point, header: kit.Header, slew_ps: floa
 
 def states(spec: kit.CellSpec) -> list[dict]:
     """Leakage states: every input vector, and for a clocked cell every stored output value too."""
-    names = list(spec.inputs) + ([spec.outputs[0]] if spec.clocked is not None else [])
+    stored = spec.clocked is not None or spec.clock_gate is not None
+    names = list(spec.inputs) + ([spec.outputs[0]] if stored else [])
     return [dict(zip(names, bits)) for bits in itertools.product((0, 1), repeat=len(names))]
 
 
@@ -516,6 +531,8 @@ def leakage_start(spec: kit.CellSpec, state: dict) -> tuple[dict, str] | None:
     A latch closed (its clock at rest) holds any output from .ic; a transparent one shows its data, so
     only the state whose output follows D exists, and it needs no .ic.
     """
+    if spec.clock_gate is not None:
+        return gate_leakage_start(spec, state)
     if spec.clocked is None:
         return dict(state), ""
     c = spec.clocked
@@ -526,6 +543,19 @@ def leakage_start(spec: kit.CellSpec, state: dict) -> tuple[dict, str] | None:
             return state_inputs(spec, state), ""
         return None
     return state_inputs(spec, state), storage_lines(c, q, captured_output(c, state[c.data]), None)
+
+
+def gate_leakage_start(spec: kit.CellSpec, state: dict) -> tuple[dict, str] | None:
+    """A clock gate with CLK low has its latch open and GCLK low; with CLK high the latch holds IQ,
+    which GCLK shows, from .ic."""
+    gate = spec.clock_gate
+    out = state[gate.output]
+    if not state[gate.clock]:
+        return (state_inputs(spec, state), "") if out == 0 else None
+    levels = {"IQ": out, "!IQ": 1 - out}
+    parts = [f"v(xdut.{net.lower()})={{{'vdd' if levels[expr] else 'vss'}}}"
+             for net, expr in sorted(gate.storage.items())]
+    return state_inputs(spec, state), ".ic " + " ".join(parts)
 
 
 def state_inputs(spec: kit.CellSpec, state: dict) -> dict:
@@ -605,7 +635,7 @@ def leakage(spec: kit.CellSpec, point: Point) -> tuple[list[dict], list[dict]]:
     for state, res in zip(all_states, results):
         if res is None:
             continue
-        if spec.clocked is not None:  # the stored value must have held
+        if spec.clocked is not None or spec.clock_gate is not None:  # the stored value must have held
             q = state[spec.outputs[0]]
             held = res["v_out"] > point.supplies.level(50.0) if q else res["v_out"] < point.supplies.level(50.0)
             if not held:

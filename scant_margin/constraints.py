@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import aging, characterise, flop, kit, latch, probes, run, search
+from . import aging, characterise, clock_gate, flop, kit, latch, probes, run, search
 from .characterise import ROOT, ArcIndex, INDEX_DIR, CELLS_DIR, Point, indexed, point_for, refine_index, write_json
 from .errors import TableError
 from .probes import (RELAXED_MARGIN_PS, ProbeSetup, add_tools, constraint_load,
@@ -20,7 +20,10 @@ from .probes import (RELAXED_MARGIN_PS, ProbeSetup, add_tools, constraint_load,
 
 def probe_deck(ps: ProbeSetup, point: Point, header: kit.Header, margin_ps: float, relaxed_ps: float,
                relaxed_transition_ps: float, start: str | None = None) -> run.Job:
-    """The probe of one margin by the cell's kind: a latch's at its closing edge (it takes no start)."""
+    """The probe of one margin by the cell's kind: a latch's at its closing edge (it takes no start), a
+    clock gate's over the CLK-high phase."""
+    if ps.spec.is_clock_gate:
+        return clock_gate.probe_deck(ps, point, header, margin_ps, relaxed_ps)
     if ps.spec.is_latch:
         return latch.latch_probe_deck(ps, point, header, margin_ps, relaxed_ps, relaxed_transition_ps)
     return flop.probe_deck(ps, point, header, margin_ps, relaxed_ps, relaxed_transition_ps, start)
@@ -28,6 +31,8 @@ def probe_deck(ps: ProbeSetup, point: Point, header: kit.Header, margin_ps: floa
 
 def read_probe(result: dict, ps: ProbeSetup, point: Point, relaxed_ps: float, job: run.Job) -> search.Probe:
     """A probe's outcome by the cell's kind."""
+    if ps.spec.is_clock_gate:
+        return clock_gate.read_probe(result, ps, point, relaxed_ps, job)
     if ps.spec.is_latch:
         return latch.read_latch_probe(result, ps, point, relaxed_ps, job)
     return flop.read_probe(result, ps, point, relaxed_ps, job)
@@ -35,7 +40,10 @@ def read_probe(result: dict, ps: ProbeSetup, point: Point, relaxed_ps: float, jo
 
 def relaxed_clock_to_q(ps: ProbeSetup, point: Point, header: kit.Header) -> tuple[float, float]:
     """The relaxed reference of an entry: a flop's clock-to-Q and output transition (ps) with the data
-    settled long before the edge; a latch's transparent D-to-Q and D-to-settled."""
+    settled long before the edge; a latch's transparent D-to-Q and D-to-settled; a clock gate's
+    CLK-to-GCLK and GCLK's rise in the enabled cycle."""
+    if ps.spec.is_clock_gate:
+        return clock_gate.relaxed_clock_to_gclk(ps, point, header)
     if ps.spec.is_latch:
         return latch.relaxed_d_to_q(ps, point, header)
     return flop.relaxed_clock_to_q(ps, point, header)
@@ -45,6 +53,8 @@ def search_entry(ps: ProbeSetup, point: Point, header: kit.Header, seeds: list,
                  slope: float | None = None) -> search.SearchResult:
     """One constraint entry: the margin at which clock-to-Q is pushed out by 10%; `slope` is a
     neighbour's log push-out slope near its crossing."""
+    if ps.spec.is_clock_gate:
+        return clock_gate.search_entry(ps, point, header, seeds, slope)
     relaxed_ps, relaxed_tr = relaxed_clock_to_q(ps, point, header)
 
     def probe(margin: float) -> search.Probe:
@@ -93,7 +103,7 @@ def constraint_tables(spec: kit.CellSpec, con: kit.Constraint, timing_type: str,
                     previous, before = memo[key], previous
                     out.append((j, previous, None))
                     continue
-                ps = ProbeSetup(spec, pin, timing_type, data_rising, d_slews[i], clk_slew, load_ff)
+                ps = ProbeSetup(spec, pin, timing_type, data_rising, d_slews[i], clk_slew, load_ff, con.pin)
                 seeds = seeder.seeds(ps, point, kind, clk_slews, j, previous, before)
                 hint = slope or seeder.slope(ps, point, kind)
 
@@ -163,7 +173,9 @@ def constraint_fingerprint(cell: str) -> str:
         pin = next(a.pin for a in spec.arcs if a.related_pin == con.related_pin)
         ps = ProbeSetup(spec, pin, con.timing_types[0], True, float(x[0][0]), float(x[1][0]),
                         constraint_load(cell))
-        if spec.is_latch:
+        if spec.is_clock_gate:
+            jobs = clock_gate.constraint_decks(spec, header, dataclasses.replace(ps, data_pin=con.pin))
+        elif spec.is_latch:
             # Render a latch's probe of each check: its relaxed run is its setup probe
             jobs = [latch.latch_probe_deck(dataclasses.replace(ps, timing_type=t), point, header, 10.0, 50.0, 20.0)
                     for t in con.timing_types]
@@ -177,6 +189,8 @@ def constraint_fingerprint(cell: str) -> str:
 
     add_tools(digest, cell)
     digest.update(f"{search.PUSH_OUT} {search.RESOLUTION_PS} {search.MAX_RUNS} {RELAXED_MARGIN_PS}".encode())
+    if spec.is_clock_gate:
+        digest.update(clock_gate.fingerprint_constants().encode())
     if spec.is_latch:
         digest.update(f"{latch.LATCH_OPEN_PS} {latch.SETTLED_SHARE} {latch.HOLD_DISTURBANCE} "
                       f"{latch.CLOSED_SHARE} retry '{latch.RETRY_OPTIONS}'".encode())
@@ -391,9 +405,14 @@ def constraints_at(spec: kit.CellSpec, point: Point, header: kit.Header, index: 
             tables = {k: v.tolist() for k, v in found.items()}
             searched_slopes = {k: [[slopes.get((k, float(d), float(c))) for c in x2] for d in x1]
                                for k in tables}
-        return {"pin": con.pin, "related_pin": con.related_pin, "timing_type": timing_type,
-                "index_1": x1, "index_2": x2, "misses": misses, "tables": tables,
-                "slopes": searched_slopes, "constraint_fingerprint": constraint_fingerprint(spec.name)}
+        found = {"pin": con.pin, "related_pin": con.related_pin, "timing_type": timing_type,
+                 "index_1": x1, "index_2": x2, "misses": misses, "tables": tables,
+                 "slopes": searched_slopes, "constraint_fingerprint": constraint_fingerprint(spec.name)}
+
+        # Name a clock gate's check by its when state: the enable's, with the other enable low
+        if spec.is_clock_gate:
+            found["when"], found["sdf_cond"] = clock_gate.check_when(spec, con.pin)
+        return found
 
     jobs = [(con, timing_type) for con in spec.constraints for timing_type in con.timing_types]
     with ThreadPoolExecutor(max_workers=max(1, len(jobs))) as pool:

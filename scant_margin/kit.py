@@ -83,6 +83,23 @@ class Clocked:
 
 
 @dataclass(frozen=True)
+class ClockGate:
+    """What an integrated clock gate's decks need: its pins, its latch's state and the statetable."""
+
+    clock: str
+    enable: str
+    test: str
+    output: str
+    state: str  # the latch's internal node (Liberty internal pin)
+    storage: dict  # latch nets -> "IQ" / "!IQ" (.ic: the latched value at the run's start)
+    statetable: tuple  # rows "CLK ENA SE : IQ : IQ'" of the Liberty statetable
+    kind: str  # clock_gating_integrated_cell
+
+    def enables(self) -> tuple:
+        return (self.enable, self.test)
+
+
+@dataclass(frozen=True)
 class CellSpec:
     name: str
     group: str
@@ -94,10 +111,22 @@ class CellSpec:
     constraints: tuple = ()
     clocked: Clocked | None = None
     options: str = ""  # added to .options of the cell's arc and pin-capacitance decks
+    clock_gate: ClockGate | None = None
 
     @property
     def is_latch(self) -> bool:
         return self.cell_class == "latch"
+
+    @property
+    def is_clock_gate(self) -> bool:
+        return self.clock_gate is not None
+
+    @property
+    def clock_pin(self) -> str | None:
+        """The clock input of a flop, a latch or a clock gate; None for a combinational cell."""
+        if self.clocked is not None:
+            return self.clocked.clock
+        return self.clock_gate.clock if self.clock_gate is not None else None
 
 
 def cell_spec(name: str, cfg: dict | None = None) -> CellSpec:
@@ -118,11 +147,39 @@ def cell_spec(name: str, cfg: dict | None = None) -> CellSpec:
             clocked = Clocked(k["clock"], k["clock_edge"], k["data"], dict(k["storage"]),
                               dict(k["master"]), bool(k["output_inverts"]), tuple(k["state"]),
                               k["next_state"])
-        check_clock_edges(name, arcs, constraints, clocked, c["cell_class"] == "latch")
+        gate = clock_gate(name, c["clock_gate"], c) if "clock_gate" in c else None
+        if gate is None:
+            check_clock_edges(name, arcs, constraints, clocked, c["cell_class"] == "latch")
         return CellSpec(name, c["group"], c["cell_class"], tuple(c["inputs"]), tuple(c["outputs"]),
-                        dict(c["function"]), arcs, constraints, clocked, check_options(name, c.get("options", "")))
+                        dict(c["function"]), arcs, constraints, clocked, check_options(name, c.get("options", "")),
+                        gate)
     except KeyError as exc:
         raise ConfigError(f"E116 cell '{name}' in config/cells.toml lacks {exc}") from exc
+
+
+STORAGE_LEVELS = ("IQ", "!IQ")
+
+
+def clock_gate(name: str, k: dict, c: dict) -> ClockGate:
+    """A clock gate's description: its pins among the cell's, storage levels IQ or !IQ, and setup and
+    hold of each enable against the clock's rising edge (a latch_posedge gate closes at the rise)."""
+    gate = ClockGate(k["clock"], k["enable"], k["test"], k["output"], k["state"], dict(k["storage"]),
+                     tuple(k["statetable"]), k["kind"])
+    if "clocked" in c:
+        raise ConfigError(f"E127 cell '{name}' has both a [clocked] and a [clock_gate] description")
+    pins = (gate.clock, gate.enable, gate.test)
+    if sorted(pins) != sorted(c["inputs"]) or [gate.output] != list(c["outputs"]):
+        raise ConfigError(f"E127 cell '{name}': clock gate pins {pins} -> {gate.output} are not the cell's "
+                          f"inputs {c['inputs']} and outputs {c['outputs']}")
+    bad = sorted(v for v in gate.storage.values() if v not in STORAGE_LEVELS)
+    if bad or not gate.storage:
+        raise ConfigError(f"E127 cell '{name}': clock gate storage levels {bad} are not IQ or !IQ")
+    for con in c.get("constraints", []):
+        if con["pin"] not in gate.enables() or con["related_pin"] != gate.clock \
+                or sorted(con["timing_types"]) != ["hold_rising", "setup_rising"]:
+            raise ConfigError(f"E127 cell '{name}': clock gate constraint {con} is not setup_rising and "
+                              f"hold_rising of {gate.enable} or {gate.test} against {gate.clock}")
+    return gate
 
 
 # ngspice options a cell may add to its decks, each with a positive value

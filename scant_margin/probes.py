@@ -10,6 +10,7 @@ import numpy as np
 from . import aging, kit, netlist, run
 from .characterise import ROOT, TSTEP_PS, Point
 
+
 def threshold_time(header: kit.Header, slew_ps: float, pct: float, rising: bool) -> float:
     """Time (ps) from the start of a driver-waveform edge to its pct point."""
     share = pct / 100.0 if rising else 1.0 - pct / 100.0
@@ -45,6 +46,7 @@ class ProbeSetup:
     data_slew_ps: float
     clock_slew_ps: float
     load_ff: float
+    data_pin: str = ""  # the constrained pin, where the cell has more than one (a clock gate's enables)
 
     @property
     def is_setup(self) -> bool:

@@ -71,8 +71,8 @@ def _unquote(value) -> str:
 def shipped_groups(cell: str) -> list[ShippedPulseGroup]:
     """The min_pulse_width groups of the shipped cell's clock pin, in the shipped order."""
     spec = kit.cell_spec(cell)
-    if spec.clocked is None:
-        raise TableError(f"E594 cell {cell} has no [clocked] description, so no clock pin")
+    if spec.clock_pin is None:
+        raise TableError(f"E594 cell {cell} has no [clocked] or [clock_gate] description, so no clock pin")
     path = kit.library_path(spec.group)
     group = kit.parse_library(path).get_group("cell", cell)
     if group is None:
@@ -80,7 +80,7 @@ def shipped_groups(cell: str) -> list[ShippedPulseGroup]:
     header = kit.read_header(spec.group)
     out = []
     for pin in group.get_groups("pin"):
-        if _unquote(pin.args[0]) != spec.clocked.clock:
+        if _unquote(pin.args[0]) != spec.clock_pin:
             continue
         for timing in pin.get_groups("timing"):
             if timing["timing_type"] is None or _unquote(timing["timing_type"]) != TIMING_TYPE:
@@ -96,10 +96,10 @@ def shipped_groups(cell: str) -> list[ShippedPulseGroup]:
                 raise TableError(f"E594 template {name} of shipped {cell} is not a one-variable "
                                  f"{TEMPLATE_VARIABLE} template of the header {path}")
             sdf = _unquote(timing["sdf_cond"]) if timing["sdf_cond"] is not None else _unquote(timing["when"])
-            out.append(ShippedPulseGroup(spec.clocked.clock, _unquote(timing["related_pin"]),
+            out.append(ShippedPulseGroup(spec.clock_pin, _unquote(timing["related_pin"]),
                                          _unquote(timing["when"]), sdf, name, kinds))
     if not out:
-        raise TableError(f"E594 shipped {cell} in {path} has no min_pulse_width group on {spec.clocked.clock}")
+        raise TableError(f"E594 shipped {cell} in {path} has no min_pulse_width group on {spec.clock_pin}")
     return out
 
 
