@@ -67,8 +67,23 @@ def check_fingerprints(cell: str, cells_dir: Path = CELLS_DIR) -> str:
     return current
 
 
-def _key(con: dict) -> tuple[str, str, str]:
-    return con["pin"], con["related_pin"], con["timing_type"]
+def _key(con: dict) -> tuple[str, str, str, str]:
+    return con["pin"], con["related_pin"], con["timing_type"], con.get("when", "")
+
+
+def check_worst_states(written: dict, library: Path) -> None:
+    """A group without when beside groups of the same check with when states must state, entry by
+    entry, the largest of them (to the writer's six digits)."""
+    for (pin, related, timing_type, when), group in written.items():
+        states = [g for (p, r, t, w), g in written.items() if (p, r, t) == (pin, related, timing_type) and w]
+        if when or not states:
+            continue
+        for kind, values in group["tables"].items():
+            worst = np.max(np.stack([np.asarray(s["tables"][kind], dtype=float) for s in states]), axis=0)
+            if not np.allclose(values, worst, rtol=1e-5, atol=1e-9):
+                raise ConstraintCheckError(
+                    f"E560 Liberty file {library}: {timing_type} {kind} of {pin} related to {related} without when "
+                    f"is not the largest of its when states {[s['when'] for s in states]}")
 
 
 def _same_index(stated: list, searched: list) -> bool:
@@ -83,12 +98,14 @@ def judged_entries(cell: str, corner: str, library: Path, cells_dir: Path = CELL
     fresh, aged = _read(cells_dir / fresh_c / f"{cell}.json"), _read(cells_dir / aged_c / f"{cell}.json")
     aged_groups = {_key(con): con for con in aged.get("constraints", [])}
     written = {_key(con): con for con in liberty.read_constraints(library, cell)}
+    check_worst_states(written, library)
     entries = []
     for con in fresh.get("constraints", []):
         # Skip a table that misses its refinement bound: the writer leaves it out, the build lists it (W701)
         if con.get("misses"):
             continue
-        name = f"{con['timing_type']} of {cell} pin {con['pin']} related to {con['related_pin']}"
+        name = f"{con['timing_type']} of {cell} pin {con['pin']} related to {con['related_pin']}" + (
+            f" when {con['when']}" if con.get("when") else "")
         if _key(con) not in aged_groups:
             raise ConstraintCheckError(f"E550 {name} is at fit point {fresh_c} but not at {aged_c} ({cells_dir})")
         stated = written.get(_key(con))
@@ -132,12 +149,12 @@ def check_point(cell: str, corner: str, library: Path, cells_dir: Path = CELLS_D
         con, kind, value, i, j, slope = entry
         ps = constraints.ProbeSetup(spec, pin[con["related_pin"]], con["timing_type"],
                                     kind == "rise_constraint", con["index_1"][i], con["index_2"][j],
-                                    constraints.constraint_load(cell))
+                                    constraints.constraint_load(cell), con["pin"])
         found = constraints.search_entry(ps, point, header, [value], slope)
         return {"cell": cell, "corner": corner, "timing_type": con["timing_type"], "table": kind,
                 "i": i, "j": j, "data_slew_ps": con["index_1"][i], "clock_slew_ps": con["index_2"][j],
                 "table_ps": value, "direct_ps": found.margin_ps, "error_ps": value - found.margin_ps,
-                "runs": found.runs, "library": str(library), "when": ""}
+                "runs": found.runs, "library": str(library), "when": con.get("when", "")}
 
     # Search the entries in parallel; a search that raises stops the check with its error
     done = [0]

@@ -127,12 +127,12 @@ def _table(values, where: str) -> np.ndarray:
 def _groups(result: dict):
     """(group key, table kind, values, constraint?, index) of every fitted table."""
     for a in result["arcs"]:
-        group = f"arc:{a['related_pin']}->{a['pin']}"
+        group = arc_group(a)
         for kind, table in a["tables"].items():
             yield group, kind, _table(table, f"{result['corner']} {group} {kind}"), False, \
                 (tuple(a["index_1"]), tuple(a["index_2"]))
     for c in result.get("constraints", []):
-        group = f"con:{c['pin']}<-{c['related_pin']}:{c['timing_type']}"
+        group = constraint_group(c)
         for kind, table in c["tables"].items():
             yield group, kind, _table(table, f"{result['corner']} {group} {kind}"), True, \
                 (tuple(c["index_1"]), tuple(c["index_2"]))
@@ -142,6 +142,15 @@ def _groups(result: dict):
         for kind in p["tables"]:
             where = f"{result['corner']} {group}"
             yield group, kind, _table([pulse_width.stored_table(p, kind, where)], where), True, (tuple(p["index_1"]),)
+
+
+def arc_group(a: dict) -> str:
+    """An arc's model key; a timing group with a when state (a clock gate's) adds it."""
+    return f"arc:{a['related_pin']}->{a['pin']}" + (f"|{a['when']}" if a.get("when") else "")
+
+
+def constraint_group(c: dict) -> str:
+    return f"con:{c['pin']}<-{c['related_pin']}:{c['timing_type']}" + (f"|{c['when']}" if c.get("when") else "")
 
 
 def pulse_group(p: dict) -> str:
@@ -233,11 +242,11 @@ def predict_cell(fitted: dict, corner: str, cells_dir: Path = CELLS_DIR) -> dict
                  for j in range(n_j)] for i in range(n_i)]
 
     for a_idx, a in enumerate(out["arcs"]):
-        group = f"arc:{a['related_pin']}->{a['pin']}"
+        group = arc_group(a)
         for kind in a["tables"]:
             a["tables"][kind] = table_at(group, kind, lambda r, k=kind, n=a_idx: r["arcs"][n]["tables"][k])
     for c_idx, c in enumerate(out.get("constraints", [])):
-        group = f"con:{c['pin']}<-{c['related_pin']}:{c['timing_type']}"
+        group = constraint_group(c)
         for kind in c["tables"]:
             c["tables"][kind] = table_at(group, kind,
                                          lambda r, k=kind, n=c_idx: r["constraints"][n]["tables"][k])

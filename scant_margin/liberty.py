@@ -146,27 +146,35 @@ def cell_lines(c: dict, templates: dict) -> list[str]:
                   f'      next_state : "{ff["next_state"]}";', "    }"]
     if "latch" in c:
         lines += latch_lines(c["latch"], name)
+    gate = c.get("clock_gate")
+    if gate is not None:
+        lines = lines[:2] + [f"    clock_gating_integrated_cell : {gate['kind']};"] + lines[2:]
+        lines += statetable_lines(gate, name)
     leak = c["leakage"]
     if leak:  # states left out (undetermined) are listed by the build, not written
         lines.append(f"    cell_leakage_power : {_num(np.mean([s['value'] for s in leak]))};")
     for s in leak:
         lines += ["    leakage_power () {", f"      value : {_num(s['value'])};",
                   f'      when : "{s["when"]}";', "      related_pg_pin : VDD;", "    }"]
-    clock = c.get("ff", c.get("latch", {})).get("clock")
+    clock = c.get("ff", c.get("latch", gate or {})).get("clock")
+    roles = gate_roles(gate)
     for pin in c["inputs"]:
         caps = c["pins"][pin]
         lines += [f"    pin ({pin}) {{", "      direction : input;"]
         if pin == clock:
             lines.append("      clock : true;")
+        if pin in roles:
+            lines.append(f"      {roles[pin]} : true;")
         lines += ["      related_ground_pin : VSS;", "      related_power_pin : VDD;",
                   f"      capacitance : {_num(caps['capacitance'])};",
                   f"      rise_capacitance : {_num(caps['rise_capacitance'])};",
                   f"      fall_capacitance : {_num(caps['fall_capacitance'])};"]
         # Leave out a table still missing its refinement bound at the cap: the build lists it (W701)
-        for k in (k for k in c.get("constraints", []) if k["pin"] == pin and not k.get("misses")):
+        for k in with_worst_states([k for k in c.get("constraints", []) if k["pin"] == pin and not k.get("misses")]):
             template = templates[(name, k["pin"], k["related_pin"], k["timing_type"])]
-            lines += ["      timing () {", f'        related_pin : "{k["related_pin"]}";',
-                      f"        timing_type : {k['timing_type']};"]
+            lines += ["      timing () {", f'        related_pin : "{k["related_pin"]}";']
+            lines += when_lines(k, "        ")
+            lines.append(f"        timing_type : {k['timing_type']};")
             for kind in ("rise_constraint", "fall_constraint"):
                 lines += _table(kind, template, k["index_1"], k["index_2"], k["tables"][kind], "        ")
             lines.append("      }")
@@ -184,14 +192,18 @@ def cell_lines(c: dict, templates: dict) -> list[str]:
         arcs = [a for a in c["arcs"] if a["pin"] == pin]
         max_cap = max(a["index_2"][-1] for a in arcs)
         arcs = [a for a in arcs if not a.get("misses")]
-        lines += [f"    pin ({pin}) {{", "      direction : output;",
-                  f'      function : "{c["function"][pin]}";',
-                  "      related_ground_pin : VSS;", "      related_power_pin : VDD;",
+        lines += [f"    pin ({pin}) {{", "      direction : output;"]
+        if pin in roles:
+            lines += [f"      {roles[pin]} : true;", f'      state_function : "{c["function"][pin]}";']
+        else:
+            lines.append(f'      function : "{c["function"][pin]}";')
+        lines += ["      related_ground_pin : VSS;", "      related_power_pin : VDD;",
                   f"      max_capacitance : {_num(max_cap)};"]
         for a in arcs:
             template = templates[(name, a["related_pin"], pin)]
-            lines += ["      timing () {", f'        related_pin : "{a["related_pin"]}";',
-                      f"        timing_sense : {a['timing_sense']};",
+            lines += ["      timing () {", f'        related_pin : "{a["related_pin"]}";']
+            lines += when_lines(a, "        ")
+            lines += [f"        timing_sense : {a['timing_sense']};",
                       f"        timing_type : {a.get('timing_type', 'combinational')};"]
             for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 if kind in a["tables"]:
@@ -201,6 +213,62 @@ def cell_lines(c: dict, templates: dict) -> list[str]:
         lines.append("    }")
     lines.append("  }")
     return lines
+
+
+def when_lines(group: dict, indent: str) -> list[str]:
+    """The when state and sdf_cond of a timing group that states them (a clock gate's)."""
+    if not group.get("when"):
+        return []
+    return [f'{indent}when : "{group["when"]}";', f'{indent}sdf_cond : "{group["sdf_cond"]}";']
+
+
+def gate_roles(gate: dict | None) -> dict:
+    """Each pin of a clock gate with its Liberty attribute."""
+    if gate is None:
+        return {}
+    return {gate["clock"]: "clock_gate_clock_pin", gate["enable"]: "clock_gate_enable_pin",
+            gate["test"]: "clock_gate_test_pin", gate["output"]: "clock_gate_out_pin"}
+
+
+def worst_of_states(groups: list[dict]) -> dict:
+    """The group without when of checks searched per when state: each entry the largest (the
+    latest setup, the longest hold) over the states. A state that is not searched has no check: in
+    it the enable does not reach the gated clock."""
+    first = groups[0]
+    out = {k: v for k, v in first.items() if k not in ("when", "sdf_cond", "tables")}
+    out["tables"] = {}
+    for kind in first["tables"]:
+        tables = [np.asarray(g["tables"][kind], dtype=float) for g in groups]
+        if len({t.shape for t in tables}) != 1 or any(g["index_1"] != first["index_1"] or g["index_2"] != first["index_2"]
+                                                      for g in groups):
+            raise LibertyError(f"E631 the when states of {first['timing_type']} of {first['pin']} differ in index")
+        out["tables"][kind] = np.max(np.stack(tables), axis=0).tolist()
+    return out
+
+
+def with_worst_states(groups: list[dict]) -> list[dict]:
+    """The constraint groups of a pin, each set of when states of one check followed by its group
+    without when."""
+    out = []
+    for group in groups:
+        out.append(group)
+        same = [g for g in groups if g.get("when") and (g["related_pin"], g["timing_type"])
+                == (group["related_pin"], group["timing_type"])]
+        if group.get("when") and group is same[-1]:
+            out.append(worst_of_states(same))
+    return out
+
+
+def statetable_lines(gate: dict, cell: str) -> list[str]:
+    """A clock gate's statetable over its inputs and latch state, and the latch's internal pin."""
+    rows = gate.get("statetable")
+    if not isinstance(rows, list) or not rows or not all(isinstance(r, str) and r.count(":") == 2 for r in rows):
+        raise LibertyError(f"E632 the statetable of {cell}'s result is garbled: {str(rows)[:80]}")
+    inputs = f"{gate['clock']} {gate['enable']} {gate['test']}"
+    table = ", \\\n".join(f"{'               ' if k else ''}{r}" for k, r in enumerate(rows))
+    return [f'    statetable ("{inputs}", "{gate["state"]}") {{', f'      table : "{table}";', "    }",
+            f"    pin ({gate['state']}) {{", "      direction : internal;", f'      internal_node : "{gate["state"]}";',
+            "    }"]
 
 
 def latch_lines(latch, cell: str) -> list[str]:
@@ -376,11 +444,12 @@ def constraint_groups(library, cell: str, path: Path) -> list[dict]:
                 if timing[key] is None:
                     raise LibertyError(f"E617 a constraint timing group of {where} in {path} states no {key}")
             related, timing_type = _unquote(timing["related_pin"]), _unquote(timing["timing_type"])
-            where = f"{where} {timing_type} related to {related}"
-            if (pin_name, related, timing_type) in seen:
+            when = _unquote(timing["when"]) if timing["when"] is not None else ""
+            where = f"{where} {timing_type} related to {related}" + (f" when {when}" if when else "")
+            if (pin_name, related, timing_type, when) in seen:
                 raise LibertyError(f"E619 Liberty file {path} states {where} twice")
-            seen.add((pin_name, related, timing_type))
-            group = {"pin": pin_name, "related_pin": related, "timing_type": timing_type, "tables": {}}
+            seen.add((pin_name, related, timing_type, when))
+            group = {"pin": pin_name, "related_pin": related, "timing_type": timing_type, "when": when, "tables": {}}
             for kind, groups in tables.items():
                 if len(groups) > 1:
                     raise LibertyError(f"E619 {where} in {path} states {kind} {len(groups)} times")

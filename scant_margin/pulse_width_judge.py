@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import aging, kit, liberty, pulse_width
+from . import aging, clock_gate, kit, liberty, pulse_width
 from .characterise import CELLS_DIR, Point
 from .errors import TableError
 from .probes import constraint_load
@@ -36,7 +36,8 @@ def _read(path: Path) -> dict:
 
 def check_fingerprints(cell: str, cells_dir: Path = CELLS_DIR) -> str:
     """Refuse fit-point pulse-width tables searched under another fingerprint than the direct searches'."""
-    current = constraint_fingerprint(cell)
+    current = clock_gate.current_pulse_fingerprint(cell) if kit.cell_spec(cell).is_clock_gate \
+        else constraint_fingerprint(cell)
     for point in aging.fit_points():
         path = cells_dir / point.name / f"{cell}.json"
         for group in _read(path).get("pulse_width", []):
@@ -101,10 +102,15 @@ def direct_row(entry: PulseEntry, cell: str, corner: str, point: Point, header: 
                library: Path) -> dict:
     """A direct search of one entry against the value that the Liberty file states."""
     spec = kit.cell_spec(cell)
-    data = ShippedPulseGroup(spec.clocked.clock, spec.clocked.clock, entry.when, entry.when, "").data_level(spec.clocked)
-    setup = PulseSetup(spec, output_pin(spec), entry.kind == KIND[True], data, entry.clock_slew_ps,
-                       constraint_load(cell))
-    found = pulse_width.search_entry(setup, point, header, [entry.value_ps], entry.slope)
+    if spec.is_clock_gate:
+        setup = clock_gate.pulse_setup(spec, entry.when, entry.kind == KIND[True], entry.clock_slew_ps)
+        found = clock_gate.pulse_search_entry(setup, point, header, [entry.value_ps], entry.slope)
+    else:
+        data = ShippedPulseGroup(spec.clocked.clock, spec.clocked.clock, entry.when, entry.when,
+                                 "").data_level(spec.clocked)
+        setup = PulseSetup(spec, output_pin(spec), entry.kind == KIND[True], data, entry.clock_slew_ps,
+                           constraint_load(cell))
+        found = pulse_width.search_entry(setup, point, header, [entry.value_ps], entry.slope)
     return {"cell": cell, "corner": corner, "timing_type": TIMING_TYPE, "table": entry.kind, "i": entry.i,
             "j": entry.j, "data_slew_ps": float("nan"), "clock_slew_ps": entry.clock_slew_ps,
             "table_ps": entry.value_ps, "direct_ps": found.margin_ps, "error_ps": entry.value_ps - found.margin_ps,
