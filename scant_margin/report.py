@@ -13,7 +13,7 @@ import pandas as pd
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
-from . import aging
+from . import aging, kit
 from .errors import ConfigError, ScantError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,10 +22,11 @@ CONSTRAINTS_CSV = ROOT / "build" / "check_constraints" / "results.csv"
 REPORT_DIR = ROOT / "reports"
 BULK_DIR = ROOT / "build" / "report"
 KIT_CORNER = "dv0_vw700"
-CLASSES = ("delay", "slew", "setup", "hold", "pulse width")
+CLASSES = ("delay", "slew", "setup", "hold", "clock-gate setup", "clock-gate hold", "pulse width")
 # Take delay and slew errors in % of ngspice's value, with the ps beside, and setup and hold errors in ps:
 # constraints cross zero, so no error is divided by one
-UNIT = {"delay": "%", "slew": "%", "setup": "ps", "hold": "ps", "pulse width": "ps"}
+UNIT = {"delay": "%", "slew": "%", "setup": "ps", "hold": "ps", "clock-gate setup": "ps", "clock-gate hold": "ps",
+        "pulse width": "ps"}
 SETS = ("fit", "held-out")
 TABLE_CLASS = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "slew", "fall_transition": "slew"}
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
@@ -213,7 +214,8 @@ def read_constraint_results(path: Path = CONSTRAINTS_CSV) -> pd.DataFrame | None
     sets = [point_set(c, f"{path}", "E568") for c in data["corner"]]
     left = data["library"] == "left out" if "library" in data.columns else pd.Series(False, index=data.index)
     return pd.DataFrame({
-        "source": "check_constraints", "class": data["timing_type"].map(CONSTRAINT_CLASS), "set": sets,
+        "source": "check_constraints", "class": [constraint_class(c, k) for c, k in zip(data["cell"], data["timing_type"])],
+        "set": sets,
         "place": "entry", "cell": data["cell"], "corner": data["corner"],
         "what": data["table"] + "[" + data["i"] + "][" + data["j"] + "]",
         "status": np.where(left, "left out", ""),
@@ -225,11 +227,19 @@ def kit_reference_path(signoff_json: Path) -> Path:
     return Path(signoff_json).parent / "models" / f"reference.{KIT_CORNER}.csv"
 
 
-def kit_class(table: str, timing_type: str) -> str | None:
+def constraint_class(cell: str, timing_type: str) -> str | None:
+    """A check's class: a clock gate's setup and hold are the clock-gate classes."""
+    klass = CONSTRAINT_CLASS.get(timing_type)
+    if klass in ("setup", "hold") and cell in kit.load_cells()["cell"] and kit.cell_spec(cell).is_clock_gate:
+        return f"clock-gate {klass}"
+    return klass
+
+
+def kit_class(table: str, timing_type: str, cell: str = "") -> str | None:
     if table in TABLE_CLASS:
         return TABLE_CLASS[table]
     if table in CONSTRAINT_TABLES:
-        return CONSTRAINT_CLASS.get(timing_type)
+        return constraint_class(cell, timing_type)
     return None
 
 
@@ -238,7 +248,7 @@ def read_kit_reference(path: Path) -> pd.DataFrame:
     if not Path(path).exists():
         raise ReportError(f"E565 kit comparison {path} is missing (signoff writes it when its reference check runs)")
     data = _numbers(_read_csv(path, KIT_COLUMNS, "E566"), ("own_ps", "kit_ps"), path, "E566")
-    data["class"] = [kit_class(t, k) for t, k in zip(data["table"], data["timing_type"])]
+    data["class"] = [kit_class(t, k, c) for t, k, c in zip(data["table"], data["timing_type"], data["cell"])]
     if data["class"].isna().any():
         row = data[data["class"].isna()].iloc[0]
         raise ReportError(f"E566 {path}: table {row['table']} of {row['timing_type']} is no class of this report")
@@ -286,7 +296,7 @@ def summarise(errors: pd.DataFrame, kit: pd.DataFrame, constraints_run: bool) ->
     for klass in CLASSES:
         for set_name in SETS:
             part = errors[(errors["class"] == klass) & (errors["set"] == set_name)]
-            note = NOT_RUN if klass in CONSTRAINT_CLASS.values() and not constraints_run else ""
+            note = NOT_RUN if UNIT[klass] == "ps" and not constraints_run else ""
             note = note or ("" if len(part) else NONE_READ)
             rows.append({"class": klass, "set": set_name, **figures(part, klass), "unit": UNIT[klass], "note": note})
         part = kit[kit["class"] == klass]
@@ -305,7 +315,7 @@ def summarise_cells(errors: pd.DataFrame, constraints_run: bool) -> pd.DataFrame
     rows = []
     for cell in sorted(set(errors["cell"])):
         for klass in CLASSES:
-            not_run = klass in CONSTRAINT_CLASS.values() and not constraints_run
+            not_run = UNIT[klass] == "ps" and not constraints_run
             for set_name in SETS:
                 part = errors[(errors["cell"] == cell) & (errors["class"] == klass) & (errors["set"] == set_name)]
                 found = figures(part, klass)

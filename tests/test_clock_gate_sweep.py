@@ -281,3 +281,19 @@ def test_disabled_state_gclk_falls_and_is_shown_beside_the_shipped_entries(own_b
     print(f"dv0_vw700, 5 ps clock slew: cell_fall (!ENA * !SE) at 0.72 fF {result['cell_delay'] * 1e12:.2f} ps "
           f"(shipped {shipped_fall:.2f} ps); low min_pulse_width {pulse.margin_ps:.2f} ps (shipped {shipped_width:.2f} ps)")
     assert pulse.margin_ps > 0
+
+
+def test_enabled_pulse_widths_agree_over_the_states_of_their_when(gate):
+    # In all three states of (ENA) + (!ENA * SE) the latch holds IQ high: the product searches ENA high,
+    # SE low alone, so the other two states must give the same widths
+    found = {}
+    for high in (True, False):
+        for levels in ({"ENA": 1, "SE": 0}, {"ENA": 1, "SE": 1}, {"ENA": 0, "SE": 1}):
+            setup = cg.GatePulse(gate.spec, high, tuple(sorted(levels.items())), "(ENA) + (!ENA * SE)", CLOCK_SLEW_PS,
+                                 gate.load_ff)
+            found[(high, tuple(levels.values()))] = cg.pulse_search_entry(setup, gate.point, gate.header, []).margin_ps
+    print("\n" + "\n".join(f"{'high' if h else 'low'} pulse, ENA {s[0]} SE {s[1]}: {w:.2f} ps"
+                           for (h, s), w in found.items()))
+    for high in (True, False):
+        widths = [w for (h, _), w in found.items() if h == high]
+        assert max(widths) - min(widths) <= 0.2, widths

@@ -339,13 +339,20 @@ def test_worst_per_cell_is_of_largest_magnitude_with_its_sign_in_either_order(tm
     # Check the table's text, one row per cell
     assert cell_line(md, INV) == (f"| {INV} | held-out: none in this run; fit 2: +5% (+5 ps) "
                                   "| held-out 1: +1% (+0.2 ps) | none in this run | none in this run "
-                                  "| none in this run |")
+                                  "| none in this run | none in this run | none in this run |")
     assert cell_line(md, NAND).startswith(f"| {NAND} | held-out 2: -7% (-7 ps) | held-out 1: -25% (-10 ps) |")
     assert cell_line(md, DFF) == (f"| {DFF} | none in this run | none in this run | held-out 2: -1.5 ps "
-                                  "| none in this run | none in this run |")
+                                  "| none in this run | none in this run | none in this run | none in this run |")
     assert cell_line(md, DFFL) == (f"| {DFFL} | none in this run | none in this run | held-out 2: +2.5 ps "
-                                   "| none in this run | held-out 1: -0.3 ps |")
+                                   "| none in this run | none in this run | none in this run | held-out 1: -0.3 ps |")
     assert md.index("| delay |") < md.index(f"| {DFF} |") < md.index("- Delay and slew:")
+
+
+@pytest.mark.parametrize("cell, timing_type, klass", [
+    ("ICGx1_ASAP7_75t_R", "setup_rising", "clock-gate setup"), ("ICGx1_ASAP7_75t_R", "hold_rising", "clock-gate hold"),
+    ("ICGx1_ASAP7_75t_R", "min_pulse_width", "pulse width"), (DFF, "setup_rising", "setup"), (DFF, "hold_rising", "hold")])
+def test_a_clock_gates_checks_take_the_clock_gate_classes(cell, timing_type, klass):
+    assert report.constraint_class(cell, timing_type) == klass
 
 
 def test_ps_beside_a_per_cell_pct_is_picked_on_its_own(tmp_path):

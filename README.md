@@ -35,8 +35,8 @@ read from the cache, the probes a constraint entry took and the constraint runs 
 
 builds every cell built so far at every grid point: INVx1, INVx2, NAND2xp5 and NAND2x1 by the method
 above, the flops DFFHQNx1 and DFFLQNx2 with their constraint index refined over the nine fit points, the
-latches DHLx1 and DLLx1 on the shipped 7 × 7 constraint index (their refinement is still to run,
-`signoff/pending`), and the minimum pulse width of every clock pin. It then runs `check-constraints` on all sixteen
+latches DHLx1 and DLLx1 and the clock gate ICGx1 on the shipped 7 × 7 constraint index (their
+refinement is still to run, `signoff/pending`), and the minimum pulse width of every clock pin. It then runs `check-constraints` on all sixteen
 held-out points and `signoff run signoff/release.toml` whole. It runs outside CI, on all cores;
 `reports/accuracy.md` and `reports/runs.md` give its last verdict, figures and wall time.
 
@@ -60,7 +60,7 @@ and compared by `signoff run` itself.
 |---|---|
 | `netlists` | aged netlists `build/netlists/CORNER/CELL.sp` (N devices, `DELVTRAND = −dvth`) |
 | `refine` | each arc's index: shipped points plus confirmed midpoints, union over the fit points given; `--constraint-index shipped` keeps the constraint tables on the shipped index |
-| `characterise` | delay and slew tables, pin capacitance, leakage, and for a flop or latch its clock-to-Q, setup and hold tables and the `min_pulse_width` tables of its clock pin (`--pulse-width no` leaves those out): `build/cells/CORNER/CELL.json` |
+| `characterise` | delay and slew tables, pin capacitance, leakage, and for a flop, latch or clock gate its clock arcs, setup and hold (or clock-gate) tables and the `min_pulse_width` tables of its clock pin (`--pulse-width no` leaves those out): `build/cells/CORNER/CELL.json` |
 | `check-tables` | load monotony, and sense in shift and window, of every delay and slew table |
 | `liberty` | one Liberty file per grid point, assembled from per-cell results |
 | `build` | all of the above |
@@ -94,6 +94,41 @@ pulse only (`rise_constraint` for DHLx1, `fall_constraint` for DLLx1), the one t
 its D pin takes the larger capacitance of the closed and the transparent latch. Yosys maps a latch
 onto DHLx1 or DLLx1 with `dfflibmap -liberty` (`tests/test_latch_mapping.py`).
 
+The integrated clock gate ICGx1 (`clock_gating_integrated_cell : latch_posedge_precontrol`) holds
+IQ = ENA + SE in a latch that is open while CLK is low, and GCLK = CLK & IQ. Its Liberty cell states the
+`statetable ("CLK ENA SE", "IQ")`, the internal pin IQ, GCLK's `state_function : "CLK & IQ"`, and each
+pin's `clock_gate_clock_pin`, `clock_gate_enable_pin`, `clock_gate_test_pin` or `clock_gate_out_pin`.
+GCLK's groups related to CLK are those the shipped cell lists:
+
+| group | tables | states taken |
+|---|---|---|
+| `combinational_fall`, when `(ENA) + (!ENA * SE)` | `cell_fall`, `fall_transition` | the slowest of its three states |
+| `combinational_fall`, when `(!ENA * !SE)` | `cell_fall`, `fall_transition` | IQ latched high at the CLK rise, ENA and SE low, measured at the CLK fall |
+| `combinational`, no `when` | all four | the slowest state in which GCLK makes the edge |
+
+ENA and SE each take `setup_rising` and `hold_rising` against CLK in the state where they alone decide
+IQ (`when : "!SE"` for ENA, `"!ENA"` for SE), and a group without `when` that states, entry by entry,
+the worse of the two states. In the other state the enable does not reach GCLK, so it has no check there
+and the group without `when` equals the searched one. `rise_constraint` is the enable's rising edge and
+`fall_constraint` its falling edge. Each probe places the enable edge against a CLK rise that is followed
+by 500 ps of CLK high, and is judged over that whole high phase:
+
+- In an enabled cycle (setup with a rising enable, hold with a falling one) GCLK must reach 90% of the
+  window with CLK-to-GCLK pushed out by at most 10% over its relaxed value, and stay above 90% until
+  CLK falls, so a clipped gated clock fails.
+- In a disabled cycle (setup with a falling enable, hold with a rising one) GCLK's peak must stay
+  below 10% of the window, so a runt pulse fails.
+
+CLK's `min_pulse_width` in the state `(ENA) + (!ENA * SE)` is the narrowest high (`rise_constraint`)
+or low (`fall_constraint`) pulse after which GCLK has reached within 10% of the far rail, its edge
+pushed out by at most 10% over a 1 ns pulse; it is searched with ENA high and SE low, since the latch
+holds IQ high in all three states of that `when` and they give the same widths
+(`tests/test_clock_gate_sweep.py`). In the state
+`(!ENA * !SE)` it is the narrowest low pulse, from IQ high with ENA and SE low, after which GCLK stays
+below 10% of the window through the next 500 ps of CLK high. Yosys reads the library, and a design
+instantiates the clock gate, since Yosys does not infer one; OpenSTA reads it with no warning and times
+the clock-gating checks on ENA (`tests/test_icg_bank.py`, `tests/cases/icg_bank/`).
+
 A setup or hold probe ends once its output has settled within 10% of the window from its new rail,
 else at a stop time taken from the relaxed value, and steps by at most 5 ps; clock-to-Q runs step by
 at most 2 ps.
@@ -109,3 +144,17 @@ droop split, ageing law), `config/cells.toml` (cells, pins, arcs, and a cell's o
 limits, pending list), `liberty/samples/` (committed Liberty samples, compared with a rebuild by
 signoff), `tests/` (pytest; `tests/cases/` own inputs, `tests/faults/` deliberate-bug patches),
 `reports/`, `docs/review.md` (the design review and the test or run that shows each finding).
+
+The package's imports run one way, and no module takes another's private name
+(`tests/test_layout.py`):
+
+| layer | modules |
+|---|---|
+| command line | `cli` |
+| judges and writers | `cells` (a cell's index and results), `check_constraints`, `pulse_width_judge`, `liberty`, `fit`, `report`, `check_tables`, `pending` |
+| constraint tables | `constraints` (each entry searched by its cell's kind of probe) |
+| clocked probes | `flop`, `latch`, `clock_gate`, `pulse_width` |
+| shared probe parts | `probes` |
+| arc tables | `characterise` (decks, arcs, pin capacitance, leakage) |
+| runs | `run`, `measure`, `search` |
+| kit and grid | `kit`, `aging`, `netlist`, `forms`, `errors` |
