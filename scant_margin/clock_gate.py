@@ -18,7 +18,7 @@ from .characterise import (ROOT, T_START_PS, TSTEP_PS, Point, deck_template, por
 from .errors import TableError
 from .probes import (PROBE_MAX_STEP_PS, PROBE_OPTIONS, RELAXED_MARGIN_PS, ProbeSetup, add_tools, constraint_load,
                      nearest_built, probe_step, reference_point, threshold_time)
-from .pulse_width import built_groups, clock_slews, pulse, shipped_groups
+from .pulse_width import PULSE_RUNS, built_groups, clock_slews, pulse, shipped_groups
 
 # The CLK-high phase of a check probe, from the rise's 50% point to the fall's: GCLK is judged over all of it
 CLOCK_HIGH_PS = 500.0
@@ -32,8 +32,6 @@ WIDE_PULSE_PS = 1000.0
 WIDE_SETTLE_PS = 1000.0
 # A pulse search with no seed starts from this share of the wide pulse's CLK-to-GCLK
 WIDE_SHARE = 1.0
-# Runs of the clock gate's pulse-width entries (probes plus the wide run), for reports/runs.md
-PULSE_RUNS: list = []
 PROGRESS_LOCK = threading.Lock()
 
 

@@ -1,0 +1,10 @@
+# A clock-gated flop bank
+
+`icg_bank.v` gates a bank of four DFFHQNx1 with one ICGx1 whose ENA comes from a flop on the ungated
+clock; `icg_bank.sdc` times it, `clock_gating.tcl` has OpenSTA report the clock-gating setup and hold
+checks on ENA with SE held low, and `map.ys` has Yosys read the library and the design.
+`tests/test_icg_bank.py` runs them.
+
+`scant_margin_dv0_vw600.lib` holds DFFHQNx1 and ICGx1 at dv0_vw600. It was written by
+`scant_margin/liberty.py` (`library_text`) at commit 54390a7 from the cell results of the release build
+of commit e24a7dc (ICGx1) and commit 8051998 (DFFHQNx1), and is not edited.
