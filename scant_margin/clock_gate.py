@@ -18,7 +18,7 @@ from .characterise import (ROOT, T_START_PS, TSTEP_PS, Point, deck_template, por
 from .errors import TableError
 from .probes import (PROBE_MAX_STEP_PS, PROBE_OPTIONS, RELAXED_MARGIN_PS, ProbeSetup, add_tools, constraint_load,
                      nearest_built, probe_step, reference_point, threshold_time)
-from .pulse_width import PULSE_RUNS, built_groups, clock_slews, pulse, shipped_groups
+from .pulse_width import KIND, built_groups, clock_slews, group_result, pulse, shipped_groups
 
 # The CLK-high phase of a check probe, from the rise's 50% point to the fall's: GCLK is judged over all of it
 CLOCK_HIGH_PS = 500.0
@@ -569,17 +569,7 @@ def pulse_width_at(spec: kit.CellSpec, point: Point, header: kit.Header, on_prog
     _, nearest = nearest_built(spec.name, point.corner, known)
     found = pulse_tables(spec, point, header, groups, slews, nearest, on_progress)
     fingerprint = pulse_fingerprint(spec, header, groups, slews[0])
-    out = []
-    for g in groups:
-        kinds = ["rise_constraint" if h else "fall_constraint" for h in g.levels]
-        runs = {k: [n for _, _, n in found[(g.when, k)]] for k in kinds}
-        PULSE_RUNS.extend(n for k in runs.values() for n in k)
-        out.append({"pin": g.pin, "related_pin": g.related_pin, "timing_type": "min_pulse_width", "when": g.when,
-                    "sdf_cond": g.sdf_cond, "index_1": slews,
-                    "tables": {k: [v for v, _, _ in found[(g.when, k)]] for k in kinds},
-                    "slopes": {k: [s for _, s, _ in found[(g.when, k)]] for k in kinds},
-                    "runs": runs, "constraint_fingerprint": fingerprint})
-    return out
+    return [group_result(g, slews, {KIND[h]: found[(g.when, KIND[h])] for h in g.levels}, fingerprint) for g in groups]
 
 
 def current_pulse_fingerprint(cell: str) -> str:

@@ -448,16 +448,19 @@ def pulse_tables(spec: kit.CellSpec, point: Point, header: kit.Header, seeder: P
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         found = dict(zip(jobs, pool.map(chain, jobs)))
     fp = constraint_fingerprint(spec.name)
-    out = []
-    for g in groups:
-        tables = {KIND[h]: [v for v, _, _ in found[(g, h)]] for h in g.levels}
-        slopes = {KIND[h]: [s for _, s, _ in found[(g, h)]] for h in g.levels}
-        runs = {KIND[h]: [n for _, _, n in found[(g, h)]] for h in g.levels}
-        PULSE_RUNS.extend(n for k in runs.values() for n in k)
-        out.append({"pin": g.pin, "related_pin": g.related_pin, "timing_type": TIMING_TYPE, "when": g.when,
-                    "sdf_cond": g.sdf_cond, "index_1": slews, "tables": tables, "slopes": slopes,
-                    "runs": runs, "constraint_fingerprint": fp})
-    return out
+    return [group_result(g, slews, {KIND[h]: found[(g, h)] for h in g.levels}, fp) for g in groups]
+
+
+def group_result(group: ShippedPulseGroup, slews: list, chains: dict, fingerprint: str) -> dict:
+    """A cell result's min_pulse_width group from its chains, kind -> [(width, slope, runs)] over the
+    clock slews; its runs are counted for reports/runs.md."""
+    runs = {kind: [n for _, _, n in chain] for kind, chain in chains.items()}
+    PULSE_RUNS.extend(n for k in runs.values() for n in k)
+    return {"pin": group.pin, "related_pin": group.related_pin, "timing_type": TIMING_TYPE, "when": group.when,
+            "sdf_cond": group.sdf_cond, "index_1": slews,
+            "tables": {kind: [v for v, _, _ in chain] for kind, chain in chains.items()},
+            "slopes": {kind: [s for _, s, _ in chain] for kind, chain in chains.items()},
+            "runs": runs, "constraint_fingerprint": fingerprint}
 
 
 def pulse_width_at(spec: kit.CellSpec, point: Point, header: kit.Header, on_progress=None) -> list[dict]:
