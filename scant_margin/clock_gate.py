@@ -18,7 +18,8 @@ from .characterise import (ROOT, T_START_PS, TSTEP_PS, Point, deck_template, por
 from .errors import TableError
 from .probes import (PROBE_MAX_STEP_PS, PROBE_OPTIONS, RELAXED_MARGIN_PS, ProbeSetup, add_tools, constraint_load,
                      nearest_built, probe_step, reference_point, threshold_time)
-from .pulse_width import KIND, built_groups, clock_slews, group_result, pulse, shipped_groups
+from .pulse_width import (KIND, RETRY_OPTIONS, built_groups, clock_slews, group_result, pulse, run_retried,
+                          shipped_groups)
 
 # The CLK-high phase of a check probe, from the rise's 50% point to the fall's: GCLK is judged over all of it
 CLOCK_HIGH_PS = 500.0
@@ -335,8 +336,8 @@ def relaxed_clock_to_gclk(ps: ProbeSetup, point: Point, header: kit.Header) -> t
     enable edge 1 ns on the relaxed side, at the driver's shortest enable slew: the reference of an
     enabled cycle's push-out and the delay that scales a disabled cycle's seeds."""
     enabled = dataclasses.replace(ps, data_rising=ps.is_setup, data_slew_ps=float(header.driver.slews[0]))
-    job = dataclasses.replace(probe_deck(enabled, point, header, RELAXED_MARGIN_PS, None), deck="relaxed_gate_probe")
-    result = run.run_single(job)
+    job, result = run_retried(lambda options: dataclasses.replace(
+        probe_deck(enabled, point, header, RELAXED_MARGIN_PS, None, options), deck="relaxed_gate_probe"))
     delay = _value(result, "clk_to_gclk", job)
     if delay is None or not read_probe(result, enabled, point, delay * 1e12, job).passes(search.PUSH_OUT):
         raise TableError(f"E648 {ps.spec.name} {ps.timing_type} of {ps.data_pin} at {point.corner}: the relaxed "
@@ -351,9 +352,10 @@ def search_entry(ps: ProbeSetup, point: Point, header: kit.Header, seeds: list,
     """One clock-gate entry: the least margin at which the probe passes its cycle's rule."""
     relaxed_ps, _ = relaxed_clock_to_gclk(ps, point, header)
 
+    # Run a probe once more at ngspice's own reltol where the probes' own stop it
     def probe(margin: float) -> search.Probe:
-        job = probe_deck(ps, point, header, margin, relaxed_ps)
-        return read_probe(run.run_single(job), ps, point, relaxed_ps, job)
+        job, result = run_retried(lambda options: probe_deck(ps, point, header, margin, relaxed_ps, options))
+        return read_probe(result, ps, point, relaxed_ps, job)
 
     target = search.PUSH_OUT if enabled_cycle(ps) else RUNT_SHARE
     try:
@@ -380,7 +382,7 @@ def constraint_decks(spec: kit.CellSpec, header: kit.Header, ps: ProbeSetup) -> 
 
 
 def fingerprint_constants() -> str:
-    return f"{CLOCK_HIGH_PS} {HIGH_SHARE} {RUNT_SHARE}"
+    return f"{CLOCK_HIGH_PS} {HIGH_SHARE} {RUNT_SHARE} retry '{RETRY_OPTIONS}'"
 
 
 # ---------------------------------------------------------------- the clock's pulse widths
@@ -479,8 +481,8 @@ def wide_delay(setup: GatePulse, point: Point, header: kit.Header) -> float:
     gate = gate_of(setup.spec)
     enabled = setup if setup.enabled else dataclasses.replace(
         setup, levels=tuple(sorted({gate.enable: 1, gate.test: 0}.items())))
-    job = dataclasses.replace(pulse_deck(enabled, point, header, WIDE_PULSE_PS, None), deck="wide_gate_pulse")
-    result = run.run_single(job)
+    job, result = run_retried(lambda options: dataclasses.replace(
+        pulse_deck(enabled, point, header, WIDE_PULSE_PS, None, options), deck="wide_gate_pulse"))
     delay = _value(result, "clk_to_gclk", job)
     if delay is None or not read_pulse(result, enabled, point, delay * 1e12, job).passes(search.PUSH_OUT):
         raise TableError(f"E649 {setup.spec.name} {setup.kind} when {setup.when} at {point.corner}: the wide pulse "
@@ -493,9 +495,11 @@ def pulse_search_entry(setup: GatePulse, point: Point, header: kit.Header, seeds
     """The narrowest CLK pulse (0.1 ps) that passes the state's rule."""
     wide = wide_delay(setup, point, header)
 
+    # Run a pulse once more at ngspice's own reltol where the probes' own stop it: at reltol 3e-3 a
+    # disabled low pulse of ICGx1 at dv0_vw500 (80 ps clock slew) stopped on a timestep too small at node n_m17_d
     def probe(width: float) -> search.Probe:
-        job = pulse_deck(setup, point, header, width, wide)
-        return read_pulse(run.run_single(job), setup, point, wide, job)
+        job, result = run_retried(lambda options: pulse_deck(setup, point, header, width, wide, options))
+        return read_pulse(result, setup, point, wide, job)
 
     seeds = [s for s in seeds if s is not None] or [WIDE_SHARE * wide]
     target = search.PUSH_OUT if setup.enabled else RUNT_SHARE
@@ -556,7 +560,7 @@ def pulse_fingerprint(spec: kit.CellSpec, header: kit.Header, groups: list, slew
         digest.update(job.text.replace(str(ROOT), "$ROOT").encode())
     add_tools(digest, spec.name)
     digest.update(f"{search.PUSH_OUT} {search.RESOLUTION_PS} {search.MAX_RUNS} {WIDE_PULSE_PS} {WIDE_SETTLE_PS} "
-                  f"{NEXT_HIGH_PS} {HIGH_SHARE} {RUNT_SHARE}".encode())
+                  f"{NEXT_HIGH_PS} {HIGH_SHARE} {RUNT_SHARE} retry '{RETRY_OPTIONS}'".encode())
     return digest.hexdigest()[:16]
 
 
