@@ -26,8 +26,11 @@ CLOCK_HIGH_PS = 500.0
 # An enabled cycle's GCLK reaches and keeps 90% of the window until CLK falls; a disabled cycle's stays below 10%
 HIGH_SHARE = 0.90
 RUNT_SHARE = 0.10
-# A disabled low pulse is followed by a CLK-high phase this long, through which GCLK must stay low
+# A disabled low pulse is followed by a CLK-high phase this long, through which GCLK must stay low once
+# it has fallen below 10% of the window: taken from GCLK's waveform, since at a wide clock slew GCLK is
+# still falling from the pulse's first edge when CLK's second edge passes its trip point
 NEXT_HIGH_PS = 500.0
+WAVEFORM = "gclk.txt"
 # The wide pulse of a pulse-width entry, and the run past its last edge
 WIDE_PULSE_PS = 1000.0
 WIDE_SETTLE_PS = 1000.0
@@ -431,11 +434,11 @@ def pulse_deck(setup: GatePulse, point: Point, header: kit.Header, width_ps: flo
     levels = dict(setup.levels)
     shape = pulse(setup, header, sup, width_ps)
     if not setup.enabled:
-        t_end, t_max_from = shape.second_trip_ps + NEXT_HIGH_PS, shape.second_trip_ps
+        t_end = shape.second_trip_ps + NEXT_HIGH_PS
     elif wide_ps is None:
-        t_end, t_max_from = shape.last_ps + WIDE_SETTLE_PS, 0.0
+        t_end = shape.last_ps + WIDE_SETTLE_PS
     else:
-        t_end, t_max_from = shape.second_trip_ps + 2 * wide_ps, 0.0
+        t_end = shape.second_trip_ps + 2 * wide_ps
     first = "rise" if setup.high else "fall"
     iq = 1 if not setup.high else latched(gate, levels)
     side_text, nodes = side_sources(levels, sup)
@@ -444,7 +447,10 @@ def pulse_deck(setup: GatePulse, point: Point, header: kit.Header, width_ps: flo
         cell=setup.spec.name, clock=gate.clock, level="high" if setup.high else "low", width_ps=f"{width_ps:.6g}",
         side_state=state_text(levels), when=setup.when, iq=iq, clock_slew_ps=f"{setup.clock_slew_ps:g}",
         corner=point.corner, clock_start=f"{shape.points[0][1]:.6g}", pin=gate.output,
-        t_max_from_ps=f"{t_max_from:.6g}", temp_c=f"{point.temp_c:g}", models=point.models, netlist=point.netlist,
+        waveform="" if setup.enabled else f"\nwrdata {WAVEFORM} v(out)",
+        waveform_note="" if setup.enabled else (f"\n* {WAVEFORM} holds {gate.output}'s waveform, from which the"
+                                                " pulse is judged after GCLK's lowest point below 10% of the window."),
+        temp_c=f"{point.temp_c:g}", models=point.models, netlist=point.netlist,
         probe_options=options, vdd=f"{sup.vdd:.6g}", vss=f"{sup.vss:.6g}", side_sources=side_text,
         clock_pwl=" ".join(f"{t:.4f}p {v:.6g}" for t, v in shape.points), ports=port_nodes(setup.spec.name, nodes),
         load_ff=f"{setup.load_ff:g}", storage=gate_storage(gate, iq, sup), tstep_ps=f"{probe_step(t_end):g}",
@@ -453,7 +459,24 @@ def pulse_deck(setup: GatePulse, point: Point, header: kit.Header, width_ps: flo
         v_out=f"{sup.level(pct[f'output_threshold_pct_{first}']):.6g}",
     )
     return run.Job("clock_gate_pulse", deck_template("clock_gate_pulse").substitute(values),
-                   ("gclk_max", "gclk_min"), ("clk_to_gclk",))
+                   ("gclk_max", "gclk_min"), ("clk_to_gclk",), files=() if setup.enabled else (WAVEFORM,))
+
+
+def peak_after_fall(text: str, sup: aging.Supplies, where: str) -> float:
+    """GCLK's highest value, as a share of the window, after the lowest point it reaches once below 10%
+    of the window (a second pulse rises from there); its highest over the run where it never falls below."""
+    try:
+        rows = np.loadtxt(text.splitlines(), ndmin=2)
+    except ValueError as exc:
+        raise TableError(f"E650 the waveform of {where} is garbled: {exc}") from exc
+    if rows.shape[0] < 2 or rows.shape[1] < 2 or not np.isfinite(rows).all():
+        raise TableError(f"E650 the waveform of {where} holds {rows.shape[0]} rows of {rows.shape[1]} numbers")
+    volts = rows[:, 1]
+    low = np.nonzero(volts < sup.level(100 * RUNT_SHARE))[0]
+    if not len(low):
+        return float(volts.max() - sup.vss) / sup.window
+    trough = low[0] + int(np.argmin(volts[low[0]:]))
+    return float(volts[trough:].max() - sup.vss) / sup.window
 
 
 def read_pulse(result: dict, setup: GatePulse, point: Point, wide_ps: float, job: run.Job) -> search.Probe:
@@ -465,7 +488,10 @@ def read_pulse(result: dict, setup: GatePulse, point: Point, wide_ps: float, job
     if top is None or bottom is None:
         raise TableError(f"E646 clock gate pulse result holds no gclk_max or gclk_min: deck '{job.deck}'")
     if not setup.enabled:
-        return search.Probe(True, max(top - sup.vss, 0.0) / sup.window)
+        text = result.get(f"file:{WAVEFORM}")
+        if not isinstance(text, str):
+            raise TableError(f"E650 clock gate pulse result holds no waveform {WAVEFORM}: deck '{job.deck}'")
+        return search.Probe(True, max(peak_after_fall(text, sup, f"deck '{job.deck}'"), 0.0))
     reached = top >= sup.level(100 * HIGH_SHARE) if setup.high else bottom <= sup.level(100 * RUNT_SHARE)
     if not reached:
         return search.Probe(False)

@@ -209,14 +209,41 @@ def test_probe_deck_places_the_edges_by_the_thresholds_between_the_rails():
     assert t_clock - t_enable == pytest.approx(12.0, abs=0.01)
 
 
-@pytest.mark.parametrize("top, passes", [(0.0999, True), (0.1001, False)])
-def test_disabled_pulse_is_judged_by_gclk_in_the_next_high_phase(top, passes):
+def disabled_waveform(levels: list) -> str:
+    """GCLK's waveform as ngspice's wrdata writes it, each level a share of the window, 5 ps apart."""
+    sup = bare_point().supplies
+    return "\n".join(f" {5e-12 * k:.8e}  {sup.vss + share * sup.window:.8e} " for k, share in enumerate(levels))
+
+
+@pytest.mark.parametrize("levels, passes", [
+    ([1.0, 0.5, 0.05, 0.0, 0.0999, 0.02], True),  # falls, then stays below 10%
+    ([1.0, 0.5, 0.05, 0.0, 0.1001, 0.02], False),  # comes back just past 10%
+    ([1.0, 0.6, 0.3, 0.12, 0.11, 0.10001], False),  # never falls below 10%: a runt low pulse
+    ([1.0, 0.5, 0.12, 0.1, 0.05, 0.0], True),  # still falling through 10% as the next high phase begins
+    ([1.0, 0.5, 0.0999, 0.09, 0.0, 0.03], True),  # the first point below 10% is not the peak of a second pulse
+])
+def test_disabled_pulse_is_judged_by_gclk_once_it_has_fallen(levels, passes):
     spec = kit.cell_spec(GATE)
     setup = cg.pulse_setup(spec, DISABLED, False, 5.0)
     sup = bare_point().supplies
     job = cg.pulse_deck(setup, bare_point(), kit.read_header("SEQ"), 20.0, 30.0)
-    probe = cg.read_pulse({"gclk_max": sup.vss + top * sup.window, "gclk_min": sup.vss}, setup, bare_point(), 30.0, job)
+    result = {"gclk_max": sup.vdd, "gclk_min": sup.vss, f"file:{cg.WAVEFORM}": disabled_waveform(levels)}
+    probe = cg.read_pulse(result, setup, bare_point(), 30.0, job)
+    print(f"\n{levels}: {probe}")
     assert probe.passes(cg.RUNT_SHARE) is passes
+
+
+@pytest.mark.parametrize("text", [None, "", "garbled text\n", " 0.0 0.1\n 5e-12 nan\n"])
+def test_disabled_pulse_without_a_readable_waveform_fails(text):
+    spec = kit.cell_spec(GATE)
+    setup = cg.pulse_setup(spec, DISABLED, False, 5.0)
+    sup = bare_point().supplies
+    job = cg.pulse_deck(setup, bare_point(), kit.read_header("SEQ"), 20.0, 30.0)
+    result = {"gclk_max": sup.vdd, "gclk_min": sup.vss}
+    if text is not None:
+        result[f"file:{cg.WAVEFORM}"] = text
+    with pytest.raises(TableError, match="E650"):
+        cg.read_pulse(result, setup, bare_point(), 30.0, job)
 
 
 @pytest.mark.parametrize("bottom, passes", [(0.0999, True), (0.1001, False)])
