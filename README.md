@@ -124,8 +124,10 @@ or low (`fall_constraint`) pulse after which GCLK has reached within 10% of the 
 pushed out by at most 10% over a 1 ns pulse; it is searched with ENA high and SE low, since the latch
 holds IQ high in all three states of that `when` and they give the same widths
 (`tests/test_clock_gate_sweep.py`). In the state
-`(!ENA * !SE)` it is the narrowest low pulse, from IQ high with ENA and SE low, after which GCLK stays
-below 10% of the window through the next 500 ps of CLK high. Yosys reads the library, and a design
+`(!ENA * !SE)` it is the narrowest low pulse, from IQ high with ENA and SE low, after which GCLK falls
+below 10% of the window and stays there through the next 500 ps of CLK high. GCLK is judged from its
+waveform, from its lowest point once below 10% on: at a wide clock slew it is still falling when CLK
+passes its trip point again, and that tail is no second pulse. Yosys reads the library, and a design
 instantiates the clock gate, since Yosys does not infer one; OpenSTA reads it with no warning and times
 the clock-gating checks on ENA (`tests/test_icg_bank.py`, `tests/cases/icg_bank/`).
 

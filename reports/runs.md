@@ -8,6 +8,16 @@ entry (probes, relaxed runs and start states). "2 cores" is `taskset -c 0,1`; th
 
 ## CI on 2 cores
 
+Run: `.ci/run` on a clean clone of commit 58a2225 with an empty HOME, `taskset -c 0,1`, 2026-12-21, while
+the release build of ICGx1 ran on the six other cores: 45 min 36 s in all (2,736 s by the script's own
+clock), exit 0, last line of signoff `SIGNOFF OPEN ci (not signed off): 6 passed; open: liberty; not
+applicable: spec, goals`. The tests took 6 min 20 s (911 passed, 1 listed miss; the clock gate's unit
+tests, its second simulations at dv50_vw500 and the clock-gated bank among them), DFFHQNx1's constraint
+tables at the nine fit points 21 min 49 s (1,308.9 s), and signoff's logic, arcs and faults 47, 164 and
+55 s. The held-out gate left DFFHQNx1 out at dv50_vw550 (+2.037 ps) and passed elsewhere, worst
++1.390 ps, as in the runs below. The later commits of this day change the clock gate's pulse-width rule
+and retries, which CI does not build, and documents.
+
 Run: `.ci/run` on a clean clone of commit 736fa29 with an empty HOME, `taskset -c 0,1`, 2026-12-21:
 50 min 46 s in all (3,046 s by the script's own clock), exit 0, last line of signoff `SIGNOFF OPEN ci
 (not signed off): 6 passed; open: liberty; not applicable: spec, goals`. For its first 7 minutes a
