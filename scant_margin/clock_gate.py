@@ -465,6 +465,8 @@ def pulse_deck(setup: GatePulse, point: Point, header: kit.Header, width_ps: flo
 def peak_after_fall(text: str, sup: aging.Supplies, where: str) -> float:
     """GCLK's highest value, as a share of the window, after the lowest point it reaches once below 10%
     of the window (a second pulse rises from there); its highest over the run where it never falls below."""
+    if not text.strip():
+        raise TableError(f"E650 the waveform of {where} is empty")
     try:
         rows = np.loadtxt(text.splitlines(), ndmin=2)
     except ValueError as exc:
