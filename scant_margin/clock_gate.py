@@ -464,7 +464,7 @@ def pulse_deck(setup: GatePulse, point: Point, header: kit.Header, width_ps: flo
 
 def peak_after_fall(text: str, sup: aging.Supplies, where: str) -> float:
     """GCLK's highest value, as a share of the window, after the lowest point it reaches once below 10%
-    of the window (a second pulse rises from there); its highest over the run where it never falls below."""
+    of the window (a second pulse rises from there); where it never falls below 10%, its lowest point."""
     if not text.strip():
         raise TableError(f"E650 the waveform of {where} is empty")
     try:
@@ -476,7 +476,7 @@ def peak_after_fall(text: str, sup: aging.Supplies, where: str) -> float:
     volts = rows[:, 1]
     low = np.nonzero(volts < sup.level(100 * RUNT_SHARE))[0]
     if not len(low):
-        return float(volts.max() - sup.vss) / sup.window
+        return float(volts.min() - sup.vss) / sup.window
     trough = low[0] + int(np.argmin(volts[low[0]:]))
     return float(volts[trough:].max() - sup.vss) / sup.window
 
@@ -493,7 +493,10 @@ def read_pulse(result: dict, setup: GatePulse, point: Point, wide_ps: float, job
         text = result.get(f"file:{WAVEFORM}")
         if not isinstance(text, str):
             raise TableError(f"E650 clock gate pulse result holds no waveform {WAVEFORM}: deck '{job.deck}'")
-        return search.Probe(True, max(peak_after_fall(text, sup, f"deck '{job.deck}'"), 0.0))
+        # Read the outcome alone: GCLK either makes a whole second pulse or none (dv25_vw500, 5 ps: 99.8% of the
+        # window at 47.23 ps, 2.3% at 47.33 ps), and the search bisects such a step
+        peak = peak_after_fall(text, sup, f"deck '{job.deck}'")
+        return search.Probe(True, 0.0) if peak < RUNT_SHARE else search.Probe(False)
     reached = top >= sup.level(100 * HIGH_SHARE) if setup.high else bottom <= sup.level(100 * RUNT_SHARE)
     if not reached:
         return search.Probe(False)
