@@ -29,7 +29,7 @@ run in the run named with it.
 | # | finding, in short | shown by |
 |---|---|---|
 | R15 | DFFHQNx1 at two fit points in CI: no fit, no flop at a held-out corner | CI characterises DFFHQNx1 at the nine fit points on the shipped constraint index, fits it and writes it into every held-out library where its constraint tables meet 2 ps against direct searches: 15 of 16 in the clean-clone CI run of commit 892c3d8, the gate's worst +1.40 ps; dv50_vw550 misses by +2.03 ps and stands on signoff/pending. |
-| R16 | an enabled clock-gate probe passed on a clipped GCLK | An enabled cycle of ICGx1 (setup with a rising enable, hold with a falling one) passes only if GCLK reaches 90% of the window with CLK-to-GCLK pushed out by at most 10% and does not fall back through 90% before CLK's fall (`scant_margin/clock_gate.py`, `decks/clock_gate_probe.sp`). `tests/test_clock_gate.py` (run at commit 0693bcc): a result whose GCLK falls back through 90% 1 ps before CLK falls fails and 1 ps after passes, a push-out of 10.1% fails and 9.9% passes, and a GCLK that never reaches 90% fails. No simulated clipped gated clock was found to plant: a scan of ENA hold_rising fall_constraint at dv50_vw500 over 80 margins on the failing side of each of three slew pairs (5/5, 5/320 and 320/320 ps enable/clock slew; a script outside the repository, run at commit e24a7dc on 2026-12-21) shows CLK-to-GCLK growing past the 10% push-out (44.3 to 296 ps) and then GCLK not rising at all, with no GCLK that reached 90% and fell back before CLK fell. |
+| R16 | an enabled clock-gate probe passed on a clipped GCLK | An enabled cycle of ICGx1 (setup with a rising enable, hold with a falling one) passes only if GCLK reaches 90% of the window with CLK-to-GCLK pushed out by at most 10% and does not fall back through 90% before CLK's fall (`scant_margin/clock_gate.py`, `decks/clock_gate_probe.sp`). `tests/test_clock_gate.py` (run at commit 0693bcc): a result whose GCLK falls back through 90% 1 ps before CLK falls fails and 1 ps after passes, a push-out of 10.1% fails and 9.9% passes, and a GCLK that never reaches 90% fails. No simulated clipped gated clock was found to plant: a scan of ENA hold_rising fall_constraint at dv50_vw500 over 80 margins on the failing side of each of three slew pairs (5/5, 5/320 and 320/320 ps enable/clock slew; a script outside the repository, run at commit e24a7dc on 2026-12-21) found no GCLK that reached 90% and fell back before CLK fell; at 320 ps enable and 5 ps clock slew CLK-to-GCLK grows past the 10% push-out (44.3 ps near the answer, 296 ps 44 ps past it) and then GCLK does not rise at all. |
 | R17 | thresholds at pct·Vdd and a writer that swaps rise and fall constraints go unseen | `tests/test_constraint_sweep_aged.py` at commit af16918: at dv50_vw500, 320 ps data slew, 5 ps clock slew, both data edges, one setup_rising and one hold_rising entry, a sweep whose decks, edges and thresholds are written in the test agrees with the search within 0.16 ps, and the same sweep with the data threshold at pct·Vdd lands 36–41 ps away (figures in reports/accuracy.md). The test first found the relaxed setup run 9.58 ps off (its data held from the operating point); a setup's relaxed run is now the probe deck with the data 1 ns ahead. `tests/test_check_constraints.py` and `tests/test_libraries_step.py`: check-constraints reads the Liberty file as written, a copy with `rise_constraint` and `fall_constraint` swapped fails, an entry moved 2.1 ps fails and 1.9 ps passes, a search that raises fails, and the libraries step renames a held-out library only after its judgement, leaving a failing cell out. For the negative-edge flop, `tests/test_constraint_sweep_falling.py` (DFFLQNx2, dv50_vw500, 320 ps data slew, 5 ps clock slew, both data edges; run at fb49086): setup_falling 124.13 and 167.06 ps, hold_falling −84.19 and −136.02 ps, each within 0.13 ps of the test's own sweep, which moves 36–41 ps with a data threshold at pct·Vdd. Pulse width: row S4. The latches (`tests/test_latch_sweep.py`, merged at commit 585cee0, run by the helper that wrote it at commit ca2a1b3): at dv50_vw500, 320 ps data slew, 5 ps clock slew, both data edges, one setup and one hold entry of each latch, a sweep in 0.1 ps steps with the test's own deck, edges and thresholds agrees with the search within 0.22 ps on all eight entries (DHLx1 setup +0.100/+0.150, hold +0.067/−0.057 ps; DLLx1 setup +0.050/+0.216, hold −0.048/+0.202 ps, data rising/falling); with the data threshold at pct·Vdd every one of the eight moves past 1 ps; a probe 0.2 ps tighter than the searched value fails and 0.2 ps looser passes at all eight. Those figures were taken with the probes' step of 1/200 of the run; commit 585cee0 steps them by at most 5 ps and the same tests pass there. |
 | R18 | probe counts, a form rejected on held-out values, a corner silently without its path gate | the fit forms are compared by leave-one-out error over the nine fit points only (`scant-margin fit-forms`, `tests/test_forms.py`); the constraint fallback in 1/(vwin − 0.25 V) was taken on that measure from the fit points of the build of commit 84582a7 (reports/accuracy.md); at commit 8051998 `fit-forms --tables constraints` compared thirteen forms over the four clocked cells of a release build, over all nine points and over the five between two others; the form it ranked first (the law alone, vt at most 0.25 V) left 32 (cell, corner) pairs out of the held-out libraries of the release build of commit 8051998 against 8, so the form in use was kept and the held-out results were used once, to refuse it (reports/accuracy.md, "Constraints at the slowest clock slew"); a cell left out of a library stands on signoff/pending by name with its error. The path gate is not built yet (pending `scant-margin:build:correlation`). |
 | R19 | derates per library cell, not per cell class | not built yet: `derate.py` (pending `scant-margin:build:derates`). |
@@ -41,7 +41,7 @@ run in the run named with it.
 | R20 | a path gate and an early-derate fault that could never fail | not built yet: `derate.py` and the path judge (pending `scant-margin:build:derates`, `scant-margin:faults:early-derate`). |
 | R21 | a corner without a design's cell listed its path gate by name | the rows of `signoff/pending` name the model that misses, never a gate, and `scant-margin pending-check` fails CI on a row that covers an accuracy gate (`tests/test_pending.py`); the correlation reports are not built yet. |
 | R22 | no derate brings DFFHQNx1's checks within 2 ps | not built yet: `derate.py` (pending `scant-margin:build:derates`). |
-| R23 | ICGx1's `(!ENA * !SE)` groups cannot be measured with the enables settled low | GCLK's `combinational_fall` in that state starts from IQ latched high with CLK high and ENA and SE low (`.ic` on the latch's nets), and is measured at the CLK fall; its low `min_pulse_width` is the narrowest CLK-low phase, from IQ high with ENA and SE low, after which GCLK falls below 10% of the window and stays there through the next 500 ps of CLK high, judged from GCLK's waveform from its lowest point on (`scant_margin/clock_gate.py`, `decks/clock_gate_arc.sp`, `decks/clock_gate_pulse.sp`). `tests/test_clock_gate_sweep.py` (commit 54390a7) at dv0_vw700, 5 ps clock slew: the deck's GCLK starts at 0.700 V and falls 13.24 ps after CLK at 0.72 fF (shipped 12.61 ps), and the low pulse width is 19.34 ps (shipped 20.14 ps), shown and not gated. |
+| R23 | ICGx1's `(!ENA * !SE)` groups cannot be measured with the enables settled low | GCLK's `combinational_fall` in that state starts from IQ latched high with CLK high and ENA and SE low (`.ic` on the latch's nets), and is measured at the CLK fall; its low `min_pulse_width` is the narrowest CLK-low phase, from IQ high with ENA and SE low, after which GCLK falls below 10% of the window and stays there through the next 500 ps of CLK high, judged from GCLK's waveform from its lowest point on (`scant_margin/clock_gate.py`, `decks/clock_gate_arc.sp`, `decks/clock_gate_pulse.sp`). `tests/test_clock_gate_sweep.py` (commit 1d9c224) at dv0_vw700, 5 ps clock slew: the deck's GCLK starts at 0.700 V and falls 13.24 ps after CLK at 0.72 fF (shipped 12.61 ps), and the low pulse width is 19.38 ps (shipped 20.14 ps), shown and not gated. |
 | R24 | CI's fixed entry list missed the worst derated entry | not built yet: `derate.py` (pending `scant-margin:build:derates`). |
 
 ## Second review (S1–S4)
@@ -50,7 +50,7 @@ Cases found by reading the plan; each is entered here in the project's words wit
 
 | # | case | status |
 |---|---|---|
-| S1 | ICGx1 clock-gate setup with falling enable (and hold with rising enable): the relaxed run has no GCLK edge to push out, and a runt GCLK pulse that returns low reads as a pass. | A disabled cycle of ICGx1 takes GCLK's peak over the run, through the whole 500 ps CLK-high phase and past the CLK fall, as its measure and passes only below 10% of the window; it needs no relaxed edge (`scant_margin/clock_gate.py`). `tests/test_clock_gate.py` (commit 0693bcc): a peak at 30% and one at 10.01% of the window fail, 9.99% passes. `tests/test_clock_gate_sweep.py` (commit 0693bcc) at dv50_vw500, 320 ps enable slew, 5 ps clock slew: a plain sweep written in the test (its own edges and thresholds at Vss + pct·(Vdd − Vss), its own 400 ps high phase, GCLK's waveform judged in the test) agrees with the search within 0.37 ps on all four ENA checks (setup_rising rise_constraint 280.06 ps, fall_constraint 258.37 ps, hold_rising rise_constraint −247.42 ps, fall_constraint −212.60 ps); the product's probe 0.2 ps tighter fails and 0.2 ps looser passes on each; runts found by bisection on the failing side, GCLK peaking at 34.1% (setup, falling ENA) and 24.6% (hold, rising ENA) of the window, are judged failing. With SE high, ENA placed 200 ps late leaves GCLK whole (peak 112.5% of the window), so in that state ENA has no check and the group without `when` is the `!SE` group. |
+| S1 | ICGx1 clock-gate setup with falling enable (and hold with rising enable): the relaxed run has no GCLK edge to push out, and a runt GCLK pulse that returns low reads as a pass. | A disabled cycle of ICGx1 takes GCLK's peak over the run, through the whole 500 ps CLK-high phase and past the CLK fall, as its measure and passes only below 10% of the window; it needs no relaxed edge (`scant_margin/clock_gate.py`). `tests/test_clock_gate.py` (commit 0693bcc): a peak at 30% and one at 10.01% of the window fail, 9.99% passes. `tests/test_clock_gate_sweep.py` (commits 0693bcc and 1d9c224) at dv50_vw500, 320 ps enable slew, 5 ps clock slew: a plain sweep written in the test (its own edges and thresholds at Vss + pct·(Vdd − Vss), its own 400 ps high phase, GCLK's waveform judged in the test) agrees with the search within 0.37 ps on all four ENA checks (setup_rising rise_constraint 280.06 ps, fall_constraint 258.37 ps, hold_rising rise_constraint −247.42 ps, fall_constraint −212.60 ps); the product's probe 0.2 ps tighter fails and 0.2 ps looser passes on each; runts found by bisection on the failing side, GCLK peaking at 34.1% (setup, falling ENA) and 24.6% (hold, rising ENA) of the window, are judged failing. With SE high, ENA placed 200 ps late leaves GCLK whole (peak 112.5% of the window), so in that state ENA has no check and the group without `when` is the `!SE` group. |
 | S2 | Latches: clock-to-Q push-out measured from the opening edge gives a setup that grows with the deck's pulse width and no hold. | DHLx1 and DLLx1 take setup and hold at the closing edge (`setup_falling`/`hold_falling` for DHLx1, `setup_rising`/`hold_rising` for DLLx1) with probe decks of their own (`decks/latch_setup_probe.sp`, `decks/latch_hold_probe.sp`): the latch is open from the operating point for at least 500 ps and closes once. Setup: D-to-Q pushed out by at most 10% over the transparent value (the same deck with the data 1000 ps ahead), Q within 10% of the window from the new rail by 10% past the transparent D-to-settled time, and still there at the end of the run; the settling condition is added because at dv50_vw500 with a 320 ps data edge Q sits near its trip point for 1 to 2.5 ns while crossing 50% with a 2 to 5% push-out, and without it a run 1 ns longer moved a value by 1.1 ps. Hold: Q's excursion toward the other rail from the closing edge to the end of the run stays within 10% of the window (an overshoot past its own rail, 7.1% for DLLx1 at dv50_vw500, is not a disturbance of the stored value). `tests/test_latch_probe.py`: doubling the open time before the closing edge moves no value by more than 0.04 ps (DHLx1 at dv0_vw700, DLLx1 at dv50_vw500, setup and hold), the pass limits just either side of 10%, missing or garbled outputs and a clock that never closes fail (E573 to E576). `tests/test_latch_sweep.py`: the second simulation of R17 for both latches. |
 | S3 | Derate factors chosen and judged on the same paths can be optimistic on any other design. | not built yet (`derate.py`). Rule for the part: late and early factors are chosen over a stated slew and load range per cell class and judged on a second design whose paths took no part in the choice. Pending row `scant-margin:build:derates`. |
 | S4 | Minimum pulse width is a named arc class that nothing measures. | The flops DFFHQNx1 and DFFLQNx2 get `min_pulse_width` groups on CLK, one for each `when` state of D that the shipped cell lists, with `rise_constraint` (high pulse) and `fall_constraint` (low pulse) over the clock slew: the narrowest pulse, between the trip points of its two edges, at which the flop still captures, its output settled within 10% of the window from the new rail when the run ends (past the capture edge by at least three times the wide pulse's clock-to-Q), with clock-to-Q pushed out by at most 10% over a 1 ns pulse, by the seeded search (`scant_margin/pulse_width.py`, `decks/pulse_width.sp`). The first release build read capture at the output's trip point and so took a QN left hovering at mid-rail (0.349 V against a 0.35 V trip, DFFHQNx1 at dv0_vw500) as captured; signoff's release arcs item found the cell failing at 5% above nine such table values, and the settled band fixed it (all 2,662 arcs items passed afterwards, reports/accuracy.md). `tests/test_pulse_width_sweep.py` and `tests/test_pulse_width_sweep_falling.py` (dv50_vw500, 5 ps clock slew; run at commit bdc830c): the search and a plain sweep written in the test agree within 0.18 ps on DFFHQNx1's high and low pulse when D (127.16 and 78.96 ps) and on DFFLQNx2's high and low pulse when D and when !D (66.48, 172.57, 67.44, 167.01 ps); 0.2 ps narrower fails and 0.2 ps wider passes on each; the other pulse level's sweep finds no crossing there; DFFLQNx2 described as a rising-edge flop misses the sweep by 1.58 ps or stops with E626. `tests/test_pulse_width.py`: edges at Vss + pct·(Vdd − Vss) (a threshold at pct·Vdd and a swapped pulse level are caught), a wrong or unsettled captured value fails, a missing measure is an error, fit and prediction of a one-row table, the Liberty round trip, and the judge's entries. Fitted and judged at the held-out points like setup and hold. A pulse narrower than its slew is a runt that does not reach the rail, and the flop may still capture it, so from 80 ps clock slew up the widths lie well below the shipped ones: the definition counts such a pulse when the flop captures it within the push-out bound. The latches, the clock gate and the scan flop keep the pending row `scant-margin:arc-classes:min-pulse-width`. |
