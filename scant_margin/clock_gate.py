@@ -427,9 +427,10 @@ def pulse_levels(spec: kit.CellSpec, when: str) -> dict:
 
 def pulse_deck(setup: GatePulse, point: Point, header: kit.Header, width_ps: float, wide_ps: float | None,
                options: str = PROBE_OPTIONS) -> run.Job:
-    """A pulse of CLK `width_ps` wide between its trip points. An enabled state's pulse runs past its
-    second edge by twice the wide pulse's delay (None: the wide run itself); a disabled low pulse is
-    followed by NEXT_HIGH_PS of CLK high."""
+    """A pulse of CLK `width_ps` wide between its trip points. A high pulse starts from IQ as the open
+    latch holds it; an enabled low pulse from IQ low, a disabled one from IQ high, each with CLK high. An
+    enabled state's pulse runs past its second edge by twice the wide pulse's delay (None: the wide run
+    itself); a disabled low pulse is followed by NEXT_HIGH_PS of CLK high."""
     gate, sup, pct = gate_of(setup.spec), point.supplies, header.pct
     levels = dict(setup.levels)
     shape = pulse(setup, header, sup, width_ps)
@@ -439,8 +440,9 @@ def pulse_deck(setup: GatePulse, point: Point, header: kit.Header, width_ps: flo
         t_end = shape.last_ps + WIDE_SETTLE_PS
     else:
         t_end = shape.second_trip_ps + 2 * wide_ps
-    first = "rise" if setup.high else "fall"
-    iq = 1 if not setup.high else latched(gate, levels)
+    # Start an enabled low pulse from IQ low, which the open latch must raise before CLK rises again
+    first = "rise"
+    iq = latched(gate, levels) if setup.high else (0 if setup.enabled else 1)
     side_text, nodes = side_sources(levels, sup)
     nodes.update({"VDD": "vdd", "VSS": "vss", gate.clock: "clk", gate.output: "out"})
     values = dict(
@@ -482,9 +484,10 @@ def peak_after_fall(text: str, sup: aging.Supplies, where: str) -> float:
 
 
 def read_pulse(result: dict, setup: GatePulse, point: Point, wide_ps: float, job: run.Job) -> search.Probe:
-    """An enabled pulse passes GCLK's pulse when GCLK reaches within 10% of the window from the far
-    rail, its edge pushed out by at most 10% over the wide pulse's; a disabled low pulse takes GCLK's
-    peak in the next high phase as the push-out, to pass below 10%."""
+    """An enabled pulse passes when GCLK rises to 90% of the window, CLK-to-GCLK of its rise pushed out by
+    at most 10% over the wide pulse's: a high pulse that GCLK follows, a low pulse in which the latch
+    takes IQ high before CLK rises. A disabled low pulse passes when GCLK, once below 10% of the window,
+    stays there."""
     sup = point.supplies
     top, bottom = _value(result, "gclk_max", job), _value(result, "gclk_min", job)
     if top is None or bottom is None:
@@ -497,8 +500,7 @@ def read_pulse(result: dict, setup: GatePulse, point: Point, wide_ps: float, job
         # window at 47.23 ps, 2.3% at 47.33 ps), and the search bisects such a step
         peak = peak_after_fall(text, sup, f"deck '{job.deck}'")
         return search.Probe(True, 0.0) if peak < RUNT_SHARE else search.Probe(False)
-    reached = top >= sup.level(100 * HIGH_SHARE) if setup.high else bottom <= sup.level(100 * RUNT_SHARE)
-    if not reached:
+    if top < sup.level(100 * HIGH_SHARE):
         return search.Probe(False)
     delay = _value(result, "clk_to_gclk", job)
     if delay is None:
@@ -507,8 +509,8 @@ def read_pulse(result: dict, setup: GatePulse, point: Point, wide_ps: float, job
 
 
 def wide_delay(setup: GatePulse, point: Point, header: kit.Header) -> float:
-    """CLK-to-GCLK (ps) of the pulse's first edge with a wide pulse, in the enabled state of its level:
-    the reference of an enabled pulse's push-out and the scale of a disabled pulse's first seed."""
+    """CLK-to-GCLK (ps) of GCLK's rise with a wide pulse, in the enabled state of its level: the reference
+    of an enabled pulse's push-out and the scale of a disabled pulse's first seed."""
     gate = gate_of(setup.spec)
     enabled = setup if setup.enabled else dataclasses.replace(
         setup, levels=tuple(sorted({gate.enable: 1, gate.test: 0}.items())))
@@ -541,9 +543,19 @@ def pulse_search_entry(setup: GatePulse, point: Point, header: kit.Header, seeds
                                  f"clock slew {setup.clock_slew_ps:g} ps, {point.corner}, deck 'clock_gate_pulse'") from exc
 
 
-def pulse_setup(spec: kit.CellSpec, when: str, high: bool, slew_ps: float) -> GatePulse:
-    return GatePulse(spec, high, tuple(sorted(pulse_levels(spec, when).items())), when, slew_ps,
+def pulse_setup(spec: kit.CellSpec, when: str, high: bool, slew_ps: float, levels: dict | None = None) -> GatePulse:
+    return GatePulse(spec, high, tuple(sorted((levels or pulse_levels(spec, when)).items())), when, slew_ps,
                      constraint_load(spec.name))
+
+
+def widest_pulse(spec: kit.CellSpec, when: str, high: bool, slew_ps: float, point: Point, header: kit.Header,
+                 seeds: list, slope: float | None = None) -> search.SearchResult:
+    """The entry of a when state: the widest of its states' narrowest pulses (its slowest state), with
+    the runs of all its searches."""
+    found = [pulse_search_entry(pulse_setup(spec, when, high, slew_ps, levels), point, header, seeds, slope)
+             for levels in when_states(when, gate_of(spec).enables())]
+    widest = max(found, key=lambda r: r.margin_ps)
+    return dataclasses.replace(widest, runs=sum(r.runs for r in found))
 
 
 def pulse_tables(spec: kit.CellSpec, point: Point, header: kit.Header, groups: list, slews: list,
@@ -562,7 +574,7 @@ def pulse_tables(spec: kit.CellSpec, point: Point, header: kit.Header, groups: l
             seeds = [v[j] for v in [there.get((group.when, kind))] if v and len(v) == len(slews)]
             if previous is not None:
                 seeds = [previous] + seeds
-            result = pulse_search_entry(pulse_setup(spec, group.when, high, slew), point, header, seeds, slope)
+            result = widest_pulse(spec, group.when, high, slew, point, header, seeds, slope)
             previous, slope = result.margin_ps, result.slope or slope
             out.append((result.margin_ps, result.slope, result.runs + 1))
         with PROGRESS_LOCK:

@@ -103,8 +103,8 @@ def direct_row(entry: PulseEntry, cell: str, corner: str, point: Point, header: 
     """A direct search of one entry against the value that the Liberty file states."""
     spec = kit.cell_spec(cell)
     if spec.is_clock_gate:
-        setup = clock_gate.pulse_setup(spec, entry.when, entry.kind == KIND[True], entry.clock_slew_ps)
-        found = clock_gate.pulse_search_entry(setup, point, header, [entry.value_ps], entry.slope)
+        found = clock_gate.widest_pulse(spec, entry.when, entry.kind == KIND[True], entry.clock_slew_ps, point, header,
+                                        [entry.value_ps], entry.slope)
     else:
         data = ShippedPulseGroup(spec.clocked.clock, spec.clocked.clock, entry.when, entry.when,
                                  "").data_level(spec.clocked)

@@ -246,14 +246,28 @@ def test_disabled_pulse_without_a_readable_waveform_fails(text):
         cg.read_pulse(result, setup, bare_point(), 30.0, job)
 
 
-@pytest.mark.parametrize("bottom, passes", [(0.0999, True), (0.1001, False)])
-def test_enabled_low_pulse_must_bring_gclk_within_ten_percent_of_vss(bottom, passes):
+@pytest.mark.parametrize("top, passes", [(0.9001, True), (0.8999, False)])
+def test_enabled_low_pulse_must_raise_gclk_to_ninety_percent(top, passes):
+    # The latch takes IQ high in the low phase, so GCLK rises with CLK's second edge
     spec = kit.cell_spec(GATE)
     setup = cg.pulse_setup(spec, ENABLED, False, 5.0)
     sup = bare_point().supplies
     job = cg.pulse_deck(setup, bare_point(), kit.read_header("SEQ"), 20.0, 30.0)
-    result = {"gclk_max": sup.vdd, "gclk_min": sup.vss + bottom * sup.window, "clk_to_gclk": 30e-12}
+    assert "IQ 0 at the start" in job.text
+    result = {"gclk_max": sup.vss + top * sup.window, "gclk_min": sup.vss, "clk_to_gclk": 30e-12}
     assert cg.read_pulse(result, setup, bare_point(), 30.0, job).passes(0.10) is passes
+
+
+def test_pulse_of_a_when_state_is_its_widest_state(monkeypatch):
+    # Give the three states of the enabled when unequal widths in either order: the entry takes the widest
+    spec = kit.cell_spec(GATE)
+    for widths in ({(1, 1): 30.0, (1, 0): 31.5, (0, 1): 29.0}, {(1, 1): 31.5, (1, 0): 29.0, (0, 1): 30.0}):
+        def fake(setup, point, header, seeds, slope=None, widths=widths):
+            levels = dict(setup.levels)
+            return cg.search.SearchResult(widths[(levels["ENA"], levels["SE"])], (0, 0), 5, 10)
+        monkeypatch.setattr(cg, "pulse_search_entry", fake)
+        found = cg.widest_pulse(spec, ENABLED, False, 5.0, bare_point(), kit.read_header("SEQ"), [])
+        assert found.margin_ps == 31.5 and found.runs == 15
 
 
 # ---------------------------------------------------------------- Liberty

@@ -1,8 +1,8 @@
 * clock gate pulse width ${cell} ${clock}: ${level} pulse of ${width_ps} ps, ${side_state} (when ${when}), IQ ${iq} at the start, clock slew ${clock_slew_ps} ps, corner ${corner}
 * The clock starts at ${clock_start} V and makes one pulse: its width is the time between the trip points
 * of its two edges at Vss + pct * (Vdd - Vss). .ic on the latch's nets starts IQ at ${iq}. gclk_max and
-* gclk_min are ${pin}'s highest and lowest values over the run, and clk_to_gclk the delay of its edge from
-* the pulse's first edge.${waveform_note}
+* gclk_min are ${pin}'s highest and lowest values over the run, and clk_to_gclk the delay of its first
+* rise from the clock's first rise.${waveform_note}
 .include "${models}"
 .include "${netlist}"
 * the grid point's temperature (the kit's 25 C); KLU is several times faster than SPARSE on these netlists

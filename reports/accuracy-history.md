@@ -1,3 +1,34 @@
+## ICGx1, the clock gate (release build of commits 1d9c224 and f80736b)
+
+ICGx1 was characterised at the nine fit points in a second clone of the repository on cores 2 to 7, five
+points with the code of commit a872ebc and four with that of commit 1d9c224, which render the same decks
+under one constraint and one pulse fingerprint. It was then fitted, written at the sixteen held-out
+points and judged there with commit f80736b, beside the eight cells built before, whose fit-point results
+came from the release build of commit 8051998 and whose direct searches were read from its cache. Its constraint tables keep the shipped 7 × 7 index. The fit took 481 of its 805 entries
+by the alpha-power law and 324 by the piecewise-cubic fallback.
+
+At the held-out points `check-constraints` judged 880 ICGx1 entries by direct searches. The libraries
+step left ICGx1 out at three points, where its fitted low pulse width at 320 ps clock slew in the state
+`(ENA) + (!ENA * SE)` misses 2 ps, all three optimistic:
+
+| grid point | `min_pulse_width` `fall_constraint[6]` error |
+|---|---|
+| dv0_vw550 | −2.080 ps |
+| dv12p5_vw550 | −2.059 ps |
+| dv25_vw550 | −2.252 ps |
+
+In the thirteen libraries that hold it, its entries met 2 ps:
+
+| class | entries | worst | median \|error\| | past 1 ps |
+|---|---|---|---|---|
+| clock-gate setup | 272 | +1.572 ps (dv50_vw550, `setup_rising` `rise_constraint[0][6]`) | 0.137 ps | 8 |
+| clock-gate hold | 293 | −1.349 ps (dv37p5_vw550, `hold_rising` `fall_constraint[0][6]`) | 0.141 ps | 6 |
+| pulse width | 150 | −1.959 ps (dv37p5_vw550, `fall_constraint[6]`) | 0.072 ps | 14 |
+
+Every worst entry sits at the 320 ps clock slew and, but for one, in the 550 mV window, where the
+window bends the constraint surfaces most (section "Constraints at the slowest clock slew"). The gate over
+all nine cells judged 2,481 entries in the libraries written, worst −1.959 ps (ICGx1, dv37p5_vw550).
+
 ## DFFHQNx1 constraints at held-out points, build by build
 
 The release build of commit 730bb10 missed the 2 ps bound on 66 of the 320 judged setup and hold

@@ -153,6 +153,23 @@ over the two points at 7.50 runs an entry on average (probes and the relaxed run
 
 ## Release builds
 
+ICGx1 was added to the release build of commit 8051998 in a second clone beside the repository on
+cores 2 to 7 (`SCANT_WORKERS=6`), 2026-12-21, its runs from a cold cache. Three attempts stopped: one at
+dv0_vw500 on a pulse that ngspice stopped at reltol 3e-3 (the retry at its own reltol came with commit
+4ee750f), and two on pulse searches that ran out of runs at dv25_vw600 and dv25_vw500 (the waveform rule
+of commit a872ebc and the pass-or-fail reading of commit 1d9c224). The figures below are those of the
+attempts that finished; a point's 1,600 to 1,800 runs "from the cache" are runs shared within the point
+(relaxed runs), and dv25_vw500 read most of its probes from the stopped attempt.
+
+| step | runs | wall time |
+|---|---|---|
+| CLK->GCLK index, refined over the nine fit points (commit e24a7dc) | 3,087 simulated at 0.664 s a run; no interval missed | 6 min 10 s |
+| dv0_vw700, dv0_vw600, dv0_vw500, dv25_vw700, dv25_vw600 (commit a872ebc) | 392 constraint entries a point at 5.3 to 6.1 probes an entry, 21 pulse entries at about 10 runs an entry; 0.55 to 0.82 s a run | 199, 276, 322, 340 and 240 s |
+| dv25_vw500, dv50_vw700, dv50_vw600, dv50_vw500 (commit 1d9c224) | as above; 0.72 to 1.09 s a run | 87, 381, 344 and 457 s |
+| fit of ICGx1 and its check-tables (commit f80736b) | 805 entries | 1 min |
+| libraries of all nine cells at the 25 grid points, ICGx1 judged by 55 direct searches a held-out point (others read from the cache) | | 12 min 38 s |
+| check-constraints over the libraries written | 2,481 entries | 2 min 38 s |
+
 The release build of commit 8051998 ran the steps of `make release` in another order, in a clone
 beside the repository on cores 2 to 7 (`SCANT_WORKERS=6`), 2026-12-20 and 21, from a cold run cache:
 the latches first, then the flops, then the four combinational cells. Other work ran on cores 0 and 1
