@@ -284,8 +284,8 @@ def test_disabled_state_gclk_falls_and_is_shown_beside_the_shipped_entries(own_b
 
 
 def test_enabled_pulse_widths_agree_over_the_states_of_their_when(gate):
-    # In all three states of (ENA) + (!ENA * SE) the latch holds IQ high: the product searches ENA high,
-    # SE low alone, so the other two states must give the same widths
+    # In all three states of (ENA) + (!ENA * SE) the open latch takes IQ high: the product writes the widest
+    # of the three, and they differ by no more than the search's resolution
     found = {}
     for high in (True, False):
         for levels in ({"ENA": 1, "SE": 0}, {"ENA": 1, "SE": 1}, {"ENA": 0, "SE": 1}):

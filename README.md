@@ -119,11 +119,11 @@ by 500 ps of CLK high, and is judged over that whole high phase:
 - In a disabled cycle (setup with a falling enable, hold with a rising one) GCLK's peak must stay
   below 10% of the window, so a runt pulse fails.
 
-CLK's `min_pulse_width` in the state `(ENA) + (!ENA * SE)` is the narrowest high (`rise_constraint`)
-or low (`fall_constraint`) pulse after which GCLK has reached within 10% of the far rail, its edge
-pushed out by at most 10% over a 1 ns pulse; it is searched with ENA high and SE low, since the latch
-holds IQ high in all three states of that `when` and they give the same widths
-(`tests/test_clock_gate_sweep.py`). In the state
+CLK's `min_pulse_width` in the state `(ENA) + (!ENA * SE)` is, for a high pulse (`rise_constraint`),
+the narrowest pulse that GCLK follows up to 90% of the window, and for a low pulse (`fall_constraint`)
+the narrowest CLK-low phase in which the open latch takes IQ from low to high, so that GCLK rises with
+CLK's next rise to 90% of the window; either way GCLK's rise is pushed out by at most 10% over a 1 ns
+pulse's. The entry is the widest of the three states of that `when`. In the state
 `(!ENA * !SE)` it is the narrowest low pulse, from IQ high with ENA and SE low, after which GCLK falls
 below 10% of the window and stays there through the next 500 ps of CLK high. GCLK is judged from its
 waveform, from its lowest point once below 10% on: at a wide clock slew it is still falling when CLK
