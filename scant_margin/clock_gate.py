@@ -15,7 +15,7 @@ import numpy as np
 from . import aging, kit, run, search
 from .characterise import (ROOT, T_START_PS, TSTEP_PS, Point, deck_template, port_nodes, pwl_edge, pwl_text,
                            side_sources)
-from .errors import TableError
+from .errors import RunError, TableError
 from .probes import (PROBE_MAX_STEP_PS, PROBE_OPTIONS, RELAXED_MARGIN_PS, ProbeSetup, add_tools, constraint_load,
                      nearest_built, probe_step, reference_point, threshold_time)
 from .pulse_width import (KIND, RETRY_OPTIONS, built_groups, clock_slews, group_result, pulse, run_retried,
@@ -514,13 +514,28 @@ def wide_delay(setup: GatePulse, point: Point, header: kit.Header) -> float:
     gate = gate_of(setup.spec)
     enabled = setup if setup.enabled else dataclasses.replace(
         setup, levels=tuple(sorted({gate.enable: 1, gate.test: 0}.items())))
-    job, result = run_retried(lambda options: dataclasses.replace(
+    job, result = run_pulse(lambda options: dataclasses.replace(
         pulse_deck(enabled, point, header, WIDE_PULSE_PS, None, options), deck="wide_gate_pulse"))
     delay = _value(result, "clk_to_gclk", job)
     if delay is None or not read_pulse(result, enabled, point, delay * 1e12, job).passes(search.PUSH_OUT):
         raise TableError(f"E649 {setup.spec.name} {setup.kind} when {setup.when} at {point.corner}: the wide pulse "
                          f"({WIDE_PULSE_PS:g} ps) did not pass GCLK's pulse, deck '{job.deck}'")
     return delay * 1e12
+
+
+# A pulse that ngspice stops at both the probes' reltol and its own runs once more with Gear integration:
+# a high pulse of 19.29 ps at dv50_vw600 (5 ps clock slew) stopped on a timestep too small at the clock source
+GEAR_OPTIONS = "method=gear"
+
+
+def run_pulse(make_job) -> tuple[run.Job, dict]:
+    """Run a pulse deck at the probes' options, at ngspice's own reltol, then with Gear integration; a
+    deck that fails at all three raises, never reads as a failed pulse."""
+    try:
+        return run_retried(make_job)
+    except RunError:
+        job = make_job(GEAR_OPTIONS)
+        return job, run.run_single(job)
 
 
 def pulse_search_entry(setup: GatePulse, point: Point, header: kit.Header, seeds: list,
@@ -531,7 +546,7 @@ def pulse_search_entry(setup: GatePulse, point: Point, header: kit.Header, seeds
     # Run a pulse once more at ngspice's own reltol where the probes' own stop it: at reltol 3e-3 a
     # disabled low pulse of ICGx1 at dv0_vw500 (80 ps clock slew) stopped on a timestep too small at node n_m17_d
     def probe(width: float) -> search.Probe:
-        job, result = run_retried(lambda options: pulse_deck(setup, point, header, width, wide, options))
+        job, result = run_pulse(lambda options: pulse_deck(setup, point, header, width, wide, options))
         return read_pulse(result, setup, point, wide, job)
 
     seeds = [s for s in seeds if s is not None] or [WIDE_SHARE * wide]
@@ -603,7 +618,7 @@ def pulse_fingerprint(spec: kit.CellSpec, header: kit.Header, groups: list, slew
         digest.update(job.text.replace(str(ROOT), "$ROOT").encode())
     add_tools(digest, spec.name)
     digest.update(f"{search.PUSH_OUT} {search.RESOLUTION_PS} {search.MAX_RUNS} {WIDE_PULSE_PS} {WIDE_SETTLE_PS} "
-                  f"{NEXT_HIGH_PS} {HIGH_SHARE} {RUNT_SHARE} retry '{RETRY_OPTIONS}'".encode())
+                  f"{NEXT_HIGH_PS} {HIGH_SHARE} {RUNT_SHARE} retry '{RETRY_OPTIONS}' then '{GEAR_OPTIONS}'".encode())
     return digest.hexdigest()[:16]
 
 
