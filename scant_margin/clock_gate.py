@@ -426,7 +426,7 @@ def pulse_levels(spec: kit.CellSpec, when: str) -> dict:
 
 
 def pulse_deck(setup: GatePulse, point: Point, header: kit.Header, width_ps: float, wide_ps: float | None,
-               options: str = PROBE_OPTIONS) -> run.Job:
+               options: str = PROBE_OPTIONS, step_ps: float | None = None) -> run.Job:
     """A pulse of CLK `width_ps` wide between its trip points. A high pulse starts from IQ as the open
     latch holds it; an enabled low pulse from IQ low, a disabled one from IQ high, each with CLK high. An
     enabled state's pulse runs past its second edge by twice the wide pulse's delay (None: the wide run
@@ -455,7 +455,7 @@ def pulse_deck(setup: GatePulse, point: Point, header: kit.Header, width_ps: flo
         temp_c=f"{point.temp_c:g}", models=point.models, netlist=point.netlist,
         probe_options=options, vdd=f"{sup.vdd:.6g}", vss=f"{sup.vss:.6g}", side_sources=side_text,
         clock_pwl=" ".join(f"{t:.4f}p {v:.6g}" for t, v in shape.points), ports=port_nodes(setup.spec.name, nodes),
-        load_ff=f"{setup.load_ff:g}", storage=gate_storage(gate, iq, sup), tstep_ps=f"{probe_step(t_end):g}",
+        load_ff=f"{setup.load_ff:g}", storage=gate_storage(gate, iq, sup), tstep_ps=f"{step_ps or probe_step(t_end):g}",
         t_end_ps=f"{t_end:.6g}", t_run_ps=f"{t_end + 1.0:.6g}", first_edge=first,
         v_in=f"{sup.level(pct[f'input_threshold_pct_{first}']):.6g}",
         v_out=f"{sup.level(pct[f'output_threshold_pct_{first}']):.6g}",
@@ -514,8 +514,8 @@ def wide_delay(setup: GatePulse, point: Point, header: kit.Header) -> float:
     gate = gate_of(setup.spec)
     enabled = setup if setup.enabled else dataclasses.replace(
         setup, levels=tuple(sorted({gate.enable: 1, gate.test: 0}.items())))
-    job, result = run_pulse(lambda options: dataclasses.replace(
-        pulse_deck(enabled, point, header, WIDE_PULSE_PS, None, options), deck="wide_gate_pulse"))
+    job, result = run_pulse(lambda options, step: dataclasses.replace(
+        pulse_deck(enabled, point, header, WIDE_PULSE_PS, None, options, step), deck="wide_gate_pulse"))
     delay = _value(result, "clk_to_gclk", job)
     if delay is None or not read_pulse(result, enabled, point, delay * 1e12, job).passes(search.PUSH_OUT):
         raise TableError(f"E649 {setup.spec.name} {setup.kind} when {setup.when} at {point.corner}: the wide pulse "
@@ -523,18 +523,20 @@ def wide_delay(setup: GatePulse, point: Point, header: kit.Header) -> float:
     return delay * 1e12
 
 
-# A pulse that ngspice stops at both the probes' reltol and its own runs once more with Gear integration:
-# a high pulse of 19.29 ps at dv50_vw600 (5 ps clock slew) stopped on a timestep too small at the clock source
-GEAR_OPTIONS = "method=gear"
+# A pulse that ngspice stops at both the probes' reltol and its own runs once more at this largest step:
+# high pulses of 19.29 ps at dv50_vw600 (5 ps clock slew) stopped on a timestep too small at the clock
+# source under KLU at either reltol, with Gear integration too, and ran at 0.5 ps
+RETRY_STEP_PS = 0.5
 
 
 def run_pulse(make_job) -> tuple[run.Job, dict]:
-    """Run a pulse deck at the probes' options, at ngspice's own reltol, then with Gear integration; a
-    deck that fails at all three raises, never reads as a failed pulse."""
+    """Run a pulse deck that `make_job(options, step)` renders at the probes' options, at ngspice's own
+    reltol, then at that reltol and RETRY_STEP_PS; a deck that fails at all three raises, never reads as a
+    failed pulse."""
     try:
-        return run_retried(make_job)
+        return run_retried(lambda options: make_job(options, None))
     except RunError:
-        job = make_job(GEAR_OPTIONS)
+        job = make_job(RETRY_OPTIONS, RETRY_STEP_PS)
         return job, run.run_single(job)
 
 
@@ -546,7 +548,7 @@ def pulse_search_entry(setup: GatePulse, point: Point, header: kit.Header, seeds
     # Run a pulse once more at ngspice's own reltol where the probes' own stop it: at reltol 3e-3 a
     # disabled low pulse of ICGx1 at dv0_vw500 (80 ps clock slew) stopped on a timestep too small at node n_m17_d
     def probe(width: float) -> search.Probe:
-        job, result = run_pulse(lambda options: pulse_deck(setup, point, header, width, wide, options))
+        job, result = run_pulse(lambda options, step: pulse_deck(setup, point, header, width, wide, options, step))
         return read_pulse(result, setup, point, wide, job)
 
     seeds = [s for s in seeds if s is not None] or [WIDE_SHARE * wide]
@@ -618,7 +620,7 @@ def pulse_fingerprint(spec: kit.CellSpec, header: kit.Header, groups: list, slew
         digest.update(job.text.replace(str(ROOT), "$ROOT").encode())
     add_tools(digest, spec.name)
     digest.update(f"{search.PUSH_OUT} {search.RESOLUTION_PS} {search.MAX_RUNS} {WIDE_PULSE_PS} {WIDE_SETTLE_PS} "
-                  f"{NEXT_HIGH_PS} {HIGH_SHARE} {RUNT_SHARE} retry '{RETRY_OPTIONS}' then '{GEAR_OPTIONS}'".encode())
+                  f"{NEXT_HIGH_PS} {HIGH_SHARE} {RUNT_SHARE} retry '{RETRY_OPTIONS}' then {RETRY_STEP_PS} ps".encode())
     return digest.hexdigest()[:16]
 
 
