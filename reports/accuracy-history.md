@@ -1,33 +1,33 @@
-## ICGx1, the clock gate (release build of commits 1d9c224 and f80736b)
+## ICGx1, the clock gate (release build of commits 1d9c224, c5dd556 and 63f9a14)
 
 ICGx1 was characterised at the nine fit points in a second clone of the repository on cores 2 to 7, five
-points with the code of commit a872ebc and four with that of commit 1d9c224, which render the same decks
-under one constraint and one pulse fingerprint. It was then fitted, written at the sixteen held-out
-points and judged there with commit f80736b, beside the eight cells built before, whose fit-point results
-came from the release build of commit 8051998 and whose direct searches were read from its cache. Its constraint tables keep the shipped 7 × 7 index. The fit took 481 of its 805 entries
-by the alpha-power law and 324 by the piecewise-cubic fallback.
+points with the code of commit a872ebc and four with that of commit 1d9c224, which render the same clock-gate
+probe decks under one constraint fingerprint. Signoff's first release run then failed its pulse items:
+the enabled low pulse, defined then as the narrowest one that GCLK follows, lay 2 ps short of where the
+latch still fails to take IQ high (11.68 ps at dv0_vw700 and 5 ps clock slew, the cell still failing at
+13.68 ps). Commit fd20918 defines that pulse as the latch's capture, and the pulse-width groups alone
+were searched again at the nine points with commit c5dd556 (reports/runs.md). The cell was then fitted,
+written at the sixteen held-out points and judged there with commit c5dd556, beside the eight cells built
+before, whose fit-point results came from the release build of commit 8051998 and whose direct searches
+were read from its cache; signoff ran with commit 63f9a14. The constraint tables keep the shipped 7 × 7
+index. The fit took 482 of its 805 entries by the alpha-power law and 323 by the piecewise-cubic fallback.
 
-At the held-out points `check-constraints` judged 880 ICGx1 entries by direct searches. The libraries
-step left ICGx1 out at three points, where its fitted low pulse width at 320 ps clock slew in the state
-`(ENA) + (!ENA * SE)` misses 2 ps, all three optimistic:
+At dv0_vw700 and 5 ps clock slew the pulse widths are 12.24 ps (high, shipped 8.54 ps), 26.46 ps (low,
+shipped 26.29 ps) and 19.39 ps (low with ENA and SE low, shipped 20.14 ps); the shipped values are shown
+for comparison and are not gated.
 
-| grid point | `min_pulse_width` `fall_constraint[6]` error |
-|---|---|
-| dv0_vw550 | −2.080 ps |
-| dv12p5_vw550 | −2.059 ps |
-| dv25_vw550 | −2.252 ps |
-
-In the thirteen libraries that hold it, its entries met 2 ps:
+ICGx1 is in all sixteen held-out libraries. `check-constraints` judged 868 of its entries by direct
+searches there:
 
 | class | entries | worst | median \|error\| | past 1 ps |
 |---|---|---|---|---|
-| clock-gate setup | 272 | +1.572 ps (dv50_vw550, `setup_rising` `rise_constraint[0][6]`) | 0.137 ps | 8 |
-| clock-gate hold | 293 | −1.349 ps (dv37p5_vw550, `hold_rising` `fall_constraint[0][6]`) | 0.141 ps | 6 |
-| pulse width | 150 | −1.959 ps (dv37p5_vw550, `fall_constraint[6]`) | 0.072 ps | 14 |
+| clock-gate setup | 338 | +1.572 ps (dv50_vw550, `setup_rising` when `!SE` `rise_constraint[0][6]`) | 0.153 ps | 10 |
+| clock-gate hold | 359 | +1.510 ps (dv0_vw550, `hold_rising` when `!ENA` `fall_constraint[6][0]`) | 0.151 ps | 9 |
+| pulse width | 171 | −1.834 ps (dv25_vw550, when `(!ENA * !SE)` `fall_constraint[6]`) | 0.125 ps | 14 |
 
-Every worst entry sits at the 320 ps clock slew and, but for one, in the 550 mV window, where the
+Every worst entry sits at the 320 ps slew of the clock or the enable and in the 550 mV window, where the
 window bends the constraint surfaces most (section "Constraints at the slowest clock slew"). The gate over
-all nine cells judged 2,481 entries in the libraries written, worst −1.959 ps (ICGx1, dv37p5_vw550).
+all nine cells judged 2,634 entries in the libraries written, worst −1.884 ps (DLLx1, dv50_vw550).
 
 ## DFFHQNx1 constraints at held-out points, build by build
 

@@ -170,7 +170,10 @@ reltols had stopped the first such search (that commit runs such a deck once mor
 | CLK->GCLK index, refined over the nine fit points (commit e24a7dc) | 3,087 simulated at 0.664 s a run; no interval missed | 6 min 10 s |
 | dv0_vw700, dv0_vw600, dv0_vw500, dv25_vw700, dv25_vw600 (commit a872ebc) | 392 constraint entries a point at 5.3 to 6.1 probes an entry, 21 pulse entries at about 10 runs an entry; 0.55 to 0.82 s a run | 199, 276, 322, 340 and 240 s |
 | dv25_vw500, dv50_vw700, dv50_vw600, dv50_vw500 (commit 1d9c224) | as above; 0.72 to 1.09 s a run | 87, 381, 344 and 457 s |
-| min_pulse_width of ICGx1 searched again at the nine fit points (commit c5dd556, a script outside the repository that calls `clock_gate.pulse_width_at` and replaces the groups in each result) | 35 searches a point, the three states of the enabled `when` each | 100 to 150 s a point |
+| min_pulse_width of ICGx1 searched again at the nine fit points (commit c5dd556, a script outside the repository that calls `clock_gate.pulse_width_at` and replaces the groups in each result) | 49 searches a point, each of the three states of the enabled `when` searched | about 105 s a point searched anew; the first seven points' runs were read from the cache of the attempt before |
+| fit of ICGx1 and its check-tables (commit c5dd556) | 805 entries | 56 s |
+| libraries of all nine cells at the 25 grid points, ICGx1 judged by direct searches at each held-out point (the other cells' read from the cache) | | 8 min 25 s |
+| check-constraints over the libraries written | 2,634 entries | 2 min 40 s |
 
 The release build of commit 8051998 ran the steps of `make release` in another order, in a clone
 beside the repository on cores 2 to 7 (`SCANT_WORKERS=6`), 2026-12-20 and 21, from a cold run cache:
