@@ -174,7 +174,7 @@ reltols had stopped the first such search (that commit runs such a deck once mor
 | fit of ICGx1 and its check-tables (commit c5dd556) | 805 entries | 56 s |
 | libraries of all nine cells at the 25 grid points, ICGx1 judged by direct searches at each held-out point (the other cells' read from the cache) | | 8 min 25 s |
 | check-constraints over the libraries written | 2,634 entries | 2 min 40 s |
-| `signoff run signoff/release.toml` (commit 63f9a14) | liberty 19 s, logic 197 s, arcs 465 s | about 12 min |
+| `signoff run signoff/release.toml` (commit 63f9a14) | liberty, logic 197 s and arcs 465 s, on cores 2 to 7 | 7 min 47 s |
 
 The release build of commit 8051998 ran the steps of `make release` in another order, in a clone
 beside the repository on cores 2 to 7 (`SCANT_WORKERS=6`), 2026-12-20 and 21, from a cold run cache:
