@@ -6,15 +6,14 @@ import hashlib
 import itertools
 import math
 import re
-import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
 
-from . import aging, kit, run, search
-from .characterise import (ROOT, T_START_PS, TSTEP_PS, Point, deck_template, port_nodes, pwl_edge, pwl_text,
-                           side_sources)
+from . import aging, kit, probes, run, search
+from .characterise import (ROOT, T_START_PS, TSTEP_PS, Point, deck_template, indexed, port_nodes, pwl_edge,
+                           pwl_text, side_sources)
 from .errors import RunError, TableError
 from .probes import (PROBE_MAX_STEP_PS, PROBE_OPTIONS, RELAXED_MARGIN_PS, ProbeSetup, add_tools, constraint_load,
                      nearest_built, probe_step, reference_point, threshold_time)
@@ -36,7 +35,6 @@ WIDE_PULSE_PS = 1000.0
 WIDE_SETTLE_PS = 1000.0
 # A pulse search with no seed starts from this share of the wide pulse's CLK-to-GCLK
 WIDE_SHARE = 1.0
-PROGRESS_LOCK = threading.Lock()
 
 
 # ---------------------------------------------------------------- states and storage
@@ -223,9 +221,7 @@ def arc_results(spec: kit.CellSpec, point: Point, header: kit.Header, index: dic
     """The gated clock's timing groups at a grid point, as a cell result lists its arcs."""
     arc = spec.arcs[0]
     key = f"{arc.related_pin}->{arc.pin}"
-    if key not in index:
-        raise TableError(f"E511 index of {spec.name} has no {key}")
-    x1, x2, misses = index[key]["index_1"], index[key]["index_2"], index[key]["misses"]
+    x1, x2, misses = indexed(index, key, spec.name)
     by_state = state_tables(spec, point, header, x1, x2)
     return [{"related_pin": arc.related_pin, "pin": arc.pin, "timing_sense": arc.timing_sense,
              "timing_type": group.timing_type, "when": group.when, "sdf_cond": group.sdf_cond,
@@ -594,7 +590,7 @@ def pulse_tables(spec: kit.CellSpec, point: Point, header: kit.Header, groups: l
             result = widest_pulse(spec, group.when, high, slew, point, header, seeds, slope)
             previous, slope = result.margin_ps, result.slope or slope
             out.append((result.margin_ps, result.slope, result.runs + 1))
-        with PROGRESS_LOCK:
+        with probes.PROGRESS_LOCK:
             done[0] += len(out)
             if on_progress is not None:
                 on_progress(f"{spec.name} {point.corner} min_pulse_width: {done[0]} of {total} entries")
