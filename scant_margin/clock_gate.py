@@ -27,8 +27,13 @@ HIGH_SHARE = 0.90
 RUNT_SHARE = 0.10
 # A disabled low pulse is followed by a CLK-high phase this long, through which GCLK must stay low once
 # it has fallen below 10% of the window: taken from GCLK's waveform, since at a wide clock slew GCLK is
-# still falling from the pulse's first edge when CLK's second edge passes its trip point
+# still falling from the pulse's first edge when CLK's second edge passes its trip point. By its end IQ
+# must be within 10% of Vss: a latch still deciding may raise GCLK later
 NEXT_HIGH_PS = 500.0
+# A low pulse follows a CLK rise that latched the other IQ: the enables move this long after the rise has
+# ended, at this slew, and CLK falls this long after their edge has ended
+LATCH_GAP_PS = 250.0
+ENABLE_SLEW_PS = 5.0
 WAVEFORM = "gclk.txt"
 # The wide pulse of a pulse-width entry, and the run past its last edge
 WIDE_PULSE_PS = 1000.0
@@ -397,6 +402,7 @@ class GatePulse:
     when: str
     clock_slew_ps: float
     load_ff: float
+    before: tuple = ()  # the enables' levels at the CLK rise before a low pulse
 
     @property
     def kind(self) -> str:
@@ -421,48 +427,105 @@ def pulse_levels(spec: kit.CellSpec, when: str) -> dict:
     return sorted(states, key=lambda s: (-s[gate.enable], s[gate.test]))[0]
 
 
+def histories(gate: kit.ClockGate, levels: dict, high: bool) -> list[dict]:
+    """The enables' levels at the CLK rise before a low pulse: an enabled pulse's latch took IQ low from
+    all enables low; a disabled pulse's took IQ high from one enable high, each in turn. A high pulse
+    starts from the open latch and has none."""
+    if high:
+        return [{}]
+    if latched(gate, levels):
+        return [{pin: 0 for pin in levels}]
+    return [{pin: int(pin == high_pin) for pin in levels} for high_pin in gate.enables()]
+
+
+@dataclass(frozen=True)
+class History:
+    """The CLK rise and enable edges before a low pulse, and the time they shift the pulse by."""
+
+    clock: list  # (ps, V) of CLK up to the pulse
+    enables: dict  # pin -> (ps, V) of its source
+    shift_ps: float
+
+
+def low_pulse_history(setup: GatePulse, header: kit.Header, sup: aging.Supplies) -> History:
+    """CLK low, then its rise latches IQ from `before`; the enables move to the state's levels LATCH_GAP_PS
+    after the rise has ended, and the pulse's first edge starts LATCH_GAP_PS after theirs."""
+    levels, before = dict(setup.levels), dict(setup.before)
+    if set(before) != set(levels):
+        raise TableError(f"E651 low pulse of {setup.spec.name} when {setup.when}: the levels before it "
+                         f"({before}) do not name the enables {sorted(levels)}")
+    rise = pwl_edge(header, setup.clock_slew_ps, True, sup, T_START_PS)
+    t_move = rise[-1][0] + LATCH_GAP_PS
+    enables = {}
+    for pin, level in levels.items():
+        if before[pin] == level:
+            enables[pin] = [(0.0, sup.vdd if level else sup.vss)]
+        else:
+            edge = pwl_edge(header, ENABLE_SLEW_PS, bool(level), sup, t_move)
+            enables[pin] = [(0.0, edge[0][1])] + edge
+    moved = float(header.driver.times_at(ENABLE_SLEW_PS)[-1])
+    return History([(0.0, sup.vss)] + rise, enables, t_move + moved + LATCH_GAP_PS - T_START_PS)
+
+
 def pulse_deck(setup: GatePulse, point: Point, header: kit.Header, width_ps: float, wide_ps: float | None,
                options: str = PROBE_OPTIONS, step_ps: float | None = None) -> run.Job:
     """A pulse of CLK `width_ps` wide between its trip points. A high pulse starts from IQ as the open
-    latch holds it; an enabled low pulse from IQ low, a disabled one from IQ high, each with CLK high. An
-    enabled state's pulse runs past its second edge by twice the wide pulse's delay (None: the wide run
-    itself); a disabled low pulse is followed by NEXT_HIGH_PS of CLK high."""
+    latch holds it; a low pulse from the CLK rise of its history (`low_pulse_history`), an enabled one
+    from IQ latched low, a disabled one from IQ latched high. An enabled state's pulse runs past its
+    second edge by twice the wide pulse's delay (None: the wide run itself); a disabled low pulse is
+    followed by NEXT_HIGH_PS of CLK high."""
     gate, sup, pct = gate_of(setup.spec), point.supplies, header.pct
     levels = dict(setup.levels)
     shape = pulse(setup, header, sup, width_ps)
+    if setup.high:
+        clock, shift, start = shape.points, 0.0, dict(levels)
+        side_text, nodes = side_sources(levels, sup)
+    else:
+        history = low_pulse_history(setup, header, sup)
+        shift, start = history.shift_ps, dict(setup.before)
+        clock = history.clock + [(t + shift, v) for t, v in shape.points[1:]]
+        side_text = "\n".join(f"vside_{pin.lower()} side_{pin.lower()} 0 pwl({pwl_text(points)})"
+                               for pin, points in sorted(history.enables.items()))
+        nodes = {pin: f"side_{pin.lower()}" for pin in levels}
     if not setup.enabled:
         t_end = shape.second_trip_ps + NEXT_HIGH_PS
     elif wide_ps is None:
         t_end = shape.last_ps + WIDE_SETTLE_PS
     else:
         t_end = shape.second_trip_ps + 2 * wide_ps
-    # Start an enabled low pulse from IQ low, which the open latch must raise before CLK rises again
-    first = "rise"
-    iq = latched(gate, levels) if setup.high else (0 if setup.enabled else 1)
-    side_text, nodes = side_sources(levels, sup)
+    iq = latched(gate, start)
+    iq_net = next(net for net, level in sorted(gate.storage.items()) if level == "IQ")
     nodes.update({"VDD": "vdd", "VSS": "vss", gate.clock: "clk", gate.output: "out"})
+    first = "rise"
     values = dict(
         cell=setup.spec.name, clock=gate.clock, level="high" if setup.high else "low", width_ps=f"{width_ps:.6g}",
-        side_state=state_text(levels), when=setup.when, iq=iq, clock_slew_ps=f"{setup.clock_slew_ps:g}",
-        corner=point.corner, clock_start=f"{shape.points[0][1]:.6g}", pin=gate.output,
+        side_state=state_text(levels), when=setup.when, clock_slew_ps=f"{setup.clock_slew_ps:g}",
+        corner=point.corner, pin=gate.output,
+        start=f"IQ {iq} at the start" if setup.high else f"after a CLK rise with {state_text(start)}",
+        start_note=(f".ic on the latch's nets starts IQ at {iq}." if setup.high else
+                    f"CLK starts low with {state_text(start)} (.ic on the latch's nets at IQ {iq}) and rises;\n"
+                    f"* the enables move {LATCH_GAP_PS:g} ps after that rise has ended ({ENABLE_SLEW_PS:g} ps slew), and the "
+                    f"pulse starts\n* {LATCH_GAP_PS:g} ps after their edge has ended."),
         waveform="" if setup.enabled else f"\nwrdata {WAVEFORM} v(out)",
         waveform_note="" if setup.enabled else (f"\n* {WAVEFORM} holds {gate.output}'s waveform, from which the"
                                                 " pulse is judged after GCLK's lowest point below 10% of the window."),
         temp_c=f"{point.temp_c:g}", models=point.models, netlist=point.netlist,
         probe_options=options, vdd=f"{sup.vdd:.6g}", vss=f"{sup.vss:.6g}", side_sources=side_text,
-        clock_pwl=" ".join(f"{t:.4f}p {v:.6g}" for t, v in shape.points), ports=port_nodes(setup.spec.name, nodes),
+        clock_pwl=" ".join(f"{t:.4f}p {v:.6g}" for t, v in clock), ports=port_nodes(setup.spec.name, nodes),
         load_ff=f"{setup.load_ff:g}", storage=gate_storage(gate, iq, sup), tstep_ps=f"{step_ps or probe_step(t_end):g}",
-        t_end_ps=f"{t_end:.6g}", t_run_ps=f"{t_end + 1.0:.6g}", first_edge=first,
+        t_from_ps=f"{shift + T_START_PS:.6g}", t_end_ps=f"{t_end + shift:.6g}", t_run_ps=f"{t_end + shift + 1.0:.6g}",
+        first_edge=first, iq_node=f"xdut.{iq_net.lower()}",
         v_in=f"{sup.level(pct[f'input_threshold_pct_{first}']):.6g}",
         v_out=f"{sup.level(pct[f'output_threshold_pct_{first}']):.6g}",
     )
     return run.Job("clock_gate_pulse", deck_template("clock_gate_pulse").substitute(values),
-                   ("gclk_max", "gclk_min"), ("clk_to_gclk",), files=() if setup.enabled else (WAVEFORM,))
+                   ("gclk_max", "gclk_min", "iq_end"), ("clk_to_gclk",), files=() if setup.enabled else (WAVEFORM,))
 
 
-def peak_after_fall(text: str, sup: aging.Supplies, where: str) -> float:
+def peak_after_fall(text: str, sup: aging.Supplies, where: str, from_ps: float = 0.0) -> float:
     """GCLK's highest value, as a share of the window, after the lowest point it reaches once below 10%
-    of the window (a second pulse rises from there); where it never falls below 10%, its lowest point."""
+    of the window from `from_ps` on (a second pulse rises from there); where it never falls below 10%,
+    its lowest point."""
     if not text.strip():
         raise TableError(f"E650 the waveform of {where} is empty")
     try:
@@ -471,7 +534,9 @@ def peak_after_fall(text: str, sup: aging.Supplies, where: str) -> float:
         raise TableError(f"E650 the waveform of {where} is garbled: {exc}") from exc
     if rows.shape[0] < 2 or rows.shape[1] < 2 or not np.isfinite(rows).all():
         raise TableError(f"E650 the waveform of {where} holds {rows.shape[0]} rows of {rows.shape[1]} numbers")
-    volts = rows[:, 1]
+    volts = rows[rows[:, 0] >= from_ps * 1e-12, 1]
+    if len(volts) < 2:
+        raise TableError(f"E650 the waveform of {where} ends before {from_ps:g} ps")
     low = np.nonzero(volts < sup.level(100 * RUNT_SHARE))[0]
     if not len(low):
         return float(volts.min() - sup.vss) / sup.window
@@ -479,23 +544,34 @@ def peak_after_fall(text: str, sup: aging.Supplies, where: str) -> float:
     return float(volts[trough:].max() - sup.vss) / sup.window
 
 
+def pulse_start(job: run.Job) -> float:
+    """The time (ps) from which a pulse deck states that its pulse begins."""
+    found = re.search(r"lowest values from (\S+) ps on", job.text)
+    if found is None:
+        raise TableError(f"E645 deck '{job.deck}' states no start of its pulse")
+    return float(found.group(1))
+
+
 def read_pulse(result: dict, setup: GatePulse, point: Point, wide_ps: float, job: run.Job) -> search.Probe:
     """An enabled pulse passes when GCLK rises to 90% of the window, CLK-to-GCLK of its rise pushed out by
     at most 10% over the wide pulse's: a high pulse that GCLK follows, a low pulse in which the latch
     takes IQ high before CLK rises. A disabled low pulse passes when GCLK, once below 10% of the window,
-    stays there."""
+    stays there, and IQ ends within 10% of the window from Vss."""
     sup = point.supplies
     top, bottom = _value(result, "gclk_max", job), _value(result, "gclk_min", job)
     if top is None or bottom is None:
         raise TableError(f"E646 clock gate pulse result holds no gclk_max or gclk_min: deck '{job.deck}'")
     if not setup.enabled:
-        text = result.get(f"file:{WAVEFORM}")
+        text, iq_end = result.get(f"file:{WAVEFORM}"), _value(result, "iq_end", job)
         if not isinstance(text, str):
             raise TableError(f"E650 clock gate pulse result holds no waveform {WAVEFORM}: deck '{job.deck}'")
+        if iq_end is None:
+            raise TableError(f"E646 clock gate pulse result holds no iq_end: deck '{job.deck}'")
         # Read the outcome alone: GCLK either makes a whole second pulse or none (dv25_vw500, 5 ps: 99.8% of the
         # window at 47.23 ps, 2.3% at 47.33 ps), and the search bisects such a step
-        peak = peak_after_fall(text, sup, f"deck '{job.deck}'")
-        return search.Probe(True, 0.0) if peak < RUNT_SHARE else search.Probe(False)
+        peak = peak_after_fall(text, sup, f"deck '{job.deck}'", pulse_start(job))
+        settled = iq_end < sup.level(100 * RUNT_SHARE)
+        return search.Probe(True, 0.0) if peak < RUNT_SHARE and settled else search.Probe(False)
     if top < sup.level(100 * HIGH_SHARE):
         return search.Probe(False)
     delay = _value(result, "clk_to_gclk", job)
@@ -508,8 +584,9 @@ def wide_delay(setup: GatePulse, point: Point, header: kit.Header) -> float:
     """CLK-to-GCLK (ps) of GCLK's rise with a wide pulse, in the enabled state of its level: the reference
     of an enabled pulse's push-out and the scale of a disabled pulse's first seed."""
     gate = gate_of(setup.spec)
+    levels = {gate.enable: 1, gate.test: 0}
     enabled = setup if setup.enabled else dataclasses.replace(
-        setup, levels=tuple(sorted({gate.enable: 1, gate.test: 0}.items())))
+        setup, levels=tuple(sorted(levels.items())), before=tuple(sorted(histories(gate, levels, setup.high)[0].items())))
     job, result = run_pulse(lambda options, step: dataclasses.replace(
         pulse_deck(enabled, point, header, WIDE_PULSE_PS, None, options, step), deck="wide_gate_pulse"))
     delay = _value(result, "clk_to_gclk", job)
@@ -556,17 +633,24 @@ def pulse_search_entry(setup: GatePulse, point: Point, header: kit.Header, seeds
                                  f"clock slew {setup.clock_slew_ps:g} ps, {point.corner}, deck 'clock_gate_pulse'") from exc
 
 
-def pulse_setup(spec: kit.CellSpec, when: str, high: bool, slew_ps: float, levels: dict | None = None) -> GatePulse:
-    return GatePulse(spec, high, tuple(sorted((levels or pulse_levels(spec, when)).items())), when, slew_ps,
-                     constraint_load(spec.name))
+def pulse_setup(spec: kit.CellSpec, when: str, high: bool, slew_ps: float, levels: dict | None = None,
+                before: dict | None = None) -> GatePulse:
+    """A pulse entry in `levels` (the when state's first by default), after `before` (its first history)."""
+    levels = levels or pulse_levels(spec, when)
+    before = histories(gate_of(spec), levels, high)[0] if before is None else before
+    return GatePulse(spec, high, tuple(sorted(levels.items())), when, slew_ps, constraint_load(spec.name),
+                     tuple(sorted(before.items())))
 
 
 def widest_pulse(spec: kit.CellSpec, when: str, high: bool, slew_ps: float, point: Point, header: kit.Header,
                  seeds: list, slope: float | None = None) -> search.SearchResult:
-    """The entry of a when state: the widest of its states' narrowest pulses (its slowest state), with
-    the runs of all its searches."""
-    found = [pulse_search_entry(pulse_setup(spec, when, high, slew_ps, levels), point, header, seeds, slope)
-             for levels in when_states(when, gate_of(spec).enables())]
+    """The entry of a when state: the widest of its states' narrowest pulses, each after every history of
+    the state (its slowest way in), with the runs of all its searches."""
+    gate = gate_of(spec)
+    setups = [pulse_setup(spec, when, high, slew_ps, levels, before)
+              for levels in when_states(when, gate.enables()) for before in histories(gate, levels, high)]
+    with ThreadPoolExecutor(max_workers=len(setups)) as pool:
+        found = list(pool.map(lambda setup: pulse_search_entry(setup, point, header, seeds, slope), setups))
     widest = max(found, key=lambda r: r.margin_ps)
     return dataclasses.replace(widest, runs=sum(r.runs for r in found))
 
@@ -616,7 +700,8 @@ def pulse_fingerprint(spec: kit.CellSpec, header: kit.Header, groups: list, slew
         digest.update(job.text.replace(str(ROOT), "$ROOT").encode())
     add_tools(digest, spec.name)
     digest.update(f"{search.PUSH_OUT} {search.RESOLUTION_PS} {search.MAX_RUNS} {WIDE_PULSE_PS} {WIDE_SETTLE_PS} "
-                  f"{NEXT_HIGH_PS} {HIGH_SHARE} {RUNT_SHARE} retry '{RETRY_OPTIONS}' then {RETRY_STEP_PS} ps".encode())
+                  f"{NEXT_HIGH_PS} {HIGH_SHARE} {RUNT_SHARE} iq_end below {RUNT_SHARE} retry '{RETRY_OPTIONS}' "
+                  f"then {RETRY_STEP_PS} ps".encode())
     return digest.hexdigest()[:16]
 
 

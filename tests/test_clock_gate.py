@@ -209,10 +209,24 @@ def test_probe_deck_places_the_edges_by_the_thresholds_between_the_rails():
     assert t_clock - t_enable == pytest.approx(12.0, abs=0.01)
 
 
-def disabled_waveform(levels: list) -> str:
-    """GCLK's waveform as ngspice's wrdata writes it, each level a share of the window, 5 ps apart."""
+def disabled_job(width_ps: float = 20.0) -> run.Job:
+    setup = cg.pulse_setup(kit.cell_spec(GATE), DISABLED, False, 5.0)
+    return cg.pulse_deck(setup, bare_point(), kit.read_header("SEQ"), width_ps, 30.0)
+
+
+def disabled_waveform(levels: list, start_ps: float) -> str:
+    """GCLK's waveform as ngspice's wrdata writes it, each level a share of the window, 5 ps apart from
+    `start_ps` on, after GCLK high through the CLK-high phase before the pulse."""
     sup = bare_point().supplies
-    return "\n".join(f" {5e-12 * k:.8e}  {sup.vss + share * sup.window:.8e} " for k, share in enumerate(levels))
+    rows = [(t, 1.0) for t in np.arange(0.0, start_ps, 5.0)] + [(start_ps + 5.0 * k, share)
+                                                                 for k, share in enumerate(levels)]
+    return "\n".join(f" {t * 1e-12:.8e}  {sup.vss + share * sup.window:.8e} " for t, share in rows)
+
+
+def disabled_result(levels: list, job: run.Job, iq_share: float = 0.0) -> dict:
+    sup = bare_point().supplies
+    return {"gclk_max": sup.vdd, "gclk_min": sup.vss, "iq_end": sup.vss + iq_share * sup.window,
+            f"file:{cg.WAVEFORM}": disabled_waveform(levels, cg.pulse_start(job))}
 
 
 @pytest.mark.parametrize("levels, passes", [
@@ -223,27 +237,42 @@ def disabled_waveform(levels: list) -> str:
     ([1.0, 0.5, 0.0999, 0.09, 0.0, 0.03], True),  # the first point below 10% is not the peak of a second pulse
 ])
 def test_disabled_pulse_is_judged_by_gclk_once_it_has_fallen(levels, passes):
-    spec = kit.cell_spec(GATE)
-    setup = cg.pulse_setup(spec, DISABLED, False, 5.0)
-    sup = bare_point().supplies
-    job = cg.pulse_deck(setup, bare_point(), kit.read_header("SEQ"), 20.0, 30.0)
-    result = {"gclk_max": sup.vdd, "gclk_min": sup.vss, f"file:{cg.WAVEFORM}": disabled_waveform(levels)}
-    probe = cg.read_pulse(result, setup, bare_point(), 30.0, job)
+    # GCLK is low at the start and high through the CLK-high phase before the pulse: only the pulse counts
+    job = disabled_job()
+    result = disabled_result(levels, job)
+    result[f"file:{cg.WAVEFORM}"] = " 0.0  0.1 \n" + result[f"file:{cg.WAVEFORM}"]
+    probe = cg.read_pulse(result, cg.pulse_setup(kit.cell_spec(GATE), DISABLED, False, 5.0), bare_point(), 30.0, job)
     print(f"\n{levels}: {probe}")
     assert probe.passes(cg.RUNT_SHARE) is passes
 
 
-@pytest.mark.parametrize("text", [None, "", "garbled text\n", " 0.0 0.1\n 5e-12 nan\n"])
+@pytest.mark.parametrize("iq_share, passes", [(0.0999, True), (0.1001, False)])
+def test_disabled_pulse_needs_the_latch_settled_low_at_the_end(iq_share, passes):
+    # A latch still deciding at the end of the next high phase may raise GCLK later (dv25_vw500, 5 ps)
+    job = disabled_job()
+    result = disabled_result([1.0, 0.5, 0.0, 0.0], job, iq_share)
+    setup = cg.pulse_setup(kit.cell_spec(GATE), DISABLED, False, 5.0)
+    assert cg.read_pulse(result, setup, bare_point(), 30.0, job).passes(cg.RUNT_SHARE) is passes
+
+
+@pytest.mark.parametrize("text", [None, "", "garbled text\n", " 0.0 0.1\n 5e-12 nan\n", " 0.0 0.1\n 5e-12 0.1\n"])
 def test_disabled_pulse_without_a_readable_waveform_fails(text):
-    spec = kit.cell_spec(GATE)
-    setup = cg.pulse_setup(spec, DISABLED, False, 5.0)
+    # The last waveform ends before the pulse begins
+    job = disabled_job()
     sup = bare_point().supplies
-    job = cg.pulse_deck(setup, bare_point(), kit.read_header("SEQ"), 20.0, 30.0)
-    result = {"gclk_max": sup.vdd, "gclk_min": sup.vss}
+    result = {"gclk_max": sup.vdd, "gclk_min": sup.vss, "iq_end": sup.vss}
     if text is not None:
         result[f"file:{cg.WAVEFORM}"] = text
     with pytest.raises(TableError, match="E650"):
-        cg.read_pulse(result, setup, bare_point(), 30.0, job)
+        cg.read_pulse(result, cg.pulse_setup(kit.cell_spec(GATE), DISABLED, False, 5.0), bare_point(), 30.0, job)
+
+
+def test_disabled_pulse_without_iq_at_the_end_fails():
+    job = disabled_job()
+    result = disabled_result([1.0, 0.0, 0.0], job)
+    del result["iq_end"]
+    with pytest.raises(TableError, match="E646"):
+        cg.read_pulse(result, cg.pulse_setup(kit.cell_spec(GATE), DISABLED, False, 5.0), bare_point(), 30.0, job)
 
 
 @pytest.mark.parametrize("top, passes", [(0.9001, True), (0.8999, False)])
@@ -253,21 +282,87 @@ def test_enabled_low_pulse_must_raise_gclk_to_ninety_percent(top, passes):
     setup = cg.pulse_setup(spec, ENABLED, False, 5.0)
     sup = bare_point().supplies
     job = cg.pulse_deck(setup, bare_point(), kit.read_header("SEQ"), 20.0, 30.0)
-    assert "IQ 0 at the start" in job.text
-    result = {"gclk_max": sup.vss + top * sup.window, "gclk_min": sup.vss, "clk_to_gclk": 30e-12}
+    assert "after a CLK rise with ENA 0 SE 0" in job.text
+    result = {"gclk_max": sup.vss + top * sup.window, "gclk_min": sup.vss, "clk_to_gclk": 30e-12, "iq_end": sup.vdd}
     assert cg.read_pulse(result, setup, bare_point(), 30.0, job).passes(0.10) is passes
 
 
-def test_pulse_of_a_when_state_is_its_widest_state(monkeypatch):
+def test_histories_of_each_pulse():
+    gate = kit.cell_spec(GATE).clock_gate
+    assert cg.histories(gate, {"ENA": 1, "SE": 0}, high=True) == [{}]
+    assert cg.histories(gate, {"ENA": 0, "SE": 1}, high=False) == [{"ENA": 0, "SE": 0}]
+    assert cg.histories(gate, {"ENA": 0, "SE": 0}, high=False) == [{"ENA": 1, "SE": 0}, {"ENA": 0, "SE": 1}]
+
+
+def pwl_points(text: str, source: str) -> list:
+    body = text.split(f"{source} 0 pwl(")[1].split(")")[0].split()
+    return [(float(t.rstrip("p")), float(v)) for t, v in zip(body[0::2], body[1::2])]
+
+
+def crossings(points: list, level: float) -> list:
+    """Times (ps) at which a PWL source crosses `level`, each way."""
+    out = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if (v0 - level) * (v1 - level) < 0:
+            out.append(t0 + (level - v0) / (v1 - v0) * (t1 - t0))
+    return out
+
+
+@pytest.mark.parametrize("slew", [5.0, 320.0])
+def test_low_pulse_follows_a_rise_that_latched_the_other_iq(slew):
+    # CLK rises with SE high, SE falls after the rise, then CLK makes a 60 ps low pulse at its trip points
+    spec, header = kit.cell_spec(GATE), kit.read_header("SEQ")
+    sup = bare_point().supplies
+    setup = cg.pulse_setup(spec, DISABLED, False, slew, before={"ENA": 0, "SE": 1})
+    text = cg.pulse_deck(setup, bare_point(), header, 60.0, 30.0).text
+    clock, se = pwl_points(text, "vclk clk"), pwl_points(text, "vside_se side_se")
+    assert "vside_ena side_ena 0 pwl(0p 0.1)" in text and ".ic v(xdut.n_m11_g)=0.6 v(xdut.n_m5_g)=0.1" in text
+    rise_end = next(t for t, v in clock if v == sup.vdd)
+    fall_start = next(t0 for (t0, v0), (_, v1) in zip(clock, clock[1:]) if t0 > rise_end and v0 == sup.vdd > v1)
+    se_start, se_end = se[1][0], se[-1][0]
+    trips = crossings(clock, sup.level(50.0))
+    print(f"\nCLK up by {rise_end:.3f} ps, SE falls {se_start:.3f} to {se_end:.3f} ps, CLK falls from "
+          f"{fall_start:.3f} ps, trips {[round(t, 3) for t in trips]}")
+    assert se[0][1] == sup.vdd and se[-1][1] == sup.vss
+    assert se_start - rise_end == pytest.approx(cg.LATCH_GAP_PS)
+    assert fall_start - se_end == pytest.approx(cg.LATCH_GAP_PS, abs=0.01)
+    assert len(trips) == 3 and trips[2] - trips[1] == pytest.approx(60.0, abs=0.01)
+    assert cg.pulse_start(cg.pulse_deck(setup, bare_point(), header, 60.0, 30.0)) == pytest.approx(fall_start, abs=1e-3)  # its first edge starts at once
+
+
+def test_low_pulse_history_must_name_the_enables():
+    spec, header = kit.cell_spec(GATE), kit.read_header("SEQ")
+    setup = cg.pulse_setup(spec, DISABLED, False, 5.0, before={"ENA": 1})
+    with pytest.raises(TableError, match="E651"):
+        cg.pulse_deck(setup, bare_point(), header, 60.0, 30.0)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_pulse_of_a_when_state_is_its_widest_state(monkeypatch, order):
     # Give the three states of the enabled when unequal widths in either order: the entry takes the widest
     spec = kit.cell_spec(GATE)
-    for widths in ({(1, 1): 30.0, (1, 0): 31.5, (0, 1): 29.0}, {(1, 1): 31.5, (1, 0): 29.0, (0, 1): 30.0}):
-        def fake(setup, point, header, seeds, slope=None, widths=widths):
-            levels = dict(setup.levels)
-            return cg.search.SearchResult(widths[(levels["ENA"], levels["SE"])], (0, 0), 5, 10)
-        monkeypatch.setattr(cg, "pulse_search_entry", fake)
-        found = cg.widest_pulse(spec, ENABLED, False, 5.0, bare_point(), kit.read_header("SEQ"), [])
-        assert found.margin_ps == 31.5 and found.runs == 15
+    widths = [{(1, 1): 30.0, (1, 0): 31.5, (0, 1): 29.0}, {(1, 1): 31.5, (1, 0): 29.0, (0, 1): 30.0}][order]
+
+    def fake(setup, point, header, seeds, slope=None):
+        levels = dict(setup.levels)
+        return cg.search.SearchResult(widths[(levels["ENA"], levels["SE"])], (0, 0), 5, 10)
+    monkeypatch.setattr(cg, "pulse_search_entry", fake)
+    found = cg.widest_pulse(spec, ENABLED, False, 5.0, bare_point(), kit.read_header("SEQ"), [])
+    assert found.margin_ps == 31.5 and found.runs == 15
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_disabled_pulse_takes_its_slowest_history(monkeypatch, order):
+    # ENA or SE latched IQ high at the rise before: the entry takes the wider, in either order
+    spec = kit.cell_spec(GATE)
+    widths = [{(1, 0): 51.2, (0, 1): 50.9}, {(1, 0): 50.9, (0, 1): 51.2}][order]
+
+    def fake(setup, point, header, seeds, slope=None):
+        before = dict(setup.before)
+        return cg.search.SearchResult(widths[(before["ENA"], before["SE"])], (0, 0), 7, 12)
+    monkeypatch.setattr(cg, "pulse_search_entry", fake)
+    found = cg.widest_pulse(spec, DISABLED, False, 5.0, bare_point(), kit.read_header("SEQ"), [])
+    assert found.margin_ps == 51.2 and found.runs == 14
 
 
 # ---------------------------------------------------------------- Liberty
