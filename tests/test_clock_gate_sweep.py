@@ -289,11 +289,28 @@ def test_enabled_pulse_widths_agree_over_the_states_of_their_when(gate):
     found = {}
     for high in (True, False):
         for levels in ({"ENA": 1, "SE": 0}, {"ENA": 1, "SE": 1}, {"ENA": 0, "SE": 1}):
-            setup = cg.GatePulse(gate.spec, high, tuple(sorted(levels.items())), "(ENA) + (!ENA * SE)", CLOCK_SLEW_PS,
-                                 gate.load_ff)
+            setup = cg.pulse_setup(gate.spec, "(ENA) + (!ENA * SE)", high, CLOCK_SLEW_PS, levels)
             found[(high, tuple(levels.values()))] = cg.pulse_search_entry(setup, gate.point, gate.header, []).margin_ps
     print("\n" + "\n".join(f"{'high' if h else 'low'} pulse, ENA {s[0]} SE {s[1]}: {w:.2f} ps"
                            for (h, s), w in found.items()))
     for high in (True, False):
         widths = [w for (h, _), w in found.items() if h == high]
         assert max(widths) - min(widths) <= 0.2, widths
+
+
+def test_disabled_low_pulse_holds_through_a_long_high_phase(gate, monkeypatch):
+    # A latch still deciding after the pulse may raise GCLK after the 500 ps the search watches: at the
+    # searched width GCLK stays low, and IQ has settled low, through a 5 ns CLK-high phase after each history
+    spec = gate.spec
+    found = cg.widest_pulse(spec, "(!ENA * !SE)", False, CLOCK_SLEW_PS, gate.point, gate.header, [])
+    monkeypatch.setattr(cg, "NEXT_HIGH_PS", 5000.0)
+    for before in cg.histories(spec.clock_gate, {"ENA": 0, "SE": 0}, False):
+        setup = cg.pulse_setup(spec, "(!ENA * !SE)", False, CLOCK_SLEW_PS, before=before)
+        job = cg.pulse_deck(setup, gate.point, gate.header, found.margin_ps, None)
+        result = run.run_single(job)
+        sup = gate.point.supplies
+        peak = cg.peak_after_fall(result[f"file:{cg.WAVEFORM}"], sup, job.deck, cg.pulse_start(job))
+        iq = (result["iq_end"] - sup.vss) / sup.window
+        print(f"\n{CORNER}, {CLOCK_SLEW_PS:g} ps, after {before}: {found.margin_ps:.2f} ps wide, GCLK's peak after its "
+              f"fall {peak:.1%}, IQ at 5 ns {iq:.1%}")
+        assert peak < RUNT and iq < RUNT

@@ -125,9 +125,13 @@ the narrowest CLK-low phase in which the open latch takes IQ from low to high, s
 CLK's next rise to 90% of the window; either way GCLK's rise is pushed out by at most 10% over a 1 ns
 pulse's. The entry is the widest of the three states of that `when`. In the state
 `(!ENA * !SE)` it is the narrowest low pulse, from IQ high with ENA and SE low, after which GCLK falls
-below 10% of the window and stays there through the next 500 ps of CLK high. GCLK is judged from its
-waveform, from its lowest point once below 10% on: at a wide clock slew it is still falling when CLK
-passes its trip point again, and that tail is no second pulse. Yosys reads the library, and a design
+below 10% of the window and stays there through the next 500 ps of CLK high, and IQ ends within 10% of
+the window from Vss, so a latch still deciding fails. GCLK is judged from its waveform, from its lowest
+point once below 10% on: at a wide clock slew it is still falling when CLK passes its trip point
+again, and that tail is no second pulse. A low pulse follows a CLK rise that latched the other IQ: CLK
+rises with the enables low (the enabled state) or with ENA or SE alone high (the disabled state, the
+wider of the two), the enables move to the state 250 ps after that rise and CLK falls 250 ps after
+them. A latch's floating nodes keep what that rise left them, which `.ic` does not give. Yosys reads the library, and a design
 instantiates the clock gate, since Yosys does not infer one; OpenSTA reads it with no warning and times
 the clock-gating checks on ENA (`tests/test_icg_bank.py`, `tests/cases/icg_bank/`).
 
