@@ -41,7 +41,7 @@ run in the run named with it.
 | R20 | a path gate and an early-derate fault that could never fail | not built yet: `derate.py` and the path judge (pending `scant-margin:build:derates`, `scant-margin:faults:early-derate`). |
 | R21 | a corner without a design's cell listed its path gate by name | the rows of `signoff/pending` name the model that misses, never a gate, and `scant-margin pending-check` fails CI on a row that covers an accuracy gate (`tests/test_pending.py`); the correlation reports are not built yet. |
 | R22 | no derate brings DFFHQNx1's checks within 2 ps | not built yet: `derate.py` (pending `scant-margin:build:derates`). |
-| R23 | ICGx1's `(!ENA * !SE)` groups cannot be measured with the enables settled low | GCLK's `combinational_fall` in that state starts from IQ latched high with CLK high and ENA and SE low (`.ic` on the latch's nets), and is measured at the CLK fall; its low `min_pulse_width` is the narrowest CLK-low phase, from IQ high with ENA and SE low, after which GCLK falls below 10% of the window and stays there through the next 500 ps of CLK high, judged from GCLK's waveform from its lowest point on (`scant_margin/clock_gate.py`, `decks/clock_gate_arc.sp`, `decks/clock_gate_pulse.sp`). `tests/test_clock_gate_sweep.py` (commit 1d9c224) at dv0_vw700, 5 ps clock slew: the deck's GCLK starts at 0.700 V and falls 13.24 ps after CLK at 0.72 fF (shipped 12.61 ps), and the low pulse width is 19.38 ps (shipped 20.14 ps), shown and not gated. Signoff's release run of commit 63f9a14 finds that low pulse short by about 2 ps at eight aged or drooped points at 5 ps clock slew, where a latch left metastable can release GCLK after the 500 ps the probe watches; that stands open (pending `scant-margin:release:gate-disabled-pulse`). |
+| R23 | ICGx1's `(!ENA * !SE)` groups cannot be measured with the enables settled low | GCLK's `combinational_fall` in that state starts from IQ latched high with CLK high and ENA and SE low (`.ic` on the latch's nets), and is measured at the CLK fall. Its low `min_pulse_width` is the narrowest CLK-low phase after which GCLK falls below 10% of the window and stays there through the next 500 ps of CLK high, judged from GCLK's waveform from its lowest point on, and IQ ends within 10% of the window from Vss. The pulse follows a CLK rise that latched IQ high with ENA or SE alone high (the wider of the two), ENA and SE falling 250 ps after that rise and CLK falling 250 ps after them (`scant_margin/clock_gate.py`, `decks/clock_gate_arc.sp`, `decks/clock_gate_pulse.sp`). `tests/test_clock_gate_sweep.py` (commit 1d9c224) at dv0_vw700, 5 ps clock slew: the deck's GCLK starts at 0.700 V and falls 13.24 ps after CLK at 0.72 fF (shipped 12.61 ps), shown and not gated. The same test at commit 178456d gives the low pulse width as 19.64 ps after ENA's history (shipped 20.14 ps), and at dv50_vw500 the searched width (66.14 ps) keeps GCLK low and IQ settled through a 5 ns high phase after either history. Signoff's release run of commit 63f9a14 had found that pulse about 2 ps short at eight aged or drooped points, when the probe set IQ by `.ic` with CLK high and watched no more than GCLK. Its release run of commit 178456d passes all 4,861 arcs items, these included (reports/accuracy.md). |
 | R24 | CI's fixed entry list missed the worst derated entry | not built yet: `derate.py` (pending `scant-margin:build:derates`). |
 
 ## Second review (S1–S4)

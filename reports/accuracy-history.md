@@ -1,20 +1,28 @@
-## ICGx1, the clock gate (release build of commits 1d9c224, c5dd556 and 63f9a14)
+## ICGx1, the clock gate (release build of commits 1d9c224, db2acc0 and 178456d)
 
 ICGx1 was characterised at the nine fit points in a second clone of the repository on cores 2 to 7, five
 points with the code of commit a872ebc and four with that of commit 1d9c224, which render the same clock-gate
-probe decks under one constraint fingerprint. Signoff's first release run then failed its pulse items:
-the enabled low pulse, defined then as the narrowest one that GCLK follows, lay 2 ps short of where the
-latch still fails to take IQ high (11.68 ps at dv0_vw700 and 5 ps clock slew, the cell still failing at
-13.68 ps). Commit fd20918 defines that pulse as the latch's capture, and the pulse-width groups alone
-were searched again at the nine points with commit c5dd556 (reports/runs.md). The cell was then fitted,
-written at the sixteen held-out points and judged there with commit c5dd556, beside the eight cells built
-before, whose fit-point results came from the release build of commit 8051998 and whose direct searches
-were read from its cache; signoff ran with commit 63f9a14. The constraint tables keep the shipped 7 × 7
-index. The fit took 482 of its 805 entries by the alpha-power law and 323 by the piecewise-cubic fallback.
+probe decks under one constraint fingerprint. Signoff's release runs then failed pulse items twice.
+- The run of commit c5dd556's build found the enabled low pulse, defined then as the narrowest one that
+  GCLK follows, 2 ps short of where the latch still fails to take IQ high (11.68 ps at dv0_vw700 and 5 ps
+  clock slew, the cell still failing at 13.68 ps). Commit fd20918 defines that pulse as the latch's capture.
+- The run of commit 63f9a14 found the low pulse with ENA and SE low short by about 2 ps at eight aged or
+  drooped points at 5 ps clock slew (at dv25_vw500 47.4 ps written, the cell still failing at 49.77 ps).
+  Commit db2acc0 starts every low pulse from a CLK rise that latched the other IQ, the enables moving in
+  the high phase after it, where the probe had set IQ by `.ic` with CLK high; it also asks that IQ end the
+  run within 10% of the window from Vss.
 
-At dv0_vw700 and 5 ps clock slew the pulse widths are 12.24 ps (high, shipped 8.54 ps), 26.46 ps (low,
-shipped 26.29 ps) and 19.39 ps (low with ENA and SE low, shipped 20.14 ps); the shipped values are shown
-for comparison and are not gated.
+After each change the pulse-width groups alone were searched again at the nine points, the last time with
+commit db2acc0 (reports/runs.md). The cell was then fitted, written at the sixteen held-out points and
+judged there with commit 178456d, beside the eight cells built before, whose fit-point results came from
+the release build of commit 8051998 and whose direct searches were read from its cache; signoff ran with
+commit 178456d. The constraint tables keep the shipped 7 × 7 index. The fit took 486 of its 805 entries
+by the alpha-power law and 319 by the piecewise-cubic fallback.
+
+At dv0_vw700 and 5 ps clock slew the pulse widths are 12.24 ps (high, shipped 8.54 ps), 26.73 ps (low,
+shipped 26.29 ps) and 19.69 ps (low with ENA and SE low, shipped 20.14 ps); the shipped values are shown
+for comparison and are not gated. The low pulse with ENA and SE low at dv25_vw500 went from 47.40 ps to
+51.20 ps and at dv50_vw500 from 57.57 ps to 66.14 ps.
 
 ICGx1 is in all sixteen held-out libraries. `check-constraints` judged 868 of its entries by direct
 searches there:
@@ -23,11 +31,14 @@ searches there:
 |---|---|---|---|---|
 | clock-gate setup | 338 | +1.572 ps (dv50_vw550, `setup_rising` when `!SE` `rise_constraint[0][6]`) | 0.153 ps | 10 |
 | clock-gate hold | 359 | +1.510 ps (dv0_vw550, `hold_rising` when `!ENA` `fall_constraint[6][0]`) | 0.151 ps | 9 |
-| pulse width | 171 | −1.834 ps (dv25_vw550, when `(!ENA * !SE)` `fall_constraint[6]`) | 0.125 ps | 14 |
+| pulse width | 171 | −1.841 ps (dv25_vw550, when `(!ENA * !SE)` `fall_constraint[6]`) | 0.125 ps | 16 |
 
 Every worst entry sits at the 320 ps slew of the clock or the enable and in the 550 mV window, where the
 window bends the constraint surfaces most (section "Constraints at the slowest clock slew"). The gate over
 all nine cells judged 2,634 entries in the libraries written, worst −1.884 ps (DLLx1, dv50_vw550).
+Signoff's release run of commit 178456d passed its arcs check on all 4,861 items and its logic and
+reference checks. Its liberty check stays open on the cells left out of some libraries, each with its
+row on signoff/pending, and on SDFHx1, which is not built yet.
 
 ## DFFHQNx1 constraints at held-out points, build by build
 

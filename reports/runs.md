@@ -164,6 +164,9 @@ then found the enabled low pulse, as then defined (GCLK following the pulse), 2 
 latch still fails to take IQ high; commit fd20918 defines it as that capture, and its groups were
 searched again alone, with commit c5dd556, after a high pulse at dv50_vw600 that ngspice stopped at both
 reltols had stopped the first such search (that commit runs such a deck once more at a largest step of 0.5 ps).
+Signoff's run of commit 63f9a14 found the disabled low pulse short at eight points. Commit db2acc0 starts
+each low pulse after a CLK rise and asks the disabled one to end with IQ settled low, and the groups were
+searched again alone with it, the rest of the build following with commit 178456d on all eight cores.
 
 | step | runs | wall time |
 |---|---|---|
@@ -175,6 +178,9 @@ reltols had stopped the first such search (that commit runs such a deck once mor
 | libraries of all nine cells at the 25 grid points, ICGx1 judged by direct searches at each held-out point (the other cells' read from the cache) | | 8 min 25 s |
 | check-constraints over the libraries written | 2,634 entries | 2 min 40 s |
 | `signoff run signoff/release.toml` (commit 63f9a14) | liberty, logic 197 s and arcs 465 s, on cores 2 to 7 | 7 min 47 s |
+| min_pulse_width of ICGx1 searched again at the nine fit points (commit db2acc0, the same script, two points at a time on all eight cores) | 63 searches a point (the enabled states after one history each, the disabled state after two), 4,135 runs in all, 21.9 an entry | 87 to 125 s a point, 9 min 9 s for the nine |
+| check-tables, fit of ICGx1, libraries of all nine cells at the 25 grid points with ICGx1 judged at each held-out point, and check-constraints (commit 178456d, all eight cores) | 2,634 entries judged | 13 min 22 s |
+| `signoff run signoff/release.toml` (commit 178456d) | logic 154 s and arcs 405 s, on all eight cores | 6 min 48 s |
 
 The release build of commit 8051998 ran the steps of `make release` in another order, in a clone
 beside the repository on cores 2 to 7 (`SCANT_WORKERS=6`), 2026-12-20 and 21, from a cold run cache:
