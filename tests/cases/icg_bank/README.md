@@ -6,6 +6,6 @@ checks on ENA with SE held low, and `map.ys` has Yosys read the library and the 
 `tests/test_icg_bank.py` runs them.
 
 `scant_margin_dv0_vw600.lib` holds DFFHQNx1 and ICGx1 at dv0_vw600. It was written by
-`scant_margin/liberty.py` (`library_text`) at commit 63f9a14 from the cell results of the release builds
-of commits 1d9c224 and c5dd556 (ICGx1, reports/accuracy-history.md) and commit 8051998 (DFFHQNx1), and is
+`scant_margin/liberty.py` (`library_text`) at commit a4d5060 from the cell results of the release builds
+of commits 1d9c224 and db2acc0 (ICGx1, reports/accuracy-history.md) and commit 8051998 (DFFHQNx1), and is
 not edited.
