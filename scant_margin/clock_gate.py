@@ -567,8 +567,8 @@ def read_pulse(result: dict, setup: GatePulse, point: Point, wide_ps: float, job
             raise TableError(f"E650 clock gate pulse result holds no waveform {WAVEFORM}: deck '{job.deck}'")
         if iq_end is None:
             raise TableError(f"E646 clock gate pulse result holds no iq_end: deck '{job.deck}'")
-        # Read the outcome alone: GCLK either makes a whole second pulse or none (dv25_vw500, 5 ps: 99.8% of the
-        # window at 47.23 ps, 2.3% at 47.33 ps), and the search bisects such a step
+        # Read the outcome alone: GCLK either makes a whole second pulse or none (dv25_vw500, 5 ps, the probe of
+        # commit 1d9c224: 99.8% of the window at 47.23 ps, 2.3% at 47.33 ps), and the search bisects such a step
         peak = peak_after_fall(text, sup, f"deck '{job.deck}'", pulse_start(job))
         settled = iq_end < sup.level(100 * RUNT_SHARE)
         return search.Probe(True, 0.0) if peak < RUNT_SHARE and settled else search.Probe(False)

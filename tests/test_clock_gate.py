@@ -337,32 +337,20 @@ def test_low_pulse_history_must_name_the_enables():
         cg.pulse_deck(setup, bare_point(), header, 60.0, 30.0)
 
 
-@pytest.mark.parametrize("order", [0, 1])
-def test_pulse_of_a_when_state_is_its_widest_state(monkeypatch, order):
-    # Give the three states of the enabled when unequal widths in either order: the entry takes the widest
-    spec = kit.cell_spec(GATE)
-    widths = [{(1, 1): 30.0, (1, 0): 31.5, (0, 1): 29.0}, {(1, 1): 31.5, (1, 0): 29.0, (0, 1): 30.0}][order]
-
+@pytest.mark.parametrize("when, field, widths, runs", [
+    (ENABLED, "levels", {(1, 1): 30.0, (1, 0): 31.5, (0, 1): 29.0}, 15),
+    (ENABLED, "levels", {(1, 1): 31.5, (1, 0): 29.0, (0, 1): 30.0}, 15),
+    (DISABLED, "before", {(1, 0): 31.5, (0, 1): 30.9}, 10),
+    (DISABLED, "before", {(1, 0): 30.9, (0, 1): 31.5}, 10),
+])
+def test_pulse_entry_takes_its_widest_state_and_history(monkeypatch, when, field, widths, runs):
+    # Give the enabled when's three states, or the disabled state's two histories, unequal widths in either order
     def fake(setup, point, header, seeds, slope=None):
-        levels = dict(setup.levels)
+        levels = dict(getattr(setup, field))
         return cg.search.SearchResult(widths[(levels["ENA"], levels["SE"])], (0, 0), 5, 10)
     monkeypatch.setattr(cg, "pulse_search_entry", fake)
-    found = cg.widest_pulse(spec, ENABLED, False, 5.0, bare_point(), kit.read_header("SEQ"), [])
-    assert found.margin_ps == 31.5 and found.runs == 15
-
-
-@pytest.mark.parametrize("order", [0, 1])
-def test_disabled_pulse_takes_its_slowest_history(monkeypatch, order):
-    # ENA or SE latched IQ high at the rise before: the entry takes the wider, in either order
-    spec = kit.cell_spec(GATE)
-    widths = [{(1, 0): 51.2, (0, 1): 50.9}, {(1, 0): 50.9, (0, 1): 51.2}][order]
-
-    def fake(setup, point, header, seeds, slope=None):
-        before = dict(setup.before)
-        return cg.search.SearchResult(widths[(before["ENA"], before["SE"])], (0, 0), 7, 12)
-    monkeypatch.setattr(cg, "pulse_search_entry", fake)
-    found = cg.widest_pulse(spec, DISABLED, False, 5.0, bare_point(), kit.read_header("SEQ"), [])
-    assert found.margin_ps == 51.2 and found.runs == 14
+    found = cg.widest_pulse(kit.cell_spec(GATE), when, False, 5.0, bare_point(), kit.read_header("SEQ"), [])
+    assert found.margin_ps == 31.5 and found.runs == runs
 
 
 # ---------------------------------------------------------------- Liberty
