@@ -194,13 +194,17 @@ def captured_output(clocked: kit.Clocked, data: int) -> int:
 
 
 def start_state_deck(spec: kit.CellSpec, point: Point, data: int, storage: str, options: str,
-                     load_ff: float, pin: str, deck: str) -> run.Job:
-    """The operating point of a clocked cell's deck: the clock at rest, the data at `data`, the
-    storage lines of the deck, its options."""
+                     load_ff: float, pin: str, deck: str, data_pin: str | None = None,
+                     side: dict | None = None) -> run.Job:
+    """The operating point of a clocked cell's deck: the clock at rest, the data pin (the cell's data by
+    default) at `data` and any other input at its `side` level, the storage lines of the deck, its options."""
     clocked, sup = spec.clocked, point.supplies
-    nodes = {"VDD": "vdd", "VSS": "vss", clocked.clock: "clk", clocked.data: "data", pin: "out"}
+    data_pin = data_pin or clocked.data
+    side_text, nodes = side_sources(side or {}, sup)
+    nodes.update({"VDD": "vdd", "VSS": "vss", clocked.clock: "clk", data_pin: "data", pin: "out"})
     values = dict(
-        cell=spec.name, clock=clocked.clock, data_pin=clocked.data, load_ff=f"{load_ff:g}",
+        side_sources=f"\n{side_text}" if side_text else "",
+        cell=spec.name, clock=clocked.clock, data_pin=data_pin, load_ff=f"{load_ff:g}",
         corner=point.corner, temp_c=f"{point.temp_c:g}", models=point.models, netlist=point.netlist,
         options=options, vdd=f"{sup.vdd:.6g}", vss=f"{sup.vss:.6g}",
         clock_level=f"{sup.vss if clocked.clock_edge == 'rise' else sup.vdd:.6g}",
@@ -237,15 +241,18 @@ def nodeset_of(job: run.Job, storage: str, corner: str) -> str:
 
 
 def clock_arc_deck(spec: kit.CellSpec, arc: kit.Arc, point: Point, header: kit.Header, data: int,
-                   slew_ps: float, load_ff: float, start: str | None = None) -> run.Job:
-    """Clock-to-Q with the data held at `data` long before the active clock edge; `start` is the
-    .nodeset of its starting state (default: from its start deck)."""
+                   slew_ps: float, load_ff: float, start: str | None = None, levels: dict | None = None) -> run.Job:
+    """Clock-to-Q with the data held at `data`, the arc's side inputs at theirs, long before the active
+    clock edge (`levels`: every input but the clock, instead); `start` is the .nodeset of its starting
+    state (default: from its start deck)."""
     clocked, sup, pct = spec.clocked, point.supplies, header.pct
     if clocked is None:
         raise TableError(f"E514 cell {spec.name} has no [clocked] description")
-    q_new = captured_output(clocked, data)
+    levels = {**arc.side, clocked.data: data} if levels is None else dict(levels)
+    data = levels[clocked.data]
+    q_new = captured_output(clocked, kit.selected(clocked, levels))
     clk_rising = clocked.clock_edge == "rise"
-    side_text, nodes = side_sources({clocked.data: data}, sup)
+    side_text, nodes = side_sources(levels, sup)
     nodes.update({"VDD": "vdd", "VSS": "vss", clocked.clock: "clk", arc.pin: "out"})
     storage = storage_lines(clocked, 1 - q_new, q_new, sup)
     edge = pwl_edge(header, slew_ps, clk_rising, sup, T_START_PS)
@@ -261,7 +268,8 @@ def clock_arc_deck(spec: kit.CellSpec, arc: kit.Arc, point: Point, header: kit.H
         side_sources=side_text, pwl=pwl_text([(0.0, edge[0][1])] + edge), ports=port_nodes(spec.name, nodes),
         storage=storage,
         start=start if start is not None else nodeset_of(
-            start_state_deck(spec, point, data, storage, "", load_ff, arc.pin, "clk_to_q_start"), storage,
+            start_state_deck(spec, point, data, storage, "", load_ff, arc.pin, "clk_to_q_start",
+                             side={p: v for p, v in levels.items() if p != clocked.data}), storage,
             point.corner),
         tstep_ps=f"{CLOCK_ARC_STEP_PS:g}", tmax_ps=f"{edge[-1][0] + RUN_SLACK_PS:.6g}",
         stop_cmp=">" if q_new else "<", v_stop=f"{sup.level(past):.6g}",
@@ -482,6 +490,11 @@ def pin_caps(spec: kit.CellSpec, point: Point, header: kit.Header, slew_ps: floa
         data = spec.clocked.data
         jobs.append((data, pin_cap_deck(spec, data, point, header, slew_ps, load_ff, transparent_side(spec))))
 
+    # Take a scan flop's other inputs in the state where each reaches the master too, and keep the larger
+    if spec.clocked is not None and not spec.is_latch:
+        jobs += [(pin, pin_cap_deck(spec, pin, point, header, slew_ps, load_ff, side))
+                 for pin, side in selecting_sides(spec)]
+
     # Take a clock gate's enable with the latch closed too, and keep the larger
     if spec.clock_gate is not None:
         gate = spec.clock_gate
@@ -501,6 +514,25 @@ def pin_caps(spec: kit.CellSpec, point: Point, header: kit.Header, slew_ps: floa
             rise, fall = max(rise, out[pin]["rise_capacitance"]), max(fall, out[pin]["fall_capacitance"])
         out[pin] = {"rise_capacitance": rise, "fall_capacitance": fall,
                     "capacitance": max(rise, fall)}
+    return out
+
+
+def selecting_sides(spec: kit.CellSpec) -> list[tuple[str, dict]]:
+    """(pin, side levels) of each flop input that its all-low side state keeps from the master, in the
+    first state where the pin moves what the flop stores: a scan flop's SI with SE high, its SE with D
+    and SI apart. A flop with D alone has none."""
+    c = spec.clocked
+    rest = 0 if c.clock_edge == "rise" else 1
+    out = []
+    for pin in (p for p in spec.inputs if p != c.clock):
+        side = pin_side(spec, pin)
+        levels = {p: v for p, v in side.items() if p != c.clock}
+        if kit.selected(c, {**levels, pin: 0}) != kit.selected(c, {**levels, pin: 1}):
+            continue
+        for state in kit.when_states("", tuple(levels)):
+            if kit.selected(c, {**state, pin: 0}) != kit.selected(c, {**state, pin: 1}):
+                out.append((pin, {c.clock: rest, **state}))
+                break
     return out
 
 
@@ -542,7 +574,8 @@ def leakage_start(spec: kit.CellSpec, state: dict) -> tuple[dict, str] | None:
         if spec.is_latch and q == captured_output(c, state[c.data]):
             return state_inputs(spec, state), ""
         return None
-    return state_inputs(spec, state), storage_lines(c, q, captured_output(c, state[c.data]), None)
+    held = kit.selected(c, {p: v for p, v in state.items() if p in spec.inputs and p != c.clock})
+    return state_inputs(spec, state), storage_lines(c, q, captured_output(c, held), None)
 
 
 def gate_leakage_start(spec: kit.CellSpec, state: dict) -> tuple[dict, str] | None:

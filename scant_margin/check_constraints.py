@@ -147,9 +147,11 @@ def check_point(cell: str, corner: str, library: Path, cells_dir: Path = CELLS_D
         if isinstance(entry, pulse_width_judge.PulseEntry):
             return pulse_width_judge.direct_row(entry, cell, corner, point, header, library)
         con, kind, value, i, j, slope = entry
+        when = con.get("when", "")
         ps = constraints.ProbeSetup(spec, pin[con["related_pin"]], con["timing_type"],
                                     kind == "rise_constraint", con["index_1"][i], con["index_2"][j],
-                                    constraints.constraint_load(cell), con["pin"])
+                                    constraints.constraint_load(cell), con["pin"],
+                                    probes.check_side(spec, con["pin"], when), when if spec.clocked else "")
         found = constraints.search_entry(ps, point, header, [value], slope)
         return {"cell": cell, "corner": corner, "timing_type": con["timing_type"], "table": kind,
                 "i": i, "j": j, "data_slew_ps": con["index_1"][i], "clock_slew_ps": con["index_2"][j],

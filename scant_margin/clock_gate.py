@@ -15,6 +15,7 @@ from . import aging, kit, probes, run, search
 from .characterise import (ROOT, T_START_PS, TSTEP_PS, Point, deck_template, indexed, port_nodes, pwl_edge,
                            pwl_text, side_sources)
 from .errors import RunError, TableError
+from .kit import when_states
 from .probes import (PROBE_MAX_STEP_PS, PROBE_OPTIONS, RELAXED_MARGIN_PS, ProbeSetup, add_tools, constraint_load,
                      nearest_built, probe_step, reference_point, threshold_time)
 from .pulse_width import (KIND, RETRY_OPTIONS, built_groups, clock_slews, group_result, pulse, run_retried,
@@ -49,37 +50,6 @@ def gate_of(spec: kit.CellSpec) -> kit.ClockGate:
     if spec.clock_gate is None:
         raise TableError(f"E640 cell {spec.name} has no [clock_gate] description")
     return spec.clock_gate
-
-
-_WHEN_TOKEN = re.compile(r"\s*(?:([A-Za-z_]\w*)|([!*+()]))")
-
-
-def when_states(when: str, pins: tuple) -> list[dict]:
-    """Every level of `pins` (1 or 0 each) for which a Liberty when expression holds; an empty one
-    holds for all of them."""
-    if not when.strip():
-        return [dict(zip(pins, bits)) for bits in itertools.product((1, 0), repeat=len(pins))]
-    words, at = [], 0
-    while at < len(when.rstrip()):
-        found = _WHEN_TOKEN.match(when, at)
-        if found is None:
-            raise TableError(f"E641 when '{when}' is not a Liberty expression of pins {pins}")
-        name, symbol = found.groups()
-        if name is not None and name not in pins:
-            raise TableError(f"E641 when '{when}' names {name}, not one of {pins}")
-        words.append(name if name is not None else {"!": " not ", "*": " and ", "+": " or "}.get(symbol, symbol))
-        at = found.end()
-    expression = " ".join(words)
-    out = []
-    for bits in itertools.product((1, 0), repeat=len(pins)):
-        levels = dict(zip(pins, bits))
-        try:
-            holds = eval(expression, {"__builtins__": {}}, {p: bool(v) for p, v in levels.items()})
-        except SyntaxError as exc:
-            raise TableError(f"E641 when '{when}' is not a Liberty expression of pins {pins}") from exc
-        if holds:
-            out.append(levels)
-    return out
 
 
 def latched(gate: kit.ClockGate, levels: dict) -> int:

@@ -61,8 +61,8 @@ def search_entry(ps: ProbeSetup, point: Point, header: kit.Header, seeds: list,
         if ps.spec.is_latch:
             job, result = latch.run_latch_probe(ps, point, header, margin, relaxed_ps, relaxed_tr)
             return latch.read_latch_probe(result, ps, point, relaxed_ps, job)
-        job = flop.probe_deck(ps, point, header, margin, relaxed_ps, relaxed_tr)
-        return flop.read_probe(run.run_single(job), ps, point, relaxed_ps, job)
+        job, result = flop.run_probe(ps, point, header, margin, relaxed_ps, relaxed_tr)
+        return flop.read_probe(result, ps, point, relaxed_ps, job)
 
     # Judge a latch hold probe by its disturbance
     target = {"target": latch.HOLD_DISTURBANCE} if ps.spec.is_latch and not ps.is_setup else {}
@@ -78,7 +78,7 @@ def search_entry(ps: ProbeSetup, point: Point, header: kit.Header, seeds: list,
 
 def constraint_tables(spec: kit.CellSpec, con: kit.Constraint, timing_type: str, point: Point,
                       header: kit.Header, d_slews, clk_slews, load_ff: float, seeder: Seeder | None = None,
-                      memo: dict | None = None, slopes: dict | None = None) -> dict:
+                      memo: dict | None = None, slopes: dict | None = None, when: str = "") -> dict:
     """rise_constraint / fall_constraint (ps) of one check over (data slew, clock slew).
 
     Each row (data edge, data slew) is a chain over the clock slews: each entry is seeded from the one
@@ -88,6 +88,7 @@ def constraint_tables(spec: kit.CellSpec, con: kit.Constraint, timing_type: str,
     searched is added to `slopes` ((kind, data slew, clock slew) -> per ps).
     """
     pin = next(a.pin for a in spec.arcs if a.related_pin == con.related_pin)
+    side = probes.check_side(spec, con.pin, when)
     memo = {} if memo is None else memo
     seeder = seeder or Seeder(None, None)
     # The first entry of each row, (value, slope), for the row below when no other point seeds it
@@ -103,7 +104,7 @@ def constraint_tables(spec: kit.CellSpec, con: kit.Constraint, timing_type: str,
                     previous, before = memo[key], previous
                     out.append((j, previous, None))
                     continue
-                ps = ProbeSetup(spec, pin, timing_type, data_rising, d_slews[i], clk_slew, load_ff, con.pin)
+                ps = ProbeSetup(spec, pin, timing_type, data_rising, d_slews[i], clk_slew, load_ff, con.pin, side, when)
                 seeds = seeder.seeds(ps, point, kind, clk_slews, j, previous, before)
                 hint = slope or seeder.slope(ps, point, kind)
 
@@ -141,7 +142,7 @@ def constraint_tables(spec: kit.CellSpec, con: kit.Constraint, timing_type: str,
         with probes.PROGRESS_LOCK:
             done[0] += len(out)
             if probes.on_progress is not None:
-                probes.on_progress(f"{spec.name} {point.corner} {timing_type}: {done[0]} of "
+                probes.on_progress(f"{spec.name} {point.corner} {con.pin} {timing_type}{' when ' + when if when else ''}: {done[0]} of "
                             f"{2 * len(d_slews) * len(clk_slews)} entries")
         return out
 
@@ -173,6 +174,9 @@ def constraint_fingerprint(cell: str) -> str:
         pin = next(a.pin for a in spec.arcs if a.related_pin == con.related_pin)
         ps = ProbeSetup(spec, pin, con.timing_types[0], True, float(x[0][0]), float(x[1][0]),
                         constraint_load(cell))
+        if con.whens:
+            ps = dataclasses.replace(ps, data_pin=con.pin, side=probes.check_side(spec, con.pin, con.whens[0]),
+                                     when=con.whens[0])
         if spec.is_clock_gate:
             jobs = clock_gate.constraint_decks(spec, header, dataclasses.replace(ps, data_pin=con.pin))
         elif spec.is_latch:
@@ -181,9 +185,10 @@ def constraint_fingerprint(cell: str) -> str:
                     for t in con.timing_types]
         else:
             arc = next(a for a in spec.arcs if a.pin == pin and a.related_pin == spec.clocked.clock)
+            levels = {**dict(ps.side), con.pin: ps.held_level} if ps.side else None
             jobs = [flop.probe_deck(ps, point, header, 10.0, 50.0, 20.0, start="START"), flop.start_deck(ps, point),
                     characterise.clock_arc_deck(spec, arc, point, header, ps.captured_data, ps.clock_slew_ps,
-                                                ps.load_ff, start="START")]
+                                                ps.load_ff, start="START", levels=levels)]
         for job in jobs:
             digest.update(job.text.replace(str(ROOT), "$ROOT").encode())
 
@@ -223,8 +228,19 @@ CONSTRAINT_RUNS: list = []
 REFINE_CONSTRAINT_PS = 1.0  # half the specification's 2 ps, absolute: constraints cross zero
 
 
-def constraint_key(con: kit.Constraint, timing_type: str) -> str:
-    return f"{con.pin}<-{con.related_pin}:{timing_type}"
+def constraint_key(con: kit.Constraint, timing_type: str, when: str = "") -> str:
+    return f"{con.pin}<-{con.related_pin}:{timing_type}" + (f"|{when}" if when else "")
+
+
+def checks(spec: kit.CellSpec) -> list[tuple]:
+    """(constraint, timing_type, when) of every table a cell's constraints search: one a when state."""
+    return [(con, timing_type, when) for con in spec.constraints for timing_type in con.timing_types
+            for when in (con.whens or ("",))]
+
+
+def sdf_cond(when: str) -> str:
+    """An SDF condition of a when state: ~ for !, & for *, | for +."""
+    return when.replace("!", "~").replace("*", "&").replace("+", "|")
 
 
 
@@ -295,7 +311,7 @@ def extrapolated(previous: float | None, before: float | None) -> list:
 
 
 
-def _constraint_simulator(spec, con, timing_type, header, load_ff, known: dict):
+def _constraint_simulator(spec, con, timing_type, header, load_ff, known: dict, when: str = ""):
     """simulate(point, d_slews, clk_slews) for refine_index, seeding from the nearest known point;
     entries searched before at the same point (a grown index, a midpoint line) are not searched again."""
     memos: dict = {}
@@ -308,7 +324,7 @@ def _constraint_simulator(spec, con, timing_type, header, load_ff, known: dict):
             corner, table = nearest_built(spec.name, point.corner, known)
             seeder = Seeder(table, point_for(spec.name, corner) if corner else None, header)
         tables = constraint_tables(spec, con, timing_type, point, header, d_slews, clk_slews, load_ff,
-                                   seeder, memos.setdefault(point.corner, {}))
+                                   seeder, memos.setdefault(point.corner, {}), when=when)
         if len(d_slews) > 1 and len(clk_slews) > 1:  # a whole table, not a midpoint line
             known[point.corner] = {"index_1": list(d_slews), "index_2": list(clk_slews),
                                    "tables": {k: v.tolist() for k, v in tables.items()},
@@ -323,23 +339,23 @@ def refine_constraints(cell: str, corners: list[str], points: list[Point], heade
     spec = kit.cell_spec(cell)
     shipped = kit.shipped_cell(cell)
     searched: dict = {c: {} for c in corners}
-    jobs = [(con, t) for con in spec.constraints for t in con.timing_types]
+    jobs = checks(spec)
 
     def refine_one(job):
-        con, timing_type = job
+        con, timing_type, when = job
         x = shipped.constraint_index.get((con.pin, con.related_pin, timing_type))
         if x is None:
             raise TableError(f"E516 shipped {cell} has no {timing_type} table of {con.pin}")
         # Seed from this refinement's own searches only, so a build does not hang on earlier ones
         known: dict = {c: None for c in corners}
-        sim = _constraint_simulator(spec, con, timing_type, header, constraint_load(cell), known)
+        sim = _constraint_simulator(spec, con, timing_type, header, constraint_load(cell), known, when)
         x1, x2, misses = refine_index(x[0], x[1], sim, points, 0.0, REFINE_CONSTRAINT_PS)
-        return con, timing_type, x1, x2, misses, known
+        return con, timing_type, when, x1, x2, misses, known
 
     result = {}
     with ThreadPoolExecutor(max_workers=max(1, len(jobs))) as pool:
-        for con, timing_type, x1, x2, misses, known in pool.map(refine_one, jobs):
-            key = constraint_key(con, timing_type)
+        for con, timing_type, when, x1, x2, misses, known in pool.map(refine_one, jobs):
+            key = constraint_key(con, timing_type, when)
             result[key] = ArcIndex(x1, x2, list(corners), misses).__dict__
             for c in corners:
                 searched[c][key] = known[c]
@@ -358,13 +374,12 @@ def shipped_constraint_index(cell: str, corners: list[str]) -> dict:
     spec = kit.cell_spec(cell)
     shipped = kit.shipped_cell(cell)
     result = {}
-    for con in spec.constraints:
-        for timing_type in con.timing_types:
-            x = shipped.constraint_index.get((con.pin, con.related_pin, timing_type))
-            if x is None:
-                raise TableError(f"E516 shipped {cell} has no {timing_type} table of {con.pin}")
-            result[constraint_key(con, timing_type)] = ArcIndex([float(v) for v in x[0]], [float(v) for v in x[1]],
-                                                                list(corners), []).__dict__
+    for con, timing_type, when in checks(spec):
+        x = shipped.constraint_index.get((con.pin, con.related_pin, timing_type))
+        if x is None:
+            raise TableError(f"E516 shipped {cell} has no {timing_type} table of {con.pin}")
+        result[constraint_key(con, timing_type, when)] = ArcIndex([float(v) for v in x[0]], [float(v) for v in x[1]],
+                                                                  list(corners), []).__dict__
     return result
 
 
@@ -383,8 +398,8 @@ def constraints_at(spec: kit.CellSpec, point: Point, header: kit.Header, index: 
     new searches seeded from the nearest grid point built. The checks are searched side by side."""
 
     def one(job) -> dict:
-        con, timing_type = job
-        key = constraint_key(con, timing_type)
+        con, timing_type, when = job
+        key = constraint_key(con, timing_type, when)
         x1, x2, misses = indexed(index, key, spec.name)
         stored = _stored_constraint(spec.name, point.corner, key)
         if stored and stored["index_1"] == x1 and stored["index_2"] == x2 \
@@ -401,7 +416,7 @@ def constraints_at(spec: kit.CellSpec, point: Point, header: kit.Header, index: 
             slopes: dict = {}
             found = constraint_tables(spec, con, timing_type, point, header, x1, x2,
                                       constraint_load(spec.name), seeder, memo_from(stored, spec.name, point),
-                                      slopes)
+                                      slopes, when)
             tables = {k: v.tolist() for k, v in found.items()}
             searched_slopes = {k: [[slopes.get((k, float(d), float(c))) for c in x2] for d in x1]
                                for k in tables}
@@ -409,12 +424,14 @@ def constraints_at(spec: kit.CellSpec, point: Point, header: kit.Header, index: 
                  "index_1": x1, "index_2": x2, "misses": misses, "tables": tables,
                  "slopes": searched_slopes, "constraint_fingerprint": constraint_fingerprint(spec.name)}
 
-        # Name a clock gate's check by its when state: the enable's, with the other enable low
+        # Name a check by its when state: a clock gate's enable's, with the other enable low
         if spec.is_clock_gate:
             found["when"], found["sdf_cond"] = clock_gate.check_when(spec, con.pin)
+        elif when:
+            found["when"], found["sdf_cond"] = when, sdf_cond(when)
         return found
 
-    jobs = [(con, timing_type) for con in spec.constraints for timing_type in con.timing_types]
+    jobs = checks(spec)
     with ThreadPoolExecutor(max_workers=max(1, len(jobs))) as pool:
         return list(pool.map(one, jobs))
 
@@ -424,7 +441,10 @@ def _built_constraint(cell: str, corner: str, key: str) -> dict | None:
     if not path.exists():
         return None
     for c in json.loads(path.read_text()).get("constraints", []):
-        if constraint_key(kit.Constraint(c["pin"], c["related_pin"], ()), c["timing_type"]) == key:
+        # Match a clock gate's check, named by its when state but keyed without it, too
+        plain = constraint_key(kit.Constraint(c["pin"], c["related_pin"], ()), c["timing_type"])
+        if key in (plain, constraint_key(kit.Constraint(c["pin"], c["related_pin"], ()), c["timing_type"],
+                                         c.get("when", ""))):
             return c
     return None
 

@@ -8,9 +8,18 @@ import numpy as np
 from . import kit, run, search
 from .characterise import (T_START_PS, Point, captured_output, clock_arc_deck, deck_template, nodeset_of, port_nodes,
                            pwl_edge, pwl_text, side_sources, start_state_deck, storage_lines)
-from .errors import TableError
+from .errors import RunError, TableError
 from .probes import (PROBE_MAX_STEP_PS, PROBE_OPTIONS, RELAXED_MARGIN_PS, SETTLED_PCT, ProbeSetup,
                      threshold_time)
+
+# A probe that ngspice stops runs once more without its start state's .nodeset, then also at abstol
+# 1e-9. At dv0_vw700 (20 ps slews) SDFHx1's D hold probe with SE and SI low stopped 0.33 ps into the run
+# on a timestep too small at node n_m2_g, at either reltol and with rshunt or without, and ran from
+# ngspice's own operating point; its relaxed SE setup probe, falling with D high, stopped at node n_m0_g
+# without the .nodeset too, at either reltol or with Gear, and ran at abstol 1e-9
+NO_START = "* the start state's .nodeset left out: with it ngspice stopped this probe"
+RETRY_ABSTOL = "abstol=1e-9"
+
 
 def _probe_nodes(ps: ProbeSetup, point: Point) -> tuple[dict, str]:
     """Nodes of the probe's ports and the storage lines of its start: .ic on the slave at the old
@@ -18,16 +27,20 @@ def _probe_nodes(ps: ProbeSetup, point: Point) -> tuple[dict, str]:
     setup, the kept data for hold)."""
     clocked, sup = ps.spec.clocked, point.supplies
     q_new = captured_output(clocked, ps.captured_data)
-    q_start = captured_output(clocked, (0 if ps.data_rising else 1))
-    nodes = {"VDD": "vdd", "VSS": "vss", clocked.clock: "clk", clocked.data: "data", ps.pin: "out"}
+    q_start = captured_output(clocked, ps.start_data)
+    nodes = {"VDD": "vdd", "VSS": "vss", clocked.clock: "clk", data_pin(ps): "data", ps.pin: "out"}
     return nodes, storage_lines(clocked, 1 - q_new, q_start, sup)
+
+
+def data_pin(ps: ProbeSetup) -> str:
+    return ps.data_pin or ps.spec.clocked.data
 
 
 def start_deck(ps: ProbeSetup, point: Point) -> run.Job:
     """The operating point that every probe of a check and data edge starts from."""
     _, storage = _probe_nodes(ps, point)
     return start_state_deck(ps.spec, point, 0 if ps.data_rising else 1, storage, PROBE_OPTIONS, ps.load_ff,
-                            ps.pin, "probe_start")
+                            ps.pin, "probe_start", data_pin(ps), dict(ps.side))
 
 
 def start_nodeset(ps: ProbeSetup, point: Point) -> str:
@@ -37,7 +50,8 @@ def start_nodeset(ps: ProbeSetup, point: Point) -> str:
 
 
 def probe_deck(ps: ProbeSetup, point: Point, header: kit.Header, margin_ps: float,
-               relaxed_ps: float, relaxed_transition_ps: float, start: str | None = None) -> run.Job:
+               relaxed_ps: float, relaxed_transition_ps: float, start: str | None = None,
+               options: str = PROBE_OPTIONS) -> run.Job:
     """Constraint probe: the data edge `margin_ps` on the relaxed side of the clock (50% points).
     `start` is the .nodeset of its starting state (default: from its start deck)."""
     clocked, sup, pct = ps.spec.clocked, point.supplies, header.pct
@@ -55,11 +69,11 @@ def probe_deck(ps: ProbeSetup, point: Point, header: kit.Header, margin_ps: floa
     t_end = max(t_clk50 + 2 * relaxed_ps, max(clock[-1][0], data[-1][0]) + relaxed_ps) \
         + relaxed_transition_ps
     out_key = "rise" if q_new else "fall"
-    side_text, nodes = side_sources({}, sup)
+    side_text, nodes = side_sources(dict(ps.side), sup)
     probe_nodes, storage = _probe_nodes(ps, point)
     nodes.update(probe_nodes)
     values = dict(
-        cell=ps.spec.name, constraint=ps.timing_type, data_pin=clocked.data, data_edge=d_key,
+        cell=ps.spec.name, constraint=ps.timing_type, data_pin=data_pin(ps), data_edge=d_key,
         clock=clocked.clock, clock_edge=in_key, margin_ps=f"{margin_ps:.6g}",
         data_slew_ps=f"{ps.data_slew_ps:g}", clock_slew_ps=f"{ps.clock_slew_ps:g}", corner=point.corner, temp_c=f"{point.temp_c:g}",
         models=point.models, netlist=point.netlist, vdd=f"{sup.vdd:.6g}", vss=f"{sup.vss:.6g}",
@@ -67,7 +81,7 @@ def probe_deck(ps: ProbeSetup, point: Point, header: kit.Header, margin_ps: floa
         data_pwl=pwl_text([(0.0, data[0][1])] + data), ports=port_nodes(ps.spec.name, nodes),
         load_ff=f"{ps.load_ff:g}", storage=storage,
         start=start_nodeset(ps, point) if start is None else start,
-        tstep_ps=f"{PROBE_MAX_STEP_PS:g}", probe_options=PROBE_OPTIONS,
+        tstep_ps=f"{PROBE_MAX_STEP_PS:g}", probe_options=options,
         t_end_ps=f"{t_end:.6g}", out_edge=out_key, stop_cmp=">" if q_new else "<",
         v_settled=f"{sup.level(SETTLED_PCT if q_new else 100.0 - SETTLED_PCT):.6g}",
         v_in=f"{sup.level(pct[f'input_threshold_pct_{in_key}']):.6g}",
@@ -76,6 +90,27 @@ def probe_deck(ps: ProbeSetup, point: Point, header: kit.Header, margin_ps: floa
     return run.Job("constraint_probe", deck_template("constraint_probe").substitute(values), ("q_final",),
                    ("clk_to_q",))
 
+
+
+def run_probe(ps: ProbeSetup, point: Point, header: kit.Header, margin_ps: float, relaxed_ps: float,
+              relaxed_transition_ps: float, deck: str = "constraint_probe") -> tuple[run.Job, dict]:
+    """Run a probe from its start state, and once more without it where ngspice stops the run; a probe
+    that fails both ways raises, never reads as a miss."""
+    def job_from(start: str | None, options: str = PROBE_OPTIONS) -> run.Job:
+        job = probe_deck(ps, point, header, margin_ps, relaxed_ps, relaxed_transition_ps, start=start, options=options)
+        return dataclasses.replace(job, deck=deck)
+
+    try:
+        job = job_from(None)
+        return job, run.run_single(job)
+    except RunError:
+        pass
+    try:
+        job = job_from(NO_START)
+        return job, run.run_single(job)
+    except RunError:
+        job = job_from(NO_START, f"{PROBE_OPTIONS} {RETRY_ABSTOL}")
+        return job, run.run_single(job)
 
 
 def read_probe(result: dict, ps: ProbeSetup, point: Point, relaxed_ps: float,
@@ -101,7 +136,8 @@ def read_probe(result: dict, ps: ProbeSetup, point: Point, relaxed_ps: float,
 def relaxed_clock_to_q(ps: ProbeSetup, point: Point, header: kit.Header) -> tuple[float, float]:
     """Clock-to-Q and output transition (ps) with the data settled long before the edge."""
     arc = next(a for a in ps.spec.arcs if a.pin == ps.pin and a.related_pin == ps.spec.clocked.clock)
-    job = clock_arc_deck(ps.spec, arc, point, header, ps.captured_data, ps.clock_slew_ps, ps.load_ff)
+    levels = {**dict(ps.side), data_pin(ps): ps.held_level} if ps.side else None
+    job = clock_arc_deck(ps.spec, arc, point, header, ps.captured_data, ps.clock_slew_ps, ps.load_ff, levels=levels)
     res = run.run_single(dataclasses.replace(job, deck="relaxed_clk_to_q"))
     held_ps, held_tr = res["cell_delay"] * 1e12, res["transition"] * 1e12
 
@@ -113,9 +149,7 @@ def relaxed_clock_to_q(ps: ProbeSetup, point: Point, header: kit.Header) -> tupl
     # 320 ps data edge moves clock-to-Q by 0.01 ps against a 5 ps one (dv0_vw700, dv50_vw500), so one
     # relaxed probe serves every data slew
     shared = dataclasses.replace(ps, data_slew_ps=float(header.driver.slews[0]))
-    job = dataclasses.replace(probe_deck(shared, point, header, RELAXED_MARGIN_PS, held_ps, held_tr),
-                              deck="relaxed_probe")
-    res = run.run_single(job)
+    job, res = run_probe(shared, point, header, RELAXED_MARGIN_PS, held_ps, held_tr, deck="relaxed_probe")
     if not read_probe(res, shared, point, held_ps, job).captured:
         raise TableError(f"E528 {ps.spec.name} {ps.timing_type} at {point.corner}: the relaxed probe "
                          f"{RELAXED_MARGIN_PS:g} ps ahead did not capture, deck '{job.deck}'")

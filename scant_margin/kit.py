@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import functools
 import gzip
+import itertools
 import os
 import re
 import tomllib
@@ -11,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .errors import ConfigError, KitError
+from .errors import ConfigError, KitError, TableError
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS_TOML = ROOT / "config" / "cells.toml"
@@ -59,6 +60,43 @@ class Arc:
     timing_type: str = "combinational"
 
 
+_WHEN_TOKEN = re.compile(r"\s*(?:([A-Za-z_]\w*)|([!*+()]))")
+
+
+def _python_expression(expression: str, pins: tuple) -> str:
+    """A Liberty boolean expression of pins (! * + and brackets) as Python's not, and, or."""
+    words, at = [], 0
+    while at < len(expression.rstrip()):
+        found = _WHEN_TOKEN.match(expression, at)
+        if found is None:
+            raise TableError(f"E641 when '{expression}' is not a Liberty expression of pins {pins}")
+        name, symbol = found.groups()
+        if name is not None and name not in pins:
+            raise TableError(f"E641 when '{expression}' names {name}, not one of {pins}")
+        words.append(name if name is not None else {"!": " not ", "*": " and ", "+": " or "}.get(symbol, symbol))
+        at = found.end()
+    return " ".join(words)
+
+
+def holds(expression: str, levels: dict) -> bool:
+    """Whether a Liberty boolean expression holds with its pins at `levels` (1 or 0 each)."""
+    pins = tuple(levels)
+    try:
+        return bool(eval(_python_expression(expression, pins), {"__builtins__": {}},
+                         {p: bool(v) for p, v in levels.items()}))
+    except SyntaxError as exc:
+        raise TableError(f"E641 when '{expression}' is not a Liberty expression of pins {pins}") from exc
+
+
+def when_states(when: str, pins: tuple) -> list[dict]:
+    """Every level of `pins` (1 or 0 each) for which a Liberty when expression holds; an empty one
+    holds for all of them."""
+    states = [dict(zip(pins, bits)) for bits in itertools.product((1, 0), repeat=len(pins))]
+    if not when.strip():
+        return states
+    return [levels for levels in states if holds(when, levels)]
+
+
 @dataclass(frozen=True)
 class Constraint:
     """Setup and hold of a data pin against its clock (Liberty setup_rising / hold_rising)."""
@@ -66,6 +104,7 @@ class Constraint:
     pin: str
     related_pin: str
     timing_types: tuple
+    whens: tuple = ()  # the when states of the other inputs in which the check is searched, each on its own
 
 
 @dataclass(frozen=True)
@@ -80,6 +119,11 @@ class Clocked:
     output_inverts: bool  # the output shows the complement of the captured data
     state: tuple  # Liberty ff group's state names
     next_state: str
+
+
+def selected(clocked: Clocked, levels: dict) -> int:
+    """The level a flop stores with its inputs at `levels`: its next_state."""
+    return int(holds(clocked.next_state, levels))
 
 
 @dataclass(frozen=True)
@@ -137,7 +181,7 @@ def cell_spec(name: str, cfg: dict | None = None) -> CellSpec:
     try:
         arcs = tuple(Arc(a["related_pin"], a["pin"], a["timing_sense"], dict(a.get("side", {})),
                          a.get("timing_type", "combinational")) for a in c["arcs"])
-        constraints = tuple(Constraint(k["pin"], k["related_pin"], tuple(k["timing_types"]))
+        constraints = tuple(Constraint(k["pin"], k["related_pin"], tuple(k["timing_types"]), tuple(k.get("when", ())))
                             for k in c.get("constraints", []))
         clocked = None
         if "clocked" in c:

@@ -9,6 +9,7 @@ import numpy as np
 
 from . import aging, kit, netlist, run
 from .characterise import ROOT, TSTEP_PS, Point
+from .errors import TableError
 
 
 def threshold_time(header: kit.Header, slew_ps: float, pct: float, rising: bool) -> float:
@@ -47,16 +48,45 @@ class ProbeSetup:
     clock_slew_ps: float
     load_ff: float
     data_pin: str = ""  # the constrained pin, where the cell has more than one (a clock gate's enables)
+    side: tuple = ()  # ((pin, level), ...) of a flop's other inputs in the check's when state
+    when: str = ""
 
     @property
     def is_setup(self) -> bool:
         return self.timing_type.startswith("setup")
 
     @property
-    def captured_data(self) -> int:
-        """Setup: the new data must be captured; hold: the old data must be kept."""
+    def held_level(self) -> int:
+        """The constrained pin's level that the flop must store from: setup the new, hold the old."""
         new = 1 if self.data_rising else 0
         return new if self.is_setup else 1 - new
+
+    @property
+    def captured_data(self) -> int:
+        """The level the flop must store: the held level, or what it selects among the inputs."""
+        if not self.side:
+            return self.held_level
+        return kit.selected(self.spec.clocked, {**dict(self.side), self.data_pin: self.held_level})
+
+    @property
+    def start_data(self) -> int:
+        """The level the flop would store before the constrained pin moves."""
+        old = 0 if self.data_rising else 1
+        if not self.side:
+            return old
+        return kit.selected(self.spec.clocked, {**dict(self.side), self.data_pin: old})
+
+
+def check_side(spec: kit.CellSpec, pin: str, when: str) -> tuple:
+    """A flop's other inputs in a check's when state, as ProbeSetup.side; none without a when. A clock
+    gate's probe holds its other enable itself."""
+    if not when or spec.clocked is None:
+        return ()
+    others = tuple(p for p in spec.inputs if p not in (pin, spec.clocked.clock))
+    states = kit.when_states(when, others)
+    if len(states) != 1:
+        raise TableError(f"E518 {spec.name} {pin} when '{when}' leaves {len(states)} states of {others}, not one")
+    return tuple(sorted(states[0].items()))
 
 
 

@@ -14,7 +14,7 @@ import numpy as np
 
 from . import aging, kit, run, search
 from .characterise import (CELLS_DIR, ROOT, T_START_PS, Point, captured_output, deck_template, nodeset_of,
-                           point_for, port_nodes, pwl_edge, storage_lines)
+                           point_for, port_nodes, pwl_edge, side_sources, storage_lines)
 from .probes import (PROBE_OPTIONS, add_tools, constraint_load, nearest_built, probe_step, reference_point,
                      threshold_time)
 from .errors import RunError, TableError
@@ -62,6 +62,21 @@ class ShippedPulseGroup:
         if self.when == f"!{clocked.data}":
             return 0
         raise TableError(f"E594 min_pulse_width when '{self.when}' is not {clocked.data} or !{clocked.data}")
+
+    def states(self, spec: kit.CellSpec) -> list[tuple[int, tuple]]:
+        """(D's level, the other inputs' levels) of every state of the when, each storing the same level:
+        a flop with D alone has the one state of "D" or "!D"."""
+        clocked = spec.clocked
+        inputs = tuple(p for p in spec.inputs if p != clocked.clock)
+        if inputs == (clocked.data,):
+            return [(self.data_level(clocked), ())]
+        found = kit.when_states(self.when, inputs)
+        stored = {kit.selected(clocked, levels) for levels in found}
+        if len(stored) != 1:
+            raise TableError(f"E594 min_pulse_width when '{self.when}' of {spec.name} holds states that store "
+                             f"{sorted(stored) or 'nothing'}, not one level")
+        return [(levels[clocked.data], tuple(sorted((p, v) for p, v in levels.items() if p != clocked.data)))
+                for levels in found]
 
 
 def _unquote(value) -> str:
@@ -133,6 +148,8 @@ class PulseSetup:
     data: int  # D's level throughout: the when state, the new value
     clock_slew_ps: float
     load_ff: float
+    side: tuple = ()  # ((pin, level), ...) of the other inputs, where the cell has more than D
+    group_when: str = ""  # the shipped group's when, where the cell has more than D
 
     @property
     def kind(self) -> str:
@@ -147,11 +164,14 @@ class PulseSetup:
 
     @property
     def q_new(self) -> int:
-        return captured_output(self.spec.clocked, self.data)
+        clocked = self.spec.clocked
+        if not self.side:
+            return captured_output(clocked, self.data)
+        return captured_output(clocked, kit.selected(clocked, {**dict(self.side), clocked.data: self.data}))
 
     @property
     def when(self) -> str:
-        return self.spec.clocked.data if self.data else f"!{self.spec.clocked.data}"
+        return self.group_when or (self.spec.clocked.data if self.data else f"!{self.spec.clocked.data}")
 
 
 def _storage(setup: PulseSetup, sup: aging.Supplies) -> str:
@@ -163,7 +183,14 @@ def _storage(setup: PulseSetup, sup: aging.Supplies) -> str:
 
 def _nodes(setup: PulseSetup) -> dict:
     clocked = setup.spec.clocked
-    return {"VDD": "vdd", "VSS": "vss", clocked.clock: "clk", clocked.data: "data", setup.pin: "out"}
+    nodes = {pin: f"side_{pin.lower()}" for pin, _ in setup.side}
+    return {**nodes, "VDD": "vdd", "VSS": "vss", clocked.clock: "clk", clocked.data: "data", setup.pin: "out"}
+
+
+def _side_text(setup: PulseSetup, sup: aging.Supplies) -> str:
+    """The other inputs' sources, on lines after D's."""
+    text, _ = side_sources(dict(setup.side), sup)
+    return f"\n{text}" if text else ""
 
 
 # A captured output ends within 10% of the window from its new rail
@@ -182,7 +209,7 @@ def start_deck(setup: PulseSetup, point: Point, options: str = PROBE_OPTIONS) ->
         options=options, vdd=f"{sup.vdd:.6g}", vss=f"{sup.vss:.6g}",
         clock_level=f"{sup.vss if setup.high else sup.vdd:.6g}",
         data_level=f"{sup.vdd if setup.data else sup.vss:.6g}", ports=port_nodes(setup.spec.name, _nodes(setup)),
-        storage=_storage(setup, sup),
+        storage=_storage(setup, sup), side_sources=_side_text(setup, sup),
     )
     return run.Job("pulse_width_start", deck_template("pulse_width_start").substitute(values), (),
                    files=("start.raw",))
@@ -282,7 +309,7 @@ def pulse_deck(setup: PulseSetup, point: Point, header: kit.Header, width_ps: fl
         netlist=point.netlist, probe_options=options,
         vdd=f"{sup.vdd:.6g}", vss=f"{sup.vss:.6g}", clock_pwl=pulse_pwl_text(shape.points),
         data_level=f"{sup.vdd if setup.data else sup.vss:.6g}", ports=port_nodes(setup.spec.name, _nodes(setup)),
-        load_ff=f"{setup.load_ff:g}", storage=_storage(setup, sup),
+        side_sources=_side_text(setup, sup), load_ff=f"{setup.load_ff:g}", storage=_storage(setup, sup),
         start=start_nodeset(setup, point) if start is None else start,
         tstep_ps=f"{probe_step(t_end):g}", t_end_ps=f"{t_end:.6g}", t_run_ps=f"{t_end + 1.0:.6g}",
         capture_edge=capture_key, out_edge=out_key,
@@ -365,6 +392,22 @@ def search_entry(setup: PulseSetup, point: Point, header: kit.Header, seeds: lis
     return result
 
 
+def widest_entry(spec: kit.CellSpec, group: ShippedPulseGroup, high: bool, slew_ps: float, point: Point,
+                 header: kit.Header, seeds: list, slope: float | None = None) -> search.SearchResult:
+    """The entry of a when state: the widest of its states' narrowest pulses, with the runs of all its
+    searches; a flop with D alone has one state."""
+    states = group.states(spec)
+    group_when = group.when if states[0][1] else ""
+    setups = [PulseSetup(spec, output_pin(spec), high, data, slew_ps, constraint_load(spec.name), side, group_when)
+              for data, side in states]
+    if len(setups) == 1:
+        return search_entry(setups[0], point, header, seeds, slope)
+    with ThreadPoolExecutor(max_workers=len(setups)) as pool:
+        found = list(pool.map(lambda setup: search_entry(setup, point, header, seeds, slope), setups))
+    widest = max(found, key=lambda r: r.margin_ps)
+    return dataclasses.replace(widest, runs=sum(r.runs for r in found))
+
+
 # ---------------------------------------------------------------- tables
 
 
@@ -434,8 +477,10 @@ def pulse_tables(spec: kit.CellSpec, point: Point, header: kit.Header, seeder: P
         group, high = job
         out, previous, slope = [], None, None
         for j, slew in enumerate(slews):
-            setup = PulseSetup(spec, pin, high, group.data_level(spec.clocked), slew, load)
-            result = search_entry(setup, point, header, seeder.seeds(setup, point, slews, j, previous), slope)
+            data, side = group.states(spec)[0]
+            setup = PulseSetup(spec, pin, high, data, slew, load, side, group.when if side else "")
+            result = widest_entry(spec, group, high, slew, point, header,
+                                  seeder.seeds(setup, point, slews, j, previous), slope)
             previous, slope = result.margin_ps, result.slope or slope
             out.append((result.margin_ps, result.slope, result.runs + 1))
         with _PROGRESS_LOCK:
@@ -498,9 +543,10 @@ def constraint_fingerprint(cell: str) -> str:
     # Render the probe and start decks of each pulse level searched at one reference entry
     point = reference_point(cell)
     groups = shipped_groups(cell)
-    data = groups[0].data_level(spec.clocked)
+    data, side = groups[0].states(spec)[0]
     for high in (h for h in (True, False) if any(h in g.levels for g in groups)):
-        setup = PulseSetup(spec, output_pin(spec), high, data, clock_slews(cell)[0], constraint_load(cell))
+        setup = PulseSetup(spec, output_pin(spec), high, data, clock_slews(cell)[0], constraint_load(cell), side,
+                           groups[0].when if side else "")
         for job in (pulse_deck(setup, point, header, 20.0, 50.0, start="START"),
                     pulse_deck(setup, point, header, WIDE_PULSE_PS, None, start="START"), start_deck(setup, point)):
             digest.update(job.text.replace(str(ROOT), "$ROOT").encode())

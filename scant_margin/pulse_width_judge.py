@@ -10,9 +10,7 @@ import numpy as np
 from . import aging, clock_gate, kit, liberty, pulse_width
 from .characterise import CELLS_DIR, Point
 from .errors import TableError
-from .probes import constraint_load
-from .pulse_width import (KIND, TIMING_TYPE, PulseSetup, ShippedPulseGroup, constraint_fingerprint, output_pin,
-                          stored_table)
+from .pulse_width import KIND, TIMING_TYPE, ShippedPulseGroup, constraint_fingerprint, stored_table
 
 
 def chosen_entries(fresh, aged) -> list[int]:
@@ -106,11 +104,9 @@ def direct_row(entry: PulseEntry, cell: str, corner: str, point: Point, header: 
         found = clock_gate.widest_pulse(spec, entry.when, entry.kind == KIND[True], entry.clock_slew_ps, point, header,
                                         [entry.value_ps], entry.slope)
     else:
-        data = ShippedPulseGroup(spec.clocked.clock, spec.clocked.clock, entry.when, entry.when,
-                                 "").data_level(spec.clocked)
-        setup = PulseSetup(spec, output_pin(spec), entry.kind == KIND[True], data, entry.clock_slew_ps,
-                           constraint_load(cell))
-        found = pulse_width.search_entry(setup, point, header, [entry.value_ps], entry.slope)
+        group = ShippedPulseGroup(spec.clocked.clock, spec.clocked.clock, entry.when, entry.when, "")
+        found = pulse_width.widest_entry(spec, group, entry.kind == KIND[True], entry.clock_slew_ps, point, header,
+                                         [entry.value_ps], entry.slope)
     return {"cell": cell, "corner": corner, "timing_type": TIMING_TYPE, "table": entry.kind, "i": entry.i,
             "j": entry.j, "data_slew_ps": float("nan"), "clock_slew_ps": entry.clock_slew_ps,
             "table_ps": entry.value_ps, "direct_ps": found.margin_ps, "error_ps": entry.value_ps - found.margin_ps,

@@ -11,7 +11,7 @@
 vdd vdd 0 ${vdd}
 vss vss 0 ${vss}
 vclk clk 0 ${clock_level}
-vdata data 0 ${data_level}
+vdata data 0 ${data_level}${side_sources}
 xdut ${ports} ${cell}
 cload out 0 ${load_ff}f
 ${storage}

@@ -1,0 +1,195 @@
+"""The scan flop's when states, select rule, decks and pulse-width states."""
+import dataclasses
+from pathlib import Path
+
+import pytest
+
+from scant_margin import aging, characterise, constraints, flop, kit, probes, pulse_width, search
+from scant_margin.errors import RunError, TableError
+
+SCAN = "SDFHx1_ASAP7_75t_R"
+FLOP = "DFFHQNx1_ASAP7_75t_R"
+
+
+def bare_point(corner: str = "dv0_vw700") -> characterise.Point:
+    return characterise.Point(corner, aging.supplies(aging.parse_corner(corner).vwin_mv), Path("NETLIST"),
+                              Path("MODELS"), 25.0)
+
+
+def setup_of(pin: str, when: str, timing_type: str, rising: bool) -> probes.ProbeSetup:
+    spec = kit.cell_spec(SCAN)
+    return probes.ProbeSetup(spec, "QN", timing_type, rising, 20.0, 20.0, 0.72, pin,
+                             probes.check_side(spec, pin, when), when)
+
+
+# ---------------------------------------------------------------- states
+
+
+def test_each_check_is_searched_in_the_shipped_when_states():
+    found = [(con.pin, t, when) for con, t, when in constraints.checks(kit.cell_spec(SCAN))]
+    print("\n" + "\n".join(map(str, found)))
+    assert len(found) == 12
+    assert {(p, w) for p, _, w in found} == {("D", "(!SE * SI)"), ("D", "(!SE * !SI)"), ("SE", "(D * !SI)"),
+                                             ("SE", "(!D * SI)"), ("SI", "(D * SE)"), ("SI", "(!D * SE)")}
+    assert [(con.pin, t, when) for con, t, when in constraints.checks(kit.cell_spec(FLOP))] == [
+        ("D", "setup_rising", ""), ("D", "hold_rising", "")]
+
+
+@pytest.mark.parametrize("pin, when, side", [
+    ("D", "(!SE * SI)", (("SE", 0), ("SI", 1))),
+    ("SE", "(!D * SI)", (("D", 0), ("SI", 1))),
+    ("SI", "(D * SE)", (("D", 1), ("SE", 1))),
+])
+def test_a_when_state_holds_the_other_inputs(pin, when, side):
+    assert probes.check_side(kit.cell_spec(SCAN), pin, when) == side
+
+
+@pytest.mark.parametrize("when", ["(!SE)", "(SE + SI)", "(!SE * CLK)", "(!SE * "])
+def test_a_when_that_leaves_no_single_state_fails(when):
+    with pytest.raises(TableError, match="E518|E641"):
+        probes.check_side(kit.cell_spec(SCAN), "D", when)
+
+
+@pytest.mark.parametrize("levels, stored", [
+    ({"D": 1, "SE": 0, "SI": 0}, 1), ({"D": 0, "SE": 0, "SI": 1}, 0),
+    ({"D": 1, "SE": 1, "SI": 0}, 0), ({"D": 0, "SE": 1, "SI": 1}, 1),
+])
+def test_the_flop_stores_what_se_selects(levels, stored):
+    assert kit.selected(kit.cell_spec(SCAN).clocked, levels) == stored
+
+
+# ---------------------------------------------------------------- the select rule
+
+
+@pytest.mark.parametrize("when, timing_type, rising, captured, start", [
+    # SE rising selects SI: setup stores SI, hold keeps D
+    ("(D * !SI)", "setup_rising", True, 0, 1), ("(D * !SI)", "hold_rising", True, 1, 1),
+    ("(!D * SI)", "setup_rising", True, 1, 0), ("(!D * SI)", "hold_rising", True, 0, 0),
+    # SE falling selects D: setup stores D, hold keeps SI
+    ("(D * !SI)", "setup_rising", False, 1, 0), ("(D * !SI)", "hold_rising", False, 0, 0),
+    ("(!D * SI)", "setup_rising", False, 0, 1), ("(!D * SI)", "hold_rising", False, 1, 1),
+])
+def test_an_se_probe_stores_the_input_that_se_selects(when, timing_type, rising, captured, start):
+    ps = setup_of("SE", when, timing_type, rising)
+    assert (ps.captured_data, ps.start_data) == (captured, start)
+
+
+@pytest.mark.parametrize("when", ["(D * !SI)", "(!D * SI)"])
+@pytest.mark.parametrize("timing_type", ["setup_rising", "hold_rising"])
+@pytest.mark.parametrize("rising", [True, False])
+def test_an_se_probe_that_stores_the_other_input_fails(when, timing_type, rising):
+    # Plant the case: QN ends at the level of the input that SE did not select
+    ps = setup_of("SE", when, timing_type, rising)
+    sup = bare_point().supplies
+    right = characterise.captured_output(ps.spec.clocked, ps.captured_data)
+    job = flop.probe_deck(ps, bare_point(), kit.read_header("SEQ"), 20.0, 50.0, 20.0, start="START")
+    wrong = {"q_final": sup.vdd if not right else sup.vss, "clk_to_q": 50e-12}
+    held = {"q_final": sup.vdd if right else sup.vss, "clk_to_q": 50e-12}
+    assert not flop.read_probe(wrong, ps, bare_point(), 50.0, job).captured
+    assert flop.read_probe(held, ps, bare_point(), 50.0, job).captured
+
+
+def test_a_flop_with_d_alone_stores_d():
+    ps = probes.ProbeSetup(kit.cell_spec(FLOP), "QN", "hold_rising", True, 20.0, 20.0, 0.72, "D")
+    assert (ps.captured_data, ps.start_data) == (0, 0)
+
+
+# ---------------------------------------------------------------- decks
+
+
+def test_an_se_probe_drives_se_and_holds_d_and_si():
+    ps = setup_of("SE", "(D * !SI)", "setup_rising", True)
+    header = kit.read_header("SEQ")
+    text = flop.probe_deck(ps, bare_point(), header, 20.0, 50.0, 20.0, start="START").text
+    start = flop.start_deck(ps, bare_point()).text
+    for deck in (text, start):
+        assert "vside_d side_d 0 0.7\nvside_si side_si 0 0.0" in deck
+        assert "xdut vss vdd clk data side_d side_si out SDFHx1_ASAP7_75t_R" in deck
+    # QN rises: the flop stores SI low, selected by SE's rise
+    assert "stop when v(out) > 0.63" in text and "SE rise" in text.splitlines()[0]
+    assert "vdata data 0 0\nvside_d" in start  # SE at its old level
+
+
+def test_the_relaxed_run_of_an_se_probe_holds_se_at_its_new_level(monkeypatch):
+    ps = setup_of("SE", "(!D * SI)", "setup_rising", False)
+    decks = []
+    monkeypatch.setattr(characterise, "nodeset_of", lambda *a: "START")
+    monkeypatch.setattr(flop, "nodeset_of", lambda *a: "START")
+    monkeypatch.setattr(flop.run, "run_single",
+                        lambda job: decks.append(job.text) or {"cell_delay": 50e-12, "transition": 20e-12,
+                                                               "q_final": 0.7, "clk_to_q": 50e-12})
+    flop.relaxed_clock_to_q(ps, bare_point(), kit.read_header("SEQ"))
+    assert "vside_d side_d 0 0.0\nvside_se side_se 0 0.0\nvside_si side_si 0 0.7" in decks[0]
+
+
+@pytest.mark.parametrize("stops", [1, 2])
+def test_a_probe_that_ngspice_stops_runs_again_without_its_start_then_at_abstol(monkeypatch, stops):
+    ps = setup_of("D", "(!SE * SI)", "hold_rising", True)
+    ran = []
+
+    def stop_first(job):
+        ran.append(job.text)
+        if len(ran) <= stops:
+            raise RunError("E304 ngspice failed (Timestep too small)")
+        return {"q_final": 0.0}
+    monkeypatch.setattr(flop, "start_nodeset", lambda ps, point: "START")
+    monkeypatch.setattr(flop.run, "run_single", stop_first)
+    job, _ = flop.run_probe(ps, bare_point(), kit.read_header("SEQ"), 10.0, 50.0, 20.0)
+    assert len(ran) == stops + 1 and "\nSTART\n" in ran[0] and job.text == ran[-1] and job.deck == "constraint_probe"
+    assert all(flop.NO_START in text and "START\n" not in text.replace(flop.NO_START, "") for text in ran[1:])
+    assert ("abstol=1e-9" in ran[-1]) is (stops == 2) and "abstol" not in ran[0]
+
+
+def test_a_probe_that_ngspice_stops_three_times_raises(monkeypatch):
+    ps = setup_of("D", "(!SE * SI)", "hold_rising", True)
+    monkeypatch.setattr(flop, "start_nodeset", lambda ps, point: "START")
+    monkeypatch.setattr(flop.run, "run_single", lambda job: (_ for _ in ()).throw(RunError("E304 stopped")))
+    with pytest.raises(RunError, match="E304"):
+        flop.run_probe(ps, bare_point(), kit.read_header("SEQ"), 10.0, 50.0, 20.0)
+
+
+def test_the_scan_flop_has_a_second_capacitance_state_for_se_and_si():
+    sides = dict(characterise.selecting_sides(kit.cell_spec(SCAN)))
+    assert sides == {"SE": {"CLK": 0, "D": 1, "SI": 0}, "SI": {"CLK": 0, "D": 1, "SE": 1}}
+    assert characterise.selecting_sides(kit.cell_spec(FLOP)) == []
+
+
+def test_a_leakage_state_starts_the_master_at_the_selected_input():
+    spec = kit.cell_spec(SCAN)
+    _, storage = characterise.leakage_start(spec, {"CLK": 0, "D": 1, "SE": 1, "SI": 0, "QN": 1})
+    assert ".nodeset v(xdut.n_m8_g)={vss} v(xdut.n_m9_g)={vdd}" in storage
+
+
+# ---------------------------------------------------------------- pulse widths
+
+
+def test_each_shipped_pulse_group_holds_four_states_storing_one_level():
+    spec = kit.cell_spec(SCAN)
+    for group in pulse_width.shipped_groups(SCAN):
+        states = group.states(spec)
+        stored = {kit.selected(spec.clocked, {**dict(side), "D": data}) for data, side in states}
+        print(f"\n{group.when}: {states}")
+        assert len(states) == 4 and len(stored) == 1
+
+
+def test_a_pulse_group_whose_states_store_both_levels_fails():
+    group = pulse_width.ShippedPulseGroup("CLK", "CLK", "(D * !SE) + (SI * SE)", "", "t")
+    states = group.states(kit.cell_spec(SCAN))
+    assert len(states) == 4
+    mixed = dataclasses.replace(group, when="(D * !SE) + (!D * !SE)")
+    with pytest.raises(TableError, match="E594"):
+        mixed.states(kit.cell_spec(SCAN))
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_a_pulse_entry_takes_its_widest_state_in_either_order(monkeypatch, order):
+    spec = kit.cell_spec(SCAN)
+    group = pulse_width.shipped_groups(SCAN)[0]
+    widths = [40.0, 41.5, 39.0, 40.5] if order == 0 else [41.5, 40.0, 40.5, 39.0]
+    states = [side for _, side in group.states(spec)]
+
+    def fake(setup, point, header, seeds, slope=None):
+        return search.SearchResult(widths[states.index(setup.side)], (0, 0), 6, 10)
+    monkeypatch.setattr(pulse_width, "search_entry", fake)
+    found = pulse_width.widest_entry(spec, group, True, 20.0, bare_point(), kit.read_header("SEQ"), [])
+    assert found.margin_ps == 41.5 and found.runs == 24
