@@ -40,20 +40,22 @@ libs: venv
 # index, the flops and latches with their pulse-width tables, the gate over the held-out libraries and signoff's release
 # configuration whole (outside CI, on all cores). It does not build on 'libs', whose constraint index
 # is the shipped one.
-# The latches and the clock gate keep the shipped constraint index: the latches' refinement over the nine
-# fit points (about 7.4 probes an entry) did not finish within the time of a release run (reports/runs.md).
+# The latches, the clock gate and the scan flop keep the shipped constraint index: the latches' refinement
+# over the nine fit points (about 7.4 probes an entry) did not finish within the time of a release run, and
+# the scan flop has twelve tables where DFFHQNx1 has two (reports/runs.md).
 REL_COMB := $(COMB),INVx2_ASAP7_75t_R,NAND2x1_ASAP7_75t_R
 REL_FLOPS := $(FLOP),DFFLQNx2_ASAP7_75t_R
 REL_LATCHES := DHLx1_ASAP7_75t_R,DLLx1_ASAP7_75t_R
 REL_GATES := ICGx1_ASAP7_75t_R
-REL_CLOCKED := $(REL_FLOPS),$(REL_LATCHES),$(REL_GATES)
+REL_SCAN := SDFHx1_ASAP7_75t_R
+REL_CLOCKED := $(REL_FLOPS),$(REL_LATCHES),$(REL_GATES),$(REL_SCAN)
 REL_CELLS := $(REL_COMB),$(REL_CLOCKED)
 
 release: venv
 	$(SM) build --cells $(REL_COMB) --corners $(FIT)
 	$(SM) fit --cells $(REL_COMB)
 	$(SM) build --cells $(REL_FLOPS) --corners $(FIT)
-	$(SM) build --cells $(REL_LATCHES),$(REL_GATES) --corners $(FIT) --constraint-index shipped
+	$(SM) build --cells $(REL_LATCHES),$(REL_GATES),$(REL_SCAN) --corners $(FIT) --constraint-index shipped
 	$(SM) fit --cells $(REL_CLOCKED)
 	$(SM) libraries --cells $(REL_CELLS) --corners $(FIT),$(HELD)
 	$(SM) check-constraints --cells $(REL_CLOCKED) --corners $(HELD)

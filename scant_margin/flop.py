@@ -12,13 +12,14 @@ from .errors import RunError, TableError
 from .probes import (PROBE_MAX_STEP_PS, PROBE_OPTIONS, RELAXED_MARGIN_PS, SETTLED_PCT, ProbeSetup,
                      threshold_time)
 
-# A probe that ngspice stops runs once more without its start state's .nodeset, then also at abstol
-# 1e-9. At dv0_vw700 (20 ps slews) SDFHx1's D hold probe with SE and SI low stopped 0.33 ps into the run
-# on a timestep too small at node n_m2_g, at either reltol and with rshunt or without, and ran from
-# ngspice's own operating point; its relaxed SE setup probe, falling with D high, stopped at node n_m0_g
-# without the .nodeset too, at either reltol or with Gear, and ran at abstol 1e-9
+# A probe that ngspice stops runs again without its start state's .nodeset, then also at abstol 1e-9,
+# then with Gear integration instead. At dv0_vw700 (20 ps slews) SDFHx1's D hold probe with SE and SI
+# low stopped 0.33 ps into the run on a timestep too small at node n_m2_g, at either reltol and with
+# rshunt or without, and ran from ngspice's own operating point; its relaxed SE setup probe, falling
+# with D high, stopped at node n_m0_g without the .nodeset too and ran at abstol 1e-9 (not with Gear);
+# at dv0_vw600 an SE setup probe falling with D high (10 ps SE slew) ran with Gear (not at abstol 1e-9)
 NO_START = "* the start state's .nodeset left out: with it ngspice stopped this probe"
-RETRY_ABSTOL = "abstol=1e-9"
+PROBE_RETRIES = ("", "abstol=1e-9", "method=gear")
 
 
 def _probe_nodes(ps: ProbeSetup, point: Point) -> tuple[dict, str]:
@@ -94,8 +95,8 @@ def probe_deck(ps: ProbeSetup, point: Point, header: kit.Header, margin_ps: floa
 
 def run_probe(ps: ProbeSetup, point: Point, header: kit.Header, margin_ps: float, relaxed_ps: float,
               relaxed_transition_ps: float, deck: str = "constraint_probe") -> tuple[run.Job, dict]:
-    """Run a probe from its start state, and once more without it where ngspice stops the run; a probe
-    that fails both ways raises, never reads as a miss."""
+    """Run a probe from its start state, and where ngspice stops it, without its start at each of the
+    retry options in turn; a probe that fails every way raises, never reads as a miss."""
     def job_from(start: str | None, options: str = PROBE_OPTIONS) -> run.Job:
         job = probe_deck(ps, point, header, margin_ps, relaxed_ps, relaxed_transition_ps, start=start, options=options)
         return dataclasses.replace(job, deck=deck)
@@ -103,14 +104,15 @@ def run_probe(ps: ProbeSetup, point: Point, header: kit.Header, margin_ps: float
     try:
         job = job_from(None)
         return job, run.run_single(job)
-    except RunError:
-        pass
-    try:
-        job = job_from(NO_START)
-        return job, run.run_single(job)
-    except RunError:
-        job = job_from(NO_START, f"{PROBE_OPTIONS} {RETRY_ABSTOL}")
-        return job, run.run_single(job)
+    except RunError as exc:
+        stopped = exc
+    for extra in PROBE_RETRIES:
+        try:
+            job = job_from(NO_START, f"{PROBE_OPTIONS} {extra}".strip())
+            return job, run.run_single(job)
+        except RunError as exc:
+            stopped = exc
+    raise stopped
 
 
 def read_probe(result: dict, ps: ProbeSetup, point: Point, relaxed_ps: float,

@@ -1,5 +1,6 @@
 """The scan flop's when states, select rule, decks and pulse-width states."""
 import dataclasses
+import re
 from pathlib import Path
 
 import pytest
@@ -122,8 +123,8 @@ def test_the_relaxed_run_of_an_se_probe_holds_se_at_its_new_level(monkeypatch):
     assert "vside_d side_d 0 0.0\nvside_se side_se 0 0.0\nvside_si side_si 0 0.7" in decks[0]
 
 
-@pytest.mark.parametrize("stops", [1, 2])
-def test_a_probe_that_ngspice_stops_runs_again_without_its_start_then_at_abstol(monkeypatch, stops):
+@pytest.mark.parametrize("stops", [1, 2, 3])
+def test_a_probe_that_ngspice_stops_runs_again_without_its_start_then_at_other_options(monkeypatch, stops):
     ps = setup_of("D", "(!SE * SI)", "hold_rising", True)
     ran = []
 
@@ -137,14 +138,20 @@ def test_a_probe_that_ngspice_stops_runs_again_without_its_start_then_at_abstol(
     job, _ = flop.run_probe(ps, bare_point(), kit.read_header("SEQ"), 10.0, 50.0, 20.0)
     assert len(ran) == stops + 1 and "\nSTART\n" in ran[0] and job.text == ran[-1] and job.deck == "constraint_probe"
     assert all(flop.NO_START in text and "START\n" not in text.replace(flop.NO_START, "") for text in ran[1:])
-    assert ("abstol=1e-9" in ran[-1]) is (stops == 2) and "abstol" not in ran[0]
+    options = [re.search(r"^\.options .*$", text, re.M)[0] for text in ran]
+    print("\n" + "\n".join(options))
+    assert options[0] == options[1] == ".options klu rshunt=1e11 reltol=3e-3"
+    assert options[2:] == [".options klu rshunt=1e11 reltol=3e-3 abstol=1e-9",
+                           ".options klu rshunt=1e11 reltol=3e-3 method=gear"][:stops - 1]
 
 
-def test_a_probe_that_ngspice_stops_three_times_raises(monkeypatch):
+def test_a_probe_that_ngspice_stops_every_way_raises(monkeypatch):
     ps = setup_of("D", "(!SE * SI)", "hold_rising", True)
+    ran = []
     monkeypatch.setattr(flop, "start_nodeset", lambda ps, point: "START")
-    monkeypatch.setattr(flop.run, "run_single", lambda job: (_ for _ in ()).throw(RunError("E304 stopped")))
-    with pytest.raises(RunError, match="E304"):
+    monkeypatch.setattr(flop.run, "run_single",
+                        lambda job: ran.append(job) or (_ for _ in ()).throw(RunError(f"E304 stopped {len(ran)}")))
+    with pytest.raises(RunError, match="E304 stopped 4"):
         flop.run_probe(ps, bare_point(), kit.read_header("SEQ"), 10.0, 50.0, 20.0)
 
 

@@ -132,12 +132,18 @@ def clock_to_q(scan: Flop, entry: Entry, result: dict) -> float | None:
 
 
 def run_deck(scan: Flop, job: run.Job) -> dict:
-    """Run one deck, and once more at abstol 1e-9 where ngspice stops it, as the product's probe does."""
+    """Run one deck, and where ngspice stops it again at abstol 1e-9, then with Gear, as the product's probe does."""
     try:
         return run.run_single(job, scan.runs_dir)
-    except RunError:
-        return run.run_single(dataclasses.replace(job, text=job.text.replace("reltol=3e-3", "reltol=3e-3 abstol=1e-9")),
-                              scan.runs_dir)
+    except RunError as exc:
+        stopped = exc
+    for extra in ("abstol=1e-9", "method=gear"):
+        try:
+            return run.run_single(dataclasses.replace(job, text=job.text.replace("reltol=3e-3", f"reltol=3e-3 {extra}")),
+                                  scan.runs_dir)
+        except RunError as exc:
+            stopped = exc
+    raise stopped
 
 
 def sweep(scan: Flop, entry: Entry, margins, relaxed_ps: float) -> list:

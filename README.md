@@ -135,6 +135,23 @@ them. A latch's floating nodes keep what that rise left them, which `.ic` does n
 instantiates the clock gate, since Yosys does not infer one; OpenSTA reads it with no warning and times
 the clock-gating checks on ENA (`tests/test_icg_bank.py`, `tests/cases/icg_bank/`).
 
+The mux-scan flop SDFHx1 stores SE ? SI : D at the rising clock edge (`ff (IQ, IQN)`, `next_state :
+"(D * !SE) + (SE * SI)"`). D, SI and SE each take `setup_rising` and `hold_rising` in the two `when`
+states of the other inputs that the shipped cell lists, each searched on its own, and a group without
+`when` that is, entry by entry, the worse of the two:
+
+| pin | states | what the flop must store |
+|---|---|---|
+| D | `(!SE * SI)`, `(!SE * !SI)` | D's new level (setup) or its old one (hold) |
+| SI | `(D * SE)`, `(!D * SE)` | SI's new level (setup) or its old one (hold) |
+| SE | `(D * !SI)`, `(!D * SI)` | the input that SE's new level selects (setup) or that its old level selected (hold) |
+
+SE is a select pin: D and SI sit at opposite levels in both of its states, so a probe in which the flop
+stores the other input fails. The probes follow the flop's push-out rule. Its two `min_pulse_width`
+groups are the states in which the selected input is high and low, four states each, and each entry
+is the widest of its four. The CLK to QN arc is taken with SE and SI low. SE and SI take a second
+capacitance state in which they move what the flop stores, and the larger of the two is written.
+
 A setup or hold probe ends once its output has settled within 10% of the window from its new rail,
 else at a stop time taken from the relaxed value, and steps by at most 5 ps; clock-to-Q runs step by
 at most 2 ps.
