@@ -9,18 +9,8 @@ from . import kit, run, search
 from .characterise import (T_START_PS, Point, captured_output, clock_arc_deck, deck_template, nodeset_of, port_nodes,
                            pwl_edge, pwl_text, side_sources, start_state_deck, storage_lines)
 from .errors import RunError, TableError
-from .probes import (PROBE_MAX_STEP_PS, PROBE_OPTIONS, RELAXED_MARGIN_PS, SETTLED_PCT, ProbeSetup,
-                     threshold_time)
-
-# A probe that ngspice stops runs again without its start state's .nodeset, then also at abstol 1e-9,
-# then with Gear integration instead. At dv0_vw700 (20 ps slews) SDFHx1's D hold probe with SE and SI
-# low stopped 0.33 ps into the run on a timestep too small at node n_m2_g, at either reltol and with
-# rshunt or without, and ran from ngspice's own operating point; its relaxed SE setup probe, falling
-# with D high, stopped at node n_m0_g without the .nodeset too and ran at abstol 1e-9 (not with Gear);
-# at dv0_vw600 an SE setup probe falling with D high (10 ps SE slew) ran with Gear (not at abstol 1e-9)
-NO_START = "* the start state's .nodeset left out: with it ngspice stopped this probe"
-PROBE_RETRIES = ("", "abstol=1e-9", "method=gear")
-
+from .probes import (NO_START, PROBE_MAX_STEP_PS, PROBE_OPTIONS, PROBE_RETRIES, RELAXED_MARGIN_PS, SETTLED_PCT,
+                     ProbeSetup, threshold_time)
 
 def _probe_nodes(ps: ProbeSetup, point: Point) -> tuple[dict, str]:
     """Nodes of the probe's ports and the storage lines of its start: .ic on the slave at the old

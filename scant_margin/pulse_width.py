@@ -15,8 +15,8 @@ import numpy as np
 from . import aging, kit, run, search
 from .characterise import (CELLS_DIR, ROOT, T_START_PS, Point, captured_output, deck_template, nodeset_of,
                            point_for, port_nodes, pwl_edge, side_sources, storage_lines)
-from .probes import (PROBE_OPTIONS, add_tools, constraint_load, nearest_built, probe_step, reference_point,
-                     threshold_time)
+from .probes import (NO_START, PROBE_OPTIONS, PROBE_RETRIES, add_tools, constraint_load, nearest_built, probe_step,
+                     reference_point, threshold_time)
 from .errors import RunError, TableError
 
 TIMING_TYPE = "min_pulse_width"
@@ -357,13 +357,29 @@ def run_retried(make_job) -> tuple[run.Job, dict]:
         return job, run.run_single(job)
 
 
+def run_ladder(make_job) -> tuple[run.Job, dict]:
+    """Run the deck that `make_job(options, start)` renders from its start state as `run_retried` does,
+    then without it at each of the probes' retry options in turn; a deck that fails every way raises."""
+    try:
+        return run_retried(lambda options: make_job(options, None))
+    except RunError as exc:
+        stopped = exc
+    for extra in PROBE_RETRIES:
+        try:
+            job = make_job(f"{PROBE_OPTIONS} {extra}".strip(), NO_START)
+            return job, run.run_single(job)
+        except RunError as exc:
+            stopped = exc
+    raise stopped
+
+
 def wide_clock_to_q(setup: PulseSetup, point: Point, header: kit.Header, start: str | None = None) -> float:
     """Clock-to-Q (ps) of the wide pulse, the reference of every probe of the entry."""
     where = (f"{setup.spec.name} {setup.kind} when {setup.when} at clock slew {setup.clock_slew_ps:g} ps, "
              f"{point.corner}, deck 'wide_pulse'")
     try:
-        job, result = run_retried(lambda options: dataclasses.replace(
-            pulse_deck(setup, point, header, WIDE_PULSE_PS, None, start, options), deck="wide_pulse"))
+        job, result = run_ladder(lambda options, other: dataclasses.replace(
+            pulse_deck(setup, point, header, WIDE_PULSE_PS, None, other or start, options), deck="wide_pulse"))
     except RunError as exc:
         raise TableError(f"E590 the wide-pulse run of {where} failed: {exc}") from exc
     probe = read_probe(result, setup, point, header, 1.0, job)
@@ -380,7 +396,8 @@ def search_entry(setup: PulseSetup, point: Point, header: kit.Header, seeds: lis
     wide = wide_clock_to_q(setup, point, header, start)
 
     def probe(width: float) -> search.Probe:
-        job, result = run_retried(lambda options: pulse_deck(setup, point, header, width, wide, start, options))
+        job, result = run_ladder(lambda options, other: pulse_deck(setup, point, header, width, wide, other or start,
+                                                                   options))
         return read_probe(result, setup, point, header, wide, job)
 
     seeds = [s for s in seeds if s is not None] or [WIDE_SHARE * wide]

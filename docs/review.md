@@ -53,4 +53,4 @@ Cases found by reading the plan; each is entered here in the project's words wit
 | S1 | ICGx1 clock-gate setup with falling enable (and hold with rising enable): the relaxed run has no GCLK edge to push out, and a runt GCLK pulse that returns low reads as a pass. | A disabled cycle of ICGx1 takes GCLK's peak over the run, through the whole 500 ps CLK-high phase and past the CLK fall, as its measure and passes only below 10% of the window; it needs no relaxed edge (`scant_margin/clock_gate.py`). `tests/test_clock_gate.py` (commit 0693bcc): a peak at 30% and one at 10.01% of the window fail, 9.99% passes. `tests/test_clock_gate_sweep.py` (commits 0693bcc and 1d9c224) at dv50_vw500, 320 ps enable slew, 5 ps clock slew: a plain sweep written in the test (its own edges and thresholds at Vss + pct·(Vdd − Vss), its own 400 ps high phase, GCLK's waveform judged in the test) agrees with the search within 0.37 ps on all four ENA checks (setup_rising rise_constraint 280.06 ps, fall_constraint 258.37 ps, hold_rising rise_constraint −247.42 ps, fall_constraint −212.60 ps); the product's probe 0.2 ps tighter fails and 0.2 ps looser passes on each; runts found by bisection on the failing side, GCLK peaking at 34.1% (setup, falling ENA) and 24.6% (hold, rising ENA) of the window, are judged failing. With SE high, ENA placed 200 ps late leaves GCLK whole (peak 112.5% of the window), so in that state ENA has no check and the group without `when` is the `!SE` group. |
 | S2 | Latches: clock-to-Q push-out measured from the opening edge gives a setup that grows with the deck's pulse width and no hold. | DHLx1 and DLLx1 take setup and hold at the closing edge (`setup_falling`/`hold_falling` for DHLx1, `setup_rising`/`hold_rising` for DLLx1) with probe decks of their own (`decks/latch_setup_probe.sp`, `decks/latch_hold_probe.sp`): the latch is open from the operating point for at least 500 ps and closes once. Setup: D-to-Q pushed out by at most 10% over the transparent value (the same deck with the data 1000 ps ahead), Q within 10% of the window from the new rail by 10% past the transparent D-to-settled time, and still there at the end of the run; the settling condition is added because at dv50_vw500 with a 320 ps data edge Q sits near its trip point for 1 to 2.5 ns while crossing 50% with a 2 to 5% push-out, and without it a run 1 ns longer moved a value by 1.1 ps. Hold: Q's excursion toward the other rail from the closing edge to the end of the run stays within 10% of the window (an overshoot past its own rail, 7.1% for DLLx1 at dv50_vw500, is not a disturbance of the stored value). `tests/test_latch_probe.py`: doubling the open time before the closing edge moves no value by more than 0.04 ps (DHLx1 at dv0_vw700, DLLx1 at dv50_vw500, setup and hold), the pass limits just either side of 10%, missing or garbled outputs and a clock that never closes fail (E573 to E576). `tests/test_latch_sweep.py`: the second simulation of R17 for both latches. |
 | S3 | Derate factors chosen and judged on the same paths can be optimistic on any other design. | not built yet (`derate.py`). Rule for the part: late and early factors are chosen over a stated slew and load range per cell class and judged on a second design whose paths took no part in the choice. Pending row `scant-margin:build:derates`. |
-| S4 | Minimum pulse width is a named arc class that nothing measures. | The flops DFFHQNx1 and DFFLQNx2 get `min_pulse_width` groups on CLK, one for each `when` state of D that the shipped cell lists, with `rise_constraint` (high pulse) and `fall_constraint` (low pulse) over the clock slew: the narrowest pulse, between the trip points of its two edges, at which the flop still captures, its output settled within 10% of the window from the new rail when the run ends (past the capture edge by at least three times the wide pulse's clock-to-Q), with clock-to-Q pushed out by at most 10% over a 1 ns pulse, by the seeded search (`scant_margin/pulse_width.py`, `decks/pulse_width.sp`). The first release build read capture at the output's trip point and so took a QN left hovering at mid-rail (0.349 V against a 0.35 V trip, DFFHQNx1 at dv0_vw500) as captured; signoff's release arcs item found the cell failing at 5% above nine such table values, and the settled band fixed it (all 2,662 arcs items passed afterwards, reports/accuracy.md). `tests/test_pulse_width_sweep.py` and `tests/test_pulse_width_sweep_falling.py` (dv50_vw500, 5 ps clock slew; run at commit bdc830c): the search and a plain sweep written in the test agree within 0.18 ps on DFFHQNx1's high and low pulse when D (127.16 and 78.96 ps) and on DFFLQNx2's high and low pulse when D and when !D (66.48, 172.57, 67.44, 167.01 ps); 0.2 ps narrower fails and 0.2 ps wider passes on each; the other pulse level's sweep finds no crossing there; DFFLQNx2 described as a rising-edge flop misses the sweep by 1.58 ps or stops with E626. `tests/test_pulse_width.py`: edges at Vss + pct·(Vdd − Vss) (a threshold at pct·Vdd and a swapped pulse level are caught), a wrong or unsettled captured value fails, a missing measure is an error, fit and prediction of a one-row table, the Liberty round trip, and the judge's entries. Fitted and judged at the held-out points like setup and hold. A pulse narrower than its slew is a runt that does not reach the rail, and the flop may still capture it, so from 80 ps clock slew up the widths lie well below the shipped ones: the definition counts such a pulse when the flop captures it within the push-out bound. The latches, the clock gate and the scan flop keep the pending row `scant-margin:arc-classes:min-pulse-width`. |
+| S4 | Minimum pulse width is a named arc class that nothing measures. | The flops DFFHQNx1 and DFFLQNx2 get `min_pulse_width` groups on CLK, one for each `when` state of D that the shipped cell lists, with `rise_constraint` (high pulse) and `fall_constraint` (low pulse) over the clock slew: the narrowest pulse, between the trip points of its two edges, at which the flop still captures, its output settled within 10% of the window from the new rail when the run ends (past the capture edge by at least three times the wide pulse's clock-to-Q), with clock-to-Q pushed out by at most 10% over a 1 ns pulse, by the seeded search (`scant_margin/pulse_width.py`, `decks/pulse_width.sp`). The first release build read capture at the output's trip point and so took a QN left hovering at mid-rail (0.349 V against a 0.35 V trip, DFFHQNx1 at dv0_vw500) as captured; signoff's release arcs item found the cell failing at 5% above nine such table values, and the settled band fixed it (all 2,662 arcs items passed afterwards, reports/accuracy.md). `tests/test_pulse_width_sweep.py` and `tests/test_pulse_width_sweep_falling.py` (dv50_vw500, 5 ps clock slew; run at commit bdc830c): the search and a plain sweep written in the test agree within 0.18 ps on DFFHQNx1's high and low pulse when D (127.16 and 78.96 ps) and on DFFLQNx2's high and low pulse when D and when !D (66.48, 172.57, 67.44, 167.01 ps); 0.2 ps narrower fails and 0.2 ps wider passes on each; the other pulse level's sweep finds no crossing there; DFFLQNx2 described as a rising-edge flop misses the sweep by 1.58 ps or stops with E626. `tests/test_pulse_width.py`: edges at Vss + pct·(Vdd − Vss) (a threshold at pct·Vdd and a swapped pulse level are caught), a wrong or unsettled captured value fails, a missing measure is an error, fit and prediction of a one-row table, the Liberty round trip, and the judge's entries. Fitted and judged at the held-out points like setup and hold. A pulse narrower than its slew is a runt that does not reach the rail, and the flop may still capture it, so from 80 ps clock slew up the widths lie well below the shipped ones: the definition counts such a pulse when the flop captures it within the push-out bound. The latches and the clock gate have their tables in the release build. SDFHx1's two groups each hold four states that store the same level, and each entry is the widest of the four (`pulse_width.widest_entry`; `tests/test_scan_flop.py` gives the states unequal widths in both orders and refuses a when whose states store both levels); they were built at dv0_vw600 alone, so the scan flop keeps the pending row `scant-margin:arc-classes:min-pulse-width`. |
