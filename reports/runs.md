@@ -242,6 +242,29 @@ whole recipe ran again at bdc830c.
 | `make release-dff`, commit 5191bc7, 8 cores | 26,139 runs asked, 19,951 simulated, 0.643 s a run; 3,600 entries at 7.02 runs an entry | 51 min 52 s |
 | `make release-dff`, commit 8a6f17e, 8 cores (INVx1, NAND2xp5 and the flop's hold runs from the cache) | refined index setup_rising 9 × 10, hold_rising 10 × 9 | 44 min 32 s |
 
+## SDFHx1 at one grid point
+
+SDFHx1 was built at dv0_vw600 alone on the shipped constraint index (`scant-margin build --cells
+SDFHx1_ASAP7_75t_R --corners dv0_vw600 --refine-over dv0_vw600 --constraint-index shipped`) in the
+repository's own build on cores 2 to 7 (`SCANT_WORKERS=6`), 2026-12-21, with other work on cores 0 and 1.
+Two attempts stopped on runs that ngspice stopped: an SE setup probe with the code of commit e8ab57f,
+whose retries commit a818509 extends, and a pulse-width probe with that of commit a818509, whose retry
+commit 85e8dc0 adds. The third attempt, with commit 85e8dc0, read the runs of the two before from the
+cache and finished.
+
+| step | runs | wall time |
+|---|---|---|
+| first attempt: eleven of the twelve constraint tables and most of the twelfth | 1,176 entries in all at 5.25 probes an entry on average, 13 at most | about 14 min |
+| second attempt: the twelfth table and 21 of the 28 pulse-width entries | | 13 min 25 s |
+| third attempt: the rest, 173 runs simulated (pulse widths, pin capacitance, leakage) at 2.20 s a run | 28 pulse-width entries at 35.25 runs an entry (four states each), 57 at most | 7 min 35 s |
+
+SDFHx1 has twelve constraint tables (three pins, two checks, two when states each) against DFFHQNx1's
+two, and took 1,176 constraint entries at this point where DFFHQNx1 takes 196 on the same index. At
+about 35 minutes a grid point on six cores, its nine fit points alone would take over five hours, so a
+cold release of all ten cells is well past the architecture's 3 hours on 8 cores
+(`scant-margin:budget:release-3-hours`). Two of its sixteen leakage states stopped ngspice at this
+point and were left out (W709).
+
 ## INVx1 and NAND2xp5 alone
 
 Run: `.ci/run` on a clean clone of commit bea5898 with an empty HOME, 8 cores: 141 s in all.
