@@ -19,28 +19,33 @@ LIBRARY = "scant_margin_dv0_vw600.lib"
 WHEN = "!SE"  # the state that SE held low leaves
 
 
-def library_under_test() -> Path:
-    """The library of ICGx1 and DFFHQNx1 that scant-margin wrote at one grid point (tests/cases/icg_bank)."""
-    path = CASE / LIBRARY
+def case_library(case: Path, name: str) -> Path:
+    """A library that scant-margin wrote for a test case; the test fails where it is missing."""
+    path = case / name
     if not path.is_file():
         pytest.fail(f"{path} is missing")
     return path
 
 
+def run_opensta(case: Path, script: str, library: Path) -> subprocess.CompletedProcess:
+    """OpenSTA run on a test case's script, both streams in order."""
+    # Fail, not skip, where OpenSTA is missing
+    assert shutil.which("sta"), "OpenSTA (sta) is not on PATH"
+    print(f"OpenSTA: {library}")
+    env = dict(os.environ, LIBERTY_FILE=str(library), DESIGN_DIR=str(case))
+    return subprocess.run(["sta", "-no_init", "-exit", str(case / script)], env=env,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=300)
+
+
 @pytest.fixture(scope="module")
 def library() -> Path:
-    return library_under_test()
+    """The library of ICGx1 and DFFHQNx1 that scant-margin wrote at one grid point (tests/cases/icg_bank)."""
+    return case_library(CASE, LIBRARY)
 
 
 @pytest.fixture(scope="module")
 def opensta(library) -> subprocess.CompletedProcess:
-    """OpenSTA run on clock_gating.tcl, both streams in order."""
-    # Fail, not skip, where OpenSTA is missing
-    assert shutil.which("sta"), "OpenSTA (sta) is not on PATH"
-    print(f"OpenSTA: {library}")
-    env = dict(os.environ, LIBERTY_FILE=str(library), DESIGN_DIR=str(CASE))
-    return subprocess.run(["sta", "-no_init", "-exit", str(CASE / "clock_gating.tcl")], env=env,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=300)
+    return run_opensta(CASE, "clock_gating.tcl", library)
 
 
 @pytest.fixture(scope="module")

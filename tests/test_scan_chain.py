@@ -1,5 +1,4 @@
 """Scan checks of a flop chain."""
-import os
 import re
 import shutil
 import subprocess
@@ -9,7 +8,7 @@ from string import Template
 import numpy as np
 import pytest
 
-from test_icg_bank import interpolate, parsed
+from test_icg_bank import case_library, interpolate, parsed, run_opensta
 
 CASE = Path(__file__).resolve().parent / "cases" / "scan_chain"
 FLOP = "SDFHx1_ASAP7_75t_R"
@@ -23,28 +22,15 @@ MODES = {"Functional": ("D", ("(!SE * SI)", "(!SE * !SI)")),
 MARKER = re.compile(r"^(?:Functional|Shift) mode (?:setup|hold) at (?:D|SI)$", re.M)
 
 
-def library_under_test() -> Path:
-    """The library of SDFHx1, DFFHQNx1 and INVx1 that scant-margin wrote at one grid point (tests/cases/scan_chain)."""
-    path = CASE / LIBRARY
-    if not path.is_file():
-        pytest.fail(f"{path} is missing")
-    return path
-
-
 @pytest.fixture(scope="module")
 def library() -> Path:
-    return library_under_test()
+    """The library of SDFHx1, DFFHQNx1 and INVx1 that scant-margin wrote at one grid point (tests/cases/scan_chain)."""
+    return case_library(CASE, LIBRARY)
 
 
 @pytest.fixture(scope="module")
 def opensta(library) -> subprocess.CompletedProcess:
-    """OpenSTA run on scan_checks.tcl, both streams in order."""
-    # Fail, not skip, where OpenSTA is missing
-    assert shutil.which("sta"), "OpenSTA (sta) is not on PATH"
-    print(f"OpenSTA: {library}")
-    env = dict(os.environ, LIBERTY_FILE=str(library), DESIGN_DIR=str(CASE))
-    return subprocess.run(["sta", "-no_init", "-exit", str(CASE / "scan_checks.tcl")], env=env,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=300)
+    return run_opensta(CASE, "scan_checks.tcl", library)
 
 
 @pytest.fixture(scope="module")

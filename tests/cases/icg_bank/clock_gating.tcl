@@ -18,7 +18,8 @@ link_design icg_bank
 read_sdc [file join $design_dir icg_bank.sdc]
 
 # Hold SE low for functional mode
-# OpenSTA takes the worst of the ENA groups whose when holds; SE low leaves the "!SE" groups.
+# OpenSTA takes the worst of the ENA groups that SE low leaves: the "!SE" groups and those without
+# when, which equal them.
 set_case_analysis 0 [get_ports scan_enable]
 
 # Report the setup check at ENA
