@@ -12,7 +12,7 @@ from string import Template
 import numpy as np
 
 from . import aging, kit, netlist, run
-from .errors import TableError
+from .errors import RunError, TableError
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = Path(__file__).resolve().parent / "decks"
@@ -167,6 +167,14 @@ def arc_tables(cell: str, arc: kit.Arc, point: Point, header: kit.Header, slews,
 # ---------------------------------------------------------------- clock-to-Q
 
 
+# rshunt of a clocked cell's start-state, clock-to-Q and probe decks, and the value a deck takes where
+# ngspice stops it at the first: at dv25_vw600 SDFHx1's operating point with D high, SE and SI low did not
+# converge under KLU at 1e11 and did at 1e10 and 1e12; at dv50_vw500 its start state stopped at 1e12.
+# A deck whose start state stops ngspice at both runs without the start state's .nodeset.
+RSHUNT, RETRY_RSHUNT = "1e11", "1e12"
+NO_START = "* the start state's .nodeset left out: with it ngspice stopped this run"
+
+
 def storage_lines(clocked: kit.Clocked, q_slave: int, q_master: int, sup: aging.Supplies | None) -> str:
     """.ic of the slave nets (the output's old value: one capture edge a run) and .nodeset of the
     master nets (the value the data gives it) so the operating point finds the intended state."""
@@ -195,7 +203,7 @@ def captured_output(clocked: kit.Clocked, data: int) -> int:
 
 def start_state_deck(spec: kit.CellSpec, point: Point, data: int, storage: str, options: str,
                      load_ff: float, pin: str, deck: str, data_pin: str | None = None,
-                     side: dict | None = None) -> run.Job:
+                     side: dict | None = None, rshunt: str = RSHUNT) -> run.Job:
     """The operating point of a clocked cell's deck: the clock at rest, the data pin (the cell's data by
     default) at `data` and any other input at its `side` level, the storage lines of the deck, its options."""
     clocked, sup = spec.clocked, point.supplies
@@ -210,7 +218,7 @@ def start_state_deck(spec: kit.CellSpec, point: Point, data: int, storage: str, 
         clock_level=f"{sup.vss if clocked.clock_edge == 'rise' else sup.vdd:.6g}",
         data_level=f"{sup.vdd if data else sup.vss:.6g}", ports=port_nodes(spec.name, nodes), storage=storage,
     )
-    return run.Job(deck, deck_template("start_state").substitute(values), (), files=("start.raw",))
+    return run.Job(deck, deck_template("start_state").substitute(values, rshunt=rshunt), (), files=("start.raw",))
 
 
 def read_raw_start(text: str, where: str) -> dict:
@@ -240,8 +248,29 @@ def nodeset_of(job: run.Job, storage: str, corner: str) -> str:
     return ".nodeset " + "\n+ ".join(lines)
 
 
+def start_state_nodeset(make_start, storage: str, corner: str) -> str:
+    """.nodeset of the start state that `make_start(rshunt)` renders, at RSHUNT, else at RETRY_RSHUNT,
+    else NO_START."""
+    for rshunt in (RSHUNT, RETRY_RSHUNT):
+        try:
+            return nodeset_of(make_start(rshunt), storage, corner)
+        except RunError:
+            continue
+    return NO_START
+
+
+def run_clock_arc(make_job) -> dict:
+    """Run the clock-to-Q deck that `make_job(rshunt)` renders at RSHUNT, and at RETRY_RSHUNT where
+    ngspice stops it; a deck that fails both ways raises."""
+    try:
+        return run.run_single(make_job(RSHUNT))
+    except RunError:
+        return run.run_single(make_job(RETRY_RSHUNT))
+
+
 def clock_arc_deck(spec: kit.CellSpec, arc: kit.Arc, point: Point, header: kit.Header, data: int,
-                   slew_ps: float, load_ff: float, start: str | None = None, levels: dict | None = None) -> run.Job:
+                   slew_ps: float, load_ff: float, start: str | None = None, levels: dict | None = None,
+                   rshunt: str = RSHUNT) -> run.Job:
     """Clock-to-Q with the data held at `data`, the arc's side inputs at theirs, long before the active
     clock edge (`levels`: every input but the clock, instead); `start` is the .nodeset of its starting
     state (default: from its start deck)."""
@@ -267,10 +296,10 @@ def clock_arc_deck(spec: kit.CellSpec, arc: kit.Arc, point: Point, header: kit.H
         models=point.models, netlist=point.netlist, vdd=f"{sup.vdd:.6g}", vss=f"{sup.vss:.6g}",
         side_sources=side_text, pwl=pwl_text([(0.0, edge[0][1])] + edge), ports=port_nodes(spec.name, nodes),
         storage=storage,
-        start=start if start is not None else nodeset_of(
-            start_state_deck(spec, point, data, storage, "", load_ff, arc.pin, "clk_to_q_start",
-                             side={p: v for p, v in levels.items() if p != clocked.data}), storage,
-            point.corner),
+        start=start if start is not None else start_state_nodeset(
+            lambda shunt: start_state_deck(spec, point, data, storage, "", load_ff, arc.pin, "clk_to_q_start",
+                                           side={p: v for p, v in levels.items() if p != clocked.data},
+                                           rshunt=shunt), storage, point.corner),
         tstep_ps=f"{CLOCK_ARC_STEP_PS:g}", tmax_ps=f"{edge[-1][0] + RUN_SLACK_PS:.6g}",
         stop_cmp=">" if q_new else "<", v_stop=f"{sup.level(past):.6g}",
         in_edge=in_key, out_edge=out_key,
@@ -278,7 +307,7 @@ def clock_arc_deck(spec: kit.CellSpec, arc: kit.Arc, point: Point, header: kit.H
         v_out=f"{sup.level(pct[f'output_threshold_pct_{out_key}']):.6g}",
         v_slew_from=f"{sup.level(slew_from):.6g}", v_slew_to=f"{sup.level(slew_to):.6g}",
     )
-    return run.Job("clk_to_q", deck_template("clk_to_q").substitute(values), ("cell_delay", "transition"))
+    return run.Job("clk_to_q", deck_template("clk_to_q").substitute(values, rshunt=rshunt), ("cell_delay", "transition"))
 
 
 def simulate_clock_arc(cell: str, arc: kit.Arc, point: Point, header: kit.Header, slews, loads) -> dict:
@@ -291,7 +320,14 @@ def simulate_clock_arc(cell: str, arc: kit.Arc, point: Point, header: kit.Header
             keys.append((data, i, j))
     derate = header.pct["slew_derate_from_library"]
     tables: dict = {}
-    for (data, i, j), res in zip(keys, run.run_jobs(jobs)):
+    # Run each deck that ngspice stops once more at the retry rshunt
+    try:
+        results = run.run_jobs(jobs)
+    except RunError:
+        with ThreadPoolExecutor(max_workers=run.workers()) as pool:
+            results = list(pool.map(lambda key: run_clock_arc(lambda shunt: clock_arc_deck(
+                spec, arc, point, header, key[0], slews[key[1]], loads[key[2]], rshunt=shunt)), keys))
+    for (data, i, j), res in zip(keys, results):
         rising = captured_output(spec.clocked, data) == 1
         d_kind, s_kind = ("cell_rise", "rise_transition") if rising else ("cell_fall", "fall_transition")
         for kind in (d_kind, s_kind):

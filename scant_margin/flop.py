@@ -6,8 +6,9 @@ import dataclasses
 import numpy as np
 
 from . import kit, run, search
-from .characterise import (T_START_PS, Point, captured_output, clock_arc_deck, deck_template, nodeset_of, port_nodes,
-                           pwl_edge, pwl_text, side_sources, start_state_deck, storage_lines)
+from .characterise import (RETRY_RSHUNT, RSHUNT, T_START_PS, Point, captured_output, clock_arc_deck, deck_template,
+                           port_nodes, pwl_edge, pwl_text, run_clock_arc, side_sources, start_state_deck,
+                           start_state_nodeset, storage_lines)
 from .errors import RunError, TableError
 from .probes import (NO_START, PROBE_MAX_STEP_PS, PROBE_OPTIONS, PROBE_RETRIES, RELAXED_MARGIN_PS, SETTLED_PCT,
                      ProbeSetup, threshold_time)
@@ -27,22 +28,22 @@ def data_pin(ps: ProbeSetup) -> str:
     return ps.data_pin or ps.spec.clocked.data
 
 
-def start_deck(ps: ProbeSetup, point: Point) -> run.Job:
+def start_deck(ps: ProbeSetup, point: Point, rshunt: str = RSHUNT) -> run.Job:
     """The operating point that every probe of a check and data edge starts from."""
     _, storage = _probe_nodes(ps, point)
     return start_state_deck(ps.spec, point, 0 if ps.data_rising else 1, storage, PROBE_OPTIONS, ps.load_ff,
-                            ps.pin, "probe_start", data_pin(ps), dict(ps.side))
+                            ps.pin, "probe_start", data_pin(ps), dict(ps.side), rshunt)
 
 
 def start_nodeset(ps: ProbeSetup, point: Point) -> str:
     """.nodeset of every net of the cell at the probes' start, but those the storage lines set."""
     _, storage = _probe_nodes(ps, point)
-    return nodeset_of(start_deck(ps, point), storage, point.corner)
+    return start_state_nodeset(lambda shunt: start_deck(ps, point, shunt), storage, point.corner)
 
 
 def probe_deck(ps: ProbeSetup, point: Point, header: kit.Header, margin_ps: float,
                relaxed_ps: float, relaxed_transition_ps: float, start: str | None = None,
-               options: str = PROBE_OPTIONS) -> run.Job:
+               options: str = PROBE_OPTIONS, rshunt: str = RSHUNT) -> run.Job:
     """Constraint probe: the data edge `margin_ps` on the relaxed side of the clock (50% points).
     `start` is the .nodeset of its starting state (default: from its start deck)."""
     clocked, sup, pct = ps.spec.clocked, point.supplies, header.pct
@@ -78,7 +79,7 @@ def probe_deck(ps: ProbeSetup, point: Point, header: kit.Header, margin_ps: floa
         v_in=f"{sup.level(pct[f'input_threshold_pct_{in_key}']):.6g}",
         v_out=f"{sup.level(pct[f'output_threshold_pct_{out_key}']):.6g}",
     )
-    return run.Job("constraint_probe", deck_template("constraint_probe").substitute(values), ("q_final",),
+    return run.Job("constraint_probe", deck_template("constraint_probe").substitute(values, rshunt=rshunt), ("q_final",),
                    ("clk_to_q",))
 
 
@@ -87,8 +88,9 @@ def run_probe(ps: ProbeSetup, point: Point, header: kit.Header, margin_ps: float
               relaxed_transition_ps: float, deck: str = "constraint_probe") -> tuple[run.Job, dict]:
     """Run a probe from its start state, and where ngspice stops it, without its start at each of the
     retry options in turn; a probe that fails every way raises, never reads as a miss."""
-    def job_from(start: str | None, options: str = PROBE_OPTIONS) -> run.Job:
-        job = probe_deck(ps, point, header, margin_ps, relaxed_ps, relaxed_transition_ps, start=start, options=options)
+    def job_from(start: str | None, options: str = PROBE_OPTIONS, rshunt: str = RSHUNT) -> run.Job:
+        job = probe_deck(ps, point, header, margin_ps, relaxed_ps, relaxed_transition_ps, start=start,
+                         options=options, rshunt=rshunt)
         return dataclasses.replace(job, deck=deck)
 
     try:
@@ -96,9 +98,10 @@ def run_probe(ps: ProbeSetup, point: Point, header: kit.Header, margin_ps: float
         return job, run.run_single(job)
     except RunError as exc:
         stopped = exc
-    for extra in PROBE_RETRIES:
+    retries = [(f"{PROBE_OPTIONS} {extra}".strip(), RSHUNT) for extra in PROBE_RETRIES] + [(PROBE_OPTIONS, RETRY_RSHUNT)]
+    for options, rshunt in retries:
         try:
-            job = job_from(NO_START, f"{PROBE_OPTIONS} {extra}".strip())
+            job = job_from(NO_START, options, rshunt)
             return job, run.run_single(job)
         except RunError as exc:
             stopped = exc
@@ -129,8 +132,9 @@ def relaxed_clock_to_q(ps: ProbeSetup, point: Point, header: kit.Header) -> tupl
     """Clock-to-Q and output transition (ps) with the data settled long before the edge."""
     arc = next(a for a in ps.spec.arcs if a.pin == ps.pin and a.related_pin == ps.spec.clocked.clock)
     levels = {**dict(ps.side), data_pin(ps): ps.held_level} if ps.side else None
-    job = clock_arc_deck(ps.spec, arc, point, header, ps.captured_data, ps.clock_slew_ps, ps.load_ff, levels=levels)
-    res = run.run_single(dataclasses.replace(job, deck="relaxed_clk_to_q"))
+    res = run_clock_arc(lambda shunt: dataclasses.replace(clock_arc_deck(
+        ps.spec, arc, point, header, ps.captured_data, ps.clock_slew_ps, ps.load_ff, levels=levels, rshunt=shunt),
+        deck="relaxed_clk_to_q"))
     held_ps, held_tr = res["cell_delay"] * 1e12, res["transition"] * 1e12
 
     # Keep the held data for a hold check: its probes hold the old data from the start too

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import aging, kit, netlist, run
-from .characterise import ROOT, TSTEP_PS, Point
+from .characterise import NO_START, ROOT, TSTEP_PS, Point
 from .errors import TableError
 
 
@@ -24,13 +24,13 @@ PROBE_OPTIONS = "reltol=3e-3"
 
 
 # A flop probe or pulse that ngspice stops runs again without its start state's .nodeset, then also at
-# abstol 1e-9, then with Gear integration instead. At dv0_vw700 (20 ps slews) SDFHx1's D hold probe with
-# SE and SI low stopped 0.33 ps into the run on a timestep too small at node n_m2_g, at either reltol and
-# with rshunt or without, and ran from ngspice's own operating point; its relaxed SE setup probe, falling
-# with D high, stopped at node n_m0_g without the .nodeset too and ran at abstol 1e-9 (not with Gear);
-# at dv0_vw600 an SE setup probe falling with D high (10 ps SE slew) ran with Gear (not at abstol 1e-9),
-# and a pulse-width probe stopped 0.014 ps into the run at node n_m2_g with its .nodeset
-NO_START = "* the start state's .nodeset left out: with it ngspice stopped this run"
+# abstol 1e-9, then with Gear integration instead, then at the retry rshunt. At dv0_vw700 (20 ps slews)
+# SDFHx1's D hold probe with SE and SI low stopped 0.33 ps into the run on a timestep too small at node
+# n_m2_g, at either reltol and with rshunt or without, and ran from ngspice's own operating point; its
+# relaxed SE setup probe, falling with D high, stopped at node n_m0_g without the .nodeset too and ran
+# at abstol 1e-9 (not with Gear); at dv0_vw600 an SE setup probe falling with D high (10 ps SE slew) ran
+# with Gear (not at abstol 1e-9), and a pulse-width probe stopped 0.014 ps into the run at node n_m2_g
+# with its .nodeset
 PROBE_RETRIES = ("", "abstol=1e-9", "method=gear")
 
 

@@ -186,7 +186,7 @@ def test_the_fingerprint_moves_with_decks_options_netlist_and_search(monkeypatch
     before = constraints.constraint_fingerprint(FLOP)
     if change == "rshunt":  # the option that the release build of commit 730bb10 mixed
         # Patch both modules: the clock-to-Q deck is made in characterise, the probe decks in flop
-        changed = _template_with("rshunt=1e11", "rshunt=1e12")
+        changed = _template_with("rshunt=${rshunt}", "rshunt=1e12")
         monkeypatch.setattr(characterise, "deck_template", changed)
         monkeypatch.setattr(flop, "deck_template", changed)
     elif change == "probe_options":
