@@ -170,8 +170,12 @@ def arc_tables(cell: str, arc: kit.Arc, point: Point, header: kit.Header, slews,
 # rshunt of a clocked cell's start-state, clock-to-Q and probe decks, and the value a deck takes where
 # ngspice stops it at the first: at dv25_vw600 SDFHx1's operating point with D high, SE and SI low did not
 # converge under KLU at 1e11 and did at 1e10 and 1e12; at dv50_vw500 its start state stopped at 1e12.
-# A deck whose start state stops ngspice at both runs without the start state's .nodeset.
+# A deck whose start state stops ngspice at every rung runs without the start state's .nodeset.
 RSHUNT, RETRY_RSHUNT = "1e11", "1e12"
+# The rungs in turn, each the rshunt value and any option that goes with it. At dv50_vw700 SDFHx1's
+# clock-to-Q with D high, SE and SI low (5 ps clock slew) and its start states stopped at 1e11 and 1e12
+# and ran at 1e12 with abstol 1e-9; at dv25_vw500 that rung moved a clock-to-Q of 171.501 ps by 0.084 ps
+SHUNT_LADDER = (RSHUNT, RETRY_RSHUNT, f"{RETRY_RSHUNT} abstol=1e-9")
 NO_START = "* the start state's .nodeset left out: with it ngspice stopped this run"
 
 
@@ -249,9 +253,9 @@ def nodeset_of(job: run.Job, storage: str, corner: str) -> str:
 
 
 def start_state_nodeset(make_start, storage: str, corner: str) -> str:
-    """.nodeset of the start state that `make_start(rshunt)` renders, at RSHUNT, else at RETRY_RSHUNT,
-    else NO_START."""
-    for rshunt in (RSHUNT, RETRY_RSHUNT):
+    """.nodeset of the start state that `make_start(rshunt)` renders, at the first rung of SHUNT_LADDER
+    at which ngspice finds it, else NO_START."""
+    for rshunt in SHUNT_LADDER:
         try:
             return nodeset_of(make_start(rshunt), storage, corner)
         except RunError:
@@ -260,12 +264,14 @@ def start_state_nodeset(make_start, storage: str, corner: str) -> str:
 
 
 def run_clock_arc(make_job) -> dict:
-    """Run the clock-to-Q deck that `make_job(rshunt)` renders at RSHUNT, and at RETRY_RSHUNT where
-    ngspice stops it; a deck that fails both ways raises."""
-    try:
-        return run.run_single(make_job(RSHUNT))
-    except RunError:
-        return run.run_single(make_job(RETRY_RSHUNT))
+    """Run the clock-to-Q deck that `make_job(rshunt)` renders at each rung of SHUNT_LADDER in turn
+    until ngspice finishes it; a deck that fails at every rung raises."""
+    for rshunt in SHUNT_LADDER[:-1]:
+        try:
+            return run.run_single(make_job(rshunt))
+        except RunError:
+            continue
+    return run.run_single(make_job(SHUNT_LADDER[-1]))
 
 
 def clock_arc_deck(spec: kit.CellSpec, arc: kit.Arc, point: Point, header: kit.Header, data: int,
@@ -320,7 +326,7 @@ def simulate_clock_arc(cell: str, arc: kit.Arc, point: Point, header: kit.Header
             keys.append((data, i, j))
     derate = header.pct["slew_derate_from_library"]
     tables: dict = {}
-    # Run each deck that ngspice stops once more at the retry rshunt
+    # Run each deck that ngspice stops again up the rshunt ladder
     try:
         results = run.run_jobs(jobs)
     except RunError:

@@ -6,7 +6,7 @@ import dataclasses
 import numpy as np
 
 from . import kit, run, search
-from .characterise import (RETRY_RSHUNT, RSHUNT, T_START_PS, Point, captured_output, clock_arc_deck, deck_template,
+from .characterise import (RSHUNT, SHUNT_LADDER, T_START_PS, Point, captured_output, clock_arc_deck, deck_template,
                            port_nodes, pwl_edge, pwl_text, run_clock_arc, side_sources, start_state_deck,
                            start_state_nodeset, storage_lines)
 from .errors import RunError, TableError
@@ -98,7 +98,8 @@ def run_probe(ps: ProbeSetup, point: Point, header: kit.Header, margin_ps: float
         return job, run.run_single(job)
     except RunError as exc:
         stopped = exc
-    retries = [(f"{PROBE_OPTIONS} {extra}".strip(), RSHUNT) for extra in PROBE_RETRIES] + [(PROBE_OPTIONS, RETRY_RSHUNT)]
+    retries = [(f"{PROBE_OPTIONS} {extra}".strip(), RSHUNT) for extra in PROBE_RETRIES] \
+        + [(PROBE_OPTIONS, rshunt) for rshunt in SHUNT_LADDER[1:]]
     for options, rshunt in retries:
         try:
             job = job_from(NO_START, options, rshunt)

@@ -24,7 +24,7 @@ PROBE_OPTIONS = "reltol=3e-3"
 
 
 # A flop probe or pulse that ngspice stops runs again without its start state's .nodeset, then also at
-# abstol 1e-9, then with Gear integration instead, then at the retry rshunt. At dv0_vw700 (20 ps slews)
+# abstol 1e-9, then with Gear integration instead, then up the rshunt ladder. At dv0_vw700 (20 ps slews)
 # SDFHx1's D hold probe with SE and SI low stopped 0.33 ps into the run on a timestep too small at node
 # n_m2_g, at either reltol and with rshunt or without, and ran from ngspice's own operating point; its
 # relaxed SE setup probe, falling with D high, stopped at node n_m0_g without the .nodeset too and ran

@@ -13,8 +13,8 @@ from pathlib import Path
 import numpy as np
 
 from . import aging, kit, run, search
-from .characterise import (CELLS_DIR, ROOT, T_START_PS, Point, captured_output, deck_template, nodeset_of,
-                           point_for, port_nodes, pwl_edge, side_sources, storage_lines)
+from .characterise import (CELLS_DIR, ROOT, RSHUNT, SHUNT_LADDER, T_START_PS, Point, captured_output, deck_template,
+                           nodeset_of, point_for, port_nodes, pwl_edge, side_sources, storage_lines)
 from .probes import (NO_START, PROBE_OPTIONS, PROBE_RETRIES, add_tools, constraint_load, nearest_built, probe_step,
                      reference_point, threshold_time)
 from .errors import RunError, TableError
@@ -200,7 +200,7 @@ SETTLED_PCT = 90.0
 RETRY_OPTIONS = ""
 
 
-def start_deck(setup: PulseSetup, point: Point, options: str = PROBE_OPTIONS) -> run.Job:
+def start_deck(setup: PulseSetup, point: Point, options: str = PROBE_OPTIONS, rshunt: str = RSHUNT) -> run.Job:
     """The operating point before the pulse: the clock at the pulse's starting level, D at its level."""
     clocked, sup = setup.spec.clocked, point.supplies
     values = dict(
@@ -211,23 +211,33 @@ def start_deck(setup: PulseSetup, point: Point, options: str = PROBE_OPTIONS) ->
         data_level=f"{sup.vdd if setup.data else sup.vss:.6g}", ports=port_nodes(setup.spec.name, _nodes(setup)),
         storage=_storage(setup, sup), side_sources=_side_text(setup, sup),
     )
-    return run.Job("pulse_width_start", deck_template("pulse_width_start").substitute(values), (),
+    return run.Job("pulse_width_start", deck_template("pulse_width_start").substitute(values, rshunt=rshunt), (),
                    files=("start.raw",))
 
 
 def start_nodeset(setup: PulseSetup, point: Point) -> str:
+    """.nodeset of the start state at the probes' options, else at ngspice's own reltol, else up the
+    rshunt ladder; NO_START where ngspice stops it every way."""
     storage = _storage(setup, point.supplies)
     try:
         return nodeset_of(start_deck(setup, point), storage, point.corner)
-    except RunError as first:
-        # Retry at ngspice's own reltol (1e-3): at 3e-3 the operating point of DFFLQNx2 with CLK low
-        # finds no solution at dv50_vw550, and a tighter tolerance gives the same state more exactly
-        try:
-            nodeset = nodeset_of(start_deck(setup, point, RETRY_OPTIONS), storage, point.corner)
-        except RunError as second:
-            raise TableError(f"E627 no start state for {setup.spec.name} {setup.kind} when {setup.when} at "
-                             f"{point.corner}: at '{PROBE_OPTIONS}' {first}; at ngspice's own reltol {second}") from second
+    except RunError:
+        pass
+
+    # Retry at ngspice's own reltol (1e-3): at 3e-3 the operating point of DFFLQNx2 with CLK low
+    # finds no solution at dv50_vw550, and a tighter tolerance gives the same state more exactly
+    try:
+        nodeset = nodeset_of(start_deck(setup, point, RETRY_OPTIONS), storage, point.corner)
         return f"* start state at ngspice's own reltol: at {PROBE_OPTIONS} it found no operating point\n{nodeset}"
+    except RunError:
+        pass
+    for rshunt in SHUNT_LADDER[1:]:
+        try:
+            nodeset = nodeset_of(start_deck(setup, point, PROBE_OPTIONS, rshunt), storage, point.corner)
+            return f"* start state at rshunt {rshunt}: at rshunt {RSHUNT} it found no operating point\n{nodeset}"
+        except RunError:
+            continue
+    return NO_START
 
 
 def _envelope(first: list, second: list, high: bool) -> list:
@@ -287,7 +297,8 @@ def pulse_pwl_text(points) -> str:
 
 
 def pulse_deck(setup: PulseSetup, point: Point, header: kit.Header, width_ps: float,
-               wide_ps: float | None, start: str | None = None, options: str = PROBE_OPTIONS) -> run.Job:
+               wide_ps: float | None, start: str | None = None, options: str = PROBE_OPTIONS,
+               rshunt: str = RSHUNT) -> run.Job:
     """Pulse-width probe of `width_ps`; `wide_ps` is the wide pulse's clock-to-Q, which sets the stop
     time (None: the wide run itself); `start` is the .nodeset of its starting state."""
     clocked, sup, pct = setup.spec.clocked, point.supplies, header.pct
@@ -316,7 +327,8 @@ def pulse_deck(setup: PulseSetup, point: Point, header: kit.Header, width_ps: fl
         v_in=f"{sup.level(pct[f'input_threshold_pct_{capture_key}']):.6g}",
         v_out=f"{sup.level(pct[f'output_threshold_pct_{out_key}']):.6g}",
     )
-    return run.Job("pulse_width", deck_template("pulse_width").substitute(values), ("q_final",), ("clk_to_q",))
+    return run.Job("pulse_width", deck_template("pulse_width").substitute(values, rshunt=rshunt), ("q_final",),
+                   ("clk_to_q",))
 
 
 def read_probe(result: dict, setup: PulseSetup, point: Point, header: kit.Header, wide_ps: float,
@@ -358,15 +370,18 @@ def run_retried(make_job) -> tuple[run.Job, dict]:
 
 
 def run_ladder(make_job) -> tuple[run.Job, dict]:
-    """Run the deck that `make_job(options, start)` renders from its start state as `run_retried` does,
-    then without it at each of the probes' retry options in turn; a deck that fails every way raises."""
+    """Run the deck that `make_job(options, start, rshunt)` renders from its start state as `run_retried`
+    does, then without it at each of the probes' retry options in turn, then up the rshunt ladder; a
+    deck that fails every way raises."""
     try:
-        return run_retried(lambda options: make_job(options, None))
+        return run_retried(lambda options: make_job(options, None, RSHUNT))
     except RunError as exc:
         stopped = exc
-    for extra in PROBE_RETRIES:
+    retries = [(f"{PROBE_OPTIONS} {extra}".strip(), RSHUNT) for extra in PROBE_RETRIES] \
+        + [(PROBE_OPTIONS, rshunt) for rshunt in SHUNT_LADDER[1:]]
+    for options, rshunt in retries:
         try:
-            job = make_job(f"{PROBE_OPTIONS} {extra}".strip(), NO_START)
+            job = make_job(options, NO_START, rshunt)
             return job, run.run_single(job)
         except RunError as exc:
             stopped = exc
@@ -378,8 +393,8 @@ def wide_clock_to_q(setup: PulseSetup, point: Point, header: kit.Header, start: 
     where = (f"{setup.spec.name} {setup.kind} when {setup.when} at clock slew {setup.clock_slew_ps:g} ps, "
              f"{point.corner}, deck 'wide_pulse'")
     try:
-        job, result = run_ladder(lambda options, other: dataclasses.replace(
-            pulse_deck(setup, point, header, WIDE_PULSE_PS, None, other or start, options), deck="wide_pulse"))
+        job, result = run_ladder(lambda options, other, rshunt: dataclasses.replace(
+            pulse_deck(setup, point, header, WIDE_PULSE_PS, None, other or start, options, rshunt), deck="wide_pulse"))
     except RunError as exc:
         raise TableError(f"E590 the wide-pulse run of {where} failed: {exc}") from exc
     probe = read_probe(result, setup, point, header, 1.0, job)
@@ -396,8 +411,8 @@ def search_entry(setup: PulseSetup, point: Point, header: kit.Header, seeds: lis
     wide = wide_clock_to_q(setup, point, header, start)
 
     def probe(width: float) -> search.Probe:
-        job, result = run_ladder(lambda options, other: pulse_deck(setup, point, header, width, wide, other or start,
-                                                                   options))
+        job, result = run_ladder(lambda options, other, rshunt: pulse_deck(setup, point, header, width, wide,
+                                                                           other or start, options, rshunt))
         return read_probe(result, setup, point, header, wide, job)
 
     seeds = [s for s in seeds if s is not None] or [WIDE_SHARE * wide]

@@ -248,10 +248,28 @@ def test_start_state_is_retried_at_ngspice_own_reltol(flop, monkeypatch):
     assert nodeset.splitlines()[1] == ".nodeset v(xdut.a)=0.25 v(xdut.b)=0.5"
 
 
-def test_start_state_that_fails_at_both_options_is_an_error(flop, monkeypatch):
-    monkeypatch.setattr(run, "run_single", _start_fails_at((pw.PROBE_OPTIONS, "rshunt=1e11")))
-    with pytest.raises(TableError, match="E627"):
-        pw.start_nodeset(setup_of(flop, True), flop[1])
+def test_start_state_is_found_up_the_rshunt_ladder(flop, monkeypatch):
+    def fake(job, *args):
+        line = next(l for l in job.text.splitlines() if l.startswith(".options"))
+        if "abstol=1e-9" not in line.split():
+            raise RunError(f"E304 ngspice failed (Transient op failed) at '{line}'")
+        return {"file:start.raw": RAW}
+    monkeypatch.setattr(run, "run_single", fake)
+    nodeset = pw.start_nodeset(setup_of(flop, True), flop[1])
+    print(f"\n{nodeset}")
+    assert nodeset.splitlines()[0] == "* start state at rshunt 1e12 abstol=1e-9: at rshunt 1e11 it found no operating point"
+    assert nodeset.splitlines()[1] == ".nodeset v(xdut.a)=0.25 v(xdut.b)=0.5"
+
+
+def test_start_state_that_fails_every_way_is_left_out(flop, monkeypatch):
+    ran = []
+    monkeypatch.setattr(run, "run_single", lambda job, *args: ran.append(job.text) or (_ for _ in ()).throw(
+        RunError("E304 ngspice failed (Transient op failed)")))
+    assert pw.start_nodeset(setup_of(flop, True), flop[1]) == pw.NO_START
+    options = [next(l for l in text.splitlines() if l.startswith(".options")) for text in ran]
+    print("\n" + "\n".join(options))
+    assert options == [f".options klu rshunt=1e11 {pw.PROBE_OPTIONS}", ".options klu rshunt=1e11 ",
+                       f".options klu rshunt=1e12 {pw.PROBE_OPTIONS}", f".options klu rshunt=1e12 abstol=1e-9 {pw.PROBE_OPTIONS}"]
 
 
 def test_wide_pulse_run_that_stops_ngspice_is_retried_at_its_own_reltol(flop, monkeypatch):

@@ -122,9 +122,9 @@ def test_the_relaxed_run_of_an_se_probe_holds_se_at_its_new_level(monkeypatch):
     assert "vside_d side_d 0 0.0\nvside_se side_se 0 0.0\nvside_si side_si 0 0.7" in decks[0]
 
 
-@pytest.mark.parametrize("stops", [1, 2, 3, 4])
+@pytest.mark.parametrize("stops", [1, 2, 3, 4, 5])
 def test_a_probe_that_ngspice_stops_runs_again_without_its_start_then_at_other_options(monkeypatch, stops):
-    # Each retry in turn: without the start state, at abstol 1e-9, with Gear, at the retry rshunt
+    # Each retry in turn: without the start state, at abstol 1e-9, with Gear, up the rshunt ladder
     ps = setup_of("D", "(!SE * SI)", "hold_rising", True)
     ran = []
 
@@ -143,7 +143,8 @@ def test_a_probe_that_ngspice_stops_runs_again_without_its_start_then_at_other_o
     assert options[0] == options[1] == ".options klu rshunt=1e11 reltol=3e-3"
     assert options[2:] == [".options klu rshunt=1e11 reltol=3e-3 abstol=1e-9",
                            ".options klu rshunt=1e11 reltol=3e-3 method=gear",
-                           ".options klu rshunt=1e12 reltol=3e-3"][:stops - 1]
+                           ".options klu rshunt=1e12 reltol=3e-3",
+                           ".options klu rshunt=1e12 abstol=1e-9 reltol=3e-3"][:stops - 1]
 
 
 def test_a_probe_that_ngspice_stops_every_way_raises(monkeypatch):
@@ -152,11 +153,11 @@ def test_a_probe_that_ngspice_stops_every_way_raises(monkeypatch):
     monkeypatch.setattr(flop, "start_nodeset", lambda ps, point: "START")
     monkeypatch.setattr(flop.run, "run_single",
                         lambda job: ran.append(job) or (_ for _ in ()).throw(RunError(f"E304 stopped {len(ran)}")))
-    with pytest.raises(RunError, match="E304 stopped 5"):
+    with pytest.raises(RunError, match="E304 stopped 6"):
         flop.run_probe(ps, bare_point(), kit.read_header("SEQ"), 10.0, 50.0, 20.0)
 
 
-@pytest.mark.parametrize("stops, rshunt", [(0, "1e11"), (1, "1e12")])
+@pytest.mark.parametrize("stops, rshunt", [(0, "1e11"), (1, "1e12"), (2, "1e12 abstol=1e-9")])
 def test_a_start_state_that_ngspice_stops_is_found_at_the_retry_rshunt(monkeypatch, stops, rshunt):
     ran = []
 
@@ -171,15 +172,15 @@ def test_a_start_state_that_ngspice_stops_is_found_at_the_retry_rshunt(monkeypat
     assert f".options klu rshunt={rshunt} reltol=3e-3" in ran[-1]
 
 
-def test_a_start_state_that_ngspice_stops_both_ways_is_left_out(monkeypatch):
+def test_a_start_state_that_ngspice_stops_every_way_is_left_out(monkeypatch):
     monkeypatch.setattr(characterise, "nodeset_of",
                         lambda *a: (_ for _ in ()).throw(RunError("E304 ngspice failed (Transient op failed)")))
     ps = setup_of("D", "(!SE * SI)", "hold_rising", True)
     assert flop.start_nodeset(ps, bare_point()) == characterise.NO_START
 
 
-@pytest.mark.parametrize("stops", [0, 1])
-def test_a_clock_to_q_deck_that_ngspice_stops_runs_at_the_retry_rshunt(monkeypatch, stops):
+@pytest.mark.parametrize("stops, rshunt", [(0, "1e11"), (1, "1e12"), (2, "1e12 abstol=1e-9")])
+def test_a_clock_to_q_deck_that_ngspice_stops_runs_up_the_rshunt_ladder(monkeypatch, stops, rshunt):
     spec = kit.cell_spec(SCAN)
     ran = []
 
@@ -191,7 +192,7 @@ def test_a_clock_to_q_deck_that_ngspice_stops_runs_at_the_retry_rshunt(monkeypat
     monkeypatch.setattr(characterise.run, "run_single", stop_first)
     characterise.run_clock_arc(lambda shunt: characterise.clock_arc_deck(
         spec, spec.arcs[0], bare_point(), kit.read_header("SEQ"), 1, 20.0, 0.72, start="START", rshunt=shunt))
-    assert len(ran) == stops + 1 and ".options klu rshunt=" + ("1e12" if stops else "1e11") + "\n" in ran[-1]
+    assert len(ran) == stops + 1 and f".options klu rshunt={rshunt}\n" in ran[-1]
 
 
 def test_the_scan_flop_has_a_second_capacitance_state_for_se_and_si():

@@ -9,7 +9,7 @@
 .temp ${temp_c}
 * rshunt 1e11 (10 pA at 1 V a node) lets the operating point converge where DFFHQNx1's latches leave
 * a node floating (dv50_vw600, dv50_vw650); at dv25_vw500 it moves a clock-to-Q of 131.228 ps by 0.021 ps
-.options klu rshunt=1e11 ${probe_options}
+.options klu rshunt=${rshunt} ${probe_options}
 vdd vdd 0 ${vdd}
 vss vss 0 ${vss}
 vclk clk 0 pwl(${clock_pwl})

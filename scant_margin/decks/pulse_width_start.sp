@@ -7,7 +7,7 @@
 * the grid point's temperature (the kit's 25 C); KLU is several times faster than SPARSE on these netlists
 .temp ${temp_c}
 * the deck's own options: rshunt 1e11 lets the operating point of DFFHQNx1's latches converge
-.options klu rshunt=1e11 ${options}
+.options klu rshunt=${rshunt} ${options}
 vdd vdd 0 ${vdd}
 vss vss 0 ${vss}
 vclk clk 0 ${clock_level}
