@@ -182,6 +182,12 @@ def run_one(job: Job, folder: Path) -> dict:
         return _run_or_read(job, folder, key)
 
 
+# Runs that ngspice stopped in this process, by cache key: the same deck stops the same way, so it is not
+# simulated again (a start state that fails at its first rshunt is asked by every probe of its entry).
+# They are never cached on disk: a new process runs them again.
+_STOPPED: dict = {}
+
+
 def _run_or_read(job: Job, folder: Path, key: str) -> dict:
     cached = _cache_path(key)
     with _STATS_LOCK:
@@ -194,8 +200,14 @@ def _run_or_read(job: Job, folder: Path, key: str) -> dict:
         if _valid(result, job):
             return result
         # Run again an entry that lacks a measure or holds a non-finite one
+    if key in _STOPPED:
+        raise RunError(f"{_STOPPED[key]} (stopped the same way earlier in this process, not simulated again)")
     t0 = time.perf_counter()
-    result = _run_in(folder, job, key)
+    try:
+        result = _run_in(folder, job, key)
+    except RunError as exc:
+        _STOPPED[key] = str(exc)
+        raise
     with _STATS_LOCK:
         STATS["simulated"] += 1
         STATS["seconds"] += time.perf_counter() - t0

@@ -25,9 +25,11 @@ meas tran never_reached trig v(in) val=0.5 rise=1 targ v(out) val=2 rise=1
 
 @pytest.fixture
 def fresh_cache(tmp_path, monkeypatch):
-    """A cache and a failed-run folder of the test's own, so every run here calls ngspice."""
+    """A cache, a failed-run folder and a memo of stopped runs of the test's own, so every run here calls
+    ngspice."""
     monkeypatch.setattr(run, "CACHE", tmp_path / "cache")
     monkeypatch.setattr(run, "FAILED", tmp_path / "failed")
+    monkeypatch.setattr(run, "_STOPPED", {})
     return tmp_path
 
 
@@ -97,6 +99,26 @@ def test_failed_run_is_not_cached(fresh_cache):
     with pytest.raises(ScantError):
         run.run_jobs([job], n_workers=1, runs_dir=fresh_cache / "runs")
     assert not list((fresh_cache / "cache").glob("*/*.json"))
+
+
+def test_a_run_that_ngspice_stopped_is_not_simulated_again_in_the_same_process(fresh_cache, monkeypatch):
+    deck = RC_DECK.replace("c1 out 0", "xbad out 0 NOKIT_CAP\nc1 out 0")
+    job = run.Job("unknown_subckt", deck, ("rc_delay",))
+    simulated = []
+    real = run._run_in
+    monkeypatch.setattr(run, "_run_in", lambda *a: simulated.append(a[1].deck) or real(*a))
+    messages = []
+    for _ in range(2):
+        with pytest.raises(RunError) as info:
+            run.run_single(job, runs_dir=fresh_cache / "runs")
+        messages.append(str(info.value))
+    print("\n" + "\n".join(messages))
+    assert simulated == ["unknown_subckt"]
+    assert messages[1].startswith(messages[0]) and "not simulated again" in messages[1]
+    # Simulate a deck that differs by one character
+    with pytest.raises(RunError):
+        run.run_single(run.Job("unknown_subckt", deck + "\n", ("rc_delay",)), runs_dir=fresh_cache / "runs")
+    assert len(simulated) == 2
 
 
 def test_jobs_return_in_job_order_over_two_workers(fresh_cache):
