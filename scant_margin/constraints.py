@@ -299,6 +299,27 @@ class Seeder:
         return [previous + step * ratio, previous]
 
 
+@dataclass
+class StateSeeder(Seeder):
+    """Seeds of a when state's table from the other state's table of the same check at this point
+    (`table`, `point`), moved by the difference between the two states at the point that `own` seeds
+    from (`other_there`: the other state's table there)."""
+
+    own: Seeder | None = None
+    other_there: dict | None = None
+
+    def seeds(self, ps: ProbeSetup, here: Point, kind: str, clk_slews, j: int, previous,
+              before: float | None = None) -> list:
+        other_here = self.value(kind, ps.data_slew_ps, clk_slews[j])
+        own_there = self.own.value(kind, ps.data_slew_ps, clk_slews[j]) if self.own else None
+        if other_here is None:
+            return self.own.seeds(ps, here, kind, clk_slews, j, previous, before) if self.own else []
+        if own_there is None or not self.other_there:
+            return [other_here]
+        other_there = Seeder(self.other_there, None).value(kind, ps.data_slew_ps, clk_slews[j])
+        return [other_here + (own_there - other_there) * self.own.ratio(ps, here)]
+
+
 def extrapolated(previous: float | None, before: float | None) -> list:
     """Seeds from a row's two entries before, on an index that doubles at each step: the line through
     them, then the previous entry. At DFFHQNx1's dv0_vw700 that seed was 1.7 ps off at the median and
@@ -397,7 +418,7 @@ def constraints_at(spec: kit.CellSpec, point: Point, header: kit.Header, index: 
     """Constraint tables at a grid point: those searched during refinement on the same index, else
     new searches seeded from the nearest grid point built. The checks are searched side by side."""
 
-    def one(job) -> dict:
+    def one(job, other: dict | None = None) -> dict:
         con, timing_type, when = job
         key = constraint_key(con, timing_type, when)
         x1, x2, misses = indexed(index, key, spec.name)
@@ -408,11 +429,18 @@ def constraints_at(spec: kit.CellSpec, point: Point, header: kit.Header, index: 
         else:
             # Seed from this point's refinement tables, else from the nearest point built
             known = {c.name: _built_constraint(spec.name, c.name, key) for c in aging.grid_points()}
+            corner = None
             if stored:
                 seeder = Seeder(stored, point, header)
             else:
                 corner, table = nearest_built(spec.name, point.corner, known)
                 seeder = Seeder(table, point_for(spec.name, corner) if corner else None, header)
+
+            # Seed a second when state from the first at this point, moved by their difference there
+            if other is not None and not stored:
+                other_key = constraint_key(con, timing_type, other["when"])
+                seeder = StateSeeder(other, point, header, seeder if corner else None,
+                                     _built_constraint(spec.name, corner, other_key) if corner else None)
             slopes: dict = {}
             found = constraint_tables(spec, con, timing_type, point, header, x1, x2,
                                       constraint_load(spec.name), seeder, memo_from(stored, spec.name, point),
@@ -431,9 +459,18 @@ def constraints_at(spec: kit.CellSpec, point: Point, header: kit.Header, index: 
             found["when"], found["sdf_cond"] = when, sdf_cond(when)
         return found
 
-    jobs = checks(spec)
-    with ThreadPoolExecutor(max_workers=max(1, len(jobs))) as pool:
-        return list(pool.map(one, jobs))
+    # Search the when states of one pin and check in turn, each after the one before
+    def states_in_turn(group: list) -> list:
+        found: list = []
+        for job in group:
+            found.append(one(job, found[-1] if found and job[2] else None))
+        return found
+
+    groups: dict = {}
+    for job in checks(spec):
+        groups.setdefault((job[0].pin, job[1]), []).append(job)
+    with ThreadPoolExecutor(max_workers=max(1, len(groups))) as pool:
+        return [found for group in pool.map(states_in_turn, groups.values()) for found in group]
 
 
 def _built_constraint(cell: str, corner: str, key: str) -> dict | None:

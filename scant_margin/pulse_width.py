@@ -404,9 +404,8 @@ def wide_clock_to_q(setup: PulseSetup, point: Point, header: kit.Header, start: 
     return float(result["clk_to_q"]) * 1e12
 
 
-def search_entry(setup: PulseSetup, point: Point, header: kit.Header, seeds: list,
-                 slope: float | None = None) -> search.SearchResult:
-    """The narrowest pulse (0.1 ps) that captures with clock-to-Q pushed out by at most 10%."""
+def prober(setup: PulseSetup, point: Point, header: kit.Header):
+    """(probe of a width, wide clock-to-Q) of one state at a grid point."""
     start = start_nodeset(setup, point)
     wide = wide_clock_to_q(setup, point, header, start)
 
@@ -414,7 +413,19 @@ def search_entry(setup: PulseSetup, point: Point, header: kit.Header, seeds: lis
         job, result = run_ladder(lambda options, other, rshunt: pulse_deck(setup, point, header, width, wide,
                                                                            other or start, options, rshunt))
         return read_probe(result, setup, point, header, wide, job)
+    return probe, wide
 
+
+def passes_at(setup: PulseSetup, point: Point, header: kit.Header, width_ps: float) -> bool:
+    """Whether one probe of `width_ps` captures within the push-out."""
+    probe, _ = prober(setup, point, header)
+    return probe(width_ps).passes(search.PUSH_OUT)
+
+
+def search_entry(setup: PulseSetup, point: Point, header: kit.Header, seeds: list,
+                 slope: float | None = None) -> search.SearchResult:
+    """The narrowest pulse (0.1 ps) that captures with clock-to-Q pushed out by at most 10%."""
+    probe, wide = prober(setup, point, header)
     seeds = [s for s in seeds if s is not None] or [WIDE_SHARE * wide]
     try:
         result = search.find_margin(probe, seeds, slope=slope)
@@ -425,19 +436,36 @@ def search_entry(setup: PulseSetup, point: Point, header: kit.Header, seeds: lis
 
 
 def widest_entry(spec: kit.CellSpec, group: ShippedPulseGroup, high: bool, slew_ps: float, point: Point,
-                 header: kit.Header, seeds: list, slope: float | None = None) -> search.SearchResult:
-    """The entry of a when state: the widest of its states' narrowest pulses, with the runs of all its
-    searches; a flop with D alone has one state."""
+                 header: kit.Header, seeds: list, slope: float | None = None,
+                 first: int = 0) -> tuple[search.SearchResult, int]:
+    """(result, state) of a when state's entry: the widest of its states' narrowest pulses, with the runs
+    of all its probes, and which state it is; a flop with D alone has one state.
+
+    The state `first` is searched first. Each other state is probed once at its width: one that passes
+    there is no wider, and only one that fails is searched, from that width."""
     states = group.states(spec)
     group_when = group.when if states[0][1] else ""
     setups = [PulseSetup(spec, output_pin(spec), high, data, slew_ps, constraint_load(spec.name), side, group_when)
               for data, side in states]
-    if len(setups) == 1:
-        return search_entry(setups[0], point, header, seeds, slope)
-    with ThreadPoolExecutor(max_workers=len(setups)) as pool:
-        found = list(pool.map(lambda setup: search_entry(setup, point, header, seeds, slope), setups))
-    widest = max(found, key=lambda r: r.margin_ps)
-    return dataclasses.replace(widest, runs=sum(r.runs for r in found))
+    first = first if 0 <= first < len(setups) else 0
+    found = {first: search_entry(setups[first], point, header, seeds, slope)}
+    width = found[first].margin_ps
+
+    # Probe the other states at the first one's width
+    def other(k: int) -> search.SearchResult | None:
+        if passes_at(setups[k], point, header, width):
+            return None
+        return search_entry(setups[k], point, header, [width], slope)
+
+    others = [k for k in range(len(setups)) if k != first]
+    if others:
+        with ThreadPoolExecutor(max_workers=len(others)) as pool:
+            for k, result in zip(others, pool.map(other, others)):
+                if result is not None:
+                    found[k] = result
+    widest = max(found, key=lambda k: found[k].margin_ps)
+    runs = sum(r.runs for r in found.values()) + len(others) - (len(found) - 1)
+    return dataclasses.replace(found[widest], runs=runs), widest
 
 
 # ---------------------------------------------------------------- tables
@@ -507,12 +535,13 @@ def pulse_tables(spec: kit.CellSpec, point: Point, header: kit.Header, seeder: P
 
     def chain(job) -> list:
         group, high = job
-        out, previous, slope = [], None, None
+        out, previous, slope, state = [], None, None, 0
         for j, slew in enumerate(slews):
             data, side = group.states(spec)[0]
             setup = PulseSetup(spec, pin, high, data, slew, load, side, group.when if side else "")
-            result = widest_entry(spec, group, high, slew, point, header,
-                                  seeder.seeds(setup, point, slews, j, previous), slope)
+            # Search first the state that was widest at the clock slew before
+            result, state = widest_entry(spec, group, high, slew, point, header,
+                                         seeder.seeds(setup, point, slews, j, previous), slope, state)
             previous, slope = result.margin_ps, result.slope or slope
             out.append((result.margin_ps, result.slope, result.runs + 1))
         with _PROGRESS_LOCK:

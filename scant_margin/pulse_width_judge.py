@@ -105,8 +105,8 @@ def direct_row(entry: PulseEntry, cell: str, corner: str, point: Point, header: 
                                         [entry.value_ps], entry.slope)
     else:
         group = ShippedPulseGroup(spec.clocked.clock, spec.clocked.clock, entry.when, entry.when, "")
-        found = pulse_width.widest_entry(spec, group, entry.kind == KIND[True], entry.clock_slew_ps, point, header,
-                                         [entry.value_ps], entry.slope)
+        found, _ = pulse_width.widest_entry(spec, group, entry.kind == KIND[True], entry.clock_slew_ps, point,
+                                            header, [entry.value_ps], entry.slope)
     return {"cell": cell, "corner": corner, "timing_type": TIMING_TYPE, "table": entry.kind, "i": entry.i,
             "j": entry.j, "data_slew_ps": float("nan"), "clock_slew_ps": entry.clock_slew_ps,
             "table_ps": entry.value_ps, "direct_ps": found.margin_ps, "error_ps": entry.value_ps - found.margin_ps,

@@ -228,15 +228,25 @@ def test_a_pulse_group_whose_states_store_both_levels_fails():
         mixed.states(kit.cell_spec(SCAN))
 
 
-@pytest.mark.parametrize("order", [0, 1])
-def test_a_pulse_entry_takes_its_widest_state_in_either_order(monkeypatch, order):
+@pytest.mark.parametrize("order, first, searched, runs", [(0, 0, [0, 1, 3], 19), (1, 0, [0], 9), (0, 1, [1], 9),
+                                                          (1, 3, [3, 0, 1, 2], 24)])
+def test_a_pulse_entry_takes_its_widest_state_in_either_order(monkeypatch, order, first, searched, runs):
+    # Each state's narrowest pulse; a search takes 6 runs, a state probed once at the first one's width 1
     spec = kit.cell_spec(SCAN)
     group = pulse_width.shipped_groups(SCAN)[0]
     widths = [40.0, 41.5, 39.0, 40.5] if order == 0 else [41.5, 40.0, 40.5, 39.0]
-    states = [side for _, side in group.states(spec)]
+    states = group.states(spec)
+    seen = []
 
     def fake(setup, point, header, seeds, slope=None):
-        return search.SearchResult(widths[states.index(setup.side)], (0, 0), 6, 10)
+        k = states.index((setup.data, setup.side))
+        seen.append((k, list(seeds)))
+        return search.SearchResult(widths[k], (0, 0), 6, 10)
     monkeypatch.setattr(pulse_width, "search_entry", fake)
-    found = pulse_width.widest_entry(spec, group, True, 20.0, bare_point(), kit.read_header("SEQ"), [])
-    assert found.margin_ps == 41.5 and found.runs == 24
+    monkeypatch.setattr(pulse_width, "passes_at", lambda setup, point, header, width: widths[states.index((setup.data, setup.side))] <= width)
+    found, state = pulse_width.widest_entry(spec, group, True, 20.0, bare_point(), kit.read_header("SEQ"), [30.0],
+                                            first=first)
+    print(f"\nsearched {seen}, widest {found.margin_ps} ps in state {state}, {found.runs} runs")
+    assert found.margin_ps == 41.5 and state == widths.index(41.5) and found.runs == runs
+    assert sorted(k for k, _ in seen) == sorted(searched) and seen[0] == (first, [30.0])
+    assert all(seeds == [widths[first]] for _, seeds in seen[1:])

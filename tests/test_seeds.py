@@ -102,3 +102,53 @@ def test_without_another_point_a_rows_first_entry_is_seeded_from_the_row_above(m
     assert seen[(False, 2, 0)] == ([20.0, 10.0], pytest.approx(-0.21))
     assert seen[(True, 2, 1)][0] == [20.5]  # later entries take the entries before in their own row
     assert seen[(True, 2, 2)][0] == [22.5, 21.5]
+
+
+OTHER_HERE = {"index_1": [5.0, 40.0], "index_2": CLOCK_SLEWS, "when": "(!SE * !SI)",
+              "tables": {"rise_constraint": [[30.0, 33.0, 37.0], [41.0, 46.0, 52.0]]}}
+OTHER_THERE = {"index_1": [5.0, 40.0], "index_2": CLOCK_SLEWS,
+               "tables": {"rise_constraint": [[11.0, 14.0, 18.0], [24.0, 28.0, 33.0]]}}
+
+
+def test_a_second_when_state_is_seeded_from_the_first_moved_by_their_difference_there(ratio_1p5):
+    # Here the other state is 46 ps at [1][1]; there this state is 23 and the other 28: 46 + (23 - 28) * 1.5
+    seeder = constraints.StateSeeder(OTHER_HERE, HERE, "header", constraints.Seeder(THERE, THERE_POINT, "header"),
+                                     OTHER_THERE)
+    assert seeder.seeds(_setup(40.0), HERE, "rise_constraint", CLOCK_SLEWS, 1, 99.0) == [pytest.approx(38.5)]
+    # Off the index: data slew 22.5 ps, halfway, at the last clock slew: (37 + 52) / 2 + ((15 + 27) / 2 - (18 + 33) / 2) * 1.5
+    assert seeder.seeds(_setup(22.5), HERE, "rise_constraint", CLOCK_SLEWS, 2, None) == [pytest.approx(37.75)]
+
+
+def test_a_second_when_state_with_no_point_there_is_seeded_from_the_first():
+    seeder = constraints.StateSeeder(OTHER_HERE, HERE, "header", None, None)
+    assert seeder.seeds(_setup(5.0), HERE, "rise_constraint", CLOCK_SLEWS, 0, None) == [30.0]
+    assert seeder.seeds(_setup(5.0), HERE, "rise_constraint", CLOCK_SLEWS, 2, 36.0, 32.0) == [37.0]
+
+
+def test_the_scan_flops_when_states_are_searched_in_turn(monkeypatch, tmp_path):
+    # a fake table search that records its seeder and returns tables that name the check and state
+    scan = "SDFHx1_ASAP7_75t_R"
+    spec = kit.cell_spec(scan)
+    seen = []
+    monkeypatch.setattr(constraints, "CELLS_DIR", tmp_path / "cells")
+    monkeypatch.setattr(constraints, "INDEX_DIR", tmp_path / "index")
+    monkeypatch.setattr(constraints, "constraint_fingerprint", lambda cell: "fp")
+
+    def fake(spec, con, timing_type, point, header, x1, x2, load, seeder, memo, slopes, when):
+        seen.append((con.pin, timing_type, when, seeder))
+        value = float(len(seen))
+        return {k: constraints.np.full((len(x1), len(x2)), value) for k in ("rise_constraint", "fall_constraint")}
+    monkeypatch.setattr(constraints, "constraint_tables", fake)
+    index = constraints.shipped_constraint_index(scan, ["dv0_vw700"])
+    found = constraints.constraints_at(spec, HERE, None, index)
+    assert [(f["pin"], f["timing_type"], f["when"]) for f in found] == \
+        [(con.pin, t, w) for con, t, w in constraints.checks(spec)]
+    for pin, timing_type, when, seeder in seen:
+        first = when == next(c.whens[0] for c in spec.constraints if c.pin == pin)
+        print(f"{pin} {timing_type} {when}: {type(seeder).__name__}")
+        if first:
+            assert type(seeder) is constraints.Seeder
+        else:
+            other = next(f for f in found if (f["pin"], f["timing_type"]) == (pin, timing_type) and f["when"] != when)
+            assert type(seeder) is constraints.StateSeeder and seeder.table is other
+            assert seeder.table["tables"]["rise_constraint"][0][0] < seen.index((pin, timing_type, when, seeder)) + 1
