@@ -10,7 +10,8 @@ from .characterise import (RSHUNT, SHUNT_LADDER, T_START_PS, Point, captured_out
                            port_nodes, pwl_edge, pwl_text, run_clock_arc, side_sources, start_state_deck,
                            start_state_nodeset, storage_lines)
 from .errors import RunError, TableError
-from .probes import (NO_START, PROBE_MAX_STEP_PS, PROBE_OPTIONS, PROBE_RETRIES, RELAXED_MARGIN_PS, SETTLED_PCT,
+from .probes import (NO_START, PROBE_MAX_STEP_PS, PROBE_OPTIONS, PROBE_RETRIES, RELAXED_MARGIN_PS, RETRY_STEP_PS,
+                     SETTLED_PCT, probe_options,
                      ProbeSetup, threshold_time)
 
 def _probe_nodes(ps: ProbeSetup, point: Point) -> tuple[dict, str]:
@@ -43,7 +44,7 @@ def start_nodeset(ps: ProbeSetup, point: Point) -> str:
 
 def probe_deck(ps: ProbeSetup, point: Point, header: kit.Header, margin_ps: float,
                relaxed_ps: float, relaxed_transition_ps: float, start: str | None = None,
-               options: str = PROBE_OPTIONS, rshunt: str = RSHUNT) -> run.Job:
+               options: str = PROBE_OPTIONS, rshunt: str = RSHUNT, step_ps: float = PROBE_MAX_STEP_PS) -> run.Job:
     """Constraint probe: the data edge `margin_ps` on the relaxed side of the clock (50% points).
     `start` is the .nodeset of its starting state (default: from its start deck)."""
     clocked, sup, pct = ps.spec.clocked, point.supplies, header.pct
@@ -73,7 +74,7 @@ def probe_deck(ps: ProbeSetup, point: Point, header: kit.Header, margin_ps: floa
         data_pwl=pwl_text([(0.0, data[0][1])] + data), ports=port_nodes(ps.spec.name, nodes),
         load_ff=f"{ps.load_ff:g}", storage=storage,
         start=start_nodeset(ps, point) if start is None else start,
-        tstep_ps=f"{PROBE_MAX_STEP_PS:g}", probe_options=options,
+        tstep_ps=f"{step_ps:g}", probe_options=options,
         t_end_ps=f"{t_end:.6g}", out_edge=out_key, stop_cmp=">" if q_new else "<",
         v_settled=f"{sup.level(SETTLED_PCT if q_new else 100.0 - SETTLED_PCT):.6g}",
         v_in=f"{sup.level(pct[f'input_threshold_pct_{in_key}']):.6g}",
@@ -87,10 +88,12 @@ def probe_deck(ps: ProbeSetup, point: Point, header: kit.Header, margin_ps: floa
 def run_probe(ps: ProbeSetup, point: Point, header: kit.Header, margin_ps: float, relaxed_ps: float,
               relaxed_transition_ps: float, deck: str = "constraint_probe") -> tuple[run.Job, dict]:
     """Run a probe from its start state, and where ngspice stops it, without its start at each of the
-    retry options in turn; a probe that fails every way raises, never reads as a miss."""
-    def job_from(start: str | None, options: str = PROBE_OPTIONS, rshunt: str = RSHUNT) -> run.Job:
+    retry options in turn, then up the rshunt ladder, then at the retry step; a probe that fails every
+    way raises, never reads as a miss."""
+    def job_from(start: str | None, options: str = PROBE_OPTIONS, rshunt: str = RSHUNT,
+                 step_ps: float = PROBE_MAX_STEP_PS) -> run.Job:
         job = probe_deck(ps, point, header, margin_ps, relaxed_ps, relaxed_transition_ps, start=start,
-                         options=options, rshunt=rshunt)
+                         options=options, rshunt=rshunt, step_ps=step_ps)
         return dataclasses.replace(job, deck=deck)
 
     try:
@@ -98,11 +101,12 @@ def run_probe(ps: ProbeSetup, point: Point, header: kit.Header, margin_ps: float
         return job, run.run_single(job)
     except RunError as exc:
         stopped = exc
-    retries = [(f"{PROBE_OPTIONS} {extra}".strip(), RSHUNT) for extra in PROBE_RETRIES] \
-        + [(PROBE_OPTIONS, rshunt) for rshunt in SHUNT_LADDER[1:]]
-    for options, rshunt in retries:
+    retries = [(probe_options(extra), RSHUNT, PROBE_MAX_STEP_PS) for extra in PROBE_RETRIES] \
+        + [(PROBE_OPTIONS, rshunt, PROBE_MAX_STEP_PS) for rshunt in SHUNT_LADDER[1:]] \
+        + [(PROBE_OPTIONS, RSHUNT, RETRY_STEP_PS)]
+    for options, rshunt, step_ps in retries:
         try:
-            job = job_from(NO_START, options, rshunt)
+            job = job_from(NO_START, options, rshunt, step_ps)
             return job, run.run_single(job)
         except RunError as exc:
             stopped = exc

@@ -19,8 +19,17 @@ def threshold_time(header: kit.Header, slew_ps: float, pct: float, rising: bool)
 
 
 # A probe decides capture and a push-out against 10%: reltol 3e-3 moves a DFFHQNx1 clock-to-Q at
-# dv50_vw500 by 0.03 ps (0.016%) and takes 0.35 s where 1e-3 takes 0.57 s.
-PROBE_OPTIONS = "reltol=3e-3"
+# dv50_vw500 by 0.03 ps (0.016%) and takes 0.35 s where 1e-3 takes 0.57 s. abstol 1e-10 (ngspice's is
+# 1e-12 A) ends the Newton iterations that a third of SDFHx1's probes spend on pA currents: 24 probes at
+# dv0_vw700 (every check and data edge) took 11,549 iterations and 3.8 s against 20,270 and 6.6 s, and
+# their clock-to-Q moved by 0.0017 ps at most. DFFHQNx1 needs no such iterations: its 196 entries at
+# dv50_vw500 moved by 0.151 ps at most (median 0.007 ps), as a search's end does within its 0.1 ps.
+PROBE_OPTIONS = "reltol=3e-3 abstol=1e-10"
+
+
+def probe_options(extra: str = "") -> str:
+    """The probes' options with `extra` first: of two values of one option ngspice takes the first."""
+    return f"{extra} {PROBE_OPTIONS}".strip()
 
 
 # A flop probe or pulse that ngspice stops runs again without its start state's .nodeset, then also at
@@ -32,6 +41,10 @@ PROBE_OPTIONS = "reltol=3e-3"
 # with Gear (not at abstol 1e-9), and a pulse-width probe stopped 0.014 ps into the run at node n_m2_g
 # with its .nodeset
 PROBE_RETRIES = ("", "abstol=1e-9", "method=gear")
+# The largest step of a probe's last retry: at dv0_vw700 an SE setup probe of SDFHx1 falling with D high
+# (20 ps SE slew, 160 ps clock slew) stopped on a timestep too small at node n_m0_g at every rung above
+# and ran at a largest step of 2 ps and of 1 ps
+RETRY_STEP_PS = 1.0
 
 
 def probe_step(t_end_ps: float) -> float:

@@ -15,7 +15,8 @@ import numpy as np
 from . import aging, kit, run, search
 from .characterise import (CELLS_DIR, ROOT, RSHUNT, SHUNT_LADDER, T_START_PS, Point, captured_output, deck_template,
                            nodeset_of, point_for, port_nodes, pwl_edge, side_sources, storage_lines)
-from .probes import (NO_START, PROBE_OPTIONS, PROBE_RETRIES, add_tools, constraint_load, nearest_built, probe_step,
+from .probes import (NO_START, PROBE_OPTIONS, PROBE_RETRIES, RETRY_STEP_PS, add_tools, constraint_load, nearest_built,
+                     probe_options, probe_step,
                      reference_point, threshold_time)
 from .errors import RunError, TableError
 
@@ -298,7 +299,7 @@ def pulse_pwl_text(points) -> str:
 
 def pulse_deck(setup: PulseSetup, point: Point, header: kit.Header, width_ps: float,
                wide_ps: float | None, start: str | None = None, options: str = PROBE_OPTIONS,
-               rshunt: str = RSHUNT) -> run.Job:
+               rshunt: str = RSHUNT, step_ps: float | None = None) -> run.Job:
     """Pulse-width probe of `width_ps`; `wide_ps` is the wide pulse's clock-to-Q, which sets the stop
     time (None: the wide run itself); `start` is the .nodeset of its starting state."""
     clocked, sup, pct = setup.spec.clocked, point.supplies, header.pct
@@ -322,7 +323,7 @@ def pulse_deck(setup: PulseSetup, point: Point, header: kit.Header, width_ps: fl
         data_level=f"{sup.vdd if setup.data else sup.vss:.6g}", ports=port_nodes(setup.spec.name, _nodes(setup)),
         side_sources=_side_text(setup, sup), load_ff=f"{setup.load_ff:g}", storage=_storage(setup, sup),
         start=start_nodeset(setup, point) if start is None else start,
-        tstep_ps=f"{probe_step(t_end):g}", t_end_ps=f"{t_end:.6g}", t_run_ps=f"{t_end + 1.0:.6g}",
+        tstep_ps=f"{step_ps or probe_step(t_end):g}", t_end_ps=f"{t_end:.6g}", t_run_ps=f"{t_end + 1.0:.6g}",
         capture_edge=capture_key, out_edge=out_key,
         v_in=f"{sup.level(pct[f'input_threshold_pct_{capture_key}']):.6g}",
         v_out=f"{sup.level(pct[f'output_threshold_pct_{out_key}']):.6g}",
@@ -370,18 +371,18 @@ def run_retried(make_job) -> tuple[run.Job, dict]:
 
 
 def run_ladder(make_job) -> tuple[run.Job, dict]:
-    """Run the deck that `make_job(options, start, rshunt)` renders from its start state as `run_retried`
-    does, then without it at each of the probes' retry options in turn, then up the rshunt ladder; a
-    deck that fails every way raises."""
+    """Run the deck that `make_job(options, start, rshunt, step)` renders from its start state as
+    `run_retried` does, then without it at each of the probes' retry options in turn, then up the rshunt
+    ladder, then at the retry step (None: the deck's own); a deck that fails every way raises."""
     try:
-        return run_retried(lambda options: make_job(options, None, RSHUNT))
+        return run_retried(lambda options: make_job(options, None, RSHUNT, None))
     except RunError as exc:
         stopped = exc
-    retries = [(f"{PROBE_OPTIONS} {extra}".strip(), RSHUNT) for extra in PROBE_RETRIES] \
-        + [(PROBE_OPTIONS, rshunt) for rshunt in SHUNT_LADDER[1:]]
-    for options, rshunt in retries:
+    retries = [(probe_options(extra), RSHUNT, None) for extra in PROBE_RETRIES] \
+        + [(PROBE_OPTIONS, rshunt, None) for rshunt in SHUNT_LADDER[1:]] + [(PROBE_OPTIONS, RSHUNT, RETRY_STEP_PS)]
+    for options, rshunt, step_ps in retries:
         try:
-            job = make_job(options, NO_START, rshunt)
+            job = make_job(options, NO_START, rshunt, step_ps)
             return job, run.run_single(job)
         except RunError as exc:
             stopped = exc
@@ -393,8 +394,9 @@ def wide_clock_to_q(setup: PulseSetup, point: Point, header: kit.Header, start: 
     where = (f"{setup.spec.name} {setup.kind} when {setup.when} at clock slew {setup.clock_slew_ps:g} ps, "
              f"{point.corner}, deck 'wide_pulse'")
     try:
-        job, result = run_ladder(lambda options, other, rshunt: dataclasses.replace(
-            pulse_deck(setup, point, header, WIDE_PULSE_PS, None, other or start, options, rshunt), deck="wide_pulse"))
+        job, result = run_ladder(lambda options, other, rshunt, step: dataclasses.replace(
+            pulse_deck(setup, point, header, WIDE_PULSE_PS, None, other or start, options, rshunt, step),
+            deck="wide_pulse"))
     except RunError as exc:
         raise TableError(f"E590 the wide-pulse run of {where} failed: {exc}") from exc
     probe = read_probe(result, setup, point, header, 1.0, job)
@@ -410,8 +412,8 @@ def prober(setup: PulseSetup, point: Point, header: kit.Header):
     wide = wide_clock_to_q(setup, point, header, start)
 
     def probe(width: float) -> search.Probe:
-        job, result = run_ladder(lambda options, other, rshunt: pulse_deck(setup, point, header, width, wide,
-                                                                           other or start, options, rshunt))
+        job, result = run_ladder(lambda options, other, rshunt, step: pulse_deck(
+            setup, point, header, width, wide, other or start, options, rshunt, step))
         return read_probe(result, setup, point, header, wide, job)
     return probe, wide
 

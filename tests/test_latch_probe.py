@@ -261,9 +261,11 @@ def test_search_stops_on_a_probe_that_does_not_converge(latch, monkeypatch):
 
 
 def test_probe_whose_transient_stops_is_run_again_at_ngspice_own_reltol(latch, monkeypatch):
-    # At reltol 3e-3 this probe's transient stopped on a timestep too small at node n_m0_g, with its
-    # largest step 1/200 of its run (it runs through at 5 ps): take that step to make the run stop
+    # At reltol 3e-3 and ngspice's own abstol this probe's transient stopped on a timestep too small at
+    # node n_m0_g, with its largest step 1/200 of its run (it runs through at 5 ps, and at abstol 1e-10):
+    # take those options and that step to make the run stop
     _, point, header = latch
+    monkeypatch.setattr(latches.latch_probe_deck, "__defaults__", ("reltol=3e-3",))
     ps = probe_setup(HIGH, hold_type(HIGH), True, 20.0, 320.0)
     relaxed = constraints.relaxed_clock_to_q(ps, point, header)
     t_end = float(re.search(r"^\.tran \S+ (\S+)p$", latches.latch_probe_deck(

@@ -5,7 +5,7 @@ import json
 import sys
 from pathlib import Path
 
-from scant_margin import aging, characterise, constraints, flop, kit, latch, liberty, pulse_width
+from scant_margin import aging, characterise, constraints, flop, kit, latch, liberty, probes, pulse_width
 
 CASES = Path(__file__).resolve().parent / "cases"
 BEFORE = CASES / "renderings_before_layout"
@@ -200,7 +200,8 @@ def test_decks_of_the_cells_built_render_as_before():
     for cell in BUILT:
         assert set(now[cell]) == set(before[cell]), cell
         for name, text in now[cell].items():
-            assert text == before[cell][name], f"{cell} {name}"
+            # Take the probes' options as they are now: abstol 1e-10 joined reltol 3e-3 after these renderings
+            assert text == before[cell][name].replace("reltol=3e-3", probes.PROBE_OPTIONS), f"{cell} {name}"
 
 
 def test_library_of_the_cells_built_writes_as_before(tmp_path):

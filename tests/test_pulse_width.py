@@ -241,7 +241,7 @@ def test_start_state_found_at_the_probes_options_is_taken(flop, monkeypatch):
 
 
 def test_start_state_is_retried_at_ngspice_own_reltol(flop, monkeypatch):
-    monkeypatch.setattr(run, "run_single", _start_fails_at((pw.PROBE_OPTIONS,)))
+    monkeypatch.setattr(run, "run_single", _start_fails_at(("reltol=3e-3",)))
     nodeset = pw.start_nodeset(setup_of(flop, True), flop[1])
     print(f"\n{nodeset}")
     assert nodeset.splitlines()[0].startswith("* start state at ngspice's own reltol")
@@ -275,7 +275,7 @@ def test_start_state_that_fails_every_way_is_left_out(flop, monkeypatch):
 def test_wide_pulse_run_that_stops_ngspice_is_retried_at_its_own_reltol(flop, monkeypatch):
     def fake(job, *args):
         line = next(l for l in job.text.splitlines() if l.startswith(".options"))
-        if pw.PROBE_OPTIONS in line.split():
+        if "reltol=3e-3" in line.split():
             raise RunError(f"E304 ngspice failed (Timestep too small) at '{line}'")
         return {"q_final": 0.1, "clk_to_q": 123e-12}
     monkeypatch.setattr(run, "run_single", fake)
@@ -319,7 +319,7 @@ def _step_flop(failing_options: tuple):
 
 
 def test_probe_that_stops_ngspice_is_retried_at_its_own_reltol(flop, monkeypatch):
-    monkeypatch.setattr(run, "run_single", _step_flop((pw.PROBE_OPTIONS,)))
+    monkeypatch.setattr(run, "run_single", _step_flop(("reltol=3e-3",)))
     monkeypatch.setattr(pw, "start_nodeset", lambda setup, point: "START")
     found = pw.search_entry(setup_of(flop, True), flop[1], flop[2], [])
     edge = 37.34 + 5.0 * np.log(3.0)
@@ -327,7 +327,7 @@ def test_probe_that_stops_ngspice_is_retried_at_its_own_reltol(flop, monkeypatch
 
 
 def test_probe_that_stops_ngspice_at_both_options_is_an_error(flop, monkeypatch):
-    monkeypatch.setattr(run, "run_single", _step_flop((pw.PROBE_OPTIONS, "rshunt=1e11")))
+    monkeypatch.setattr(run, "run_single", _step_flop(("reltol=3e-3", "rshunt=1e11")))
     monkeypatch.setattr(pw, "start_nodeset", lambda setup, point: "START")
     with pytest.raises(RunError, match="E304"):
         pw.search_entry(setup_of(flop, True), flop[1], flop[2], [])
@@ -651,3 +651,23 @@ def test_characterise_without_pulse_width_says_so(tmp_path, monkeypatch, capsys)
     assert cli.main(["characterise", "--cells", FLOP, "--corners", "dv0_vw700", "--pulse-width", "no"]) == 0
     assert asked == [False]
     assert f"W713 {FLOP} dv0_vw700: min_pulse_width tables not searched (--pulse-width no)" in capsys.readouterr().out
+
+
+def test_probe_that_stops_ngspice_but_at_the_retry_step_runs_there(flop, monkeypatch):
+    # Every rung stops but the last, whose largest step is 1 ps
+    inner = _step_flop(())
+    ran = []
+
+    def fake(job, *args):
+        ran.append(job.text)
+        if job.deck == "pulse_width" and not re.search(r"^\.tran 1p ", job.text, re.M):
+            raise RunError("E304 ngspice failed (Timestep too small)")
+        return inner(job, *args)
+    monkeypatch.setattr(run, "run_single", fake)
+    monkeypatch.setattr(pw, "start_nodeset", lambda setup, point: "START")
+    job, result = pw.run_ladder(lambda options, other, rshunt, step: pw.pulse_deck(
+        setup_of(flop, True), flop[1], flop[2], 40.0, 100.0, other or "START", options, rshunt, step))
+    steps = [re.search(r"^\.tran (\S+) ", text, re.M).group(1) for text in ran]
+    print(f"\n{len(ran)} runs, largest steps {steps}")
+    assert len(ran) == 8 and steps[-1] == "1p" and len(set(steps[:-1])) == 1 and steps[0] != "1p"
+    assert result["q_final"] == 0.1 and pw.NO_START in job.text

@@ -122,9 +122,10 @@ def test_the_relaxed_run_of_an_se_probe_holds_se_at_its_new_level(monkeypatch):
     assert "vside_d side_d 0 0.0\nvside_se side_se 0 0.0\nvside_si side_si 0 0.7" in decks[0]
 
 
-@pytest.mark.parametrize("stops", [1, 2, 3, 4, 5])
+@pytest.mark.parametrize("stops", [1, 2, 3, 4, 5, 6])
 def test_a_probe_that_ngspice_stops_runs_again_without_its_start_then_at_other_options(monkeypatch, stops):
-    # Each retry in turn: without the start state, at abstol 1e-9, with Gear, up the rshunt ladder
+    # Each retry in turn: without the start state, at abstol 1e-9, with Gear, up the rshunt ladder, at
+    # the retry step
     ps = setup_of("D", "(!SE * SI)", "hold_rising", True)
     ran = []
 
@@ -138,13 +139,16 @@ def test_a_probe_that_ngspice_stops_runs_again_without_its_start_then_at_other_o
     job, _ = flop.run_probe(ps, bare_point(), kit.read_header("SEQ"), 10.0, 50.0, 20.0)
     assert len(ran) == stops + 1 and "\nSTART\n" in ran[0] and job.text == ran[-1] and job.deck == "constraint_probe"
     assert all(flop.NO_START in text and "START\n" not in text.replace(flop.NO_START, "") for text in ran[1:])
-    options = [re.search(r"^\.options .*$", text, re.M)[0] for text in ran]
+    options = [re.search(r"^\.options .*$", text, re.M)[0] + " " + re.search(r"^\.tran \S+", text, re.M)[0]
+               for text in ran]
     print("\n" + "\n".join(options))
-    assert options[0] == options[1] == ".options klu rshunt=1e11 reltol=3e-3"
-    assert options[2:] == [".options klu rshunt=1e11 reltol=3e-3 abstol=1e-9",
-                           ".options klu rshunt=1e11 reltol=3e-3 method=gear",
-                           ".options klu rshunt=1e12 reltol=3e-3",
-                           ".options klu rshunt=1e12 abstol=1e-9 reltol=3e-3"][:stops - 1]
+    assert options[0] == options[1] == ".options klu rshunt=1e11 reltol=3e-3 abstol=1e-10 .tran 5p"
+    # ngspice takes the first of two values of an option, so a retry's abstol comes first
+    assert options[2:] == [".options klu rshunt=1e11 abstol=1e-9 reltol=3e-3 abstol=1e-10 .tran 5p",
+                           ".options klu rshunt=1e11 method=gear reltol=3e-3 abstol=1e-10 .tran 5p",
+                           ".options klu rshunt=1e12 reltol=3e-3 abstol=1e-10 .tran 5p",
+                           ".options klu rshunt=1e12 abstol=1e-9 reltol=3e-3 abstol=1e-10 .tran 5p",
+                           ".options klu rshunt=1e11 reltol=3e-3 abstol=1e-10 .tran 1p"][:stops - 1]
 
 
 def test_a_probe_that_ngspice_stops_every_way_raises(monkeypatch):
@@ -153,7 +157,7 @@ def test_a_probe_that_ngspice_stops_every_way_raises(monkeypatch):
     monkeypatch.setattr(flop, "start_nodeset", lambda ps, point: "START")
     monkeypatch.setattr(flop.run, "run_single",
                         lambda job: ran.append(job) or (_ for _ in ()).throw(RunError(f"E304 stopped {len(ran)}")))
-    with pytest.raises(RunError, match="E304 stopped 6"):
+    with pytest.raises(RunError, match="E304 stopped 7"):
         flop.run_probe(ps, bare_point(), kit.read_header("SEQ"), 10.0, 50.0, 20.0)
 
 
@@ -169,7 +173,7 @@ def test_a_start_state_that_ngspice_stops_is_found_at_the_retry_rshunt(monkeypat
     monkeypatch.setattr(characterise, "nodeset_of", stop_first)
     ps = setup_of("D", "(!SE * SI)", "hold_rising", True)
     assert flop.start_nodeset(ps, bare_point()) == "NODESET"
-    assert f".options klu rshunt={rshunt} reltol=3e-3" in ran[-1]
+    assert f".options klu rshunt={rshunt} reltol=3e-3 abstol=1e-10" in ran[-1]
 
 
 def test_a_start_state_that_ngspice_stops_every_way_is_left_out(monkeypatch):
