@@ -6,13 +6,12 @@ import dataclasses
 import numpy as np
 
 from . import kit, run, search
-from .characterise import (RSHUNT, SHUNT_LADDER, T_START_PS, Point, captured_output, clock_arc_deck, deck_template,
+from .characterise import (RSHUNT, T_START_PS, Point, captured_output, clock_arc_deck, deck_template,
                            port_nodes, pwl_edge, pwl_text, run_clock_arc, side_sources, start_state_deck,
                            start_state_nodeset, storage_lines)
 from .errors import RunError, TableError
-from .probes import (NO_START, PROBE_MAX_STEP_PS, PROBE_OPTIONS, PROBE_RETRIES, RELAXED_MARGIN_PS, RETRY_STEP_PS,
-                     SETTLED_PCT, probe_options,
-                     ProbeSetup, threshold_time)
+from .probes import (NO_START, PROBE_MAX_STEP_PS, PROBE_OPTIONS, RELAXED_MARGIN_PS, SETTLED_PCT, ProbeSetup,
+                     run_retries, threshold_time)
 
 def _probe_nodes(ps: ProbeSetup, point: Point) -> tuple[dict, str]:
     """Nodes of the probe's ports and the storage lines of its start: .ic on the slave at the old
@@ -100,17 +99,8 @@ def run_probe(ps: ProbeSetup, point: Point, header: kit.Header, margin_ps: float
         job = job_from(None)
         return job, run.run_single(job)
     except RunError as exc:
-        stopped = exc
-    retries = [(probe_options(extra), RSHUNT, PROBE_MAX_STEP_PS) for extra in PROBE_RETRIES] \
-        + [(PROBE_OPTIONS, rshunt, PROBE_MAX_STEP_PS) for rshunt in SHUNT_LADDER[1:]] \
-        + [(PROBE_OPTIONS, RSHUNT, RETRY_STEP_PS)]
-    for options, rshunt, step_ps in retries:
-        try:
-            job = job_from(NO_START, options, rshunt, step_ps)
-            return job, run.run_single(job)
-        except RunError as exc:
-            stopped = exc
-    raise stopped
+        return run_retries(lambda options, rshunt, step: job_from(NO_START, options, rshunt, step), exc,
+                           PROBE_MAX_STEP_PS)
 
 
 def read_probe(result: dict, ps: ProbeSetup, point: Point, relaxed_ps: float,

@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from . import aging, kit, netlist, run
-from .characterise import NO_START, ROOT, TSTEP_PS, Point
-from .errors import TableError
+from .characterise import NO_START, ROOT, RSHUNT, SHUNT_LADDER, TSTEP_PS, Point
+from .errors import RunError, TableError
 
 
 def threshold_time(header: kit.Header, slew_ps: float, pct: float, rising: bool) -> float:
@@ -45,6 +45,22 @@ PROBE_RETRIES = ("", "abstol=1e-9", "method=gear")
 # (20 ps SE slew, 160 ps clock slew) stopped on a timestep too small at node n_m0_g at every rung above
 # and ran at a largest step of 2 ps and of 1 ps
 RETRY_STEP_PS = 1.0
+
+
+def run_retries(make_job, stopped: Exception, step_ps: float | None) -> tuple[run.Job, dict]:
+    """Run the deck that `make_job(options, rshunt, step)` renders, without its start state, at each of
+    the probes' retry options in turn, then up the rshunt ladder at their own options, then at the retry
+    step (`step_ps`: the deck's own step elsewhere); a deck that fails every way raises its last stop,
+    `stopped` where it is given no rung."""
+    rungs = [(probe_options(extra), RSHUNT, step_ps) for extra in PROBE_RETRIES] \
+        + [(PROBE_OPTIONS, rshunt, step_ps) for rshunt in SHUNT_LADDER[1:]] + [(PROBE_OPTIONS, RSHUNT, RETRY_STEP_PS)]
+    for options, rshunt, step in rungs:
+        try:
+            job = make_job(options, rshunt, step)
+            return job, run.run_single(job)
+        except RunError as exc:
+            stopped = exc
+    raise stopped
 
 
 def probe_step(t_end_ps: float) -> float:

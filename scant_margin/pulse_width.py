@@ -15,8 +15,7 @@ import numpy as np
 from . import aging, kit, run, search
 from .characterise import (CELLS_DIR, ROOT, RSHUNT, SHUNT_LADDER, T_START_PS, Point, captured_output, deck_template,
                            nodeset_of, point_for, port_nodes, pwl_edge, side_sources, storage_lines)
-from .probes import (NO_START, PROBE_OPTIONS, PROBE_RETRIES, RETRY_STEP_PS, add_tools, constraint_load, nearest_built,
-                     probe_options, probe_step,
+from .probes import (NO_START, PROBE_OPTIONS, add_tools, constraint_load, nearest_built, probe_step, run_retries,
                      reference_point, threshold_time)
 from .errors import RunError, TableError
 
@@ -377,16 +376,7 @@ def run_ladder(make_job) -> tuple[run.Job, dict]:
     try:
         return run_retried(lambda options: make_job(options, None, RSHUNT, None))
     except RunError as exc:
-        stopped = exc
-    retries = [(probe_options(extra), RSHUNT, None) for extra in PROBE_RETRIES] \
-        + [(PROBE_OPTIONS, rshunt, None) for rshunt in SHUNT_LADDER[1:]] + [(PROBE_OPTIONS, RSHUNT, RETRY_STEP_PS)]
-    for options, rshunt, step_ps in retries:
-        try:
-            job = make_job(options, NO_START, rshunt, step_ps)
-            return job, run.run_single(job)
-        except RunError as exc:
-            stopped = exc
-    raise stopped
+        return run_retries(lambda options, rshunt, step: make_job(options, NO_START, rshunt, step), exc, None)
 
 
 def wide_clock_to_q(setup: PulseSetup, point: Point, header: kit.Header, start: str | None = None) -> float:
