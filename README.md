@@ -35,9 +35,9 @@ read from the cache, the probes a constraint entry took and the constraint runs 
 
 builds every cell built so far at every grid point: INVx1, INVx2, NAND2xp5 and NAND2x1 by the method
 above, the flops DFFHQNx1 and DFFLQNx2 with their constraint index refined over the nine fit points, the
-latches DHLx1 and DLLx1 and the clock gate ICGx1 on the shipped 7 × 7 constraint index (their
-refinement is still to run, `signoff/pending`), and the minimum pulse width of every clock pin. It then runs `check-constraints` on all sixteen
-held-out points and `signoff run signoff/release.toml` whole. It runs outside CI, on all cores;
+latches DHLx1 and DLLx1, the clock gate ICGx1 and the scan flop SDFHx1 on the shipped 7 × 7 constraint
+index (their refinement is still to run, `signoff/pending`), and the minimum pulse width of every clock
+pin. It then runs `check-constraints` on all sixteen held-out points and `signoff run signoff/release.toml` whole. It runs outside CI, on all cores;
 `reports/accuracy.md` and `reports/runs.md` give its last verdict, figures and wall time.
 
 ## Sign-off
@@ -149,12 +149,17 @@ states of the other inputs that the shipped cell lists, each searched on its own
 SE is a select pin: D and SI sit at opposite levels in both of its states, so a probe in which the flop
 stores the other input fails. The probes follow the flop's push-out rule. Its two `min_pulse_width`
 groups are the states in which the selected input is high and low, four states each, and each entry
-is the widest of its four. The CLK to QN arc is taken with SE and SI low. SE and SI take a second
+is the widest of its four: one state is searched, the other three are probed once at its width, and
+only a state that fails there is searched too. A check's second `when` state starts its searches from
+the first state's table at the same grid point. The CLK to QN arc is taken with SE and SI low. SE and SI take a second
 capacitance state in which they move what the flop stores, and the larger of the two is written.
 
 A setup or hold probe ends once its output has settled within 10% of the window from its new rail,
 else at a stop time taken from the relaxed value, and steps by at most 5 ps; clock-to-Q runs step by
-at most 2 ps.
+at most 2 ps. Probes run at reltol 3e-3 and abstol 1e-10 A (`scant_margin/probes.py` gives the runs
+that chose them). A probe that ngspice stops runs again without its start state, at abstol 1e-9, with
+Gear integration, at rshunt 1e12 (then with abstol 1e-9 too) and last at a largest step of 1 ps; one
+that stops every way stops the build with its deck kept in `build/runs/failed`.
 
 Runs are cached in `build/cache`, keyed by the deck text and the content hash of every file it
 includes, the `.spiceinit`, the OSDI model and the ngspice version. `SCANT_WORKERS` sets the number of
