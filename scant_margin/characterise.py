@@ -637,7 +637,7 @@ def state_inputs(spec: kit.CellSpec, state: dict) -> dict:
     return {p: state[p] for p in spec.inputs}
 
 
-def leakage_deck(spec: kit.CellSpec, state: dict, point: Point, solver: str = "klu") -> run.Job:
+def leakage_deck(spec: kit.CellSpec, state: dict, point: Point) -> run.Job:
     sup = point.supplies
     reach = leakage_start(spec, state)
     if reach is None:
@@ -655,8 +655,7 @@ def leakage_deck(spec: kit.CellSpec, state: dict, point: Point, solver: str = "k
     reaching = " + ".join(f"({sup.vdd:.6g} - v({s[1:] if s.startswith('vin_') else s}))*i({s})"
                           for s in sources[1:])
     storage = storage.replace("{vdd}", f"{sup.vdd:.6g}").replace("{vss}", f"{sup.vss:.6g}")
-    values = dict(solver=solver, cell=spec.name, state=when_text(state), corner=point.corner,
-                  temp_c=f"{point.temp_c:g}",
+    values = dict(cell=spec.name, state=when_text(state), corner=point.corner, temp_c=f"{point.temp_c:g}",
                   models=point.models, netlist=point.netlist, vdd=f"{sup.vdd:.6g}", vss=f"{sup.vss:.6g}",
                   side_sources="\n".join(lines), ports=port_nodes(spec.name, nodes), power_sum=f"-({power})",
                   power_reaching=reaching, storage=storage, out_node=f"out_{spec.outputs[0].lower()}",
@@ -667,10 +666,6 @@ def leakage_deck(spec: kit.CellSpec, state: dict, point: Point, solver: str = "k
 
 
 NO_OPERATING_POINT = "Transient op failed"
-# The linear solver of a leakage state that has no operating point under KLU: at dv0_vw700 SDFHx1's
-# states !CLK * D * SE * !SI (QN high and low) found none under KLU and settled under ngspice's sparse
-# solver. A stopped transient is not run again so: under the sparse solver one ran past 300 s.
-RETRY_SOLVER = "sparse"
 # ngspice found the operating point but its transient stopped: NAND2x1 at dv0_vw700 (node n_m0_g), under
 # KLU or Gear, with rshunt 1e11 or gmin 1e-12 alike, at 1 ps steps too
 TRANSIENT_STOPPED = "Timestep too small; time ="
@@ -699,17 +694,7 @@ def leakage(spec: kit.CellSpec, point: Point) -> tuple[list[dict], list[dict]]:
         except run.RunError as exc:
             if NO_OPERATING_POINT not in str(exc) and TRANSIENT_STOPPED not in str(exc):
                 raise
-            first = exc
-        if NO_OPERATING_POINT not in str(first):
-            return None, first
-
-        # Run a state with no operating point once more under the sparse solver
-        try:
-            return run.run_single(leakage_deck(spec, state, point, RETRY_SOLVER)), None
-        except run.RunError as exc:
-            if NO_OPERATING_POINT not in str(exc) and TRANSIENT_STOPPED not in str(exc):
-                raise
-            return None, run.RunError(f"{first}; under the {RETRY_SOLVER} solver: {exc}")
+            return None, exc
 
     with ThreadPoolExecutor(max_workers=max(1, len(all_states))) as pool:
         outcomes = list(pool.map(one, all_states))

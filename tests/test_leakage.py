@@ -53,33 +53,6 @@ def test_state_without_an_operating_point_is_left_out_and_listed(monkeypatch):
                for s in left_out)
 
 
-def test_state_without_an_operating_point_under_klu_is_taken_from_the_sparse_solver(monkeypatch):
-    spec = kit.cell_spec("INVx1_ASAP7_75t_R")
-    point = characterise.point_for(spec.name, "dv0_vw700")
-    ran = []
-
-    def run_single(job, runs_dir=None):
-        ran.append(next(l for l in job.text.splitlines() if l.startswith(".options")))
-        if ".options klu " in ran[-1] and "state !A," in job.text:
-            raise characterise.run.RunError("E304 ngspice failed (Error: Transient op failed, timestep too small)")
-        return {"leakage_power": 30e-12, "leakage_power_reaching": 29e-12, "v_out": 0.7}
-    monkeypatch.setattr(characterise.run, "run_single", run_single)
-    kept, left_out = characterise.leakage(spec, point)
-    print(f"\n{ran}")
-    assert [s["when"] for s in kept] == ["!A", "A"] and not left_out
-    assert sorted(ran) == [".options klu gmin=1e-15", ".options klu gmin=1e-15", ".options sparse gmin=1e-15"]
-
-
-def test_state_without_an_operating_point_under_either_solver_names_both(monkeypatch):
-    spec = kit.cell_spec("INVx1_ASAP7_75t_R")
-    point = characterise.point_for(spec.name, "dv0_vw700")
-    monkeypatch.setattr(characterise.run, "run_single",
-                        _failing_run("E304 ngspice failed (Error: Transient op failed, timestep too small)"))
-    _, left_out = characterise.leakage(spec, point)
-    print(left_out[0]["reason"])
-    assert all(s["warning"] == "W706" and "under the sparse solver" in s["reason"] for s in left_out)
-
-
 def test_state_whose_transient_stops_is_left_out_with_its_own_warning(monkeypatch):
     spec = kit.cell_spec("INVx1_ASAP7_75t_R")
     point = characterise.point_for(spec.name, "dv0_vw700")
@@ -89,8 +62,7 @@ def test_state_whose_transient_stops_is_left_out_with_its_own_warning(monkeypatc
     kept, left_out = characterise.leakage(spec, point)
     print(left_out[0]["reason"])
     assert kept == [] and [s["when"] for s in left_out] == ["!A", "A"]
-    assert all(s["warning"] == "W709" and "transient stopped" in s["reason"] and "sparse" not in s["reason"]
-               for s in left_out)
+    assert all(s["warning"] == "W709" and "transient stopped" in s["reason"] for s in left_out)
 
 
 def test_negative_edge_flop_states_are_taken_with_the_clock_high_only():

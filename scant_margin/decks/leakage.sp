@@ -7,7 +7,7 @@
 * the grid point's temperature (the kit's 25 C); KLU is several times faster than SPARSE on these netlists
 .temp ${temp_c}
 * gmin to ground would add its own leakage once Vss is raised (27 pA of 73 pA in DFFHQNx1 at dv50_vw500)
-.options ${solver} gmin=1e-15
+.options klu gmin=1e-15
 vdd vdd 0 ${vdd}
 vss vss 0 ${vss}
 ${side_sources}
