@@ -320,6 +320,18 @@ class StateSeeder(Seeder):
         return [other_here + (own_there - other_there) * self.own.ratio(ps, here)]
 
 
+def same_capture(spec: kit.CellSpec, con: kit.Constraint, timing_type: str, when: str, other: str) -> bool:
+    """Whether a check stores the same level in two when states at each data edge. Of SDFHx1's states at
+    dv0_vw600, seeded from dv0_vw700, the other state's entry moved by the two states' difference there
+    was 0.17 to 0.56 ps off at the median for D and SI (0.64 to 0.79 ps the entry there alone) and 2.0
+    to 2.7 ps for SE, whose two states store opposite levels (0.84 to 1.0 ps); at dv0_vw700, with no
+    point to seed from, the other state's entry alone was 0.6 to 30 ps off, the row's line 1.5 to 2.1."""
+    def stored(state: str, rising: bool) -> int:
+        side = probes.check_side(spec, con.pin, state)
+        return ProbeSetup(spec, "", timing_type, rising, 0.0, 0.0, 0.0, con.pin, side, state).captured_data
+    return all(stored(when, rising) == stored(other, rising) for rising in (True, False))
+
+
 def extrapolated(previous: float | None, before: float | None) -> list:
     """Seeds from a row's two entries before, on an index that doubles at each step: the line through
     them, then the previous entry. At DFFHQNx1's dv0_vw700 that seed was 1.7 ps off at the median and
@@ -436,11 +448,13 @@ def constraints_at(spec: kit.CellSpec, point: Point, header: kit.Header, index: 
                 corner, table = nearest_built(spec.name, point.corner, known)
                 seeder = Seeder(table, point_for(spec.name, corner) if corner else None, header)
 
-            # Seed a second when state from the first at this point, moved by their difference there
-            if other is not None and not stored:
-                other_key = constraint_key(con, timing_type, other["when"])
-                seeder = StateSeeder(other, point, header, seeder if corner else None,
-                                     _built_constraint(spec.name, corner, other_key) if corner else None)
+            # Seed a second when state from the first at this point, moved by their difference at the
+            # nearest point built, where both states store the same level
+            other_there = None
+            if other is not None and not stored and corner:
+                other_there = _built_constraint(spec.name, corner, constraint_key(con, timing_type, other["when"]))
+            if other_there and same_capture(spec, con, timing_type, when, other["when"]):
+                seeder = StateSeeder(other, point, header, seeder, other_there)
             slopes: dict = {}
             found = constraint_tables(spec, con, timing_type, point, header, x1, x2,
                                       constraint_load(spec.name), seeder, memo_from(stored, spec.name, point),

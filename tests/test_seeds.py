@@ -1,4 +1,6 @@
 """Seeds of constraint searches from another grid point, and the shipped constraint index."""
+import json
+
 import pytest
 
 from scant_margin import constraints, kit
@@ -125,14 +127,30 @@ def test_a_second_when_state_with_no_point_there_is_seeded_from_the_first():
     assert seeder.seeds(_setup(5.0), HERE, "rise_constraint", CLOCK_SLEWS, 2, 36.0, 32.0) == [37.0]
 
 
-def test_the_scan_flops_when_states_are_searched_in_turn(monkeypatch, tmp_path):
-    # a fake table search that records its seeder and returns tables that name the check and state
+@pytest.mark.parametrize("pin, same", [("D", True), ("SI", True), ("SE", False)])
+def test_a_check_stores_the_same_level_in_both_states_but_for_the_select_pin(pin, same):
+    spec = kit.cell_spec("SDFHx1_ASAP7_75t_R")
+    con = next(c for c in spec.constraints if c.pin == pin)
+    for timing_type in con.timing_types:
+        assert constraints.same_capture(spec, con, timing_type, *con.whens) is same
+        assert constraints.same_capture(spec, con, timing_type, *reversed(con.whens)) is same
+
+
+@pytest.mark.parametrize("built", [False, True])
+def test_the_scan_flops_when_states_are_searched_in_turn(monkeypatch, tmp_path, built):
+    # a fake table search that records its seeder and returns tables that name the check and state;
+    # with a point built, the second states of D and SI are seeded from the first, SE's not
     scan = "SDFHx1_ASAP7_75t_R"
     spec = kit.cell_spec(scan)
     seen = []
     monkeypatch.setattr(constraints, "CELLS_DIR", tmp_path / "cells")
     monkeypatch.setattr(constraints, "INDEX_DIR", tmp_path / "index")
     monkeypatch.setattr(constraints, "constraint_fingerprint", lambda cell: "fp")
+    if built:
+        there = [{"pin": con.pin, "related_pin": con.related_pin, "timing_type": t, "when": w, **THERE}
+                 for con, t, w in constraints.checks(spec)]
+        (tmp_path / "cells" / "dv50_vw600").mkdir(parents=True)
+        (tmp_path / "cells" / "dv50_vw600" / f"{scan}.json").write_text(json.dumps({"constraints": there}))
 
     def fake(spec, con, timing_type, point, header, x1, x2, load, seeder, memo, slopes, when):
         seen.append((con.pin, timing_type, when, seeder))
@@ -146,7 +164,8 @@ def test_the_scan_flops_when_states_are_searched_in_turn(monkeypatch, tmp_path):
     for pin, timing_type, when, seeder in seen:
         first = when == next(c.whens[0] for c in spec.constraints if c.pin == pin)
         print(f"{pin} {timing_type} {when}: {type(seeder).__name__}")
-        if first:
+        assert (seeder.table is not None) is built or type(seeder) is constraints.StateSeeder
+        if first or not built or pin == "SE":
             assert type(seeder) is constraints.Seeder
         else:
             other = next(f for f in found if (f["pin"], f["timing_type"]) == (pin, timing_type) and f["when"] != when)
