@@ -474,25 +474,25 @@ def pin_side(spec: kit.CellSpec, pin: str) -> dict:
     raise TableError(f"E505 input {pin} of {spec.name} has no arc in config/cells.toml")
 
 
-def op_aid(spec: kit.CellSpec) -> dict:
+def op_aid(spec: kit.CellSpec, rshunt: str = RSHUNT) -> dict:
     """A latch's floating node keeps ngspice's operating point from converging (DFFHQNx1 at
-    dv50_vw600): rshunt 1e11 (10 pA at 1 V a node) lets it converge; a combinational cell needs none
-    but the options of its own (config/cells.toml)."""
+    dv50_vw600): rshunt 1e11 (10 pA at 1 V a node) lets it converge, or a later rung of SHUNT_LADDER
+    (`rshunt`); a combinational cell needs none but the options of its own (config/cells.toml)."""
     stored = spec.clocked is not None or spec.clock_gate is not None
     if not stored and not spec.options:
         return {"op_options": "", "op_note": "no convergence aid: a combinational cell"}
     if not stored:
         return {"op_options": spec.options, "op_note": "the cell's own options (config/cells.toml)"}
     if not spec.options:
-        return {"op_options": "rshunt=1e11",
+        return {"op_options": f"rshunt={rshunt}",
                 "op_note": "rshunt 1e11 lets the operating point of a latch converge (10 pA at 1 V a node)"}
-    return {"op_options": f"rshunt=1e11 {spec.options}",
+    return {"op_options": f"rshunt={rshunt} {spec.options}",
             "op_note": "rshunt 1e11 lets the operating point of a latch converge (10 pA at 1 V a node); "
                        "then the cell's own options (config/cells.toml)"}
 
 
 def pin_cap_deck(spec: kit.CellSpec, pin: str, point: Point, header: kit.Header,
-                 slew_ps: float, load_ff: float, side: dict | None = None) -> run.Job:
+                 slew_ps: float, load_ff: float, side: dict | None = None, rshunt: str = RSHUNT) -> run.Job:
     """Charge into a pin over its rise and fall; `side` overrides the other pins' levels."""
     sup = point.supplies
     side_text, nodes = side_sources(pin_side(spec, pin) if side is None else side, sup)
@@ -510,7 +510,7 @@ def pin_cap_deck(spec: kit.CellSpec, pin: str, point: Point, header: kit.Header,
         cell=spec.name, pin=pin, slew_ps=f"{slew_ps:g}", corner=point.corner, temp_c=f"{point.temp_c:g}", models=point.models,
         netlist=point.netlist, vdd=f"{sup.vdd:.6g}", vss=f"{sup.vss:.6g}", side_sources=side_text,
         pwl=pwl_text(pwl), ports=port_nodes(spec.name, nodes), loads="\n".join(loads),
-        tstep_ps=f"{TSTEP_PS:g}", tmax_ps=f"{end:.6g}", **op_aid(spec),
+        tstep_ps=f"{TSTEP_PS:g}", tmax_ps=f"{end:.6g}", **op_aid(spec, rshunt),
         t_rise_from=f"{T_START_PS - 1:g}", t_rise_to=f"{settle - 1:.6g}",
         t_fall_from=f"{settle - 1:.6g}", t_fall_to=f"{end - 1:.6g}",
     )
@@ -527,24 +527,34 @@ def pin_caps(spec: kit.CellSpec, point: Point, header: kit.Header, slew_ps: floa
     """rise/fall capacitance (fF) of every input: charge over swing. A latch's data pin takes the
     larger of the closed and the transparent latch: transparent, D also drives the loop (0.553 fF
     against 0.440 fF closed, DHLx1 at dv0_vw700)."""
-    jobs = [(pin, pin_cap_deck(spec, pin, point, header, slew_ps, load_ff)) for pin in spec.inputs]
+    jobs: list = [(pin, None) for pin in spec.inputs]
     if spec.is_latch:
-        data = spec.clocked.data
-        jobs.append((data, pin_cap_deck(spec, data, point, header, slew_ps, load_ff, transparent_side(spec))))
+        jobs.append((spec.clocked.data, transparent_side(spec)))
 
     # Take a scan flop's other inputs in the state where each reaches the master too, and keep the larger
     if spec.clocked is not None and not spec.is_latch:
-        jobs += [(pin, pin_cap_deck(spec, pin, point, header, slew_ps, load_ff, side))
-                 for pin, side in selecting_sides(spec)]
+        jobs += selecting_sides(spec)
 
     # Take a clock gate's enable with the latch closed too, and keep the larger
     if spec.clock_gate is not None:
         gate = spec.clock_gate
         for pin in gate.enables():
-            side = {gate.clock: 1, **{p: 0 for p in gate.enables() if p != pin}}
-            jobs.append((pin, pin_cap_deck(spec, pin, point, header, slew_ps, load_ff, side)))
+            jobs.append((pin, {gate.clock: 1, **{p: 0 for p in gate.enables() if p != pin}}))
+
+    def deck(job, rshunt: str = RSHUNT) -> run.Job:
+        return pin_cap_deck(spec, job[0], point, header, slew_ps, load_ff, job[1], rshunt)
+
+    # Run each deck of a clocked cell that ngspice stops again up the rshunt ladder: at dv0_vw500
+    # SDFHx1's CLK deck with D, SE and SI low stopped on a timestep too small at 1e11 and ran at 1e12
+    try:
+        results = run.run_jobs([deck(job) for job in jobs])
+    except RunError:
+        if spec.clocked is None and spec.clock_gate is None:
+            raise
+        with ThreadPoolExecutor(max_workers=run.workers()) as pool:
+            results = list(pool.map(lambda job: run_clock_arc(lambda shunt: deck(job, shunt)), jobs))
     out = {}
-    for (pin, _), res in zip(jobs, run.run_jobs([job for _, job in jobs])):
+    for (pin, _), res in zip(jobs, results):
         swing = point.supplies.window
         # Negate the rising charge: ngspice counts a source's current into its + node, so it is negative
         # while the source charges the pin

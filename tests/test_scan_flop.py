@@ -254,3 +254,34 @@ def test_a_pulse_entry_takes_its_widest_state_in_either_order(monkeypatch, order
     assert found.margin_ps == 41.5 and state == widths.index(41.5) and found.runs == runs
     assert sorted(k for k, _ in seen) == sorted(searched) and seen[0] == (first, [30.0])
     assert all(seeds == [widths[first]] for _, seeds in seen[1:])
+
+
+def test_a_pin_capacitance_deck_that_ngspice_stops_runs_up_the_rshunt_ladder(monkeypatch):
+    # Every deck stops at rshunt 1e11 but the data pin's, which runs there; the others run at 1e12
+    spec = kit.cell_spec(SCAN)
+    ran = []
+
+    def stop_at_first(jobs, *args, **kwargs):
+        raise RunError("E304 ngspice failed (Timestep too small)")
+
+    def single(job):
+        ran.append(job.text)
+        if "rshunt=1e11" in job.text and "pin capacitance SDFHx1_ASAP7_75t_R D:" not in job.text:
+            raise RunError("E304 ngspice failed (Timestep too small)")
+        return {"q_rise": -0.6e-15 * 0.7, "q_fall": 0.6e-15 * 0.7}
+    monkeypatch.setattr(characterise.run, "run_jobs", stop_at_first)
+    monkeypatch.setattr(characterise.run, "run_single", single)
+    caps = characterise.pin_caps(spec, bare_point(), kit.read_header("SEQ"), 40.0, 0.72)
+    print(f"\n{len(ran)} runs: {sorted(caps)}")
+    assert sorted(caps) == sorted(spec.inputs) and all(c["capacitance"] == pytest.approx(0.6) for c in caps.values())
+    # Six decks (four pins, SE and SI in their second state): each at 1e11, five again at 1e12
+    shunts = [re.search(r"rshunt=(\S+)", text).group(1) for text in ran]
+    assert shunts.count("1e11") == 6 and shunts.count("1e12") == 5 and len(ran) == 11
+
+
+def test_a_combinational_pin_capacitance_deck_that_ngspice_stops_raises(monkeypatch):
+    spec = kit.cell_spec("INVx1_ASAP7_75t_R")
+    monkeypatch.setattr(characterise.run, "run_jobs",
+                        lambda *a, **k: (_ for _ in ()).throw(RunError("E304 ngspice failed (Timestep too small)")))
+    with pytest.raises(RunError, match="E304"):
+        characterise.pin_caps(spec, bare_point(), kit.read_header("SEQ"), 40.0, 0.72)
