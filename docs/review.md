@@ -17,7 +17,7 @@ run in the run named with it.
 | R6 | relative tests on constraints that cross zero | constraint refinement at 1 ps absolute (`constraints.REFINE_CONSTRAINT_PS`); the fit accepts a constraint entry at 0.5 ps absolute (`tests/test_fit.py`: a value near zero just past 0.5 ps fails where a relative test would pass); `check_constraints.py` judges in ps and the report gives setup and hold in ps (`tests/test_check_constraints.py`, `tests/test_report.py`); the leakage check and the sense check divide by no constraint. |
 | R7 | a late derate from the highest table ratio | not built yet: `derate.py` (pending `scant-margin:build:derates`). |
 | R8 | `-rise` keyed by the input edge | not built yet: `derate.py` and its one-INVx1 hand check (pending `scant-margin:build:derates`). |
-| R9 | bisection makes DFFHQNx1 cost 2,870 runs a point | seeds from the nearest point built (scaled by the relaxed clock-to-Q, moved onto the previous entry) with its slope, one relaxed setup probe for every data slew, a start state as `.nodeset` so no probe pays for gmin stepping, the shipped 7 × 7 constraint index in CI: about 880 runs a grid point and 4.24 constraint runs an entry in the clean-clone CI run of commit 892c3d8 on 2 cores (reports/runs.md). That run took 49 min 46 s against the 45-minute budget: pending `scant-margin:budget:ci-2-cores`. |
+| R9 | bisection makes DFFHQNx1 cost 2,870 runs a point | seeds from the nearest point built (scaled by the relaxed clock-to-Q, moved onto the previous entry) with its slope, one relaxed setup probe for every data slew, a start state as `.nodeset` so no probe pays for gmin stepping, the shipped 7 × 7 constraint index in CI: about 880 runs a grid point and 4.24 constraint runs an entry in the clean-clone CI run of commit 892c3d8 on 2 cores (reports/runs.md). That run took 49 min 46 s against the 45-minute budget; the clean-clone CI run of commit 32d1a70 on 2 cores took 35 min 33 s (3.65 to 4.96 probes an entry), which meets it (reports/runs.md). |
 | R10 | fault builds re-characterise everything | each fault's build calls the CLI for one cell at one corner (`signoff/ci.toml`, fault `vss_rise_dropped`: INVx1 at dv50_vw500, then the library of that corner is reassembled from per-cell results); signoff's `faults` took 48 s for both faults in the clean-clone CI run of commit 9af0bc0 on 2 cores; `tests/test_window.py` shows the move (15.68 ps with the Vss rise, 8.15 ps without, at 5 ps and 0.72 fF). |
 | R11 | the cache key misses a changed include | `run.cache_key` hashes the deck, every included file's content, `.spiceinit`, the OSDI model and the ngspice version: `tests/test_run.py` (a one-byte change of an included file, also under a restored mtime, changes the key). |
 | R12 | per-point refinement gives different indexes | one index per table, the union over the fit points built (`build/index/CELL.json`); `check_tables.py` refuses tables whose index differs between points (`tests/test_check_tables.py`), and so does `fit.py` (`tests/test_fit.py`: the same shape on another index at one fit point fails). |

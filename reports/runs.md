@@ -8,6 +8,29 @@ entry (probes, relaxed runs and start states). "2 cores" is `taskset -c 0,1`; th
 
 ## CI on 2 cores
 
+Run: `.ci/run` on a clean clone of commit 32d1a70 (the code of the CI sample as in every later commit of
+this day, which change the scan flop's seeds and pin-capacitance retries, reports and documents) with an
+empty HOME, `taskset -c 0,1`, 2026-12-21, while `make release` ran its eight ngspice workers on all
+eight cores, these two among them: 35 min 33 s in all (2,133 s by the script's own clock), exit 0, last
+line of signoff `SIGNOFF OPEN ci (not signed off): 6 passed; open: liberty; not applicable: spec,
+goals`. That meets the architecture's 45-minute budget, and `scant-margin:budget:ci-2-cores` leaves
+`signoff/pending`. The tests took 6 min 3 s (1,007 passed, 2 listed misses), DFFHQNx1's constraint
+tables at the nine fit points 16 min 20 s (980 s: 119.7, 102.4, 118.5, 113.5, 151.2, 88.2, 103.2, 94.9
+and 88.4 s in the order dv0_vw700 to dv50_vw500, 4.96 to 3.65 probes an entry, 0.198 to 0.337 s a
+run), and signoff's logic, arcs and faults 43, 156 and 54 s. Its probes run at abstol 1e-10, which
+moves DFFHQNx1's searches within their resolution and not its run time (section "SDFHx1's cost"). The
+held-out gate left DFFHQNx1 out at dv50_vw550 (+2.042 ps at setup_rising fall_constraint[0][6]) and
+passed elsewhere.
+
+Run: `.ci/run` on a clean clone of commit c5e321d with an empty HOME, `taskset -c 0,1`, 2026-12-21, while
+SDFHx1's build ran on the six other cores: 28 min 44 s in all (1,724 s by the script's own clock), exit
+0, last line of signoff `SIGNOFF OPEN ci (not signed off): 6 passed; open: liberty; not applicable:
+spec, goals`. The tests took 4 min 56 s (995 passed, 2 listed misses), DFFHQNx1's constraint tables at
+the nine fit points 12 min 50 s (770 s: 89.6, 97.1, 103.0, 88.8, 75.6, 78.0, 78.4, 75.9 and 83.8 s in
+the order dv0_vw700 to dv50_vw500, 4.96 to 3.66 probes an entry, 0.164 to 0.216 s a run), and signoff's
+logic, arcs and faults 34, 112 and 29 s. The constraint tables took 770 s against 1,309 s in the run of
+58a2225 below at about the same probes an entry, so the machine's load made most of that difference. The held-out gate left DFFHQNx1 out at dv50_vw550 and passed elsewhere, as in the runs below.
+
 Run: `.ci/run` on a clean clone of commit 58a2225 with an empty HOME, `taskset -c 0,1`, 2026-12-21, while
 the release build of ICGx1 ran on the six other cores: 45 min 36 s in all (2,736 s by the script's own
 clock), exit 0, last line of signoff `SIGNOFF OPEN ci (not signed off): 6 passed; open: liberty; not
@@ -153,6 +176,28 @@ over the two points at 7.50 runs an entry on average (probes and the relaxed run
 
 ## Release builds
 
+`make release` ran from a cold run cache in a clone beside the repository on all eight cores,
+2026-12-21, in four attempts, each reading from the cache what the attempts before had simulated. It
+was stopped in its fourth attempt for lack of session time, after SDFHx1 had been built at two of its
+nine fit points, so this day has no release verdict and no cold release time; reports/accuracy.md keeps
+the verdict of commit 178456d.
+
+| attempt | commit | wall time | what it ran |
+|---|---|---|---|
+| 1 | a678a91 (0f74000 pulled in during the flops' step) | 33 min 45 s | INVx1, INVx2, NAND2xp5 and NAND2x1 at the nine fit points; DFFHQNx1's and DFFLQNx2's constraint index refined over them (49,356 and 55,958 runs asked, 14,790 and 17,623 simulated at 0.237 and 0.252 s a run, 3.75 and 4.11 probes an entry); it stopped in the flops' step, where the leakage template of commit 0f74000, pulled in while it ran, met the code it had loaded |
+| 2 | 5ae06ca | 9 min 19 s | stopped by hand: a NAND2x1 leakage state with no operating point ran under the sparse solver of commit 0f74000 for minutes (commit 32d1a70 takes that retry out) |
+| 3 | 32d1a70 | 1 h 9 min | the combinational cells from the cache but for their leakage states that ngspice stops (NAND2x1's took 4 min), the flops at the nine fit points with their pulse widths (20 min), the clock-to-Q index of DHLx1, DLLx1, ICGx1 and SDFHx1 (14 min), those four at dv0_vw700 and dv0_vw600 (section "SDFHx1's cost") and DHLx1, DLLx1 and ICGx1 at dv0_vw500; it stopped on SDFHx1's pin-capacitance deck there |
+| 4 | 64e701c | 18 min | stopped by hand in the flops' step |
+
+A build that is run again re-searches a grid point whose seeds have changed: the flops' pulse entries at
+dv0_vw700, seeded from the nine points that attempt 3 had built, were searched anew in attempt 4 (185
+runs simulated where attempt 3 had simulated 278), since a cell's result at a point is not taken back
+as it is. From the attempts' steps, a cold release of all ten cells would take about 35 minutes for
+the combinational cells and the flops' refinement, 20 for the flops' points, 14 for the latches',
+clock gate's and scan flop's clock-to-Q index, 95 to 125 for those four at the nine fit points, and the
+fits, libraries, direct searches at the sixteen held-out points and signoff after that: past the
+architecture's 3 hours on 8 cores.
+
 ICGx1 was added to the release build of commit 8051998 in a second clone beside the repository on
 cores 2 to 7 (`SCANT_WORKERS=6`), 2026-12-21, its runs from a cold cache. Three attempts stopped: one at
 dv0_vw500 on a pulse that ngspice stopped at reltol 3e-3 (the retry at its own reltol came with commit
@@ -242,28 +287,54 @@ whole recipe ran again at bdc830c.
 | `make release-dff`, commit 5191bc7, 8 cores | 26,139 runs asked, 19,951 simulated, 0.643 s a run; 3,600 entries at 7.02 runs an entry | 51 min 52 s |
 | `make release-dff`, commit 8a6f17e, 8 cores (INVx1, NAND2xp5 and the flop's hold runs from the cache) | refined index setup_rising 9 × 10, hold_rising 10 × 9 | 44 min 32 s |
 
-## SDFHx1 at one grid point
-
-SDFHx1 was built at dv0_vw600 alone on the shipped constraint index (`scant-margin build --cells
-SDFHx1_ASAP7_75t_R --corners dv0_vw600 --refine-over dv0_vw600 --constraint-index shipped`) in the
-repository's own build on cores 2 to 7 (`SCANT_WORKERS=6`), 2026-12-21, with other work on cores 0 and 1.
-Two attempts stopped on runs that ngspice stopped: an SE setup probe with the code of commit e8ab57f,
-whose retries commit a818509 extends, and a pulse-width probe with that of commit a818509, whose retry
-commit 85e8dc0 adds. The third attempt, with commit 85e8dc0, read the runs of the two before from the
-cache and finished.
-
-| step | runs | wall time |
-|---|---|---|
-| first attempt: eleven of the twelve constraint tables and most of the twelfth | 1,176 entries in all at 5.25 probes an entry on average, 13 at most | about 14 min |
-| second attempt: the twelfth table and 21 of the 28 pulse-width entries | | 13 min 25 s |
-| third attempt: the rest, 173 runs simulated (pulse widths, pin capacitance, leakage) at 2.20 s a run | 28 pulse-width entries at 35.25 runs an entry (four states each), 57 at most | 7 min 35 s |
+## SDFHx1's cost
 
 SDFHx1 has twelve constraint tables (three pins, two checks, two when states each) against DFFHQNx1's
-two, and took 1,176 constraint entries at this point where DFFHQNx1 takes 196 on the same index. At
-about 35 minutes a grid point on six cores, its nine fit points alone would take over five hours, so a
-cold release of all ten cells is well past the architecture's 3 hours on 8 cores
-(`scant-margin:budget:release-3-hours`). Two of its sixteen leakage states stopped ngspice at this
-point and were left out (W709).
+two, 1,176 constraint entries a grid point on the shipped 7 × 7 index where DFFHQNx1 takes 196, and 28
+pulse-width entries of four states each.
+
+Its first build at one grid point, dv0_vw600 alone in the repository's own build on cores 2 to 7
+(`SCANT_WORKERS=6`), 2026-12-21, with the code of commits e8ab57f to 85e8dc0, took about 35 minutes in
+three attempts (two stopped on runs that ngspice stopped): 5.25 probes a constraint entry (13 at most)
+and 35.25 runs a pulse-width entry (57 at most), 2.20 s a pulse-width run. At that rate its nine fit
+points would take over five hours. The commits of that day then cut its cost without changing what an
+entry is:
+
+| change | measured on | effect |
+|---|---|---|
+| probes at abstol 1e-10 A (ngspice's 1e-12) | 24 probes of SDFHx1 at dv0_vw700, every check and data edge, one after another on one core (2026-12-21) | 11,549 Newton iterations and 3.8 s against 20,270 and 6.6 s; clock-to-Q moved by 0.0017 ps at most. A third of the probes had spent most of their iterations on pA currents. DFFHQNx1's probes spend none (454 and 467 iterations on one probe), and its 196 entries at dv50_vw500 moved by 0.151 ps at most, median 0.007 ps; that point's whole build on one core took 282 s against 289 s |
+| a pulse entry searches one state and probes the other three once at its width, searching only those that fail there | SDFHx1 at dv0_vw700 and dv0_vw600 | 12.11 and 10.29 runs an entry against 35.25 |
+| a check's second state seeded from the first, moved by the two states' difference at the nearest point built, where both store the same level (D and SI) | the tables of the release build above at dv0_vw600, each entry's seed set against its value | 0.17 to 0.56 ps off at the median for D and SI, against 0.64 to 0.79 ps for the seeds from the nearest point alone; for SE, whose two states store opposite levels, 2.0 to 2.7 ps against 0.84 to 1.0 ps, so SE keeps the seeds of the nearest point (commit ef941c4, after the release build below had started with the seed on every pin) |
+| a deck that ngspice stopped is not simulated again in the same process | | a start state that stops at its first rshunt (1.3 s a run at dv50_vw700) was run again for every probe of its entry |
+
+Sharing the relaxed runs and start states among the checks of one related slew was not done: in every
+build of this day the constraint runs simulated an entry exceed its probes by 0.09 to 0.13 runs (DFFHQNx1 in
+CI, SDFHx1 at each point), so those runs are 2 to 3% of a point's. The start-up, parse and operating
+point of an SDFHx1 probe took 0.02 to 0.03 s of its 0.37 s (one probe at dv0_vw700, `rusage`), and of a
+DFFHQNx1 probe 0.02 s of 0.11 to 0.16 s, so batching probes in one process was not pursued.
+
+With the code of commit a678a91, SDFHx1 at dv0_vw700 alone (`scant-margin build --cells
+SDFHx1_ASAP7_75t_R --corners ... --constraint-index shipped`, its clock-to-Q index from the cache) took
+338.9 s on all eight cores (`SCANT_WORKERS=8`, nothing else running): 7,098 runs simulated at 0.305 s a
+run, 5.57 probes a constraint entry (16 at most; no other point to seed from), 12.11 runs a pulse-width
+entry. Its two leakage states `!CLK * D * SE * !SI` (QN high and low) found no operating point and were
+left out (W706).
+
+In the `make release` of commit 32d1a70 above (its third attempt, on all eight cores with a CI run on two
+of them), the four cells built on the shipped constraint index took at the first two fit points:
+
+| cell | dv0_vw700 (no other point built) | dv0_vw600 |
+|---|---|---|
+| DHLx1 | 59.5 s; 6.20 probes an entry (13 at most); 14 pulse entries at 8.43 runs | 48.5 s; 5.70 (11); 6.00 |
+| DLLx1 | 52.5 s; 6.11 (11); 9.07 | 50.7 s; 5.88 (10); 6.43 |
+| ICGx1 | 163.4 s; 392 entries at 6.04 (13); 21 pulse entries at 21.76 runs | 199.5 s; 6.00 (12); 23.29 |
+| SDFHx1 | 545.2 s; 7,166 runs simulated at 0.356 s; 5.57 (16); 12.11 (17 at most) | 343.6 s; 5,262 at 0.335 s; 3.99 (10); 10.29 (15) |
+
+A grid point of the four took 13.7 and 10.7 minutes, SDFHx1 five to nine of them. At dv0_vw500 ICGx1
+took 170.2 s, and the build then stopped on SDFHx1's CLK pin-capacitance deck with D, SE and SI low,
+which ngspice stopped on a timestep too small at rshunt 1e11 (commit 64e701c runs such a deck again at
+1e12, where it runs). SDFHx1's leakage states `!CLK * D * SE * !SI` found no operating point at
+dv0_vw700 (W706) and `!CLK * !D * SE * !SI` stopped at dv0_vw600 (W709), QN high and low each.
 
 ## INVx1 and NAND2xp5 alone
 
