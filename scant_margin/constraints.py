@@ -435,9 +435,15 @@ def constraints_at(spec: kit.CellSpec, point: Point, header: kit.Header, index: 
         key = constraint_key(con, timing_type, when)
         x1, x2, misses = indexed(index, key, spec.name)
         stored = _stored_constraint(spec.name, point.corner, key)
-        if stored and stored["index_1"] == x1 and stored["index_2"] == x2 \
-                and stored.get("fingerprint") == fingerprint(spec.name, point):
+        built = _built_constraint(spec.name, point.corner, key)
+        here = fingerprint(spec.name, point)
+        if stored and stored["index_1"] == x1 and stored["index_2"] == x2 and stored.get("fingerprint") == here:
             tables, searched_slopes = stored["tables"], {}
+
+        # Take back this point's own table of a build before, searched with the same fingerprint: searched
+        # again, seeded from other points built since, it would cost as much again
+        elif built and built["index_1"] == x1 and built["index_2"] == x2 and built.get("fingerprint") == here:
+            tables, searched_slopes = built["tables"], built.get("slopes", {})
         else:
             # Seed from this point's refinement tables, else from the nearest point built
             known = {c.name: _built_constraint(spec.name, c.name, key) for c in aging.grid_points()}
@@ -464,7 +470,8 @@ def constraints_at(spec: kit.CellSpec, point: Point, header: kit.Header, index: 
                                for k in tables}
         found = {"pin": con.pin, "related_pin": con.related_pin, "timing_type": timing_type,
                  "index_1": x1, "index_2": x2, "misses": misses, "tables": tables,
-                 "slopes": searched_slopes, "constraint_fingerprint": constraint_fingerprint(spec.name)}
+                 "slopes": searched_slopes, "constraint_fingerprint": constraint_fingerprint(spec.name),
+                 "fingerprint": here}
 
         # Name a check by its when state: a clock gate's enable's, with the other enable low
         if spec.is_clock_gate:

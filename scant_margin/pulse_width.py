@@ -549,6 +549,13 @@ def pulse_tables(spec: kit.CellSpec, point: Point, header: kit.Header, seeder: P
     return [group_result(g, slews, {KIND[h]: found[(g, h)] for h in g.levels}, fp) for g in groups]
 
 
+def point_fingerprint(cell: str, point: Point) -> str:
+    """The pulse-width fingerprint of a cell with the aged netlist of one grid point."""
+    digest = hashlib.sha256(constraint_fingerprint(cell).encode())
+    digest.update(run.file_hash(Path(point.netlist)).encode())
+    return digest.hexdigest()[:16]
+
+
 def group_result(group: ShippedPulseGroup, slews: list, chains: dict, fingerprint: str) -> dict:
     """A cell result's min_pulse_width group from its chains, kind -> [(width, slope, runs)] over the
     clock slews; its runs are counted for reports/runs.md."""
@@ -562,11 +569,17 @@ def group_result(group: ShippedPulseGroup, slews: list, chains: dict, fingerprin
 
 
 def pulse_width_at(spec: kit.CellSpec, point: Point, header: kit.Header, on_progress=None) -> list[dict]:
-    """The pulse-width groups of a cell at a grid point, seeded from the nearest grid point built."""
+    """The pulse-width groups of a cell at a grid point, seeded from the nearest grid point built; this
+    point's own groups of a build before where they were searched with the same fingerprint."""
     known = {c.name: built_groups(spec.name, c.name) for c in aging.grid_points()}
+    here = known.get(point.corner)
+    if here and len(here) == len(shipped_groups(spec.name)) and all(
+            g.get("point_fingerprint") == point_fingerprint(spec.name, point) for g in here):
+        return here
     corner, groups = nearest_built(spec.name, point.corner, known)
     seeder = PulseSeeder(groups, point_for(spec.name, corner) if corner else None, header)
-    return pulse_tables(spec, point, header, seeder, on_progress)
+    return [dict(g, point_fingerprint=point_fingerprint(spec.name, point))
+            for g in pulse_tables(spec, point, header, seeder, on_progress)]
 
 
 def stored_table(group: dict, kind: str, where: str) -> list[float]:

@@ -671,3 +671,18 @@ def test_probe_that_stops_ngspice_but_at_the_retry_step_runs_there(flop, monkeyp
     print(f"\n{len(ran)} runs, largest steps {steps}")
     assert len(ran) == 8 and steps[-1] == "1p" and len(set(steps[:-1])) == 1 and steps[0] != "1p"
     assert result["q_final"] == 0.1 and pw.NO_START in job.text
+
+
+@pytest.mark.parametrize("same", [True, False])
+def test_a_points_own_groups_of_a_build_before_are_taken_back_only_under_the_same_fingerprint(flop, monkeypatch,
+                                                                                                  same):
+    spec, point, header = flop
+    groups = [{"when": g.when, "tables": {}, "point_fingerprint": "here" if same else "elsewhere"}
+              for g in pw.shipped_groups(spec.name)]
+    monkeypatch.setattr(pw, "built_groups", lambda cell, corner: groups if corner == point.corner else None)
+    monkeypatch.setattr(pw, "point_fingerprint", lambda cell, p: "here")
+    searched = []
+    monkeypatch.setattr(pw, "pulse_tables", lambda *a, **k: searched.append(a) or [{"when": "searched"}])
+    found = pw.pulse_width_at(spec, point, header)
+    assert (found is groups and not searched) if same else \
+        (found == [{"when": "searched", "point_fingerprint": "here"}] and len(searched) == 1)

@@ -146,6 +146,7 @@ def test_the_scan_flops_when_states_are_searched_in_turn(monkeypatch, tmp_path, 
     monkeypatch.setattr(constraints, "CELLS_DIR", tmp_path / "cells")
     monkeypatch.setattr(constraints, "INDEX_DIR", tmp_path / "index")
     monkeypatch.setattr(constraints, "constraint_fingerprint", lambda cell: "fp")
+    monkeypatch.setattr(constraints, "fingerprint", lambda cell, point: "here")
     if built:
         there = [{"pin": con.pin, "related_pin": con.related_pin, "timing_type": t, "when": w, **THERE}
                  for con, t, w in constraints.checks(spec)]
@@ -171,3 +172,33 @@ def test_the_scan_flops_when_states_are_searched_in_turn(monkeypatch, tmp_path, 
             other = next(f for f in found if (f["pin"], f["timing_type"]) == (pin, timing_type) and f["when"] != when)
             assert type(seeder) is constraints.StateSeeder and seeder.table is other
             assert seeder.table["tables"]["rise_constraint"][0][0] < seen.index((pin, timing_type, when, seeder)) + 1
+
+
+@pytest.mark.parametrize("same", [True, False])
+def test_a_points_own_table_of_a_build_before_is_taken_back_only_under_the_same_fingerprint(monkeypatch, tmp_path,
+                                                                                               same):
+    spec = kit.cell_spec(FLOP)
+    monkeypatch.setattr(constraints, "CELLS_DIR", tmp_path / "cells")
+    monkeypatch.setattr(constraints, "INDEX_DIR", tmp_path / "index")
+    monkeypatch.setattr(constraints, "constraint_fingerprint", lambda cell: "fp")
+    monkeypatch.setattr(constraints, "fingerprint", lambda cell, point: "here")
+    index = constraints.shipped_constraint_index(FLOP, ["dv50_vw500"])
+    before = []
+    for con, t, w in constraints.checks(spec):
+        x1, x2 = index[constraints.constraint_key(con, t, w)]["index_1"], index[constraints.constraint_key(con, t, w)]["index_2"]
+        before.append({"pin": con.pin, "related_pin": con.related_pin, "timing_type": t, "index_1": x1, "index_2": x2,
+                       "tables": {k: [[float(i * 10 + j) for j in range(len(x2))] for i in range(len(x1))]
+                                  for k in ("rise_constraint", "fall_constraint")},
+                       "slopes": {}, "fingerprint": "here" if same else "elsewhere"})
+    (tmp_path / "cells" / "dv50_vw500").mkdir(parents=True)
+    (tmp_path / "cells" / "dv50_vw500" / f"{FLOP}.json").write_text(json.dumps({"constraints": before}))
+    searched = []
+
+    def fake(spec, con, timing_type, point, header, x1, x2, load, seeder, memo, slopes, when):
+        searched.append(timing_type)
+        return {k: constraints.np.full((len(x1), len(x2)), -1.0) for k in ("rise_constraint", "fall_constraint")}
+    monkeypatch.setattr(constraints, "constraint_tables", fake)
+    found = constraints.constraints_at(spec, HERE, None, index)
+    print(f"\nsearched {searched}")
+    assert (searched == []) is same
+    assert all((f["tables"]["rise_constraint"][1][2] == 12.0) is same and f["fingerprint"] == "here" for f in found)
