@@ -191,8 +191,10 @@ the verdict of commit 178456d.
 
 A build that is run again re-searches a grid point whose seeds have changed: the flops' pulse entries at
 dv0_vw700, seeded from the nine points that attempt 3 had built, were searched anew in attempt 4 (185
-runs simulated where attempt 3 had simulated 278), since a cell's result at a point is not taken back
-as it is. From the attempts' steps, a cold release of all ten cells would take about 35 minutes for
+runs simulated where attempt 3 had simulated 278), since a cell's result at a point was not taken back
+as it was. Since commit 09fde4f a point's own constraint tables and pulse-width groups are taken back where
+they were searched under the same fingerprint (ICGx1's pulse widths, searched by their own code, are
+not); no release has run with it yet. From the attempts' steps, a cold release of all ten cells would take about 35 minutes for
 the combinational cells and the flops' refinement, 20 for the flops' points, 14 for the latches',
 clock gate's and scan flop's clock-to-Q index, 95 to 125 for those four at the nine fit points, and the
 fits, libraries, direct searches at the sixteen held-out points and signoff after that: past the
