@@ -162,7 +162,9 @@ Gear integration, at rshunt 1e12 (then with abstol 1e-9 too) and last at a large
 that stops every way stops the build with its deck kept in `build/runs/failed`.
 
 Runs are cached in `build/cache`, keyed by the deck text and the content hash of every file it
-includes, the `.spiceinit`, the OSDI model and the ngspice version. `SCANT_WORKERS` sets the number of
+includes, the `.spiceinit`, the OSDI model and the ngspice version. A build run again takes back a grid
+point's own constraint tables and pulse-width groups (but ICGx1's) where they were searched under the
+same fingerprint, so that it does not search them again from new seeds. `SCANT_WORKERS` sets the number of
 parallel ngspice runs (default: the number of cores); each run uses one thread.
 
 ## Layout
