@@ -428,7 +428,8 @@ def _stored_constraint(cell: str, corner: str, key: str) -> dict | None:
 
 def constraints_at(spec: kit.CellSpec, point: Point, header: kit.Header, index: dict) -> list:
     """Constraint tables at a grid point: those searched during refinement on the same index, else
-    new searches seeded from the nearest grid point built. The checks are searched side by side."""
+    new searches seeded from the nearest grid point built. The checks are searched side by side, but
+    the two when states of a check that store the same level in both, one after the other."""
 
     def one(job, other: dict | None = None) -> dict:
         con, timing_type, when = job
@@ -480,7 +481,7 @@ def constraints_at(spec: kit.CellSpec, point: Point, header: kit.Header, index: 
             found["when"], found["sdf_cond"] = when, sdf_cond(when)
         return found
 
-    # Search the when states of one pin and check in turn, each after the one before
+    # Search the when states of one pin and check in turn where the first seeds the second
     def states_in_turn(group: list) -> list:
         found: list = []
         for job in group:
@@ -489,7 +490,9 @@ def constraints_at(spec: kit.CellSpec, point: Point, header: kit.Header, index: 
 
     groups: dict = {}
     for job in checks(spec):
-        groups.setdefault((job[0].pin, job[1]), []).append(job)
+        con, timing_type, when = job
+        seeded = len(con.whens) == 2 and same_capture(spec, con, timing_type, *con.whens)
+        groups.setdefault((con.pin, timing_type) if seeded else job, []).append(job)
     with ThreadPoolExecutor(max_workers=max(1, len(groups))) as pool:
         return [found for group in pool.map(states_in_turn, groups.values()) for found in group]
 
