@@ -8,9 +8,14 @@ entry (probes, relaxed runs and start states). "2 cores" is `taskset -c 0,1`; th
 
 ## CI on 2 cores
 
-Run: `.ci/run` on a clean clone of commit 32d1a70 (the code of the CI sample as in every later commit of
-this day, which change the scan flop's seeds and pin-capacitance retries, reports and documents) with an
-empty HOME, `taskset -c 0,1`, 2026-12-21, while `make release` ran its eight ngspice workers on all
+The last CI run of the day, on a clean clone of commit d3783fd with an empty HOME on all eight cores of
+an otherwise idle machine, took 11 min 58 s (718 s by the script's own clock), exit 0, with the same
+last line of signoff as the runs below.
+
+Run: `.ci/run` on a clean clone of commit 32d1a70 with an empty HOME (the later commits of this day change
+the scan flop's seeds, the pin-capacitance retries of clocked cells and the taking back of a point's own
+tables from a build before, none of which a CI run from a clean clone asks for, and reports and
+documents), `taskset -c 0,1`, 2026-12-21, while `make release` ran its eight ngspice workers on all
 eight cores, these two among them: 35 min 33 s in all (2,133 s by the script's own clock), exit 0, last
 line of signoff `SIGNOFF OPEN ci (not signed off): 6 passed; open: liberty; not applicable: spec,
 goals`. That meets the architecture's 45-minute budget, and `scant-margin:budget:ci-2-cores` leaves
