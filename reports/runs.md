@@ -343,6 +343,23 @@ which ngspice stopped on a timestep too small at rshunt 1e11 (commit 64e701c run
 1e12, where it runs). SDFHx1's leakage states `!CLK * D * SE * !SI` found no operating point at
 dv0_vw700 (W706) and `!CLK * !D * SE * !SI` stopped at dv0_vw600 (W709), QN high and low each.
 
+SDFHx1 alone, with the code of commit aa2d815, then took the next fit points in the release build's
+clone (`scant-margin build --cells SDFHx1_ASAP7_75t_R --corners ... --refine-over none
+--constraint-index shipped` on all eight cores, nothing else running, 2026-12-21), each seeded from the
+points built before it:
+
+| grid point | wall time | runs simulated, seconds a run | probes a constraint entry (at most) | runs a pulse-width entry (at most) |
+|---|---|---|---|---|
+| dv0_vw500 | 341.1 s | 5,044 at 0.353 s | 3.82 (10) | 10.57 (16) |
+| dv25_vw700 | 349.3 s | 4,833 at 0.302 s | 3.64 (9) | 10.18 (15) |
+| dv25_vw600 | 934.0 s | 4,938 at 0.327 s | 3.73 (10) | 9.86 (17) |
+
+At dv25_vw600 most of the time went to leakage states that ngspice could not settle. That build was
+stopped in dv25_vw500 for lack of session time, so SDFHx1 stands at five of its nine fit points and is
+neither fitted nor judged at a held-out point. Its leakage states left out at those points: none at
+dv0_vw500; six at dv25_vw700 (W709); at dv25_vw600 one without an operating point (W706), two that
+stopped (W709) and five whose two accountings disagree past 1.35 (W702).
+
 ## INVx1 and NAND2xp5 alone
 
 Run: `.ci/run` on a clean clone of commit bea5898 with an empty HOME, 8 cores: 141 s in all.
