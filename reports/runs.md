@@ -190,9 +190,9 @@ the verdict of commit 178456d.
 | attempt | commit | wall time | what it ran |
 |---|---|---|---|
 | 1 | a678a91 (0f74000 pulled in during the flops' step) | 33 min 45 s | INVx1, INVx2, NAND2xp5 and NAND2x1 at the nine fit points; DFFHQNx1's and DFFLQNx2's constraint index refined over them (49,356 and 55,958 runs asked, 14,790 and 17,623 simulated at 0.237 and 0.252 s a run, 3.75 and 4.11 probes an entry); it stopped in the flops' step, where the leakage template of commit 0f74000, pulled in while it ran, met the code it had loaded |
-| 2 | 5ae06ca | 9 min 19 s | stopped by hand: a NAND2x1 leakage state with no operating point ran under the sparse solver of commit 0f74000 for minutes (commit 32d1a70 takes that retry out) |
+| 2 | 5ae06ca | 9 min 19 s | its processes killed: a NAND2x1 leakage state with no operating point ran under the sparse solver of commit 0f74000 for minutes (commit 32d1a70 takes that retry out) |
 | 3 | 32d1a70 | 1 h 9 min | the combinational cells from the cache but for their leakage states that ngspice stops (NAND2x1's took 4 min), the flops at the nine fit points with their pulse widths (20 min), the clock-to-Q index of DHLx1, DLLx1, ICGx1 and SDFHx1 (14 min), those four at dv0_vw700 and dv0_vw600 (section "SDFHx1's cost") and DHLx1, DLLx1 and ICGx1 at dv0_vw500; it stopped on SDFHx1's pin-capacitance deck there |
-| 4 | 64e701c | 18 min | stopped by hand in the flops' step |
+| 4 | 64e701c | 18 min | its processes killed in the flops' step, for lack of session time |
 
 A build that is run again re-searches a grid point whose seeds have changed: the flops' pulse entries at
 dv0_vw700, seeded from the nine points that attempt 3 had built, were searched anew in attempt 4 (185
