@@ -483,12 +483,13 @@ def op_aid(spec: kit.CellSpec, rshunt: str = RSHUNT) -> dict:
         return {"op_options": "", "op_note": "no convergence aid: a combinational cell"}
     if not stored:
         return {"op_options": spec.options, "op_note": "the cell's own options (config/cells.toml)"}
+    note = "rshunt 1e11 lets the operating point of a latch converge (10 pA at 1 V a node)"
+    if rshunt != RSHUNT:
+        note = f"rshunt {rshunt}: ngspice stopped this deck at rshunt {RSHUNT}"
     if not spec.options:
-        return {"op_options": f"rshunt={rshunt}",
-                "op_note": "rshunt 1e11 lets the operating point of a latch converge (10 pA at 1 V a node)"}
+        return {"op_options": f"rshunt={rshunt}", "op_note": note}
     return {"op_options": f"rshunt={rshunt} {spec.options}",
-            "op_note": "rshunt 1e11 lets the operating point of a latch converge (10 pA at 1 V a node); "
-                       "then the cell's own options (config/cells.toml)"}
+            "op_note": f"{note}; then the cell's own options (config/cells.toml)"}
 
 
 def pin_cap_deck(spec: kit.CellSpec, pin: str, point: Point, header: kit.Header,

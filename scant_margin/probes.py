@@ -50,8 +50,8 @@ RETRY_STEP_PS = 1.0
 def run_retries(make_job, stopped: Exception, step_ps: float | None) -> tuple[run.Job, dict]:
     """Run the deck that `make_job(options, rshunt, step)` renders, without its start state, at each of
     the probes' retry options in turn, then up the rshunt ladder at their own options, then at the retry
-    step (`step_ps`: the deck's own step elsewhere); a deck that fails every way raises its last stop,
-    `stopped` where it is given no rung."""
+    step (`step_ps`: the deck's own step elsewhere); a deck that fails every way raises its last stop.
+    `stopped` is the stop that sent it here."""
     rungs = [(probe_options(extra), RSHUNT, step_ps) for extra in PROBE_RETRIES] \
         + [(PROBE_OPTIONS, rshunt, step_ps) for rshunt in SHUNT_LADDER[1:]] + [(PROBE_OPTIONS, RSHUNT, RETRY_STEP_PS)]
     for options, rshunt, step in rungs:

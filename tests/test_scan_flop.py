@@ -277,6 +277,8 @@ def test_a_pin_capacitance_deck_that_ngspice_stops_runs_up_the_rshunt_ladder(mon
     # Six decks (four pins, SE and SI in their second state): each at 1e11, five again at 1e12
     shunts = [re.search(r"rshunt=(\S+)", text).group(1) for text in ran]
     assert shunts.count("1e11") == 6 and shunts.count("1e12") == 5 and len(ran) == 11
+    assert all(("* rshunt 1e12: ngspice stopped this deck at rshunt 1e11" in text) == (shunt == "1e12")
+               for text, shunt in zip(ran, shunts))
 
 
 def test_a_combinational_pin_capacitance_deck_that_ngspice_stops_raises(monkeypatch):
