@@ -64,7 +64,7 @@ def characterise_cell(cell: str, corner: str, pulse_width_tables: bool = True) -
     leak, leak_left_out = characterise.leakage(spec, point)
     result = {
         "leakage": leak, "leakage_left_out": leak_left_out,
-        "cell": cell, "corner": corner, "vdd": point.supplies.vdd, "vss": point.supplies.vss,
+        "cell": cell, "corner": corner, "vdd": point.rails.vdd, "vss": point.rails.vss,
         "area": shipped.area, "cell_class": spec.cell_class, "function": spec.function,
         "inputs": list(spec.inputs), "outputs": list(spec.outputs),
         "pin_cap_slew_ps": cap_slew, "pins": characterise.pin_caps(spec, point, header, cap_slew,

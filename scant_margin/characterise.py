@@ -1,11 +1,13 @@
 """Arc tables, pin capacitance and leakage."""
 from __future__ import annotations
 
+import contextlib
+import contextvars
 import itertools
 import json
 import re
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 from string import Template
 
@@ -41,20 +43,42 @@ def deck_template(name: str) -> Template:
 
 @dataclass(frozen=True)
 class Point:
-    """Everything a deck needs about a grid point for one cell."""
+    """Everything a deck needs about a grid point for one cell. `supplies` are the levels its decks
+    write; `ground_v` is the grid point's voltage at the decks' node 0 (its Vss where node 0 lies there)."""
 
     corner: str
     supplies: aging.Supplies
     netlist: Path
     models: Path
     temp_c: float = 25.0
+    ground_v: float = 0.0
+
+    @property
+    def rails(self) -> aging.Supplies:
+        """The grid point's own Vdd and Vss."""
+        return aging.Supplies(round(self.supplies.vdd + self.ground_v, 9), round(self.supplies.vss + self.ground_v, 9))
+
+
+def stores_state(spec: kit.CellSpec) -> bool:
+    return spec.clocked is not None or spec.clock_gate is not None
 
 
 def point_for(cell: str, corner: str) -> Point:
+    """A cell's grid point. A cell that stores a state has its decks' node 0 at Vss: their convergence
+    aid ties every node to node 0, and below the lower rail it pulls a floating net outside the rails
+    (DFFHQNx1's pmos-stack nets sat at 0.023 V under a Vss of 0.1 V at dv50_vw500). Every bulk ties to
+    VSS or VDD, so the circuit is the same, with inputs, trip points and loads referred to Vss."""
     path = netlist.write_cell_netlist(cell, corner)
-    grid_point = aging.grid_point(corner)
-    return Point(corner, aging.supplies(grid_point.vwin_mv), path, kit.kit_path("models"),
-                 kit.nominal_temperature(kit.cell_spec(cell).group))
+    spec = kit.cell_spec(cell)
+    point = Point(corner, aging.supplies(aging.grid_point(corner).vwin_mv), path, kit.kit_path("models"),
+                  kit.nominal_temperature(spec.group))
+    return referred_to_vss(point) if stores_state(spec) else point
+
+
+def referred_to_vss(point: Point) -> Point:
+    """The same grid point with its decks' node 0 at Vss."""
+    rails = point.rails
+    return replace(point, supplies=aging.Supplies(round(rails.window, 9), 0.0), ground_v=rails.vss)
 
 
 # ---------------------------------------------------------------- driver waveform and decks
@@ -167,15 +191,68 @@ def arc_tables(cell: str, arc: kit.Arc, point: Point, header: kit.Header, slews,
 # ---------------------------------------------------------------- clock-to-Q
 
 
-# rshunt of a clocked cell's start-state, clock-to-Q and probe decks, and the value a deck takes where
-# ngspice stops it at the first: at dv25_vw600 SDFHx1's operating point with D high, SE and SI low did not
-# converge under KLU at 1e11 and did at 1e10 and 1e12; at dv50_vw500 its start state stopped at 1e12.
-# A deck whose start state stops ngspice at every rung runs without the start state's .nodeset.
-RSHUNT, RETRY_RSHUNT = "1e11", "1e12"
-# The rungs in turn, each the rshunt value and any option that goes with it. At dv50_vw700 SDFHx1's
-# clock-to-Q with D high, SE and SI low (5 ps clock slew) and its start states stopped at 1e11 and 1e12
-# and ran at 1e12 with abstol 1e-9; at dv25_vw500 that rung moved a clock-to-Q of 171.501 ps by 0.084 ps
-SHUNT_LADDER = (RSHUNT, RETRY_RSHUNT, f"{RETRY_RSHUNT} abstol=1e-9")
+@dataclass(frozen=True)
+class Aid:
+    """A convergence aid: rshunt from every node to node 0, the options that go with it (placed first,
+    since ngspice takes the first of two values) and a largest step of its own (None: the deck's)."""
+
+    name: str
+    rshunt: str
+    options: str = ""
+    step_ps: float | None = None
+
+    def values(self) -> dict:
+        """The deck template's ${aid} (its part of the .options line) and ${aid_name}."""
+        return {"aid": f"rshunt={self.rshunt} {self.options}".strip(), "aid_name": self.name}
+
+    def weaker(self, factor: float = 100.0) -> "Aid":
+        """The same aid `factor` times weaker."""
+        return replace(self, name=f"{self.name}, {factor:g} times weaker", rshunt=f"{float(self.rshunt) * factor:g}")
+
+
+# The ladder of a clocked cell's decks, weakest first, taken in turn where ngspice stops a deck. With
+# node 0 at Vss, DFFHQNx1's searched setup at dv50_vw500 (320 ps data fall, 5 ps clock) is 148.05 ps at
+# rshunt 1e11, 143.66 ps at 1e12, 135.38 ps at 1e13, 135.06 ps at 1e15 and 135.04 ps without rshunt;
+# with node 0 at ground rshunt 1e11 gave 151.27 ps and 1e13 stopped its clock-to-Q run. SDFHx1's
+# operating point with D high, SE low and SI high finds no solution there below rshunt 1e11, where its
+# D setup (320 ps fall, 5 ps clock) is 204.98 ps against 186.12 ps at 1e13
+AID_LADDER = (Aid("rshunt 1e14", "1e14"), Aid("rshunt 1e14 with abstol 1e-9", "1e14", "abstol=1e-9"),
+              Aid("rshunt 1e13", "1e13"), Aid("rshunt 1e12", "1e12"), Aid("rshunt 1e11", "1e11"))
+# The aid of a flop probe's last retry: the first rung at a 1 ps largest step
+STEP_AID = Aid("rshunt 1e14 at a 1 ps largest step", "1e14", step_ps=1.0)
+_FORCED_AID: contextvars.ContextVar = contextvars.ContextVar("forced_aid", default=None)
+
+
+def aid_ladder() -> tuple:
+    """The rungs a deck tries in turn: AID_LADDER, or the one aid that forced_aid sets."""
+    forced = _FORCED_AID.get()
+    return (forced,) if forced is not None else AID_LADDER
+
+
+def first_aid() -> Aid:
+    return aid_ladder()[0]
+
+
+def step_aid() -> Aid:
+    forced = _FORCED_AID.get()
+    return forced if forced is not None else STEP_AID
+
+
+def rungs() -> tuple:
+    """Every aid that a deck may run at: the ladder's and the last retry's."""
+    return AID_LADDER + (STEP_AID,)
+
+
+@contextlib.contextmanager
+def forced_aid(aid: Aid):
+    """Run every deck rendered in this context (and in run.carried threads) at `aid` alone."""
+    token = _FORCED_AID.set(aid)
+    try:
+        yield aid
+    finally:
+        _FORCED_AID.reset(token)
+
+
 NO_START = "* the start state's .nodeset left out: with it ngspice stopped this run"
 
 
@@ -207,9 +284,10 @@ def captured_output(clocked: kit.Clocked, data: int) -> int:
 
 def start_state_deck(spec: kit.CellSpec, point: Point, data: int, storage: str, options: str,
                      load_ff: float, pin: str, deck: str, data_pin: str | None = None,
-                     side: dict | None = None, rshunt: str = RSHUNT) -> run.Job:
+                     side: dict | None = None, aid: Aid | None = None) -> run.Job:
     """The operating point of a clocked cell's deck: the clock at rest, the data pin (the cell's data by
-    default) at `data` and any other input at its `side` level, the storage lines of the deck, its options."""
+    default) at `data` and any other input at its `side` level, the storage lines of the deck, its options,
+    at `aid` (default: the ladder's first)."""
     clocked, sup = spec.clocked, point.supplies
     data_pin = data_pin or clocked.data
     side_text, nodes = side_sources(side or {}, sup)
@@ -222,7 +300,8 @@ def start_state_deck(spec: kit.CellSpec, point: Point, data: int, storage: str, 
         clock_level=f"{sup.vss if clocked.clock_edge == 'rise' else sup.vdd:.6g}",
         data_level=f"{sup.vdd if data else sup.vss:.6g}", ports=port_nodes(spec.name, nodes), storage=storage,
     )
-    return run.Job(deck, deck_template("start_state").substitute(values, rshunt=rshunt), (), files=("start.raw",))
+    return run.Job(deck, deck_template("start_state").substitute(values, **(aid or first_aid()).values()), (),
+                   files=("start.raw",))
 
 
 def read_raw_start(text: str, where: str) -> dict:
@@ -253,33 +332,35 @@ def nodeset_of(job: run.Job, storage: str, corner: str) -> str:
 
 
 def start_state_nodeset(make_start, storage: str, corner: str) -> str:
-    """.nodeset of the start state that `make_start(rshunt)` renders, at the first rung of SHUNT_LADDER
+    """.nodeset of the start state that `make_start(aid)` renders, at the first rung of the aid ladder
     at which ngspice finds it, else NO_START."""
-    for rshunt in SHUNT_LADDER:
+    for aid in aid_ladder():
         try:
-            return nodeset_of(make_start(rshunt), storage, corner)
+            return nodeset_of(make_start(aid), storage, corner)
         except RunError:
             continue
     return NO_START
 
 
 def run_clock_arc(make_job) -> dict:
-    """Run the clock-to-Q deck that `make_job(rshunt)` renders at each rung of SHUNT_LADDER in turn
-    until ngspice finishes it; a deck that fails at every rung raises."""
-    for rshunt in SHUNT_LADDER[:-1]:
+    """Run the deck that `make_job(aid)` renders at each rung of the aid ladder in turn until ngspice
+    finishes it; a deck that fails at every rung raises."""
+    ladder = aid_ladder()
+    for aid in ladder[:-1]:
         try:
-            return run.run_single(make_job(rshunt))
+            return run.run_single(make_job(aid))
         except RunError:
             continue
-    return run.run_single(make_job(SHUNT_LADDER[-1]))
+    return run.run_single(make_job(ladder[-1]))
 
 
 def clock_arc_deck(spec: kit.CellSpec, arc: kit.Arc, point: Point, header: kit.Header, data: int,
                    slew_ps: float, load_ff: float, start: str | None = None, levels: dict | None = None,
-                   rshunt: str = RSHUNT) -> run.Job:
+                   aid: Aid | None = None) -> run.Job:
     """Clock-to-Q with the data held at `data`, the arc's side inputs at theirs, long before the active
     clock edge (`levels`: every input but the clock, instead); `start` is the .nodeset of its starting
-    state (default: from its start deck)."""
+    state (default: from its start deck); `aid` its convergence aid (default: the ladder's first)."""
+    aid = aid or first_aid()
     clocked, sup, pct = spec.clocked, point.supplies, header.pct
     if clocked is None:
         raise TableError(f"E514 cell {spec.name} has no [clocked] description")
@@ -303,17 +384,17 @@ def clock_arc_deck(spec: kit.CellSpec, arc: kit.Arc, point: Point, header: kit.H
         side_sources=side_text, pwl=pwl_text([(0.0, edge[0][1])] + edge), ports=port_nodes(spec.name, nodes),
         storage=storage,
         start=start if start is not None else start_state_nodeset(
-            lambda shunt: start_state_deck(spec, point, data, storage, "", load_ff, arc.pin, "clk_to_q_start",
+            lambda rung: start_state_deck(spec, point, data, storage, "", load_ff, arc.pin, "clk_to_q_start",
                                            side={p: v for p, v in levels.items() if p != clocked.data},
-                                           rshunt=shunt), storage, point.corner),
-        tstep_ps=f"{CLOCK_ARC_STEP_PS:g}", tmax_ps=f"{edge[-1][0] + RUN_SLACK_PS:.6g}",
+                                           aid=rung), storage, point.corner),
+        tstep_ps=f"{aid.step_ps or CLOCK_ARC_STEP_PS:g}", tmax_ps=f"{edge[-1][0] + RUN_SLACK_PS:.6g}",
         stop_cmp=">" if q_new else "<", v_stop=f"{sup.level(past):.6g}",
         in_edge=in_key, out_edge=out_key,
         v_in=f"{sup.level(pct[f'input_threshold_pct_{in_key}']):.6g}",
         v_out=f"{sup.level(pct[f'output_threshold_pct_{out_key}']):.6g}",
         v_slew_from=f"{sup.level(slew_from):.6g}", v_slew_to=f"{sup.level(slew_to):.6g}",
     )
-    return run.Job("clk_to_q", deck_template("clk_to_q").substitute(values, rshunt=rshunt), ("cell_delay", "transition"))
+    return run.Job("clk_to_q", deck_template("clk_to_q").substitute(values, **aid.values()), ("cell_delay", "transition"))
 
 
 def simulate_clock_arc(cell: str, arc: kit.Arc, point: Point, header: kit.Header, slews, loads) -> dict:
@@ -326,13 +407,13 @@ def simulate_clock_arc(cell: str, arc: kit.Arc, point: Point, header: kit.Header
             keys.append((data, i, j))
     derate = header.pct["slew_derate_from_library"]
     tables: dict = {}
-    # Run each deck that ngspice stops again up the rshunt ladder
+    # Run each deck that ngspice stops again up the aid ladder
     try:
         results = run.run_jobs(jobs)
     except RunError:
         with ThreadPoolExecutor(max_workers=run.workers()) as pool:
-            results = list(pool.map(lambda key: run_clock_arc(lambda shunt: clock_arc_deck(
-                spec, arc, point, header, key[0], slews[key[1]], loads[key[2]], rshunt=shunt)), keys))
+            results = list(pool.map(run.carried(lambda key: run_clock_arc(lambda aid: clock_arc_deck(
+                spec, arc, point, header, key[0], slews[key[1]], loads[key[2]], aid=aid))), keys))
     for (data, i, j), res in zip(keys, results):
         rising = captured_output(spec.clocked, data) == 1
         d_kind, s_kind = ("cell_rise", "rise_transition") if rising else ("cell_fall", "fall_transition")
@@ -474,26 +555,26 @@ def pin_side(spec: kit.CellSpec, pin: str) -> dict:
     raise TableError(f"E505 input {pin} of {spec.name} has no arc in config/cells.toml")
 
 
-def op_aid(spec: kit.CellSpec, rshunt: str = RSHUNT) -> dict:
+def op_aid(spec: kit.CellSpec, aid: Aid | None = None) -> dict:
     """A latch's floating node keeps ngspice's operating point from converging (DFFHQNx1 at
-    dv50_vw600): rshunt 1e11 (10 pA at 1 V a node) lets it converge, or a later rung of SHUNT_LADDER
-    (`rshunt`); a combinational cell needs none but the options of its own (config/cells.toml)."""
-    stored = spec.clocked is not None or spec.clock_gate is not None
-    if not stored and not spec.options:
+    dv50_vw600): a cell that stores a state takes `aid` (default: the ladder's first); a combinational
+    cell needs none but the options of its own (config/cells.toml)."""
+    if not stores_state(spec) and not spec.options:
         return {"op_options": "", "op_note": "no convergence aid: a combinational cell"}
-    if not stored:
+    if not stores_state(spec):
         return {"op_options": spec.options, "op_note": "the cell's own options (config/cells.toml)"}
-    note = "rshunt 1e11 lets the operating point of a latch converge (10 pA at 1 V a node)"
-    if rshunt != RSHUNT:
-        note = f"rshunt {rshunt}: ngspice stopped this deck at rshunt {RSHUNT}"
+    aid = aid or first_aid()
+    note = f"convergence aid: {aid.name}\n* it lets the operating point of a latch converge"
+    if aid != AID_LADDER[0]:
+        note = f"convergence aid: {aid.name}\n* ngspice stopped this deck at {AID_LADDER[0].name}"
     if not spec.options:
-        return {"op_options": f"rshunt={rshunt}", "op_note": note}
-    return {"op_options": f"rshunt={rshunt} {spec.options}",
+        return {"op_options": aid.values()["aid"], "op_note": note}
+    return {"op_options": f"{aid.values()['aid']} {spec.options}",
             "op_note": f"{note}; then the cell's own options (config/cells.toml)"}
 
 
 def pin_cap_deck(spec: kit.CellSpec, pin: str, point: Point, header: kit.Header,
-                 slew_ps: float, load_ff: float, side: dict | None = None, rshunt: str = RSHUNT) -> run.Job:
+                 slew_ps: float, load_ff: float, side: dict | None = None, aid: Aid | None = None) -> run.Job:
     """Charge into a pin over its rise and fall; `side` overrides the other pins' levels."""
     sup = point.supplies
     side_text, nodes = side_sources(pin_side(spec, pin) if side is None else side, sup)
@@ -511,7 +592,7 @@ def pin_cap_deck(spec: kit.CellSpec, pin: str, point: Point, header: kit.Header,
         cell=spec.name, pin=pin, slew_ps=f"{slew_ps:g}", corner=point.corner, temp_c=f"{point.temp_c:g}", models=point.models,
         netlist=point.netlist, vdd=f"{sup.vdd:.6g}", vss=f"{sup.vss:.6g}", side_sources=side_text,
         pwl=pwl_text(pwl), ports=port_nodes(spec.name, nodes), loads="\n".join(loads),
-        tstep_ps=f"{TSTEP_PS:g}", tmax_ps=f"{end:.6g}", **op_aid(spec, rshunt),
+        tstep_ps=f"{TSTEP_PS:g}", tmax_ps=f"{end:.6g}", **op_aid(spec, aid),
         t_rise_from=f"{T_START_PS - 1:g}", t_rise_to=f"{settle - 1:.6g}",
         t_fall_from=f"{settle - 1:.6g}", t_fall_to=f"{end - 1:.6g}",
     )
@@ -542,18 +623,18 @@ def pin_caps(spec: kit.CellSpec, point: Point, header: kit.Header, slew_ps: floa
         for pin in gate.enables():
             jobs.append((pin, {gate.clock: 1, **{p: 0 for p in gate.enables() if p != pin}}))
 
-    def deck(job, rshunt: str = RSHUNT) -> run.Job:
-        return pin_cap_deck(spec, job[0], point, header, slew_ps, load_ff, job[1], rshunt)
+    def deck(job, aid: Aid | None = None) -> run.Job:
+        return pin_cap_deck(spec, job[0], point, header, slew_ps, load_ff, job[1], aid)
 
-    # Run each deck of a clocked cell that ngspice stops again up the rshunt ladder: at dv0_vw500
-    # SDFHx1's CLK deck with D, SE and SI low stopped on a timestep too small at 1e11 and ran at 1e12
+    # Run each deck of a clocked cell that ngspice stops again up the aid ladder: at dv0_vw500
+    # SDFHx1's CLK deck with D, SE and SI low stopped on a timestep too small at rshunt 1e11 and ran at 1e12
     try:
         results = run.run_jobs([deck(job) for job in jobs])
     except RunError:
         if spec.clocked is None and spec.clock_gate is None:
             raise
         with ThreadPoolExecutor(max_workers=run.workers()) as pool:
-            results = list(pool.map(lambda job: run_clock_arc(lambda shunt: deck(job, shunt)), jobs))
+            results = list(pool.map(run.carried(lambda job: run_clock_arc(lambda aid: deck(job, aid))), jobs))
     out = {}
     for (pin, _), res in zip(jobs, results):
         swing = point.supplies.window
@@ -591,7 +672,7 @@ def selecting_sides(spec: kit.CellSpec) -> list[tuple[str, dict]]:
 
 def states(spec: kit.CellSpec) -> list[dict]:
     """Leakage states: every input vector, and for a clocked cell every stored output value too."""
-    stored = spec.clocked is not None or spec.clock_gate is not None
+    stored = stores_state(spec)
     names = list(spec.inputs) + ([spec.outputs[0]] if stored else [])
     return [dict(zip(names, bits)) for bits in itertools.product((0, 1), repeat=len(names))]
 
@@ -649,7 +730,9 @@ def state_inputs(spec: kit.CellSpec, state: dict) -> dict:
 
 
 def leakage_deck(spec: kit.CellSpec, state: dict, point: Point) -> run.Job:
-    sup = point.supplies
+    """A state's leakage between the grid point's own rails, node 0 at ground: the deck ties no node to
+    node 0 but by gmin 1e-15, and its sources' power is summed from their own voltages."""
+    sup = point.rails
     reach = leakage_start(spec, state)
     if reach is None:
         raise TableError(f"E519 state {when_text(state)} of {spec.name} has no leakage deck")
@@ -708,7 +791,7 @@ def leakage(spec: kit.CellSpec, point: Point) -> tuple[list[dict], list[dict]]:
             return None, exc
 
     with ThreadPoolExecutor(max_workers=max(1, len(all_states))) as pool:
-        outcomes = list(pool.map(one, all_states))
+        outcomes = list(pool.map(run.carried(one), all_states))
     results = []
     for state, (res, exc) in zip(all_states, outcomes):
         if exc is not None and NO_OPERATING_POINT in str(exc):
@@ -723,7 +806,7 @@ def leakage(spec: kit.CellSpec, point: Point) -> tuple[list[dict], list[dict]]:
             continue
         if spec.clocked is not None or spec.clock_gate is not None:  # the stored value must have held
             q = state[spec.outputs[0]]
-            held = res["v_out"] > point.supplies.level(50.0) if q else res["v_out"] < point.supplies.level(50.0)
+            held = res["v_out"] > point.rails.level(50.0) if q else res["v_out"] < point.rails.level(50.0)
             if not held:
                 raise TableError(f"E518 {spec.name} at {point.corner}: state {when_text(state)} did not "
                                  f"hold ({spec.outputs[0]} = {res['v_out']:.4g} V), deck 'leakage'")

@@ -9,12 +9,13 @@ from pathlib import Path
 
 import numpy as np
 
-from . import aging, characterise, constraints, kit, liberty, probes, pulse_width, pulse_width_judge
+from . import aging, aid_study, characterise, constraints, kit, liberty, probes, pulse_width, pulse_width_judge, run
 from .errors import LibertyError, ScantError
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS_DIR = ROOT / "build" / "cells"
 OUT_DIR = ROOT / "build" / "check_constraints"
+# The specification's bound; a cell is judged at it less the largest aid move measured for its kind
 LIMIT_PS = 2.0
 
 
@@ -144,6 +145,11 @@ def check_point(cell: str, corner: str, library: Path, cells_dir: Path = CELLS_D
     pin = {a.related_pin: a.pin for a in spec.arcs}
 
     def direct(entry) -> dict:
+        with run.recording_aids() as used:
+            row = searched(entry)
+        return dict(row, aids="; ".join(sorted(used)))
+
+    def searched(entry) -> dict:
         if isinstance(entry, pulse_width_judge.PulseEntry):
             return pulse_width_judge.direct_row(entry, cell, corner, point, header, library)
         con, kind, value, i, j, slope = entry
@@ -170,7 +176,32 @@ def check_point(cell: str, corner: str, library: Path, cells_dir: Path = CELLS_D
         return row
 
     with ThreadPoolExecutor(max_workers=max(1, len(entries))) as pool:
-        return list(pool.map(counted, entries))
+        rows = list(pool.map(run.carried(counted), entries))
+
+    # Judge at the bound less the aid move of the cell's kind, over every aid its tables and searches took
+    used = fit_point_aids(cell, cells_dir) | {a for r in rows for a in r["aids"].split("; ") if a}
+    bound = round(LIMIT_PS - aid_study.aid_move(cell, used), 4)
+    return [dict(r, bound_ps=bound) for r in rows]
+
+
+def fit_point_aids(cell: str, cells_dir: Path = CELLS_DIR) -> set:
+    """Every convergence aid that the searches of a cell's constraint and pulse-width tables at the fit
+    points ran at; an entry that recorded none is refused."""
+    used = set()
+    for point in aging.fit_points():
+        path = cells_dir / point.name / f"{cell}.json"
+        result = _read(path)
+        for group in result.get("constraints", []) + result.get("pulse_width", []):
+            for kind in group.get("tables", {}):
+                recorded = group.get("aids", {}).get(kind)
+                entries = recorded if group.get("timing_type") == pulse_width.TIMING_TYPE else \
+                    [e for row in recorded or [] if isinstance(row, list) for e in row]
+                if not entries or any(not isinstance(e, list) or not e for e in entries):
+                    raise ConstraintCheckError(
+                        f"E561 {group.get('timing_type')} {kind} of {cell} at fit point {point.name} ({path}) "
+                        "does not record the convergence aid of every entry's search")
+                used.update(a for names in entries for a in names)
+    return used
 
 
 def write_rows(rows: list[dict], path: Path) -> None:
@@ -185,13 +216,26 @@ def write_rows(rows: list[dict], path: Path) -> None:
     tmp.replace(path)
 
 
-def judge(rows: list[dict], limit: float = LIMIT_PS) -> str:
-    """The gate: the worst absolute error of all entries at most `limit` ps."""
+def bound_of(row: dict) -> float:
+    """The bound a row is judged at: its cell's, as check_point set it."""
+    try:
+        return float(row["bound_ps"])
+    except (KeyError, TypeError, ValueError) as exc:
+        raise ConstraintCheckError(f"E562 a judged row of {row.get('cell')} at {row.get('corner')} holds no bound") from exc
+
+
+def judge(rows: list[dict]) -> str:
+    """The gate: every entry's absolute error at most its cell's bound."""
     w = worst(rows)
+    past = [r for r in rows if abs(float(r["error_ps"])) > bound_of(r)]
+    bounds = ", ".join(f"{c} {b:g} ps" for c, b in sorted({(r["cell"], bound_of(r)) for r in rows}))
     text = (f"check-constraints: {len(rows)} entries; worst {w['error_ps']:+.3f} ps at {w['cell']} "
-            f"{w['corner']} {w['timing_type']} {w['table']}[{w['i']}][{w['j']}] (bound {limit} ps)")
-    if abs(w["error_ps"]) > limit:
-        raise ConstraintCheckError("E556 " + text)
+            f"{w['corner']} {w['timing_type']} {w['table']}[{w['i']}][{w['j']}] (bounds: {bounds})")
+    if past:
+        p = max(past, key=lambda r: abs(float(r["error_ps"])) - bound_of(r))
+        raise ConstraintCheckError(f"E556 {text}; {len(past)} past their bound, first {p['cell']} {p['corner']} "
+                                   f"{p['timing_type']} {p['table']}[{p['i']}][{p['j']}] {float(p['error_ps']):+.3f} ps "
+                                   f"against {bound_of(p):g} ps")
     return text
 
 
@@ -224,10 +268,10 @@ def _write_record(corner: str, rows: list[dict], left_out: list[dict], out_dir: 
 
 def write_judged_library(corner: str, cells: list[str], cells_dir: Path = CELLS_DIR,
                          lib_dir: Path = liberty.LIB_DIR, out_dir: Path = OUT_DIR,
-                         limit: float = LIMIT_PS) -> JudgedLibrary:
+                         limit: float | None = None) -> JudgedLibrary:
     """A grid point's library under its temporary name; at a held-out point each cell with
-    constraint tables is judged from that file, a cell past `limit` is left out and the library
-    written again; only then is it renamed into place."""
+    constraint tables is judged from that file, a cell past its bound (`limit` where given) is left out
+    and the library written again; only then is it renamed into place."""
     if not cells:
         raise LibertyError(f"E608 no cells to write at {corner}")
     held_out = corner not in {p.name for p in aging.fit_points()}
@@ -240,7 +284,7 @@ def write_judged_library(corner: str, cells: list[str], cells_dir: Path = CELLS_
             for cell in (c for c in kept if c in judged):
                 rows_of[cell] = check_point(cell, corner, tmp, cells_dir)
                 w = worst(rows_of[cell])
-                if abs(w["error_ps"]) > limit:
+                if abs(w["error_ps"]) > (bound_of(w) if limit is None else limit):
                     failing.append({"cell": cell, "corner": corner, "error_ps": w["error_ps"], "worst": w})
         except BaseException:
             tmp.unlink(missing_ok=True)
@@ -283,7 +327,7 @@ def left_out_note(entry: dict) -> str:
              else f"data slew {w['data_slew_ps']:g} ps")
     return (f"W707 {entry['cell']} left out of the {entry['corner']} library: worst {w['error_ps']:+.3f} ps "
             f"at {w['timing_type']} {w['table']}[{w['i']}][{w['j']}] ({where}, "
-            f"clock slew {w['clock_slew_ps']:g} ps; bound {LIMIT_PS} ps)")
+            f"clock slew {w['clock_slew_ps']:g} ps; bound {bound_of(w):g} ps)")
 
 
 def absence_note(cell: str, corner: str, cells_dir: Path = CELLS_DIR, lib_dir: Path = liberty.LIB_DIR,

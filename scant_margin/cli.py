@@ -10,8 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import (aging, cells, characterise, check_constraints, check_tables, constraints, fit, forms, kit, liberty,
-               netlist, pending, probes, pulse_width, report, run)
+from . import (aging, aid_study, cells, characterise, check_constraints, check_tables, constraints, fit, forms, kit,
+               liberty, netlist, pending, probes, pulse_width, report, run)
 from .errors import ScantError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -104,7 +104,7 @@ def _runs_since(before: dict) -> str:
 
 
 STEPS = {}
-OPTIONAL = ("--refine-over", "--signoff", "--forms", "--constraint-index", "--history", "--pulse-width")
+OPTIONAL = ("--refine-over", "--signoff", "--forms", "--constraint-index", "--history", "--pulse-width", "--studied")
 
 
 def step(name: str, help_text: str, args: list[tuple[str, object, str]]):
@@ -347,6 +347,42 @@ def do_check_constraints(a):
     check_constraints.write_rows(rows + left_out, path)
     print(f"{_shown(path)}: {len(rows)} entries of the libraries written, {len(left_out)} of cells left out")
     print(check_constraints.judge(rows))
+
+
+def check_studied(text: str) -> tuple:
+    """(cell, pin) pairs as CELL:PIN, each one of the study's."""
+    out = []
+    for item in _list(str)(text):
+        cell, _, pin = item.partition(":")
+        if (cell, pin) not in aid_study.STUDIED:
+            raise ScantError(f"E810 '{item}' is not one of the aid study's cells and pins "
+                             f"({', '.join(f'{c}:{p}' for c, p in aid_study.STUDIED)})")
+        out.append((cell, pin))
+    return tuple(out)
+
+
+@step("aid-study", f"searched margins at {aid_study.STUDY_CORNER} under each rung of the aid ladder and under "
+      "an aid a hundred times weaker; writes config/aid_moves.toml",
+      [("--run", report.check_run_text, "the run that made the figures, as the file names it"),
+       ("--studied", check_studied, "CELL:PIN pairs (default: every kind of the study); a study of some "
+        "pairs is written to build/aid_study/, where neither the gate nor the report reads it")])
+def do_aid_study(a):
+    entries = aid_study.all_entries(a.studied or aid_study.STUDIED)
+    print(f"aid study: {len(entries)} entries at {len(characterise.rungs())} rungs, {aid_study.STUDY_CORNER}")
+    rows = aid_study.run_study(entries)
+    for kind, moved in sorted(aid_study.kind_moves(rows).items()):
+        print(f"{kind}: " + ", ".join(f"{rung} {move:.3f} ps" for rung, move in moved.items()))
+    # Write a study of some cells apart: the gate and the report read the whole study only
+    path = aid_study.write_moves(rows, a.run, aid_study.PART_FILE if a.studied else aid_study.MOVES_FILE)
+    print(_shown(path))
+    if not a.studied:
+        accuracy = report.REPORT_DIR / "accuracy.md"
+        print(report.shown(report.replace_section(accuracy, report.AID_HEADING,
+                                                  report.aid_markdown(aid_study.read_moves(path), path))))
+    past = [r for r in rows if r["move_ps"] is not None and abs(r["move_ps"]) > aid_study.BOUND_PS]
+    for r in past:
+        print(f"W811 {r['cell']} {r['entry']} at {r['rung']}: the margin moves {r['move_ps']:+.3f} ps against "
+              f"an aid {aid_study.WEAKER_FACTOR:g} times weaker, past {aid_study.BOUND_PS} ps")
 
 
 @step("device-test", "the device test of the shift's sign (tests/test_device_shift.py)", [])

@@ -12,7 +12,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import aging, kit, probes, run, search
-from .characterise import (ROOT, T_START_PS, TSTEP_PS, Point, deck_template, indexed, port_nodes, pwl_edge,
+from .characterise import (ROOT, T_START_PS, TSTEP_PS, Point, deck_template, first_aid, indexed, port_nodes, pwl_edge,
                            pwl_text, side_sources)
 from .errors import RunError, TableError
 from .kit import when_states
@@ -141,7 +141,7 @@ def arc_deck(spec: kit.CellSpec, point: Point, header: kit.Header, levels: dict,
         v_out=f"{sup.level(pct[f'output_threshold_pct_{key}']):.6g}",
         v_slew_from=f"{sup.level(slew_from):.6g}", v_slew_to=f"{sup.level(slew_to):.6g}",
     )
-    return run.Job("clock_gate_arc", deck_template("clock_gate_arc").substitute(values),
+    return run.Job("clock_gate_arc", deck_template("clock_gate_arc").substitute(values, **first_aid().values()),
                    ("cell_delay", "transition"))
 
 
@@ -260,7 +260,7 @@ def probe_deck(ps: ProbeSetup, point: Point, header: kit.Header, margin_ps: floa
         v_out=f"{sup.level(pct['output_threshold_pct_rise']):.6g}",
         v_low=f"{sup.level(100 * RUNT_SHARE):.6g}", v_high=f"{sup.level(100 * HIGH_SHARE):.6g}",
     )
-    return run.Job("clock_gate_probe", deck_template("clock_gate_probe").substitute(values), ("gclk_peak",),
+    return run.Job("clock_gate_probe", deck_template("clock_gate_probe").substitute(values, **first_aid().values()), ("gclk_peak",),
                    ("clk_to_gclk", "gclk_transition", "gclk_high_at", "gclk_dip_at"))
 
 
@@ -488,7 +488,7 @@ def pulse_deck(setup: GatePulse, point: Point, header: kit.Header, width_ps: flo
         v_in=f"{sup.level(pct[f'input_threshold_pct_{first}']):.6g}",
         v_out=f"{sup.level(pct[f'output_threshold_pct_{first}']):.6g}",
     )
-    return run.Job("clock_gate_pulse", deck_template("clock_gate_pulse").substitute(values),
+    return run.Job("clock_gate_pulse", deck_template("clock_gate_pulse").substitute(values, **first_aid().values()),
                    ("gclk_max", "gclk_min", "iq_end"), ("clk_to_gclk",), files=() if setup.enabled else (WAVEFORM,))
 
 
@@ -620,14 +620,14 @@ def widest_pulse(spec: kit.CellSpec, when: str, high: bool, slew_ps: float, poin
     setups = [pulse_setup(spec, when, high, slew_ps, levels, before)
               for levels in when_states(when, gate.enables()) for before in histories(gate, levels, high)]
     with ThreadPoolExecutor(max_workers=len(setups)) as pool:
-        found = list(pool.map(lambda setup: pulse_search_entry(setup, point, header, seeds, slope), setups))
+        found = list(pool.map(run.carried(lambda setup: pulse_search_entry(setup, point, header, seeds, slope)), setups))
     widest = max(found, key=lambda r: r.margin_ps)
     return dataclasses.replace(widest, runs=sum(r.runs for r in found))
 
 
 def pulse_tables(spec: kit.CellSpec, point: Point, header: kit.Header, groups: list, slews: list,
                  nearest: list | None, on_progress=None) -> dict:
-    """(when, kind) -> [(width, slope, runs)] over the clock slews for each shipped group and level;
+    """(when, kind) -> [(width, slope, runs, aids)] over the clock slews for each shipped group and level;
     each chain seeded from the entry before it and the same entry of the nearest grid point built."""
     there = {(g.get("when"), k): v for g in nearest or [] for k, v in g.get("tables", {}).items()}
     total = sum(len(g.levels) for g in groups) * len(slews)
@@ -641,9 +641,10 @@ def pulse_tables(spec: kit.CellSpec, point: Point, header: kit.Header, groups: l
             seeds = [v[j] for v in [there.get((group.when, kind))] if v and len(v) == len(slews)]
             if previous is not None:
                 seeds = [previous] + seeds
-            result = widest_pulse(spec, group.when, high, slew, point, header, seeds, slope)
+            with run.recording_aids() as used:
+                result = widest_pulse(spec, group.when, high, slew, point, header, seeds, slope)
             previous, slope = result.margin_ps, result.slope or slope
-            out.append((result.margin_ps, result.slope, result.runs + 1))
+            out.append((result.margin_ps, result.slope, result.runs + 1, sorted(used)))
         with probes.PROGRESS_LOCK:
             done[0] += len(out)
             if on_progress is not None:
@@ -652,7 +653,7 @@ def pulse_tables(spec: kit.CellSpec, point: Point, header: kit.Header, groups: l
 
     jobs = [(g, high) for g in groups for high in g.levels]
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        found = dict(zip(jobs, pool.map(chain, jobs)))
+        found = dict(zip(jobs, pool.map(run.carried(chain), jobs)))
     return {(g.when, "rise_constraint" if h else "fall_constraint"): found[(g, h)] for g, h in jobs}
 
 

@@ -78,14 +78,16 @@ def search_entry(ps: ProbeSetup, point: Point, header: kit.Header, seeds: list,
 
 def constraint_tables(spec: kit.CellSpec, con: kit.Constraint, timing_type: str, point: Point,
                       header: kit.Header, d_slews, clk_slews, load_ff: float, seeder: Seeder | None = None,
-                      memo: dict | None = None, slopes: dict | None = None, when: str = "") -> dict:
+                      memo: dict | None = None, slopes: dict | None = None, when: str = "",
+                      aids: dict | None = None) -> dict:
     """rise_constraint / fall_constraint (ps) of one check over (data slew, clock slew).
 
     Each row (data edge, data slew) is a chain over the clock slews: each entry is seeded from the one
     before it and from the same table at another grid point (`seeder`), and takes the slope of the one
     before it. An entry already in `memo` ((kind, data slew, clock slew) -> ps, searched at this same
     point) is taken from it, not searched again; new results are added to it. The slope of each entry
-    searched is added to `slopes` ((kind, data slew, clock slew) -> per ps).
+    searched is added to `slopes` ((kind, data slew, clock slew) -> per ps), and the convergence aids
+    its runs took to `aids` (the same key -> names).
     """
     pin = next(a.pin for a in spec.arcs if a.related_pin == con.related_pin)
     side = probes.check_side(spec, con.pin, when)
@@ -119,10 +121,13 @@ def constraint_tables(spec: kit.CellSpec, con: kit.Constraint, timing_type: str,
                             done_two.wait()
                             two_above = second[0][0] if second else None
                         seeds, hint = extrapolated(above[0][0], two_above), hint or above[0][1]
-                result = search_entry(ps, point, header, seeds, hint)
+                with run.recording_aids() as used:
+                    result = search_entry(ps, point, header, seeds, hint)
                 previous, before, slope = result.margin_ps, previous, result.slope or slope
                 if slopes is not None:
                     slopes[key] = result.slope
+                if aids is not None:
+                    aids[key] = sorted(used)
                 if j == 0:
                     firsts[(data_rising, i)][1].append((result.margin_ps, result.slope))
                     firsts[(data_rising, i)][0].set()
@@ -147,7 +152,7 @@ def constraint_tables(spec: kit.CellSpec, con: kit.Constraint, timing_type: str,
         return out
 
     with ThreadPoolExecutor(max_workers=max(1, len(chains))) as pool:
-        for (rising, i), results in zip(chains, pool.map(counted, chains)):
+        for (rising, i), results in zip(chains, pool.map(run.carried(counted), chains)):
             kind = "rise_constraint" if rising else "fall_constraint"
             for j, value, n_runs in results:
                 tables[kind][i, j] = value
@@ -207,6 +212,23 @@ def fingerprint(cell: str, point: Point) -> str:
     digest = hashlib.sha256(constraint_fingerprint(cell).encode())
     digest.update(run.file_hash(Path(point.netlist)).encode())
     return digest.hexdigest()[:16]
+
+
+def aid_tables(used: dict, tables: dict, d_slews, clk_slews) -> dict:
+    """Per table kind, entry by entry, the convergence aids that its search ran at (from `used`,
+    (kind, data slew, clock slew) -> names); an entry not in `used` holds None."""
+    return {k: [[used.get((k, float(d), float(c))) for c in clk_slews] for d in d_slews] for k in tables}
+
+
+def aids_by_entry(table: dict) -> dict:
+    """(kind, data slew, clock slew) -> aid names of a stored table's entries that recorded them."""
+    out = {}
+    for kind, rows in table.get("aids", {}).items():
+        for i, d in enumerate(table["index_1"]):
+            for j, c in enumerate(table["index_2"]):
+                if rows[i][j] is not None:
+                    out[(kind, float(d), float(c))] = rows[i][j]
+    return out
 
 
 def memo_from(table: dict | None, cell: str, point: Point | None = None) -> dict:
@@ -348,6 +370,7 @@ def _constraint_simulator(spec, con, timing_type, header, load_ff, known: dict, 
     """simulate(point, d_slews, clk_slews) for refine_index, seeding from the nearest known point;
     entries searched before at the same point (a grown index, a midpoint line) are not searched again."""
     memos: dict = {}
+    aids: dict = {}
 
     def simulate(point, d_slews, clk_slews):
         # Seed from this point's own table first (a midpoint line, a re-run on a grown index)
@@ -356,11 +379,13 @@ def _constraint_simulator(spec, con, timing_type, header, load_ff, known: dict, 
         else:
             corner, table = nearest_built(spec.name, point.corner, known)
             seeder = Seeder(table, point_for(spec.name, corner) if corner else None, header)
+        used = aids.setdefault(point.corner, {})
         tables = constraint_tables(spec, con, timing_type, point, header, d_slews, clk_slews, load_ff,
-                                   seeder, memos.setdefault(point.corner, {}), when=when)
+                                   seeder, memos.setdefault(point.corner, {}), when=when, aids=used)
         if len(d_slews) > 1 and len(clk_slews) > 1:  # a whole table, not a midpoint line
             known[point.corner] = {"index_1": list(d_slews), "index_2": list(clk_slews),
                                    "tables": {k: v.tolist() for k, v in tables.items()},
+                                   "aids": aid_tables(used, tables, d_slews, clk_slews),
                                    "fingerprint": fingerprint(spec.name, point)}
         return tables
     return simulate
@@ -387,7 +412,7 @@ def refine_constraints(cell: str, corners: list[str], points: list[Point], heade
 
     result = {}
     with ThreadPoolExecutor(max_workers=max(1, len(jobs))) as pool:
-        for con, timing_type, when, x1, x2, misses, known in pool.map(refine_one, jobs):
+        for con, timing_type, when, x1, x2, misses, known in pool.map(run.carried(refine_one), jobs):
             key = constraint_key(con, timing_type, when)
             result[key] = ArcIndex(x1, x2, list(corners), misses).__dict__
             for c in corners:
@@ -439,12 +464,12 @@ def constraints_at(spec: kit.CellSpec, point: Point, header: kit.Header, index: 
         built = _built_constraint(spec.name, point.corner, key)
         here = fingerprint(spec.name, point)
         if stored and stored["index_1"] == x1 and stored["index_2"] == x2 and stored.get("fingerprint") == here:
-            tables, searched_slopes = stored["tables"], {}
+            tables, searched_slopes, searched_aids = stored["tables"], {}, stored.get("aids", {})
 
         # Take back this point's own table of a build before, searched with the same fingerprint: searched
         # again, seeded from other points built since, it would cost as much again
         elif built and built["index_1"] == x1 and built["index_2"] == x2 and built.get("fingerprint") == here:
-            tables, searched_slopes = built["tables"], built.get("slopes", {})
+            tables, searched_slopes, searched_aids = built["tables"], built.get("slopes", {}), built.get("aids", {})
         else:
             # Seed from this point's refinement tables, else from the nearest point built
             known = {c.name: _built_constraint(spec.name, c.name, key) for c in aging.grid_points()}
@@ -462,16 +487,22 @@ def constraints_at(spec: kit.CellSpec, point: Point, header: kit.Header, index: 
                 other_there = _built_constraint(spec.name, corner, constraint_key(con, timing_type, other["when"]))
             if other_there and same_capture(spec, con, timing_type, when, other["when"]):
                 seeder = StateSeeder(other, point, header, seeder, other_there)
-            slopes: dict = {}
+            slopes, used = {}, {}
+            memo = memo_from(stored, spec.name, point)
             found = constraint_tables(spec, con, timing_type, point, header, x1, x2,
-                                      constraint_load(spec.name), seeder, memo_from(stored, spec.name, point),
-                                      slopes, when)
+                                      constraint_load(spec.name), seeder, memo, slopes, when, used)
             tables = {k: v.tolist() for k, v in found.items()}
             searched_slopes = {k: [[slopes.get((k, float(d), float(c))) for c in x2] for d in x1]
                                for k in tables}
+
+            # Keep the aids of entries taken from this point's refinement tables
+            if stored:
+                used.update(aids_by_entry(stored))
+            searched_aids = aid_tables(used, tables, x1, x2)
         found = {"pin": con.pin, "related_pin": con.related_pin, "timing_type": timing_type,
                  "index_1": x1, "index_2": x2, "misses": misses, "tables": tables,
-                 "slopes": searched_slopes, "constraint_fingerprint": constraint_fingerprint(spec.name),
+                 "slopes": searched_slopes, "aids": searched_aids,
+                 "constraint_fingerprint": constraint_fingerprint(spec.name),
                  "fingerprint": here}
 
         # Name a check by its when state: a clock gate's enable's, with the other enable low
@@ -494,7 +525,7 @@ def constraints_at(spec: kit.CellSpec, point: Point, header: kit.Header, index: 
         seeded = len(con.whens) == 2 and same_capture(spec, con, timing_type, *con.whens)
         groups.setdefault((con.pin, timing_type) if seeded else job, []).append(job)
     with ThreadPoolExecutor(max_workers=max(1, len(groups))) as pool:
-        return [found for group in pool.map(states_in_turn, groups.values()) for found in group]
+        return [found for group in pool.map(run.carried(states_in_turn), groups.values()) for found in group]
 
 
 def _built_constraint(cell: str, corner: str, key: str) -> dict | None:

@@ -6,7 +6,7 @@ import dataclasses
 import numpy as np
 
 from . import kit, run, search
-from .characterise import (RSHUNT, T_START_PS, Point, captured_output, clock_arc_deck, deck_template,
+from .characterise import (T_START_PS, Aid, Point, first_aid, captured_output, clock_arc_deck, deck_template,
                            port_nodes, pwl_edge, pwl_text, run_clock_arc, side_sources, start_state_deck,
                            start_state_nodeset, storage_lines)
 from .errors import RunError, TableError
@@ -28,24 +28,27 @@ def data_pin(ps: ProbeSetup) -> str:
     return ps.data_pin or ps.spec.clocked.data
 
 
-def start_deck(ps: ProbeSetup, point: Point, rshunt: str = RSHUNT) -> run.Job:
+def start_deck(ps: ProbeSetup, point: Point, aid: Aid | None = None) -> run.Job:
     """The operating point that every probe of a check and data edge starts from."""
     _, storage = _probe_nodes(ps, point)
     return start_state_deck(ps.spec, point, 0 if ps.data_rising else 1, storage, PROBE_OPTIONS, ps.load_ff,
-                            ps.pin, "probe_start", data_pin(ps), dict(ps.side), rshunt)
+                            ps.pin, "probe_start", data_pin(ps), dict(ps.side), aid)
 
 
 def start_nodeset(ps: ProbeSetup, point: Point) -> str:
     """.nodeset of every net of the cell at the probes' start, but those the storage lines set."""
     _, storage = _probe_nodes(ps, point)
-    return start_state_nodeset(lambda shunt: start_deck(ps, point, shunt), storage, point.corner)
+    return start_state_nodeset(lambda aid: start_deck(ps, point, aid), storage, point.corner)
 
 
 def probe_deck(ps: ProbeSetup, point: Point, header: kit.Header, margin_ps: float,
                relaxed_ps: float, relaxed_transition_ps: float, start: str | None = None,
-               options: str = PROBE_OPTIONS, rshunt: str = RSHUNT, step_ps: float = PROBE_MAX_STEP_PS) -> run.Job:
+               options: str = PROBE_OPTIONS, aid: Aid | None = None, step_ps: float = PROBE_MAX_STEP_PS) -> run.Job:
     """Constraint probe: the data edge `margin_ps` on the relaxed side of the clock (50% points).
-    `start` is the .nodeset of its starting state (default: from its start deck)."""
+    `start` is the .nodeset of its starting state (default: from its start deck); `aid` its convergence
+    aid (default: the ladder's first), whose own step takes the place of `step_ps`."""
+    aid = aid or first_aid()
+    step_ps = aid.step_ps or step_ps
     clocked, sup, pct = ps.spec.clocked, point.supplies, header.pct
     q_new = captured_output(clocked, ps.captured_data)
     clk_rising = clocked.clock_edge == "rise"
@@ -79,7 +82,7 @@ def probe_deck(ps: ProbeSetup, point: Point, header: kit.Header, margin_ps: floa
         v_in=f"{sup.level(pct[f'input_threshold_pct_{in_key}']):.6g}",
         v_out=f"{sup.level(pct[f'output_threshold_pct_{out_key}']):.6g}",
     )
-    return run.Job("constraint_probe", deck_template("constraint_probe").substitute(values, rshunt=rshunt), ("q_final",),
+    return run.Job("constraint_probe", deck_template("constraint_probe").substitute(values, **aid.values()), ("q_final",),
                    ("clk_to_q",))
 
 
@@ -87,19 +90,19 @@ def probe_deck(ps: ProbeSetup, point: Point, header: kit.Header, margin_ps: floa
 def run_probe(ps: ProbeSetup, point: Point, header: kit.Header, margin_ps: float, relaxed_ps: float,
               relaxed_transition_ps: float, deck: str = "constraint_probe") -> tuple[run.Job, dict]:
     """Run a probe from its start state, and where ngspice stops it, without its start at each of the
-    retry options in turn, then up the rshunt ladder, then at the retry step; a probe that fails every
+    retry options in turn, then up the aid ladder, then at the step aid; a probe that fails every
     way raises, never reads as a miss."""
-    def job_from(start: str | None, options: str = PROBE_OPTIONS, rshunt: str = RSHUNT,
+    def job_from(start: str | None, options: str = PROBE_OPTIONS, aid: Aid | None = None,
                  step_ps: float = PROBE_MAX_STEP_PS) -> run.Job:
         job = probe_deck(ps, point, header, margin_ps, relaxed_ps, relaxed_transition_ps, start=start,
-                         options=options, rshunt=rshunt, step_ps=step_ps)
+                         options=options, aid=aid, step_ps=step_ps)
         return dataclasses.replace(job, deck=deck)
 
     try:
         job = job_from(None)
         return job, run.run_single(job)
     except RunError as exc:
-        return run_retries(lambda options, rshunt, step: job_from(NO_START, options, rshunt, step), exc,
+        return run_retries(lambda options, aid, step: job_from(NO_START, options, aid, step), exc,
                            PROBE_MAX_STEP_PS)
 
 
@@ -127,8 +130,8 @@ def relaxed_clock_to_q(ps: ProbeSetup, point: Point, header: kit.Header) -> tupl
     """Clock-to-Q and output transition (ps) with the data settled long before the edge."""
     arc = next(a for a in ps.spec.arcs if a.pin == ps.pin and a.related_pin == ps.spec.clocked.clock)
     levels = {**dict(ps.side), data_pin(ps): ps.held_level} if ps.side else None
-    res = run_clock_arc(lambda shunt: dataclasses.replace(clock_arc_deck(
-        ps.spec, arc, point, header, ps.captured_data, ps.clock_slew_ps, ps.load_ff, levels=levels, rshunt=shunt),
+    res = run_clock_arc(lambda aid: dataclasses.replace(clock_arc_deck(
+        ps.spec, arc, point, header, ps.captured_data, ps.clock_slew_ps, ps.load_ff, levels=levels, aid=aid),
         deck="relaxed_clk_to_q"))
     held_ps, held_tr = res["cell_delay"] * 1e12, res["transition"] * 1e12
 

@@ -6,7 +6,7 @@ import dataclasses
 import numpy as np
 
 from . import kit, run, search
-from .characterise import (T_START_PS, TRANSIENT_STOPPED, TSTEP_PS, Point, captured_output, deck_template, port_nodes,
+from .characterise import (T_START_PS, TRANSIENT_STOPPED, TSTEP_PS, Point, captured_output, deck_template, first_aid, port_nodes,
                            pwl_edge, pwl_text, storage_lines)
 from .errors import RunError, TableError
 from .probes import PROBE_MAX_STEP_PS, PROBE_OPTIONS, RELAXED_MARGIN_PS, ProbeSetup, threshold_time
@@ -82,9 +82,9 @@ def latch_probe_deck(ps: ProbeSetup, point: Point, header: kit.Header, margin_ps
     )
     name = LATCH_DECKS[ps.is_setup]
     if ps.is_setup:
-        return run.Job(name, deck_template(name).substitute(values), ("q_final", "q_settled", "clk_final"),
+        return run.Job(name, deck_template(name).substitute(values, **first_aid().values()), ("q_final", "q_settled", "clk_final"),
                        ("d_to_q", "d_to_settled"))
-    return run.Job(name, deck_template(name).substitute(values), ("q_max", "q_min", "clk_final"))
+    return run.Job(name, deck_template(name).substitute(values, **first_aid().values()), ("q_max", "q_min", "clk_final"))
 
 
 def run_latch_probe(ps: ProbeSetup, point: Point, header: kit.Header, margin_ps: float, relaxed_ps: float,

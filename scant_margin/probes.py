@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import aging, kit, netlist, run
-from .characterise import NO_START, ROOT, RSHUNT, SHUNT_LADDER, TSTEP_PS, Point
+from .characterise import NO_START, ROOT, TSTEP_PS, Point, aid_ladder, first_aid, rungs, step_aid
 from .errors import RunError, TableError
 
 
@@ -33,7 +33,7 @@ def probe_options(extra: str = "") -> str:
 
 
 # A flop probe or pulse that ngspice stops runs again without its start state's .nodeset, then also at
-# abstol 1e-9, then with Gear integration instead, then up the rshunt ladder. At dv0_vw700 (20 ps slews)
+# abstol 1e-9, then with Gear integration instead, then up the aid ladder. At dv0_vw700 (20 ps slews)
 # SDFHx1's D hold probe with SE and SI low stopped 0.33 ps into the run on a timestep too small at node
 # n_m2_g, at either reltol and with rshunt or without, and ran from ngspice's own operating point; its
 # relaxed SE setup probe, falling with D high, stopped at node n_m0_g without the .nodeset too and ran
@@ -41,22 +41,29 @@ def probe_options(extra: str = "") -> str:
 # with Gear (not at abstol 1e-9), and a pulse-width probe stopped 0.014 ps into the run at node n_m2_g
 # with its .nodeset
 PROBE_RETRIES = ("", "abstol=1e-9", "method=gear")
-# The largest step of a probe's last retry: at dv0_vw700 an SE setup probe of SDFHx1 falling with D high
-# (20 ps SE slew, 160 ps clock slew) stopped on a timestep too small at node n_m0_g at every rung above
-# and ran at a largest step of 2 ps and of 1 ps
-RETRY_STEP_PS = 1.0
+# The last retry runs at the step aid's largest step (1 ps): at dv0_vw700 an SE setup probe of SDFHx1
+# falling with D high (20 ps SE slew, 160 ps clock slew) stopped on a timestep too small at node n_m0_g
+# at every rung above and ran at a largest step of 2 ps and of 1 ps
 
 
 def run_retries(make_job, stopped: Exception, step_ps: float | None) -> tuple[run.Job, dict]:
-    """Run the deck that `make_job(options, rshunt, step)` renders, without its start state, at each of
-    the probes' retry options in turn, then up the rshunt ladder at their own options, then at the retry
-    step (`step_ps`: the deck's own step elsewhere); a deck that fails every way raises its last stop.
-    `stopped` is the stop that sent it here."""
-    rungs = [(probe_options(extra), RSHUNT, step_ps) for extra in PROBE_RETRIES] \
-        + [(PROBE_OPTIONS, rshunt, step_ps) for rshunt in SHUNT_LADDER[1:]] + [(PROBE_OPTIONS, RSHUNT, RETRY_STEP_PS)]
-    for options, rshunt, step in rungs:
+    """Run the deck that `make_job(options, aid, step)` renders, without its start state, at each of
+    the probes' retry options in turn, then up the aid ladder at their own options, then at the step
+    aid and its step (`step_ps`: the deck's own step elsewhere); a deck that fails every way raises its
+    last stop. `stopped` is the stop that sent it here."""
+    last = step_aid()
+    rungs = [(probe_options(extra), first_aid(), step_ps) for extra in PROBE_RETRIES] \
+        + [(PROBE_OPTIONS, aid, step_ps) for aid in aid_ladder()[1:]] + [(PROBE_OPTIONS, last, last.step_ps or step_ps)]
+
+    # Skip a rung whose options and step an earlier one already ran: the ladder's abstol rung is a retry's
+    tried = set()
+    for options, aid, step in rungs:
+        same = (f"{aid.values()['aid']} {options}", step)
+        if same in tried:
+            continue
+        tried.add(same)
         try:
-            job = make_job(options, rshunt, step)
+            job = make_job(options, aid, step)
             return job, run.run_single(job)
         except RunError as exc:
             stopped = exc
@@ -142,8 +149,11 @@ REFERENCE_SHIFT_MV = 12.5  # the netlist writer's output at one shift stands for
 
 
 def add_tools(digest, cell: str) -> None:
-    """Add the aged netlist writer, the models and the tools to a fingerprint's digest."""
+    """Add the aged netlist writer, the models, the tools and the aid ladder to a fingerprint's digest."""
     digest.update(netlist.aged_subckts(cell, REFERENCE_SHIFT_MV).encode())
+
+    # Add every rung, and where node 0 lies: the decks of the reference point show neither
+    digest.update(f"node 0 at Vss; {[(a.name, a.values()['aid'], a.step_ps) for a in rungs()]}".encode())
     for path in (kit.kit_path("models"), kit.kit_path("osdi")):
         digest.update(run.file_hash(Path(path)).encode())
     digest.update(run.ngspice_version().encode())

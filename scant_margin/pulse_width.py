@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from . import aging, kit, run, search
-from .characterise import (CELLS_DIR, ROOT, RSHUNT, SHUNT_LADDER, T_START_PS, Point, captured_output, deck_template,
+from .characterise import (AID_LADDER, CELLS_DIR, ROOT, T_START_PS, Aid, Point, aid_ladder, first_aid, captured_output, deck_template,
                            nodeset_of, point_for, port_nodes, pwl_edge, side_sources, storage_lines)
 from .probes import (NO_START, PROBE_OPTIONS, add_tools, constraint_load, nearest_built, probe_step, run_retries,
                      reference_point, threshold_time)
@@ -200,7 +200,7 @@ SETTLED_PCT = 90.0
 RETRY_OPTIONS = ""
 
 
-def start_deck(setup: PulseSetup, point: Point, options: str = PROBE_OPTIONS, rshunt: str = RSHUNT) -> run.Job:
+def start_deck(setup: PulseSetup, point: Point, options: str = PROBE_OPTIONS, aid: Aid | None = None) -> run.Job:
     """The operating point before the pulse: the clock at the pulse's starting level, D at its level."""
     clocked, sup = setup.spec.clocked, point.supplies
     values = dict(
@@ -211,13 +211,13 @@ def start_deck(setup: PulseSetup, point: Point, options: str = PROBE_OPTIONS, rs
         data_level=f"{sup.vdd if setup.data else sup.vss:.6g}", ports=port_nodes(setup.spec.name, _nodes(setup)),
         storage=_storage(setup, sup), side_sources=_side_text(setup, sup),
     )
-    return run.Job("pulse_width_start", deck_template("pulse_width_start").substitute(values, rshunt=rshunt), (),
+    return run.Job("pulse_width_start", deck_template("pulse_width_start").substitute(values, **(aid or first_aid()).values()), (),
                    files=("start.raw",))
 
 
 def start_nodeset(setup: PulseSetup, point: Point) -> str:
     """.nodeset of the start state at the probes' options, else at ngspice's own reltol, else up the
-    rshunt ladder; NO_START where ngspice stops it every way."""
+    aid ladder; NO_START where ngspice stops it every way."""
     storage = _storage(setup, point.supplies)
     try:
         return nodeset_of(start_deck(setup, point), storage, point.corner)
@@ -231,10 +231,10 @@ def start_nodeset(setup: PulseSetup, point: Point) -> str:
         return f"* start state at ngspice's own reltol: at {PROBE_OPTIONS} it found no operating point\n{nodeset}"
     except RunError:
         pass
-    for rshunt in SHUNT_LADDER[1:]:
+    for aid in aid_ladder()[1:]:
         try:
-            nodeset = nodeset_of(start_deck(setup, point, PROBE_OPTIONS, rshunt), storage, point.corner)
-            return f"* start state at rshunt {rshunt}: at rshunt {RSHUNT} it found no operating point\n{nodeset}"
+            nodeset = nodeset_of(start_deck(setup, point, PROBE_OPTIONS, aid), storage, point.corner)
+            return f"* start state at {aid.name}: at {AID_LADDER[0].name} it found no operating point\n{nodeset}"
         except RunError:
             continue
     return NO_START
@@ -298,9 +298,12 @@ def pulse_pwl_text(points) -> str:
 
 def pulse_deck(setup: PulseSetup, point: Point, header: kit.Header, width_ps: float,
                wide_ps: float | None, start: str | None = None, options: str = PROBE_OPTIONS,
-               rshunt: str = RSHUNT, step_ps: float | None = None) -> run.Job:
+               aid: Aid | None = None, step_ps: float | None = None) -> run.Job:
     """Pulse-width probe of `width_ps`; `wide_ps` is the wide pulse's clock-to-Q, which sets the stop
-    time (None: the wide run itself); `start` is the .nodeset of its starting state."""
+    time (None: the wide run itself); `start` is the .nodeset of its starting state; `aid` its
+    convergence aid (default: the ladder's first), whose own step takes the place of `step_ps`."""
+    aid = aid or first_aid()
+    step_ps = aid.step_ps or step_ps
     clocked, sup, pct = setup.spec.clocked, point.supplies, header.pct
     shape = pulse(setup, header, sup, width_ps)
     if wide_ps is None:
@@ -327,7 +330,7 @@ def pulse_deck(setup: PulseSetup, point: Point, header: kit.Header, width_ps: fl
         v_in=f"{sup.level(pct[f'input_threshold_pct_{capture_key}']):.6g}",
         v_out=f"{sup.level(pct[f'output_threshold_pct_{out_key}']):.6g}",
     )
-    return run.Job("pulse_width", deck_template("pulse_width").substitute(values, rshunt=rshunt), ("q_final",),
+    return run.Job("pulse_width", deck_template("pulse_width").substitute(values, **aid.values()), ("q_final",),
                    ("clk_to_q",))
 
 
@@ -370,13 +373,13 @@ def run_retried(make_job) -> tuple[run.Job, dict]:
 
 
 def run_ladder(make_job) -> tuple[run.Job, dict]:
-    """Run the deck that `make_job(options, start, rshunt, step)` renders from its start state as
-    `run_retried` does, then without it at each of the probes' retry options in turn, then up the rshunt
-    ladder, then at the retry step (None: the deck's own); a deck that fails every way raises."""
+    """Run the deck that `make_job(options, start, aid, step)` renders from its start state as
+    `run_retried` does, then without it at each of the probes' retry options in turn, then up the aid
+    ladder, then at the step aid (step None: the deck's own); a deck that fails every way raises."""
     try:
-        return run_retried(lambda options: make_job(options, None, RSHUNT, None))
+        return run_retried(lambda options: make_job(options, None, None, None))
     except RunError as exc:
-        return run_retries(lambda options, rshunt, step: make_job(options, NO_START, rshunt, step), exc, None)
+        return run_retries(lambda options, aid, step: make_job(options, NO_START, aid, step), exc, None)
 
 
 def wide_clock_to_q(setup: PulseSetup, point: Point, header: kit.Header, start: str | None = None) -> float:
@@ -384,8 +387,8 @@ def wide_clock_to_q(setup: PulseSetup, point: Point, header: kit.Header, start: 
     where = (f"{setup.spec.name} {setup.kind} when {setup.when} at clock slew {setup.clock_slew_ps:g} ps, "
              f"{point.corner}, deck 'wide_pulse'")
     try:
-        job, result = run_ladder(lambda options, other, rshunt, step: dataclasses.replace(
-            pulse_deck(setup, point, header, WIDE_PULSE_PS, None, other or start, options, rshunt, step),
+        job, result = run_ladder(lambda options, other, aid, step: dataclasses.replace(
+            pulse_deck(setup, point, header, WIDE_PULSE_PS, None, other or start, options, aid, step),
             deck="wide_pulse"))
     except RunError as exc:
         raise TableError(f"E590 the wide-pulse run of {where} failed: {exc}") from exc
@@ -402,8 +405,8 @@ def prober(setup: PulseSetup, point: Point, header: kit.Header):
     wide = wide_clock_to_q(setup, point, header, start)
 
     def probe(width: float) -> search.Probe:
-        job, result = run_ladder(lambda options, other, rshunt, step: pulse_deck(
-            setup, point, header, width, wide, other or start, options, rshunt, step))
+        job, result = run_ladder(lambda options, other, aid, step: pulse_deck(
+            setup, point, header, width, wide, other or start, options, aid, step))
         return read_probe(result, setup, point, header, wide, job)
     return probe, wide
 
@@ -452,7 +455,7 @@ def widest_entry(spec: kit.CellSpec, group: ShippedPulseGroup, high: bool, slew_
     others = [k for k in range(len(setups)) if k != first]
     if others:
         with ThreadPoolExecutor(max_workers=len(others)) as pool:
-            for k, result in zip(others, pool.map(other, others)):
+            for k, result in zip(others, pool.map(run.carried(other), others)):
                 if result is not None:
                     found[k] = result
     widest = max(found, key=lambda k: found[k].margin_ps)
@@ -532,10 +535,11 @@ def pulse_tables(spec: kit.CellSpec, point: Point, header: kit.Header, seeder: P
             data, side = group.states(spec)[0]
             setup = PulseSetup(spec, pin, high, data, slew, load, side, group.when if side else "")
             # Search first the state that was widest at the clock slew before
-            result, state = widest_entry(spec, group, high, slew, point, header,
-                                         seeder.seeds(setup, point, slews, j, previous), slope, state)
+            with run.recording_aids() as used:
+                result, state = widest_entry(spec, group, high, slew, point, header,
+                                             seeder.seeds(setup, point, slews, j, previous), slope, state)
             previous, slope = result.margin_ps, result.slope or slope
-            out.append((result.margin_ps, result.slope, result.runs + 1))
+            out.append((result.margin_ps, result.slope, result.runs + 1, sorted(used)))
         with _PROGRESS_LOCK:
             done[0] += len(out)
             if on_progress is not None:
@@ -544,7 +548,7 @@ def pulse_tables(spec: kit.CellSpec, point: Point, header: kit.Header, seeder: P
 
     jobs = [(g, high) for g in groups for high in g.levels]
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        found = dict(zip(jobs, pool.map(chain, jobs)))
+        found = dict(zip(jobs, pool.map(run.carried(chain), jobs)))
     fp = constraint_fingerprint(spec.name)
     return [group_result(g, slews, {KIND[h]: found[(g, h)] for h in g.levels}, fp) for g in groups]
 
@@ -557,14 +561,15 @@ def point_fingerprint(cell: str, point: Point) -> str:
 
 
 def group_result(group: ShippedPulseGroup, slews: list, chains: dict, fingerprint: str) -> dict:
-    """A cell result's min_pulse_width group from its chains, kind -> [(width, slope, runs)] over the
-    clock slews; its runs are counted for reports/runs.md."""
-    runs = {kind: [n for _, _, n in chain] for kind, chain in chains.items()}
+    """A cell result's min_pulse_width group from its chains, kind -> [(width, slope, runs, aids)] over
+    the clock slews; its runs are counted for reports/runs.md."""
+    runs = {kind: [n for _, _, n, _ in chain] for kind, chain in chains.items()}
     PULSE_RUNS.extend(n for k in runs.values() for n in k)
     return {"pin": group.pin, "related_pin": group.related_pin, "timing_type": TIMING_TYPE, "when": group.when,
             "sdf_cond": group.sdf_cond, "index_1": slews,
-            "tables": {kind: [v for v, _, _ in chain] for kind, chain in chains.items()},
-            "slopes": {kind: [s for _, s, _ in chain] for kind, chain in chains.items()},
+            "tables": {kind: [v for v, _, _, _ in chain] for kind, chain in chains.items()},
+            "slopes": {kind: [s for _, s, _, _ in chain] for kind, chain in chains.items()},
+            "aids": {kind: [a for _, _, _, a in chain] for kind, chain in chains.items()},
             "runs": runs, "constraint_fingerprint": fingerprint}
 
 

@@ -2,6 +2,8 @@
 from __future__ import annotations
 
 import atexit
+import contextlib
+import contextvars
 import functools
 import hashlib
 import json
@@ -27,6 +29,8 @@ FAILED = RUNS / "failed"
 _INCLUDE = re.compile(r"^\s*\.(?:include|inc|lib)\s+\"?([^\"\s]+)\"?", re.IGNORECASE | re.MULTILINE)
 # Lines of ngspice output that mean the run is void. A stop by 'stop when' is not one of them, nor is
 # "singular matrix": ngspice warns so during gmin stepping that then completes.
+# A deck names its convergence aid on a line of its own
+_AID_LINE = re.compile(r"^\* convergence aid: (.+)$", re.MULTILINE)
 _FATAL = re.compile(r"(^error\b(?!: measure)|simulation interrupted due to error|timestep too small|"
                     r"no such (?:vector|device)|could not find|unknown subckt|"
                     r"incomplete or empty netlist)", re.IGNORECASE | re.MULTILINE)
@@ -248,14 +252,45 @@ def _folders(runs_dir: Path) -> tuple:
         return _POOL[runs_dir]
 
 
+_AIDS_USED: contextvars.ContextVar = contextvars.ContextVar("aids_used", default=None)
+
+
+@contextlib.contextmanager
+def recording_aids():
+    """Collect the convergence aid of every run that finishes in this context (and in `carried`
+    threads started from it): the set of aid names yielded."""
+    used: set = set()
+    token = _AIDS_USED.set(used)
+    try:
+        yield used
+    finally:
+        _AIDS_USED.reset(token)
+
+
+def carried(fn):
+    """`fn` to run in a pool thread within the calling thread's context: its forced aid and the aids
+    it records."""
+    context = contextvars.copy_context()
+    return lambda *args: context.copy().run(fn, *args)
+
+
+def aid_names(text: str) -> list[str]:
+    """The convergence aids that a deck names."""
+    return _AID_LINE.findall(text)
+
+
 def run_single(job: Job, runs_dir: Path = RUNS) -> dict:
     """One job in the first free worker folder; at most workers() ngspice runs at once."""
     folders, _ = _folders(runs_dir)
     folder = folders.get()
     try:
-        return run_one(job, folder)
+        result = run_one(job, folder)
     finally:
         folders.put(folder)
+    used = _AIDS_USED.get()
+    if used is not None:
+        used.update(aid_names(job.text))
+    return result
 
 
 def run_jobs(jobs: list[Job], n_workers: int | None = None, runs_dir: Path = RUNS) -> list[dict]:
@@ -263,7 +298,7 @@ def run_jobs(jobs: list[Job], n_workers: int | None = None, runs_dir: Path = RUN
     _, n = _folders(runs_dir)
     n = min(n_workers or n, max(1, len(jobs)))
     with ThreadPoolExecutor(max_workers=n) as pool:
-        futures = [pool.submit(run_single, job, runs_dir) for job in jobs]
+        futures = [pool.submit(carried(run_single), job, runs_dir) for job in jobs]
         try:
             return [f.result() for f in futures]
         except Exception:

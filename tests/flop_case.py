@@ -1,15 +1,20 @@
 """A flop's results for tests of the constraint judge."""
+import functools
 import json
 
 import numpy as np
 
-from scant_margin import aging, cells, constraints, kit, search
+from scant_margin import aging, aid_study, cells, characterise, check_constraints, constraints, kit, search
 
 FLOP = "DFFHQNx1_ASAP7_75t_R"
 HELD_OUT = "dv37p5_vw550"  # its neighbouring fit points are dv0_vw500 and dv50_vw500
 OFFSET_PS = {("setup_rising", True): 20.0, ("setup_rising", False): 35.0,
              ("hold_rising", True): -8.0, ("hold_rising", False): -15.0}
 HIGHEST, LOWEST = (1, 5), (5, 1)  # the entries of highest and lowest aged-minus-fresh change
+# Every stored entry searched at the aid ladder's first rung, where the aid study moved each kind by 0.5 ps
+AID = characterise.AID_LADDER[0]
+AID_MOVE_PS = 0.5
+BOUND_PS = check_constraints.LIMIT_PS - AID_MOVE_PS  # the bound a judged cell is held to
 
 
 def truth(timing_type: str, data_rising: bool, data_slew: float, clock_slew: float) -> float:
@@ -21,6 +26,23 @@ def truth(timing_type: str, data_rising: bool, data_slew: float, clock_slew: flo
 
 def truth_table(timing_type: str, kind: str, x1, x2) -> list:
     return [[truth(timing_type, kind == "rise_constraint", d, c) for c in x2] for d in x1]
+
+
+def entry_aids(x1, x2) -> list:
+    """The aids of a stored table's entries: each searched at the first rung alone."""
+    return [[[AID.name] for _ in x2] for _ in x1]
+
+
+def use_aid_study(monkeypatch, folder, cell_names) -> None:
+    """Judge at an aid study written in `folder` as 'scant-margin aid-study' writes it: one row a cell,
+    its kind moved AID_MOVE_PS at the first rung. aid_move binds config/aid_moves.toml as its default
+    when the module loads, so patching MOVES_FILE would not reach check_point: bind the study there."""
+    rows = [{"kind": aid_study.aid_kind(kit.cell_spec(cell)), "cell": cell,
+             "entry": "D setup rise_constraint, data slew 320 ps, clock slew 5 ps", "rung": AID.name,
+             "in_use_ps": 100.0, "weaker_ps": 100.0 + AID_MOVE_PS, "move_ps": AID_MOVE_PS, "error": ""}
+            for cell in cell_names]
+    path = aid_study.write_moves(rows, "the test's own", folder / "aid_moves.toml")
+    monkeypatch.setattr(aid_study, "aid_move", functools.partial(aid_study.aid_move, path=path))
 
 
 def change(dvth_mv: float, shape: tuple) -> np.ndarray:
@@ -48,6 +70,7 @@ def flop_result(corner: str, predicted: bool, cell: str = FLOP) -> dict:
             tables[kind] = (table if predicted else table + change(dvth, table.shape)).tolist()
         constraint_groups.append({"pin": "D", "related_pin": "CLK", "timing_type": timing_type, "index_1": c1,
                                   "index_2": c2, "misses": [], "tables": tables,
+                                  "aids": {kind: entry_aids(c1, c2) for kind in tables},
                                   "constraint_fingerprint": constraints.constraint_fingerprint(cell)})
     clocked = spec.clocked
     result = {"cell": cell, "corner": corner, "vdd": 0.6, "vss": 0.1, "area": shipped.area,

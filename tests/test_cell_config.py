@@ -6,6 +6,7 @@ import pytest
 
 from scant_margin import aging, characterise, kit
 from scant_margin.errors import ConfigError
+from test_layout import with_aid_lines
 
 CASES = Path(__file__).resolve().parent / "cases"
 BEFORE = CASES / "decks_before_cell_options"
@@ -44,7 +45,7 @@ def test_decks_of_existing_cells_render_as_before(cell):
     print(f"\n{cell}: {len(decks)} decks against {BEFORE.name}")
     assert decks
     for name, text in decks.items():
-        assert text == (BEFORE / name).read_text(), name
+        assert text == with_aid_lines((BEFORE / name).read_text()), name
 
 
 def test_nand2x1_decks_take_its_options():

@@ -50,7 +50,7 @@ def test_fit_tables_of_different_shape_fail():
 
 def _row(error_ps: float, i: int = 0) -> dict:
     return {"cell": FLOP, "corner": "dv37p5_vw550", "timing_type": "setup_rising", "table": "rise_constraint",
-            "i": i, "j": 0, "error_ps": error_ps}
+            "i": i, "j": 0, "error_ps": error_ps, "bound_ps": case.BOUND_PS}
 
 
 @pytest.mark.parametrize("errors, picked", [([1.2, -1.5], -1.5), ([-1.5, 1.2], -1.5),
@@ -59,13 +59,13 @@ def test_worst_is_the_largest_absolute_error(errors, picked):
     assert cc.worst([_row(e, i) for i, e in enumerate(errors)])["error_ps"] == picked
 
 
-@pytest.mark.parametrize("error_ps", [2.0, -2.0])
-def test_judge_passes_at_2_ps(error_ps):
+@pytest.mark.parametrize("error_ps", [case.BOUND_PS, -case.BOUND_PS])
+def test_judge_passes_at_the_bound(error_ps):
     assert "worst" in cc.judge([_row(0.3), _row(error_ps, 1)])
 
 
-@pytest.mark.parametrize("error_ps", [2.001, -2.001])
-def test_judge_fails_just_past_2_ps(error_ps):
+@pytest.mark.parametrize("error_ps", [case.BOUND_PS + 0.001, -case.BOUND_PS - 0.001])
+def test_judge_fails_just_past_the_bound(error_ps):
     with pytest.raises(ConstraintCheckError, match="E556"):
         cc.judge([_row(0.3), _row(error_ps, 1)])
 
@@ -180,13 +180,13 @@ def _template_with(old: str, new: str):
     return changed
 
 
-@pytest.mark.parametrize("change", ["rshunt", "probe_options", "shift_sign", "push_out"])
+@pytest.mark.parametrize("change", ["aid", "probe_options", "shift_sign", "push_out"])
 def test_the_fingerprint_moves_with_decks_options_netlist_and_search(monkeypatch, change):
     from scant_margin import netlist, search
     before = constraints.constraint_fingerprint(FLOP)
-    if change == "rshunt":  # the option that the release build of commit 730bb10 mixed
+    if change == "aid":  # rshunt, the option that the release build of commit 730bb10 mixed
         # Patch both modules: the clock-to-Q deck is made in characterise, the probe decks in flop
-        changed = _template_with("rshunt=${rshunt}", "rshunt=1e12")
+        changed = _template_with("${aid}", "rshunt=1e12")
         monkeypatch.setattr(characterise, "deck_template", changed)
         monkeypatch.setattr(flop, "deck_template", changed)
     elif change == "probe_options":
@@ -213,6 +213,7 @@ def judged(tmp_path, monkeypatch):
     calls = []
     monkeypatch.setattr(constraints, "search_entry", case.fake_search(calls))
     monkeypatch.setattr(characterise, "point_for", lambda cell, corner: f"point {corner}")
+    case.use_aid_study(monkeypatch, tmp_path, [FLOP])
     return cells, calls
 
 
@@ -249,7 +250,8 @@ def test_a_library_with_rise_and_fall_constraint_swapped_fails(judged, tmp_path)
         cc.judge(cc.check_point(FLOP, case.HELD_OUT, swapped, cells))
 
 
-@pytest.mark.parametrize("move_ps", [2.1, -2.1, 1.9, -1.9])
+@pytest.mark.parametrize("move_ps", [case.BOUND_PS + 0.1, -case.BOUND_PS - 0.1, case.BOUND_PS - 0.1,
+                                     -case.BOUND_PS + 0.1])
 def test_one_judged_entry_moved(judged, move_ps):
     cells, _ = judged
 
@@ -260,7 +262,8 @@ def test_one_judged_entry_moved(judged, move_ps):
     print(f"moved {move_ps:+} ps: worst {worst['error_ps']:+.4f} ps")
     assert (worst["timing_type"], worst["table"], worst["i"], worst["j"]) == ("hold_rising", "fall_constraint", 5, 1)
     assert worst["error_ps"] == pytest.approx(move_ps, abs=1e-3)
-    if abs(move_ps) > cc.LIMIT_PS:
+    assert {r["bound_ps"] for r in rows} == {case.BOUND_PS}
+    if abs(move_ps) > case.BOUND_PS:
         with pytest.raises(ConstraintCheckError, match="E556"):
             cc.judge(rows)
     else:
@@ -333,6 +336,7 @@ def test_the_negative_edge_flop_is_judged_on_its_falling_checks(tmp_path, monkey
     calls = []
     monkeypatch.setattr(constraints, "search_entry", case.fake_search(calls))
     monkeypatch.setattr(characterise, "point_for", lambda cell, corner: f"point {corner}")
+    case.use_aid_study(monkeypatch, tmp_path, [NEGATIVE_EDGE])
     library = liberty.write_library(case.HELD_OUT, [NEGATIVE_EDGE], cells, cells.parent / "lib")
     rows = cc.check_point(NEGATIVE_EDGE, case.HELD_OUT, library, cells)
     worst = cc.worst(rows)

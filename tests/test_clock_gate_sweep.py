@@ -69,7 +69,7 @@ def gate(own_build) -> Flop:
 def gate_deck(gate: Flop, entry: Entry, margin_ps: float | None, test_level: int = 0) -> run.Job:
     """CLK rises once and falls HIGH_PS later; ENA's threshold `margin_ps` on the relaxed side of the
     rise's (None: ENA held at its level before the edge); SE at `test_level`. The run writes GCLK."""
-    pct, supplies = gate.header.pct, gate.point.supplies
+    pct, supplies = gate.header.pct, gate.rails
     clock_level = gate.level(pct["input_threshold_pct_rise"])
     fall_level = gate.level(pct["input_threshold_pct_fall"])
     enable_key = "rise" if entry.enable_rising else "fall"
@@ -95,8 +95,8 @@ def gate_deck(gate: Flop, entry: Entry, margin_ps: float | None, test_level: int
 .include "{gate.point.models}"
 .include "{gate.point.netlist}"
 .temp {gate.point.temp_c:g}
-* the product probe's solver options, so that only the edge placement, thresholds and rules are compared
-.options klu rshunt=1e11 reltol=3e-3
+* the product probe's reltol, and no convergence aid: rshunt to node 0, below Vss, would set the answer
+.options klu reltol=3e-3
 vdd vdd 0 {supplies.vdd:.6g}
 vss vss 0 {supplies.vss:.6g}
 vse se 0 {supplies.vdd if test_level else supplies.vss:.6g}
@@ -123,7 +123,7 @@ def judged(gate: Flop, entry: Entry, result: dict, rise_at: float, fall_at: floa
            relaxed_ps: float | None) -> tuple[bool, float]:
     """Whether a run passes its cycle's rule, with its CLK-to-GCLK (enabled) or GCLK's peak over the
     window (disabled)."""
-    supplies = gate.point.supplies
+    supplies = gate.rails
     times, volts = waveform(result)
     if not entry.enabled:
         peak = (volts.max() - supplies.vss) / supplies.window
@@ -250,7 +250,7 @@ def test_with_se_high_ena_does_not_reach_the_gated_clock(gate, relaxed):
     for entry in ENTRIES:
         table = sweep(gate, entry, [-200.0], relaxed[entry], test_level=1)
         times, volts = waveform(run.run_single(gate_deck(gate, entry, -200.0, 1)[0], gate.runs_dir))
-        peak = (volts.max() - gate.point.supplies.vss) / gate.point.supplies.window
+        peak = (volts.max() - gate.rails.vss) / gate.rails.window
         print(f"\n{entry.name} 200 ps late with SE high: enabled rule {table[0][1]}, GCLK peak {peak:.1%}")
         assert peak > HIGH
         if entry.enabled:
@@ -308,6 +308,7 @@ def test_disabled_low_pulse_holds_through_a_long_high_phase(gate, monkeypatch):
         setup = cg.pulse_setup(spec, "(!ENA * !SE)", False, CLOCK_SLEW_PS, before=before)
         job = cg.pulse_deck(setup, gate.point, gate.header, found.margin_ps, None)
         result = run.run_single(job)
+        # Read the product's deck at its own levels, referred to Vss
         sup = gate.point.supplies
         peak = cg.peak_after_fall(result[f"file:{cg.WAVEFORM}"], sup, job.deck, cg.pulse_start(job))
         iq = (result["iq_end"] - sup.vss) / sup.window

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from scant_margin import characterise, constraints, kit, netlist, run
+from scant_margin import aging, characterise, constraints, kit, netlist, run
 
 CELL = "DFFHQNx1_ASAP7_75t_R"
 CORNER = "dv50_vw500"
@@ -74,7 +74,9 @@ def own_build(tmp_path_factory):
 
 @dataclass(frozen=True)
 class Flop:
-    """The cell at the grid point: its ports, storage nets, supplies and the shipped header."""
+    """The cell at the grid point: its ports, storage nets, supplies and the shipped header. The
+    product's decks of the cell have node 0 at Vss; the test's own keep it at ground, between the grid
+    point's own rails."""
 
     spec: kit.CellSpec
     point: characterise.Point
@@ -83,16 +85,24 @@ class Flop:
     load_ff: float
     runs_dir: Path
 
+    @property
+    def rails(self) -> aging.Supplies:
+        """The grid point's own Vdd and Vss, node 0 at ground."""
+        return self.point.rails
+
     def level(self, pct: float) -> float:
         """A trip point between the grid point's rails."""
-        supplies = self.point.supplies
-        return supplies.vss + pct / 100.0 * (supplies.vdd - supplies.vss)
+        return self.rails.vss + pct / 100.0 * (self.rails.vdd - self.rails.vss)
 
 
 def make_flop(cell: str, runs_dir: Path) -> Flop:
     spec = kit.cell_spec(cell)
     point = characterise.point_for(cell, CORNER)
-    assert (point.supplies.vdd, point.supplies.vss) == (0.6, 0.1), point.supplies
+    rails = aging.supplies(aging.grid_point(CORNER).vwin_mv)
+    assert point.rails == rails and (rails.vdd, rails.vss) == (0.6, 0.1), point.rails
+
+    # Check that the product's decks are referred to Vss
+    assert point.supplies == aging.Supplies(round(rails.window, 9), 0.0) and point.ground_v == rails.vss, point
     return Flop(spec, point, kit.read_header(spec.group), tuple(kit.cell_ports(cell)),
                 constraints.constraint_load(cell), runs_dir)
 
@@ -108,7 +118,7 @@ def flop(own_build):
 def edge(flop: Flop, slew_ps: float, rising: bool) -> tuple:
     """Times (ps, from the edge's start) and volts of one input edge by the driver waveform between
     Vss and Vdd."""
-    supplies = flop.point.supplies
+    supplies = flop.rails
     share = flop.header.driver.voltages if rising else 1.0 - flop.header.driver.voltages
     return flop.header.driver.times_at(slew_ps), supplies.vss + share * (supplies.vdd - supplies.vss)
 
@@ -144,7 +154,7 @@ def time_step(run_ps: float) -> float:
 def capture_deck(flop: Flop, entry: Entry, margin_ps: float, data_level: float | None = None) -> run.Job:
     """One capture edge with the data's threshold `margin_ps` on the relaxed side of the clock's;
     `data_level` moves the data edge's threshold (the planted error)."""
-    pct, supplies, clocked = flop.header.pct, flop.point.supplies, flop.spec.clocked
+    pct, supplies, clocked = flop.header.pct, flop.rails, flop.spec.clocked
     out_value = 1 - entry.kept if clocked.output_inverts else entry.kept
     out_key, data_key = ("rise" if out_value else "fall"), ("rise" if entry.data_rising else "fall")
     clock_key = clocked.clock_edge
@@ -173,8 +183,8 @@ def capture_deck(flop: Flop, entry: Entry, margin_ps: float, data_level: float |
 .include "{flop.point.models}"
 .include "{flop.point.netlist}"
 .temp {flop.point.temp_c:g}
-* the product probe's solver options, so that only the edge placement and thresholds are compared
-.options klu rshunt=1e11 reltol=3e-3
+* the product probe's reltol, and no convergence aid: rshunt to node 0, below Vss, would set the answer
+.options klu reltol=3e-3
 vdd vdd 0 {supplies.vdd:.6g}
 vss vss 0 {supplies.vss:.6g}
 vclk clk 0 pwl({pwl(clock_times, clock_volts)})
@@ -318,7 +328,7 @@ def test_search_agrees_with_a_plain_sweep(flop, searched, relaxed, entry):
 def test_data_threshold_at_pct_of_vdd_is_caught(flop, searched, relaxed, entry):
     # Plant the error: the data edge's threshold at pct * Vdd instead of between the rails
     pct = flop.header.pct[f"input_threshold_pct_{'rise' if entry.data_rising else 'fall'}"]
-    wrong = pct / 100.0 * flop.point.supplies.vdd
+    wrong = pct / 100.0 * flop.rails.vdd
     answer = searched[entry].margin_ps
     swept, runs = locate(flop, entry, answer, relaxed[entry], wrong)
     print(f"\n{entry.name} with the data threshold at {wrong:.3g} V: {runs} runs, swept {swept:.2f} ps, "

@@ -71,7 +71,7 @@ def test_search_agrees_with_a_plain_sweep(flop, searched, relaxed, entry):
 def test_data_threshold_at_pct_of_vdd_is_caught(flop, searched, relaxed, entry):
     # Plant the error: the data edge's threshold at pct * Vdd instead of between the rails
     pct = flop.header.pct[f"input_threshold_pct_{'rise' if entry.data_rising else 'fall'}"]
-    wrong = pct / 100.0 * flop.point.supplies.vdd
+    wrong = pct / 100.0 * flop.rails.vdd
     answer = searched[entry].margin_ps
     swept, runs = locate(flop, entry, answer, relaxed[entry], wrong)
     print(f"\n{entry.name} with the data threshold at {wrong:.3g} V: {runs} runs, swept {swept:.2f} ps, "

@@ -266,19 +266,25 @@ def test_probe_whose_transient_stops_is_run_again_at_ngspice_own_reltol(latch, m
     # take those options and that step to make the run stop
     _, point, header = latch
     monkeypatch.setattr(latches.latch_probe_deck, "__defaults__", ("reltol=3e-3",))
+
+    # Run every deck at that run's aid, rshunt 1e11, the ladder's last rung: at the weaker rungs it goes through
+    aid = characterise.AID_LADDER[-1]
+    assert aid.values()["aid"] == "rshunt=1e11"
     ps = probe_setup(HIGH, hold_type(HIGH), True, 20.0, 320.0)
-    relaxed = constraints.relaxed_clock_to_q(ps, point, header)
-    t_end = float(re.search(r"^\.tran \S+ (\S+)p$", latches.latch_probe_deck(
-        ps, point, header, 40.0804, *relaxed).text, re.MULTILINE).group(1))
-    monkeypatch.setattr(latches, "PROBE_MAX_STEP_PS", probes.probe_step(t_end))
-    first = latches.latch_probe_deck(ps, point, header, 40.0804, *relaxed)
-    with pytest.raises(RunError, match="Timestep too small"):
-        run.run_single(first)
-    latches.RETRIED.clear()
-    job, result = latches.run_latch_probe(ps, point, header, 40.0804, *relaxed)
+    with characterise.forced_aid(aid):
+        relaxed = constraints.relaxed_clock_to_q(ps, point, header)
+        t_end = float(re.search(r"^\.tran \S+ (\S+)p$", latches.latch_probe_deck(
+            ps, point, header, 40.0804, *relaxed).text, re.MULTILINE).group(1))
+        monkeypatch.setattr(latches, "PROBE_MAX_STEP_PS", probes.probe_step(t_end))
+        first = latches.latch_probe_deck(ps, point, header, 40.0804, *relaxed)
+        with pytest.raises(RunError, match="Timestep too small"):
+            run.run_single(first)
+        latches.RETRIED.clear()
+        job, result = latches.run_latch_probe(ps, point, header, 40.0804, *relaxed)
     probe = constraints.read_probe(result, ps, point, relaxed[0], job)
     print(f"retried at ngspice's own reltol: {probe}")
     assert "reltol" not in job.text and latches.RETRIED == [first.text.splitlines()[0]]
+    assert run.aid_names(job.text) == [aid.name]
 
 
 @pytest.mark.parametrize("first, second, retried", [

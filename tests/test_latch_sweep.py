@@ -71,7 +71,7 @@ def latch_deck(latch: Flop, entry: Entry, margin_ps: float, relaxed: tuple | Non
     """The latch open from the operating point, then one closing edge; the data's threshold
     `margin_ps` on the relaxed side of the closing edge's. `relaxed` (D-to-Q, D-to-settled, ps) places
     a setup's settling time; `data_level` moves the data edge's threshold (the planted error)."""
-    pct, supplies, clocked = latch.header.pct, latch.point.supplies, latch.spec.clocked
+    pct, supplies, clocked = latch.header.pct, latch.rails, latch.spec.clocked
     assert not clocked.output_inverts, latch.spec.name
     closing = {"rise": "fall", "fall": "rise"}[clocked.clock_edge]
     new = 1 if entry.data_rising else 0
@@ -115,8 +115,8 @@ def latch_deck(latch: Flop, entry: Entry, margin_ps: float, relaxed: tuple | Non
 .include "{latch.point.models}"
 .include "{latch.point.netlist}"
 .temp {latch.point.temp_c:g}
-* the product probe's solver options, so that only the edge placement, thresholds and run are compared
-.options klu rshunt=1e11 reltol=3e-3
+* the product probe's reltol, and no convergence aid: rshunt to node 0, below Vss, would set the answer
+.options klu reltol=3e-3
 vdd vdd 0 {supplies.vdd:.6g}
 vss vss 0 {supplies.vss:.6g}
 vclk clk 0 pwl({pwl(clock_times, clock_volts)})
@@ -136,7 +136,7 @@ run
 
 def passes(latch: Flop, entry: Entry, result: dict, relaxed: tuple) -> tuple[bool, float | None]:
     """Whether a run passes, with its D-to-Q (setup) or disturbance (hold, share of the window)."""
-    supplies = latch.point.supplies
+    supplies = latch.rails
     window = supplies.vdd - supplies.vss
     if not entry.is_setup:
         moved = result["q_max"] - supplies.vss if entry.data_rising else supplies.vdd - result["q_min"]
@@ -221,7 +221,7 @@ def test_data_threshold_at_pct_of_vdd_is_caught(latches, searched, relaxed, entr
     # Plant the error: the data edge's threshold at pct * Vdd instead of between the rails
     latch = latches[entry.cell]
     pct = latch.header.pct[f"input_threshold_pct_{'rise' if entry.data_rising else 'fall'}"]
-    wrong = pct / 100.0 * latch.point.supplies.vdd
+    wrong = pct / 100.0 * latch.rails.vdd
     answer = searched[entry].margin_ps
     ends = [round(answer - AGREE_PS, 6), round(answer + AGREE_PS, 6)]
     right = sweep(latch, entry, ends, relaxed[entry])

@@ -42,7 +42,8 @@ def latch_result(cell: str, corner: str, predicted: bool, with_arcs: bool = True
             table = np.array(case.truth_table(timing_type, kind, c1, c2))
             tables[kind] = (table if predicted else table + change(dvth, table.shape)).tolist()
         groups.append({"pin": "D", "related_pin": "CLK", "timing_type": timing_type, "index_1": c1, "index_2": c2,
-                       "misses": [], "tables": tables, "constraint_fingerprint": constraints.constraint_fingerprint(cell)})
+                       "misses": [], "tables": tables, "aids": {kind: case.entry_aids(c1, c2) for kind in tables},
+                       "constraint_fingerprint": constraints.constraint_fingerprint(cell)})
     sup = aging.supplies(aging.grid_point(corner).vwin_mv)
     result = {"cell": cell, "corner": corner, "vdd": sup.vdd, "vss": sup.vss, "area": shipped.area,
               "cell_class": spec.cell_class, "function": spec.function, "inputs": list(spec.inputs),
@@ -134,6 +135,7 @@ def judged(tmp_path, monkeypatch):
     calls = []
     monkeypatch.setattr(constraints, "search_entry", case.fake_search(calls))
     monkeypatch.setattr(characterise, "point_for", lambda cell, corner: f"point {corner}")
+    case.use_aid_study(monkeypatch, tmp_path, LATCHES)
     return cells, calls
 
 
@@ -164,7 +166,7 @@ def test_a_latch_library_with_rise_and_fall_constraint_swapped_fails(judged, tmp
 
 
 @pytest.mark.parametrize("cell", LATCHES)
-@pytest.mark.parametrize("move_ps", [2.1, -2.1, 1.9])
+@pytest.mark.parametrize("move_ps", [case.BOUND_PS + 0.1, -case.BOUND_PS - 0.1, case.BOUND_PS - 0.1])
 def test_one_latch_entry_moved(judged, cell, move_ps):
     cells, _ = judged
 
@@ -177,8 +179,8 @@ def test_one_latch_entry_moved(judged, cell, move_ps):
     print(f"{cell} moved {move_ps:+} ps: worst {worst['error_ps']:+.4f} ps at {worst['timing_type']}")
     assert (worst["timing_type"], worst["table"], worst["i"], worst["j"]) == \
         (CHECKS[cell][1], "fall_constraint", 5, 1)
-    assert worst["error_ps"] == pytest.approx(move_ps, abs=1e-3)
-    if abs(move_ps) > cc.LIMIT_PS:
+    assert worst["error_ps"] == pytest.approx(move_ps, abs=1e-3) and worst["bound_ps"] == case.BOUND_PS
+    if abs(move_ps) > case.BOUND_PS:
         with pytest.raises(ConstraintCheckError, match="E556"):
             cc.judge([worst])
     else:

@@ -2,6 +2,7 @@
 import ast
 import gzip
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -70,6 +71,33 @@ def renderings() -> dict:
     return {cell: {k: placeholders(v) for k, v in rendered(cell).items()} for cell in BUILT}
 
 
+# The convergence aid's lines of the stored renderings, each with the .options line below it: the deck
+# templates' notes on rshunt 1e11, and the pin-capacitance deck's
+_STORED_AID = re.compile(
+    r"^(?P<note>\* rshunt 1e11 \(10 pA at 1 V a node\) lets the operating point converge where DFFHQNx1's latches "
+    r"leave\n\* a node floating \(dv50_vw600, dv50_vw650\); at dv25_vw500 it moves a clock-to-Q of 131\.228 ps by "
+    r"0\.021 ps\n"
+    r"|\* rshunt 1e11 \(10 pA at 1 V a node\) lets the operating point of a latch converge\n"
+    r"|\* the deck's own options: rshunt 1e11 lets the operating point of DFFHQNx1's latches converge\n"
+    r"|(?P<pin_cap>\* rshunt 1e11 lets the operating point of a latch converge \(10 pA at 1 V a node\)\n))"
+    r"\.options klu rshunt=1e11(?=[ \n])", re.MULTILINE)
+
+
+def with_aid_lines(stored: str) -> str:
+    """A stored rendering with its convergence aid's lines as the decks write them now: each note on
+    rshunt 1e11 above an .options line taking rshunt=1e11 becomes the lines naming the aid ladder's first
+    rung, and rshunt=1e11 that rung's options. A deck with no such lines, or with rshunt among its cell's
+    own options, is left as stored."""
+    first = characterise.AID_LADDER[0].values()
+
+    def now(match) -> str:
+        reason = ("* it lets the operating point of a latch converge\n" if match["pin_cap"] else
+                  "* rshunt ties every node to node 0, which lies at Vss: a floating net of a latch is pulled "
+                  "toward a rail\n")
+        return f"* convergence aid: {first['aid_name']}\n{reason}.options klu {first['aid']}"
+    return _STORED_AID.sub(now, stored)
+
+
 PACKAGE = Path(characterise.__file__).resolve().parent
 # The layers of the architecture's section 4, lowest first: a module imports only its own layer or a lower one
 LAYERS = [
@@ -79,7 +107,8 @@ LAYERS = [
     ["probes"],
     ["flop", "latch", "clock_gate", "pulse_width"],
     ["constraints"],
-    ["cells", "check_constraints", "pulse_width_judge", "liberty", "fit", "report", "check_tables", "pending"],
+    ["cells", "check_constraints", "pulse_width_judge", "liberty", "fit", "report", "check_tables", "pending",
+     "aid_study"],
     ["cli", "__main__"],
 ]
 LAYER = {name: k for k, names in enumerate(LAYERS) for name in names}
@@ -197,11 +226,16 @@ def test_decks_of_the_cells_built_render_as_before():
     now = renderings()
     print(f"\n{sum(len(v) for v in now.values())} decks of {len(now)} cells against {BEFORE.name}")
     assert set(now) == set(before)
+    aided = 0
     for cell in BUILT:
         assert set(now[cell]) == set(before[cell]), cell
         for name, text in now[cell].items():
             # Take the probes' options as they are now: abstol 1e-10 joined reltol 3e-3 after these renderings
-            assert text == before[cell][name].replace("reltol=3e-3", probes.PROBE_OPTIONS), f"{cell} {name}"
+            stored = before[cell][name].replace("reltol=3e-3", probes.PROBE_OPTIONS)
+            expected = with_aid_lines(stored)
+            aided += expected != stored
+            assert text == expected, f"{cell} {name}"
+    print(f"{aided} decks compared with their aid lines as written now")
 
 
 def test_library_of_the_cells_built_writes_as_before(tmp_path):

@@ -25,6 +25,7 @@ def build(tmp_path, monkeypatch):
     calls = []
     monkeypatch.setattr(constraints, "search_entry", case.fake_search(calls))
     case.store_fit_points(cells)
+    case.use_aid_study(monkeypatch, tmp_path, [FLOP])
     for corner in (case.HELD_OUT, OTHER):
         case.store(cells, case.flop_result(corner, predicted=True))
         case.store(cells, case.inverter_result(corner))
@@ -54,7 +55,7 @@ def _record(tmp_path, corner: str):
     return rows, json.loads(left_path.read_text())["left_out"]
 
 
-def test_a_cell_past_2_ps_is_left_out_and_recorded(build, capsys):
+def test_a_cell_past_its_bound_is_left_out_and_recorded(build, capsys):
     tmp_path, _ = build
     _move(tmp_path / "cells", case.HELD_OUT, 2.5)
     assert _libraries(case.HELD_OUT) == 0
@@ -89,8 +90,8 @@ def test_a_library_whose_every_cell_is_left_out_is_not_written(build, capsys):
     assert _record(tmp_path, case.HELD_OUT)[1][0]["error_ps"] == pytest.approx(-2.5, abs=1e-3)
 
 
-@pytest.mark.parametrize("move_ps", [1.9, -1.9])
-def test_a_cell_within_2_ps_is_written(build, capsys, move_ps):
+@pytest.mark.parametrize("move_ps", [case.BOUND_PS - 0.1, -case.BOUND_PS + 0.1])
+def test_a_cell_within_its_bound_is_written(build, capsys, move_ps):
     tmp_path, calls = build
     _move(tmp_path / "cells", case.HELD_OUT, move_ps)
     assert _libraries(case.HELD_OUT) == 0

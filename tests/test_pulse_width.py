@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from scant_margin import aging, cells, characterise, check_constraints as cc, cli, fit, kit, liberty, pulse_width as pw
-from scant_margin import forms, pulse_width_judge as pwj, report, run, search
+from scant_margin import forms, probes, pulse_width_judge as pwj, report, run, search
 from scant_margin.errors import LibertyError, RunError, ScantError, TableError
 
 FLOP = case.FLOP
@@ -140,7 +140,8 @@ def test_deck_captures_at_the_edge_of_its_level(flop, high, capture, storage):
     assert f"captures at the pulse's {capture} edge" in text
     assert re.search(r"trig v\(clk\) val=0\.35 rise=1 targ v\(out\) val=0\.35 fall=1", text)
     assert storage.lower() in text.lower()
-    assert "vdata data 0 0.6" in text and ".options klu rshunt=1e11 reltol=3e-3" in text
+    first = characterise.AID_LADDER[0].values()["aid"]
+    assert "vdata data 0 0.6" in text and f".options klu {first} reltol=3e-3" in text
 
 
 def test_a_negative_width_gives_a_clock_that_stays_below_its_trip_point(flop):
@@ -248,16 +249,20 @@ def test_start_state_is_retried_at_ngspice_own_reltol(flop, monkeypatch):
     assert nodeset.splitlines()[1] == ".nodeset v(xdut.a)=0.25 v(xdut.b)=0.5"
 
 
-def test_start_state_is_found_up_the_rshunt_ladder(flop, monkeypatch):
+def test_start_state_is_found_up_the_aid_ladder(flop, monkeypatch):
+    # Every rung stops but the last
+    last = characterise.AID_LADDER[-1]
+
     def fake(job, *args):
         line = next(l for l in job.text.splitlines() if l.startswith(".options"))
-        if "abstol=1e-9" not in line.split():
+        if f".options klu {last.values()['aid']} " not in line + " ":
             raise RunError(f"E304 ngspice failed (Transient op failed) at '{line}'")
         return {"file:start.raw": RAW}
     monkeypatch.setattr(run, "run_single", fake)
     nodeset = pw.start_nodeset(setup_of(flop, True), flop[1])
     print(f"\n{nodeset}")
-    assert nodeset.splitlines()[0] == "* start state at rshunt 1e12 abstol=1e-9: at rshunt 1e11 it found no operating point"
+    assert nodeset.splitlines()[0] == \
+        f"* start state at {last.name}: at {characterise.AID_LADDER[0].name} it found no operating point"
     assert nodeset.splitlines()[1] == ".nodeset v(xdut.a)=0.25 v(xdut.b)=0.5"
 
 
@@ -268,8 +273,10 @@ def test_start_state_that_fails_every_way_is_left_out(flop, monkeypatch):
     assert pw.start_nodeset(setup_of(flop, True), flop[1]) == pw.NO_START
     options = [next(l for l in text.splitlines() if l.startswith(".options")) for text in ran]
     print("\n" + "\n".join(options))
-    assert options == [f".options klu rshunt=1e11 {pw.PROBE_OPTIONS}", ".options klu rshunt=1e11 ",
-                       f".options klu rshunt=1e12 {pw.PROBE_OPTIONS}", f".options klu rshunt=1e12 abstol=1e-9 {pw.PROBE_OPTIONS}"]
+    # The probes' options, ngspice's own reltol, then each later rung of the aid ladder
+    aids = [aid.values()["aid"] for aid in characterise.AID_LADDER]
+    assert options == [f".options klu {aids[0]} {pw.PROBE_OPTIONS}", f".options klu {aids[0]} "] + \
+        [f".options klu {aid} {pw.PROBE_OPTIONS}" for aid in aids[1:]]
 
 
 def test_wide_pulse_run_that_stops_ngspice_is_retried_at_its_own_reltol(flop, monkeypatch):
@@ -327,7 +334,7 @@ def test_probe_that_stops_ngspice_is_retried_at_its_own_reltol(flop, monkeypatch
 
 
 def test_probe_that_stops_ngspice_at_both_options_is_an_error(flop, monkeypatch):
-    monkeypatch.setattr(run, "run_single", _step_flop(("reltol=3e-3", "rshunt=1e11")))
+    monkeypatch.setattr(run, "run_single", _step_flop(("reltol=3e-3", characterise.AID_LADDER[0].values()["aid"])))
     monkeypatch.setattr(pw, "start_nodeset", lambda setup, point: "START")
     with pytest.raises(RunError, match="E304"):
         pw.search_entry(setup_of(flop, True), flop[1], flop[2], [])
@@ -367,6 +374,7 @@ def pulse_groups(corner: str, offset: float = 0.0) -> list:
         out.append({"pin": "CLK", "related_pin": "CLK", "timing_type": pw.TIMING_TYPE, "when": g.when,
                     "sdf_cond": g.sdf_cond, "index_1": SLEWS, "tables": tables,
                     "slopes": {k: [-0.2] * len(SLEWS) for k in tables},
+                    "aids": {k: [[case.AID.name] for _ in SLEWS] for k in tables},
                     "constraint_fingerprint": FINGERPRINT()})
     return out
 
@@ -499,9 +507,10 @@ def test_chosen_entries_refuse_tables_that_do_not_pair():
 
 
 @pytest.fixture
-def judged(tmp_path):
-    """Fit points with pulse-width groups, and a held-out library written from the fit."""
+def judged(tmp_path, monkeypatch):
+    """Fit points with pulse-width groups, a held-out library written from the fit, and an aid study."""
     cells = tmp_path / "cells"
+    case.use_aid_study(monkeypatch, tmp_path, [FLOP])
     for point in aging.fit_points():
         result = flop_with_pulses(point.name)
         for group in result["pulse_width"]:
@@ -590,7 +599,7 @@ def test_report_reads_pulse_width_rows_as_their_own_class(tmp_path):
 
 def test_note_of_a_cell_left_out_names_the_when_state_of_a_pulse_width_entry():
     worst = {"timing_type": "min_pulse_width", "table": "fall_constraint", "i": 1, "j": 3, "when": "!D",
-             "data_slew_ps": float("nan"), "clock_slew_ps": 40.0, "error_ps": -2.4}
+             "data_slew_ps": float("nan"), "clock_slew_ps": 40.0, "error_ps": -2.4, "bound_ps": case.BOUND_PS}
     note = cc.left_out_note({"cell": FLOP, "corner": case.HELD_OUT, "worst": worst})
     assert note.startswith("W707") and "min_pulse_width fall_constraint[1][3] (when !D, clock slew 40 ps" in note
 
@@ -654,7 +663,7 @@ def test_characterise_without_pulse_width_says_so(tmp_path, monkeypatch, capsys)
 
 
 def test_probe_that_stops_ngspice_but_at_the_retry_step_runs_there(flop, monkeypatch):
-    # Every rung stops but the last, whose largest step is 1 ps
+    # Every rung stops but the last, the step aid's, whose largest step is 1 ps
     inner = _step_flop(())
     ran = []
 
@@ -665,11 +674,19 @@ def test_probe_that_stops_ngspice_but_at_the_retry_step_runs_there(flop, monkeyp
         return inner(job, *args)
     monkeypatch.setattr(run, "run_single", fake)
     monkeypatch.setattr(pw, "start_nodeset", lambda setup, point: "START")
-    job, result = pw.run_ladder(lambda options, other, rshunt, step: pw.pulse_deck(
-        setup_of(flop, True), flop[1], flop[2], 40.0, 100.0, other or "START", options, rshunt, step))
+    job, result = pw.run_ladder(lambda options, other, aid, step: pw.pulse_deck(
+        setup_of(flop, True), flop[1], flop[2], 40.0, 100.0, other or "START", options, aid, step))
     steps = [re.search(r"^\.tran (\S+) ", text, re.M).group(1) for text in ran]
     print(f"\n{len(ran)} runs, largest steps {steps}")
-    assert len(ran) == 8 and steps[-1] == "1p" and len(set(steps[:-1])) == 1 and steps[0] != "1p"
+
+    # Its own two options, the probes' retries, each later rung of the aid ladder, then the step aid
+    first = characterise.AID_LADDER[0]
+    later = [aid for aid in characterise.AID_LADDER[1:]
+             if not (aid.rshunt == first.rshunt and aid.options in probes.PROBE_RETRIES)]
+    rungs = 2 + len(probes.PROBE_RETRIES) + len(later) + 1
+    assert characterise.STEP_AID.step_ps == 1.0
+    assert len(ran) == rungs and steps[-1] == "1p" and len(set(steps[:-1])) == 1 and steps[0] != "1p"
+    assert run.aid_names(ran[-1]) == [characterise.STEP_AID.name]
     assert result["q_final"] == 0.1 and pw.NO_START in job.text
 
 

@@ -91,7 +91,7 @@ def own_deck(flop, high: bool, width: float, data: int = DATA, wide: float | Non
     wide pulse's clock-to-Q `wide`, the output is read where the definition judges it: past the capture
     by twice `wide` and past the last edge by one, and one more. A latch has no master: its clock-to-Q is
     measured from its opening edge."""
-    pct, supplies, clocked = flop.header.pct, flop.point.supplies, flop.spec.clocked
+    pct, supplies, clocked = flop.header.pct, flop.rails, flop.spec.clocked
     first_key, second_key = ("rise", "fall") if high else ("fall", "rise")
     first_times, first_volts = edge(flop, CLOCK_SLEW_PS, high)
     second_times, second_volts = edge(flop, CLOCK_SLEW_PS, not high)
@@ -121,8 +121,8 @@ def own_deck(flop, high: bool, width: float, data: int = DATA, wide: float | Non
 .include "{flop.point.models}"
 .include "{flop.point.netlist}"
 .temp {flop.point.temp_c:g}
-* the product probe's solver options, so that only the pulse's placement and thresholds are compared
-.options klu rshunt=1e11 reltol=3e-3
+* the product probe's reltol, and no convergence aid: rshunt to node 0, below Vss, would set the answer
+.options klu reltol=3e-3
 vdd vdd 0 {supplies.vdd:.6g}
 vss vss 0 {supplies.vss:.6g}
 vclk clk 0 pwl({pwl(np.concatenate([first_times, second_times]), np.concatenate([first_volts, second_volts]))})

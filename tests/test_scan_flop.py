@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from scant_margin import aging, characterise, constraints, flop, kit, probes, pulse_width, search
+from scant_margin import aging, characterise, constraints, flop, kit, probes, pulse_width, run, search
 from scant_margin.errors import RunError, TableError
 
 SCAN = "SDFHx1_ASAP7_75t_R"
@@ -122,10 +122,28 @@ def test_the_relaxed_run_of_an_se_probe_holds_se_at_its_new_level(monkeypatch):
     assert "vside_d side_d 0 0.0\nvside_se side_se 0 0.0\nvside_si side_si 0 0.7" in decks[0]
 
 
-@pytest.mark.parametrize("stops", [1, 2, 3, 4, 5, 6])
+def later_rungs() -> list:
+    """The ladder's rungs after the first that a probe runs at: a rung that adds to the first aid's rshunt
+    only an option that a retry already took renders the same deck, and is not run again."""
+    first = characterise.AID_LADDER[0]
+    return [aid for aid in characterise.AID_LADDER[1:]
+            if not (aid.rshunt == first.rshunt and aid.options in probes.PROBE_RETRIES)]
+
+
+# A probe's runs: from its start, without it at each of the probes' retries, at each later rung of the
+# aid ladder, at the step aid
+PROBE_RUNS = 1 + len(probes.PROBE_RETRIES) + len(later_rungs()) + 1
+
+
+def options_at(aid, extra: str = "", step: str = "5p") -> str:
+    """A probe's .options line at an aid, a retry's options first, and its largest step."""
+    return f".options klu {aid.values()['aid']} {extra}reltol=3e-3 abstol=1e-10 .tran {step}"
+
+
+@pytest.mark.parametrize("stops", range(1, PROBE_RUNS))
 def test_a_probe_that_ngspice_stops_runs_again_without_its_start_then_at_other_options(monkeypatch, stops):
-    # Each retry in turn: without the start state, at abstol 1e-9, with Gear, up the rshunt ladder, at
-    # the retry step
+    # Each retry in turn: without the start state, at abstol 1e-9, with Gear, up the aid ladder, at
+    # the step aid's largest step
     ps = setup_of("D", "(!SE * SI)", "hold_rising", True)
     ran = []
 
@@ -141,14 +159,16 @@ def test_a_probe_that_ngspice_stops_runs_again_without_its_start_then_at_other_o
     assert all(flop.NO_START in text and "START\n" not in text.replace(flop.NO_START, "") for text in ran[1:])
     options = [re.search(r"^\.options .*$", text, re.M)[0] + " " + re.search(r"^\.tran \S+", text, re.M)[0]
                for text in ran]
-    print("\n" + "\n".join(options))
-    assert options[0] == options[1] == ".options klu rshunt=1e11 reltol=3e-3 abstol=1e-10 .tran 5p"
+    aids = [run.aid_names(text) for text in ran]
+    print("\n" + "\n".join(f"{o} ({', '.join(a)})" for o, a in zip(options, aids)))
+    first, later, step = characterise.AID_LADDER[0], later_rungs(), characterise.STEP_AID
+    assert options[0] == options[1] == options_at(first)
+    assert len(set(options[1:])) == len(options) - 1
     # ngspice takes the first of two values of an option, so a retry's abstol comes first
-    assert options[2:] == [".options klu rshunt=1e11 abstol=1e-9 reltol=3e-3 abstol=1e-10 .tran 5p",
-                           ".options klu rshunt=1e11 method=gear reltol=3e-3 abstol=1e-10 .tran 5p",
-                           ".options klu rshunt=1e12 reltol=3e-3 abstol=1e-10 .tran 5p",
-                           ".options klu rshunt=1e12 abstol=1e-9 reltol=3e-3 abstol=1e-10 .tran 5p",
-                           ".options klu rshunt=1e11 reltol=3e-3 abstol=1e-10 .tran 1p"][:stops - 1]
+    retries = [options_at(first, "abstol=1e-9 "), options_at(first, "method=gear ")] + \
+        [options_at(aid) for aid in later] + [options_at(step, step=f"{step.step_ps:g}p")]
+    assert options[2:] == retries[:stops - 1]
+    assert aids == ([[first.name]] * 4 + [[aid.name] for aid in later] + [[step.name]])[:stops + 1]
 
 
 def test_a_probe_that_ngspice_stops_every_way_raises(monkeypatch):
@@ -157,12 +177,12 @@ def test_a_probe_that_ngspice_stops_every_way_raises(monkeypatch):
     monkeypatch.setattr(flop, "start_nodeset", lambda ps, point: "START")
     monkeypatch.setattr(flop.run, "run_single",
                         lambda job: ran.append(job) or (_ for _ in ()).throw(RunError(f"E304 stopped {len(ran)}")))
-    with pytest.raises(RunError, match="E304 stopped 7"):
+    with pytest.raises(RunError, match=f"E304 stopped {PROBE_RUNS}$"):
         flop.run_probe(ps, bare_point(), kit.read_header("SEQ"), 10.0, 50.0, 20.0)
 
 
-@pytest.mark.parametrize("stops, rshunt", [(0, "1e11"), (1, "1e12"), (2, "1e12 abstol=1e-9")])
-def test_a_start_state_that_ngspice_stops_is_found_at_the_retry_rshunt(monkeypatch, stops, rshunt):
+@pytest.mark.parametrize("stops", range(len(characterise.AID_LADDER)))
+def test_a_start_state_that_ngspice_stops_is_found_at_the_retry_aid(monkeypatch, stops):
     ran = []
 
     def stop_first(job, storage, corner):
@@ -173,7 +193,9 @@ def test_a_start_state_that_ngspice_stops_is_found_at_the_retry_rshunt(monkeypat
     monkeypatch.setattr(characterise, "nodeset_of", stop_first)
     ps = setup_of("D", "(!SE * SI)", "hold_rising", True)
     assert flop.start_nodeset(ps, bare_point()) == "NODESET"
-    assert f".options klu rshunt={rshunt} reltol=3e-3 abstol=1e-10" in ran[-1]
+    aid = characterise.AID_LADDER[stops]
+    assert len(ran) == stops + 1 and f".options klu {aid.values()['aid']} reltol=3e-3 abstol=1e-10" in ran[-1]
+    assert run.aid_names(ran[-1]) == [aid.name]
 
 
 def test_a_start_state_that_ngspice_stops_every_way_is_left_out(monkeypatch):
@@ -183,8 +205,8 @@ def test_a_start_state_that_ngspice_stops_every_way_is_left_out(monkeypatch):
     assert flop.start_nodeset(ps, bare_point()) == characterise.NO_START
 
 
-@pytest.mark.parametrize("stops, rshunt", [(0, "1e11"), (1, "1e12"), (2, "1e12 abstol=1e-9")])
-def test_a_clock_to_q_deck_that_ngspice_stops_runs_up_the_rshunt_ladder(monkeypatch, stops, rshunt):
+@pytest.mark.parametrize("stops", range(len(characterise.AID_LADDER)))
+def test_a_clock_to_q_deck_that_ngspice_stops_runs_up_the_aid_ladder(monkeypatch, stops):
     spec = kit.cell_spec(SCAN)
     ran = []
 
@@ -194,9 +216,11 @@ def test_a_clock_to_q_deck_that_ngspice_stops_runs_up_the_rshunt_ladder(monkeypa
             raise RunError("E304 ngspice failed (Transient op failed)")
         return {"cell_delay": 50e-12, "transition": 20e-12}
     monkeypatch.setattr(characterise.run, "run_single", stop_first)
-    characterise.run_clock_arc(lambda shunt: characterise.clock_arc_deck(
-        spec, spec.arcs[0], bare_point(), kit.read_header("SEQ"), 1, 20.0, 0.72, start="START", rshunt=shunt))
-    assert len(ran) == stops + 1 and f".options klu rshunt={rshunt}\n" in ran[-1]
+    characterise.run_clock_arc(lambda aid: characterise.clock_arc_deck(
+        spec, spec.arcs[0], bare_point(), kit.read_header("SEQ"), 1, 20.0, 0.72, start="START", aid=aid))
+    aid = characterise.AID_LADDER[stops]
+    assert len(ran) == stops + 1 and f".options klu {aid.values()['aid']}\n" in ran[-1]
+    assert run.aid_names(ran[-1]) == [aid.name]
 
 
 def test_the_scan_flop_has_a_second_capacitance_state_for_se_and_si():
@@ -256,9 +280,10 @@ def test_a_pulse_entry_takes_its_widest_state_in_either_order(monkeypatch, order
     assert all(seeds == [widths[first]] for _, seeds in seen[1:])
 
 
-def test_a_pin_capacitance_deck_that_ngspice_stops_runs_up_the_rshunt_ladder(monkeypatch):
-    # Every deck stops at rshunt 1e11 but the data pin's, which runs there; the others run at 1e12
+def test_a_pin_capacitance_deck_that_ngspice_stops_runs_up_the_aid_ladder(monkeypatch):
+    # Every deck stops at the first rung but the data pin's, which runs there; the others run at the second
     spec = kit.cell_spec(SCAN)
+    first, second = characterise.AID_LADDER[:2]
     ran = []
 
     def stop_at_first(jobs, *args, **kwargs):
@@ -266,7 +291,7 @@ def test_a_pin_capacitance_deck_that_ngspice_stops_runs_up_the_rshunt_ladder(mon
 
     def single(job):
         ran.append(job.text)
-        if "rshunt=1e11" in job.text and "pin capacitance SDFHx1_ASAP7_75t_R D:" not in job.text:
+        if run.aid_names(job.text) == [first.name] and "pin capacitance SDFHx1_ASAP7_75t_R D:" not in job.text:
             raise RunError("E304 ngspice failed (Timestep too small)")
         return {"q_rise": -0.6e-15 * 0.7, "q_fall": 0.6e-15 * 0.7}
     monkeypatch.setattr(characterise.run, "run_jobs", stop_at_first)
@@ -274,11 +299,13 @@ def test_a_pin_capacitance_deck_that_ngspice_stops_runs_up_the_rshunt_ladder(mon
     caps = characterise.pin_caps(spec, bare_point(), kit.read_header("SEQ"), 40.0, 0.72)
     print(f"\n{len(ran)} runs: {sorted(caps)}")
     assert sorted(caps) == sorted(spec.inputs) and all(c["capacitance"] == pytest.approx(0.6) for c in caps.values())
-    # Six decks (four pins, SE and SI in their second state): each at 1e11, five again at 1e12
-    shunts = [re.search(r"rshunt=(\S+)", text).group(1) for text in ran]
-    assert shunts.count("1e11") == 6 and shunts.count("1e12") == 5 and len(ran) == 11
-    assert all(("* rshunt 1e12: ngspice stopped this deck at rshunt 1e11" in text) == (shunt == "1e12")
-               for text, shunt in zip(ran, shunts))
+    # Six decks (four pins, SE and SI in their second state): each at the first rung, five again at the second
+    aids = [run.aid_names(text) for text in ran]
+    assert aids.count([first.name]) == 6 and aids.count([second.name]) == 5 and len(ran) == 11
+    assert all((f".options klu {second.values()['aid']}\n" in text) == (aid == [second.name])
+               for text, aid in zip(ran, aids))
+    assert all((f"* ngspice stopped this deck at {first.name}\n" in text) == (aid == [second.name])
+               for text, aid in zip(ran, aids))
 
 
 def test_a_combinational_pin_capacitance_deck_that_ngspice_stops_raises(monkeypatch):

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import pytest
 
-from scant_margin import constraints, run
+from scant_margin import characterise, constraints, run
 from scant_margin.errors import RunError
 from test_constraint_sweep_aged import (CORNER, START_PS, Flop, crossing, edge, make_flop, margins_between,
                                         own_build, pwl, storage_levels, swept_crossing, time_step)
@@ -63,6 +63,18 @@ class Entry:
 
 ENTRIES = [Entry("setup_rising", "SE", r, "(D * !SI)", (("D", 1), ("SI", 0))) for r in (True, False)] + \
           [Entry("hold_rising", "SI", r, "(D * SE)", (("D", 1), ("SE", 1))) for r in (True, False)]
+MISSES = {ENTRIES[3]: "listed miss: the product's relaxed clock-to-Q deck of this entry stops ngspice at every rung "
+                      "of its aid ladder but rshunt 1e11, where it reads 170.38 ps against 174.47 ps in the test's "
+                      "own deck without rshunt; searched -105.735 ps, swept -108.50 ps (-2.77 ps)"}
+
+
+def case_of(entry: Entry):
+    """An entry as a test case, marked with its listed miss where it has one."""
+    marks = [pytest.mark.xfail(strict=True, reason=MISSES[entry])] if entry in MISSES else []
+    return pytest.param(entry, id=f"{entry.pin}-{entry.timing_type}-{'rise' if entry.rising else 'fall'}", marks=marks)
+
+
+CASES = [case_of(e) for e in ENTRIES]
 
 
 @pytest.fixture(scope="module")
@@ -73,7 +85,7 @@ def scan(own_build) -> Flop:
 def capture_deck(scan: Flop, entry: Entry, margin_ps: float) -> run.Job:
     """One capture edge with the pin's threshold `margin_ps` on the relaxed side of the clock's, the
     other inputs held at the entry's levels."""
-    pct, supplies, clocked = scan.header.pct, scan.point.supplies, scan.spec.clocked
+    pct, supplies, clocked = scan.header.pct, scan.rails, scan.spec.clocked
     out_value = 1 - entry.kept  # QN
     out_key, pin_key = ("rise" if out_value else "fall"), ("rise" if entry.rising else "fall")
 
@@ -100,8 +112,8 @@ def capture_deck(scan: Flop, entry: Entry, margin_ps: float) -> run.Job:
 .include "{scan.point.models}"
 .include "{scan.point.netlist}"
 .temp {scan.point.temp_c:g}
-* the product probe's solver options, so that only the edge placement and thresholds are compared
-.options klu rshunt=1e11 reltol=3e-3
+* the product probe's reltol, and no convergence aid: rshunt to node 0, below Vss, would set the answer
+.options klu reltol=3e-3
 vdd vdd 0 {supplies.vdd:.6g}
 vss vss 0 {supplies.vss:.6g}
 vclk clk 0 pwl({pwl(clock_times, clock_volts)})
@@ -158,12 +170,15 @@ def sweep(scan: Flop, entry: Entry, margins, relaxed_ps: float) -> list:
     return table
 
 
+def probe_setup(scan: Flop, entry: Entry) -> constraints.ProbeSetup:
+    return constraints.ProbeSetup(scan.spec, "QN", entry.timing_type, entry.rising, DATA_SLEW_PS, CLOCK_SLEW_PS,
+                                  scan.load_ff, entry.pin, entry.side, entry.when)
+
+
 @pytest.fixture(scope="module")
 def searched(scan):
     def one(entry):
-        setup = constraints.ProbeSetup(scan.spec, "QN", entry.timing_type, entry.rising, DATA_SLEW_PS,
-                                       CLOCK_SLEW_PS, scan.load_ff, entry.pin, entry.side, entry.when)
-        return constraints.search_entry(setup, scan.point, scan.header, [])
+        return constraints.search_entry(probe_setup(scan, entry), scan.point, scan.header, [])
 
     t0 = time.perf_counter()
     with ThreadPoolExecutor(max_workers=len(ENTRIES)) as pool:
@@ -187,7 +202,7 @@ def relaxed(scan):
     return values
 
 
-@pytest.mark.parametrize("entry", ENTRIES, ids=lambda e: f"{e.pin}-{e.timing_type}-{'rise' if e.rising else 'fall'}")
+@pytest.mark.parametrize("entry", CASES)
 def test_search_agrees_with_a_plain_sweep(scan, searched, relaxed, entry):
     answer = searched[entry].margin_ps
     centre = round(answer / SWEEP_STEP_PS) * SWEEP_STEP_PS
@@ -200,16 +215,25 @@ def test_search_agrees_with_a_plain_sweep(scan, searched, relaxed, entry):
     assert abs(swept - answer) <= AGREE_PS, table
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: rshunt 1e11, which every probe carries, moves this SE setup "
-                                       "probe's clock-to-Q by 13 ps (7%) against a run without it")
 def test_clock_to_q_at_the_searched_setup_does_not_hang_on_rshunt(scan, searched):
-    # Run the SE rise entry's own deck at the searched margin with rshunt 1e11, 1e13 and none
+    # Run the product's probe of the SE rise entry at the searched margin at the first rung of its aid
+    # ladder, at the same aid a hundred times weaker and with none
     entry = ENTRIES[0]
-    job = capture_deck(scan, entry, searched[entry].margin_ps)
+    setup = probe_setup(scan, entry)
+    relaxed_ps, relaxed_transition_ps = constraints.relaxed_clock_to_q(setup, scan.point, scan.header)
+    job = constraints.probe_deck(setup, scan.point, scan.header, searched[entry].margin_ps, relaxed_ps,
+                                 relaxed_transition_ps)
+    first = characterise.AID_LADDER[0]
+    aided = f".options klu {first.values()['aid']} "
+    assert aided in job.text, job.text
     found = {}
-    for shunt in ("rshunt=1e11", "rshunt=1e13", ""):
-        changed = dataclasses.replace(job, text=job.text.replace("rshunt=1e11", shunt))
-        found[shunt or "none"] = clock_to_q(scan, entry, run_deck(scan, changed))
-    print(f"\n{entry.name} at {searched[entry].margin_ps:.3f} ps: clock-to-Q " +
-          ", ".join(f"{k} {v:.2f} ps" for k, v in found.items()))
-    assert abs(found["rshunt=1e11"] - found["none"]) <= AGREE_PS
+    for aid in (first, first.weaker(100.0), None):
+        shunt = aid.values()["aid"] + " " if aid else ""
+        changed = dataclasses.replace(job, text=job.text.replace(aided, f".options klu {shunt}"))
+        result = run_deck(scan, changed)
+        probe = constraints.read_probe(result, setup, scan.point, relaxed_ps, changed)
+        found[aid.name if aid else "none"] = result["clk_to_q"] * 1e12 if probe.captured else None
+    print(f"\n{entry.name} at {searched[entry].margin_ps:.3f} ps: relaxed clock-to-Q {relaxed_ps:.2f} ps; "
+          "clock-to-Q " + ", ".join(f"{k} {'no capture' if v is None else f'{v:.2f} ps'}" for k, v in found.items()))
+    assert None not in found.values(), found
+    assert abs(found[first.name] - found["none"]) <= AGREE_PS

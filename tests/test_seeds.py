@@ -153,7 +153,7 @@ def test_the_scan_flops_when_states_are_searched_in_turn(monkeypatch, tmp_path, 
         (tmp_path / "cells" / "dv50_vw600").mkdir(parents=True)
         (tmp_path / "cells" / "dv50_vw600" / f"{scan}.json").write_text(json.dumps({"constraints": there}))
 
-    def fake(spec, con, timing_type, point, header, x1, x2, load, seeder, memo, slopes, when):
+    def fake(spec, con, timing_type, point, header, x1, x2, load, seeder, memo, slopes, when, aids=None):
         seen.append((con.pin, timing_type, when, seeder))
         value = float(len(seen))
         return {k: constraints.np.full((len(x1), len(x2)), value) for k in ("rise_constraint", "fall_constraint")}
@@ -194,7 +194,7 @@ def test_a_points_own_table_of_a_build_before_is_taken_back_only_under_the_same_
     (tmp_path / "cells" / "dv50_vw500" / f"{FLOP}.json").write_text(json.dumps({"constraints": before}))
     searched = []
 
-    def fake(spec, con, timing_type, point, header, x1, x2, load, seeder, memo, slopes, when):
+    def fake(spec, con, timing_type, point, header, x1, x2, load, seeder, memo, slopes, when, aids=None):
         searched.append(timing_type)
         return {k: constraints.np.full((len(x1), len(x2)), -1.0) for k in ("rise_constraint", "fall_constraint")}
     monkeypatch.setattr(constraints, "constraint_tables", fake)

@@ -5,9 +5,9 @@
 .include "${netlist}"
 * the grid point's temperature (the kit's 25 C); KLU is several times faster than SPARSE on these netlists
 .temp ${temp_c}
-* rshunt 1e11 (10 pA at 1 V a node) lets the operating point converge where DFFHQNx1's latches leave
-* a node floating (dv50_vw600, dv50_vw650); at dv25_vw500 it moves a clock-to-Q of 131.228 ps by 0.021 ps
-.options klu rshunt=${rshunt}
+* convergence aid: ${aid_name}
+* rshunt ties every node to node 0, which lies at Vss: a floating net of a latch is pulled toward a rail
+.options klu ${aid}
 vdd vdd 0 ${vdd}
 vss vss 0 ${vss}
 ${side_sources}

@@ -8,8 +8,9 @@
 .include "${netlist}"
 * the grid point's temperature (the kit's 25 C); KLU is several times faster than SPARSE on these netlists
 .temp ${temp_c}
-* rshunt 1e11 (10 pA at 1 V a node) lets the operating point of a latch converge
-.options klu rshunt=1e11 ${probe_options}
+* convergence aid: ${aid_name}
+* rshunt ties every node to node 0, which lies at Vss: a floating net of a latch is pulled toward a rail
+.options klu ${aid} ${probe_options}
 vdd vdd 0 ${vdd}
 vss vss 0 ${vss}
 ${side_sources}

@@ -6,8 +6,9 @@
 .include "${netlist}"
 * the grid point's temperature (the kit's 25 C); KLU is several times faster than SPARSE on these netlists
 .temp ${temp_c}
-* the deck's own options: rshunt 1e11 lets the operating point of DFFHQNx1's latches converge
-.options klu rshunt=${rshunt} ${options}
+* convergence aid: ${aid_name}
+* rshunt ties every node to node 0, which lies at Vss: a floating net of a latch is pulled toward a rail
+.options klu ${aid} ${options}
 vdd vdd 0 ${vdd}
 vss vss 0 ${vss}
 vclk clk 0 ${clock_level}

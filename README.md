@@ -16,7 +16,7 @@ are read from the shipped ASAP7 Liberty header of each cell's group.
 (shift 0, 25, 50 mV × window 700, 600, 500 mV), fitted entry by entry, and written from the fit alone
 at the sixteen held-out points. It writes one library per grid point,
 `build/lib/CORNER/scant_margin_CORNER.lib`. At a held-out point a cell with constraint tables is judged
-against direct searches before its library is renamed into place, and a cell that misses 2 ps is left
+against direct searches before its library is renamed into place, and a cell that misses its bound (2 ps less the aid move of its kind) is left
 out of that library and listed; `check-constraints` then judges every library written and prints its
 worst error. In CI the flop's setup and hold tables keep the shipped 7 × 7 index and its clock pin has
 no pulse-width tables, because refining and searching them at nine points costs more than the CI budget
@@ -65,8 +65,9 @@ and compared by `signoff run` itself.
 | `liberty` | one Liberty file per grid point, assembled from per-cell results |
 | `build` | all of the above |
 | `fit` | every table entry fitted over the nine fit points; results at the held-out points |
-| `libraries` | the library of every grid point from the cells that have a result there; at a held-out point each cell with constraint tables is judged by direct searches from the file before it is renamed into place, and a cell past 2 ps is left out and recorded |
-| `check-constraints` | the gate: direct searches of setup, hold and pulse-width entries at held-out points against the libraries as written (≤ 2 ps); it refuses fit-point tables searched under another constraint fingerprint |
+| `libraries` | the library of every grid point from the cells that have a result there; at a held-out point each cell with constraint tables is judged by direct searches from the file before it is renamed into place, and a cell past its bound is left out and recorded |
+| `check-constraints` | the gate: direct searches of setup, hold and pulse-width entries at held-out points against the libraries as written (2 ps less the aid move of the cell's kind); it refuses fit-point tables searched under another constraint fingerprint |
+| `aid-study` | searched margins at dv50_vw500 under each rung of the aid ladder and under an aid a hundred times weaker: `config/aid_moves.toml` and the aid section of `reports/accuracy.md` |
 | `fit-forms` | leave-one-out error of each fit form over the nine fit points, the measure by which forms are compared; it ranks the forms over all nine points and over the five that lie between two others, as the held-out points do (`--tables constraints` or `delays` takes one class) |
 | `report` | error histograms per arc class, `reports/accuracy.md` (with the worst error per cell and class), `reports/accuracy.csv` and the per-cell `reports/accuracy-cells.csv` |
 | `device-test` | the device test of the shift's sign (`tests/test_device_shift.py`) |
@@ -158,8 +159,38 @@ A setup or hold probe ends once its output has settled within 10% of the window 
 else at a stop time taken from the relaxed value, and steps by at most 5 ps; clock-to-Q runs step by
 at most 2 ps. Probes run at reltol 3e-3 and abstol 1e-10 A (`scant_margin/probes.py` gives the runs
 that chose them). A probe that ngspice stops runs again without its start state, at abstol 1e-9, with
-Gear integration, at rshunt 1e12 (then with abstol 1e-9 too) and last at a largest step of 1 ps; one
-that stops every way stops the build with its deck kept in `build/runs/failed`.
+Gear integration, up the aid ladder below and last at a largest step of 1 ps; one that stops every way
+stops the build with its deck kept in `build/runs/failed`.
+
+### Convergence aids
+
+A latch leaves nets that float between two off devices, and ngspice's operating point needs a
+convergence aid there: `rshunt`, a resistor from every node to node 0. Such an aid pulls a floating net
+toward node 0, so the decks of a cell that stores a state (flops, latches, the clock gate) take node 0 at
+Vss. Every bulk ties to VSS or VDD, so the circuit is the same, with its inputs, trip points and load
+referred to Vss, and the aid pulls toward a rail instead of below it. Leakage decks keep node 0 at
+ground and take no rshunt.
+
+The aid must not set an answer. Each deck names its aid in a comment line, each searched constraint and
+pulse-width entry records the aids that its runs took (`aids` beside `slopes` in
+`build/cells/CORNER/CELL.json`), and the ladder runs from the weakest aid up:
+
+| rung | rshunt | with it |
+|---|---|---|
+| 1 | 1e14 | |
+| 2 | 1e14 | abstol 1e-9 |
+| 3 | 1e13 | |
+| 4 | 1e12 | |
+| 5 | 1e11 | |
+| last retry of a probe | 1e14 | a largest step of 1 ps |
+
+`scant-margin aid-study` searches, at dv50_vw500, eight setup and hold entries of each clocked kind and
+one `min_pulse_width` entry with every deck at one rung, then with the same aid a hundred times weaker,
+and writes the largest move per kind and rung to `config/aid_moves.toml` and a section of
+`reports/accuracy.md`. `check-constraints` and the `libraries` step judge a cell at 2 ps less the largest
+move of its kind at the rungs that its tables and direct searches took; a cell whose study is missing, or
+was made under another constraint fingerprint, or that took a rung the study did not measure, stops the
+judgement with an error.
 
 Runs are cached in `build/cache`, keyed by the deck text and the content hash of every file it
 includes, the `.spiceinit`, the OSDI model and the ngspice version. A build run again takes back a grid
