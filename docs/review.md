@@ -1,9 +1,10 @@
 # Design review: what shows each finding
 
 The project's review table. For each finding of the design review of the first plan (R1–R14), of the
-review of the changed plan (R15–R19), of the review of the plan for the correlation (R20–R24) and each case of the second review of the plan (S1–S4), the test
-or run that shows it handled, or "not built yet" with the issue that builds it. A test named here was
-run in the run named with it.
+review of the changed plan (R15–R19), of the review of the plan for the correlation (R20–R24), of the
+review of the changed order and the convergence aid (R25–R29), of the probe at that review (R30) and each
+case of the second review of the plan (S1–S4), the test or run that shows it handled, or "not built yet"
+with the issue that builds it. A test named here was run in the run named with it.
 
 ## First review (R1–R14)
 
@@ -43,6 +44,17 @@ run in the run named with it.
 | R22 | no derate brings DFFHQNx1's checks within 2 ps | not built yet: `derate.py` (pending `scant-margin:build:derates`). |
 | R23 | ICGx1's `(!ENA * !SE)` groups cannot be measured with the enables settled low | GCLK's `combinational_fall` in that state starts from IQ latched high with CLK high and ENA and SE low (`.ic` on the latch's nets), and is measured at the CLK fall. Its low `min_pulse_width` is the narrowest CLK-low phase after which GCLK falls below 10% of the window and stays there through the next 500 ps of CLK high, judged from GCLK's waveform from its lowest point on, and IQ ends within 10% of the window from Vss. The pulse follows a CLK rise that latched IQ high with ENA or SE alone high (the wider of the two), ENA and SE falling 250 ps after that rise and CLK falling 250 ps after them (`scant_margin/clock_gate.py`, `decks/clock_gate_arc.sp`, `decks/clock_gate_pulse.sp`). `tests/test_clock_gate_sweep.py` (commit 1d9c224) at dv0_vw700, 5 ps clock slew: the deck's GCLK starts at 0.700 V and falls 13.24 ps after CLK at 0.72 fF (shipped 12.61 ps), shown and not gated. The same test at commit 178456d gives the low pulse width as 19.64 ps after ENA's history (shipped 20.14 ps), and at dv50_vw500 the searched width (66.14 ps) keeps GCLK low and IQ settled through a 5 ns high phase after either history. Signoff's release run of commit 63f9a14 had found that pulse about 2 ps short at eight aged or drooped points, when the probe set IQ by `.ic` with CLK high and watched no more than GCLK. Its release run of commit 178456d passes all 4,861 arcs items, these included (reports/accuracy.md). |
 | R24 | CI's fixed entry list missed the worst derated entry | not built yet: `derate.py` (pending `scant-margin:build:derates`). |
+
+## Review of the changed order and the convergence aid (R25–R29), and the probe at it (R30)
+
+| # | finding, in short | shown by |
+|---|---|---|
+| R25 | the aid rule judged SDFHx1 only after the derates and paths were built on the clocked tables | The aid study ran first, on every clocked kind, SDFHx1 on D, SE and SI among them (`scant-margin aid-study` at commit ef8f40b, 62 entries at dv50_vw500, 3 min 34 s on eight cores; `config/aid_moves.toml` and the section "Convergence aids" of reports/accuracy.md). Before the mend, DFFHQNx1's setup `fall_constraint` at 320 ps data and 5 ps clock slew was 151.27 ps at rshunt 1e11 and 135.02 ps at 1e14 (a script outside the repository at commit b92c3d5). The mend, node 0 of every stored-state deck at Vss and an aid ladder that starts at rshunt 1e14, landed before any derate or path step: at the first rung the largest move against an aid a hundred times weaker is 0.147 ps for the flops, 0.074 ps for the latches, 0.081 ps for the clock gate and 0.152 ps for the scan flop. `tests/test_aids.py` (run on the tree of commit ef8f40b) searches one entry of each kind under the first rung and under the weaker aid (DFFHQNx1 135.044 against 134.993 ps). SDFHx1's D and SE entries there find no operating point at rshunt 1e14 and stay listed (`scant-margin:aids:SDFHx1_ASAP7_75t_R`). The mend moved DFFHQNx1's CI tables at dv50_vw500 by up to 24.3 ps (setup `fall_constraint`, median 12.8 ps) and its clock-to-Q by up to 2.4% (`make libs` on the working tree that became commit ef8f40b, in a copy beside the project, against `make` on commit b92c3d5, both on this machine). |
+| R26 | the classes that only `design/` holds are never path-judged | not built yet: the derate step (issue 19) and `design/`'s correlation after SDFHx1's release. |
+| R27 | the 550 mV window in the fit set | The fit set is unchanged (`config/grid.toml`). After the mend CI's DFFHQNx1 at dv50_vw550 meets its bound: `make libs` on the working tree that became commit ef8f40b judged it within 1.591 ps at all sixteen held-out points, worst +1.276 ps (dv25_vw550), where +2.042 ps had left it out before the mend. The release build's latch pairs in that window are measured again by the next release. |
+| R28 | a release that judges every check entry costs two hours | not built yet: the derate judge (issue 19). |
+| R29 | the retry ladder changed the aid per run while the fingerprint hashed the first rung only | Every rung is an `Aid` of one ladder (`characterise.AID_LADDER`, `STEP_AID`), named in each deck (`* convergence aid:`), hashed into the constraint fingerprint (`probes.add_tools`) and recorded per searched entry (`aids` beside `slopes` in each cell result). The study measures every rung (`characterise.rungs()`); `check-constraints` and the `libraries` step judge a cell at 2 ps less the largest move of its kind at the rungs its fit-point tables and direct searches took, and stop with an error where a rung was not measured, a table records no aid, or the study was made under another fingerprint (`tests/test_aids.py`: a row 0.0001 ps past its bound fails and one at it passes, E561, E805 to E809). In that build DFFHQNx1 ran at rshunt 1e14 throughout but for half its dv50_vw600 entries, whose start state took rshunt 1e13, so its bound is 2 − 0.409 = 1.591 ps. |
+| R30 | ICGx1's holds sit where the gate's latch nearly flips | not built yet: issue 28 (the stored-net rule of the clock gate's holds). |
 
 ## Second review (S1–S4)
 
