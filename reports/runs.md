@@ -8,6 +8,18 @@ entry (probes, relaxed runs and start states). "2 cores" is `taskset -c 0,1`; th
 
 ## CI on 2 cores
 
+Run: `.ci/run` on a clean clone of commit 7ac9a9f with an empty HOME, `taskset -c 0,1`, 2026-12-21,
+while the derate step and helpers' tests ran on the six other cores: 47 min 57 s in all (2,877 s by the
+script's own clock), exit 1: signoff's `rebuilt` check failed on all three committed samples, built
+before the clocked decks took node 0 at Vss and rshunt 1e14 (commit ef8f40b); every other check passed
+(liberty 325 of 325, arcs 1,208 of 1,208, faults 2 of 2). The samples were renewed from that run's
+libraries. The tests took 8 min 34 s (1,083 passed, 4 listed misses), DFFHQNx1's clock-to-Q index
+2,061 runs at 0.400 s a run, and its tables at the nine fit points 1,274 s (133.6, 165.3, 141.4, 120.1,
+126.3, 136.2, 129.9, 180.5 and 140.9 s in the order dv0_vw700 to dv50_vw500, 5.01 to 3.73 probes an
+entry). The held-out gate judged 322 entries at DFFHQNx1's bound of 1.591 ps, worst +1.276 ps at
+dv25_vw550, and left no library without the flop. That run is past the architecture's 45 minutes, and
+`scant-margin:budget:ci-2-cores` is listed again.
+
 The last CI run of the day, on a clean clone of commit d3783fd with an empty HOME on all eight cores of
 an otherwise idle machine, took 11 min 58 s (718 s by the script's own clock), exit 0, with the same
 last line of signoff as the runs below.
