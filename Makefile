@@ -15,6 +15,9 @@ FLOP := DFFHQNx1_ASAP7_75t_R
 CELLS := $(COMB),$(FLOP)
 FIT := dv0_vw700,dv0_vw600,dv0_vw500,dv25_vw700,dv25_vw600,dv25_vw500,dv50_vw700,dv50_vw600,dv50_vw500
 HELD := dv0_vw650,dv0_vw550,dv12p5_vw700,dv12p5_vw650,dv12p5_vw600,dv12p5_vw550,dv12p5_vw500,dv25_vw650,dv25_vw550,dv37p5_vw700,dv37p5_vw650,dv37p5_vw600,dv37p5_vw550,dv37p5_vw500,dv50_vw650,dv50_vw550
+# The stated slew and load range of the derate factors: the input slews and output loads of short
+# on-chip stages, written into each SDC's header
+DERATE_RANGE := --slews 5,80 --loads 0.72,5.76
 
 .PHONY: all venv libs test signoff device-test clean samples release
 
@@ -28,6 +31,7 @@ $(VENV)/.installed: requirements.txt
 	touch $@
 
 # Each held-out library is judged before it is renamed; check-constraints is the gate over those written.
+# The SDC of each grid point is written from its library and judged line by line before it is written.
 libs: venv
 	$(SM) build --cells $(COMB) --corners $(FIT)
 	$(SM) fit --cells $(COMB)
@@ -35,6 +39,7 @@ libs: venv
 	$(SM) fit --cells $(FLOP)
 	$(SM) libraries --cells $(CELLS) --corners $(FIT),$(HELD)
 	$(SM) check-constraints --cells $(FLOP) --corners $(HELD)
+	$(SM) derates --cells $(CELLS) --corners $(FIT),$(HELD) $(DERATE_RANGE)
 
 # The release build: every cell built so far at every grid point, the flops on their refined constraint
 # index, the flops and latches with their pulse-width tables, the gate over the held-out libraries and signoff's release
@@ -59,6 +64,7 @@ release: venv
 	$(SM) fit --cells $(REL_CLOCKED)
 	$(SM) libraries --cells $(REL_CELLS) --corners $(FIT),$(HELD)
 	$(SM) check-constraints --cells $(REL_CLOCKED) --corners $(HELD)
+	$(SM) derates --cells $(REL_CELLS) --corners $(FIT),$(HELD) $(DERATE_RANGE) --entries all
 	signoff run signoff/release.toml
 
 # Run the tests on as many processes as this shell may use cores (taskset counts)
@@ -77,4 +83,5 @@ clean:
 # Renew the committed Liberty samples from a build (signoff's [[rebuilt]] compares them).
 samples: libs
 	cp build/lib/dv0_vw700/scant_margin_dv0_vw700.lib build/lib/dv50_vw500/scant_margin_dv50_vw500.lib \
-	  build/lib/dv37p5_vw550/scant_margin_dv37p5_vw550.lib liberty/samples/
+	  build/lib/dv37p5_vw550/scant_margin_dv37p5_vw550.lib build/lib/dv0_vw500/scant_margin_dv0_vw500.lib \
+	  liberty/samples/

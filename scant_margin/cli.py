@@ -10,8 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import (aging, aid_study, cells, characterise, check_constraints, check_tables, constraints, fit, forms, kit,
-               liberty, netlist, pending, probes, pulse_width, report, run)
+from . import (aging, aid_study, cells, characterise, check_constraints, check_tables, constraints, derate,
+               derate_judge, derate_writer, fit, forms, kit, liberty, netlist, pending, probes, pulse_width, report, run)
 from .errors import ScantError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -104,7 +104,8 @@ def _runs_since(before: dict) -> str:
 
 
 STEPS = {}
-OPTIONAL = ("--refine-over", "--signoff", "--forms", "--constraint-index", "--history", "--pulse-width", "--studied")
+OPTIONAL = ("--refine-over", "--signoff", "--forms", "--constraint-index", "--history", "--pulse-width", "--studied",
+            "--slews", "--loads", "--entries", "--pending")
 
 
 def step(name: str, help_text: str, args: list[tuple[str, object, str]]):
@@ -383,6 +384,65 @@ def do_aid_study(a):
     for r in past:
         print(f"W811 {r['cell']} {r['entry']} at {r['rung']}: the margin moves {r['move_ps']:+.3f} ps against "
               f"an aid {aid_study.WEAKER_FACTOR:g} times weaker, past {aid_study.BOUND_PS} ps")
+
+
+def check_span(text: str) -> tuple[float, float]:
+    """A stated range LOW,HIGH of two numbers, LOW not above HIGH."""
+    parts = text.split(",")
+    try:
+        low, high = (float(v) for v in parts)
+    except ValueError as exc:
+        raise ScantError(f"E960 range '{text}' is not LOW,HIGH") from exc
+    if not (np.isfinite(low) and np.isfinite(high) and 0 <= low <= high):
+        raise ScantError(f"E960 range '{text}' is not LOW,HIGH with 0 <= LOW <= HIGH")
+    return low, high
+
+
+def check_entries(text: str) -> str:
+    if text not in derate_judge.ENTRY_LISTS:
+        raise ScantError(f"E961 entries '{text}' is not one of {', '.join(derate_judge.ENTRY_LISTS)}")
+    return text
+
+
+ENTRIES_HELP = ("ci (default): the fixed entries of each table and the least and greatest aged-over-fresh ratio; "
+                "all: every entry of the stated range")
+
+
+@step("derates", "the SDC of timing derates of each grid point over its fresh library of the same window, "
+      "each line judged before it is written: build/lib/CORNER/scant_margin_CORNER.sdc",
+      [("--cells", _list(check_cell), "cells, comma-separated"),
+       ("--corners", _list(check_corner), "grid points, comma-separated"),
+       ("--slews", check_span, "the stated input slew range LOW,HIGH in ps (default: the whole index of each table)"),
+       ("--loads", check_span, "the stated load range LOW,HIGH in fF (default: the whole index of each table)"),
+       ("--entries", check_entries, ENTRIES_HELP),
+       ("--pending", Path, "the pending list that must name every line left out (default signoff/pending)")])
+def do_derates(a):
+    left_out = []
+    for corner in a.corners:
+        missed, notes = derate_writer.write_judged_sdc(corner, a.cells, a.slews, a.loads, a.entries or "ci")
+        left_out += missed
+        for note in notes:
+            print(note)
+    uncovered = derate_writer.unlisted(left_out, pending.read_rows(a.pending or ROOT / "signoff" / "pending"))
+    if uncovered:
+        raise ScantError("E962 lines left out of an SDC that signoff/pending does not name: " + "; ".join(uncovered))
+
+
+@step("derate-judge", "judge a written SDC of one grid point: the derated fresh entries against direct "
+      "ngspice runs of the aged cell (5% or 2 ps; checks 2 ps); exits non-zero on any miss",
+      [("--sdc", Path, "the SDC as written"),
+       ("--corner", check_corner, "its grid point"),
+       ("--entries", check_entries, ENTRIES_HELP)])
+def do_derate_judge(a):
+    rows = derate_judge.judge_sdc(a.sdc, a.corner, entries=a.entries or "ci")
+    print(derate_judge.judge(rows))
+
+
+@step("derate-report", "reports/derates.md from the derate step's records, and its histograms under build/report",
+      [("--run", report.check_run_text, "the run that made the figures, as the report names it")])
+def do_derate_report(a):
+    for path in report.write_derate_report(a.run):
+        print(report.shown(path))
 
 
 @step("device-test", "the device test of the shift's sign (tests/test_device_shift.py)", [])

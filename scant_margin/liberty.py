@@ -526,3 +526,61 @@ def pulse_width_groups(library, cell: str, path: Path) -> list[dict]:
 def read_pulse_widths(path: Path, cell: str) -> list[dict]:
     """A cell's min_pulse_width groups from a Liberty file."""
     return pulse_width_groups(read_library(path), cell, path)
+
+
+# ---------------------------------------------------------------- reader of delay tables
+
+
+DELAY_KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+def delay_groups(library, cell: str, path: Path) -> list[dict]:
+    """The timing groups of a cell's output pins as the file states them: pin, related_pin,
+    timing_type, timing_sense, when, index_1, index_2 and the cell_rise, rise_transition, cell_fall
+    and fall_transition tables it holds (ps)."""
+    found = [c for c in library.get_groups("cell") if _name(c, path) == cell]
+    if not found:
+        raise LibertyError(f"E613 Liberty file {path} has no cell {cell}")
+    if len(found) > 1:
+        raise LibertyError(f"E619 Liberty file {path} states cell {cell} {len(found)} times")
+    out, seen = [], set()
+    for pin in found[0].get_groups("pin"):
+        if pin["direction"] is None or _unquote(pin["direction"]) != "output":
+            continue
+        pin_name = _name(pin, path)
+        for timing in pin.get_groups("timing"):
+            where = f"{cell} pin {pin_name}"
+            for key in ("related_pin", "timing_sense"):
+                if timing[key] is None:
+                    raise LibertyError(f"E633 a timing group of {where} in {path} states no {key}")
+            related, sense = _unquote(timing["related_pin"]), _unquote(timing["timing_sense"])
+            # Take Liberty's own default where a group states no timing_type
+            timing_type = _unquote(timing["timing_type"]) if timing["timing_type"] is not None else "combinational"
+            when = _unquote(timing["when"]) if timing["when"] is not None else ""
+            where = f"{where} {timing_type} related to {related}" + (f" when {when}" if when else "")
+            key = (pin_name, related, timing_type, when)
+            if key in seen:
+                raise LibertyError(f"E619 Liberty file {path} states {where} twice")
+            seen.add(key)
+            group = {"pin": pin_name, "related_pin": related, "timing_type": timing_type,
+                     "timing_sense": sense, "when": when, "tables": {}}
+            for kind in DELAY_KINDS:
+                tables = timing.get_groups(kind)
+                if len(tables) > 1:
+                    raise LibertyError(f"E619 {where} in {path} states {kind} {len(tables)} times")
+                if not tables:
+                    continue
+                x1, x2, values = _constraint_table(tables[0], f"{where} {kind}", path)
+                if "index_1" in group and (group["index_1"], group["index_2"]) != (x1, x2):
+                    raise LibertyError(f"E634 {where} in {path}: its tables state different indexes")
+                group.update(index_1=x1, index_2=x2)
+                group["tables"][kind] = values
+            if not group["tables"]:
+                raise LibertyError(f"E635 {where} in {path} states none of {', '.join(DELAY_KINDS)}")
+            out.append(group)
+    return out
+
+
+def read_delays(path: Path, cell: str) -> list[dict]:
+    """A cell's delay and slew timing groups from a Liberty file."""
+    return delay_groups(read_library(path), cell, path)

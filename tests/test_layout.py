@@ -108,7 +108,7 @@ LAYERS = [
     ["flop", "latch", "clock_gate", "pulse_width"],
     ["constraints"],
     ["cells", "check_constraints", "pulse_width_judge", "liberty", "fit", "report", "check_tables", "pending",
-     "aid_study"],
+     "aid_study", "derate", "derate_judge", "derate_writer", "guardband", "correlate"],
     ["cli", "__main__"],
 ]
 LAYER = {name: k for k, names in enumerate(LAYERS) for name in names}

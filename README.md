@@ -22,6 +22,9 @@ worst error. In CI the flop's setup and hold tables keep the shipped 7 × 7 inde
 no pulse-width tables, because refining and searching them at nine points costs more than the CI budget
 (`reports/runs.md`).
 
+Beside each library `make` writes `build/lib/CORNER/scant_margin_CORNER.sdc`, the timing derates of
+that grid point (below), judged line by line before it is written.
+
 Both commands need `python3` (3.11), `ngspice`, and the kits at `$PDK_ROOT` (asap7) and `$FLOW_HOME`
 (the shipped ASAP7 Liberty); `.ci/run` checks for them.
 
@@ -39,6 +42,43 @@ latches DHLx1 and DLLx1, the clock gate ICGx1 and the scan flop SDFHx1 on the sh
 index (their refinement is still to run, `signoff/pending`), and the minimum pulse width of every clock
 pin. It then runs `check-constraints` on all sixteen held-out points and `signoff run signoff/release.toml` whole. It runs outside CI, on all cores;
 `reports/accuracy.md` and `reports/runs.md` give its last verdict, figures and wall time.
+
+## Timing derates
+
+The SDC of grid point dvD_vwW applies over the fresh library of its own window, dv0_vwW, with one
+`set_timing_derate` line per cell class, analysis and edge, on the library cells of the class:
+
+| class | cells of the first release |
+|---|---|
+| inverter | INVx1, INVx2 |
+| nand2 | NAND2xp5, NAND2x1 |
+| positive-edge flop | DFFHQNx1 |
+| negative-edge flop | DFFLQNx2 |
+| latch | DHLx1, DLLx1 |
+| clock gate | ICGx1 |
+| scan flop | SDFHx1 |
+
+A `-cell_delay` line derates delay only, and slews stay those of the fresh library. OpenSTA keys it by
+the arc's input edge, so `-rise` scales an inverter's falling output, and a clock-to-Q arc by its
+active clock edge. The late factor is the greatest aged-over-fresh ratio of the same table entry over
+the stated range and every cell of the class, the early factor the least. A `-cell_check` line is
+keyed by the constrained pin's edge; OpenSTA applies the late factor to setup checks and the early one
+to hold checks. Its factor, at most 2.0, is the one that brings the derated fresh check closest to the
+aged one in ps, and a class whose checks it leaves more than 2 ps away has no check line. Factors come
+from the written tables, never from a design's paths. The stated range, written into the SDC's header,
+is input slews of 5 to 80 ps and loads of 0.72 to 5.76 fF in `make` and `make release`
+(`--slews`, `--loads`; by default the whole index of each table).
+
+The `derates` step writes each line into a candidate SDC and judges it with `derate-judge` before the
+SDC is written: at a fit point against the aged library's own tables, at a held-out point against direct
+ngspice runs of the aged cell, within 5% or 2 ps for a delay and 2 ps for a check. `make` judges each
+table's four corners, its centre, the entries of highest and lowest aged-minus-fresh change at the
+neighbouring fit points and the entries of least and greatest ratio; `make release` judges every entry
+of the stated range. A line that misses is left out of that SDC and must stand on `signoff/pending` as
+`scant-margin:derate:CLASS/KIND/ANALYSIS/EDGE/CORNER` (a `*` may cover several), or the step fails.
+OpenSTA then reads every SDC written over its fresh library, and a warning fails the step.
+`derate-judge --sdc FILE --corner CORNER` runs the judge alone on a written SDC and exits non-zero on
+any miss; `derate-report --run TEXT` writes `reports/derates.md`.
 
 ## Sign-off
 
@@ -69,6 +109,9 @@ and compared by `signoff run` itself.
 | `check-constraints` | the gate: direct searches of setup, hold and pulse-width entries at held-out points against the libraries as written (2 ps less the aid move of the cell's kind); it refuses fit-point tables searched under another constraint fingerprint |
 | `aid-study` | searched margins at dv50_vw500 under each rung of the aid ladder and under an aid a hundred times weaker: `config/aid_moves.toml` and the aid section of `reports/accuracy.md` |
 | `fit-forms` | leave-one-out error of each fit form over the nine fit points, the measure by which forms are compared; it ranks the forms over all nine points and over the five that lie between two others, as the held-out points do (`--tables constraints` or `delays` takes one class) |
+| `derates` | the SDC of timing derates of each grid point over its fresh library of the same window, each line judged before it is written |
+| `derate-judge` | the judge of a written SDC at one grid point; exits non-zero on any miss |
+| `derate-report` | `reports/derates.md` from the derate step's records, histograms under `build/report` |
 | `report` | error histograms per arc class, `reports/accuracy.md` (with the worst error per cell and class), `reports/accuracy.csv` and the per-cell `reports/accuracy-cells.csv` |
 | `device-test` | the device test of the shift's sign (`tests/test_device_shift.py`) |
 | `pending-check` | fails if a row of `signoff/pending` covers an accuracy gate |
@@ -212,7 +255,7 @@ The package's imports run one way, and no module takes another's private name
 | layer | modules |
 |---|---|
 | command line | `cli` |
-| judges and writers | `cells` (a cell's index and results), `check_constraints`, `pulse_width_judge`, `liberty`, `fit`, `report`, `check_tables`, `pending` |
+| judges and writers | `cells` (a cell's index and results), `check_constraints`, `pulse_width_judge`, `liberty`, `fit`, `report`, `check_tables`, `pending`, `aid_study`, `derate` (factors and the SDC), `derate_judge`, `derate_writer` (the derate step) |
 | constraint tables | `constraints` (each entry searched by its cell's kind of probe) |
 | clocked probes | `flop`, `latch`, `clock_gate`, `pulse_width` |
 | shared probe parts | `probes` |
