@@ -8,6 +8,22 @@ entry (probes, relaxed runs and start states). "2 cores" is `taskset -c 0,1`; th
 
 ## CI on 2 cores
 
+Run: `.ci/run` on a clean clone of commit 978a6fb with an empty HOME, `taskset -c 0,1`, 2026-12-21, with
+the machine otherwise idle: 53 min 5 s in all (3,185 s by the script's own clock), exit 0, last line of
+signoff `SIGNOFF PASS ci: 7 passed; not applicable: spec, goals`. The tests took 10 min 14 s (1,245
+passed, 4 listed misses), DFFHQNx1's tables at the nine fit points (146.5, 150.8, 151.5, 127.4, 130.5,
+135.1, 129.5, 169.3 and 136.8 s in the order dv0_vw700 to dv50_vw500, 1,277 s in all), and signoff's logic, arcs and faults 48, 192 and
+57 s. The derates step wrote and judged the 25 SDCs of the CI sample (142 lines left out,
+`reports/derates.md`) between check-constraints and signoff.
+
+Run: `.ci/run` on a clean clone of commit 8833c38 with an empty HOME, `taskset -c 0,1`, 2026-12-21,
+while a helper's path reruns (three ngspice workers) and a run of the tests (five processes) used the
+other cores: 53 min 17 s in all (3,197 s by the script's own clock), exit 0, last line of signoff
+`SIGNOFF PASS ci: 7 passed; not applicable: spec, goals`, the first CI run whose libraries hold every
+cell at every grid point. The tests took 10 min 59 s (1,083 passed, 4 listed misses). DFFHQNx1's tables at the nine fit points took 1,362 s (162.6, 150.6, 162.2,
+132.8, 141.0, 125.2, 137.6, 194.0 and 155.9 s in the order dv0_vw700 to dv50_vw500), against 1,274 s
+in the run of 7ac9a9f below, whose decks are the same; signoff's logic, arcs and faults took 72, 220 and 54 s.
+
 Run: `.ci/run` on a clean clone of commit 7ac9a9f with an empty HOME, `taskset -c 0,1`, 2026-12-21,
 while the derate step and helpers' tests ran on the six other cores: 47 min 57 s in all (2,877 s by the
 script's own clock), exit 1: signoff's `rebuilt` check failed on all three committed samples, built
