@@ -15,6 +15,7 @@ FLOP := DFFHQNx1_ASAP7_75t_R
 CELLS := $(COMB),$(FLOP)
 FIT := dv0_vw700,dv0_vw600,dv0_vw500,dv25_vw700,dv25_vw600,dv25_vw500,dv50_vw700,dv50_vw600,dv50_vw500
 HELD := dv0_vw650,dv0_vw550,dv12p5_vw700,dv12p5_vw650,dv12p5_vw600,dv12p5_vw550,dv12p5_vw500,dv25_vw650,dv25_vw550,dv37p5_vw700,dv37p5_vw650,dv37p5_vw600,dv37p5_vw550,dv37p5_vw500,dv50_vw650,dv50_vw550
+COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
 # The stated slew and load range of the derate factors: the input slews and output loads of short
 # on-chip stages, written into each SDC's header
 DERATE_RANGE := --slews 5,80 --loads 0.72,5.76
@@ -40,6 +41,8 @@ libs: venv
 	$(SM) libraries --cells $(CELLS) --corners $(FIT),$(HELD)
 	$(SM) check-constraints --cells $(FLOP) --corners $(HELD)
 	$(SM) derates --cells $(CELLS) --corners $(FIT),$(HELD) $(DERATE_RANGE)
+	$(SM) time-design --corners $(FIT),$(HELD)
+	$(SM) guardband --run "make at commit $(COMMIT) on $$(nproc) cores"
 
 # The release build: every cell built so far at every grid point, the flops on their refined constraint
 # index, the flops and latches with their pulse-width tables, the gate over the held-out libraries and signoff's release
@@ -65,6 +68,8 @@ release: venv
 	$(SM) libraries --cells $(REL_CELLS) --corners $(FIT),$(HELD)
 	$(SM) check-constraints --cells $(REL_CLOCKED) --corners $(HELD)
 	$(SM) derates --cells $(REL_CELLS) --corners $(FIT),$(HELD) $(DERATE_RANGE) --entries all
+	$(SM) time-design --corners $(FIT),$(HELD)
+	$(SM) guardband --run "make release at commit $(COMMIT) on $$(nproc) cores"
 	signoff run signoff/release.toml
 
 # Run the tests on as many processes as this shell may use cores (taskset counts)
@@ -84,4 +89,5 @@ clean:
 samples: libs
 	cp build/lib/dv0_vw700/scant_margin_dv0_vw700.lib build/lib/dv50_vw500/scant_margin_dv50_vw500.lib \
 	  build/lib/dv37p5_vw550/scant_margin_dv37p5_vw550.lib build/lib/dv0_vw500/scant_margin_dv0_vw500.lib \
+	  build/lib/dv50_vw700/scant_margin_dv50_vw700.lib \
 	  liberty/samples/

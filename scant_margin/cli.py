@@ -10,8 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import (aging, aid_study, cells, characterise, check_constraints, check_tables, constraints, derate,
-               derate_judge, derate_writer, fit, forms, kit, liberty, netlist, pending, probes, pulse_width, report, run)
+from . import (aging, aid_study, cells, characterise, check_constraints, check_tables, constraints, correlate, derate,
+               derate_judge, derate_writer, fit, forms, guardband, kit, liberty, netlist, pending, probes, pulse_width,
+               report, run)
 from .errors import ScantError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -443,6 +444,73 @@ def do_derate_judge(a):
 def do_derate_report(a):
     for path in report.write_derate_report(a.run):
         print(report.shown(path))
+
+
+@step("time-design", "map the test design with each grid point's library and time it by OpenSTA: aged-library, "
+      "derated (the fresh library of its window with its SDC) and fresh nominal STA: build/correlate/CORNER",
+      [("--corners", _list(check_corner), "grid points, comma-separated")])
+def do_time_design(a):
+    for corner in a.corners:
+        timing = correlate.time_corner(corner)
+        for note in timing.notes:
+            print(f"W970 {note}")
+        for run, found in timing.runs.items():
+            worst_setup = min(found.setup, key=lambda p: p.slack_ps)
+            worst_hold = min(found.hold, key=lambda p: p.slack_ps)
+            print(f"{corner} {run}: {len(found.setup)} setup paths, worst slack {worst_setup.slack_ps:.2f} ps at "
+                  f"{worst_setup.endpoint} (arrival {worst_setup.arrival_ps:.2f} ps); worst hold slack "
+                  f"{worst_hold.slack_ps:.2f} ps at {worst_hold.endpoint}")
+
+
+@step("guardband", "reports/guardband.md: the joint and additive guardbands of the test design from aged-library "
+      "and derated STA at every grid point timed",
+      [("--run", report.check_run_text, "the run that made the figures, as the report names it")])
+def do_guardband(a):
+    sources, inputs = guardband_sources()
+    top = correlate.design_files(correlate.DESIGN_DIR)[0]
+    for path in guardband.write_guardband_report(sources, a.run, design=top, inputs=inputs):
+        print(report.shown(path))
+        # Print the report's tables: CI shows them in its log
+        if path.suffix == ".md":
+            print(path.read_text())
+
+
+def guardband_sources() -> tuple[dict, dict]:
+    """D of the test design at every grid point from aged-library and from derated STA, each corner that
+    was not timed given with its reason (the pending rows that say why), and what was read."""
+    aged, derated = {}, {}
+    for point in aging.grid_points():
+        corner = point.name
+        timing = correlate.read_timing(corner)
+        reasons = timing["not_timed"]
+        if "aged" in timing["runs"]:
+            aged[corner] = guardband.critical_delay(setup_rows(corner, "aged"), f"aged-library STA at {corner}")
+        else:
+            aged[corner] = guardband.NotTimed(f"not timed: {', '.join(reasons.get('aged', []))}")
+        if "derated" not in timing["runs"]:
+            derated[corner] = guardband.NotTimed(f"not derate-timed: {', '.join(reasons.get('derated', []))}")
+        elif timing["check_lines_missing"]:
+            derated[corner] = guardband.NotTimed("no derated D: the SDC lacks the check lines "
+                                                 f"{check_errors(corner, timing['check_lines_missing'])}")
+        else:
+            derated[corner] = guardband.critical_delay(setup_rows(corner, "derated"), f"derated STA at {corner}")
+    read = "build/correlate/CORNER/{run}.setup.csv of every grid point"
+    return ({"aged-library STA": aged, "derated STA": derated},
+            {"aged-library STA": read.format(run="aged"), "derated STA": read.format(run="derated")})
+
+
+def setup_rows(corner: str, run: str) -> list[dict]:
+    """The setup paths of one run as the guardband reads them: arrival, the capture's setup time, slack."""
+    return [{"endpoint": p.endpoint, "data_arrival_ps": p.arrival_ps, "setup_ps": p.check_ps, "slack_ps": p.slack_ps}
+            for p in correlate.read_run(corner, run, "setup")]
+
+
+def check_errors(corner: str, keys) -> str:
+    """The pending keys of check lines left out of a grid point's SDC, each with its measured error."""
+    path = derate_writer.OUT_DIR / f"{corner}.json"
+    record = json.loads(path.read_text()) if path.exists() else {}
+    errors = {derate_writer.pending_key(r): r.get("error_ps") for r in record.get("left_out", [])}
+    return ", ".join(f"{k} ({errors[k]:+.2f} ps)" if errors.get(k) is not None else k for k in keys)
 
 
 @step("device-test", "the device test of the shift's sign (tests/test_device_shift.py)", [])

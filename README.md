@@ -80,6 +80,35 @@ OpenSTA then reads every SDC written over its fresh library, and a warning fails
 `derate-judge --sdc FILE --corner CORNER` runs the judge alone on a written SDC and exits non-zero on
 any miss; `derate-report --run TEXT` writes `reports/derates.md`.
 
+## The test design and the guardband
+
+`tests/cases/design_ci/` is a design of our own built only from the CI sample's cells: DFFHQNx1 launch
+and capture registers joined by kept NAND2xp5/INVx1 chains of 2 to 12 stages, a register-to-register
+path through one inverter that sets the worst hold, and two small functions left to ABC. At each grid
+point `time-design` maps it with that point's library and times it three ways with OpenSTA:
+
+| run | libraries and constraints |
+|---|---|
+| aged-library STA | the library of dvD_vwW, `design_ci.sdc` |
+| derated STA | the fresh library of the window, dv0_vwW, with the SDC of dvD_vwW |
+| fresh nominal STA | dv0_vw700 |
+
+Yosys maps the registers with `dfflibmap -liberty` and the logic with ABC on the same library's
+combinational cells, which `correlate.py` writes in genlib form: ABC's own Liberty reader refuses a
+library of fewer than three cell classes, and the CI sample has two. The mapped netlist may use only the
+library's cells, and OpenSTA must read everything with no warning. A grid point whose library lacks a
+cell of the design is not timed, and its notes name that cell's row of `signoff/pending`; a point whose
+SDC lacks a `-cell_delay` line that the design's classes need is not derate-timed, and its notes name
+those lines' rows. The ten worst setup paths and the worst hold paths of each run, with their stages,
+are written under `build/correlate/CORNER/`.
+
+`guardband` writes `reports/guardband.md`. For the critical path delay D (the data arrival plus the
+capture register's setup time at the endpoint of least setup slack) it sets, for each shift and window,
+the joint guardband D(dvth, W) − D(0, 700) beside the additive one, [D(dvth, 700) − D(0, 700)] +
+[D(0, W) − D(0, 700)], and the share of the joint one that adding misses, from aged-library STA and
+from derated STA where the SDC's lines stand. The paper's own figures are printed beside ours and
+never judged.
+
 ## Sign-off
 
 The project needs the machine's `signoff` command: it is the project's sign-off, and it re-simulates
@@ -112,6 +141,8 @@ and compared by `signoff run` itself.
 | `derates` | the SDC of timing derates of each grid point over its fresh library of the same window, each line judged before it is written |
 | `derate-judge` | the judge of a written SDC at one grid point; exits non-zero on any miss |
 | `derate-report` | `reports/derates.md` from the derate step's records, histograms under `build/report` |
+| `time-design` | map the test design with each grid point's library and time it by OpenSTA: aged-library, derated and fresh nominal STA (`build/correlate/CORNER`) |
+| `guardband` | `reports/guardband.md`: the joint and additive guardbands of the test design from aged-library and derated STA |
 | `report` | error histograms per arc class, `reports/accuracy.md` (with the worst error per cell and class), `reports/accuracy.csv` and the per-cell `reports/accuracy-cells.csv` |
 | `device-test` | the device test of the shift's sign (`tests/test_device_shift.py`) |
 | `pending-check` | fails if a row of `signoff/pending` covers an accuracy gate |
@@ -255,7 +286,7 @@ The package's imports run one way, and no module takes another's private name
 | layer | modules |
 |---|---|
 | command line | `cli` |
-| judges and writers | `cells` (a cell's index and results), `check_constraints`, `pulse_width_judge`, `liberty`, `fit`, `report`, `check_tables`, `pending`, `aid_study`, `derate` (factors and the SDC), `derate_judge`, `derate_writer` (the derate step) |
+| judges and writers | `cells` (a cell's index and results), `check_constraints`, `pulse_width_judge`, `liberty`, `fit`, `report`, `check_tables`, `pending`, `aid_study`, `derate` (factors and the SDC), `derate_judge`, `derate_writer` (the derate step), `correlate` (the test design through Yosys and OpenSTA), `guardband` |
 | constraint tables | `constraints` (each entry searched by its cell's kind of probe) |
 | clocked probes | `flop`, `latch`, `clock_gate`, `pulse_width` |
 | shared probe parts | `probes` |

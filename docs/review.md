@@ -12,7 +12,7 @@ with the issue that builds it. A test named here was run in the run named with i
 |---|---|---|
 | R1 | a flipped shift sign passes everything | `tests/test_device_shift.py`: aged nmos_rvt and pmos_rvt (nfin 2) written by `netlist.py` against fresh, \|Id\| below fresh at \|Vds\| 0.05 and 0.7 V, shift read at constant current 33.00–33.10 mV, agreement with a series gate source written in the test within 0.01%; INVx1 at dv50_vw500 against series gate sources within 0.004% (figures printed by that test's run on commit bea5898). signoff fault `shift_sign_flipped` (patch `tests/faults/shift_sign_flipped.patch`, command: the device test) caught in the clean-clone CI runs of commits bea5898, 90991f1 and 9af0bc0 (signoff `faults` 2 of 2). `check_tables.py` sense check: `tests/test_check_tables.py`. |
 | R2 | `write_path_spice` measures at pct × Vdd | not built yet: `correlate.py` (pending `scant-margin:build:correlation`). The trip points of every deck written so far are Vss + pct·(Vdd − Vss): `tests/test_aging.py` (50% at dv50_vw500 is 0.35 V, not 0.30 V) and `tests/test_window.py`. |
-| R3 | the test design needs cells the CI sample lacks | not built yet: `tests/cases/design_ci/` comes with the correlation (pending `scant-margin:build:correlation`). |
+| R3 | the test design needs cells the CI sample lacks | `tests/cases/design_ci/` is built only from INVx1, NAND2xp5 and DFFHQNx1 (chains of 2 to 12 kept stages, a one-inverter hold path, two functions left to ABC); `time-design` maps it with every grid point's library (Yosys `dfflibmap -liberty`, ABC on the library's combinational cells in genlib form, since ABC refuses a Liberty file of fewer than three cell classes) and OpenSTA times it with no warning (`tests/test_correlate.py`: the mapping uses only the library's cells, a library lacking a cell is refused naming it, OpenSTA's arrival of a DFFHQNx1 → INVx1 path equals the tables interpolated in the test, 77.0132 ps at dv0_vw700 and 255.186 ps at dv50_vw500). At the commit that added it all 25 grid points were timed (`time-design` on the CI build of commit 978a6fb's tree, 38 s on six cores). `design/`, which needs SDFHx1 in the libraries, is not built yet. |
 | R4 | the late probe never captures; constraint tables are not monotone | capture from `q_final`, the output's last value (`decks/constraint_probe.sp`): the run ends once the output has settled within 10% of the window from its new rail, else at its stop time, and clock-to-Q is read only on a captured run: `tests/test_constraint_probe.py` (a probe where QN never switches reads "not captured" and runs to its stop time; one that captures ends once settled; a broken probe is an error). Constraint tables carry no monotony test (`check_tables.py` reads delay and slew tables only). |
 | R5 | a 12-run bisection cannot reach 0.1 ps over the aged brackets | `search.py`: the search probes its first seed, predicts the crossing from the captured probes' log push-out (from one probe with the neighbour's slope), aims each probe half a resolution past it, and closes the bracket to 0.1 ps within 3 + ceil(log2(bracket/0.1 ps)) runs, at most 16, bisecting where the prediction stalls; an unfinished search is E530 with its bracket: `tests/test_search.py` (both sides of the limit, seeds above and below, a wrong or missing slope, a known crossing hit within 0.1 ps). In the clean-clone CI run of commit 892c3d8 (2 cores) DFFHQNx1's 1,764 entries at nine fit points took 4.15 probes an entry and 14 at most, every search finished (reports/runs.md). |
 | R6 | relative tests on constraints that cross zero | constraint refinement at 1 ps absolute (`constraints.REFINE_CONSTRAINT_PS`); the fit accepts a constraint entry at 0.5 ps absolute (`tests/test_fit.py`: a value near zero just past 0.5 ps fails where a relative test would pass); `check_constraints.py` judges in ps and the report gives setup and hold in ps (`tests/test_check_constraints.py`, `tests/test_report.py`); the leakage check and the sense check divide by no constraint. |
@@ -40,7 +40,7 @@ with the issue that builds it. A test named here was run in the run named with i
 | # | finding, in short | shown by |
 |---|---|---|
 | R20 | a path gate and an early-derate fault that could never fail | The table judge is apart from the writer: `scant-margin derate-judge --sdc FILE --corner CORNER` judges a written SDC and exits non-zero on any miss, leaving nothing out (`scant_margin/derate_judge.py`; `tests/test_derate_judge.py`: the SDC as written passes and with its late line moved 6% below fails, −6.00% at INVx1 on dv12p5_vw600); the derates step calls it and turns a miss into a left-out line that `signoff/pending` must name (E962). The path judge and the fault come with issue 21. |
-| R21 | a corner without a design's cell listed its path gate by name | the rows of `signoff/pending` name the model that misses, never a gate, and `scant-margin pending-check` fails CI on a row that covers an accuracy gate (`tests/test_pending.py`); the correlation reports are not built yet. |
+| R21 | a corner without a design's cell listed its path gate by name | The rows of `signoff/pending` name the model that misses, never a gate, and `scant-margin pending-check` fails CI on a row that covers an accuracy gate (`tests/test_pending.py`). A grid point that `time-design` cannot time names the cell's own row (`ci:liberty:CELL/CORNER/present`), and one it cannot derate-time names the missing lines' rows (`scant-margin:derate:...`), and the guardband report carries those rows as its reasons (`tests/test_correlate.py`, `tests/test_guardband.py`). The path reruns come with issue 21. |
 | R22 | no derate brings DFFHQNx1's checks within 2 ps | A check line's factor, at most 2.0, minimises the largest error in ps and is left out past 2 ps (`derate.check_factor`, `tests/test_derate.py`: the case of R22, −0.84 ps fresh against −9.82 ps aged, misses by more than 8 ps). In the derates step on a build of the CI sample beside commit 8833c38 (the libraries of the clean-clone CI run of 7ac9a9f's tree), 2026-12-21 DFFHQNx1's check lines are left out at every point of 25 mV and above (worst 10.40 ps) and stand at the dv12p5 points; derate-timing counts delay lines only (issue 20). |
 | R23 | ICGx1's `(!ENA * !SE)` groups cannot be measured with the enables settled low | GCLK's `combinational_fall` in that state starts from IQ latched high with CLK high and ENA and SE low (`.ic` on the latch's nets), and is measured at the CLK fall. Its low `min_pulse_width` is the narrowest CLK-low phase after which GCLK falls below 10% of the window and stays there through the next 500 ps of CLK high, judged from GCLK's waveform from its lowest point on, and IQ ends within 10% of the window from Vss. The pulse follows a CLK rise that latched IQ high with ENA or SE alone high (the wider of the two), ENA and SE falling 250 ps after that rise and CLK falling 250 ps after them (`scant_margin/clock_gate.py`, `decks/clock_gate_arc.sp`, `decks/clock_gate_pulse.sp`). `tests/test_clock_gate_sweep.py` (commit 1d9c224) at dv0_vw700, 5 ps clock slew: the deck's GCLK starts at 0.700 V and falls 13.24 ps after CLK at 0.72 fF (shipped 12.61 ps), shown and not gated. The same test at commit 178456d gives the low pulse width as 19.64 ps after ENA's history (shipped 20.14 ps), and at dv50_vw500 the searched width (66.14 ps) keeps GCLK low and IQ settled through a 5 ns high phase after either history. Signoff's release run of commit 63f9a14 had found that pulse about 2 ps short at eight aged or drooped points, when the probe set IQ by `.ic` with CLK high and watched no more than GCLK. Its release run of commit 178456d passes all 4,861 arcs items, these included (reports/accuracy.md). |
 | R24 | CI's fixed entry list missed the worst derated entry | `make` judges each table on the fixed list of section 8 plus its entries of least and greatest aged-over-fresh ratio in the written tables (`derate_judge.listed_entries`; `tests/test_derate_judge.py`, both orders); `make release` judges every entry of the stated range (`--entries all`). |
