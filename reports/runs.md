@@ -8,6 +8,15 @@ entry (probes, relaxed runs and start states). "2 cores" is `taskset -c 0,1`; th
 
 ## CI on 2 cores
 
+Run: `.ci/run` on a clean clone of commit 2cef8b5 with an empty HOME, `taskset -c 0,1`, 2026-12-21, with
+the machine otherwise idle: 52 min 46 s in all (3,166 s by the script's own clock), exit 0, last line of
+signoff `SIGNOFF PASS ci: 7 passed; not applicable: spec, goals`. It builds before it runs the tests,
+which took 9 min 54 s (1,365 passed, 4 listed misses) against 10 min 14 s for 120 fewer tests run first
+in the run of 978a6fb below. DFFHQNx1's tables at the nine fit points took 143.4, 138.8, 136.1, 129.5,
+130.4, 132.3, 117.6, 162.5 and 130.4 s (1,221 s), signoff's logic, arcs and faults 56, 199 and 59 s.
+`time-design` mapped and timed design_ci at all 25 grid points, and `guardband` wrote the report
+committed as `reports/guardband.md`.
+
 Run: `.ci/run` on a clean clone of commit 978a6fb with an empty HOME, `taskset -c 0,1`, 2026-12-21, with
 the machine otherwise idle: 53 min 5 s in all (3,185 s by the script's own clock), exit 0, last line of
 signoff `SIGNOFF PASS ci: 7 passed; not applicable: spec, goals`. The tests took 10 min 14 s (1,245
