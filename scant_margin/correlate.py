@@ -13,7 +13,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
 
-from . import aging, derate, kit, liberty
+from . import aging, derate, derate_writer, kit, liberty
 from .errors import LibertyError, ScantError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -183,8 +183,9 @@ def pending_cell_key(cell: str, corner: str) -> str:
 
 
 def pending_line_key(cell_class: str, kind: str, early_late: str, edge: str, corner: str) -> str:
-    """The row of a derate line left out of a grid point's SDC."""
-    return f"scant-margin:derate:{cell_class.replace(' ', '-')}/{kind}/{early_late}/{edge}/{corner}"
+    """The row of a derate line left out of a grid point's SDC, as the derates step names it."""
+    return derate_writer.pending_key({"class": cell_class, "kind": kind, "early_late": early_late, "edge": edge,
+                                      "corner": corner})
 
 
 # ---------------------------------------------------------------- the genlib of a library

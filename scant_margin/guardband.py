@@ -3,7 +3,6 @@ from __future__ import annotations
 
 import math
 import numbers
-import textwrap
 from dataclasses import dataclass
 from io import StringIO
 from pathlib import Path
@@ -14,7 +13,7 @@ from matplotlib.figure import Figure
 
 from . import aging
 from .errors import ConfigError, ScantError
-from .report import BULK_DIR, REPORT_DIR, check_run_text, shown
+from .report import BULK_DIR, REPORT_DIR, check_run_text, save_figure, shown
 
 PATH_COLUMNS = ("endpoint", "data_arrival_ps", "setup_ps", "slack_ps")
 PAPER = "*Joint impact of BTI aging and IR-drop on timing guardbands*"
@@ -349,14 +348,7 @@ def draw(results: dict, path: Path, caption: str, nominal_mv: float) -> Path | N
     ax.set_ylabel("joint guardband, ps")
     ax.set_title(f"joint against additive below {nominal_mv:g} mV")
     ax.legend()
-    wrapped = textwrap.fill(caption, 140)
-    fig.text(0.01, 0.005, wrapped, fontsize=6, va="bottom")
-    fig.tight_layout(rect=(0, 0.025 * (wrapped.count("\n") + 1) + 0.01, 1, 1))
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_name(path.name + ".tmp")
-    fig.savefig(tmp, format="png", dpi=110, metadata={"Description": caption})
-    tmp.replace(path)
-    return path
+    return save_figure(fig, path, caption)
 
 
 def write_guardband_report(sources: dict, run: str, report_dir: Path | None = None, bulk_dir: Path | None = None,

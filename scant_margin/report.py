@@ -442,6 +442,11 @@ def draw_histogram(errors: pd.DataFrame, klass: str, path: Path, caption: str) -
     ax.set_ylabel("entries")
     ax.set_title(f"{klass}: {sum(len(p) for p in parts)} entries")
     ax.legend()
+    return save_figure(fig, path, caption)
+
+
+def save_figure(fig: Figure, path: Path, caption: str) -> Path:
+    """A figure written as PNG with its caption under it, through a temporary name."""
     wrapped = textwrap.fill(caption, 140)
     fig.text(0.01, 0.005, wrapped, fontsize=6, va="bottom")
     fig.tight_layout(rect=(0, 0.025 * (wrapped.count("\n") + 1) + 0.01, 1, 1))
@@ -729,11 +734,5 @@ def write_derate_report(run: str, records_dir: Path = DERATES_DIR, report_dir: P
         ax.set_xlabel(label)
         ax.set_ylabel("entries")
         ax.set_title(f"derated {name}: {len(values)} entries")
-        fig.text(0.01, 0.005, textwrap.fill(caption, 140), fontsize=6, va="bottom")
-        fig.tight_layout(rect=(0, 0.06, 1, 1))
-        path.parent.mkdir(parents=True, exist_ok=True)
-        tmp = path.with_name(path.name + ".tmp")
-        fig.savefig(tmp, format="png", dpi=110)
-        tmp.replace(path)
-        written.append(path)
+        written.append(save_figure(fig, path, caption))
     return written
