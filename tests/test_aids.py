@@ -155,13 +155,13 @@ def flop_fingerprint() -> str:
 
 
 def moves_text(kinds: dict, fingerprints: dict) -> str:
-    """A study's file written by hand: kind -> {rung: move}, cell -> fingerprint."""
-    lines = ['run = "hand-written"', f'corner = "{CORNER}"', "bound_ps = 0.5", "", "[fingerprints]"]
+    """A study's file written in the test: kind -> {rung: move}, cell -> fingerprint."""
+    lines = ['run = "written in the test"', f'corner = "{CORNER}"', "bound_ps = 0.5", "", "[fingerprints]"]
     lines += [f'{cell} = "{value}"' for cell, value in fingerprints.items()]
     for kind, moves in kinds.items():
         inline = ", ".join(f'"{rung}" = {move}' for rung, move in moves.items())
         lines += ["", "[[kind]]", f'name = "{kind}"', f"moves_ps = {{{inline}}}"]
-    lines += ["", "[[row]]", 'kind = "flop"', f'cell = "{FLOP}"', 'entry = "hand-written"', f'rung = "{FIRST.name}"',
+    lines += ["", "[[row]]", 'kind = "flop"', f'cell = "{FLOP}"', 'entry = "written in the test"', f'rung = "{FIRST.name}"',
               'error = ""']
     return "\n".join(lines) + "\n"
 
@@ -244,7 +244,7 @@ def test_study_file_with_a_matching_fingerprint_gives_the_move(tmp_path, flop_fi
     assert aid_study.aid_move(FLOP, {FIRST.name}, path) == 0.3
 
 
-def study_row(move_ps, rung: str = FIRST.name, kind: str = "flop", cell: str = FLOP, entry: str = "hand-made") -> dict:
+def study_row(move_ps, rung: str = FIRST.name, kind: str = "flop", cell: str = FLOP, entry: str = "made in the test") -> dict:
     measured = move_ps is not None
     return {"kind": kind, "cell": cell, "entry": entry, "rung": rung, "in_use_ps": 100.0 if measured else None,
             "weaker_ps": 100.0 + move_ps if measured else None, "move_ps": move_ps,
@@ -438,7 +438,7 @@ def test_study_file_gives_back_its_moves_and_rows(tmp_path):
         dict(study_row(None, kind="scan flop", cell=SCAN), error=error),
         dict(study_row(-0.12, AID_LADDER[2].name, kind="scan flop", cell=SCAN), in_use_ps=186.12, weaker_ps=186.0),
     ]
-    path = aid_study.write_moves(rows, "hand-made rows", tmp_path / "aid_moves.toml")
+    path = aid_study.write_moves(rows, "rows made in the test", tmp_path / "aid_moves.toml")
     data = aid_study.read_moves(path)
     print(f"\n{path.read_text()}")
 

@@ -168,7 +168,7 @@ def test_a_range_just_past_the_index_fails(span):
         dj.in_range(X1, span)
 
 
-# ---------------------------------------------------------------- hand-made inverter libraries
+# ---------------------------------------------------------------- inverter libraries made in the test
 
 
 def _grid(value) -> np.ndarray:
