@@ -19,9 +19,10 @@ from .probes import (RELAXED_MARGIN_PS, ProbeSetup, add_tools, constraint_load,
 
 
 def probe_deck(ps: ProbeSetup, point: Point, header: kit.Header, margin_ps: float, relaxed_ps: float,
-               relaxed_transition_ps: float, start: str | None = None) -> run.Job:
-    """The probe of one margin by the cell's kind: a latch's at its closing edge (it takes no start), a
-    clock gate's over the CLK-high phase."""
+               relaxed_transition_ps: float, start: list | None = None) -> run.Job:
+    """The probe of one margin by the cell's kind: a flop's continuing its clock cycle (`start`: the
+    cycle's states), a latch's at its closing edge (it takes no start), a clock gate's over the CLK-high
+    phase."""
     if ps.spec.is_clock_gate:
         return clock_gate.probe_deck(ps, point, header, margin_ps, relaxed_ps)
     if ps.spec.is_latch:
@@ -191,7 +192,8 @@ def constraint_fingerprint(cell: str) -> str:
         else:
             arc = next(a for a in spec.arcs if a.pin == pin and a.related_pin == spec.clocked.clock)
             levels = {**dict(ps.side), con.pin: ps.held_level} if ps.side else None
-            jobs = [flop.probe_deck(ps, point, header, 10.0, 50.0, 20.0, start="START"), flop.start_deck(ps, point),
+            jobs = [flop.probe_deck(ps, point, header, 10.0, 50.0, 20.0, start=[(0.0, "START")]),
+                    flop.cycle_deck(ps, point, header, start="START"), flop.start_deck(ps, point),
                     characterise.clock_arc_deck(spec, arc, point, header, ps.captured_data, ps.clock_slew_ps,
                                                 ps.load_ff, start="START", levels=levels)]
         for job in jobs:
@@ -199,6 +201,8 @@ def constraint_fingerprint(cell: str) -> str:
 
     add_tools(digest, cell)
     digest.update(f"{search.PUSH_OUT} {search.RESOLUTION_PS} {search.MAX_RUNS} {RELAXED_MARGIN_PS}".encode())
+    if spec.clocked is not None and not spec.is_latch:
+        digest.update(flop.fingerprint_constants().encode())
     if spec.is_clock_gate:
         digest.update(clock_gate.fingerprint_constants().encode())
     if spec.is_latch:

@@ -1,82 +1,264 @@
-"""Flop probes: setup and hold of the data against the capture edge."""
+"""Flop probes: setup and hold of the data against the capture edge, in clocked use."""
 from __future__ import annotations
 
 import dataclasses
+import re
+import threading
 
 import numpy as np
 
 from . import kit, run, search
-from .characterise import (T_START_PS, Aid, Point, first_aid, captured_output, clock_arc_deck, deck_template,
+from .characterise import (NO_START, T_START_PS, Aid, Point, first_aid, captured_output, clock_arc_deck, deck_template,
                            port_nodes, pwl_edge, pwl_text, run_clock_arc, side_sources, start_state_deck,
                            start_state_nodeset, storage_lines)
 from .errors import RunError, TableError
-from .probes import (NO_START, PROBE_MAX_STEP_PS, PROBE_OPTIONS, RELAXED_MARGIN_PS, SETTLED_PCT, ProbeSetup,
-                     run_retries, threshold_time)
+from .probes import PROBE_MAX_STEP_PS, PROBE_OPTIONS, SETTLED_PCT, ProbeSetup, run_retries, threshold_time
 
-def _probe_nodes(ps: ProbeSetup, point: Point) -> tuple[dict, str]:
-    """Nodes of the probe's ports and the storage lines of its start: .ic on the slave at the old
-    output, .nodeset on the master at the data present before the first edge (the old data for
-    setup, the kept data for hold)."""
-    clocked, sup = ps.spec.clocked, point.supplies
-    q_new = captured_output(clocked, ps.captured_data)
-    q_start = captured_output(clocked, ps.start_data)
-    nodes = {"VDD": "vdd", "VSS": "vss", clocked.clock: "clk", data_pin(ps): "data", ps.pin: "out"}
-    return nodes, storage_lines(clocked, 1 - q_new, q_start, sup)
+# A flop in clocked use: each probe and relaxed run of an entry continues the clock cycle that the entry's
+# cycle deck runs. A first clock edge stores the old level, the clock rests at its inactive level for
+# CLOCK_REST_PS before the measured edge begins, and the constrained pin, after an edge to its other level,
+# ends its edge to the pre-edge level DATA_REST_PS before the measured edge's 50% point. An operating point
+# is no such state: the flop's floating pmos-stack nets keep what the last clock and data edges left them.
+CLOCK_REST_PS = 700.0
+DATA_REST_PS = 550.0
+CYCLE_GAP_PS = 100.0  # between the end of one edge of the cycle and the start of the next
+# A setup's relaxed run places the data edge this far ahead of the clock, within the same cycle
+RELAXED_SETUP_MARGIN_PS = 300.0
+# The cycle deck writes every net at this spacing from the end of the pin's last edge to the measured
+# edge's start; a probe continues from the last of these states at least T_START_PS before its first edge
+SNAPSHOT_STEP_PS = 50.0
+
+
+@dataclasses.dataclass(frozen=True)
+class Cycle:
+    """The clock cycle before a measured edge: its waveforms (time ps, volt), the measured edge's 50%
+    point, and the span over which its states are written."""
+
+    clock: list
+    data: list
+    t_measured: float
+    t_rest: float  # the pin's last edge ends
+    t_last: float  # T_START_PS before the measured edge begins
+
+
+def fingerprint_constants() -> str:
+    """The clock cycle's times, for the constraint fingerprint."""
+    return (f"cycle {CLOCK_REST_PS} {DATA_REST_PS} {CYCLE_GAP_PS} {RELAXED_SETUP_MARGIN_PS} {SNAPSHOT_STEP_PS} "
+            f"{T_START_PS}")
 
 
 def data_pin(ps: ProbeSetup) -> str:
     return ps.data_pin or ps.spec.clocked.data
 
 
+def _levels(ps: ProbeSetup) -> tuple[int, int]:
+    """(first, pre): the constrained pin's level at the cycle's first edge, which stores the old output,
+    and its level before the probe's own edge."""
+    pre = 0 if ps.data_rising else 1
+    return (pre if ps.is_setup else 1 - pre), pre
+
+
+def _edge_length(header: kit.Header, slew_ps: float) -> float:
+    return float(header.driver.times_at(slew_ps)[-1])
+
+
+def cycle_waveforms(ps: ProbeSetup, header: kit.Header, sup) -> Cycle:
+    """The clock cycle of an entry up to its measured edge."""
+    clocked, pct = ps.spec.clocked, header.pct
+    clk_rising = clocked.clock_edge == "rise"
+    first, pre = _levels(ps)
+    len_c, len_d = _edge_length(header, ps.clock_slew_ps), _edge_length(header, ps.data_slew_ps)
+    t50c = threshold_time(header, ps.clock_slew_ps, pct[f"input_threshold_pct_{clocked.clock_edge}"], clk_rising)
+
+    # Store the old level on a first edge
+    clock = pwl_edge(header, ps.clock_slew_ps, clk_rising, sup, T_START_PS)
+    first_end = T_START_PS + len_c
+    data = [(0.0, sup.vdd if first else sup.vss)]
+
+    # Move a setup's pin to its other level while the clock is active
+    other_end = first_end
+    if first == pre:
+        data += pwl_edge(header, ps.data_slew_ps, not pre, sup, first_end + CYCLE_GAP_PS)
+        other_end = first_end + CYCLE_GAP_PS + len_d
+
+    # Rest the clock; end the pin's edge to the pre-edge level DATA_REST_PS before the measured edge
+    inactive = pwl_edge(header, ps.clock_slew_ps, not clk_rising, sup, other_end + CYCLE_GAP_PS)
+    t_measured = max(inactive[-1][0] + CLOCK_REST_PS + t50c, other_end + CYCLE_GAP_PS + len_d + DATA_REST_PS)
+    t_rest = t_measured - DATA_REST_PS
+    data += pwl_edge(header, ps.data_slew_ps, bool(pre), sup, t_rest - len_d)
+    return Cycle([(0.0, clock[0][1])] + clock + inactive, data, t_measured, t_rest,
+                 t_measured - t50c - T_START_PS)
+
+
+def _cycle_storage(ps: ProbeSetup, sup) -> str:
+    """.ic on the slave at the old output, .nodeset on the master at the level of the first edge."""
+    clocked = ps.spec.clocked
+    first, _ = _levels(ps)
+    q_new = captured_output(clocked, ps.captured_data)
+    stored = kit.selected(clocked, {**dict(ps.side), data_pin(ps): first}) if ps.side else first
+    return storage_lines(clocked, 1 - q_new, captured_output(clocked, stored), sup)
+
+
+def _nodes(ps: ProbeSetup, sup) -> tuple[str, dict]:
+    side_text, nodes = side_sources(dict(ps.side), sup)
+    nodes.update({"VDD": "vdd", "VSS": "vss", ps.spec.clocked.clock: "clk", data_pin(ps): "data", ps.pin: "out"})
+    return side_text, nodes
+
+
 def start_deck(ps: ProbeSetup, point: Point, aid: Aid | None = None) -> run.Job:
-    """The operating point that every probe of a check and data edge starts from."""
-    _, storage = _probe_nodes(ps, point)
-    return start_state_deck(ps.spec, point, 0 if ps.data_rising else 1, storage, PROBE_OPTIONS, ps.load_ff,
+    """The operating point that the clock cycle of an entry starts from."""
+    first, _ = _levels(ps)
+    return start_state_deck(ps.spec, point, first, _cycle_storage(ps, point.supplies), PROBE_OPTIONS, ps.load_ff,
                             ps.pin, "probe_start", data_pin(ps), dict(ps.side), aid)
 
 
 def start_nodeset(ps: ProbeSetup, point: Point) -> str:
-    """.nodeset of every net of the cell at the probes' start, but those the storage lines set."""
-    _, storage = _probe_nodes(ps, point)
-    return start_state_nodeset(lambda aid: start_deck(ps, point, aid), storage, point.corner)
+    """.nodeset of every net of the cell at the cycle's start, but those the storage lines set."""
+    return start_state_nodeset(lambda aid: start_deck(ps, point, aid), _cycle_storage(ps, point.supplies),
+                               point.corner)
 
 
-def probe_deck(ps: ProbeSetup, point: Point, header: kit.Header, margin_ps: float,
-               relaxed_ps: float, relaxed_transition_ps: float, start: str | None = None,
+def cycle_deck(ps: ProbeSetup, point: Point, header: kit.Header, start: str | None = None,
                options: str = PROBE_OPTIONS, aid: Aid | None = None, step_ps: float = PROBE_MAX_STEP_PS) -> run.Job:
-    """Constraint probe: the data edge `margin_ps` on the relaxed side of the clock (50% points).
-    `start` is the .nodeset of its starting state (default: from its start deck); `aid` its convergence
-    aid (default: the ladder's first), whose own step takes the place of `step_ps`."""
+    """The clock cycle of an entry, from its operating point (`start`: its .nodeset, default from the start
+    deck) to the measured edge, writing its states as raw data."""
+    aid = aid or first_aid()
+    sup = point.supplies
+    cycle = cycle_waveforms(ps, header, sup)
+    side_text, nodes = _nodes(ps, sup)
+    values = dict(
+        cell=ps.spec.name, constraint=ps.timing_type, data_pin=data_pin(ps),
+        data_edge="rise" if ps.data_rising else "fall", clock=ps.spec.clocked.clock,
+        clock_edge=ps.spec.clocked.clock_edge, data_slew_ps=f"{ps.data_slew_ps:g}",
+        clock_slew_ps=f"{ps.clock_slew_ps:g}", corner=point.corner, temp_c=f"{point.temp_c:g}",
+        models=point.models, netlist=point.netlist, vdd=f"{sup.vdd:.6g}", vss=f"{sup.vss:.6g}",
+        side_sources=side_text, clock_pwl=pwl_text(cycle.clock), data_pwl=pwl_text(cycle.data),
+        ports=port_nodes(ps.spec.name, nodes), load_ff=f"{ps.load_ff:g}", storage=_cycle_storage(ps, sup),
+        start=start_nodeset(ps, point) if start is None else start, options=options,
+        tstep_ps=f"{aid.step_ps or step_ps:g}", snapshot_ps=f"{SNAPSHOT_STEP_PS:g}",
+        t_rest_ps=f"{cycle.t_rest:.6g}", t_last_ps=f"{cycle.t_last:.6g}",
+    )
+    return run.Job("flop_cycle", deck_template("flop_cycle").substitute(values, **aid.values()), (),
+                   files=("cycle.raw",))
+
+
+def read_raw_points(text: str, where: str) -> list[tuple[float, dict]]:
+    """(time ps, node voltages) of each point of an ngspice ASCII raw file."""
+    lines = text.splitlines()
+    try:
+        count = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+        n_points = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
+        at = lines.index("Variables:")
+        names = [re.sub(r"^v\((.*)\)$", r"\1", lines[at + 1 + k].split()[1]) for k in range(count)]
+        if names[0] != "time":
+            raise ValueError(f"the first variable is {names[0]}, not time")
+
+        # Read the tokens after Values: each point is its number, then one value per variable
+        tokens = " ".join(lines[lines.index("Values:") + 1:]).split()
+        if n_points < 1 or len(tokens) != n_points * (count + 1):
+            raise ValueError(f"{len(tokens)} values where {n_points} points of {count} variables need "
+                             f"{n_points * (count + 1)}")
+        rows = [[float(v) for v in tokens[k * (count + 1) + 1:(k + 1) * (count + 1)]] for k in range(n_points)]
+    except (StopIteration, ValueError, IndexError) as exc:
+        raise TableError(f"E531 the clock cycle of {where} is garbled: {exc}") from exc
+    if not all(np.isfinite(v) for row in rows for v in row):
+        raise TableError(f"E531 the clock cycle of {where} holds a value that is not finite")
+    return [(row[0] * 1e12, dict(zip(names[1:], row[1:]))) for row in rows]
+
+
+def cycle_ic(job: run.Job, result: dict, corner: str) -> list[tuple[float, str]]:
+    """(time ps, .ic of every net of the cell and of the output) of each state the cycle wrote."""
+    states = []
+    for t, state in read_raw_points(result.get("file:cycle.raw", ""), f"deck '{job.deck}' at {corner}"):
+        nets = [(n, v) for n, v in sorted(state.items()) if n.lower().startswith("xdut.") or n.lower() == "out"]
+        if not any(n.lower().startswith("xdut.") for n, _ in nets):
+            raise TableError(f"E531 the clock cycle of deck '{job.deck}' at {corner} names no net of the cell")
+        lines = [" ".join(f"v({n})={v:.9g}" for n, v in nets[k:k + 6]) for k in range(0, len(nets), 6)]
+        states.append((t, ".ic " + "\n+ ".join(lines)))
+    return states
+
+
+# The states of the cycles run in this process, by entry, grid point and aid: every probe of an entry asks
+_STATES: dict = {}
+_STATES_LOCK = threading.Lock()
+_STATES_KEPT = 512
+
+
+def cycle_states(ps: ProbeSetup, point: Point, header: kit.Header) -> list[tuple[float, str]]:
+    """The states that the entry's probes continue from: its clock cycle from its start state, and where
+    ngspice stops it, without its start at each retry option and up the aid ladder; a cycle that fails
+    every way raises."""
+    key = (ps.spec.name, ps.pin, ps.timing_type, ps.data_rising, ps.data_slew_ps, ps.clock_slew_ps, ps.load_ff,
+           data_pin(ps), ps.side, repr(point), first_aid())
+    with _STATES_LOCK:
+        if key in _STATES:
+            return _STATES[key]
+    try:
+        job = cycle_deck(ps, point, header)
+        result = run.run_single(job)
+    except RunError as exc:
+        job, result = run_retries(lambda options, aid, step: cycle_deck(
+            ps, point, header, start=NO_START, options=options, aid=aid, step_ps=step), exc, PROBE_MAX_STEP_PS)
+    states = cycle_ic(job, result, point.corner)
+    with _STATES_LOCK:
+        if len(_STATES) >= _STATES_KEPT:
+            _STATES.pop(next(iter(_STATES)))
+        _STATES[key] = states
+    return states
+
+
+def probe_deck(ps: ProbeSetup, point: Point, header: kit.Header, margin_ps: float | None,
+               relaxed_ps: float, relaxed_transition_ps: float, start: list | None = None,
+               options: str = PROBE_OPTIONS, aid: Aid | None = None, step_ps: float = PROBE_MAX_STEP_PS) -> run.Job:
+    """Constraint probe continuing the entry's clock cycle: the data edge `margin_ps` on the relaxed side
+    of the measured clock edge (50% points; None: the data stays at its pre-edge level). It starts from the
+    last state of the cycle (`start`: its (time ps, .ic) states, default from its cycle deck) at least
+    T_START_PS before its first edge; `aid` is its convergence aid (default: the ladder's first), whose
+    own step takes the place of `step_ps`."""
     aid = aid or first_aid()
     step_ps = aid.step_ps or step_ps
     clocked, sup, pct = ps.spec.clocked, point.supplies, header.pct
+    cycle = cycle_waveforms(ps, header, sup)
     q_new = captured_output(clocked, ps.captured_data)
     clk_rising = clocked.clock_edge == "rise"
     in_key = clocked.clock_edge
     d_key = "rise" if ps.data_rising else "fall"
+    _, pre = _levels(ps)
     t50c = threshold_time(header, ps.clock_slew_ps, pct[f"input_threshold_pct_{in_key}"], clk_rising)
-    t50d = threshold_time(header, ps.data_slew_ps, pct[f"input_threshold_pct_{d_key}"], ps.data_rising)
-    sign = -1.0 if ps.is_setup else 1.0  # setup: data before the clock; hold: after
-    t_clk50 = T_START_PS + max(t50c, t50d - sign * margin_ps)
-    clock = pwl_edge(header, ps.clock_slew_ps, clk_rising, sup, t_clk50 - t50c)
-    data = pwl_edge(header, ps.data_slew_ps, ps.data_rising, sup, t_clk50 + sign * margin_ps - t50d)
+    first_edge = cycle.t_measured - t50c
+    if margin_ps is not None:
+        t50d = threshold_time(header, ps.data_slew_ps, pct[f"input_threshold_pct_{d_key}"], ps.data_rising)
+        sign = -1.0 if ps.is_setup else 1.0  # setup: data before the clock; hold: after
+        t_data = cycle.t_measured + sign * margin_ps - t50d
+        first_edge = min(first_edge, t_data)
+
+    # Continue from the last state written at least T_START_PS before the first edge
+    states = cycle_states(ps, point, header) if start is None else start
+    before = [(t, ic) for t, ic in states if t <= first_edge - T_START_PS + 1e-6]
+    if not before:
+        raise TableError(f"E532 {ps.spec.name} {ps.timing_type} at {point.corner}: a data edge "
+                         f"{margin_ps:g} ps from the clock at data slew {ps.data_slew_ps:g} ps begins before "
+                         f"the clock cycle's pin rests, {DATA_REST_PS:g} ps before the clock edge")
+    t0, ic = before[-1]
+    clock = pwl_edge(header, ps.clock_slew_ps, clk_rising, sup, cycle.t_measured - t50c - t0)
+    data = [(0.0, sup.vdd if pre else sup.vss)]
+    if margin_ps is not None:
+        data += pwl_edge(header, ps.data_slew_ps, ps.data_rising, sup, t_data - t0)
+
     # Set the stop time from the relaxed run
-    t_end = max(t_clk50 + 2 * relaxed_ps, max(clock[-1][0], data[-1][0]) + relaxed_ps) \
-        + relaxed_transition_ps
+    t_clk50 = cycle.t_measured - t0
+    t_end = max(t_clk50 + 2 * relaxed_ps, max(clock[-1][0], data[-1][0]) + relaxed_ps) + relaxed_transition_ps
     out_key = "rise" if q_new else "fall"
-    side_text, nodes = side_sources(dict(ps.side), sup)
-    probe_nodes, storage = _probe_nodes(ps, point)
-    nodes.update(probe_nodes)
+    side_text, nodes = _nodes(ps, sup)
     values = dict(
         cell=ps.spec.name, constraint=ps.timing_type, data_pin=data_pin(ps), data_edge=d_key,
-        clock=clocked.clock, clock_edge=in_key, margin_ps=f"{margin_ps:.6g}",
-        data_slew_ps=f"{ps.data_slew_ps:g}", clock_slew_ps=f"{ps.clock_slew_ps:g}", corner=point.corner, temp_c=f"{point.temp_c:g}",
-        models=point.models, netlist=point.netlist, vdd=f"{sup.vdd:.6g}", vss=f"{sup.vss:.6g}",
-        side_sources=side_text, clock_pwl=pwl_text([(0.0, clock[0][1])] + clock),
-        data_pwl=pwl_text([(0.0, data[0][1])] + data), ports=port_nodes(ps.spec.name, nodes),
-        load_ff=f"{ps.load_ff:g}", storage=storage,
-        start=start_nodeset(ps, point) if start is None else start,
-        tstep_ps=f"{step_ps:g}", probe_options=options,
+        clock=clocked.clock, clock_edge=in_key, margin_ps="none" if margin_ps is None else f"{margin_ps:.6g}",
+        data_slew_ps=f"{ps.data_slew_ps:g}", clock_slew_ps=f"{ps.clock_slew_ps:g}", corner=point.corner,
+        temp_c=f"{point.temp_c:g}", models=point.models, netlist=point.netlist, vdd=f"{sup.vdd:.6g}",
+        vss=f"{sup.vss:.6g}", side_sources=side_text, clock_pwl=pwl_text([(0.0, clock[0][1])] + clock),
+        data_pwl=pwl_text(data), ports=port_nodes(ps.spec.name, nodes), load_ff=f"{ps.load_ff:g}",
+        storage=f"* every net starts where the clock cycle left it {t_clk50:.6g} ps before the clock edge",
+        start=ic, tstep_ps=f"{step_ps:g}", probe_options=options,
         t_end_ps=f"{t_end:.6g}", out_edge=out_key, stop_cmp=">" if q_new else "<",
         v_settled=f"{sup.level(SETTLED_PCT if q_new else 100.0 - SETTLED_PCT):.6g}",
         v_in=f"{sup.level(pct[f'input_threshold_pct_{in_key}']):.6g}",
@@ -86,24 +268,23 @@ def probe_deck(ps: ProbeSetup, point: Point, header: kit.Header, margin_ps: floa
                    ("clk_to_q",))
 
 
-
-def run_probe(ps: ProbeSetup, point: Point, header: kit.Header, margin_ps: float, relaxed_ps: float,
+def run_probe(ps: ProbeSetup, point: Point, header: kit.Header, margin_ps: float | None, relaxed_ps: float,
               relaxed_transition_ps: float, deck: str = "constraint_probe") -> tuple[run.Job, dict]:
-    """Run a probe from its start state, and where ngspice stops it, without its start at each of the
-    retry options in turn, then up the aid ladder, then at the step aid; a probe that fails every
-    way raises, never reads as a miss."""
-    def job_from(start: str | None, options: str = PROBE_OPTIONS, aid: Aid | None = None,
-                 step_ps: float = PROBE_MAX_STEP_PS) -> run.Job:
-        job = probe_deck(ps, point, header, margin_ps, relaxed_ps, relaxed_transition_ps, start=start,
+    """Run a probe from its clock cycle, and where ngspice stops it, from the same state at each of the
+    retry options in turn, then up the aid ladder, then at the step aid; a probe that fails every way
+    raises, never reads as a miss."""
+    states = cycle_states(ps, point, header)
+
+    def job_from(options: str = PROBE_OPTIONS, aid: Aid | None = None, step_ps: float = PROBE_MAX_STEP_PS) -> run.Job:
+        job = probe_deck(ps, point, header, margin_ps, relaxed_ps, relaxed_transition_ps, start=states,
                          options=options, aid=aid, step_ps=step_ps)
         return dataclasses.replace(job, deck=deck)
 
     try:
-        job = job_from(None)
+        job = job_from()
         return job, run.run_single(job)
     except RunError as exc:
-        return run_retries(lambda options, aid, step: job_from(NO_START, options, aid, step), exc,
-                           PROBE_MAX_STEP_PS)
+        return run_retries(job_from, exc, PROBE_MAX_STEP_PS)
 
 
 def read_probe(result: dict, ps: ProbeSetup, point: Point, relaxed_ps: float,
@@ -125,9 +306,11 @@ def read_probe(result: dict, ps: ProbeSetup, point: Point, relaxed_ps: float,
     return search.Probe(True, (result["clk_to_q"] * 1e12 - relaxed_ps) / relaxed_ps)
 
 
-
 def relaxed_clock_to_q(ps: ProbeSetup, point: Point, header: kit.Header) -> tuple[float, float]:
-    """Clock-to-Q and output transition (ps) with the data settled long before the edge."""
+    """Clock-to-Q with the data settled long before the edge in the same clock cycle, and the output
+    transition of a capture with the data held (ps). The relaxed run takes the driver's shortest data
+    slew, so one serves every data slew: a setup's data edge RELAXED_SETUP_MARGIN_PS ahead of the clock,
+    a hold's data at its pre-edge level throughout."""
     arc = next(a for a in ps.spec.arcs if a.pin == ps.pin and a.related_pin == ps.spec.clocked.clock)
     levels = {**dict(ps.side), data_pin(ps): ps.held_level} if ps.side else None
     res = run_clock_arc(lambda aid: dataclasses.replace(clock_arc_deck(
@@ -135,17 +318,10 @@ def relaxed_clock_to_q(ps: ProbeSetup, point: Point, header: kit.Header) -> tupl
         deck="relaxed_clk_to_q"))
     held_ps, held_tr = res["cell_delay"] * 1e12, res["transition"] * 1e12
 
-    # Keep the held data for a hold check: its probes hold the old data from the start too
-    if not ps.is_setup:
-        return held_ps, held_tr
-
-    # Probe 1 ns ahead for a setup check, the data edge at the driver's shortest slew: 1 ns ahead a
-    # 320 ps data edge moves clock-to-Q by 0.01 ps against a 5 ps one (dv0_vw700, dv50_vw500), so one
-    # relaxed probe serves every data slew
     shared = dataclasses.replace(ps, data_slew_ps=float(header.driver.slews[0]))
-    job, res = run_probe(shared, point, header, RELAXED_MARGIN_PS, held_ps, held_tr, deck="relaxed_probe")
+    margin = RELAXED_SETUP_MARGIN_PS if ps.is_setup else None
+    job, res = run_probe(shared, point, header, margin, held_ps, held_tr, deck="relaxed_probe")
     if not read_probe(res, shared, point, held_ps, job).captured:
-        raise TableError(f"E528 {ps.spec.name} {ps.timing_type} at {point.corner}: the relaxed probe "
-                         f"{RELAXED_MARGIN_PS:g} ps ahead did not capture, deck '{job.deck}'")
+        raise TableError(f"E528 {ps.spec.name} {ps.timing_type} at {point.corner}: the relaxed probe of the "
+                         f"clock cycle did not capture, deck '{job.deck}'")
     return res["clk_to_q"] * 1e12, held_tr
-

@@ -137,10 +137,7 @@ def check_side(spec: kit.CellSpec, pin: str, when: str) -> tuple:
 
 
 
-# A setup's relaxed run places the data edge 1 ns ahead of the clock in the probe deck itself. DFFHQNx1's
-# floating pmos stack nets keep the data edge's history for nanoseconds: at dv50_vw500 clock-to-Q is
-# 161.94 ps with the data held from the operating point and 170.41 ps 1 ns after a rising data edge
-# (170.04 ps after 4 ns), so a relaxed run without the edge misplaces the 10% push-out.
+# A latch's or clock gate's relaxed run places its data or enable edge this far from the clock edge
 RELAXED_MARGIN_PS = 1000.0
 
 
