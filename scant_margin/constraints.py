@@ -65,8 +65,10 @@ def search_entry(ps: ProbeSetup, point: Point, header: kit.Header, seeds: list,
         job, result = flop.run_probe(ps, point, header, margin, relaxed_ps, relaxed_tr)
         return flop.read_probe(result, ps, point, relaxed_ps, job)
 
-    # Judge a latch hold probe by its disturbance
+    # Judge a latch hold probe by its disturbance; keep a flop's within its clock cycle
     target = {"target": latch.HOLD_DISTURBANCE} if ps.spec.is_latch and not ps.is_setup else {}
+    if not ps.spec.is_latch:
+        target["limits"] = flop.margin_limits(ps, point, header)
     deck = latch.LATCH_DECKS[ps.is_setup] if ps.spec.is_latch else "constraint_probe"
     try:
         return search.find_margin(probe, seeds, slope=slope, **target)

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import dataclasses
+import math
 import re
 import threading
 
@@ -136,7 +137,7 @@ def cycle_deck(ps: ProbeSetup, point: Point, header: kit.Header, start: str | No
         ports=port_nodes(ps.spec.name, nodes), load_ff=f"{ps.load_ff:g}", storage=_cycle_storage(ps, sup),
         start=start_nodeset(ps, point) if start is None else start, options=options,
         tstep_ps=f"{aid.step_ps or step_ps:g}", snapshot_ps=f"{SNAPSHOT_STEP_PS:g}",
-        t_rest_ps=f"{cycle.t_rest:.6g}", t_last_ps=f"{cycle.t_last:.6g}",
+        t_rest_ps=f"{_written(cycle.t_rest):.6g}", t_last_ps=f"{cycle.t_last:.6g}",
     )
     return run.Job("flop_cycle", deck_template("flop_cycle").substitute(values, **aid.values()), (),
                    files=("cycle.raw",))
@@ -207,6 +208,21 @@ def cycle_states(ps: ProbeSetup, point: Point, header: kit.Header) -> list[tuple
     return states
 
 
+def margin_limits(ps: ProbeSetup, point: Point, header: kit.Header) -> tuple[float, float]:
+    """The least and greatest margin whose data edge begins T_START_PS after the cycle's first state: the
+    greatest setup, the least hold."""
+    cycle = cycle_waveforms(ps, header, point.supplies)
+    d_key = "rise" if ps.data_rising else "fall"
+    t50d = threshold_time(header, ps.data_slew_ps, header.pct[f"input_threshold_pct_{d_key}"], ps.data_rising)
+    room = cycle.t_measured - _written(cycle.t_rest) - T_START_PS - t50d
+    return (-math.inf, room) if ps.is_setup else (-room, math.inf)
+
+
+def _written(t_ps: float) -> float:
+    """A time as the cycle deck writes it: its first state lands there."""
+    return float(f"{t_ps:.6g}")
+
+
 def probe_deck(ps: ProbeSetup, point: Point, header: kit.Header, margin_ps: float | None,
                relaxed_ps: float, relaxed_transition_ps: float, start: list | None = None,
                options: str = PROBE_OPTIONS, aid: Aid | None = None, step_ps: float = PROBE_MAX_STEP_PS) -> run.Job:
@@ -234,12 +250,13 @@ def probe_deck(ps: ProbeSetup, point: Point, header: kit.Header, margin_ps: floa
 
     # Continue from the last state written at least T_START_PS before the first edge
     states = cycle_states(ps, point, header) if start is None else start
-    before = [(t, ic) for t, ic in states if t <= first_edge - T_START_PS + 1e-6]
+    before = [(t, ic) for t, ic in states if t <= first_edge - T_START_PS + 1e-3]
     if not before:
-        raise TableError(f"E532 {ps.spec.name} {ps.timing_type} at {point.corner}: a data edge "
-                         f"{margin_ps:g} ps from the clock at data slew {ps.data_slew_ps:g} ps begins before "
-                         f"the clock cycle's pin rests, {DATA_REST_PS:g} ps before the clock edge")
-    t0, ic = before[-1]
+        what = "the clock edge" if margin_ps is None else f"a data edge {margin_ps:g} ps from the clock"
+        raise TableError(f"E532 {ps.spec.name} {ps.timing_type} at {point.corner}: {what} at data slew "
+                         f"{ps.data_slew_ps:g} ps begins less than {T_START_PS:g} ps after the clock cycle's "
+                         f"first state")
+    t0, ic = max(before, key=lambda state: state[0])
     clock = pwl_edge(header, ps.clock_slew_ps, clk_rising, sup, cycle.t_measured - t50c - t0)
     data = [(0.0, sup.vdd if pre else sup.vss)]
     if margin_ps is not None:

@@ -92,16 +92,25 @@ def _captured(trace: list, target: float) -> list:
     return [(x, _g(p, target)) for x, p in trace if _g(p, target) is not None]
 
 
-def _bracket(prober: _Prober, seeds: list[float], slope: float | None, resolution: float) -> tuple:
+def _bracket(prober: _Prober, seeds: list[float], slope: float | None, resolution: float,
+             limits: tuple[float, float]) -> tuple:
     """(x, probe) of a failing and a passing point. The first seed is probed first; from a captured
     probe the crossing is predicted by the slope (the neighbour's, else the start slope) and aimed at
-    just past it; a probe that did not capture, or a prediction that went the wrong way, doubles."""
+    just past it; a probe that did not capture, or a prediction that went the wrong way, doubles. No
+    probe lies outside `limits`, the least and greatest margin the probe can run: a step past one
+    probes the limit itself, and one past a limit already probed ends the search."""
     target = prober.target
+    low, high = limits
     seeds = [s for s in seeds if s is not None and math.isfinite(s)] or [0.0]
     spread = (max(seeds) - min(seeds)) if len(seeds) > 1 else 0.0
     step = max(FIRST_STEP_PS, spread, FIRST_STEP_SHARE * max(abs(s) for s in seeds))
     x = seeds[0]
     for _ in range(2 + MAX_DOUBLINGS):
+        # Keep the probe within the limits
+        x = min(max(x, low), high)
+        if any(x == xt for xt, _ in prober.trace):
+            raise SearchError(f"E534 no bracket within the probe's margins [{low:.4g}, {high:.4g}] ps from "
+                              f"seeds {seeds}")
         prober(x)
         fails = [(xt, p) for xt, p in prober.trace if not p.passes(target)]
         passes = [(xt, p) for xt, p in prober.trace if p.passes(target)]
@@ -129,14 +138,15 @@ def _bracket(prober: _Prober, seeds: list[float], slope: float | None, resolutio
 
 
 def find_margin(probe: Callable[[float], Probe], seeds: list[float], target: float = PUSH_OUT,
-                resolution: float = RESOLUTION_PS, slope: float | None = None) -> SearchResult:
-    """The smallest margin (to `resolution`) at which the probe still passes.
+                resolution: float = RESOLUTION_PS, slope: float | None = None,
+                limits: tuple[float, float] = (-math.inf, math.inf)) -> SearchResult:
+    """The smallest margin (to `resolution`) at which the probe still passes, within `limits`.
 
     The closing takes the crossing that the captured probes nearest to it predict: an end within a
     resolution of it is closed by one probe a resolution away, else the farther end moves to half a
     resolution past it; two moves of one end in a row, or no prediction, bisect."""
     prober = _Prober(probe, target, 2 + MAX_DOUBLINGS)
-    (xf, _), (xp, _) = _bracket(prober, seeds, slope, resolution)
+    (xf, _), (xp, _) = _bracket(prober, seeds, slope, resolution, limits)
     bracket_runs = len(prober.trace)
     prober.limit = bracket_runs + min(MAX_RUNS, run_limit(xp - xf, resolution))
     same_side = 0  # probes in a row that moved the same end

@@ -57,8 +57,8 @@ STUDIED = [
 ]
 LISTED_MISSES = {
     "scan-flop-D": pytest.mark.xfail(strict=True, raises=RunError, reason=(
-        "listed miss: at rshunt 1e14 ngspice stops deck 'relaxed_probe' at every retry with 'Error: Transient "
-        "op failed, timestep too small', so no margin under the first rung")),
+        "listed miss: at rshunt 1e14 ngspice stops deck 'flop_cycle', the clock cycle of the relaxed run, at "
+        "every retry with 'Error: Transient op failed, timestep too small', so no margin under the first rung")),
     "scan-flop-SE": pytest.mark.xfail(strict=True, raises=RunError, reason=(
         "listed miss: at rshunt 1e14 ngspice stops deck 'relaxed_clk_to_q' with 'Error: Transient op failed, "
         "timestep too small', so no margin under the first rung")),
@@ -416,14 +416,18 @@ def test_flop_leakage_deck_is_at_the_rails_and_its_probe_at_vss(own_build):
     state = next(s for s in characterise.states(spec) if characterise.leakage_start(spec, s) is not None)
     leakage = characterise.leakage_deck(spec, state, point)
     ps = constraints.ProbeSetup(spec, "QN", "setup_rising", False, 320.0, 5.0, constraints.constraint_load(FLOP))
-    probe = flop.probe_deck(ps, point, header, 10.0, 50.0, 20.0, start="* start")
+    rest = flop.cycle_waveforms(ps, header, point.supplies).t_rest
+    probe = flop.probe_deck(ps, point, header, 10.0, 50.0, 20.0, start=[(rest, "* start")])
+    cycle = flop.cycle_deck(ps, point, header, start="* start")
     print(f"\nleakage vdd {source_level(leakage.text, 'vdd')} V, vss {source_level(leakage.text, 'vss')} V; "
-          f"probe vdd {source_level(probe.text, 'vdd')} V, vss {source_level(probe.text, 'vss')} V")
+          f"probe vdd {source_level(probe.text, 'vdd')} V, vss {source_level(probe.text, 'vss')} V; "
+          f"cycle vdd {source_level(cycle.text, 'vdd')} V, vss {source_level(cycle.text, 'vss')} V")
     assert source_level(leakage.text, "vss") == pytest.approx(0.1)
     assert source_level(leakage.text, "vdd") == pytest.approx(0.6)
-    assert re.search(r"^vss vss 0 0$", probe.text, re.MULTILINE), probe.text
-    assert source_level(probe.text, "vdd") == pytest.approx(0.5)
-    assert run.aid_names(probe.text) == [FIRST.name]
+    for deck in (probe, cycle):
+        assert re.search(r"^vss vss 0 0$", deck.text, re.MULTILINE), deck.text
+        assert source_level(deck.text, "vdd") == pytest.approx(0.5)
+        assert run.aid_names(deck.text) == [FIRST.name]
 
 
 # ---------------------------------------------------------------- the study's file

@@ -76,10 +76,16 @@ def ngspice_output(job: run.Job, folder) -> str:
 # ---------------------------------------------------------------- failed runs are errors, never "not captured"
 
 
+def without_ic(states: list) -> list:
+    """The cycle's states at their times with their .ic lines left out."""
+    return [(t, "* the state's .ic left out") for t, _ in states]
+
+
 def test_probe_deck_that_does_not_converge_is_an_error(flop, setup_entry):
-    # Leave out the start state: one Newton iteration from a start .nodeset would converge
+    # Leave out the cycle's state: one Newton iteration from its .ic would converge
     (ps, (relaxed, relaxed_tr)), (_, point, header) = setup_entry, flop
-    job = constraints.probe_deck(ps, point, header, 20.0, relaxed, relaxed_tr, start="")
+    states = without_ic(flops.cycle_states(ps, point, header))
+    job = constraints.probe_deck(ps, point, header, 20.0, relaxed, relaxed_tr, start=states)
     broken = dataclasses.replace(job, text=job.text.replace("\n.tran ", f"\n{NO_CONVERGENCE}\n.tran ", 1))
     assert broken.text != job.text
     with pytest.raises((RunError, MeasureError), match="^E304 .*deck 'constraint_probe'"):
@@ -90,7 +96,7 @@ def test_search_stops_on_a_probe_that_does_not_converge(flop, monkeypatch):
     plain = flops.probe_deck
 
     def no_convergence(*args, **kwargs):
-        job = plain(*args, **dict(kwargs, start=""))
+        job = plain(*args, **dict(kwargs, start=without_ic(kwargs["start"])))
         return dataclasses.replace(job, text=job.text.replace("\n.tran ", f"\n{NO_CONVERGENCE}\n.tran ", 1))
 
     monkeypatch.setattr(flops, "probe_deck", no_convergence)
@@ -263,23 +269,28 @@ def test_search_agrees_with_a_plain_sweep(own_build, flop, timing_type):
 
 def test_relaxed_setup_run_that_does_not_capture_fails(flop, monkeypatch):
     monkeypatch.setattr(flops, "read_probe", lambda *a, **k: Probe(False))
-    with pytest.raises(ScantError, match="^E528 .*relaxed probe 1000 ps ahead did not capture"):
+    with pytest.raises(ScantError,
+                       match="^E528 .*the relaxed probe of the clock cycle did not capture, deck 'relaxed_probe'"):
         constraints.relaxed_clock_to_q(probe_setup(flop, "setup_rising"), flop[1], flop[2])
 
 
-def test_relaxed_setup_run_carries_the_data_edge(flop):
-    # The relaxed setup run is the probe deck with the data 1 ns ahead, not the clock-to-Q deck.
-    ps = probe_setup(flop, "setup_rising")
+@pytest.mark.parametrize("timing_type, margin", [("setup_rising", flops.RELAXED_SETUP_MARGIN_PS),
+                                                  ("hold_rising", None)])
+def test_relaxed_run_continues_the_clock_cycle(flop, timing_type, margin):
+    # Take the relaxed run from the probe deck continuing the cycle at the shortest data slew, a setup's data
+    # 300 ps ahead and a hold's held, not from the clock-to-Q deck; its transition is that deck's
+    ps, (_, point, header) = probe_setup(flop, timing_type), flop
     held = run.run_single(characterise.clock_arc_deck(
-        ps.spec, ps.spec.arcs[0], flop[1], flop[2], ps.captured_data, ps.clock_slew_ps, ps.load_ff))
-    relaxed, _ = constraints.relaxed_clock_to_q(ps, flop[1], flop[2])
-    print(f"relaxed setup clock-to-Q {relaxed:.3f} ps, data held from the start {held['cell_delay'] * 1e12:.3f} ps")
-    assert relaxed != pytest.approx(held["cell_delay"] * 1e12, abs=1e-3)
-    hold = probe_setup(flop, "hold_rising")
-    assert constraints.relaxed_clock_to_q(hold, flop[1], flop[2])[0] == pytest.approx(
-        run.run_single(characterise.clock_arc_deck(hold.spec, hold.spec.arcs[0], flop[1], flop[2],
-                                                   hold.captured_data, hold.clock_slew_ps,
-                                                   hold.load_ff))["cell_delay"] * 1e12, abs=1e-9)
+        ps.spec, ps.spec.arcs[0], point, header, ps.captured_data, ps.clock_slew_ps, ps.load_ff))
+    held_ps, held_tr = held["cell_delay"] * 1e12, held["transition"] * 1e12
+    relaxed, relaxed_tr = constraints.relaxed_clock_to_q(ps, point, header)
+    shared = dataclasses.replace(ps, data_slew_ps=float(header.driver.slews[0]))
+    job, probe = flops.run_probe(shared, point, header, margin, held_ps, held_tr, deck="relaxed_probe")
+    print(f"{timing_type}: relaxed clock-to-Q {relaxed:.3f} ps, the cycle's probe {probe['clk_to_q'] * 1e12:.3f} ps "
+          f"({job.text.splitlines()[0]}), data held from an operating point {held_ps:.3f} ps")
+    assert relaxed == pytest.approx(probe["clk_to_q"] * 1e12, abs=1e-9)
+    assert relaxed != pytest.approx(held_ps, abs=1e-3)
+    assert relaxed_tr == pytest.approx(held_tr, abs=1e-9)
 
 
 @pytest.mark.parametrize("pct", [30.0, 70.0])
@@ -325,18 +336,23 @@ def test_garbled_raw_start_fails(garble):
         characterise.read_raw_start(RAW.replace(*garble), "test")
 
 
-def test_probe_from_its_start_state_agrees_with_its_own_operating_point(own_build):
-    # The .nodeset only guides the operating point: at dv50_vw500 both probes give one clock-to-Q.
+def test_probe_of_a_cycle_from_its_start_state_agrees_with_its_own_operating_point(own_build):
+    # The .nodeset only guides the cycle's operating point: at dv50_vw500 probes continuing either cycle
+    # give one clock-to-Q.
     spec = kit.cell_spec(CELL)
     point = characterise.point_for(CELL, "dv50_vw500")
     header = kit.read_header(spec.group)
     ps = constraints.ProbeSetup(spec, "QN", "setup_rising", False, 40.0, 40.0, constraints.constraint_load(CELL))
     start = flops.start_nodeset(ps, point)
     assert "xdut." in start and "n_m11_g" not in start.lower()  # the .ic nets stay with their .ic
-    jobs = [constraints.probe_deck(ps, point, header, 30.0, 190.0, 20.0, start=s) for s in ("", start)]
+    cycles = [flops.cycle_deck(ps, point, header, start=s) for s in ("", start)]
+    states = [flops.cycle_ic(job, result, point.corner)
+              for job, result in zip(cycles, run.run_jobs(cycles, runs_dir=own_build / "runs"))]
+    jobs = [constraints.probe_deck(ps, point, header, 30.0, 190.0, 20.0, start=s) for s in states]
     plain, started = run.run_jobs(jobs, runs_dir=own_build / "runs")
-    print(f"clock-to-Q {plain['clk_to_q'] * 1e12:.4f} ps from its own operating point, "
+    print(f"clock-to-Q {plain['clk_to_q'] * 1e12:.4f} ps continuing the cycle from its own operating point, "
           f"{started['clk_to_q'] * 1e12:.4f} ps from the start state")
+    assert [t for t, _ in states[0]] == [t for t, _ in states[1]]
     assert started["clk_to_q"] * 1e12 == pytest.approx(plain["clk_to_q"] * 1e12, abs=0.01)
 
 

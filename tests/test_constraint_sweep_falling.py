@@ -2,13 +2,12 @@
 import pytest
 
 from scant_margin import characterise, kit, run
-from test_constraint_sweep_aged import (AGREE_PS, CORNER, SWEEP_HALF_PS, SWEEP_STEP_PS, Entry, locate,
-                                        make_flop, margins_between, own_build, relaxed_all, search_all,
-                                        sweep, swept_crossing)
+from test_constraint_sweep_aged import (AGREE_PS, CLOCK_SLEW_PS, CORNER, DATA_SLEW_PS, SWEEP_HALF_PS, SWEEP_STEP_PS,
+                                        Entry, locate, make_flop, margin_of, margins_between, own_build,
+                                        relaxed_all, search_all, sweep, swept_crossing)
 
 CELL = "DFFLQNx2_ASAP7_75t_R"
-ENTRIES = [Entry("setup_falling", True), Entry("setup_falling", False),
-           Entry("hold_falling", True), Entry("hold_falling", False)]
+ENTRIES = [Entry(t, r, DATA_SLEW_PS, CLOCK_SLEW_PS) for t in ("setup_falling", "hold_falling") for r in (True, False)]
 CLOCK_TO_Q_CORNER = "dv0_vw700"
 CLOCK_TO_Q_CASES = ((5.0, 1.44), (320.0, 92.16))  # (clock slew ps, load fF): the shipped index's ends
 
@@ -48,7 +47,7 @@ def test_clock_to_q_captures_both_values_on_the_falling_edge(own_build, data):
 
 @pytest.mark.parametrize("entry", ENTRIES, ids=lambda e: e.name.replace(" ", "-"))
 def test_search_agrees_with_a_plain_sweep(flop, searched, relaxed, entry):
-    answer = searched[entry].margin_ps
+    answer = margin_of(searched, entry)
     centre = round(answer / SWEEP_STEP_PS) * SWEEP_STEP_PS
     margins = margins_between(centre - SWEEP_HALF_PS, centre + SWEEP_HALF_PS, SWEEP_STEP_PS)
     table = sweep(flop, entry, margins, relaxed[entry])
@@ -72,7 +71,7 @@ def test_data_threshold_at_pct_of_vdd_is_caught(flop, searched, relaxed, entry):
     # Plant the error: the data edge's threshold at pct * Vdd instead of between the rails
     pct = flop.header.pct[f"input_threshold_pct_{'rise' if entry.data_rising else 'fall'}"]
     wrong = pct / 100.0 * flop.rails.vdd
-    answer = searched[entry].margin_ps
+    answer = margin_of(searched, entry)
     swept, runs = locate(flop, entry, answer, relaxed[entry], wrong)
     print(f"\n{entry.name} with the data threshold at {wrong:.3g} V: {runs} runs, swept {swept:.2f} ps, "
           f"searched {answer:.3f} ps, difference {swept - answer:+.3f} ps")

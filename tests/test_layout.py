@@ -49,7 +49,9 @@ def rendered(cell: str) -> dict:
                 if spec.is_latch:
                     job = latch.latch_probe_deck(ps, p, header, 12.5, 45.0, 60.0)
                 else:
-                    job = constraints.probe_deck(ps, p, header, 12.5, 45.0, 60.0, start="START")
+                    # Continue the clock cycle from a state where the pin rests
+                    rest = flop.cycle_waveforms(ps, header, p.supplies).t_rest
+                    job = constraints.probe_deck(ps, p, header, 12.5, 45.0, 60.0, start=[(rest, "START")])
                     decks[f"probe_start.{timing_type}.{int(rising)}"] = flop.start_deck(ps, p).text
                 decks[f"probe.{timing_type}.{int(rising)}"] = job.text
     for group in pulse_width.shipped_groups(cell):
@@ -219,23 +221,41 @@ def write(cells_dir: Path) -> None:
     (BEFORE / f"{LIBRARY_CORNER}.lib").write_text(library_rendering(cells_dir))
 
 
+# The decks that changed by design when the flop's setup and hold probes came to continue a clock cycle:
+# every flop probe starts from a state of the cycle, and a hold's start state holds the pin at its other
+# level, which the cycle's first edge stores. They are rendered still, and no longer compared.
+CHANGED_WITH_THE_CLOCK_CYCLE = {
+    "DFFHQNx1_ASAP7_75t_R": {f"{kind}.{check}.{rising}" for kind, check in [
+        ("probe", "setup_rising"), ("probe", "hold_rising"), ("probe_start", "hold_rising")] for rising in (0, 1)},
+    "DFFLQNx2_ASAP7_75t_R": {f"{kind}.{check}.{rising}" for kind, check in [
+        ("probe", "setup_falling"), ("probe", "hold_falling"), ("probe_start", "hold_falling")] for rising in (0, 1)},
+}
+
+
 def test_decks_of_the_cells_built_render_as_before():
     # Compare with the text rendered before the probe modules were placed: the run cache is keyed by it
     with gzip.open(BEFORE / "decks.json.gz", "rt") as fh:
         before = json.load(fh)
     now = renderings()
-    print(f"\n{sum(len(v) for v in now.values())} decks of {len(now)} cells against {BEFORE.name}")
+    changed = sum(len(v) for v in CHANGED_WITH_THE_CLOCK_CYCLE.values())
+    print(f"\n{sum(len(v) for v in now.values())} decks of {len(now)} cells against {BEFORE.name}, "
+          f"{changed} of them changed with the clock cycle")
     assert set(now) == set(before)
-    aided = 0
+    aided = compared = 0
     for cell in BUILT:
         assert set(now[cell]) == set(before[cell]), cell
         for name, text in now[cell].items():
             # Take the probes' options as they are now: abstol 1e-10 joined reltol 3e-3 after these renderings
             stored = before[cell][name].replace("reltol=3e-3", probes.PROBE_OPTIONS)
             expected = with_aid_lines(stored)
+            # Check that a deck listed as changed does differ, so the list leaves out no deck that renders as before
+            if name in CHANGED_WITH_THE_CLOCK_CYCLE.get(cell, ()):
+                assert text != expected, f"{cell} {name} renders as before but is listed as changed"
+                continue
             aided += expected != stored
+            compared += 1
             assert text == expected, f"{cell} {name}"
-    print(f"{aided} decks compared with their aid lines as written now")
+    print(f"{compared} decks compared, {aided} of them with their aid lines as written now")
 
 
 def test_library_of_the_cells_built_writes_as_before(tmp_path):

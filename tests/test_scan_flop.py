@@ -23,6 +23,21 @@ def setup_of(pin: str, when: str, timing_type: str, rising: bool) -> probes.Prob
                              probes.check_side(spec, pin, when), when)
 
 
+def rest_state(ps: probes.ProbeSetup) -> list:
+    """The clock cycle's state where the pin rests, its .ic the word START: what a probe continues."""
+    cycle = flop.cycle_waveforms(ps, kit.read_header("SEQ"), bare_point().supplies)
+    return [(cycle.t_rest, "START")]
+
+
+def cycle_raw(job: run.Job) -> dict:
+    """The result of a clock cycle deck: one state of the output and one net of the cell, written at the
+    first time of the deck's .tran line."""
+    t_ps = float(re.search(r"^\.tran \S+ \S+ (\S+)p ", job.text, re.M)[1])
+    text = ("No. Variables: 3\nNo. Points: 1\nVariables:\n\t0\ttime\ttime\n\t1\tv(out)\tvoltage\n"
+            f"\t2\tv(xdut.n_m0_g)\tvoltage\nValues:\n 0\t{t_ps * 1e-12:.15e}\n\t0.0\n\t0.7\n")
+    return {"file:cycle.raw": text}
+
+
 # ---------------------------------------------------------------- states
 
 
@@ -83,7 +98,7 @@ def test_an_se_probe_that_stores_the_other_input_fails(when, timing_type, rising
     ps = setup_of("SE", when, timing_type, rising)
     sup = bare_point().supplies
     right = characterise.captured_output(ps.spec.clocked, ps.captured_data)
-    job = flop.probe_deck(ps, bare_point(), kit.read_header("SEQ"), 20.0, 50.0, 20.0, start="START")
+    job = flop.probe_deck(ps, bare_point(), kit.read_header("SEQ"), 20.0, 50.0, 20.0, start=rest_state(ps))
     wrong = {"q_final": sup.vdd if not right else sup.vss, "clk_to_q": 50e-12}
     held = {"q_final": sup.vdd if right else sup.vss, "clk_to_q": 50e-12}
     assert not flop.read_probe(wrong, ps, bare_point(), 50.0, job).captured
@@ -101,25 +116,40 @@ def test_a_flop_with_d_alone_stores_d():
 def test_an_se_probe_drives_se_and_holds_d_and_si():
     ps = setup_of("SE", "(D * !SI)", "setup_rising", True)
     header = kit.read_header("SEQ")
-    text = flop.probe_deck(ps, bare_point(), header, 20.0, 50.0, 20.0, start="START").text
+    text = flop.probe_deck(ps, bare_point(), header, 20.0, 50.0, 20.0, start=rest_state(ps)).text
     start = flop.start_deck(ps, bare_point()).text
-    for deck in (text, start):
+    cycle = flop.cycle_deck(ps, bare_point(), header, start="START").text
+    for deck in (text, start, cycle):
         assert "vside_d side_d 0 0.7\nvside_si side_si 0 0.0" in deck
         assert "xdut vss vdd clk data side_d side_si out SDFHx1_ASAP7_75t_R" in deck
     # QN rises: the flop stores SI low, selected by SE's rise
     assert "stop when v(out) > 0.63" in text and "SE rise" in text.splitlines()[0]
     assert "vdata data 0 0\nvside_d" in start  # SE at its old level
+    # Store D high on the cycle's first edge, SE at its old level: QN low on the slave, as the probe expects
+    assert "vdata data 0 pwl(0p 0 " in cycle and "SE rise" in cycle.splitlines()[0]
+    assert "\n.ic v(xdut.n_m12_g)=0 v(xdut.n_m15_g)=0.7\n.nodeset v(xdut.n_m8_g)=0.7 v(xdut.n_m9_g)=0\n" in cycle
 
 
 def test_the_relaxed_run_of_an_se_probe_holds_se_at_its_new_level(monkeypatch):
     ps = setup_of("SE", "(!D * SI)", "setup_rising", False)
     decks = []
+
+    def single(job):
+        decks.append(job)
+        if job.deck == "flop_cycle":
+            return cycle_raw(job)
+        return {"cell_delay": 50e-12, "transition": 20e-12, "q_final": 0.7, "clk_to_q": 50e-12}
+    monkeypatch.setattr(flop, "_STATES", {})
     monkeypatch.setattr(characterise, "nodeset_of", lambda *a: "START")
-    monkeypatch.setattr(flop.run, "run_single",
-                        lambda job: decks.append(job.text) or {"cell_delay": 50e-12, "transition": 20e-12,
-                                                               "q_final": 0.7, "clk_to_q": 50e-12})
+    monkeypatch.setattr(flop.run, "run_single", single)
     flop.relaxed_clock_to_q(ps, bare_point(), kit.read_header("SEQ"))
-    assert "vside_d side_d 0 0.0\nvside_se side_se 0 0.0\nvside_si side_si 0 0.7" in decks[0]
+    print("\n" + "\n".join(job.text.splitlines()[0] for job in decks))
+    assert [job.deck for job in decks] == ["relaxed_clk_to_q", "flop_cycle", "relaxed_probe"]
+    assert "vside_d side_d 0 0.0\nvside_se side_se 0 0.0\nvside_si side_si 0 0.7" in decks[0].text
+    # Run the cycle and the relaxed probe with D low and SI high, SE falling 300 ps ahead at a 5 ps slew
+    assert all("vside_d side_d 0 0.0\nvside_si side_si 0 0.7" in job.text for job in decks[1:])
+    assert "SE fall against CLK rise: margin 300 ps, data slew 5 ps" in decks[2].text.splitlines()[0]
+    assert "data slew 5 ps" in decks[1].text.splitlines()[0]
 
 
 def later_rungs() -> list:
@@ -130,8 +160,8 @@ def later_rungs() -> list:
             if not (aid.rshunt == first.rshunt and aid.options in probes.PROBE_RETRIES)]
 
 
-# A probe's runs: from its start, without it at each of the probes' retries, at each later rung of the
-# aid ladder, at the step aid
+# A probe's runs, each from the same state of its clock cycle: at its own options, at each of the probes'
+# retries, at each later rung of the aid ladder, at the step aid
 PROBE_RUNS = 1 + len(probes.PROBE_RETRIES) + len(later_rungs()) + 1
 
 
@@ -141,22 +171,24 @@ def options_at(aid, extra: str = "", step: str = "5p") -> str:
 
 
 @pytest.mark.parametrize("stops", range(1, PROBE_RUNS))
-def test_a_probe_that_ngspice_stops_runs_again_without_its_start_then_at_other_options(monkeypatch, stops):
-    # Each retry in turn: without the start state, at abstol 1e-9, with Gear, up the aid ladder, at
-    # the step aid's largest step
+def test_a_probe_that_ngspice_stops_runs_again_from_its_state_at_other_options(monkeypatch, stops):
+    # Each retry in turn: at the probes' own options, at abstol 1e-9, with Gear, up the aid ladder, at
+    # the step aid's largest step; the cycle runs once and every retry continues from its state
     ps = setup_of("D", "(!SE * SI)", "hold_rising", True)
-    ran = []
+    ran, cycles = [], []
 
     def stop_first(job):
         ran.append(job.text)
         if len(ran) <= stops:
             raise RunError("E304 ngspice failed (Timestep too small)")
         return {"q_final": 0.0}
-    monkeypatch.setattr(flop, "start_nodeset", lambda ps, point: "START")
+    monkeypatch.setattr(flop, "cycle_states", lambda ps, point, header: cycles.append(ps) or rest_state(ps))
     monkeypatch.setattr(flop.run, "run_single", stop_first)
     job, _ = flop.run_probe(ps, bare_point(), kit.read_header("SEQ"), 10.0, 50.0, 20.0)
-    assert len(ran) == stops + 1 and "\nSTART\n" in ran[0] and job.text == ran[-1] and job.deck == "constraint_probe"
-    assert all(flop.NO_START in text and "START\n" not in text.replace(flop.NO_START, "") for text in ran[1:])
+    assert len(ran) == stops + 1 and job.text == ran[-1] and job.deck == "constraint_probe" and cycles == [ps]
+    assert all("\nSTART\n" in text and flop.NO_START not in text for text in ran)
+    # Render the first deck again at the first retry: the probes' own options, from the same state
+    assert ran[1] == ran[0]
     options = [re.search(r"^\.options .*$", text, re.M)[0] + " " + re.search(r"^\.tran \S+", text, re.M)[0]
                for text in ran]
     aids = [run.aid_names(text) for text in ran]
@@ -174,7 +206,7 @@ def test_a_probe_that_ngspice_stops_runs_again_without_its_start_then_at_other_o
 def test_a_probe_that_ngspice_stops_every_way_raises(monkeypatch):
     ps = setup_of("D", "(!SE * SI)", "hold_rising", True)
     ran = []
-    monkeypatch.setattr(flop, "start_nodeset", lambda ps, point: "START")
+    monkeypatch.setattr(flop, "cycle_states", lambda ps, point, header: rest_state(ps))
     monkeypatch.setattr(flop.run, "run_single",
                         lambda job: ran.append(job) or (_ for _ in ()).throw(RunError(f"E304 stopped {len(ran)}")))
     with pytest.raises(RunError, match=f"E304 stopped {PROBE_RUNS}$"):

@@ -167,3 +167,44 @@ def test_a_positive_slope_is_not_taken():
     probe = exp_probe(7.33, 4.0)
     assert_on_crossing(find_margin(probe, [30.0], slope=+0.3), probe, 7.33)
 
+
+
+# ---------------------------------------------------------------- the probe's margin limits
+
+
+def test_a_step_past_the_greatest_margin_probes_the_limit_and_closes_below_it():
+    # Doubling up from 0 ps toward a crossing at 300 ps would probe 510 ps; the limit is 380 ps
+    probe = step_probe(300.0)
+    result = find_margin(probe, [0.0], limits=(-math.inf, 380.0))
+    assert all(x <= 380.0 for x, _ in result.trace)
+    assert 380.0 in [x for x, _ in result.trace]
+    assert_on_crossing(result, probe, 300.0)
+
+
+def test_a_step_past_the_least_margin_probes_the_limit_and_closes_above_it():
+    # A hold-like curve: passing above -300 ps, the search doubling down from 0 ps
+    probe = step_probe(-300.0)
+    result = find_margin(probe, [0.0], limits=(-380.0, math.inf))
+    assert all(x >= -380.0 for x, _ in result.trace)
+    assert_on_crossing(result, probe, -300.0)
+
+
+@pytest.mark.parametrize("limits, crossing", [((-math.inf, 380.0), 380.05), ((-380.0, math.inf), -380.05)],
+                         ids=["greatest", "least"])
+def test_a_crossing_just_past_a_limit_ends_the_search(limits, crossing):
+    # The crossing lies 0.05 ps outside the probe's margins: no bracket exists within them
+    with pytest.raises(SearchError, match=r"^E534 no bracket within the probe's margins"):
+        find_margin(step_probe(crossing), [0.0], limits=limits)
+
+
+def test_a_crossing_at_a_limit_is_found():
+    probe = step_probe(380.0)
+    result = find_margin(probe, [0.0], limits=(-math.inf, 380.0))
+    assert result.margin_ps == 380.0
+
+
+def test_a_seed_past_a_limit_starts_at_the_limit():
+    probe = step_probe(300.0)
+    result = find_margin(probe, [900.0], limits=(-math.inf, 380.0))
+    assert result.trace[0][0] == 380.0
+    assert_on_crossing(result, probe, 300.0)

@@ -147,6 +147,35 @@ and compared by `signoff run` itself.
 | `device-test` | the device test of the shift's sign (`tests/test_device_shift.py`) |
 | `pending-check` | fails if a row of `signoff/pending` covers an accuracy gate |
 
+A flop's setup and hold are the data-to-clock times, between 50% points, at which clock-to-Q is pushed
+out by 10% over a relaxed run, with the output loaded by the smallest load of the clock-to-Q index
+(0.72 fF for DFFHQNx1) and the flop in the state that one clock cycle leaves. Each entry's probes run
+this sequence, with the clock's edges at the entry's clock slew and the data's at its data slew (shown
+for a rising-edge flop; DFFLQNx2's clock has its levels swapped):
+
+1. From the operating point, with the clock low and the data at the level that leaves the output at its
+   old value, a first clock rise starting at 10 ps stores that level.
+2. For a setup check the data moves to its other level 100 ps after that rise ends.
+3. The clock falls 100 ps after the data's edge (setup) or the clock's rise (hold) ends, and stays low
+   for at least 700 ps before the measured rise begins.
+4. The data ends its edge to its pre-edge level 550 ps before the measured rise's 50% point, and begins
+   it at least 100 ps after its previous edge ends. The later of these two rules places the measured
+   rise.
+5. The measured rise comes with the probe's data edge before it (setup) or after it (hold).
+
+The relaxed run follows the same sequence at the driver's shortest data slew, with the data edge 300 ps
+before the clock for a setup check and no data edge for a hold check. The flop's floating pmos-stack
+nets keep what the cycle leaves them through the whole probe, so each entry's cycle runs once and
+writes every net every 50 ps from the data's rest on, and each probe continues from the last of those
+states at least 10 ps before its first edge. The other inputs of SDFHx1 stay at the levels of the
+check's `when` state throughout. A setup or hold search stays within the margins whose data edge begins
+after the cycle's first state.
+
+After 700 ps of clock at rest the net between DFFHQNx1's series pmos devices M17 and M16 sits above Vdd
+at some grid points and near Vss at others, so the flop's `setup_rising` `fall_constraint` at a 320 ps
+data slew steps between neighbouring grid points. The fit over nine points cannot follow such a step,
+and the held-out gate leaves the flop out of the libraries where it misses (`signoff/pending`).
+
 A flop's minimum pulse width is the narrowest clock pulse, measured between the trip points of its two
 edges, at which the flop still captures the new value with clock-to-Q pushed out by at most 10% over a
 1 ns pulse, its output settled within 10% of the window from the new rail when the run ends. The high pulse is written as `rise_constraint` and the low pulse as `fall_constraint`, over
@@ -232,9 +261,10 @@ capacitance state in which they move what the flop stores, and the larger of the
 A setup or hold probe ends once its output has settled within 10% of the window from its new rail,
 else at a stop time taken from the relaxed value, and steps by at most 5 ps; clock-to-Q runs step by
 at most 2 ps. Probes run at reltol 3e-3 and abstol 1e-10 A (`scant_margin/probes.py` gives the runs
-that chose them). A probe that ngspice stops runs again without its start state, at abstol 1e-9, with
-Gear integration, up the aid ladder below and last at a largest step of 1 ps; one that stops every way
-stops the build with its deck kept in `build/runs/failed`.
+that chose them). A probe that ngspice stops runs again at abstol 1e-9, with Gear integration, up the
+aid ladder below and last at a largest step of 1 ps, a flop's probe from the same state of its cycle
+and the others, like a flop's cycle, without their start state's `.nodeset` first; one that stops every
+way stops the build with its deck kept in `build/runs/failed`.
 
 ### Convergence aids
 

@@ -5,3 +5,8 @@ before the clocked probes were placed in modules whose imports run one way. `dec
 of deck of the eight cells built then, at dv25_vw600 with placeholder paths. `cells.json.gz` holds three
 cell results at dv12p5_vw650 from the release build of commit 8051998, and `dv12p5_vw650.lib` the library
 that the writer made of them. The test renders both again and compares them byte for byte.
+
+The flop probes' decks of DFFHQNx1 and DFFLQNx2, and their hold start decks, changed by design when the
+flop's setup and hold probes came to continue a clock cycle: each probe starts from a state of the cycle,
+and a hold's start state holds the pin at its other level. The test renders these twelve decks, checks
+that each differs from its stored text, and compares the other 106 byte for byte as before.
