@@ -8,6 +8,16 @@ entry (probes, relaxed runs and start states). "2 cores" is `taskset -c 0,1`; th
 
 ## CI on 2 cores
 
+Run: `.ci/run` on a clean clone of commit 13072c0 with an empty HOME, `taskset -c 0,1`, 2026-12-22, with
+the machine otherwise idle: 29 min 23 s in all (1,763 s by the script's own clock), exit 0, last line of
+signoff `SIGNOFF OPEN ci (not signed off): 6 passed; open: liberty; not applicable: spec, goals`. The
+seven open liberty items are DFFHQNx1's presence at the held-out points where the held-out gate left it
+out (`signoff/pending`). The tests took 6 min 3 s (1,433 passed, 7 listed misses). DFFHQNx1's tables at
+the nine fit points took 86.3, 81.2, 82.2, 79.6, 81.0, 77.2, 79.9, 86.6 and 83.0 s (737 s), 3.69 to 5.08
+probes an entry, against 1,221 s in the run of 2cef8b5 below: each entry's clock cycle finds the
+operating point once, and its probes start from the cycle's node voltages. Signoff's logic, arcs and
+faults took 19, 68 and 28 s.
+
 Run: `.ci/run` on a clean clone of commit 2cef8b5 with an empty HOME, `taskset -c 0,1`, 2026-12-21, with
 the machine otherwise idle: 52 min 46 s in all (3,166 s by the script's own clock), exit 0, last line of
 signoff `SIGNOFF PASS ci: 7 passed; not applicable: spec, goals`. It builds before it runs the tests,
