@@ -17,8 +17,8 @@ from .probes import PROBE_MAX_STEP_PS, PROBE_OPTIONS, SETTLED_PCT, ProbeSetup, r
 
 # A flop in clocked use: each probe and relaxed run of an entry continues the clock cycle that the entry's
 # cycle deck runs. A first clock edge stores the old level, the clock rests at its inactive level for
-# CLOCK_REST_PS before the measured edge begins, and the constrained pin, after an edge to its other level,
-# ends its edge to the pre-edge level DATA_REST_PS before the measured edge's 50% point. An operating point
+# exactly CLOCK_REST_PS before the measured edge begins, and the constrained pin, after an edge to its other
+# level, ends its edge to the pre-edge level DATA_REST_PS before the measured edge's 50% point. An operating point
 # is no such state: the flop's floating pmos-stack nets keep what the last clock and data edges left them.
 CLOCK_REST_PS = 700.0
 DATA_REST_PS = 550.0
@@ -82,9 +82,12 @@ def cycle_waveforms(ps: ProbeSetup, header: kit.Header, sup) -> Cycle:
         data += pwl_edge(header, ps.data_slew_ps, not pre, sup, first_end + CYCLE_GAP_PS)
         other_end = first_end + CYCLE_GAP_PS + len_d
 
-    # Rest the clock; end the pin's edge to the pre-edge level DATA_REST_PS before the measured edge
-    inactive = pwl_edge(header, ps.clock_slew_ps, not clk_rising, sup, other_end + CYCLE_GAP_PS)
-    t_measured = max(inactive[-1][0] + CLOCK_REST_PS + t50c, other_end + CYCLE_GAP_PS + len_d + DATA_REST_PS)
+    # Rest the clock for CLOCK_REST_PS, keeping it active longer where the pin's edge needs the room
+    t_measured = max(other_end + CYCLE_GAP_PS + len_c + CLOCK_REST_PS + t50c,
+                     other_end + CYCLE_GAP_PS + len_d + DATA_REST_PS)
+    inactive = pwl_edge(header, ps.clock_slew_ps, not clk_rising, sup, t_measured - t50c - CLOCK_REST_PS - len_c)
+
+    # End the pin's edge to the pre-edge level DATA_REST_PS before the measured edge
     t_rest = t_measured - DATA_REST_PS
     data += pwl_edge(header, ps.data_slew_ps, bool(pre), sup, t_rest - len_d)
     return Cycle([(0.0, clock[0][1])] + clock + inactive, data, t_measured, t_rest,
