@@ -194,8 +194,11 @@ def constraint_fingerprint(cell: str) -> str:
         else:
             arc = next(a for a in spec.arcs if a.pin == pin and a.related_pin == spec.clocked.clock)
             levels = {**dict(ps.side), con.pin: ps.held_level} if ps.side else None
+            # Render the cycle of the first entry too, where the data's edge sets the measured edge
+            widest = dataclasses.replace(ps, data_slew_ps=float(x[0][-1]))
             jobs = [flop.probe_deck(ps, point, header, 10.0, 50.0, 20.0, start=[(0.0, "START")]),
-                    flop.cycle_deck(ps, point, header, start="START"), flop.start_deck(ps, point),
+                    flop.cycle_deck(ps, point, header, start="START"),
+                    flop.cycle_deck(widest, point, header, start="START"), flop.start_deck(ps, point),
                     characterise.clock_arc_deck(spec, arc, point, header, ps.captured_data, ps.clock_slew_ps,
                                                 ps.load_ff, start="START", levels=levels)]
         for job in jobs:

@@ -198,6 +198,24 @@ def test_the_fingerprint_moves_with_decks_options_netlist_and_search(monkeypatch
     assert constraints.constraint_fingerprint(FLOP) != before
 
 
+def test_the_fingerprint_moves_with_the_cycle_at_the_widest_data_slew(monkeypatch):
+    # Move the clock's fall 50 ps earlier where the data slew is the index's widest only: the reference
+    # entry's cycle (5 ps data, 5 ps clock) stays as it was
+    before = constraints.constraint_fingerprint(FLOP)
+    plain = flop.cycle_waveforms
+
+    def earlier_fall(ps, header, sup):
+        cycle = plain(ps, header, sup)
+        if ps.data_slew_ps < 320.0:
+            return cycle
+        first_edge = len(header.driver.times_at(ps.clock_slew_ps)) + 1
+        clock = cycle.clock[:first_edge] + [(t - 50.0, v) for t, v in cycle.clock[first_edge:]]
+        return flop.Cycle(clock, cycle.data, cycle.t_measured, cycle.t_rest, cycle.t_last)
+
+    monkeypatch.setattr(flop, "cycle_waveforms", earlier_fall)
+    assert constraints.constraint_fingerprint(FLOP) != before
+
+
 # ---------------------------------------------------------------- values judged from the written Liberty file
 
 

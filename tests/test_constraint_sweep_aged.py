@@ -30,7 +30,7 @@ LOCATE_HALF_PS = 64.0
 LOCATE_STEPS_PS = (8.0, 1.0, SWEEP_STEP_PS)
 
 # A flop in clocked use: a first clock edge stores the old level, the clock rests at its inactive level
-# CLOCK_REST_PS before the measured edge begins, and the constrained pin, after an edge to its other
+# for exactly CLOCK_REST_PS before the measured edge begins, and the constrained pin, after an edge to its other
 # level, ends its edge to the pre-edge level DATA_REST_PS before the measured edge's 50% point. The test
 # writes these figures itself, so a change of the product's cycle shows as a disagreement.
 CLOCK_REST_PS = 700.0
@@ -226,10 +226,11 @@ def cycle_waves(flop: Flop, entry: Entry, margin_ps: float | None, data_level: f
         data.append(placed(flop, entry.data_slew_ps, not entry.pre, previous_end + CYCLE_GAP_PS))
         previous_end += CYCLE_GAP_PS + data_length
 
-    # Rest the clock at its inactive level
-    clock.append(placed(flop, entry.clock_slew_ps, not clock_rises, previous_end + CYCLE_GAP_PS))
-    measured = max(float(clock[-1][0][-1]) + CLOCK_REST_PS + to_clock_threshold,
+    # Rest the clock at its inactive level for CLOCK_REST_PS, active longer where the pin needs the room
+    measured = max(previous_end + CYCLE_GAP_PS + clock_length + CLOCK_REST_PS + to_clock_threshold,
                    previous_end + CYCLE_GAP_PS + data_length + DATA_REST_PS)
+    clock.append(placed(flop, entry.clock_slew_ps, not clock_rises,
+                        measured - to_clock_threshold - CLOCK_REST_PS - clock_length))
 
     # End the pin's edge to the pre-edge level before the measured clock edge
     data.append(placed(flop, entry.data_slew_ps, bool(entry.pre), measured - DATA_REST_PS - data_length))
