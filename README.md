@@ -172,9 +172,10 @@ check's `when` state throughout. A setup or hold search stays within the margins
 after the cycle's first state.
 
 After 700 ps of clock at rest the net between DFFHQNx1's series pmos devices M17 and M16 sits above Vdd
-at some grid points and near Vss at others, so the flop's `setup_rising` `fall_constraint` at a 320 ps
-data slew steps between neighbouring grid points. The fit over nine points cannot follow such a step,
-and the held-out gate leaves the flop out of the libraries where it misses (`signoff/pending`).
+at some grid points and near Vss at others, so the flop's `setup_rising` `fall_constraint` at 320 ps data
+and clock slews steps between neighbouring grid points of the 500 and 550 mV windows. The fit over nine
+points cannot follow such a step, and the held-out gate leaves the flop out of the libraries where it
+misses (`signoff/pending`).
 
 A flop's minimum pulse width is the narrowest clock pulse, measured between the trip points of its two
 edges, at which the flop still captures the new value with clock-to-Q pushed out by at most 10% over a
