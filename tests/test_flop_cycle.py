@@ -1,17 +1,19 @@
 """The clock cycle that a flop's setup and hold probes continue."""
-import functools
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from scant_margin import aging, characterise, constraints, flop, kit, netlist, probes, run
+from scant_margin import aging, characterise, constraints, flop, kit, probes, run
 from scant_margin.errors import RunError, TableError
+from test_constraint_sweep_aged import own_build
 
 FLOP = "DFFHQNx1_ASAP7_75t_R"
 FALLING_FLOP = "DFFLQNx2_ASAP7_75t_R"
 SNAPSHOT_PS = 50.0
 START_PS = 10.0  # quiet time before a probe's first edge
+
+__all__ = ["own_build"]  # the fixture of the DFFHQNx1 test: netlists, runs and cache of the module's own
 
 # The SEQ header's driver waveform: an edge lasts the time of its last point, and crosses 50% between
 # its points at 0.437223 and 0.533203 of the swing (index 8 and 9)
@@ -403,20 +405,6 @@ def test_a_hold_probe_with_no_margin_has_no_data_edge():
 
 
 # ---------------------------------------------------------------- the cycle in ngspice
-
-
-@pytest.fixture(scope="module")
-def own_build(tmp_path_factory):
-    """Netlists, runs, cache and failed runs of the module's own, so build/ is never written."""
-    tmp = tmp_path_factory.mktemp("flop_cycle")
-    single = run.run_single
-    with pytest.MonkeyPatch.context() as mp:
-        mp.setattr(netlist, "write_cell_netlist",
-                   functools.partial(netlist.write_cell_netlist, out_dir=tmp / "netlists"))
-        mp.setattr(run, "CACHE", tmp / "cache")
-        mp.setattr(run, "FAILED", tmp / "failed")
-        mp.setattr(run, "run_single", lambda job, runs_dir=tmp / "runs": single(job, runs_dir))
-        yield tmp
 
 
 @pytest.mark.parametrize("timing_type", ["setup_rising", "hold_rising"])

@@ -8,6 +8,15 @@ entry (probes, relaxed runs and start states). "2 cores" is `taskset -c 0,1`; th
 
 ## CI on 2 cores
 
+Run: `.ci/run` on a clean clone of commit 4d834c4 with an empty HOME, `taskset -c 0,1`, 2026-12-22, with
+the machine otherwise idle but for a run of one test file on two other cores for a few seconds: 29 min 45 s
+in all (1,786 s by the script's own clock), exit 0, last line of signoff `SIGNOFF OPEN ci (not signed off):
+6 passed; open: liberty; not applicable: spec, goals`. The five open liberty items are DFFHQNx1's presence
+at the held-out points where the held-out gate left it out (`signoff/pending`). The tests took 5 min 3 s
+(1,434 passed, 7 listed misses). DFFHQNx1's tables at the nine fit points took 91.7, 88.8, 93.3, 87.4,
+88.9, 88.7, 78.0, 90.4 and 95.3 s (803 s), the clock resting exactly 700 ps before each measured edge.
+Signoff's logic, arcs and faults took 19, 71 and 30 s.
+
 Run: `.ci/run` on a clean clone of commit 13072c0 with an empty HOME, `taskset -c 0,1`, 2026-12-22, with
 the machine otherwise idle: 29 min 23 s in all (1,763 s by the script's own clock), exit 0, last line of
 signoff `SIGNOFF OPEN ci (not signed off): 6 passed; open: liberty; not applicable: spec, goals`. The
