@@ -304,20 +304,35 @@ def start_state_deck(spec: kit.CellSpec, point: Point, data: int, storage: str, 
                    files=("start.raw",))
 
 
-def read_raw_start(text: str, where: str) -> dict:
-    """Node voltages at the first point of an ngspice ASCII raw file."""
+def read_raw_points(text: str, where: str, what: str = "the start state", code: str = "E529") -> list[tuple[float, dict]]:
+    """(time ps, node voltages) of each point of an ngspice ASCII raw file; `what` and `code` name the
+    deck's kind in the error."""
     lines = text.splitlines()
     try:
         count = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+        n_points = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
         at = lines.index("Variables:")
         names = [re.sub(r"^v\((.*)\)$", r"\1", lines[at + 1 + k].split()[1]) for k in range(count)]
-        first = lines.index("Values:") + 1
-        values = [float(lines[first].split()[1])] + [float(lines[first + k].split()[0]) for k in range(1, count)]
+        if names[0] != "time":
+            raise ValueError(f"the first variable is {names[0]}, not time")
+
+        # Read the tokens after Values: each point is its number, then one value per variable
+        tokens = " ".join(lines[lines.index("Values:") + 1:]).split()
+        if n_points < 1 or len(tokens) != n_points * (count + 1):
+            raise ValueError(f"{len(tokens)} values where {n_points} points of {count} variables need "
+                             f"{n_points * (count + 1)}")
+        rows = [[float(v) for v in tokens[k * (count + 1) + 1:(k + 1) * (count + 1)]] for k in range(n_points)]
     except (StopIteration, ValueError, IndexError) as exc:
-        raise TableError(f"E529 the start state of {where} is garbled: {exc}") from exc
-    if not all(np.isfinite(values)):
-        raise TableError(f"E529 the start state of {where} holds a value that is not finite")
-    return dict(zip(names, values))
+        raise TableError(f"{code} {what} of {where} is garbled: {exc}") from exc
+    if not all(np.isfinite(v) for row in rows for v in row):
+        raise TableError(f"{code} {what} of {where} holds a value that is not finite")
+    return [(row[0] * 1e12, dict(zip(names[1:], row[1:]))) for row in rows]
+
+
+def read_raw_start(text: str, where: str) -> dict:
+    """Node voltages at the first point of an ngspice ASCII raw file."""
+    t_ps, state = read_raw_points(text, where)[0]
+    return {"time": t_ps * 1e-12, **state}
 
 
 def nodeset_of(job: run.Job, storage: str, corner: str) -> str:

@@ -3,15 +3,14 @@ from __future__ import annotations
 
 import dataclasses
 import math
-import re
 import threading
 
 import numpy as np
 
 from . import kit, run, search
 from .characterise import (NO_START, T_START_PS, Aid, Point, first_aid, captured_output, clock_arc_deck, deck_template,
-                           port_nodes, pwl_edge, pwl_text, run_clock_arc, side_sources, start_state_deck,
-                           start_state_nodeset, storage_lines)
+                           port_nodes, pwl_edge, pwl_text, read_raw_points, run_clock_arc, side_sources,
+                           start_state_deck, start_state_nodeset, storage_lines)
 from .errors import RunError, TableError
 from .probes import PROBE_MAX_STEP_PS, PROBE_OPTIONS, SETTLED_PCT, ProbeSetup, run_retries, threshold_time
 
@@ -146,34 +145,11 @@ def cycle_deck(ps: ProbeSetup, point: Point, header: kit.Header, start: str | No
                    files=("cycle.raw",))
 
 
-def read_raw_points(text: str, where: str) -> list[tuple[float, dict]]:
-    """(time ps, node voltages) of each point of an ngspice ASCII raw file."""
-    lines = text.splitlines()
-    try:
-        count = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
-        n_points = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
-        at = lines.index("Variables:")
-        names = [re.sub(r"^v\((.*)\)$", r"\1", lines[at + 1 + k].split()[1]) for k in range(count)]
-        if names[0] != "time":
-            raise ValueError(f"the first variable is {names[0]}, not time")
-
-        # Read the tokens after Values: each point is its number, then one value per variable
-        tokens = " ".join(lines[lines.index("Values:") + 1:]).split()
-        if n_points < 1 or len(tokens) != n_points * (count + 1):
-            raise ValueError(f"{len(tokens)} values where {n_points} points of {count} variables need "
-                             f"{n_points * (count + 1)}")
-        rows = [[float(v) for v in tokens[k * (count + 1) + 1:(k + 1) * (count + 1)]] for k in range(n_points)]
-    except (StopIteration, ValueError, IndexError) as exc:
-        raise TableError(f"E531 the clock cycle of {where} is garbled: {exc}") from exc
-    if not all(np.isfinite(v) for row in rows for v in row):
-        raise TableError(f"E531 the clock cycle of {where} holds a value that is not finite")
-    return [(row[0] * 1e12, dict(zip(names[1:], row[1:]))) for row in rows]
-
-
 def cycle_ic(job: run.Job, result: dict, corner: str) -> list[tuple[float, str]]:
     """(time ps, .ic of every net of the cell and of the output) of each state the cycle wrote."""
     states = []
-    for t, state in read_raw_points(result.get("file:cycle.raw", ""), f"deck '{job.deck}' at {corner}"):
+    raw = result.get("file:cycle.raw", "")
+    for t, state in read_raw_points(raw, f"deck '{job.deck}' at {corner}", "the clock cycle", "E531"):
         nets = [(n, v) for n, v in sorted(state.items()) if n.lower().startswith("xdut.") or n.lower() == "out"]
         if not any(n.lower().startswith("xdut.") for n, _ in nets):
             raise TableError(f"E531 the clock cycle of deck '{job.deck}' at {corner} names no net of the cell")

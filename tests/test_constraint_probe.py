@@ -313,7 +313,7 @@ def test_threshold_time_is_where_the_edge_crosses_its_trip_point(flop, pct, risi
 
 RAW = """Title: * start
 No. Variables: 3
-No. Points: 2
+No. Points: 1
 Variables:
 \t0\ttime\ttime
 \t1\tv(clk)\tvoltage

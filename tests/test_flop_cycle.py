@@ -170,7 +170,7 @@ Values:
 
 
 def test_raw_points_read_every_point():
-    points = flop.read_raw_points(RAW, "test")
+    points = characterise.read_raw_points(RAW, "test", "the clock cycle", "E531")
     print("\n" + "\n".join(f"{t:.3f} ps: {state}" for t, state in points))
     assert [t for t, _ in points] == pytest.approx([539.693, 589.693, 639.693], abs=1e-9)
     assert points[0][1] == {"clk": 0.0, "n.xdut.n0#di": pytest.approx(0.6980337156361605),
@@ -190,12 +190,12 @@ def test_garbled_raw_points_fail(garble):
     text = RAW.replace(*garble)
     assert text != RAW
     with pytest.raises(TableError, match="^E531 the clock cycle of test"):
-        print(flop.read_raw_points(text, "test"))
+        print(characterise.read_raw_points(text, "test", "the clock cycle", "E531"))
 
 
 def test_empty_raw_points_fail():
     with pytest.raises(TableError, match="^E531"):
-        flop.read_raw_points("", "test")
+        characterise.read_raw_points("", "test", "the clock cycle", "E531")
 
 
 def cycle_job() -> run.Job:

@@ -221,7 +221,7 @@ def test_failed_wide_pulse_run_is_an_error(flop, monkeypatch):
         pw.wide_clock_to_q(setup_of(flop, True), flop[1], flop[2], start="START")
 
 
-RAW = ("No. Variables: 3\nVariables:\n\t0\ttime\ttime\n\t1\tv(xdut.a)\tvoltage\n\t2\tv(xdut.b)\tvoltage\n"
+RAW = ("No. Variables: 3\nNo. Points: 1\nVariables:\n\t0\ttime\ttime\n\t1\tv(xdut.a)\tvoltage\n\t2\tv(xdut.b)\tvoltage\n"
        "Values:\n 0\t0.0\n\t0.25\n\t0.5\n")
 
 
