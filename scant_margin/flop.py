@@ -15,10 +15,11 @@ from .errors import RunError, TableError
 from .probes import PROBE_MAX_STEP_PS, PROBE_OPTIONS, SETTLED_PCT, ProbeSetup, run_retries, threshold_time
 
 # A flop in clocked use: each probe and relaxed run of an entry continues the clock cycle that the entry's
-# cycle deck runs. A first clock edge stores the old level, the clock rests at its inactive level for
-# exactly CLOCK_REST_PS before the measured edge begins, and the constrained pin, after an edge to its other
-# level, ends its edge to the pre-edge level DATA_REST_PS before the measured edge's 50% point. An operating point
-# is no such state: the flop's floating pmos-stack nets keep what the last clock and data edges left them.
+# cycle deck runs. A first clock edge stores the old level, the clock rests at its inactive level for at
+# least CLOCK_REST_PS before the measured edge begins, and the constrained pin, after an edge to its other
+# level, ends its edge to the pre-edge level DATA_REST_PS before the measured edge's 50% point. Each edge of
+# the cycle begins CYCLE_GAP_PS or more after the one before it ends. An operating point is no such state:
+# the flop's floating pmos-stack nets keep what the last clock and data edges left them.
 CLOCK_REST_PS = 700.0
 DATA_REST_PS = 550.0
 CYCLE_GAP_PS = 100.0  # between the end of one edge of the cycle and the start of the next
@@ -81,10 +82,10 @@ def cycle_waveforms(ps: ProbeSetup, header: kit.Header, sup) -> Cycle:
         data += pwl_edge(header, ps.data_slew_ps, not pre, sup, first_end + CYCLE_GAP_PS)
         other_end = first_end + CYCLE_GAP_PS + len_d
 
-    # Rest the clock for CLOCK_REST_PS, keeping it active longer where the pin's edge needs the room
-    t_measured = max(other_end + CYCLE_GAP_PS + len_c + CLOCK_REST_PS + t50c,
-                     other_end + CYCLE_GAP_PS + len_d + DATA_REST_PS)
-    inactive = pwl_edge(header, ps.clock_slew_ps, not clk_rising, sup, t_measured - t50c - CLOCK_REST_PS - len_c)
+    # Rest the clock for CLOCK_REST_PS, longer where the pin's edge after the clock's needs the room
+    inactive = pwl_edge(header, ps.clock_slew_ps, not clk_rising, sup, other_end + CYCLE_GAP_PS)
+    inactive_end = other_end + CYCLE_GAP_PS + len_c
+    t_measured = max(inactive_end + CLOCK_REST_PS + t50c, inactive_end + CYCLE_GAP_PS + len_d + DATA_REST_PS)
 
     # End the pin's edge to the pre-edge level DATA_REST_PS before the measured edge
     t_rest = t_measured - DATA_REST_PS

@@ -59,27 +59,26 @@ def test_the_driver_waveform_numbers_are_the_seq_headers():
 
 
 # Each row: check, data rising, data slew, clock slew, the start of the clock's first and inactive edge,
-# the start of a setup's edge to the other level, and the measured edge's 50% point T by hand. T is the
-# later of the clock's rule (the end of the pin's edge to the other level, or of the first clock edge,
-# + 100 + the clock edge + 700 + the clock's 50% time) and the pin's rule (that end + 100 + the data edge
-# + 550); the inactive edge ends 700 ps before the measured edge begins.
+# the start of a setup's edge to the other level, and the measured edge's 50% point T by hand. The inactive
+# edge begins 100 ps after the end of the pin's edge to the other level, or of the first clock edge. T is
+# the later of the clock's rule (the inactive edge's end + 700 + the clock's 50% time) and the pin's rule
+# (that end + 100 + the data edge + 550), so the clock rests 700 ps or more before the measured edge begins.
 CYCLES = [
-    # first edge 10..436, other level 536..962, inactive 1062..1488; T = max(2347.55, 2038)
-    ("setup_rising", True, 320.0, 320.0, 10.0, 1062.0, 536.0, 1488.0 + 700.0 + H[320.0]),
-    # first edge 10..36.625, other level 136.625..143.28125, inactive 243.28125..269.90625
+    # first edge 10..436, other level 536..962, inactive 1062..1488; T = max(2347.55, 2564): the pin's rule
+    ("setup_rising", True, 320.0, 320.0, 10.0, 1062.0, 536.0, 1488.0 + 100.0 + 426.0 + 550.0),
+    # first edge 10..36.625, other level 136.625..143.28125, inactive 243.28125..269.90625; T = max(979.88,
+    # 926.56): the clock's rule
     ("setup_rising", False, 5.0, 20.0, 10.0, 243.28125, 136.625, 269.90625 + 700.0 + H[20.0]),
-    # first edge 10..16.65625, other level 116.65625..542.65625; T = max(542.65625 + 100 + 6.65625 + 700 + H,
-    # 542.65625 + 100 + 426 + 550): the pin's rest sets it, and the clock falls 700 ps before the measured edge
-    ("setup_rising", True, 320.0, 5.0, 10.0, 1618.65625 - H[5.0] - 700.0 - 6.65625, 116.65625,
-     542.65625 + 100.0 + 426.0 + 550.0),
-    # first edge 10..436, inactive 536..962; T = max(1821.55, 1512)
-    ("hold_rising", True, 320.0, 320.0, 10.0, 536.0, None, 962.0 + 700.0 + H[320.0]),
-    # first edge 10..36.625, inactive 136.625..163.25; T = max(873.22, 693.28)
+    # first edge 10..16.65625, other level 116.65625..542.65625, inactive 642.65625..649.3125;
+    # T = max(649.3125 + 700 + H, 649.3125 + 100 + 426 + 550): the pin's rule
+    ("setup_rising", True, 320.0, 5.0, 10.0, 642.65625, 116.65625, 649.3125 + 100.0 + 426.0 + 550.0),
+    # first edge 10..436, inactive 536..962; T = max(1821.55, 2038): the pin's rule
+    ("hold_rising", True, 320.0, 320.0, 10.0, 536.0, None, 962.0 + 100.0 + 426.0 + 550.0),
+    # first edge 10..36.625, inactive 136.625..163.25; T = max(873.22, 819.91): the clock's rule
     ("hold_rising", False, 5.0, 20.0, 10.0, 136.625, None, 163.25 + 700.0 + H[20.0]),
-    # first edge 10..16.65625; T = max(16.65625 + 100 + 6.65625 + 700 + H, 16.65625 + 100 + 426 + 550): the
-    # pin's rest sets it, and the clock falls 700 ps before the measured edge
-    ("hold_rising", True, 320.0, 5.0, 10.0, 1092.65625 - H[5.0] - 700.0 - 6.65625, None,
-     16.65625 + 100.0 + 426.0 + 550.0),
+    # first edge 10..16.65625, inactive 116.65625..123.3125; T = max(123.3125 + 700 + H,
+    # 123.3125 + 100 + 426 + 550): the pin's rule
+    ("hold_rising", True, 320.0, 5.0, 10.0, 116.65625, None, 123.3125 + 100.0 + 426.0 + 550.0),
 ]
 
 
@@ -109,7 +108,11 @@ def check_cycle(ps, first_start, inactive_start, other_start, t_measured):
     assert cycle.t_measured == pytest.approx(t_measured, abs=1e-9)
     assert cycle.t_rest == pytest.approx(t_measured - 550.0, abs=1e-9)
     assert cycle.t_last == pytest.approx(t_measured - H[ps.clock_slew_ps] - START_PS, abs=1e-9)
-    assert clock_rest == pytest.approx(700.0, abs=1e-9)
+    # Rest the clock 700 ps, or begin the pin's edge 100 ps after the clock's ends where that needs more
+    data_gap = t_measured - 550.0 - EDGE_PS[ps.data_slew_ps] - (inactive_start + EDGE_PS[ps.clock_slew_ps])
+    print(f"  the pin's edge begins {data_gap:.4f} ps after the clock's inactive edge ends")
+    assert clock_rest >= 700.0 - 1e-9 and data_gap >= 100.0 - 1e-9
+    assert min(clock_rest - 700.0, data_gap - 100.0) == pytest.approx(0.0, abs=1e-9)
     clock, data = expected_cycle(ps, header, sup, first_start, inactive_start, other_start, t_measured)
     np.testing.assert_allclose(np.array(cycle.clock), np.array(clock), rtol=0, atol=1e-9)
     np.testing.assert_allclose(np.array(cycle.data), np.array(data), rtol=0, atol=1e-9)
@@ -127,7 +130,7 @@ def test_cycle_times_match_the_hand_calculation(timing_type, rising, data_slew, 
 
 def test_cycle_of_a_falling_edge_flop_swaps_the_clock_levels():
     # First edge falls 10..36.625, other level 136.625..163.25, inactive rises 263.25..289.875;
-    # T = max(289.875 + 700 + H, 163.25 + 100 + 26.625 + 550)
+    # T = max(289.875 + 700 + H, 289.875 + 100 + 26.625 + 550)
     ps = entry("setup_falling", True, 20.0, 20.0, FALLING_FLOP)
     cycle = check_cycle(ps, 10.0, 263.25, 136.625, 289.875 + 700.0 + H[20.0])
     sup = bare_point().supplies

@@ -156,11 +156,11 @@ for a rising-edge flop; DFFLQNx2's clock has its levels swapped):
 1. From the operating point, with the clock low and the data at the level that leaves the output at its
    old value, a first clock rise starting at 10 ps stores that level.
 2. For a setup check the data moves to its other level 100 ps after that rise ends.
-3. The clock falls at least 100 ps after the data's edge (setup) or the clock's rise (hold) ends, and
-   stays low for 700 ps before the measured rise begins.
-4. The data ends its edge to its pre-edge level 550 ps before the measured rise's 50% point, and begins
-   it at least 100 ps after its previous edge ends. Where this rule needs more room than the clock's,
-   the clock stays high longer.
+3. The clock falls 100 ps after the data's edge (setup) or the clock's rise (hold) ends, and stays low
+   for at least 700 ps before the measured rise begins.
+4. The data begins its edge to its pre-edge level at least 100 ps after the clock's fall ends, and ends
+   it 550 ps before the measured rise's 50% point. Where this rule needs more room than the clock's 700
+   ps, the clock stays low longer (1,073.5 ps at a 320 ps data slew and a 5 ps clock slew).
 5. The measured rise comes with the probe's data edge before it (setup) or after it (hold).
 
 The relaxed run follows the same sequence at the driver's shortest data slew, with the data edge 300 ps
