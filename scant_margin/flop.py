@@ -15,13 +15,12 @@ from .errors import RunError, TableError
 from .probes import PROBE_MAX_STEP_PS, PROBE_OPTIONS, SETTLED_PCT, ProbeSetup, run_retries, threshold_time
 
 # A flop in clocked use: each probe and relaxed run of an entry continues the clock cycle that the entry's
-# cycle deck runs. A first clock edge stores the old level, the clock rests at its inactive level for at
-# least CLOCK_REST_PS before the measured edge begins, and the constrained pin, after an edge to its other
-# level, ends its edge to the pre-edge level DATA_REST_PS before the measured edge's 50% point. Each edge of
-# the cycle begins CYCLE_GAP_PS or more after the one before it ends. An operating point is no such state:
-# the flop's floating pmos-stack nets keep what the last clock and data edges left them.
+# cycle deck runs. A first clock edge stores the old level; while the clock is active the constrained pin
+# moves to its pre-edge level (a setup's pin first to its other level), as data launched by that edge does;
+# the clock then rests at its inactive level for CLOCK_REST_PS before the measured edge begins. Each edge
+# begins CYCLE_GAP_PS after the one before it ends. An operating point is no such state: the flop's
+# floating pmos-stack nets keep what the last clock and data edges left them.
 CLOCK_REST_PS = 700.0
-DATA_REST_PS = 550.0
 CYCLE_GAP_PS = 100.0  # between the end of one edge of the cycle and the start of the next
 # A setup's relaxed run places the data edge this far ahead of the clock, within the same cycle
 RELAXED_SETUP_MARGIN_PS = 300.0
@@ -39,12 +38,12 @@ class Cycle:
     data: list
     t_measured: float
     t_rest: float  # the pin's last edge ends
-    t_last: float  # T_START_PS before the measured edge begins
+    t_last: float  # the last whole step from t_rest at least T_START_PS before the measured edge begins
 
 
 def fingerprint_constants() -> str:
     """The clock cycle's times, for the constraint fingerprint."""
-    return (f"cycle {CLOCK_REST_PS} {DATA_REST_PS} {CYCLE_GAP_PS} {RELAXED_SETUP_MARGIN_PS} {SNAPSHOT_STEP_PS} "
+    return (f"cycle {CLOCK_REST_PS} {CYCLE_GAP_PS} {RELAXED_SETUP_MARGIN_PS} {SNAPSHOT_STEP_PS} "
             f"{T_START_PS}")
 
 
@@ -82,16 +81,18 @@ def cycle_waveforms(ps: ProbeSetup, header: kit.Header, sup) -> Cycle:
         data += pwl_edge(header, ps.data_slew_ps, not pre, sup, first_end + CYCLE_GAP_PS)
         other_end = first_end + CYCLE_GAP_PS + len_d
 
-    # Rest the clock for CLOCK_REST_PS, longer where the pin's edge after the clock's needs the room
-    inactive = pwl_edge(header, ps.clock_slew_ps, not clk_rising, sup, other_end + CYCLE_GAP_PS)
-    inactive_end = other_end + CYCLE_GAP_PS + len_c
-    t_measured = max(inactive_end + CLOCK_REST_PS + t50c, inactive_end + CYCLE_GAP_PS + len_d + DATA_REST_PS)
+    # Move the pin to its pre-edge level while the clock is active
+    data += pwl_edge(header, ps.data_slew_ps, bool(pre), sup, other_end + CYCLE_GAP_PS)
+    t_rest = other_end + CYCLE_GAP_PS + len_d
 
-    # End the pin's edge to the pre-edge level DATA_REST_PS before the measured edge
-    t_rest = t_measured - DATA_REST_PS
-    data += pwl_edge(header, ps.data_slew_ps, bool(pre), sup, t_rest - len_d)
+    # Rest the clock for CLOCK_REST_PS before the measured edge
+    inactive = pwl_edge(header, ps.clock_slew_ps, not clk_rising, sup, t_rest + CYCLE_GAP_PS)
+    t_measured = t_rest + CYCLE_GAP_PS + len_c + CLOCK_REST_PS + t50c
+
+    # Write states at whole steps from the pin's rest: ngspice adds a point past a part step
+    steps = math.floor((t_measured - t50c - T_START_PS - _written(t_rest)) / SNAPSHOT_STEP_PS + 1e-9)
     return Cycle([(0.0, clock[0][1])] + clock + inactive, data, t_measured, t_rest,
-                 t_measured - t50c - T_START_PS)
+                 _written(t_rest) + steps * SNAPSHOT_STEP_PS)
 
 
 def _cycle_storage(ps: ProbeSetup, sup) -> str:

@@ -29,13 +29,12 @@ FINAL_PS = 500.0  # the output's final value is read this long after the last in
 LOCATE_HALF_PS = 64.0
 LOCATE_STEPS_PS = (8.0, 1.0, SWEEP_STEP_PS)
 
-# A flop in clocked use: a first clock edge stores the old level, the clock rests at its inactive level
-# for at least CLOCK_REST_PS before the measured edge begins, and the constrained pin, after an edge to its
-# other level, ends its edge to the pre-edge level DATA_REST_PS before the measured edge's 50% point; each
-# edge begins CYCLE_GAP_PS or more after the one before it ends. The test writes these figures itself, so a
-# change of the product's cycle shows as a disagreement.
+# A flop in clocked use: a first clock edge stores the old level; while the clock is active the
+# constrained pin moves to its pre-edge level (a setup's pin first to its other level); the clock then
+# rests at its inactive level for CLOCK_REST_PS before the measured edge begins. Each edge begins
+# CYCLE_GAP_PS after the one before it ends. The test writes these figures itself, so a change of the
+# product's cycle shows as a disagreement.
 CLOCK_REST_PS = 700.0
-DATA_REST_PS = 550.0
 CYCLE_GAP_PS = 100.0  # between the end of one edge of the cycle and the start of the next
 RELAXED_SETUP_PS = 300.0  # a setup's relaxed run places the data edge this far ahead of the clock
 
@@ -227,14 +226,13 @@ def cycle_waves(flop: Flop, entry: Entry, margin_ps: float | None, data_level: f
         data.append(placed(flop, entry.data_slew_ps, not entry.pre, previous_end + CYCLE_GAP_PS))
         previous_end += CYCLE_GAP_PS + data_length
 
-    # Rest the clock at its inactive level for CLOCK_REST_PS, longer where the pin's edge after it needs the room
-    clock.append(placed(flop, entry.clock_slew_ps, not clock_rises, previous_end + CYCLE_GAP_PS))
-    previous_end += CYCLE_GAP_PS + clock_length
-    measured = max(previous_end + CLOCK_REST_PS + to_clock_threshold,
-                   previous_end + CYCLE_GAP_PS + data_length + DATA_REST_PS)
+    # Move the pin to its pre-edge level while the clock is active
+    data.append(placed(flop, entry.data_slew_ps, bool(entry.pre), previous_end + CYCLE_GAP_PS))
+    previous_end += CYCLE_GAP_PS + data_length
 
-    # End the pin's edge to the pre-edge level before the measured clock edge
-    data.append(placed(flop, entry.data_slew_ps, bool(entry.pre), measured - DATA_REST_PS - data_length))
+    # Rest the clock at its inactive level for CLOCK_REST_PS before the measured edge
+    clock.append(placed(flop, entry.clock_slew_ps, not clock_rises, previous_end + CYCLE_GAP_PS))
+    measured = previous_end + CYCLE_GAP_PS + clock_length + CLOCK_REST_PS + to_clock_threshold
     clock.append(placed(flop, entry.clock_slew_ps, clock_rises, measured - to_clock_threshold))
 
     # Place the probe's data edge by its threshold

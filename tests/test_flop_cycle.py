@@ -59,27 +59,29 @@ def test_the_driver_waveform_numbers_are_the_seq_headers():
 
 
 # Each row: check, data rising, data slew, clock slew, the start of the clock's first and inactive edge,
-# the start of a setup's edge to the other level, and the measured edge's 50% point T by hand. The inactive
-# edge begins 100 ps after the end of the pin's edge to the other level, or of the first clock edge. T is
-# the later of the clock's rule (the inactive edge's end + 700 + the clock's 50% time) and the pin's rule
-# (that end + 100 + the data edge + 550), so the clock rests 700 ps or more before the measured edge begins.
+# the start of a setup's edge to the other level, and the measured edge's 50% point T by hand. Each edge
+# begins 100 ps after the one before it ends: the first clock edge, a setup's pin to its other level, the
+# pin to its pre-edge level, the clock's inactive edge; T is that edge's end + 700 + the clock's 50% time.
 CYCLES = [
-    # first edge 10..436, other level 536..962, inactive 1062..1488; T = max(2347.55, 2564): the pin's rule
-    ("setup_rising", True, 320.0, 320.0, 10.0, 1062.0, 536.0, 1488.0 + 100.0 + 426.0 + 550.0),
-    # first edge 10..36.625, other level 136.625..143.28125, inactive 243.28125..269.90625; T = max(979.88,
-    # 926.56): the clock's rule
-    ("setup_rising", False, 5.0, 20.0, 10.0, 243.28125, 136.625, 269.90625 + 700.0 + H[20.0]),
-    # first edge 10..16.65625, other level 116.65625..542.65625, inactive 642.65625..649.3125;
-    # T = max(649.3125 + 700 + H, 649.3125 + 100 + 426 + 550): the pin's rule
-    ("setup_rising", True, 320.0, 5.0, 10.0, 642.65625, 116.65625, 649.3125 + 100.0 + 426.0 + 550.0),
-    # first edge 10..436, inactive 536..962; T = max(1821.55, 2038): the pin's rule
-    ("hold_rising", True, 320.0, 320.0, 10.0, 536.0, None, 962.0 + 100.0 + 426.0 + 550.0),
-    # first edge 10..36.625, inactive 136.625..163.25; T = max(873.22, 819.91): the clock's rule
-    ("hold_rising", False, 5.0, 20.0, 10.0, 136.625, None, 163.25 + 700.0 + H[20.0]),
-    # first edge 10..16.65625, inactive 116.65625..123.3125; T = max(123.3125 + 700 + H,
-    # 123.3125 + 100 + 426 + 550): the pin's rule
-    ("hold_rising", True, 320.0, 5.0, 10.0, 116.65625, None, 123.3125 + 100.0 + 426.0 + 550.0),
+    # first edge 10..436, other level 536..962, pre-edge level 1062..1488, inactive 1588..2014
+    ("setup_rising", True, 320.0, 320.0, 10.0, 1588.0, 536.0, 2014.0 + 700.0 + H[320.0]),
+    # first edge 10..36.625, other level 136.625..143.28125, pre-edge level 243.28125..249.9375,
+    # inactive 349.9375..376.5625
+    ("setup_rising", False, 5.0, 20.0, 10.0, 349.9375, 136.625, 376.5625 + 700.0 + H[20.0]),
+    # first edge 10..16.65625, other level 116.65625..542.65625, pre-edge level 642.65625..1068.65625,
+    # inactive 1168.65625..1175.3125
+    ("setup_rising", True, 320.0, 5.0, 10.0, 1168.65625, 116.65625, 1175.3125 + 700.0 + H[5.0]),
+    # first edge 10..436, pre-edge level 536..962, inactive 1062..1488
+    ("hold_rising", True, 320.0, 320.0, 10.0, 1062.0, None, 1488.0 + 700.0 + H[320.0]),
+    # first edge 10..36.625, pre-edge level 136.625..143.28125, inactive 243.28125..269.90625
+    ("hold_rising", False, 5.0, 20.0, 10.0, 243.28125, None, 269.90625 + 700.0 + H[20.0]),
+    # first edge 10..16.65625, pre-edge level 116.65625..542.65625, inactive 642.65625..649.3125
+    ("hold_rising", True, 320.0, 5.0, 10.0, 642.65625, None, 649.3125 + 700.0 + H[5.0]),
 ]
+
+
+# The span from the pin's rest to the cycle's last state, by clock slew
+LAST_STEPS_PS = {320.0: 1200.0, 20.0: 800.0, 5.0: 750.0}
 
 
 def expected_cycle(ps, header, sup, first_start, inactive_start, other_start, t_measured):
@@ -94,7 +96,7 @@ def expected_cycle(ps, header, sup, first_start, inactive_start, other_start, t_
     if other_start is not None:
         data += characterise.pwl_edge(header, ps.data_slew_ps, not pre, sup, other_start)
     data += characterise.pwl_edge(header, ps.data_slew_ps, bool(pre), sup,
-                                  t_measured - 550.0 - EDGE_PS[ps.data_slew_ps])
+                                  inactive_start - 100.0 - EDGE_PS[ps.data_slew_ps])
     return clock, data
 
 
@@ -106,13 +108,10 @@ def check_cycle(ps, first_start, inactive_start, other_start, t_measured):
           f"clock {ps.clock_slew_ps:g} ps: T {cycle.t_measured:.4f} ps (by hand {t_measured:.4f}), clock at rest "
           f"{clock_rest:.4f} ps before the measured edge begins")
     assert cycle.t_measured == pytest.approx(t_measured, abs=1e-9)
-    assert cycle.t_rest == pytest.approx(t_measured - 550.0, abs=1e-9)
-    assert cycle.t_last == pytest.approx(t_measured - H[ps.clock_slew_ps] - START_PS, abs=1e-9)
-    # Rest the clock 700 ps, or begin the pin's edge 100 ps after the clock's ends where that needs more
-    data_gap = t_measured - 550.0 - EDGE_PS[ps.data_slew_ps] - (inactive_start + EDGE_PS[ps.clock_slew_ps])
-    print(f"  the pin's edge begins {data_gap:.4f} ps after the clock's inactive edge ends")
-    assert clock_rest >= 700.0 - 1e-9 and data_gap >= 100.0 - 1e-9
-    assert min(clock_rest - 700.0, data_gap - 100.0) == pytest.approx(0.0, abs=1e-9)
+    assert cycle.t_rest == pytest.approx(inactive_start - 100.0, abs=1e-9)
+    # The last state: whole 50 ps steps from the pin's rest within 790 ps + the clock edge (1216, 816.625, 796.656)
+    assert cycle.t_last == pytest.approx(cycle.t_rest + LAST_STEPS_PS[ps.clock_slew_ps], abs=0.005)
+    assert clock_rest == pytest.approx(700.0, abs=1e-9)
     clock, data = expected_cycle(ps, header, sup, first_start, inactive_start, other_start, t_measured)
     np.testing.assert_allclose(np.array(cycle.clock), np.array(clock), rtol=0, atol=1e-9)
     np.testing.assert_allclose(np.array(cycle.data), np.array(data), rtol=0, atol=1e-9)
@@ -129,10 +128,10 @@ def test_cycle_times_match_the_hand_calculation(timing_type, rising, data_slew, 
 
 
 def test_cycle_of_a_falling_edge_flop_swaps_the_clock_levels():
-    # First edge falls 10..36.625, other level 136.625..163.25, inactive rises 263.25..289.875;
-    # T = max(289.875 + 700 + H, 289.875 + 100 + 26.625 + 550)
+    # First edge falls 10..36.625, other level 136.625..163.25, pre-edge level 263.25..289.875, inactive
+    # rises 389.875..416.5
     ps = entry("setup_falling", True, 20.0, 20.0, FALLING_FLOP)
-    cycle = check_cycle(ps, 10.0, 263.25, 136.625, 289.875 + 700.0 + H[20.0])
+    cycle = check_cycle(ps, 10.0, 389.875, 136.625, 416.5 + 700.0 + H[20.0])
     sup = bare_point().supplies
     assert cycle.clock[0][1] == sup.vdd and cycle.clock[-1][1] == sup.vdd
     assert min(v for _, v in cycle.clock) == sup.vss
@@ -318,12 +317,13 @@ def state_time(ps, margin_ps, states) -> float:
     return taken[0]
 
 
-# A setup margin of 250 ps puts the data edge 10 ps past a state 130.454 ps after the pin's rest
+# A setup margin of 250 ps at 320 ps slews begins the data edge 976 ps after the pin's rest (100 + 426 + 700
+# less 250), so the latest state at least 10 ps before it lies 950 ps after the pin's rest
 ORDERS = [pytest.param(False, id="in-time-order"), pytest.param(True, id="latest-first")]
 
 
 @pytest.mark.parametrize("reverse", ORDERS)
-@pytest.mark.parametrize("offset_ps, taken_ps", [(0.0, 100.0), (25.0, 125.0)])
+@pytest.mark.parametrize("offset_ps, taken_ps", [(0.0, 950.0), (25.0, 925.0)])
 def test_probe_continues_from_the_latest_state_before_its_first_edge(reverse, offset_ps, taken_ps):
     ps = entry("setup_rising", True, 320.0, 320.0)
     cycle = flop.cycle_waveforms(ps, kit.read_header("SEQ"), bare_point().supplies)
@@ -340,7 +340,7 @@ def test_probe_deck_counts_its_waveforms_from_the_state_it_takes():
     ps, header, sup = entry("setup_rising", True, 320.0, 320.0), kit.read_header("SEQ"), bare_point().supplies
     cycle = flop.cycle_waveforms(ps, header, sup)
     states = snapshots(cycle)
-    t0 = cycle.t_rest + 100.0
+    t0 = cycle.t_rest + 950.0
     text = flop.probe_deck(ps, bare_point(), header, 250.0, 50.0, 20.0, start=states).text
     clock = characterise.pwl_edge(header, 320.0, True, sup, cycle.t_measured - H[320.0] - t0)
     data = characterise.pwl_edge(header, 320.0, True, sup, cycle.t_measured - 250.0 - H[320.0] - t0)
@@ -353,11 +353,12 @@ def test_probe_deck_counts_its_waveforms_from_the_state_it_takes():
 @pytest.mark.parametrize("timing_type, sign", [("setup_rising", 1.0), ("hold_rising", -1.0)])
 @pytest.mark.parametrize("data_slew", [5.0, 320.0])
 def test_a_data_edge_before_the_pins_rest_fails(timing_type, sign, data_slew):
-    # Start the data edge 10 ps after the pin's rest, at the first state: a margin of 540 ps less its 50% time
+    # Start the data edge 10 ps after the pin's rest, at the first state: the clock's edge begins 100 + 26.625
+    # + 700 ps after the pin's rest, so the margin is 816.625 ps plus the clock's 50% time less the data's
     ps = entry(timing_type, True, data_slew, 20.0)
     cycle = flop.cycle_waveforms(ps, kit.read_header("SEQ"), bare_point().supplies)
     states = snapshots(cycle)
-    margin = sign * (550.0 - START_PS - H[data_slew])
+    margin = sign * (816.625 + H[20.0] - H[data_slew])
     print(f"\n{timing_type}, data slew {data_slew:g} ps: margin {margin:.4f} ps at the pin's rest")
     assert state_time(ps, margin, states) == pytest.approx(cycle.t_rest, abs=1e-9)
     with pytest.raises(TableError, match=f"^E532 {FLOP} {timing_type} at dv0_vw700: a data edge"):
@@ -368,7 +369,9 @@ def test_a_data_edge_before_the_pins_rest_fails(timing_type, sign, data_slew):
 def test_a_probe_without_a_state_before_its_first_edge_fails(margin):
     ps = entry("hold_rising", True, 20.0, 20.0)
     cycle = flop.cycle_waveforms(ps, kit.read_header("SEQ"), bare_point().supplies)
-    for states in ([], [(cycle.t_last + 1.0, ".ic v(xdut.n_late)=0")]):
+    # A state 1 ps later than 10 ps before the clock's edge begins, the probe's first edge
+    late = cycle.t_measured - H[20.0] - START_PS + 1.0
+    for states in ([], [(late, ".ic v(xdut.n_late)=0")]):
         with pytest.raises(TableError, match="^E532"):
             state_time(ps, margin, states)
 

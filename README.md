@@ -156,12 +156,13 @@ for a rising-edge flop; DFFLQNx2's clock has its levels swapped):
 1. From the operating point, with the clock low and the data at the level that leaves the output at its
    old value, a first clock rise starting at 10 ps stores that level.
 2. For a setup check the data moves to its other level 100 ps after that rise ends.
-3. The clock falls 100 ps after the data's edge (setup) or the clock's rise (hold) ends, and stays low
-   for at least 700 ps before the measured rise begins.
-4. The data begins its edge to its pre-edge level at least 100 ps after the clock's fall ends, and ends
-   it 550 ps before the measured rise's 50% point. Where this rule needs more room than the clock's 700
-   ps, the clock stays low longer (1,073.5 ps at a 320 ps data slew and a 5 ps clock slew).
+3. While the clock is high the data moves to its pre-edge level, 100 ps after its edge to the other level
+   (setup) or the clock's rise (hold) ends, as data launched by that rise does.
+4. The clock falls 100 ps after that data edge ends and stays low for 700 ps before the measured rise
+   begins.
 5. The measured rise comes with the probe's data edge before it (setup) or after it (hold).
+
+No data edge of the cycle is under way while the clock moves.
 
 The relaxed run follows the same sequence at the driver's shortest data slew, with the data edge 300 ps
 before the clock for a setup check and no data edge for a hold check. The flop's floating pmos-stack
@@ -170,12 +171,6 @@ writes every net every 50 ps from the data's rest on, and each probe continues f
 states at least 10 ps before its first edge. The other inputs of SDFHx1 stay at the levels of the
 check's `when` state throughout. A setup or hold search stays within the margins whose data edge begins
 after the cycle's first state.
-
-After 700 ps of clock at rest the net between DFFHQNx1's series pmos devices M17 and M16 sits above Vdd
-at some grid points and near Vss at others, so the flop's `setup_rising` `fall_constraint` at 320 ps data
-and clock slews steps between neighbouring grid points of the 500 and 550 mV windows. The fit over nine
-points cannot follow such a step, and the held-out gate leaves the flop out of the libraries where it
-misses (`signoff/pending`).
 
 A flop's minimum pulse width is the narrowest clock pulse, measured between the trip points of its two
 edges, at which the flop still captures the new value with clock-to-Q pushed out by at most 10% over a
