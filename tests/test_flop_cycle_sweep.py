@@ -147,11 +147,8 @@ def test_the_bound_is_two_ps(swept, library, expected):
 # ---------------------------------------------------------------- the sweep against the library
 
 
-# The listed misses: (corner, entry index) -> (what reading the library raises, the reason)
-HELD_OUT_MISS = (ValueError, "listed miss: the held-out gate left DFFHQNx1 out of the dv37p5_vw550 library (its "
-                             "setup_rising fall_constraint at data slew 320 ps and clock slew 320 ps lay +3.838 ps "
-                             "from the direct search, bound 1.6454 ps), so the sample holds no figure to compare")
-MISSES = {("dv37p5_vw550", 0): HELD_OUT_MISS, ("dv37p5_vw550", 1): HELD_OUT_MISS}
+# The listed misses: (corner, entry index) -> (what reading the library raises, the reason); none now
+MISSES: dict = {}
 
 
 def cases():

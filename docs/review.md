@@ -41,7 +41,7 @@ with the issue that builds it. A test named here was run in the run named with i
 |---|---|---|
 | R20 | a path gate and an early-derate fault that could never fail | The table judge is apart from the writer: `scant-margin derate-judge --sdc FILE --corner CORNER` judges a written SDC and exits non-zero on any miss, leaving nothing out (`scant_margin/derate_judge.py`; `tests/test_derate_judge.py`: the SDC as written passes and with its late line moved 6% below fails, −6.00% at INVx1 on dv12p5_vw600); the derates step calls it and turns a miss into a left-out line that `signoff/pending` must name (E962). The path judge and the fault come with issue 21. |
 | R21 | a corner without a design's cell listed its path gate by name | The rows of `signoff/pending` name the model that misses, never a gate, and `scant-margin pending-check` fails CI on a row that covers an accuracy gate (`tests/test_pending.py`). A grid point that `time-design` cannot time names the cell's own row (`ci:liberty:CELL/CORNER/present`), and one it cannot derate-time names the missing lines' rows (`scant-margin:derate:...`), and the guardband report carries those rows as its reasons (`tests/test_correlate.py`, `tests/test_guardband.py`). The path reruns come with issue 21. |
-| R22 | no derate brings DFFHQNx1's checks within 2 ps | A check line's factor, at most 2.0, minimises the largest error in ps and is left out past 2 ps (`derate.check_factor`, `tests/test_derate.py`: the case of R22, −0.84 ps fresh against −9.82 ps aged, misses by more than 8 ps). In the derates step of `make` at commit 75efaca (eight cores, 2026-12-22) DFFHQNx1's check lines are left out at twelve points of 25 mV and above (23 lines, worst 8.62 ps) and stand at every dv0 and dv12p5 point that holds the flop; derate-timing counts delay lines only (issue 20). |
+| R22 | no derate brings DFFHQNx1's checks within 2 ps | A check line's factor, at most 2.0, minimises the largest error in ps and is left out past 2 ps (`derate.check_factor`, `tests/test_derate.py`: the case of R22, −0.84 ps fresh against −9.82 ps aged, misses by more than 8 ps). In the derates step of `make` at commit 02f2a4a (eight cores, 2026-12-22) DFFHQNx1's check lines are left out at all fifteen points of 25 mV and above (26 lines, worst 8.62 ps) and stand at every dv0 and dv12p5 point; derate-timing counts delay lines only (issue 20). |
 | R23 | ICGx1's `(!ENA * !SE)` groups cannot be measured with the enables settled low | GCLK's `combinational_fall` in that state starts from IQ latched high with CLK high and ENA and SE low (`.ic` on the latch's nets), and is measured at the CLK fall. Its low `min_pulse_width` is the narrowest CLK-low phase after which GCLK falls below 10% of the window and stays there through the next 500 ps of CLK high, judged from GCLK's waveform from its lowest point on, and IQ ends within 10% of the window from Vss. The pulse follows a CLK rise that latched IQ high with ENA or SE alone high (the wider of the two), ENA and SE falling 250 ps after that rise and CLK falling 250 ps after them (`scant_margin/clock_gate.py`, `decks/clock_gate_arc.sp`, `decks/clock_gate_pulse.sp`). `tests/test_clock_gate_sweep.py` (commit 1d9c224) at dv0_vw700, 5 ps clock slew: the deck's GCLK starts at 0.700 V and falls 13.24 ps after CLK at 0.72 fF (shipped 12.61 ps), shown and not gated. The same test at commit 178456d gives the low pulse width as 19.64 ps after ENA's history (shipped 20.14 ps), and at dv50_vw500 the searched width (66.14 ps) keeps GCLK low and IQ settled through a 5 ns high phase after either history. Signoff's release run of commit 63f9a14 had found that pulse about 2 ps short at eight aged or drooped points, when the probe set IQ by `.ic` with CLK high and watched no more than GCLK. Its release run of commit 178456d passes all 4,861 arcs items, these included (reports/accuracy.md). |
 | R24 | CI's fixed entry list missed the worst derated entry | `make` judges each table on the fixed list of section 8 plus its entries of least and greatest aged-over-fresh ratio in the written tables (`derate_judge.listed_entries`; `tests/test_derate_judge.py`, both orders); `make release` judges every entry of the stated range (`--entries all`). |
 
@@ -51,7 +51,7 @@ with the issue that builds it. A test named here was run in the run named with i
 |---|---|---|
 | R25 | the aid rule judged SDFHx1 only after the derates and paths were built on the clocked tables | The aid study ran first, on every clocked kind, SDFHx1 on D, SE and SI among them (`scant-margin aid-study` at commit ef8f40b, 62 entries at dv50_vw500, 3 min 34 s on eight cores; `config/aid_moves.toml` and the section "Convergence aids" of reports/accuracy.md). Before the mend, DFFHQNx1's setup `fall_constraint` at 320 ps data and 5 ps clock slew was 151.27 ps at rshunt 1e11 and 135.02 ps at 1e14 (a script outside the repository at commit b92c3d5). The mend, node 0 of every stored-state deck at Vss and an aid ladder that starts at rshunt 1e14, landed before any derate or path step: at the first rung the largest move against an aid a hundred times weaker is 0.147 ps for the flops, 0.074 ps for the latches, 0.081 ps for the clock gate and 0.152 ps for the scan flop. `tests/test_aids.py` (run on the tree of commit ef8f40b) searches one entry of each kind under the first rung and under the weaker aid (DFFHQNx1 135.044 against 134.993 ps). SDFHx1's D and SE entries there find no operating point at rshunt 1e14 and stay listed (`scant-margin:aids:SDFHx1_ASAP7_75t_R`). The mend moved DFFHQNx1's CI tables at dv50_vw500 by up to 24.3 ps (setup `fall_constraint`, median 12.8 ps) and its clock-to-Q by up to 2.4% (`make libs` on the working tree that became commit ef8f40b, in a copy beside the project, against `make` on commit b92c3d5, both on this machine). |
 | R26 | the classes that only `design/` holds are never path-judged | not built yet: the derate step (issue 19) and `design/`'s correlation after SDFHx1's release. |
-| R27 | the 550 mV window in the fit set | The fit set is unchanged (`config/grid.toml`). With the flops' probes in clocked use CI's DFFHQNx1 misses its bound at dv50_vw550 again (+3.632 ps, setup_rising fall_constraint at 320 ps data and clock slews, `make` at commit 75efaca) and is listed; the release build's latch pairs in that window are measured again by the next release. |
+| R27 | the 550 mV window in the fit set | The fit set is unchanged (`config/grid.toml`). In `make` at commit 02f2a4a (eight cores, 2026-12-22) the held-out gate keeps DFFHQNx1 at every held-out point, dv12p5_vw550 to dv50_vw550 included (`build/check_constraints/results.csv`: 320 entries written, no cell left out); the release build's latch pairs in that window are measured again by the next release. |
 | R28 | a release that judges every check entry costs two hours | not built yet: the derate judge (issue 19). |
 | R29 | the retry ladder changed the aid per run while the fingerprint hashed the first rung only | Every rung is an `Aid` of one ladder (`characterise.AID_LADDER`, `STEP_AID`), named in each deck (`* convergence aid:`), hashed into the constraint fingerprint (`probes.add_tools`) and recorded per searched entry (`aids` beside `slopes` in each cell result). The study measures every rung (`characterise.rungs()`); `check-constraints` and the `libraries` step judge a cell at 2 ps less the largest move of its kind at the rungs its fit-point tables and direct searches took, and stop with an error where a rung was not measured, a table records no aid, or the study was made under another fingerprint (`tests/test_aids.py`: a row 0.0001 ps past its bound fails and one at it passes, E561, E805 to E809). In that build DFFHQNx1 ran at rshunt 1e14 throughout but for half its dv50_vw600 entries, whose start state took rshunt 1e13, so its bound is 2 − 0.409 = 1.591 ps. |
 | R30 | ICGx1's holds sit where the gate's latch nearly flips | not built yet: issue 28 (the stored-net rule of the clock gate's holds). |
@@ -71,5 +71,5 @@ Cases found by reading the plan; each is entered here in the project's words wit
 
 | # | finding, in short | shown by |
 |---|---|---|
-| I33 | flop setup and hold probes started from an operating point | Probes continue a clock cycle (README). `tests/test_flop_cycle_sweep.py`: sweeps lie 13.00 ps from dv50_vw500's old sample (tree of d3218a2), 0.10 ps from the renewed one (tree of 75efaca with these samples). Five held-out points lose DFFHQNx1 (`signoff/pending`). |
+| I33 | flop setup and hold probes started from an operating point | Probes continue a clock cycle (README). `tests/test_flop_cycle_sweep.py`: sweeps lie 13.00 ps from dv50_vw500's old sample (tree of d3218a2) and 0.03 to 0.94 ps from the samples of `make` at commit 02f2a4a, where the flop stores the kept level at each figure; no held-out point loses DFFHQNx1. |
 | I34 | the path bound already fails where measured | `signoff/pending`, row `scant-margin:build:correlation`: OpenSTA's gate stages run slower than ngspice's; the path reruns of design_ci are not built. |
