@@ -8,6 +8,14 @@ entry (probes, relaxed runs and start states). "2 cores" is `taskset -c 0,1`; th
 
 ## CI on 2 cores
 
+Run: `.ci/run` on a clean clone of commit 70b3831 with an empty HOME, `taskset -c 0,1`, 2026-12-22, while
+two test runs used cores 2 to 7 for about 4 minutes: 38 min 52 s in all (2,332 s by the script's own clock),
+exit 0, last line of signoff `SIGNOFF PASS ci: 7 passed; not applicable: spec, goals`. DFFHQNx1 is in every
+held-out library. The tests took 5 min 48 s (1,438 passed, 3 listed misses). DFFHQNx1's tables at the nine
+fit points took 100.4, 120.2, 116.2, 108.3, 122.6, 147.2, 136.4, 143.5 and 107.2 s (1,102 s). Each data
+edge of the clock cycle now comes before the clock's fall, and the measured edge's 50% point lies 932 ps
+(5 ps slews) to 2,874 ps (320 ps slews) into the cycle. Signoff's logic, arcs and faults took 25, 92 and 33 s.
+
 Run: `.ci/run` on a clean clone of commit 4d834c4 with an empty HOME, `taskset -c 0,1`, 2026-12-22, with
 the machine otherwise idle but for a run of one test file on two other cores for a few seconds: 29 min 45 s
 in all (1,786 s by the script's own clock), exit 0, last line of signoff `SIGNOFF OPEN ci (not signed off):
