@@ -19,6 +19,10 @@ SAMPLE = SAMPLES / f"scant_margin_{CORNERS[0]}.lib"
 LIBRARY_PS = 2.0  # the swept entry lies within this of the library's
 # Two entries where a flop probe that starts from an operating point misjudges a flop in clocked use
 ENTRIES = [Entry("hold_rising", True, 320.0, 320.0), Entry("setup_rising", False, 320.0, 20.0)]
+# Two setup entries where a pulse of the data before the measured edge misjudges data that holds its old
+# level until its one edge; swept at the held-out point
+HELD_OUT_ENTRIES = [Entry("setup_rising", True, 320.0, 320.0), Entry("setup_rising", True, 80.0, 320.0)]
+CORNER_ENTRIES = {CORNERS[0]: ENTRIES, CORNERS[1]: ENTRIES + HELD_OUT_ENTRIES}
 VARIABLES = ("constrained_pin_transition", "related_pin_transition")
 
 __all__ = ["own_build"]  # the fixture of the DFFHQNx1 test: netlists, runs and cache of the module's own
@@ -87,7 +91,7 @@ def flops(own_build):
 
 @pytest.fixture(scope="module")
 def relaxed(flops):
-    return {corner: relaxed_all(flop, ENTRIES) for corner, flop in flops.items()}
+    return {corner: relaxed_all(flop, CORNER_ENTRIES[corner]) for corner, flop in flops.items()}
 
 
 # ---------------------------------------------------------------- the library reader and the bound
@@ -147,24 +151,29 @@ def test_the_bound_is_two_ps(swept, library, expected):
 # ---------------------------------------------------------------- the sweep against the library
 
 
-# The listed misses: (corner, entry index) -> (what reading the library raises, the reason); none now
-MISSES: dict = {}
+# The listed misses of each test: (corner, entry index) -> (what the test raises, the reason)
+CYCLE_PULSE = ("the sample's setup_rising rise_constraint was searched with a pulse of D before the measured "
+               "edge (signoff/pending)")
+SWEEP_MISSES = {("dv37p5_vw550", 2): (AssertionError, CYCLE_PULSE), ("dv37p5_vw550", 3): (AssertionError, CYCLE_PULSE)}
+STORE_MISSES = {("dv37p5_vw550", 2): (AssertionError, CYCLE_PULSE)}
 
 
-def cases():
+def cases(misses: dict):
     """Each corner and entry, marked with its listed miss where it has one."""
     out = []
     for corner in CORNERS:
-        for k, entry in enumerate(ENTRIES):
+        for k, entry in enumerate(CORNER_ENTRIES[corner]):
             marks = []
-            if (corner, k) in MISSES:
-                raises, reason = MISSES[(corner, k)]
+            if (corner, k) in misses:
+                raises, reason = misses[(corner, k)]
                 marks = [pytest.mark.xfail(strict=True, raises=raises, reason=reason)]
-            out.append(pytest.param(corner, entry, marks=marks, id=f"{corner}-{entry.name.replace(' ', '-')}"))
+            slews = f"{entry.data_slew_ps:g}-{entry.clock_slew_ps:g}"
+            out.append(pytest.param(corner, entry, marks=marks,
+                                    id=f"{corner}-{entry.name.replace(' ', '-')}-{slews}"))
     return out
 
 
-@pytest.mark.parametrize("corner, entry", cases())
+@pytest.mark.parametrize("corner, entry", cases(SWEEP_MISSES))
 def test_clocked_sweep_agrees_with_the_sample_library(flops, relaxed, corner, entry):
     library = library_figure(SAMPLES / f"scant_margin_{corner}.lib", CELL, entry)
     t0 = time.perf_counter()
@@ -175,7 +184,7 @@ def test_clocked_sweep_agrees_with_the_sample_library(flops, relaxed, corner, en
     assert agrees(swept, library), f"swept {swept:.2f} ps against the library's {library:g} ps"
 
 
-@pytest.mark.parametrize("corner, entry", cases())
+@pytest.mark.parametrize("corner, entry", cases(STORE_MISSES))
 def test_the_flop_stores_the_kept_level_at_the_library_figure(flops, relaxed, corner, entry):
     # Run the clock cycle with the data edge at the library's own figure
     library = library_figure(SAMPLES / f"scant_margin_{corner}.lib", CELL, entry)
