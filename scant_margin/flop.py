@@ -15,17 +15,18 @@ from .errors import RunError, TableError
 from .probes import PROBE_MAX_STEP_PS, PROBE_OPTIONS, SETTLED_PCT, ProbeSetup, run_retries, threshold_time
 
 # A flop in clocked use: each probe and relaxed run of an entry continues the clock cycle that the entry's
-# cycle deck runs. A first clock edge stores the old level; while the clock is active the constrained pin
-# moves to its pre-edge level (a setup's pin first to its other level), as data launched by that edge does;
-# the clock then rests at its inactive level for CLOCK_REST_PS before the measured edge begins. Each edge
-# begins CYCLE_GAP_PS after the one before it ends. An operating point is no such state: the flop's
-# floating pmos-stack nets keep what the last clock and data edges left them.
+# cycle deck runs. A first clock edge stores the old level; for a hold check the constrained pin moves to
+# its pre-edge level while the clock is active, as data launched by that edge does, and for a setup check
+# it keeps the stored level until the probe's own edge; the clock then rests at its inactive level for
+# CLOCK_REST_PS before the measured edge begins. Each edge begins CYCLE_GAP_PS after the one before it
+# ends. An operating point is no such state: the flop's floating pmos-stack nets keep what the last clock
+# and data edges left them.
 CLOCK_REST_PS = 700.0
 CYCLE_GAP_PS = 100.0  # between the end of one edge of the cycle and the start of the next
 # A setup's relaxed run places the data edge this far ahead of the clock, within the same cycle
 RELAXED_SETUP_MARGIN_PS = 300.0
-# The cycle deck writes every net at this spacing from the end of the pin's last edge to the measured
-# edge's start; a probe continues from the last of these states at least T_START_PS before its first edge
+# The cycle deck writes every net at this spacing from the cycle's t_rest to the measured edge's start; a
+# probe continues from the last of these states at least T_START_PS before its first edge
 SNAPSHOT_STEP_PS = 50.0
 
 
@@ -37,7 +38,7 @@ class Cycle:
     clock: list
     data: list
     t_measured: float
-    t_rest: float  # the pin's last edge ends
+    t_rest: float  # a hold's pin edge ends; a setup's pin makes none, and the clock's fall ends
     t_last: float  # the last whole step from t_rest at least T_START_PS before the measured edge begins
 
 
@@ -75,21 +76,19 @@ def cycle_waveforms(ps: ProbeSetup, header: kit.Header, sup) -> Cycle:
     first_end = T_START_PS + len_c
     data = [(0.0, sup.vdd if first else sup.vss)]
 
-    # Move a setup's pin to its other level while the clock is active
-    other_end = first_end
-    if first == pre:
-        data += pwl_edge(header, ps.data_slew_ps, not pre, sup, first_end + CYCLE_GAP_PS)
-        other_end = first_end + CYCLE_GAP_PS + len_d
-
-    # Move the pin to its pre-edge level while the clock is active
-    data += pwl_edge(header, ps.data_slew_ps, bool(pre), sup, other_end + CYCLE_GAP_PS)
-    t_rest = other_end + CYCLE_GAP_PS + len_d
+    # Move a hold's pin to its pre-edge level while the clock is active; a setup's keeps the stored level
+    last_end = first_end
+    if first != pre:
+        data += pwl_edge(header, ps.data_slew_ps, bool(pre), sup, first_end + CYCLE_GAP_PS)
+        last_end = first_end + CYCLE_GAP_PS + len_d
 
     # Rest the clock for CLOCK_REST_PS before the measured edge
-    inactive = pwl_edge(header, ps.clock_slew_ps, not clk_rising, sup, t_rest + CYCLE_GAP_PS)
-    t_measured = t_rest + CYCLE_GAP_PS + len_c + CLOCK_REST_PS + t50c
+    inactive = pwl_edge(header, ps.clock_slew_ps, not clk_rising, sup, last_end + CYCLE_GAP_PS)
+    clock_end = last_end + CYCLE_GAP_PS + len_c
+    t_measured = clock_end + CLOCK_REST_PS + t50c
+    t_rest = last_end if first != pre else clock_end
 
-    # Write states at whole steps from the pin's rest: ngspice adds a point past a part step
+    # Write states at whole steps from t_rest: ngspice adds a point past a part step
     steps = math.floor((t_measured - t50c - T_START_PS - _written(t_rest)) / SNAPSHOT_STEP_PS + 1e-9)
     return Cycle([(0.0, clock[0][1])] + clock + inactive, data, t_measured, t_rest,
                  _written(t_rest) + steps * SNAPSHOT_STEP_PS)

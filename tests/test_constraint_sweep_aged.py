@@ -433,8 +433,8 @@ def searched(flop):
 # ---------------------------------------------------------------- the comparison
 
 
-# The listed misses: entry -> the reason
-SEARCH_MISSES = {ENTRIES[0]: "the product's cycle pulses D before the measured edge of a setup check (signoff/pending)"}
+# The listed misses: entry -> the reason; none now
+SEARCH_MISSES: dict = {}
 
 
 def search_cases():

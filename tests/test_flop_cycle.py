@@ -40,7 +40,7 @@ def entry(timing_type: str, rising: bool, data_slew: float, clock_slew: float, c
 
 
 def snapshots(cycle: flop.Cycle, offset_ps: float = 0.0) -> list:
-    """States as the cycle deck writes them, every 50 ps from the pin's rest (plus `offset_ps`) to the
+    """States as the cycle deck writes them, every 50 ps from the cycle's rest (plus `offset_ps`) to the
     cycle's last point, each with an .ic line that gives its time as a net's value."""
     times = np.arange(cycle.t_rest + offset_ps, cycle.t_last + 1e-9, SNAPSHOT_PS)
     return [(float(t), f".ic v(xdut.n_state)={t:.6f}") for t in times]
@@ -59,32 +59,34 @@ def test_the_driver_waveform_numbers_are_the_seq_headers():
 
 
 # Each row: check, data rising, data slew, clock slew, the start of the clock's first and inactive edge,
-# the start of a setup's edge to the other level, and the measured edge's 50% point T by hand. Each edge
-# begins 100 ps after the one before it ends: the first clock edge, a setup's pin to its other level, the
-# pin to its pre-edge level, the clock's inactive edge; T is that edge's end + 700 + the clock's 50% time.
+# the start of a hold's pin edge to its pre-edge level, the cycle's rest and the measured edge's 50% point T
+# by hand. Each edge begins 100 ps after the one before it ends: the first clock edge, a hold's pin edge,
+# the clock's inactive edge; a setup's pin keeps its stored level. The rest is the end of a hold's pin edge
+# or of a setup's inactive edge; T is the inactive edge's end + 700 + the clock's 50% time.
 CYCLES = [
-    # first edge 10..436, other level 536..962, pre-edge level 1062..1488, inactive 1588..2014
-    ("setup_rising", True, 320.0, 320.0, 10.0, 1588.0, 536.0, 2014.0 + 700.0 + H[320.0]),
-    # first edge 10..36.625, other level 136.625..143.28125, pre-edge level 243.28125..249.9375,
-    # inactive 349.9375..376.5625
-    ("setup_rising", False, 5.0, 20.0, 10.0, 349.9375, 136.625, 376.5625 + 700.0 + H[20.0]),
-    # first edge 10..16.65625, other level 116.65625..542.65625, pre-edge level 642.65625..1068.65625,
-    # inactive 1168.65625..1175.3125
-    ("setup_rising", True, 320.0, 5.0, 10.0, 1168.65625, 116.65625, 1175.3125 + 700.0 + H[5.0]),
+    # first edge 10..436, inactive 536..962
+    ("setup_rising", True, 320.0, 320.0, 10.0, 536.0, None, 962.0, 962.0 + 700.0 + H[320.0]),
+    # first edge 10..36.625, inactive 136.625..163.25
+    ("setup_rising", False, 5.0, 20.0, 10.0, 136.625, None, 163.25, 163.25 + 700.0 + H[20.0]),
+    # first edge 10..16.65625, inactive 116.65625..123.3125
+    ("setup_rising", True, 320.0, 5.0, 10.0, 116.65625, None, 123.3125, 123.3125 + 700.0 + H[5.0]),
     # first edge 10..436, pre-edge level 536..962, inactive 1062..1488
-    ("hold_rising", True, 320.0, 320.0, 10.0, 1062.0, None, 1488.0 + 700.0 + H[320.0]),
+    ("hold_rising", True, 320.0, 320.0, 10.0, 1062.0, 536.0, 962.0, 1488.0 + 700.0 + H[320.0]),
     # first edge 10..36.625, pre-edge level 136.625..143.28125, inactive 243.28125..269.90625
-    ("hold_rising", False, 5.0, 20.0, 10.0, 243.28125, None, 269.90625 + 700.0 + H[20.0]),
+    ("hold_rising", False, 5.0, 20.0, 10.0, 243.28125, 136.625, 143.28125, 269.90625 + 700.0 + H[20.0]),
     # first edge 10..16.65625, pre-edge level 116.65625..542.65625, inactive 642.65625..649.3125
-    ("hold_rising", True, 320.0, 5.0, 10.0, 642.65625, None, 649.3125 + 700.0 + H[5.0]),
+    ("hold_rising", True, 320.0, 5.0, 10.0, 642.65625, 116.65625, 542.65625, 649.3125 + 700.0 + H[5.0]),
 ]
 
 
-# The span from the pin's rest to the cycle's last state, by clock slew
-LAST_STEPS_PS = {320.0: 1200.0, 20.0: 800.0, 5.0: 750.0}
+# The span from the cycle's rest to its last state: a setup's rest lies 700 ps before the measured edge
+# begins (650 ps in whole steps within 690), a hold's 100 ps + the clock edge + 700 ps (within 790 ps + the
+# clock edge: 1216, 816.625, 796.656), by clock slew
+SETUP_LAST_PS = 650.0
+HOLD_LAST_PS = {320.0: 1200.0, 20.0: 800.0, 5.0: 750.0}
 
 
-def expected_cycle(ps, header, sup, first_start, inactive_start, other_start, t_measured):
+def expected_cycle(ps, header, sup, first_start, inactive_start, pin_start):
     """The clock and data waveforms of a cycle from its hand-calculated edge times."""
     clock_rising = ps.spec.clocked.clock_edge == "rise"
     pre = 0 if ps.data_rising else 1
@@ -93,45 +95,48 @@ def expected_cycle(ps, header, sup, first_start, inactive_start, other_start, t_
     clock += characterise.pwl_edge(header, ps.clock_slew_ps, clock_rising, sup, first_start)
     clock += characterise.pwl_edge(header, ps.clock_slew_ps, not clock_rising, sup, inactive_start)
     data = [(0.0, sup.vdd if first else sup.vss)]
-    if other_start is not None:
-        data += characterise.pwl_edge(header, ps.data_slew_ps, not pre, sup, other_start)
-    data += characterise.pwl_edge(header, ps.data_slew_ps, bool(pre), sup,
-                                  inactive_start - 100.0 - EDGE_PS[ps.data_slew_ps])
+    if pin_start is not None:
+        data += characterise.pwl_edge(header, ps.data_slew_ps, bool(pre), sup, pin_start)
     return clock, data
 
 
-def check_cycle(ps, first_start, inactive_start, other_start, t_measured):
+def check_cycle(ps, first_start, inactive_start, pin_start, t_rest, t_measured):
     header, sup = kit.read_header("SEQ"), bare_point().supplies
     cycle = flop.cycle_waveforms(ps, header, sup)
     clock_rest = t_measured - H[ps.clock_slew_ps] - (inactive_start + EDGE_PS[ps.clock_slew_ps])
     print(f"{ps.spec.name} {ps.timing_type} {'rise' if ps.data_rising else 'fall'}, data {ps.data_slew_ps:g} ps, "
-          f"clock {ps.clock_slew_ps:g} ps: T {cycle.t_measured:.4f} ps (by hand {t_measured:.4f}), clock at rest "
-          f"{clock_rest:.4f} ps before the measured edge begins")
+          f"clock {ps.clock_slew_ps:g} ps: T {cycle.t_measured:.4f} ps (by hand {t_measured:.4f}), rest "
+          f"{cycle.t_rest:.4f} ps (by hand {t_rest:.4f}), clock at rest {clock_rest:.4f} ps before the measured "
+          f"edge begins")
     assert cycle.t_measured == pytest.approx(t_measured, abs=1e-9)
-    assert cycle.t_rest == pytest.approx(inactive_start - 100.0, abs=1e-9)
-    # The last state: whole 50 ps steps from the pin's rest within 790 ps + the clock edge (1216, 816.625, 796.656)
-    assert cycle.t_last == pytest.approx(cycle.t_rest + LAST_STEPS_PS[ps.clock_slew_ps], abs=0.005)
+    assert cycle.t_rest == pytest.approx(t_rest, abs=1e-9)
+    last = SETUP_LAST_PS if ps.is_setup else HOLD_LAST_PS[ps.clock_slew_ps]
+    assert cycle.t_last == pytest.approx(cycle.t_rest + last, abs=0.005)
     assert clock_rest == pytest.approx(700.0, abs=1e-9)
-    clock, data = expected_cycle(ps, header, sup, first_start, inactive_start, other_start, t_measured)
+    clock, data = expected_cycle(ps, header, sup, first_start, inactive_start, pin_start)
     np.testing.assert_allclose(np.array(cycle.clock), np.array(clock), rtol=0, atol=1e-9)
     np.testing.assert_allclose(np.array(cycle.data), np.array(data), rtol=0, atol=1e-9)
     return cycle
 
 
-@pytest.mark.parametrize("timing_type, rising, data_slew, clock_slew, first_start, inactive_start, other_start, "
-                         "t_measured", CYCLES,
+@pytest.mark.parametrize("timing_type, rising, data_slew, clock_slew, first_start, inactive_start, pin_start, "
+                         "t_rest, t_measured", CYCLES,
                          ids=[f"{c[0]}-{'rise' if c[1] else 'fall'}-data{c[2]:g}-clock{c[3]:g}" for c in CYCLES])
 def test_cycle_times_match_the_hand_calculation(timing_type, rising, data_slew, clock_slew, first_start,
-                                                inactive_start, other_start, t_measured):
+                                                inactive_start, pin_start, t_rest, t_measured):
     ps = entry(timing_type, rising, data_slew, clock_slew)
-    check_cycle(ps, first_start, inactive_start, other_start, t_measured)
+    check_cycle(ps, first_start, inactive_start, pin_start, t_rest, t_measured)
 
 
-def test_cycle_of_a_falling_edge_flop_swaps_the_clock_levels():
-    # First edge falls 10..36.625, other level 136.625..163.25, pre-edge level 263.25..289.875, inactive
-    # rises 389.875..416.5
-    ps = entry("setup_falling", True, 20.0, 20.0, FALLING_FLOP)
-    cycle = check_cycle(ps, 10.0, 389.875, 136.625, 416.5 + 700.0 + H[20.0])
+@pytest.mark.parametrize("timing_type, inactive_start, pin_start, t_rest", [
+    # First edge falls 10..36.625, inactive rises 136.625..163.25
+    ("setup_falling", 136.625, None, 163.25),
+    # First edge falls 10..36.625, pre-edge level 136.625..163.25, inactive rises 263.25..289.875
+    ("hold_falling", 263.25, 136.625, 163.25),
+])
+def test_cycle_of_a_falling_edge_flop_swaps_the_clock_levels(timing_type, inactive_start, pin_start, t_rest):
+    ps = entry(timing_type, True, 20.0, 20.0, FALLING_FLOP)
+    cycle = check_cycle(ps, 10.0, inactive_start, pin_start, t_rest, inactive_start + 26.625 + 700.0 + H[20.0])
     sup = bare_point().supplies
     assert cycle.clock[0][1] == sup.vdd and cycle.clock[-1][1] == sup.vdd
     assert min(v for _, v in cycle.clock) == sup.vss
@@ -226,7 +231,7 @@ def test_cycle_ic_without_its_raw_file_fails():
 # ---------------------------------------------------------------- the cycle deck
 
 
-def test_cycle_deck_writes_its_states_from_the_pins_rest_to_its_last_point():
+def test_cycle_deck_writes_its_states_from_the_cycles_rest_to_its_last_point():
     ps, header, point = entry("setup_rising", True, 320.0, 20.0), kit.read_header("SEQ"), bare_point()
     cycle = flop.cycle_waveforms(ps, header, point.supplies)
     job = flop.cycle_deck(ps, point, header, start="START")
@@ -241,19 +246,19 @@ def test_cycle_deck_writes_its_states_from_the_pins_rest_to_its_last_point():
             in job.text)
 
 
-@pytest.mark.parametrize("timing_type, data, master", [
-    # A setup's cycle starts at the pre-edge level, low: QN high on the master
-    ("setup_rising", "0", "v(xdut.n_m5_g)=0 v(xdut.n_m6_g)=0.7"),
-    # A hold's at the other level, high: QN low on the master
-    ("hold_rising", "0.7", "v(xdut.n_m5_g)=0.7 v(xdut.n_m6_g)=0"),
+@pytest.mark.parametrize("timing_type, data, master, pin", [
+    # A setup's cycle starts at the pre-edge level, low, and keeps it: QN high on the master
+    ("setup_rising", "0", "v(xdut.n_m5_g)=0 v(xdut.n_m6_g)=0.7", "pwl(0p 0)\n"),
+    # A hold's at the other level, high, then moves to the pre-edge level: QN low on the master
+    ("hold_rising", "0.7", "v(xdut.n_m5_g)=0.7 v(xdut.n_m6_g)=0", "pwl(0p 0.7 136.625p 0.7 "),
 ])
-def test_start_deck_holds_the_pin_at_the_cycles_first_level(timing_type, data, master):
+def test_start_deck_holds_the_pin_at_the_cycles_first_level(timing_type, data, master, pin):
     ps = entry(timing_type, True, 20.0, 20.0)
     job = flop.start_deck(ps, bare_point())
     cycle = flop.cycle_deck(ps, bare_point(), kit.read_header("SEQ"), start="START").text
-    print(f"\n{job.text}")
+    print(f"\n{job.text}\n{cycle}")
     assert f"\nvdata data 0 {data}\n" in job.text and f"\n.nodeset {master}\n" in job.text
-    assert f"vdata data 0 pwl(0p {data} " in cycle and f"\n.nodeset {master}\nSTART\n" in cycle
+    assert f"\nvdata data 0 {pin}" in cycle and f"\n.nodeset {master}\nSTART\n" in cycle
 
 
 def fake_raw(times_ps) -> str:
@@ -317,22 +322,22 @@ def state_time(ps, margin_ps, states) -> float:
     return taken[0]
 
 
-# A setup margin of 250 ps at 320 ps slews begins the data edge 976 ps after the pin's rest (100 + 426 + 700
-# less 250), so the latest state at least 10 ps before it lies 950 ps after the pin's rest
+# A setup margin of 250 ps at 320 ps slews begins the data edge 450 ps after the cycle's rest (700 less
+# 250), so the latest state at least 10 ps before it lies 400 ps after the rest
 ORDERS = [pytest.param(False, id="in-time-order"), pytest.param(True, id="latest-first")]
 
 
 @pytest.mark.parametrize("reverse", ORDERS)
-@pytest.mark.parametrize("offset_ps, taken_ps", [(0.0, 950.0), (25.0, 925.0)])
+@pytest.mark.parametrize("offset_ps, taken_ps", [(0.0, 400.0), (25.0, 425.0)])
 def test_probe_continues_from_the_latest_state_before_its_first_edge(reverse, offset_ps, taken_ps):
     ps = entry("setup_rising", True, 320.0, 320.0)
     cycle = flop.cycle_waveforms(ps, kit.read_header("SEQ"), bare_point().supplies)
     states = snapshots(cycle, offset_ps)
     before = cycle.t_measured - 250.0 - H[320.0] - START_PS
-    print(f"\nfirst edge less 10 ps at {before - cycle.t_rest:.3f} ps after the pin's rest; states at "
+    print(f"\nfirst edge less 10 ps at {before - cycle.t_rest:.3f} ps after the cycle's rest; states at "
           f"{[round(t - cycle.t_rest, 3) for t, _ in states]}")
     taken = state_time(ps, 250.0, states[::-1] if reverse else states)
-    print(f"taken: the state {taken - cycle.t_rest:.3f} ps after the pin's rest")
+    print(f"taken: the state {taken - cycle.t_rest:.3f} ps after the cycle's rest")
     assert taken == pytest.approx(cycle.t_rest + taken_ps, abs=1e-9)
 
 
@@ -340,7 +345,7 @@ def test_probe_deck_counts_its_waveforms_from_the_state_it_takes():
     ps, header, sup = entry("setup_rising", True, 320.0, 320.0), kit.read_header("SEQ"), bare_point().supplies
     cycle = flop.cycle_waveforms(ps, header, sup)
     states = snapshots(cycle)
-    t0 = cycle.t_rest + 950.0
+    t0 = cycle.t_rest + 400.0
     text = flop.probe_deck(ps, bare_point(), header, 250.0, 50.0, 20.0, start=states).text
     clock = characterise.pwl_edge(header, 320.0, True, sup, cycle.t_measured - H[320.0] - t0)
     data = characterise.pwl_edge(header, 320.0, True, sup, cycle.t_measured - 250.0 - H[320.0] - t0)
@@ -350,16 +355,18 @@ def test_probe_deck_counts_its_waveforms_from_the_state_it_takes():
     assert f"* every net starts where the clock cycle left it {cycle.t_measured - t0:.6g} ps before" in text
 
 
-@pytest.mark.parametrize("timing_type, sign", [("setup_rising", 1.0), ("hold_rising", -1.0)])
+# Start the data edge 10 ps after the cycle's rest, at the first state: the clock's edge begins 700 ps after
+# a setup's rest and 100 + 26.625 + 700 ps after a hold's, so the margin is 690 or 816.625 ps plus the
+# clock's 50% time less the data's
+@pytest.mark.parametrize("timing_type, sign, to_clock_ps", [("setup_rising", 1.0, 690.0),
+                                                           ("hold_rising", -1.0, 816.625)])
 @pytest.mark.parametrize("data_slew", [5.0, 320.0])
-def test_a_data_edge_before_the_pins_rest_fails(timing_type, sign, data_slew):
-    # Start the data edge 10 ps after the pin's rest, at the first state: the clock's edge begins 100 + 26.625
-    # + 700 ps after the pin's rest, so the margin is 816.625 ps plus the clock's 50% time less the data's
+def test_a_data_edge_before_the_cycles_rest_fails(timing_type, sign, to_clock_ps, data_slew):
     ps = entry(timing_type, True, data_slew, 20.0)
     cycle = flop.cycle_waveforms(ps, kit.read_header("SEQ"), bare_point().supplies)
     states = snapshots(cycle)
-    margin = sign * (816.625 + H[20.0] - H[data_slew])
-    print(f"\n{timing_type}, data slew {data_slew:g} ps: margin {margin:.4f} ps at the pin's rest")
+    margin = sign * (to_clock_ps + H[20.0] - H[data_slew])
+    print(f"\n{timing_type}, data slew {data_slew:g} ps: margin {margin:.4f} ps at the cycle's rest")
     assert state_time(ps, margin, states) == pytest.approx(cycle.t_rest, abs=1e-9)
     with pytest.raises(TableError, match=f"^E532 {FLOP} {timing_type} at dv0_vw700: a data edge"):
         state_time(ps, margin + sign * 0.01, states)
@@ -381,13 +388,13 @@ def test_a_probe_without_a_state_before_its_first_edge_fails(margin):
                                                                ("setup_rising", 5.0, 20.0)])
 def test_the_search_limit_is_the_margin_whose_edge_begins_10_ps_after_the_first_written_state(
         timing_type, data_slew, clock_slew):
-    # The cycle deck writes the pin's rest to 6 digits, and ngspice's first state lands on that time
+    # The cycle deck writes the cycle's rest to 6 digits, and ngspice's first state lands on that time
     ps, header = entry(timing_type, True, data_slew, clock_slew), kit.read_header("SEQ")
     cycle = flop.cycle_waveforms(ps, header, bare_point().supplies)
     written = float(f"{cycle.t_rest:.6g}")
     room = cycle.t_measured - written - START_PS - H[data_slew]
     low, high = flop.margin_limits(ps, bare_point(), header)
-    print(f"\n{timing_type} data {data_slew:g} ps clock {clock_slew:g} ps: pin rests at {cycle.t_rest:.5f} ps, "
+    print(f"\n{timing_type} data {data_slew:g} ps clock {clock_slew:g} ps: the cycle rests at {cycle.t_rest:.5f} ps, "
           f"written {written:g} ps; limits ({low:.4f}, {high:.4f}) ps, by hand {room:.4f} ps")
     limit = high if timing_type.startswith("setup") else low
     assert (low, high) == ((-np.inf, pytest.approx(room, abs=1e-9)) if timing_type.startswith("setup")
@@ -423,7 +430,7 @@ def test_the_cycle_run_in_ngspice_writes_its_states_and_stores_the_old_output(ow
     job = flop.cycle_deck(ps, point, header)
     states = flop.cycle_ic(job, run.run_single(job), point.corner)
     times = [t for t, _ in states]
-    print(f"\n{timing_type}: pin rests at {cycle.t_rest:.3f} ps, last point {cycle.t_last:.3f} ps; states at "
+    print(f"\n{timing_type}: the cycle rests at {cycle.t_rest:.3f} ps, last point {cycle.t_last:.3f} ps; states at "
           f"{[round(t, 3) for t, _ in states]}")
     assert times[0] == pytest.approx(cycle.t_rest, abs=0.005)  # the deck writes its times to 6 digits
     assert np.diff(times) == pytest.approx(SNAPSHOT_PS, abs=1e-6)

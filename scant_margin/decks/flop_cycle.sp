@@ -1,7 +1,8 @@
 * clock cycle before a flop probe ${cell} ${constraint} ${data_pin} ${data_edge} against ${clock} ${clock_edge}: data slew ${data_slew_ps} ps, clock slew ${clock_slew_ps} ps, corner ${corner}
-* From the operating point a first ${clock} edge stores the old level; the clock then rests at its
-* inactive level and ${data_pin} ends its edge to the pre-edge level at the run's last point, which the
-* deck writes as raw data: the state that the probes and the relaxed run of this entry start from.
+* From the operating point a first ${clock} edge stores the old level; for a hold check ${data_pin} then
+* moves to its pre-edge level, and for a setup check it keeps the stored level; the clock then moves to its
+* inactive level and rests. The deck writes every net as raw data from ${t_rest_ps} ps to its last point:
+* the states that the probes and the relaxed run of this entry start from.
 .include "${models}"
 .include "${netlist}"
 * the grid point's temperature (the kit's 25 C); KLU is several times faster than SPARSE on these netlists

@@ -155,20 +155,20 @@ for a rising-edge flop; DFFLQNx2's clock has its levels swapped):
 
 1. From the operating point, with the clock low and the data at the level that leaves the output at its
    old value, a first clock rise starting at 10 ps stores that level.
-2. For a setup check the data moves to its other level 100 ps after that rise ends.
-3. While the clock is high the data moves to its pre-edge level, 100 ps after its edge to the other level
-   (setup) or the clock's rise (hold) ends, as data launched by that rise does.
-4. The clock falls 100 ps after that data edge ends and stays low for 700 ps before the measured rise
-   begins.
-5. The measured rise comes with the probe's data edge before it (setup) or after it (hold).
+2. For a hold check the data moves to its pre-edge level while the clock is high, 100 ps after the
+   clock's rise ends, as data launched by that rise does. For a setup check the data keeps the level the
+   first rise stored until the probe's own edge.
+3. The clock falls 100 ps after the hold's data edge, or a setup's first rise, ends and stays low for
+   700 ps before the measured rise begins.
+4. The measured rise comes with the probe's data edge before it (setup) or after it (hold).
 
 No data edge of the cycle is under way while the clock moves.
 
 The relaxed run follows the same sequence at the driver's shortest data slew, with the data edge 300 ps
 before the clock for a setup check and no data edge for a hold check. The flop's floating pmos-stack
 nets keep what the cycle leaves them through the whole probe, so each entry's cycle runs once and
-writes every net every 50 ps from the data's rest on, and each probe continues from the last of those
-states at least 10 ps before its first edge. The other inputs of SDFHx1 stay at the levels of the
+writes every net every 50 ps, from the end of the hold's data edge or of the setup's clock fall on, and
+each probe continues from the last of those states at least 10 ps before its first edge. The other inputs of SDFHx1 stay at the levels of the
 check's `when` state throughout. A setup or hold search stays within the margins whose data edge begins
 after the cycle's first state.
 
