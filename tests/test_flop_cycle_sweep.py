@@ -151,11 +151,9 @@ def test_the_bound_is_two_ps(swept, library, expected):
 # ---------------------------------------------------------------- the sweep against the library
 
 
-# The listed misses of each test: (corner, entry index) -> (what the test raises, the reason)
-CYCLE_PULSE = ("the sample's setup_rising rise_constraint was searched with a pulse of D before the measured "
-               "edge (signoff/pending)")
-SWEEP_MISSES = {("dv37p5_vw550", 2): (AssertionError, CYCLE_PULSE), ("dv37p5_vw550", 3): (AssertionError, CYCLE_PULSE)}
-STORE_MISSES = {("dv37p5_vw550", 2): (AssertionError, CYCLE_PULSE)}
+# The listed misses of each test: (corner, entry index) -> (what the test raises, the reason); none now
+SWEEP_MISSES: dict = {}
+STORE_MISSES: dict = {}
 
 
 def cases(misses: dict):

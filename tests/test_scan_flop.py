@@ -125,8 +125,9 @@ def test_an_se_probe_drives_se_and_holds_d_and_si():
     # QN rises: the flop stores SI low, selected by SE's rise
     assert "stop when v(out) > 0.63" in text and "SE rise" in text.splitlines()[0]
     assert "vdata data 0 0\nvside_d" in start  # SE at its old level
-    # Store D high on the cycle's first edge, SE at its old level: QN low on the slave, as the probe expects
-    assert "vdata data 0 pwl(0p 0 " in cycle and "SE rise" in cycle.splitlines()[0]
+    # Store D high on the cycle's first edge, SE at its old level until the probe's edge: QN low on the
+    # slave, as the probe expects
+    assert "vdata data 0 pwl(0p 0)\n" in cycle and "SE rise" in cycle.splitlines()[0]
     assert "\n.ic v(xdut.n_m12_g)=0 v(xdut.n_m15_g)=0.7\n.nodeset v(xdut.n_m8_g)=0.7 v(xdut.n_m9_g)=0\n" in cycle
 
 

@@ -3,7 +3,7 @@
 The project's review table. For each finding of the design review of the first plan (R1–R14), of the
 review of the changed plan (R15–R19), of the review of the plan for the correlation (R20–R24), of the
 review of the changed order and the convergence aid (R25–R29), of the probe at that review (R30), each
-case of the second review of the plan (S1–S4) and each issue filed since whose finding changed the design (I33, I34), the test or run that shows it handled, or "not built yet"
+case of the second review of the plan (S1–S4) and each issue filed since whose finding changed the design (I33, I34, I38), the test or run that shows it handled, or "not built yet"
 with the issue that builds it. A test named here was run in the run named with it.
 
 ## First review (R1–R14)
@@ -71,5 +71,6 @@ Cases found by reading the plan; each is entered here in the project's words wit
 
 | # | finding, in short | shown by |
 |---|---|---|
-| I33 | flop setup and hold probes started from an operating point | Probes continue a clock cycle (README). `tests/test_flop_cycle_sweep.py`: sweeps lie 13.00 ps from dv50_vw500's old sample (tree of d3218a2) and 0.03 to 0.94 ps from the samples of `make` at commit 02f2a4a, where the flop stores the kept level at each figure; no held-out point loses DFFHQNx1. |
+| I33 | flop setup and hold probes started from an operating point | Probes continue a clock cycle (README). `tests/test_flop_cycle_sweep.py`: sweeps lie 13.00 ps from dv50_vw500's old sample (tree of d3218a2) and 0.03 to 0.80 ps from the samples of `make` at commit fb3023f, where the flop stores the kept level at each figure; no held-out point loses DFFHQNx1. |
+| I38 | a setup's probe cycle pulsed D before the measured edge | D keeps its stored level (README). `tests/test_flop_cycle_sweep.py`, dv37p5_vw550 setup_rising rise_constraint: +6.22 and +4.23 ps before (commit f5b5be4), -0.52 and -1.23 ps from `make` at fb3023f's samples. |
 | I34 | the path bound already fails where measured | `signoff/pending`, row `scant-margin:build:correlation`: OpenSTA's gate stages run slower than ngspice's; the path reruns of design_ci are not built. |
