@@ -38,7 +38,7 @@ class Cycle:
     clock: list
     data: list
     t_measured: float
-    t_rest: float  # a hold's pin edge ends; a setup's pin makes none, and the clock's fall ends
+    t_rest: float  # the states start here: a hold's pin edge ends, or a setup's clock fall
     t_last: float  # the last whole step from t_rest at least T_START_PS before the measured edge begins
 
 

@@ -19,8 +19,8 @@ SAMPLE = SAMPLES / f"scant_margin_{CORNERS[0]}.lib"
 LIBRARY_PS = 2.0  # the swept entry lies within this of the library's
 # Two entries where a flop probe that starts from an operating point misjudges a flop in clocked use
 ENTRIES = [Entry("hold_rising", True, 320.0, 320.0), Entry("setup_rising", False, 320.0, 20.0)]
-# Two setup entries where a pulse of the data before the measured edge misjudges data that holds its old
-# level until its one edge; swept at the held-out point
+# Two setup entries whose figure moves by several ps with the state that the cycle leaves the flop in; swept
+# at the held-out point
 HELD_OUT_ENTRIES = [Entry("setup_rising", True, 320.0, 320.0), Entry("setup_rising", True, 80.0, 320.0)]
 CORNER_ENTRIES = {CORNERS[0]: ENTRIES, CORNERS[1]: ENTRIES + HELD_OUT_ENTRIES}
 VARIABLES = ("constrained_pin_transition", "related_pin_transition")
