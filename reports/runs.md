@@ -8,6 +8,15 @@ entry (probes, relaxed runs and start states). "2 cores" is `taskset -c 0,1`; th
 
 ## CI on 2 cores
 
+Run: `.ci/run` on a clean clone of commit a4d6da9 with an empty HOME, `taskset -c 0,1`, 2026-12-22. During
+its first 20 minutes, scripts outside the repository ran ngspice on cores 2 to 7. The run took 36 min 5 s
+in all (2,165 s by the script's own clock) and exited 0. The last line of signoff was
+`SIGNOFF PASS ci: 7 passed; not applicable: spec, goals`. The held-out gate judged 320 entries, left no
+cell out, and found a worst error of +1.303 ps. The tests took 5 min 2 s (1,443 passed, 3 listed misses).
+DFFHQNx1's tables at the nine fit points took 102.2, 114.9, 119.2, 132.7, 145.5, 116.5, 102.1, 124.8 and
+116.8 s (1,075 s). A setup check's cycle holds the data at its stored level until the probe's edge.
+Signoff's logic, arcs and faults took 21, 83 and 28 s.
+
 Run: `.ci/run` on a clean clone of commit 70b3831 with an empty HOME, `taskset -c 0,1`, 2026-12-22, while
 two test runs used cores 2 to 7 for about 4 minutes: 38 min 52 s in all (2,332 s by the script's own clock),
 exit 0, last line of signoff `SIGNOFF PASS ci: 7 passed; not applicable: spec, goals`. DFFHQNx1 is in every
