@@ -433,17 +433,7 @@ def searched(flop):
 # ---------------------------------------------------------------- the comparison
 
 
-# The listed misses: entry -> the reason; none now
-SEARCH_MISSES: dict = {}
-
-
-def search_cases():
-    return [pytest.param(e, id=e.name.replace(" ", "-"), marks=[pytest.mark.xfail(
-        strict=True, raises=pytest.fail.Exception, reason=SEARCH_MISSES[e])] if e in SEARCH_MISSES else [])
-        for e in ENTRIES]
-
-
-@pytest.mark.parametrize("entry", search_cases())
+@pytest.mark.parametrize("entry", ENTRIES, ids=lambda e: e.name.replace(" ", "-"))
 def test_search_agrees_with_a_plain_sweep(flop, searched, relaxed, entry):
     answer = margin_of(searched, entry)
     centre = round(answer / SWEEP_STEP_PS) * SWEEP_STEP_PS

@@ -168,9 +168,9 @@ The relaxed run follows the same sequence at the driver's shortest data slew, wi
 before the clock for a setup check and no data edge for a hold check. The flop's floating pmos-stack
 nets keep what the cycle leaves them through the whole probe, so each entry's cycle runs once and
 writes every net every 50 ps, from the end of the hold's data edge or of the setup's clock fall on, and
-each probe continues from the last of those states at least 10 ps before its first edge. The other inputs of SDFHx1 stay at the levels of the
-check's `when` state throughout. A setup or hold search stays within the margins whose data edge begins
-after the cycle's first state.
+each probe continues from the last of those states at least 10 ps before its first edge. The other
+inputs of SDFHx1 stay at the levels of the check's `when` state throughout. A setup or hold search stays
+within the margins whose data edge begins after the cycle's first state.
 
 A flop's minimum pulse width is the narrowest clock pulse, measured between the trip points of its two
 edges, at which the flop still captures the new value with clock-to-Q pushed out by at most 10% over a
