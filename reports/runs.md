@@ -8,6 +8,14 @@ entry (probes, relaxed runs and start states). "2 cores" is `taskset -c 0,1`; th
 
 ## CI on 2 cores
 
+Run: `.ci/run` on a clean clone of commit 55686d8 with an empty HOME, `taskset -c 0,1`, 2026-12-22. In its
+first minute a test run used all eight cores for 44 s; otherwise the machine was idle. The run took 36 min
+43 s in all (2,203 s by the script's own clock) and exited 0. The last line of signoff was
+`SIGNOFF PASS ci: 7 passed; not applicable: spec, goals`. The held-out gate judged 320 entries, left no
+cell out, and found a worst error of +1.303 ps. The tests took 5 min 48 s (1,443 passed, 3 listed misses).
+DFFHQNx1's tables at the nine fit points took 85.3, 96.0, 99.3, 99.9, 112.7, 147.3, 110.1, 137.1 and
+123.6 s (1,011 s). Signoff's logic, arcs and faults took 22, 88 and 29 s.
+
 Run: `.ci/run` on a clean clone of commit a4d6da9 with an empty HOME, `taskset -c 0,1`, 2026-12-22. During
 its first 20 minutes, scripts outside the repository ran ngspice on cores 2 to 7. The run took 36 min 5 s
 in all (2,165 s by the script's own clock) and exited 0. The last line of signoff was
